@@ -1,0 +1,53 @@
+CELLS := sq_bias sq_ldo sq_vco sq_ckbuf sq_qdiv sq_div23 sq_pfd sq_cp sq_lf
+CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+
+.PHONY: all setup netlist headers loop test clean
+all: netlist headers build/sc_hd.spice
+
+# PYTHON PACKAGES
+PY_PACKAGES := numpy scipy control cocotb pytest matplotlib
+setup: build/setup.stamp
+build/setup.stamp:
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check $(PY_PACKAGES)
+	touch $@
+
+# LEAF NETLISTS
+netlist: $(foreach cell,$(CELLS),$(if $(wildcard xschem/$(cell).sch),build/$(cell).spice))
+
+# xschem wants its own folder under HOME, and several starting in one
+# second can cut a netlist short unless undo stays in memory.
+build/%.spice: xschem/%.sch xschem/%.sym $(wildcard xschem/*.sym)
+	@mkdir -p build/xschem_home/.xschem
+	HOME=$(abspath build/xschem_home) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set top_is_subckt 1; set undo_type memory; append XSCHEM_LIBRARY_PATH :$(abspath xschem)' \
+	  -o build -N $*.spice $<
+	@grep -q '^\.subckt $* ' $@ && grep -q '^\.ends' $@ || { echo "$@: netlist cut short"; rm -f $@; exit 1; }
+
+# MODEL HEADERS FOR DEVELOPMENT RUNS
+headers: $(CORNERS:%=build/corner/%.spice)
+build/corner/%.spice: benches/corner.py
+	@mkdir -p build/corner
+	$(PYTHON) benches/corner.py $* > $@
+
+# KIT STANDARD CELLS
+build/sc_hd.spice:
+	@mkdir -p build
+	echo ".include $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" > $@
+
+-include mk/*.mk
+
+# MAIN JOB AND TESTS
+# The typical transistor loop, through signoff's own bench run, keeps its plot.
+loop: setup all
+	signoff sim signoff/sinquad.toml loop --corner tt_27C_1v80
+	cp build/signoff/sinquad.sim.loop/spec/loop/tt_27C_1v80/lock.png doc/lock_tt.png
+
+test: setup all
+	$(PYTHON) -m pytest -q tests
+	signoff run signoff/sinquad.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,50 @@
+* sq_cp HOLD settling of the filter capacitance to VMID
+.include ../../build/corner/tt_27C_1v80.spice
+.include ../../build/sc_hd.spice
+.include ../../build/sq_cp.spice
+.param v0=0.45
+
+* SUPPLIES AND BIAS
+vdd vdd 0 {vdd}
+vcp vddc 0 {vdd}
+ib ibn 0 10u
+
+* VMID AS THE BIAS CELL SHOWS IT, 30 KOHM SOURCE
+vmids vmids 0 0.85
+rmid vmids vmid 30k
+
+* PUMP IDLE, HOLD RISES AT 100 NS
+vu us 0 {vdd}
+xu1 us 0 0 vdd vdd up sky130_fd_sc_hd__inv_2
+xu2 up 0 0 vdd vdd upb sky130_fd_sc_hd__inv_2
+xd1 us 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
+xd2 dn 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
+vh hs 0 pulse({vdd} 0 100n 100p 100p 1 2)
+xh1 hs 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
+
+* C1 PLUS C2 OF THE FILTER
+xcp vddc 0 up upb dn dnb ibn hold vmid vctrl sq_cp
+cload vctrl 0 61p
+.ic v(vctrl)={v0}
+
+.control
+set num_threads=1
+option method=trap
+foreach v 0.45 1.25
+  alterparam v0=$v
+  reset
+  tran 5n 20u 0 10n
+  if $v < 0.85
+    meas tran t10mv when v(vctrl)=0.84 cross=1
+    meas tran t1mv when v(vctrl)=0.849 cross=1
+  else
+    meas tran t10mv when v(vctrl)=0.86 cross=1
+    meas tran t1mv when v(vctrl)=0.851 cross=1
+  end
+  meas tran vend find v(vctrl) at=20u
+  meas tran vmidend find v(vmid) at=20u
+  echo "start $v settle10mv $&t10mv settle1mv $&t1mv vend $&vend vmid $&vmidend"
+  destroy all
+end
+.endc
+.end

@@ -1,0 +1,197 @@
+"""Closed loop on transistors: writes the corner's deck, runs ngspice and judges lock."""
+
+import argparse
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+import loop_measure
+
+ROOT = Path(__file__).resolve().parents[1]
+N0 = 9.37
+REF_PERIOD = 10e-9
+PHASE_ERROR = 1e-9            # REF ahead of FB at the first edge
+PRE_RUN = 60e-9
+STOP = 8e-6
+SETTLE = 2e-6                 # edges before this are not judged
+
+# LOCK POINT PRESETS
+# Band code, VCTRL and VREG that put the oscillator at N0 x 100 MHz, from the
+# tuning bench at each corner (benches/dev/vco_tune.py).
+PRESETS = {
+    "tt_27C_1v80": {"band": 0, "vctrl": 0.85, "vreg": 1.3},
+    "ss_125C_1v71": {"band": 0, "vctrl": 0.85, "vreg": 1.3},
+    "ff_n40C_1v89": {"band": 0, "vctrl": 0.85, "vreg": 1.3},
+}
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"loop: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def pdk_path(*parts):
+    return Path(os.environ["PDK_ROOT"], "sky130A", *parts)
+
+
+# DECK
+
+def deck(env, stop, ref_delay, step="5p"):
+    corner = env["SIGNOFF_CORNER"]
+    preset = PRESETS[corner]
+    vdd = float(env["SIGNOFF_VDD"])
+    band = " ".join("vdd" if (preset["band"] >> bit) & 1 else "0" for bit in range(5, -1, -1))
+    return f"""* sinquad loop, {corner}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {pdk_path('libs.ref', 'sky130_fd_sc_hd', 'spice', 'sky130_fd_sc_hd.spice')}
+.include {ROOT / 'spice' / 'sq_fbdiv.spice'}
+.include {ROOT / 'spice' / 'sq_core.spice'}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* REFERENCE, 100 ps edges through a pad receiver's inverter pair
+Vref ref_src 0 PULSE(0 {vdd} {ref_delay:.4e} 100p 100p 4.9n 10n)
+Rref ref_src ref_pad 50
+Xref1 ref_pad 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
+Xref2 ref_n 0 0 vdd vdd REF sky130_fd_sc_hd__inv_4
+
+* MASH 1-1 ON CLK_FB
+{cosim_lines()}
+
+* CORE
+* Enables, HOLD, the quadrature reset and the band code are tied to the rails.
+Xcore vdd 0 REF vdd vdd vdd 0 vdd {band} P2 P1 P0
++ FB I Q IB QB VCTRL VREG sq_core
+
+* SERIALIZER LOAD, 60 fF of gate and 30 fF of wire a phase
+Cli I 0 90f
+Clq Q 0 90f
+Clib IB 0 90f
+Clqb QB 0 90f
+
+.ic v(VCTRL)={preset['vctrl']} v(xcore.xlf.zero)={preset['vctrl']} v(VREG)={preset['vreg']}
+
+.control
+set num_threads=1
+option method=trap
+save v(REF) v(FB) v(VCTRL)
+* The maximum step keeps 50 points an oscillator cycle, and stops the dac_bridge
+* edges from forcing a step too small.
+tran {step} {stop:.4e} 0 20p
+set numdgt=12
+wrdata loop.dat v(REF) v(FB) v(VCTRL)
+quit
+.endc
+.end
+"""
+
+
+def cosim_lines():
+    vvp = ROOT / "build" / "cosim" / "sq_loop_cosim.vvp"
+    if not vvp.exists():
+        raise SystemExit(f"loop: {vvp} is not built")
+    return f"""Vrst rst_src 0 PWL(0 0 2n 0 2.1n {{vdd}})
+Xrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
+* XSPICE bridges default to 1 ns of delay, so each is given its own.
+abridge [FB rst_n] [d_fb d_rst_n] to_digital
+.model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
+amash [d_fb d_rst_n] [d_p2 d_p1 d_p0] mash
+.model mash d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
+adac [d_p2 d_p1 d_p0] [p2_dac p1_dac p0_dac] to_analog
+.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
+Xp2 p2_dac 0 0 vdd vdd P2 sky130_fd_sc_hd__buf_2
+Xp1 p1_dac 0 0 vdd vdd P1 sky130_fd_sc_hd__buf_2
+Xp0 p0_dac 0 0 vdd vdd P0 sky130_fd_sc_hd__buf_2"""
+
+
+# RUNS
+
+def ngspice(folder, name, text):
+    path = Path(folder, name + ".spice")
+    path.write_text(text)
+    Path(folder, "loop.dat").unlink(missing_ok=True)
+    started = time.monotonic()
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
+                            stdout=open(Path(folder, name + ".log"), "w"), stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - started
+    if result.returncode != 0 or not Path(folder, "loop.dat").exists():
+        raise SystemExit(f"loop: ngspice failed on {name}, see {folder}/{name}.log")
+    return elapsed
+
+
+def first_fb_edge(folder, vdd):
+    time_axis, columns = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])
+    edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    if edges.size == 0:
+        raise SystemExit("loop: no FB edge in the pre-run")
+    return edges[0], time_axis.size
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--stop", type=float, default=STOP)
+    parser.add_argument("--timing", action="store_true", help="a 100 ns run for the time per step")
+    args = parser.parse_args(argv)
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+
+    # find the first FB edge, then start REF about 1 ns ahead of it
+    pre_seconds = ngspice(folder, "prerun", deck(env, PRE_RUN, 2e-9))
+    fb_edge, pre_points = first_fb_edge(folder, vdd)
+    inverter_delay = 60e-12
+    ref_delay = max(fb_edge - PHASE_ERROR - inverter_delay, 0.0)
+
+    if args.timing:
+        seconds = ngspice(folder, "timing", deck(env, 100e-9, ref_delay))
+        points = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])[0].size
+        print(f"timing_s_per_step = {seconds / points:.4g}")
+        print(f"timing_points = {points}")
+        print(f"timing_predicted_min = {seconds / 100e-9 * args.stop / 60:.4g}")
+        return 0
+
+    seconds = ngspice(folder, "loop", deck(env, args.stop, ref_delay))
+    time_axis, columns = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])
+    figures = loop_measure.judge(time_axis, columns["ref"], columns["fb"], columns["vctrl"],
+                                 vdd, N0, REF_PERIOD, settle=SETTLE)
+    figures["first_fb_edge_ns"] = float(fb_edge * 1e9)
+    figures["s_per_us"] = seconds / (args.stop * 1e6)
+    print(loop_measure.format_figures(figures))
+    plot(time_axis, columns, vdd, Path(folder, "lock.png"))
+    return 0
+
+
+def plot(time_axis, columns, vdd, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
+    fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    edges, raw, corrected = loop_measure.phase_errors(ref_edges, fb_edges, N0, REF_PERIOD)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, dpi=80)
+    grid, mean = loop_measure.running_mean(time_axis, columns["vctrl"], 16 * REF_PERIOD, REF_PERIOD / 50)
+    top.plot(time_axis * 1e6, columns["vctrl"], lw=0.3, color="0.6", label="VCTRL")
+    top.plot(grid * 1e6, mean, lw=1, label="16-cycle mean")
+    top.set_ylabel("V")
+    top.legend(fontsize=7)
+    bottom.plot(edges * 1e6, raw * 1e9, ".", ms=1, color="0.6", label="FB - REF")
+    bottom.plot(edges * 1e6, corrected * 1e9, lw=0.8, label="less MASH error")
+    bottom.set_ylabel("ns")
+    bottom.set_xlabel("us")
+    bottom.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,176 @@
+"""Lock measurements on a transient record of the fractional-N loop."""
+
+import math
+
+import numpy as np
+
+
+class RecordError(ValueError):
+    pass
+
+
+class OffFrequency(Exception):
+    pass
+
+
+# WAVEFORM INPUT
+
+def read_wrdata(path, names):
+    """Columns of an ngspice wrdata file: time and value for each name in order."""
+    try:
+        with open(path) as handle:
+            rows = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise RecordError(f"{path}: {error.strerror}") from error
+    if not rows:
+        raise RecordError(f"{path}: empty")
+    width = 2 * len(names)
+    data = []
+    for number, row in enumerate(rows, 1):
+        if len(row) != width:
+            raise RecordError(f"{path}:{number}: {len(row)} columns, expected {width}")
+        try:
+            data.append([float(field) for field in row])
+        except ValueError as error:
+            raise RecordError(f"{path}:{number}: {error}") from error
+    data = np.array(data)
+    if not np.all(np.isfinite(data)):
+        raise RecordError(f"{path}: a value is not finite")
+    time = data[:, 0]
+    if np.any(np.diff(time) <= 0):
+        raise RecordError(f"{path}: time does not increase")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def rising_edges(time, value, threshold):
+    """Times at which value crosses threshold going up, linearly interpolated."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.shape != value.shape or time.size < 2:
+        raise RecordError("edge search needs matching time and value arrays")
+    below = value[:-1] < threshold
+    above = value[1:] >= threshold
+    index = np.nonzero(below & above)[0]
+    fraction = (threshold - value[index]) / (value[index + 1] - value[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+# LOCK FIGURES
+
+def count_difference(ref_edges, fb_edges, ref_period, cycles=200):
+    """FB minus REF edge count over the last cycles, the window ending half a period after a REF edge."""
+    ref_edges = np.asarray(ref_edges)
+    fb_edges = np.asarray(fb_edges)
+    if ref_edges.size < cycles + 1:
+        raise RecordError(f"{ref_edges.size} REF edges, the count window needs {cycles + 1}")
+    end = ref_edges[-2] + ref_period / 2
+    start = end - cycles * ref_period
+
+    def count(edges):
+        return int(np.count_nonzero((edges >= start) & (edges < end)))
+
+    return count(fb_edges) - count(ref_edges)
+
+
+def running_mean(time, value, window, step):
+    """Moving average over window seconds of value resampled every step seconds."""
+    grid = np.arange(time[0], time[-1], step)
+    samples = np.interp(grid, time, value)
+    length = int(round(window / step))
+    if length < 1 or samples.size < length:
+        raise RecordError("record shorter than the averaging window")
+    kernel = np.ones(length) / length
+    return grid[length - 1:], np.convolve(samples, kernel, mode="valid")
+
+
+def vctrl_wander(time, vctrl, ref_period, span=1e-6, cycles=16):
+    """Spread of the running mean of VCTRL over the last span seconds, and its final mean."""
+    step = ref_period / 50
+    grid, mean = running_mean(time, vctrl, cycles * ref_period, step)
+    tail = mean[grid >= grid[-1] - span]
+    return float(tail.max() - tail.min()), float(tail.mean())
+
+
+def divider_ratios(fb_edges, n0, ref_period):
+    """Whole oscillator cycles between FB edges, from the nominal oscillator period."""
+    osc_period = ref_period / n0
+    ratios = np.diff(fb_edges) / osc_period
+    whole = np.rint(ratios)
+    if np.any(np.abs(ratios - whole) > 0.35):
+        raise OffFrequency("an FB interval is not a whole number of nominal oscillator periods")
+    return whole.astype(int)
+
+
+def phase_errors(ref_edges, fb_edges, n0, ref_period):
+    """Time of each FB edge from its nearest REF edge, raw and less the MASH's accumulated error.
+
+    Positive means FB late. The accumulated error of FB edge k is the oscillator period
+    times the sum of (N - n0) over the earlier FB cycles; its mean over the record is kept
+    in the corrected figure, so that a static offset still shows.
+    """
+    ref_edges = np.asarray(ref_edges)
+    fb_edges = np.asarray(fb_edges)
+    if ref_edges.size < 2 or fb_edges.size < 2:
+        raise RecordError("too few edges for a phase error")
+    nearest = np.clip(np.searchsorted(ref_edges, fb_edges), 1, ref_edges.size - 1)
+    earlier = ref_edges[nearest - 1]
+    later = ref_edges[nearest]
+    paired = np.where(fb_edges - earlier < later - fb_edges, earlier, later)
+    raw = fb_edges - paired
+
+    osc_period = ref_period / n0
+    accumulated = np.concatenate(([0.0], np.cumsum(divider_ratios(fb_edges, n0, ref_period) - n0)))
+    corrected = raw - osc_period * (accumulated - accumulated.mean())
+    return fb_edges, raw, corrected
+
+
+def worst_mean_phase_error(fb_edges, corrected, span=1e-6, cycles=16):
+    """Largest magnitude of the cycles-long running mean of the corrected error over the last span."""
+    if corrected.size < cycles:
+        raise RecordError("too few FB edges for the running mean")
+    kernel = np.ones(cycles) / cycles
+    mean = np.convolve(corrected, kernel, mode="valid")
+    ends = fb_edges[cycles - 1:]
+    tail = mean[ends >= ends[-1] - span]
+    return float(tail[np.argmax(np.abs(tail))])
+
+
+# LOCK DECISION
+
+LIMITS = {"count": 1, "vctrl_v": 10e-3, "phase_s": 100e-12}
+
+
+def judge(time, ref, fb, vctrl, vdd, n0, ref_period=10e-9, settle=None):
+    """Figures of the record and the lock decision, as a dict."""
+    threshold = vdd / 2
+    ref_edges = rising_edges(time, ref, threshold)
+    fb_edges = rising_edges(time, fb, threshold)
+    if settle is not None:
+        ref_edges = ref_edges[ref_edges >= settle]
+        fb_edges = fb_edges[fb_edges >= settle]
+    difference = count_difference(ref_edges, fb_edges, ref_period)
+    wander, vctrl_mean = vctrl_wander(time, vctrl, ref_period)
+    figures = {"count_diff": difference, "vctrl_mean_v": vctrl_mean, "vctrl_wander_mv": wander * 1e3}
+    try:
+        edges, raw, corrected = phase_errors(ref_edges, fb_edges, n0, ref_period)
+    except OffFrequency as error:
+        figures["note"] = f"no phase error: {error}"
+        return {"locked": 0, **figures}
+    worst = worst_mean_phase_error(edges, corrected)
+    locked = (abs(difference) <= LIMITS["count"] and wander <= LIMITS["vctrl_v"]
+              and abs(worst) < LIMITS["phase_s"])
+    figures["phase_error_ps"] = worst * 1e12
+    figures["phase_error_raw_ps"] = float(raw[-100:].mean()) * 1e12
+    return {"locked": int(locked), **figures}
+
+
+def format_figures(figures):
+    lines = []
+    for name, value in figures.items():
+        if name == "note":
+            lines.append(f"note: {value}")
+            continue
+        if isinstance(value, float) and not math.isfinite(value):
+            raise RecordError(f"{name} is not finite")
+        lines.append(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    return "\n".join(lines)

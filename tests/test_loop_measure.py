@@ -1,0 +1,188 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.signal import lfilter
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import loop_measure as lm  # noqa: E402
+from mash import mash11  # noqa: E402
+
+VDD = 1.8
+TREF = 10e-9
+N0 = 9.37
+STEP = 10e-12
+
+
+# SYNTHETIC RECORDS
+
+def clock(grid, edges, high_time, rise=100e-12):
+    points_t = []
+    points_v = []
+    for edge in edges:
+        points_t += [edge - rise / 2, edge + rise / 2, edge + high_time - rise / 2, edge + high_time + rise / 2]
+        points_v += [0.0, VDD, VDD, 0.0]
+    return np.interp(grid, points_t, points_v, left=0.0, right=0.0)
+
+
+def record(cycles=1200, osc_scale=1.0, offset=0.0, drift=0.0, ratios=None):
+    """REF, FB and VCTRL of a loop locked at N0, FB late by offset seconds."""
+    osc_period = TREF / N0 * osc_scale
+    if ratios is None:
+        ratios = np.array(mash11(N0, cycles))
+    accumulated = np.concatenate(([0.0], np.cumsum(ratios - N0)))
+    ref_edges = 20e-9 + TREF * np.arange(cycles + 1)
+    start = ref_edges[0] - TREF / N0 * accumulated.mean() + offset
+    fb_edges = start + osc_period * np.concatenate(([0.0], np.cumsum(ratios)))
+    grid = np.arange(0.0, ref_edges[-1] + 5e-9, STEP)
+    ref = clock(grid, ref_edges, TREF / 2)
+    fb = clock(grid, fb_edges[fb_edges < grid[-1] - 3e-9], 4 * TREF / N0)
+
+    # pump kicks on C2 decaying in 34 ns, one a cycle, sized by the MASH error
+    kicks = np.zeros(grid.size)
+    kicks[np.searchsorted(grid, ref_edges[:-1])] = 0.02 * (accumulated[:cycles] - accumulated.mean())
+    ripple = lfilter([1.0], [1.0, -np.exp(-STEP / 34e-9)], kicks)
+    vctrl = 0.85 + ripple + drift * grid
+    return grid, ref, fb, vctrl
+
+
+def judge(grid, ref, fb, vctrl):
+    return lm.judge(grid, ref, fb, vctrl, VDD, N0, TREF)
+
+
+# EDGES
+
+def test_rising_edges_of_a_known_clock():
+    grid = np.arange(0, 40e-9, STEP)
+    square = clock(grid, [2e-9, 12e-9, 22e-9], 3e-9)
+    edges = lm.rising_edges(grid, square, VDD / 2)
+    assert np.allclose(edges, [2e-9, 12e-9, 22e-9], atol=1e-12)
+
+
+def test_rising_edges_need_matching_arrays():
+    with pytest.raises(lm.RecordError):
+        lm.rising_edges(np.arange(5), np.arange(4), 0.5)
+
+
+# LOCK DECISION
+
+@pytest.fixture(scope="module")
+def locked():
+    return record()
+
+
+def test_locked_fractional_record_reads_1(locked):
+    figures = judge(*locked)
+    assert figures["locked"] == 1
+    assert abs(figures["count_diff"]) <= 1
+    assert abs(figures["phase_error_ps"]) < 5
+    assert figures["vctrl_mean_v"] == pytest.approx(0.85, abs=2e-3)
+
+
+def test_frequency_offset_of_0p1_percent_reads_0():
+    figures = judge(*record(osc_scale=1.001))
+    assert figures["locked"] == 0
+
+
+def test_vctrl_drift_of_20mv_per_us_reads_0():
+    figures = judge(*record(drift=20e-3 / 1e-6))
+    assert figures["locked"] == 0
+    assert figures["vctrl_wander_mv"] == pytest.approx(20, rel=0.1)
+
+
+@pytest.mark.parametrize("offset", [200e-12, -200e-12])
+def test_static_phase_error_keeps_its_sign(offset):
+    figures = judge(*record(offset=offset))
+    assert figures["phase_error_ps"] == pytest.approx(offset * 1e12, abs=5)
+    assert figures["locked"] == 0
+
+
+def test_mash_error_is_taken_out_not_added(locked):
+    grid, ref, fb, vctrl = locked
+    ref_edges = lm.rising_edges(grid, ref, VDD / 2)
+    fb_edges = lm.rising_edges(grid, fb, VDD / 2)
+    _, raw, corrected = lm.phase_errors(ref_edges, fb_edges, N0, TREF)
+    assert np.ptp(raw) > 0.5e-9
+    assert np.ptp(corrected) < 2e-12
+
+
+# COUNT WINDOW
+
+def test_count_difference_sees_missing_and_extra_edges():
+    ref_edges = 5e-9 + TREF * np.arange(400)
+    fb_edges = ref_edges + 0.3e-9
+    assert lm.count_difference(ref_edges, fb_edges, TREF) == 0
+    assert lm.count_difference(ref_edges, np.delete(fb_edges, [300]), TREF) == -1
+    assert lm.count_difference(ref_edges, np.delete(fb_edges, [300, 320]), TREF) == -2
+    assert lm.count_difference(ref_edges, np.sort(np.append(fb_edges, 3.0e-6)), TREF) == 1
+
+
+def test_count_window_ends_between_ref_edges():
+    # FB edges within 1 ns either side of REF edges count the same
+    ref_edges = 5e-9 + TREF * np.arange(400)
+    for shift in (-1e-9, 1e-9):
+        assert lm.count_difference(ref_edges, ref_edges + shift, TREF) == 0
+    wander = np.where(np.arange(400) < 250, 0.9e-9, -0.9e-9)
+    assert lm.count_difference(ref_edges, ref_edges + wander, TREF) == 0
+    assert lm.count_difference(ref_edges, ref_edges - wander, TREF) == 0
+
+
+def test_count_needs_enough_cycles():
+    with pytest.raises(lm.RecordError):
+        lm.count_difference(TREF * np.arange(50), TREF * np.arange(50), TREF)
+
+
+# WORST OF A SERIES
+
+@pytest.mark.parametrize("first,second", [(150e-12, -120e-12), (-120e-12, 150e-12),
+                                          (-150e-12, 120e-12), (120e-12, -150e-12)])
+def test_worst_phase_error_in_either_order(first, second):
+    edges = TREF * np.arange(300)
+    errors = np.zeros(300)
+    errors[220:240] = first
+    errors[260:280] = second
+    expected = first if abs(first) > abs(second) else second
+    assert lm.worst_mean_phase_error(edges, errors) == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("slope", [10e-3 / 1e-6, -10e-3 / 1e-6])
+def test_vctrl_wander_in_either_direction(slope):
+    time = np.arange(0, 4e-6, STEP)
+    wander, _ = lm.vctrl_wander(time, 0.85 + slope * time, TREF)
+    assert wander == pytest.approx(10e-3, rel=0.05)
+
+
+# INPUT FILES
+
+def test_wrdata_reads_pairs(tmp_path):
+    path = tmp_path / "loop.dat"
+    path.write_text(" 0 0.1 0 0.2\n 1e-9 0.3 1e-9 0.4\n")
+    time, columns = lm.read_wrdata(path, ["ref", "fb"])
+    assert list(time) == [0, 1e-9]
+    assert list(columns["fb"]) == [0.2, 0.4]
+
+
+def test_wrdata_missing_file_fails(tmp_path):
+    with pytest.raises(lm.RecordError):
+        lm.read_wrdata(tmp_path / "absent.dat", ["ref"])
+
+
+@pytest.mark.parametrize("text", ["", "0 0.1 0\n", "0 abc\n", "0 nan\n", "1 0.1\n0 0.2\n"])
+def test_wrdata_garbled_file_fails(tmp_path, text):
+    path = tmp_path / "loop.dat"
+    path.write_text(text)
+    with pytest.raises(lm.RecordError):
+        lm.read_wrdata(path, ["ref"])
+
+
+def test_short_record_fails():
+    grid, ref, fb, vctrl = record(cycles=120)
+    with pytest.raises(lm.RecordError):
+        judge(grid, ref, fb, vctrl)
+
+
+def test_figures_refuse_nan():
+    with pytest.raises(lm.RecordError):
+        lm.format_figures({"locked": 0, "vctrl_mean_v": float("nan")})

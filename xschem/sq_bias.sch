@@ -1,0 +1,517 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -100 0 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -100 40 0 1 {name=p2 lab=VSS}
+C {ipin.sym} -100 80 0 1 {name=p3 lab=EN}
+C {iopin.sym} -100 120 0 1 {name=p4 lab=IB_CP}
+C {iopin.sym} -100 160 0 1 {name=p5 lab=IB_LDO}
+C {iopin.sym} -100 200 0 1 {name=p6 lab=IB_VCO}
+C {opin.sym} -100 240 0 0 {name=p7 lab=VREF}
+C {opin.sym} -100 280 0 0 {name=p8 lab=VMID}
+T {ENABLE} 240 -120 0 0 0.35 0.35 {}
+T {START-UP} 660 -120 0 0 0.35 0.35 {}
+T {BETA MULTIPLIER} 1080 -120 0 0 0.35 0.35 {}
+T {SINKS} 1500 -120 0 0 0.35 0.35 {}
+T {VREF} 1920 -120 0 0 0.35 0.35 {}
+T {VMID} 2340 -120 0 0 0.35 0.35 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 0 0 0 {name=MP10
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 30 0 1 {name=l1 lab=enb}
+C {lab_pin.sym} 280 0 0 0 {name=l2 lab=EN}
+C {lab_pin.sym} 320 -30 0 1 {name=l3 lab=VDD}
+C {lab_pin.sym} 320 0 0 1 {name=l4 lab=VDD}
+T {local inverter} 360 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 160 0 0 {name=MN10
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 130 0 1 {name=l5 lab=enb}
+C {lab_pin.sym} 280 160 0 0 {name=l6 lab=EN}
+C {lab_pin.sym} 320 190 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 320 160 0 1 {name=l8 lab=VSS}
+T {minimum size} 360 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 300 320 0 0 {name=MP11
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 350 0 1 {name=l9 lab=np}
+C {lab_pin.sym} 280 320 0 0 {name=l10 lab=EN}
+C {lab_pin.sym} 320 290 0 1 {name=l11 lab=VDD}
+C {lab_pin.sym} 320 320 0 1 {name=l12 lab=VDD}
+T {mirror gates to VDD when off} 360 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 480 0 0 {name=MN11
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 450 0 1 {name=l13 lab=nb}
+C {lab_pin.sym} 280 480 0 0 {name=l14 lab=enb}
+C {lab_pin.sym} 320 510 0 1 {name=l15 lab=VSS}
+C {lab_pin.sym} 320 480 0 1 {name=l16 lab=VSS}
+T {sink gates to VSS when off} 360 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 300 640 0 0 {name=MN12
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 320 610 0 1 {name=l17 lab=st}
+C {lab_pin.sym} 280 640 0 0 {name=l18 lab=enb}
+C {lab_pin.sym} 320 670 0 1 {name=l19 lab=VSS}
+C {lab_pin.sym} 320 640 0 1 {name=l20 lab=VSS}
+T {start-up node low when off} 360 630 0 0 0.2 0.2 {}
+C {capa.sym} 300 800 0 0 {name=cw_en_100um
+value=10f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 300 770 0 0 {name=l21 lab=EN}
+C {lab_pin.sym} 300 830 0 0 {name=l22 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 720 0 0 0 {name=MP20
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 30 0 1 {name=l23 lab=st}
+C {lab_pin.sym} 700 0 0 0 {name=l24 lab=enb}
+C {lab_pin.sym} 740 -30 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 740 0 0 1 {name=l26 lab=VDD}
+T {weak pull-up, under 1 uA} 780 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 160 0 0 {name=MN20
+W=4
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 130 0 1 {name=l27 lab=st}
+C {lab_pin.sym} 700 160 0 0 {name=l28 lab=nb}
+C {lab_pin.sym} 740 190 0 1 {name=l29 lab=VSS}
+C {lab_pin.sym} 740 160 0 1 {name=l30 lab=VSS}
+T {pulls st low once nb is up} 780 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 720 320 0 0 {name=MN21
+W=1
+L=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 740 290 0 1 {name=l31 lab=np}
+C {lab_pin.sym} 700 320 0 0 {name=l32 lab=st}
+C {lab_pin.sym} 740 350 0 1 {name=l33 lab=nb}
+C {lab_pin.sym} 740 320 0 1 {name=l34 lab=VSS}
+T {kicks np down from the zero state} 780 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 0 0 0 {name=MP1
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 30 0 1 {name=l35 lab=np}
+C {lab_pin.sym} 1120 0 0 0 {name=l36 lab=np}
+C {lab_pin.sym} 1160 -30 0 1 {name=l37 lab=VDD}
+C {lab_pin.sym} 1160 0 0 1 {name=l38 lab=VDD}
+T {lvt for headroom at 1.71 V} 1200 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 160 0 0 {name=MP2
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 190 0 1 {name=l39 lab=nb}
+C {lab_pin.sym} 1120 160 0 0 {name=l40 lab=np}
+C {lab_pin.sym} 1160 130 0 1 {name=l41 lab=VDD}
+C {lab_pin.sym} 1160 160 0 1 {name=l42 lab=VDD}
+T {1:1 mirror} 1200 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 320 0 0 {name=MN1
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 290 0 1 {name=l43 lab=nb}
+C {lab_pin.sym} 1120 320 0 0 {name=l44 lab=nb}
+C {lab_pin.sym} 1160 350 0 1 {name=l45 lab=VSS}
+C {lab_pin.sym} 1160 320 0 1 {name=l46 lab=VSS}
+T {unit device} 1200 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1140 480 0 0 {name=MN2
+W=32
+L=2
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1160 450 0 1 {name=l47 lab=np}
+C {lab_pin.sym} 1120 480 0 0 {name=l48 lab=nb}
+C {lab_pin.sym} 1160 510 0 1 {name=l49 lab=ns}
+C {lab_pin.sym} 1160 480 0 1 {name=l50 lab=VSS}
+T {K = 4} 1200 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1140 640 0 0 {name=R1
+W=0.35
+L=6.1
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1140 610 0 0 {name=l51 lab=ns}
+C {lab_pin.sym} 1140 670 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 1120 640 0 0 {name=l53 lab=VSS}
+T {sets 10 uA} 1180 630 0 0 0.2 0.2 {}
+C {capa.sym} 1140 800 0 0 {name=cw_nb_60um
+value=6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1140 770 0 0 {name=l54 lab=nb}
+C {lab_pin.sym} 1140 830 0 0 {name=l55 lab=VSS}
+C {capa.sym} 1140 960 0 0 {name=cw_np_60um
+value=6f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1140 930 0 0 {name=l56 lab=np}
+C {lab_pin.sym} 1140 990 0 0 {name=l57 lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 0 0 0 {name=MN3
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 -30 0 1 {name=l58 lab=IB_CP}
+C {lab_pin.sym} 1540 0 0 0 {name=l59 lab=nb}
+C {lab_pin.sym} 1580 30 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 1580 0 0 1 {name=l61 lab=VSS}
+T {copies of MN1} 1620 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=MN4
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 130 0 1 {name=l62 lab=IB_LDO}
+C {lab_pin.sym} 1540 160 0 0 {name=l63 lab=nb}
+C {lab_pin.sym} 1580 190 0 1 {name=l64 lab=VSS}
+C {lab_pin.sym} 1580 160 0 1 {name=l65 lab=VSS}
+T {10 uA} 1620 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MN5
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1580 290 0 1 {name=l66 lab=IB_VCO}
+C {lab_pin.sym} 1540 320 0 0 {name=l67 lab=nb}
+C {lab_pin.sym} 1580 350 0 1 {name=l68 lab=VSS}
+C {lab_pin.sym} 1580 320 0 1 {name=l69 lab=VSS}
+T {10 uA} 1620 310 0 0 0.2 0.2 {}
+C {capa.sym} 1560 480 0 0 {name=cw_ib_cp_200um
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1560 450 0 0 {name=l70 lab=IB_CP}
+C {lab_pin.sym} 1560 510 0 0 {name=l71 lab=VSS}
+C {capa.sym} 1560 640 0 0 {name=cw_ib_ldo_200um
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1560 610 0 0 {name=l72 lab=IB_LDO}
+C {lab_pin.sym} 1560 670 0 0 {name=l73 lab=VSS}
+C {capa.sym} 1560 800 0 0 {name=cw_ib_vco_200um
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1560 770 0 0 {name=l74 lab=IB_VCO}
+C {lab_pin.sym} 1560 830 0 0 {name=l75 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1980 0 0 0 {name=MP3
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 30 0 1 {name=l76 lab=vr0}
+C {lab_pin.sym} 1960 0 0 0 {name=l77 lab=np}
+C {lab_pin.sym} 2000 -30 0 1 {name=l78 lab=VDD}
+C {lab_pin.sym} 2000 0 0 1 {name=l79 lab=VDD}
+T {10 uA into the VREF stack} 2040 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1980 160 0 0 {name=R2
+W=0.35
+L=60
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1980 130 0 0 {name=l80 lab=vr0}
+C {lab_pin.sym} 1980 190 0 0 {name=l81 lab=vr1}
+C {lab_pin.sym} 1960 160 0 0 {name=l82 lab=VSS}
+T {I R against Vgs for a flat VREF} 2020 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 320 0 0 {name=MN6
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 290 0 1 {name=l83 lab=vr1}
+C {lab_pin.sym} 1960 320 0 0 {name=l84 lab=vr1}
+C {lab_pin.sym} 2000 350 0 1 {name=l85 lab=VSS}
+C {lab_pin.sym} 2000 320 0 1 {name=l86 lab=VSS}
+T {CTAT half of VREF} 2040 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 1980 480 0 0 {name=R3
+W=0.35
+L=100
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1980 450 0 0 {name=l87 lab=vr0}
+C {lab_pin.sym} 1980 510 0 0 {name=l88 lab=VREF}
+C {lab_pin.sym} 1960 480 0 0 {name=l89 lab=VSS}
+T {ripple filter, 100 k} 2020 470 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 640 0 0 {name=MN7
+W=50
+L=8
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 610 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 1960 640 0 0 {name=l91 lab=VREF}
+C {lab_pin.sym} 2000 670 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 2000 640 0 1 {name=l93 lab=VSS}
+T {MOS cap, about 3.5 pF} 2040 630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1980 800 0 0 {name=MN8
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2000 770 0 1 {name=l94 lab=VREF}
+C {lab_pin.sym} 1960 800 0 0 {name=l95 lab=enb}
+C {lab_pin.sym} 2000 830 0 1 {name=l96 lab=VSS}
+C {lab_pin.sym} 2000 800 0 1 {name=l97 lab=VSS}
+T {VREF to VSS when off} 2040 790 0 0 0.2 0.2 {}
+C {capa.sym} 1980 960 0 0 {name=cw_vref_200um
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 1980 930 0 0 {name=l98 lab=VREF}
+C {lab_pin.sym} 1980 990 0 0 {name=l99 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 0 0 0 {name=MP4
+W=4
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 30 0 1 {name=l100 lab=vm0}
+C {lab_pin.sym} 2380 0 0 0 {name=l101 lab=enb}
+C {lab_pin.sym} 2420 -30 0 1 {name=l102 lab=VDD}
+C {lab_pin.sym} 2420 0 0 1 {name=l103 lab=VDD}
+T {divider switch} 2460 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 160 0 0 {name=R4
+W=0.35
+L=20
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2400 130 0 0 {name=l104 lab=vm0}
+C {lab_pin.sym} 2400 190 0 0 {name=l105 lab=VMID}
+C {lab_pin.sym} 2380 160 0 0 {name=l106 lab=VSS}
+T {about 10 k source for the HOLD charge} 2440 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 2400 320 0 0 {name=R5
+W=0.35
+L=19
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2400 290 0 0 {name=l107 lab=VMID}
+C {lab_pin.sym} 2400 350 0 0 {name=l108 lab=VSS}
+C {lab_pin.sym} 2380 320 0 0 {name=l109 lab=VSS}
+T {ratio sets 0.86 V at 1.8 V} 2440 310 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2400 480 0 0 {name=MN9
+W=50
+L=8
+nf=10
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2420 450 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 2380 480 0 0 {name=l111 lab=VMID}
+C {lab_pin.sym} 2420 510 0 1 {name=l112 lab=VSS}
+C {lab_pin.sym} 2420 480 0 1 {name=l113 lab=VSS}
+T {MOS cap, ripple filter} 2460 470 0 0 0.2 0.2 {}
+C {capa.sym} 2400 640 0 0 {name=cw_vmid_200um
+value=20f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 2400 610 0 0 {name=l114 lab=VMID}
+C {lab_pin.sym} 2400 670 0 0 {name=l115 lab=VSS}

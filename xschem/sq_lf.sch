@@ -1,0 +1,56 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} -200 -200 0 1 {name=p1 lab=VCTRL}
+C {iopin.sym} -200 -160 0 1 {name=p2 lab=VSS}
+T {ZERO RESISTOR} -20 -300 0 0 0.35 0.35 {}
+C {sky130_fd_pr/res_high_po_1p41.sym} 0 -170 0 0 {name=R1
+L=35.3
+model=res_high_po_1p41
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 0 -200 0 0 {name=l1 lab=VCTRL}
+C {lab_pin.sym} 0 -140 0 0 {name=l2 lab=zero}
+C {lab_pin.sym} -20 -170 0 0 {name=l3 lab=VSS}
+T {8.4 kOhm, 230 Ohm/um plus 280 Ohm of ends} 30 -190 0 0 0.2 0.2 {}
+T {INTEGRATING CAPACITOR C1} 200 -300 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -170 0 0 {name=C1a model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 220 -200 0 0 {name=l10 lab=zero}
+C {lab_pin.sym} 220 -140 0 0 {name=l11 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 300 -170 0 0 {name=C1b model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 300 -200 0 0 {name=l12 lab=zero}
+C {lab_pin.sym} 300 -140 0 0 {name=l13 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 380 -170 0 0 {name=C1c model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 380 -200 0 0 {name=l14 lab=zero}
+C {lab_pin.sym} 380 -140 0 0 {name=l15 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 460 -170 0 0 {name=C1d model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 460 -200 0 0 {name=l16 lab=zero}
+C {lab_pin.sym} 460 -140 0 0 {name=l17 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 540 -170 0 0 {name=C1e model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 540 -200 0 0 {name=l18 lab=zero}
+C {lab_pin.sym} 540 -140 0 0 {name=l19 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 -170 0 0 {name=C1f model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 620 -200 0 0 {name=l20 lab=zero}
+C {lab_pin.sym} 620 -140 0 0 {name=l21 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 -170 0 0 {name=C1g model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 700 -200 0 0 {name=l22 lab=zero}
+C {lab_pin.sym} 700 -140 0 0 {name=l23 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 -170 0 0 {name=C1h model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
+C {lab_pin.sym} 780 -200 0 0 {name=l24 lab=zero}
+C {lab_pin.sym} 780 -140 0 0 {name=l25 lab=VSS}
+T {8 x 7.24 pF = 57.9 pF, 60 um units} 220 -110 0 0 0.2 0.2 {}
+T {RIPPLE CAPACITOR C2} 900 -300 0 0 0.35 0.35 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 920 -170 0 0 {name=C2 model=cap_mim_m3_1 W=46 L=46 MF=1 spiceprefix=X}
+C {lab_pin.sym} 920 -200 0 0 {name=l40 lab=VCTRL}
+C {lab_pin.sym} 920 -140 0 0 {name=l41 lab=VSS}
+T {4.26 pF, pole near 4.7 MHz} 950 -190 0 0 0.2 0.2 {}
+T {WIRES} 1100 -300 0 0 0.35 0.35 {}
+C {capa.sym} 1120 -170 0 0 {name=cw_vctrl_60um value=6f}
+C {lab_pin.sym} 1120 -200 0 0 {name=l42 lab=VCTRL}
+C {lab_pin.sym} 1120 -140 0 0 {name=l43 lab=VSS}
+C {capa.sym} 1220 -170 0 0 {name=cw_zero_120um value=12f}
+C {lab_pin.sym} 1220 -200 0 0 {name=l44 lab=zero}
+C {lab_pin.sym} 1220 -140 0 0 {name=l45 lab=VSS}
