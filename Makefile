@@ -1,10 +1,10 @@
-CELLS := sq_bias sq_ldo sq_vco sq_ckbuf sq_qdiv sq_div23 sq_pfd sq_cp sq_lf
+CELLS := sq_bias sq_ldo sq_vco sq_ckbuf sq_qdiv sq_div23 sq_pret sq_pfd sq_cp sq_lf
 CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all setup netlist headers loop test clean
-all: netlist headers build/sc_hd.spice
+all: netlist headers build/sc_hd.spice build/cosim/sq_loop_cosim.vvp
 
 # PYTHON PACKAGES
 PY_PACKAGES := numpy scipy control cocotb pytest matplotlib

@@ -10,22 +10,23 @@ from pathlib import Path
 import numpy as np
 
 import loop_measure
+from mash import mash11
 
 ROOT = Path(__file__).resolve().parents[1]
 N0 = 9.37
 REF_PERIOD = 10e-9
-PHASE_ERROR = 1e-9            # REF ahead of FB at the first edge
-PRE_RUN = 60e-9
-STOP = 8e-6
-SETTLE = 2e-6                 # edges before this are not judged
+PHASE_ERROR = 1e-9            # REF ahead of FB at the first compared edge
+PRE_RUN = 30e-9
+STOP = 3.2e-6
+SETTLE = 1.2e-6               # edges before this are not judged
 
 # LOCK POINT PRESETS
 # Band code, VCTRL and VREG that put the oscillator at N0 x 100 MHz, from the
 # tuning bench at each corner (benches/dev/vco_tune.py).
 PRESETS = {
-    "tt_27C_1v80": {"band": 0, "vctrl": 0.85, "vreg": 1.3},
-    "ss_125C_1v71": {"band": 0, "vctrl": 0.85, "vreg": 1.3},
-    "ff_n40C_1v89": {"band": 0, "vctrl": 0.85, "vreg": 1.3},
+    "tt_27C_1v80": {"band": 16, "vctrl": 0.75, "vreg": 1.38},
+    "ss_125C_1v71": {"band": 36, "vctrl": 0.85, "vreg": 1.28},
+    "ff_n40C_1v89": {"band": 36, "vctrl": 0.85, "vreg": 1.28},
 }
 
 
@@ -43,7 +44,7 @@ def pdk_path(*parts):
 
 # DECK
 
-def deck(env, stop, ref_delay, step="5p"):
+def deck(env, stop, ref_delay, pfd_on, step="5p"):
     corner = env["SIGNOFF_CORNER"]
     preset = PRESETS[corner]
     vdd = float(env["SIGNOFF_VDD"])
@@ -64,12 +65,19 @@ Rref ref_src ref_pad 50
 Xref1 ref_pad 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
 Xref2 ref_n 0 0 vdd vdd REF sky130_fd_sc_hd__inv_4
 
+* DETECTOR ENABLE
+* The divider starts from an arbitrary state, so the detector is held off
+* until its first FB edge has passed and compares from the second one on.
+Vpfd pfd_src 0 PWL(0 0 {pfd_on:.4e} 0 {pfd_on + 100e-12:.4e} {vdd})
+Xpfd pfd_src 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_2
+
 * MASH 1-1 ON CLK_FB
 {cosim_lines()}
 
 * CORE
-* Enables, HOLD, the quadrature reset and the band code are tied to the rails.
-Xcore vdd 0 REF vdd vdd vdd 0 vdd {band} P2 P1 P0
+* Bias and regulator enables, HOLD, the quadrature reset and the band code
+* are tied to the rails.
+Xcore vdd 0 REF vdd vdd pfd_en 0 vdd {band} P2 P1 P0
 + FB I Q IB QB VCTRL VREG sq_core
 
 * SERIALIZER LOAD, 60 fF of gate and 30 fF of wire a phase
@@ -83,10 +91,15 @@ Clqb QB 0 90f
 .control
 set num_threads=1
 option method=trap
+* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the
+* points of this run. The bridges carry only the modulator's word, so the usual
+* 7 is kept.
+option xtrtol=7
+option abstol=1e-10 vntol=1e-5
 save v(REF) v(FB) v(VCTRL)
-* The maximum step keeps 50 points an oscillator cycle, and stops the dac_bridge
-* edges from forcing a step too small.
-tran {step} {stop:.4e} 0 20p
+* The maximum step stops the dac_bridge edges from forcing a step too small.
+tran {step} {stop:.4e} 0 40p
+rusage totiter trantime tranpoints traniter
 set numdgt=12
 wrdata loop.dat v(REF) v(FB) v(VCTRL)
 quit
@@ -128,12 +141,24 @@ def ngspice(folder, name, text):
     return elapsed
 
 
-def first_fb_edge(folder, vdd):
+def transient_cost(folder, name):
+    """Seconds and time points of the transient analysis, from ngspice's own count."""
+    figures = {}
+    for line in Path(folder, name + ".log").read_text().splitlines():
+        for key, label in (("seconds", "Transient analysis time"), ("points", "Transient timepoints")):
+            if line.strip().startswith(label + " ="):
+                figures[key] = float(line.split("=")[1])
+    if len(figures) != 2:
+        raise SystemExit(f"loop: no transient time in {folder}/{name}.log")
+    return figures["seconds"], figures["points"]
+
+
+def first_fb_edges(folder, vdd):
     time_axis, columns = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])
     edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
-    if edges.size == 0:
-        raise SystemExit("loop: no FB edge in the pre-run")
-    return edges[0], time_axis.size
+    if edges.size < 2:
+        raise SystemExit("loop: fewer than two FB edges in the pre-run")
+    return edges[0], edges[1]
 
 
 def main(argv=None):
@@ -145,25 +170,39 @@ def main(argv=None):
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
 
-    # find the first FB edge, then start REF about 1 ns ahead of it
-    pre_seconds = ngspice(folder, "prerun", deck(env, PRE_RUN, 2e-9))
-    fb_edge, pre_points = first_fb_edge(folder, vdd)
+    # find the first two FB edges, then start REF about 1 ns ahead of the second
+    ngspice(folder, "prerun", deck(env, PRE_RUN, 2e-9, PRE_RUN))
+    first, second = first_fb_edges(folder, vdd)
     inverter_delay = 60e-12
-    ref_delay = max(fb_edge - PHASE_ERROR - inverter_delay, 0.0)
+    ref_delay = second - PHASE_ERROR - inverter_delay
+    pfd_on = (first + second) / 2
 
     if args.timing:
-        seconds = ngspice(folder, "timing", deck(env, 100e-9, ref_delay))
-        points = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])[0].size
+        wall = ngspice(folder, "timing", deck(env, 100e-9, ref_delay, pfd_on))
+        seconds, points = transient_cost(folder, "timing")
         print(f"timing_s_per_step = {seconds / points:.4g}")
-        print(f"timing_points = {points}")
-        print(f"timing_predicted_min = {seconds / 100e-9 * args.stop / 60:.4g}")
+        print(f"timing_points_per_ns = {points / 100:.4g}")
+        print(f"timing_setup_s = {wall - seconds:.4g}")
+        print(f"timing_predicted_min = {(wall - seconds + seconds * args.stop / 100e-9) / 60:.4g}")
         return 0
 
-    seconds = ngspice(folder, "loop", deck(env, args.stop, ref_delay))
+    seconds = ngspice(folder, "loop", deck(env, args.stop, ref_delay, pfd_on))
     time_axis, columns = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])
     figures = loop_measure.judge(time_axis, columns["ref"], columns["fb"], columns["vctrl"],
                                  vdd, N0, REF_PERIOD, settle=SETTLE)
-    figures["first_fb_edge_ns"] = float(fb_edge * 1e9)
+    ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
+    fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    figures["initial_phase_error_ps"] = float(fb_edges[1] - ref_edges[0]) * 1e12
+
+    # divider ratios against the modulator, a check on the co-simulation
+    judged = fb_edges[fb_edges >= SETTLE]
+    try:
+        ratios = loop_measure.divider_ratios(judged, N0, REF_PERIOD)
+        expected = mash11(N0, fb_edges.size + 8)
+        figures["mash_errors"] = loop_measure.sequence_errors(
+            ratios, expected, max_shift=fb_edges.size - judged.size + 8)
+    except loop_measure.OffFrequency as error:
+        figures["note"] = f"{figures.get('note', '')} no modulator check: {error}".strip()
     figures["s_per_us"] = seconds / (args.stop * 1e6)
     print(loop_measure.format_figures(figures))
     plot(time_axis, columns, vdd, Path(folder, "lock.png"))
@@ -177,7 +216,10 @@ def plot(time_axis, columns, vdd, path):
 
     ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
     fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
-    edges, raw, corrected = loop_measure.phase_errors(ref_edges, fb_edges, N0, REF_PERIOD)
+    try:
+        edges, raw, corrected = loop_measure.phase_errors(ref_edges, fb_edges, N0, REF_PERIOD)
+    except loop_measure.OffFrequency:
+        edges, raw, corrected = fb_edges, np.full(fb_edges.size, np.nan), None
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, dpi=80)
     grid, mean = loop_measure.running_mean(time_axis, columns["vctrl"], 16 * REF_PERIOD, REF_PERIOD / 50)
     top.plot(time_axis * 1e6, columns["vctrl"], lw=0.3, color="0.6", label="VCTRL")
@@ -185,7 +227,8 @@ def plot(time_axis, columns, vdd, path):
     top.set_ylabel("V")
     top.legend(fontsize=7)
     bottom.plot(edges * 1e6, raw * 1e9, ".", ms=1, color="0.6", label="FB - REF")
-    bottom.plot(edges * 1e6, corrected * 1e9, lw=0.8, label="less MASH error")
+    if corrected is not None:
+        bottom.plot(edges * 1e6, corrected * 1e9, lw=0.8, label="less MASH error")
     bottom.set_ylabel("ns")
     bottom.set_xlabel("us")
     bottom.legend(fontsize=7)

@@ -101,6 +101,20 @@ def divider_ratios(fb_edges, n0, ref_period):
     return whole.astype(int)
 
 
+def sequence_errors(ratios, expected, max_shift=8):
+    """Fewest mismatches of the measured ratios against the expected sequence, over start offsets.
+
+    The measured record starts some FB cycles after the modulator's reset, so the expected
+    sequence is tried from each of its first max_shift entries.
+    """
+    ratios = np.asarray(ratios)
+    expected = np.asarray(expected)
+    if ratios.size == 0 or expected.size < ratios.size + max_shift:
+        raise RecordError("the expected sequence is shorter than the record")
+    return int(min(np.count_nonzero(ratios != expected[shift:shift + ratios.size])
+                   for shift in range(max_shift + 1)))
+
+
 def phase_errors(ref_edges, fb_edges, n0, ref_period):
     """Time of each FB edge from its nearest REF edge, raw and less the MASH's accumulated error.
 
@@ -145,10 +159,10 @@ def judge(time, ref, fb, vctrl, vdd, n0, ref_period=10e-9, settle=None):
     threshold = vdd / 2
     ref_edges = rising_edges(time, ref, threshold)
     fb_edges = rising_edges(time, fb, threshold)
+    difference = count_difference(ref_edges, fb_edges, ref_period)
     if settle is not None:
         ref_edges = ref_edges[ref_edges >= settle]
         fb_edges = fb_edges[fb_edges >= settle]
-    difference = count_difference(ref_edges, fb_edges, ref_period)
     wander, vctrl_mean = vctrl_wander(time, vctrl, ref_period)
     figures = {"count_diff": difference, "vctrl_mean_v": vctrl_mean, "vctrl_wander_mv": wander * 1e3}
     try:

@@ -134,6 +134,30 @@ def test_count_needs_enough_cycles():
         lm.count_difference(TREF * np.arange(50), TREF * np.arange(50), TREF)
 
 
+# DIVIDER SEQUENCE
+
+def test_sequence_errors_find_the_offset_and_count_misses():
+    expected = np.array(mash11(N0, 400))
+    measured = expected[3:303].copy()
+    assert lm.sequence_errors(measured, expected) == 0
+    measured[100] += 1
+    measured[200] -= 1
+    assert lm.sequence_errors(measured, expected) == 2
+    assert lm.sequence_errors(np.array(mash11(10.123, 300)), expected) > 100
+
+
+def test_sequence_errors_need_a_long_enough_model():
+    with pytest.raises(lm.RecordError):
+        lm.sequence_errors(np.full(300, 9), np.full(305, 9))
+
+
+def test_recorded_ratios_follow_the_mash(locked):
+    grid, ref, fb, vctrl = locked
+    fb_edges = lm.rising_edges(grid, fb, VDD / 2)
+    ratios = lm.divider_ratios(fb_edges, N0, TREF)
+    assert lm.sequence_errors(ratios, np.array(mash11(N0, ratios.size + 8))) == 0
+
+
 # WORST OF A SERIES
 
 @pytest.mark.parametrize("first,second", [(150e-12, -120e-12), (-120e-12, 150e-12),

@@ -60,7 +60,6 @@ C {lab_pin.sym} 420 -530 0 1 {name=l17 lab=A}
 C {lab_pin.sym} 380 -500 0 0 {name=l18 lab=NI}
 C {lab_pin.sym} 420 -470 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -500 0 1 {name=l20 lab=VSS}
-T {} 445 -520 0 0 0.2 0.2 {}
 T {COMPLEMENT SPLIT} 0 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1
 W=8
@@ -97,7 +96,6 @@ C {lab_pin.sym} 20 -30 0 1 {name=l25 lab=P1}
 C {lab_pin.sym} -20 0 0 0 {name=l26 lab=A}
 C {lab_pin.sym} 20 30 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 0 0 1 {name=l28 lab=VSS}
-T {} 45 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -150 0 0 {name=MPT
 W=6
 L=0.15
@@ -133,7 +131,6 @@ C {lab_pin.sym} 320 -30 0 1 {name=l33 lab=N1}
 C {lab_pin.sym} 280 0 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 320 30 0 1 {name=l35 lab=A}
 C {lab_pin.sym} 320 0 0 1 {name=l36 lab=VSS}
-T {} 345 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MPX1
 W=1.8
 L=0.15
@@ -169,7 +166,6 @@ C {lab_pin.sym} 620 -30 0 1 {name=l41 lab=N1}
 C {lab_pin.sym} 580 0 0 0 {name=l42 lab=P1}
 C {lab_pin.sym} 620 30 0 1 {name=l43 lab=VSS}
 C {lab_pin.sym} 620 0 0 1 {name=l44 lab=VSS}
-T {} 645 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MPX2
 W=1.8
 L=0.15
@@ -187,7 +183,6 @@ C {lab_pin.sym} 920 -180 0 1 {name=l45 lab=VDD}
 C {lab_pin.sym} 880 -150 0 0 {name=l46 lab=N1}
 C {lab_pin.sym} 920 -120 0 1 {name=l47 lab=P1}
 C {lab_pin.sym} 920 -150 0 1 {name=l48 lab=VDD}
-T {} 945 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNX2
 W=0.6
 L=0.15
@@ -205,7 +200,6 @@ C {lab_pin.sym} 920 -30 0 1 {name=l49 lab=P1}
 C {lab_pin.sym} 880 0 0 0 {name=l50 lab=N1}
 C {lab_pin.sym} 920 30 0 1 {name=l51 lab=VSS}
 C {lab_pin.sym} 920 0 0 1 {name=l52 lab=VSS}
-T {} 945 -20 0 0 0.2 0.2 {}
 T {CLOCK DRIVERS} 0 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MPD1
 W=12
@@ -260,7 +254,6 @@ C {lab_pin.sym} 320 220 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 280 250 0 0 {name=l62 lab=P1}
 C {lab_pin.sym} 320 280 0 1 {name=l63 lab=CKB}
 C {lab_pin.sym} 320 250 0 1 {name=l64 lab=VDD}
-T {} 345 230 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 400 0 0 {name=MND2
 W=4
 L=0.15
@@ -278,7 +271,6 @@ C {lab_pin.sym} 320 370 0 1 {name=l65 lab=CKB}
 C {lab_pin.sym} 280 400 0 0 {name=l66 lab=P1}
 C {lab_pin.sym} 320 430 0 1 {name=l67 lab=VSS}
 C {lab_pin.sym} 320 400 0 1 {name=l68 lab=VSS}
-T {} 345 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 250 0 0 {name=MPF1
 W=3
 L=0.15
@@ -314,7 +306,6 @@ C {lab_pin.sym} 620 370 0 1 {name=l73 lab=F1}
 C {lab_pin.sym} 580 400 0 0 {name=l74 lab=A}
 C {lab_pin.sym} 620 430 0 1 {name=l75 lab=VSS}
 C {lab_pin.sym} 620 400 0 1 {name=l76 lab=VSS}
-T {} 645 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 250 0 0 {name=MPF2
 W=6
 L=0.15
@@ -350,7 +341,6 @@ C {lab_pin.sym} 920 370 0 1 {name=l81 lab=CKFB}
 C {lab_pin.sym} 880 400 0 0 {name=l82 lab=F1}
 C {lab_pin.sym} 920 430 0 1 {name=l83 lab=VSS}
 C {lab_pin.sym} 920 400 0 1 {name=l84 lab=VSS}
-T {} 945 380 0 0 0.2 0.2 {}
 C {capa.sym} 0 600 0 0 {name=cw_ck_50um value=5f
 footprint=1206
 device="ceramic capacitor"}

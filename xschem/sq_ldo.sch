@@ -155,9 +155,9 @@ C {lab_pin.sym} 740 350 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 740 320 0 1 {name=l30 lab=VSS}
 T {10 uA} 780 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 480 0 0 {name=MN2
-W=8
+W=1
 L=2
-nf=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -172,11 +172,11 @@ C {lab_pin.sym} 740 450 0 1 {name=l31 lab=gp}
 C {lab_pin.sym} 700 480 0 0 {name=l32 lab=nb}
 C {lab_pin.sym} 740 510 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 740 480 0 1 {name=l34 lab=VSS}
-T {fixed 20 uA into the gate diode} 780 470 0 0 0.2 0.2 {}
+T {2.5 uA floor, pass down to 0.15 mA for a light ring} 780 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 640 0 0 {name=MN3
-W=8
+W=16
 L=2
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -191,7 +191,7 @@ C {lab_pin.sym} 740 610 0 1 {name=l35 lab=tail}
 C {lab_pin.sym} 700 640 0 0 {name=l36 lab=nb}
 C {lab_pin.sym} 740 670 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 740 640 0 1 {name=l38 lab=VSS}
-T {20 uA tail} 780 630 0 0 0.2 0.2 {}
+T {40 uA tail} 780 630 0 0 0.2 0.2 {}
 C {capa.sym} 720 800 0 0 {name=cw_ib_200um
 value=20f
 footprint=1206
@@ -268,9 +268,9 @@ C {lab_pin.sym} 1580 -30 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 1580 0 0 1 {name=l56 lab=VDD}
 T {gate diode, 1:60 to the pass} 1620 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 160 0 0 {name=MP4a
-W=600
+W=800
 L=1.2
-nf=60
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -285,11 +285,11 @@ C {lab_pin.sym} 1580 190 0 1 {name=l57 lab=VREG}
 C {lab_pin.sym} 1540 160 0 0 {name=l58 lab=gp}
 C {lab_pin.sym} 1580 130 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 1580 160 0 1 {name=l60 lab=VDD}
-T {pass, 4 x 60 fingers, L 1.2 for ro} 1620 150 0 0 0.2 0.2 {}
+T {pass, 3 x 80 fingers of 10 um, L 1.2 for ro} 1620 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 320 0 0 {name=MP4b
-W=600
+W=800
 L=1.2
-nf=60
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -306,9 +306,9 @@ C {lab_pin.sym} 1580 290 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 1580 320 0 1 {name=l64 lab=VDD}
 T {pass} 1620 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 480 0 0 {name=MP4c
-W=600
+W=800
 L=1.2
-nf=60
+nf=80
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -324,25 +324,6 @@ C {lab_pin.sym} 1540 480 0 0 {name=l66 lab=gp}
 C {lab_pin.sym} 1580 450 0 1 {name=l67 lab=VDD}
 C {lab_pin.sym} 1580 480 0 1 {name=l68 lab=VDD}
 T {pass} 1620 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 640 0 0 {name=MP4d
-W=600
-L=1.2
-nf=60
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 670 0 1 {name=l69 lab=VREG}
-C {lab_pin.sym} 1540 640 0 0 {name=l70 lab=gp}
-C {lab_pin.sym} 1580 610 0 1 {name=l71 lab=VDD}
-C {lab_pin.sym} 1580 640 0 1 {name=l72 lab=VDD}
-T {pass} 1620 630 0 0 0.2 0.2 {}
 C {capa.sym} 1560 800 0 0 {name=cw_vreg_200um
 value=20f
 footprint=1206
@@ -350,9 +331,9 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1560 770 0 0 {name=l73 lab=VREG}
 C {lab_pin.sym} 1560 830 0 0 {name=l74 lab=VSS}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 960 0 0 {name=MP5
-W=240
+W=720
 L=6
-nf=40
+nf=120
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -367,49 +348,11 @@ C {lab_pin.sym} 1580 990 0 1 {name=l75 lab=VDD}
 C {lab_pin.sym} 1540 960 0 0 {name=l76 lab=gp}
 C {lab_pin.sym} 1580 930 0 1 {name=l77 lab=VDD}
 C {lab_pin.sym} 1580 960 0 1 {name=l78 lab=VDD}
-T {MOS cap, holds the gate to VDD at 10 MHz} 1620 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1120 0 0 {name=MP6
-W=240
-L=6
-nf=40
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 1150 0 1 {name=l79 lab=VDD}
-C {lab_pin.sym} 1540 1120 0 0 {name=l80 lab=gp}
-C {lab_pin.sym} 1580 1090 0 1 {name=l81 lab=VDD}
-C {lab_pin.sym} 1580 1120 0 1 {name=l82 lab=VDD}
-T {12 pF} 1620 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1560 1280 0 0 {name=MP7
-W=240
-L=6
-nf=40
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1580 1310 0 1 {name=l83 lab=VDD}
-C {lab_pin.sym} 1540 1280 0 0 {name=l84 lab=gp}
-C {lab_pin.sym} 1580 1250 0 1 {name=l85 lab=VDD}
-C {lab_pin.sym} 1580 1280 0 1 {name=l86 lab=VDD}
-T {12 pF} 1620 1270 0 0 0.2 0.2 {}
+T {MOS cap, 36 pF, holds the gate to VDD at 10 MHz} 1620 950 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 0 0 0 {name=MN20
-W=720
-L=6
-nf=120
+W=1000
+L=17.3
+nf=100
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -424,11 +367,11 @@ C {lab_pin.sym} 2000 -30 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1960 0 0 0 {name=l88 lab=VREG}
 C {lab_pin.sym} 2000 30 0 1 {name=l89 lab=VSS}
 C {lab_pin.sym} 2000 0 0 1 {name=l90 lab=VSS}
-T {MOS cap, 36 pF each} 2040 -10 0 0 0.2 0.2 {}
+T {MOS cap, 144 pF each, 430 pF on VREG} 2040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 160 0 0 {name=MN21
-W=720
-L=6
-nf=120
+W=1000
+L=17.3
+nf=100
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -443,11 +386,10 @@ C {lab_pin.sym} 2000 130 0 1 {name=l91 lab=VSS}
 C {lab_pin.sym} 1960 160 0 0 {name=l92 lab=VREG}
 C {lab_pin.sym} 2000 190 0 1 {name=l93 lab=VSS}
 C {lab_pin.sym} 2000 160 0 1 {name=l94 lab=VSS}
-T {36 pF} 2040 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1980 320 0 0 {name=MN22
-W=720
-L=6
-nf=120
+W=1000
+L=17.3
+nf=100
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -462,175 +404,3 @@ C {lab_pin.sym} 2000 290 0 1 {name=l95 lab=VSS}
 C {lab_pin.sym} 1960 320 0 0 {name=l96 lab=VREG}
 C {lab_pin.sym} 2000 350 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 2000 320 0 1 {name=l98 lab=VSS}
-T {36 pF} 2040 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 480 0 0 {name=MN23
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 450 0 1 {name=l99 lab=VSS}
-C {lab_pin.sym} 1960 480 0 0 {name=l100 lab=VREG}
-C {lab_pin.sym} 2000 510 0 1 {name=l101 lab=VSS}
-C {lab_pin.sym} 2000 480 0 1 {name=l102 lab=VSS}
-T {36 pF} 2040 470 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 640 0 0 {name=MN24
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 610 0 1 {name=l103 lab=VSS}
-C {lab_pin.sym} 1960 640 0 0 {name=l104 lab=VREG}
-C {lab_pin.sym} 2000 670 0 1 {name=l105 lab=VSS}
-C {lab_pin.sym} 2000 640 0 1 {name=l106 lab=VSS}
-T {36 pF} 2040 630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 800 0 0 {name=MN25
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 770 0 1 {name=l107 lab=VSS}
-C {lab_pin.sym} 1960 800 0 0 {name=l108 lab=VREG}
-C {lab_pin.sym} 2000 830 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 2000 800 0 1 {name=l110 lab=VSS}
-T {36 pF} 2040 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 960 0 0 {name=MN26
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 930 0 1 {name=l111 lab=VSS}
-C {lab_pin.sym} 1960 960 0 0 {name=l112 lab=VREG}
-C {lab_pin.sym} 2000 990 0 1 {name=l113 lab=VSS}
-C {lab_pin.sym} 2000 960 0 1 {name=l114 lab=VSS}
-T {36 pF} 2040 950 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1120 0 0 {name=MN27
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 1090 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 1960 1120 0 0 {name=l116 lab=VREG}
-C {lab_pin.sym} 2000 1150 0 1 {name=l117 lab=VSS}
-C {lab_pin.sym} 2000 1120 0 1 {name=l118 lab=VSS}
-T {36 pF} 2040 1110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1280 0 0 {name=MN28
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 1250 0 1 {name=l119 lab=VSS}
-C {lab_pin.sym} 1960 1280 0 0 {name=l120 lab=VREG}
-C {lab_pin.sym} 2000 1310 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 2000 1280 0 1 {name=l122 lab=VSS}
-T {36 pF} 2040 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1440 0 0 {name=MN29
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 1410 0 1 {name=l123 lab=VSS}
-C {lab_pin.sym} 1960 1440 0 0 {name=l124 lab=VREG}
-C {lab_pin.sym} 2000 1470 0 1 {name=l125 lab=VSS}
-C {lab_pin.sym} 2000 1440 0 1 {name=l126 lab=VSS}
-T {36 pF} 2040 1430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1600 0 0 {name=MN30
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 1570 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 1960 1600 0 0 {name=l128 lab=VREG}
-C {lab_pin.sym} 2000 1630 0 1 {name=l129 lab=VSS}
-C {lab_pin.sym} 2000 1600 0 1 {name=l130 lab=VSS}
-T {36 pF} 2040 1590 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 1760 0 0 {name=MN31
-W=720
-L=6
-nf=120
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 2000 1730 0 1 {name=l131 lab=VSS}
-C {lab_pin.sym} 1960 1760 0 0 {name=l132 lab=VREG}
-C {lab_pin.sym} 2000 1790 0 1 {name=l133 lab=VSS}
-C {lab_pin.sym} 2000 1760 0 1 {name=l134 lab=VSS}
-T {36 pF} 2040 1750 0 0 0.2 0.2 {}

@@ -35,9 +35,9 @@ C {lab_pin.sym} 20 -570 0 1 {name=l14 lab=IB}
 C {lab_pin.sym} 20 -600 0 1 {name=l15 lab=VREG}
 T {10 uA diode, long L} 45 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -600 0 0 {name=MPF
-W=16
+W=32
 L=1
-nf=4
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,7 +51,7 @@ C {lab_pin.sym} 270 -630 0 1 {name=l16 lab=VREG}
 C {lab_pin.sym} 230 -600 0 0 {name=l17 lab=IB}
 C {lab_pin.sym} 270 -570 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 270 -600 0 1 {name=l19 lab=VREG}
-T {fixed part, 8x IB} 295 -620 0 0 0.2 0.2 {}
+T {fixed part, 16x IB, sets the fastest band} 295 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MNC
 W=8
 L=1
@@ -114,9 +114,9 @@ C {lab_pin.sym} 520 -430 0 1 {name=l31 lab=VREG}
 C {lab_pin.sym} 480 -400 0 0 {name=l32 lab=VBPC}
 C {lab_pin.sym} 520 -370 0 1 {name=l33 lab=VBN}
 C {lab_pin.sym} 520 -400 0 1 {name=l34 lab=VREG}
-T {6x gain sets tuning range} 545 -420 0 0 0.2 0.2 {}
+T {6x gain sets the tuning range} 545 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MND
-W=2
+W=8
 L=0.3
 nf=1
 mult=1
@@ -132,11 +132,11 @@ C {lab_pin.sym} 520 -630 0 1 {name=l35 lab=VBN}
 C {lab_pin.sym} 480 -600 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 520 -570 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 520 -600 0 1 {name=l38 lab=VSS}
-T {1:18 to the starvers} 545 -620 0 0 0.2 0.2 {}
+T {1:4.5 to the starvers, well starved} 545 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -600 0 0 {name=MND5
-W=7.3
+W=20.4
 L=0.3
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -150,7 +150,7 @@ C {lab_pin.sym} 770 -630 0 1 {name=l39 lab=VBN}
 C {lab_pin.sym} 730 -600 0 0 {name=l40 lab=VBN}
 C {lab_pin.sym} 770 -570 0 1 {name=l41 lab=X5}
 C {lab_pin.sym} 770 -600 0 1 {name=l42 lab=VSS}
-T {B5 widens the diode 4.6x} 795 -620 0 0 0.2 0.2 {}
+T {B5 widens the diode 3.5x} 795 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=MS5
 W=4
 L=0.15
@@ -170,7 +170,7 @@ C {lab_pin.sym} 770 -370 0 1 {name=l45 lab=VSS}
 C {lab_pin.sym} 770 -400 0 1 {name=l46 lab=VSS}
 T {switch} 795 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=MNM
-W=2
+W=8
 L=0.3
 nf=1
 mult=1
@@ -188,7 +188,7 @@ C {lab_pin.sym} 1020 -370 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1020 -400 0 1 {name=l50 lab=VSS}
 T {same current into the PMOS diode} 1045 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=MPD
-W=4
+W=16
 L=0.35
 nf=1
 mult=1
@@ -204,27 +204,35 @@ C {lab_pin.sym} 1020 -630 0 1 {name=l51 lab=VREG}
 C {lab_pin.sym} 980 -600 0 0 {name=l52 lab=VBP}
 C {lab_pin.sym} 1020 -570 0 1 {name=l53 lab=VBP}
 C {lab_pin.sym} 1020 -600 0 1 {name=l54 lab=VREG}
-T {1:18 to the starvers} 1045 -620 0 0 0.2 0.2 {}
+T {1:4.5 to the starvers, well starved} 1045 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -250 0 0 {name=CDN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1000 -280 0 1 {name=l55 lab=VBN}
+C {lab_pin.sym} 1000 -220 0 1 {name=l56 lab=VSS}
+T {0.8 pF, holds VBN against starver Cgd} 1025 -270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 -250 0 0 {name=CDP model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1200 -280 0 1 {name=l57 lab=VREG}
+C {lab_pin.sym} 1200 -220 0 1 {name=l58 lab=VBP}
+T {0.8 pF, same for VBP} 1225 -270 0 0 0.2 0.2 {}
 C {capa.sym} 1250 -600 0 0 {name=cw_vbn_60um value=6f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1250 -630 0 1 {name=l55 lab=VBN}
-C {lab_pin.sym} 1250 -570 0 1 {name=l56 lab=VSS}
+C {lab_pin.sym} 1250 -630 0 1 {name=l59 lab=VBN}
+C {lab_pin.sym} 1250 -570 0 1 {name=l60 lab=VSS}
 C {capa.sym} 1350 -600 0 0 {name=cw_vbp_60um value=6f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1350 -630 0 1 {name=l57 lab=VBP}
-C {lab_pin.sym} 1350 -570 0 1 {name=l58 lab=VSS}
+C {lab_pin.sym} 1350 -630 0 1 {name=l61 lab=VBP}
+C {lab_pin.sym} 1350 -570 0 1 {name=l62 lab=VSS}
 C {capa.sym} 1450 -600 0 0 {name=cw_vctrl_50um value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1450 -630 0 1 {name=l59 lab=VCTRL}
-C {lab_pin.sym} 1450 -570 0 1 {name=l60 lab=VSS}
+C {lab_pin.sym} 1450 -630 0 1 {name=l63 lab=VCTRL}
+C {lab_pin.sym} 1450 -570 0 1 {name=l64 lab=VSS}
 C {capa.sym} 1550 -600 0 0 {name=cw_ib_50um value=5f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 1550 -630 0 1 {name=l61 lab=IB}
-C {lab_pin.sym} 1550 -570 0 1 {name=l62 lab=VSS}
+C {lab_pin.sym} 1550 -630 0 1 {name=l65 lab=IB}
+C {lab_pin.sym} 1550 -570 0 1 {name=l66 lab=VSS}
 T {RING} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS1
 W=72
@@ -239,10 +247,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l63 lab=VREG}
-C {lab_pin.sym} -20 0 0 0 {name=l64 lab=VBP}
-C {lab_pin.sym} 20 30 0 1 {name=l65 lab=PS1}
-C {lab_pin.sym} 20 0 0 1 {name=l66 lab=VREG}
+C {lab_pin.sym} 20 -30 0 1 {name=l67 lab=VREG}
+C {lab_pin.sym} -20 0 0 0 {name=l68 lab=VBP}
+C {lab_pin.sym} 20 30 0 1 {name=l69 lab=PS1}
+C {lab_pin.sym} 20 0 0 1 {name=l70 lab=VREG}
 T {starver, wide for headroom} 45 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MP1
 W=24
@@ -257,10 +265,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 120 0 1 {name=l67 lab=PS1}
-C {lab_pin.sym} -20 150 0 0 {name=l68 lab=OSC}
-C {lab_pin.sym} 20 180 0 1 {name=l69 lab=NA}
-C {lab_pin.sym} 20 150 0 1 {name=l70 lab=VREG}
+C {lab_pin.sym} 20 120 0 1 {name=l71 lab=PS1}
+C {lab_pin.sym} -20 150 0 0 {name=l72 lab=OSC}
+C {lab_pin.sym} 20 180 0 1 {name=l73 lab=NA}
+C {lab_pin.sym} 20 150 0 1 {name=l74 lab=VREG}
 T {lvt, 1.3 V supply} 45 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN1
 W=12
@@ -275,10 +283,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 270 0 1 {name=l71 lab=NA}
-C {lab_pin.sym} -20 300 0 0 {name=l72 lab=OSC}
-C {lab_pin.sym} 20 330 0 1 {name=l73 lab=NS1}
-C {lab_pin.sym} 20 300 0 1 {name=l74 lab=VSS}
+C {lab_pin.sym} 20 270 0 1 {name=l75 lab=NA}
+C {lab_pin.sym} -20 300 0 0 {name=l76 lab=OSC}
+C {lab_pin.sym} 20 330 0 1 {name=l77 lab=NS1}
+C {lab_pin.sym} 20 300 0 1 {name=l78 lab=VSS}
 T {2x min L for flicker} 45 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MNS1
 W=36
@@ -293,10 +301,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 20 420 0 1 {name=l75 lab=NS1}
-C {lab_pin.sym} -20 450 0 0 {name=l76 lab=VBN}
-C {lab_pin.sym} 20 480 0 1 {name=l77 lab=VSS}
-C {lab_pin.sym} 20 450 0 1 {name=l78 lab=VSS}
+C {lab_pin.sym} 20 420 0 1 {name=l79 lab=NS1}
+C {lab_pin.sym} -20 450 0 0 {name=l80 lab=VBN}
+C {lab_pin.sym} 20 480 0 1 {name=l81 lab=VSS}
+C {lab_pin.sym} 20 450 0 1 {name=l82 lab=VSS}
 T {starver} 45 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPS2
 W=72
@@ -311,10 +319,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l79 lab=VREG}
-C {lab_pin.sym} 380 0 0 0 {name=l80 lab=VBP}
-C {lab_pin.sym} 420 30 0 1 {name=l81 lab=PS2}
-C {lab_pin.sym} 420 0 0 1 {name=l82 lab=VREG}
+C {lab_pin.sym} 420 -30 0 1 {name=l83 lab=VREG}
+C {lab_pin.sym} 380 0 0 0 {name=l84 lab=VBP}
+C {lab_pin.sym} 420 30 0 1 {name=l85 lab=PS2}
+C {lab_pin.sym} 420 0 0 1 {name=l86 lab=VREG}
 T {starver, wide for headroom} 445 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 150 0 0 {name=MP2
 W=24
@@ -329,10 +337,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 420 120 0 1 {name=l83 lab=PS2}
-C {lab_pin.sym} 380 150 0 0 {name=l84 lab=NA}
-C {lab_pin.sym} 420 180 0 1 {name=l85 lab=NB}
-C {lab_pin.sym} 420 150 0 1 {name=l86 lab=VREG}
+C {lab_pin.sym} 420 120 0 1 {name=l87 lab=PS2}
+C {lab_pin.sym} 380 150 0 0 {name=l88 lab=NA}
+C {lab_pin.sym} 420 180 0 1 {name=l89 lab=NB}
+C {lab_pin.sym} 420 150 0 1 {name=l90 lab=VREG}
 T {lvt, 1.3 V supply} 445 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MN2
 W=12
@@ -347,10 +355,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 420 270 0 1 {name=l87 lab=NB}
-C {lab_pin.sym} 380 300 0 0 {name=l88 lab=NA}
-C {lab_pin.sym} 420 330 0 1 {name=l89 lab=NS2}
-C {lab_pin.sym} 420 300 0 1 {name=l90 lab=VSS}
+C {lab_pin.sym} 420 270 0 1 {name=l91 lab=NB}
+C {lab_pin.sym} 380 300 0 0 {name=l92 lab=NA}
+C {lab_pin.sym} 420 330 0 1 {name=l93 lab=NS2}
+C {lab_pin.sym} 420 300 0 1 {name=l94 lab=VSS}
 T {2x min L for flicker} 445 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 450 0 0 {name=MNS2
 W=36
@@ -365,10 +373,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 420 420 0 1 {name=l91 lab=NS2}
-C {lab_pin.sym} 380 450 0 0 {name=l92 lab=VBN}
-C {lab_pin.sym} 420 480 0 1 {name=l93 lab=VSS}
-C {lab_pin.sym} 420 450 0 1 {name=l94 lab=VSS}
+C {lab_pin.sym} 420 420 0 1 {name=l95 lab=NS2}
+C {lab_pin.sym} 380 450 0 0 {name=l96 lab=VBN}
+C {lab_pin.sym} 420 480 0 1 {name=l97 lab=VSS}
+C {lab_pin.sym} 420 450 0 1 {name=l98 lab=VSS}
 T {starver} 445 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPS3
 W=72
@@ -383,10 +391,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l95 lab=VREG}
-C {lab_pin.sym} 780 0 0 0 {name=l96 lab=VBP}
-C {lab_pin.sym} 820 30 0 1 {name=l97 lab=PS3}
-C {lab_pin.sym} 820 0 0 1 {name=l98 lab=VREG}
+C {lab_pin.sym} 820 -30 0 1 {name=l99 lab=VREG}
+C {lab_pin.sym} 780 0 0 0 {name=l100 lab=VBP}
+C {lab_pin.sym} 820 30 0 1 {name=l101 lab=PS3}
+C {lab_pin.sym} 820 0 0 1 {name=l102 lab=VREG}
 T {starver, wide for headroom} 845 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 150 0 0 {name=MP3
 W=24
@@ -401,10 +409,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 820 120 0 1 {name=l99 lab=PS3}
-C {lab_pin.sym} 780 150 0 0 {name=l100 lab=NB}
-C {lab_pin.sym} 820 180 0 1 {name=l101 lab=OSC}
-C {lab_pin.sym} 820 150 0 1 {name=l102 lab=VREG}
+C {lab_pin.sym} 820 120 0 1 {name=l103 lab=PS3}
+C {lab_pin.sym} 780 150 0 0 {name=l104 lab=NB}
+C {lab_pin.sym} 820 180 0 1 {name=l105 lab=OSC}
+C {lab_pin.sym} 820 150 0 1 {name=l106 lab=VREG}
 T {lvt, 1.3 V supply} 845 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MN3
 W=12
@@ -419,10 +427,10 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 820 270 0 1 {name=l103 lab=OSC}
-C {lab_pin.sym} 780 300 0 0 {name=l104 lab=NB}
-C {lab_pin.sym} 820 330 0 1 {name=l105 lab=NS3}
-C {lab_pin.sym} 820 300 0 1 {name=l106 lab=VSS}
+C {lab_pin.sym} 820 270 0 1 {name=l107 lab=OSC}
+C {lab_pin.sym} 780 300 0 0 {name=l108 lab=NB}
+C {lab_pin.sym} 820 330 0 1 {name=l109 lab=NS3}
+C {lab_pin.sym} 820 300 0 1 {name=l110 lab=VSS}
 T {2x min L for flicker} 845 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 450 0 0 {name=MNS3
 W=36
@@ -437,18 +445,18 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8_lvt
 spiceprefix=X}
-C {lab_pin.sym} 820 420 0 1 {name=l107 lab=NS3}
-C {lab_pin.sym} 780 450 0 0 {name=l108 lab=VBN}
-C {lab_pin.sym} 820 480 0 1 {name=l109 lab=VSS}
-C {lab_pin.sym} 820 450 0 1 {name=l110 lab=VSS}
+C {lab_pin.sym} 820 420 0 1 {name=l111 lab=NS3}
+C {lab_pin.sym} 780 450 0 0 {name=l112 lab=VBN}
+C {lab_pin.sym} 820 480 0 1 {name=l113 lab=VSS}
+C {lab_pin.sym} 820 450 0 1 {name=l114 lab=VSS}
 T {starver} 845 430 0 0 0.2 0.2 {}
 T {BAND CAPACITORS} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CB4A model=cap_mim_m3_1 W=3.75 L=3.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 0 670 0 1 {name=l111 lab=NA}
-C {lab_pin.sym} 0 730 0 1 {name=l112 lab=T4A}
-T {30.4 fF, split over the ring} 25 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CB4A model=cap_mim_m3_1 W=3.83 L=3.83 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 670 0 1 {name=l115 lab=NA}
+C {lab_pin.sym} 0 730 0 1 {name=l116 lab=T4A}
+T {31.6 fF, split over the ring} 25 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MB4A
-W=3.19
+W=3.32
 L=0.15
 nf=1
 mult=1
@@ -460,17 +468,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 20 820 0 1 {name=l113 lab=T4A}
-C {lab_pin.sym} -20 850 0 0 {name=l114 lab=B4}
-C {lab_pin.sym} 20 880 0 1 {name=l115 lab=VSS}
-C {lab_pin.sym} 20 850 0 1 {name=l116 lab=VSS}
+C {lab_pin.sym} 20 820 0 1 {name=l117 lab=T4A}
+C {lab_pin.sym} -20 850 0 0 {name=l118 lab=B4}
+C {lab_pin.sym} 20 880 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 20 850 0 1 {name=l120 lab=VSS}
 T {switch scales with weight} 45 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 700 0 0 {name=CB4B model=cap_mim_m3_1 W=3.75 L=3.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 250 670 0 1 {name=l117 lab=NB}
-C {lab_pin.sym} 250 730 0 1 {name=l118 lab=T4B}
-T {30.4 fF, split over the ring} 275 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 700 0 0 {name=CB4B model=cap_mim_m3_1 W=3.83 L=3.83 MF=1 spiceprefix=X}
+C {lab_pin.sym} 250 670 0 1 {name=l121 lab=NB}
+C {lab_pin.sym} 250 730 0 1 {name=l122 lab=T4B}
+T {31.6 fF, split over the ring} 275 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 850 0 0 {name=MB4B
-W=3.19
+W=3.32
 L=0.15
 nf=1
 mult=1
@@ -482,17 +490,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 270 820 0 1 {name=l119 lab=T4B}
-C {lab_pin.sym} 230 850 0 0 {name=l120 lab=B4}
-C {lab_pin.sym} 270 880 0 1 {name=l121 lab=VSS}
-C {lab_pin.sym} 270 850 0 1 {name=l122 lab=VSS}
+C {lab_pin.sym} 270 820 0 1 {name=l123 lab=T4B}
+C {lab_pin.sym} 230 850 0 0 {name=l124 lab=B4}
+C {lab_pin.sym} 270 880 0 1 {name=l125 lab=VSS}
+C {lab_pin.sym} 270 850 0 1 {name=l126 lab=VSS}
 T {switch scales with weight} 295 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 700 0 0 {name=CB4C model=cap_mim_m3_1 W=3.75 L=3.75 MF=1 spiceprefix=X}
-C {lab_pin.sym} 500 670 0 1 {name=l123 lab=OSC}
-C {lab_pin.sym} 500 730 0 1 {name=l124 lab=T4C}
-T {30.4 fF, split over the ring} 525 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 700 0 0 {name=CB4C model=cap_mim_m3_1 W=3.83 L=3.83 MF=1 spiceprefix=X}
+C {lab_pin.sym} 500 670 0 1 {name=l127 lab=OSC}
+C {lab_pin.sym} 500 730 0 1 {name=l128 lab=T4C}
+T {31.6 fF, split over the ring} 525 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=MB4C
-W=3.19
+W=3.32
 L=0.15
 nf=1
 mult=1
@@ -504,14 +512,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 520 820 0 1 {name=l125 lab=T4C}
-C {lab_pin.sym} 480 850 0 0 {name=l126 lab=B4}
-C {lab_pin.sym} 520 880 0 1 {name=l127 lab=VSS}
-C {lab_pin.sym} 520 850 0 1 {name=l128 lab=VSS}
+C {lab_pin.sym} 520 820 0 1 {name=l129 lab=T4C}
+C {lab_pin.sym} 480 850 0 0 {name=l130 lab=B4}
+C {lab_pin.sym} 520 880 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 520 850 0 1 {name=l132 lab=VSS}
 T {switch scales with weight} 545 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 700 0 0 {name=CB3B model=cap_mim_m3_1 W=3.31 L=3.31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 750 670 0 1 {name=l129 lab=NB}
-C {lab_pin.sym} 750 730 0 1 {name=l130 lab=T3B}
+C {lab_pin.sym} 750 670 0 1 {name=l133 lab=NB}
+C {lab_pin.sym} 750 730 0 1 {name=l134 lab=T3B}
 T {24.0 fF, split over the ring} 775 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 850 0 0 {name=MB3B
 W=2.52
@@ -526,14 +534,14 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 770 820 0 1 {name=l131 lab=T3B}
-C {lab_pin.sym} 730 850 0 0 {name=l132 lab=B3}
-C {lab_pin.sym} 770 880 0 1 {name=l133 lab=VSS}
-C {lab_pin.sym} 770 850 0 1 {name=l134 lab=VSS}
+C {lab_pin.sym} 770 820 0 1 {name=l135 lab=T3B}
+C {lab_pin.sym} 730 850 0 0 {name=l136 lab=B3}
+C {lab_pin.sym} 770 880 0 1 {name=l137 lab=VSS}
+C {lab_pin.sym} 770 850 0 1 {name=l138 lab=VSS}
 T {switch scales with weight} 795 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CB3C model=cap_mim_m3_1 W=3.31 L=3.31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1000 670 0 1 {name=l135 lab=OSC}
-C {lab_pin.sym} 1000 730 0 1 {name=l136 lab=T3C}
+C {lab_pin.sym} 1000 670 0 1 {name=l139 lab=OSC}
+C {lab_pin.sym} 1000 730 0 1 {name=l140 lab=T3C}
 T {24.0 fF, split over the ring} 1025 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 850 0 0 {name=MB3C
 W=2.52
@@ -548,17 +556,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1020 820 0 1 {name=l137 lab=T3C}
-C {lab_pin.sym} 980 850 0 0 {name=l138 lab=B3}
-C {lab_pin.sym} 1020 880 0 1 {name=l139 lab=VSS}
-C {lab_pin.sym} 1020 850 0 1 {name=l140 lab=VSS}
+C {lab_pin.sym} 1020 820 0 1 {name=l141 lab=T3C}
+C {lab_pin.sym} 980 850 0 0 {name=l142 lab=B3}
+C {lab_pin.sym} 1020 880 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 1020 850 0 1 {name=l144 lab=VSS}
 T {switch scales with weight} 1045 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB2 model=cap_mim_m3_1 W=3.31 L=3.31 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1250 670 0 1 {name=l141 lab=NA}
-C {lab_pin.sym} 1250 730 0 1 {name=l142 lab=T2}
-T {24.0 fF} 1275 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB2 model=cap_mim_m3_1 W=3.24 L=3.24 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1250 670 0 1 {name=l145 lab=NA}
+C {lab_pin.sym} 1250 730 0 1 {name=l146 lab=T2}
+T {23.0 fF, trimmed for its node} 1275 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 850 0 0 {name=MB2
-W=2.52
+W=2.41
 L=0.15
 nf=1
 mult=1
@@ -570,17 +578,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1270 820 0 1 {name=l143 lab=T2}
-C {lab_pin.sym} 1230 850 0 0 {name=l144 lab=B2}
-C {lab_pin.sym} 1270 880 0 1 {name=l145 lab=VSS}
-C {lab_pin.sym} 1270 850 0 1 {name=l146 lab=VSS}
+C {lab_pin.sym} 1270 820 0 1 {name=l147 lab=T2}
+C {lab_pin.sym} 1230 850 0 0 {name=l148 lab=B2}
+C {lab_pin.sym} 1270 880 0 1 {name=l149 lab=VSS}
+C {lab_pin.sym} 1270 850 0 1 {name=l150 lab=VSS}
 T {switch scales with weight} 1295 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 700 0 0 {name=CB1 model=cap_mim_m3_1 W=2.3 L=2.3 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1500 670 0 1 {name=l147 lab=OSC}
-C {lab_pin.sym} 1500 730 0 1 {name=l148 lab=T1}
-T {12.0 fF} 1525 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 700 0 0 {name=CB1 model=cap_mim_m3_1 W=2.42 L=2.42 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1500 670 0 1 {name=l151 lab=OSC}
+C {lab_pin.sym} 1500 730 0 1 {name=l152 lab=T1}
+T {13.2 fF, trimmed for its node} 1525 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 850 0 0 {name=MB1
-W=1.26
+W=1.39
 L=0.15
 nf=1
 mult=1
@@ -592,17 +600,17 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1520 820 0 1 {name=l149 lab=T1}
-C {lab_pin.sym} 1480 850 0 0 {name=l150 lab=B1}
-C {lab_pin.sym} 1520 880 0 1 {name=l151 lab=VSS}
-C {lab_pin.sym} 1520 850 0 1 {name=l152 lab=VSS}
+C {lab_pin.sym} 1520 820 0 1 {name=l153 lab=T1}
+C {lab_pin.sym} 1480 850 0 0 {name=l154 lab=B1}
+C {lab_pin.sym} 1520 880 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 1520 850 0 1 {name=l156 lab=VSS}
 T {switch scales with weight} 1545 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 700 0 0 {name=CB0 model=cap_mim_m3_1 W=1.58 L=1.58 MF=1 spiceprefix=X}
-C {lab_pin.sym} 1750 670 0 1 {name=l153 lab=NA}
-C {lab_pin.sym} 1750 730 0 1 {name=l154 lab=T0}
-T {6.0 fF} 1775 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 700 0 0 {name=CB0 model=cap_mim_m3_1 W=1.51 L=1.51 MF=1 spiceprefix=X}
+C {lab_pin.sym} 1750 670 0 1 {name=l157 lab=NA}
+C {lab_pin.sym} 1750 730 0 1 {name=l158 lab=T0}
+T {5.5 fF, trimmed for its node} 1775 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 850 0 0 {name=MB0
-W=0.63
+W=0.58
 L=0.15
 nf=1
 mult=1
@@ -614,43 +622,43 @@ nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X}
-C {lab_pin.sym} 1770 820 0 1 {name=l155 lab=T0}
-C {lab_pin.sym} 1730 850 0 0 {name=l156 lab=B0}
-C {lab_pin.sym} 1770 880 0 1 {name=l157 lab=VSS}
-C {lab_pin.sym} 1770 850 0 1 {name=l158 lab=VSS}
+C {lab_pin.sym} 1770 820 0 1 {name=l159 lab=T0}
+C {lab_pin.sym} 1730 850 0 0 {name=l160 lab=B0}
+C {lab_pin.sym} 1770 880 0 1 {name=l161 lab=VSS}
+C {lab_pin.sym} 1770 850 0 1 {name=l162 lab=VSS}
 T {switch scales with weight} 1795 830 0 0 0.2 0.2 {}
 C {capa.sym} 0 1000 0 0 {name=cw_osc_40um value=4f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 0 970 0 1 {name=l159 lab=OSC}
-C {lab_pin.sym} 0 1030 0 1 {name=l160 lab=VSS}
+C {lab_pin.sym} 0 970 0 1 {name=l163 lab=OSC}
+C {lab_pin.sym} 0 1030 0 1 {name=l164 lab=VSS}
 C {capa.sym} 100 1000 0 0 {name=cw_b5_30um value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 100 970 0 1 {name=l161 lab=B5}
-C {lab_pin.sym} 100 1030 0 1 {name=l162 lab=VSS}
+C {lab_pin.sym} 100 970 0 1 {name=l165 lab=B5}
+C {lab_pin.sym} 100 1030 0 1 {name=l166 lab=VSS}
 C {capa.sym} 200 1000 0 0 {name=cw_b4_30um value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 200 970 0 1 {name=l163 lab=B4}
-C {lab_pin.sym} 200 1030 0 1 {name=l164 lab=VSS}
+C {lab_pin.sym} 200 970 0 1 {name=l167 lab=B4}
+C {lab_pin.sym} 200 1030 0 1 {name=l168 lab=VSS}
 C {capa.sym} 300 1000 0 0 {name=cw_b3_30um value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 300 970 0 1 {name=l165 lab=B3}
-C {lab_pin.sym} 300 1030 0 1 {name=l166 lab=VSS}
+C {lab_pin.sym} 300 970 0 1 {name=l169 lab=B3}
+C {lab_pin.sym} 300 1030 0 1 {name=l170 lab=VSS}
 C {capa.sym} 400 1000 0 0 {name=cw_b2_30um value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 400 970 0 1 {name=l167 lab=B2}
-C {lab_pin.sym} 400 1030 0 1 {name=l168 lab=VSS}
+C {lab_pin.sym} 400 970 0 1 {name=l171 lab=B2}
+C {lab_pin.sym} 400 1030 0 1 {name=l172 lab=VSS}
 C {capa.sym} 500 1000 0 0 {name=cw_b1_30um value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 500 970 0 1 {name=l169 lab=B1}
-C {lab_pin.sym} 500 1030 0 1 {name=l170 lab=VSS}
+C {lab_pin.sym} 500 970 0 1 {name=l173 lab=B1}
+C {lab_pin.sym} 500 1030 0 1 {name=l174 lab=VSS}
 C {capa.sym} 600 1000 0 0 {name=cw_b0_30um value=3f
 footprint=1206
 device="ceramic capacitor"}
-C {lab_pin.sym} 600 970 0 1 {name=l171 lab=B0}
-C {lab_pin.sym} 600 1030 0 1 {name=l172 lab=VSS}
+C {lab_pin.sym} 600 970 0 1 {name=l175 lab=B0}
+C {lab_pin.sym} 600 1030 0 1 {name=l176 lab=VSS}

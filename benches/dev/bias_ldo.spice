@@ -13,9 +13,9 @@ XBIAS vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
 XLDO vdd 0 en vref ib_ldo vreg sq_ldo
 
 * LOADS
-* The ring oscillator is not yet netlisted, so it is stood in for by 650 Ohm
-* in parallel with 200 fF (2 mA at 1.3 V).
-RRING vreg 0 650
+* The ring stands in as 1.7 kOhm in parallel with 200 fF, the 0.8 mA that
+* sq_vco draws at band 16 from about 1.38 V in the tt loop.
+RRING vreg 0 1.7k
 CRING vreg 0 200f
 XPCP ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1
 XPVCO ib_vco ib_vco vreg vreg sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1

@@ -14,10 +14,10 @@ XBIAS vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
 XLDO vdd 0 en vref ib_ldo vreg sq_ldo
 
 * LOADS
-* Ring oscillator stood in for by 650 Ohm in parallel with 200 fF. VMID carries
+* Ring oscillator stood in for by 1.7 kOhm in parallel with 200 fF. VMID carries
 * the loop filter's 61 pF from the start, as it does through HOLD during the
 * band search.
-RRING vreg 0 650
+RRING vreg 0 1.7k
 CRING vreg 0 200f
 CLF vmid 0 61p
 XPCP ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1

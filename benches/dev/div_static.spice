@@ -2,6 +2,7 @@
 .include ../../build/corner/tt_27C_1v80.spice
 .include ../../build/sc_hd.spice
 .include ../../build/sq_div23.spice
+.include ../../build/sq_pret.spice
 .include ../../spice/sq_fbdiv.spice
 
 .param fin=1g p2dc=0 p1dc=0 p0dc=0
@@ -17,12 +18,12 @@ XI1 src vss vss vdd vdd ckn sky130_fd_sc_hd__inv_2
 XI2 ckn vss vss vdd vdd ck sky130_fd_sc_hd__inv_4
 
 * DIVIDE WORD THROUGH KIT BUFFERS
-VP2 p2in 0 {p2dc}
-VP1 p1in 0 {p1dc}
-VP0 p0in 0 {p0dc}
-XB2 p2in vss vss vdd vdd p2 sky130_fd_sc_hd__buf_1
-XB1 p1in vss vss vdd vdd p1 sky130_fd_sc_hd__buf_1
-XB0 p0in vss vss vdd vdd p0 sky130_fd_sc_hd__buf_1
+VP2 p2in 0 {p2dc*vdd}
+VP1 p1in 0 {p1dc*vdd}
+VP0 p0in 0 {p0dc*vdd}
+XB2 p2in vss vss vdd vdd p2 sky130_fd_sc_hd__buf_2
+XB1 p1in vss vss vdd vdd p1 sky130_fd_sc_hd__buf_2
+XB0 p0in vss vss vdd vdd p0 sky130_fd_sc_hd__buf_2
 
 XDIV vddd vss ck p2 p1 p0 fb sq_fbdiv
 * PFD input and the logic clock tree
@@ -30,20 +31,17 @@ CFB fb vss 20f
 
 .control
 set num_threads=1
-echo "fin n period_ratio high_ns fb_min fb_max i_div_ua" > div_static.txt
+echo "fin n period_ratio high_ns rise_ps fb_min fb_max i_div_ua" > div_static.txt
 foreach f 1e9 2.2e9
   foreach n 8 9 10 11 12 13 14 15
     let code = $n - 8
     let b2 = floor(code/4)
     let b1 = floor((code - 4*b2)/2)
     let b0 = code - 4*b2 - 2*b1
-    let v2 = 1.8*b2
-    let v1 = 1.8*b1
-    let v0 = 1.8*b0
     alterparam fin=$f
-    alterparam p2dc=$&v2
-    alterparam p1dc=$&v1
-    alterparam p0dc=$&v0
+    alterparam p2dc=$&b2
+    alterparam p1dc=$&b1
+    alterparam p0dc=$&b0
     reset
     let tper = 1/$f
     let tstep = tper/50
@@ -52,13 +50,16 @@ foreach f 1e9 2.2e9
     meas tran ta when v(fb)=0.9 rise=3
     meas tran tb when v(fb)=0.9 rise=6
     meas tran tf when v(fb)=0.9 fall=3
+    meas tran t10 when v(fb)=0.18 rise=3
+    meas tran t90 when v(fb)=1.62 rise=3
     meas tran vmin min v(fb) from=$&ta to=$&tb
     meas tran vmax max v(fb) from=$&ta to=$&tb
     meas tran idiv avg i(VDIV) from=$&ta to=$&tb
     let ratio = (tb - ta)/3/tper
     let high = (tf - ta)*1e9
+    let rise = (t90 - t10)*1e12
     let iua = -idiv*1e6
-    echo "$f $n $&ratio $&high $&vmin $&vmax $&iua" >> div_static.txt
+    echo "$f $n $&ratio $&high $&rise $&vmin $&vmax $&iua" >> div_static.txt
   end
 end
 quit

@@ -2,13 +2,13 @@
 .include ../../build/corner/tt_27C_1v80.spice
 .include ../../build/sc_hd.spice
 .include ../../build/sq_cp.spice
-.param vc=0.85 up=0 dn=0 hold=0
+.param vc=0.85 vm=0.85 up=0 dn=0 hold=0
 
 * SUPPLIES AND BIAS SINK
 vdd vdd 0 {vdd}
 vcp vddc 0 {vdd}
 ib ibn 0 10u
-vmid vmid 0 {vc}
+vmid vmid 0 {vm}
 vctrl vctrl 0 {vc}
 
 * STATIC DRIVES THROUGH KIT INVERTERS
@@ -32,12 +32,16 @@ foreach v 0.45 0.85 1.25
   alterparam dn=0
   reset
   op
-  echo "iup $v $&i(vctrl) sp1 $&v(xcp.sp1) sp2 $&v(xcp.sp2) ap $&v(xcp.ap) bn $&v(xcp.bn)"
+  set iupv = $&i(vctrl)
+  echo "iup $v $&i(vctrl) sp1 $&v(xcp.sp1) spr $&v(xcp.spr) ap $&v(xcp.ap) bn $&v(xcp.bn)"
   alterparam up=0
   alterparam dn=1
   reset
   op
+  let idn = -i(vctrl)
+  let mis = 200 * ($iupv - idn) / ($iupv + idn)
   echo "idn $v $&i(vctrl) sn1 $&v(xcp.sn1) sn0 $&v(xcp.sn0) an $&v(xcp.an) bn $&v(xcp.bn)"
+  echo "mismatch $v $&mis %"
   alterparam dn=0
   reset
   op
@@ -50,6 +54,7 @@ foreach v 0.45 0.85 1.25
   alterparam up=1
   alterparam dn=0
   alterparam hold=1
+  alterparam vm=$v
   reset
   op
   echo "iholdup $v $&i(vctrl)"
@@ -60,6 +65,7 @@ foreach v 0.45 0.85 1.25
   echo "iholddn $v $&i(vctrl)"
   alterparam dn=0
   alterparam hold=0
+  alterparam vm=0.85
 end
 .endc
 .end

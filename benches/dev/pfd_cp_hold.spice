@@ -1,4 +1,4 @@
-* sq_cp HOLD settling of the filter capacitance to VMID
+* sq_cp HOLD settling of the filter capacitance to VMID, and pump recovery after HOLD
 .include ../../build/corner/tt_27C_1v80.spice
 .include ../../build/sc_hd.spice
 .include ../../build/sq_cp.spice
@@ -27,6 +27,19 @@ xcp vddc 0 up upb dn dnb ibn hold vmid vctrl sq_cp
 cload vctrl 0 61p
 .ic v(vctrl)={v0}
 
+* RECOVERY, HOLD FALLS AT 100 NS WITH UP OR DN ASSERTED
+ibr ibr 0 10u
+ibd ibd 0 10u
+vrs rs 0 pulse(0 {vdd} 100n 100p 100p 1 2)
+xr1 rs 0 0 vdd vdd holdr sky130_fd_sc_hd__inv_2
+va as 0 0
+xa1 as 0 0 vdd vdd hi sky130_fd_sc_hd__inv_2
+xa2 hi 0 0 vdd vdd lo sky130_fd_sc_hd__inv_2
+vcu vcu 0 0.85
+vcd vcd 0 0.85
+xcpu vddc 0 hi lo lo hi ibr holdr vcu vcu sq_cp
+xcpd vddc 0 lo hi hi lo ibd holdr vcd vcd sq_cp
+
 .control
 set num_threads=1
 option method=trap
@@ -46,5 +59,17 @@ foreach v 0.45 1.25
   echo "start $v settle10mv $&t10mv settle1mv $&t1mv vend $&vend vmid $&vmidend"
   destroy all
 end
+
+* Gear for this run only, because trap rings on the current of a node held by a source.
+reset
+option method=gear
+tran 1n 3u 0 5n
+meas tran iupend find i(vcu) at=3u
+meas tran idnend find i(vcd) at=3u
+let uplim = 0.99 * iupend
+let dnlim = 0.99 * idnend
+meas tran tup when i(vcu)=uplim cross=last
+meas tran tdn when i(vcd)=dnlim cross=last
+echo "release up $&iupend to 1% at $&tup, down $&idnend to 1% at $&tdn (HOLD falls at 100n)"
 .endc
 .end

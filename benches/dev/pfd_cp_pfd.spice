@@ -2,12 +2,18 @@
 .include ../../build/corner/tt_27C_1v80.spice
 .include ../../build/sc_hd.spice
 .include ../../build/sq_pfd.spice
+.include ../../build/sq_cp.spice
 .param lag=0
 
-* SUPPLIES
+* SUPPLIES AND PUMP BIAS
 vdd vdd 0 {vdd}
 vpfd vddp 0 {vdd}
+vcp vddc 0 {vdd}
 ven en 0 {vdd}
+vhold hold 0 0
+ib ibn 0 10u
+vmid vmid 0 0.85
+vctrl vctrl 0 0.85
 
 * REFERENCE AND FEEDBACK THROUGH PAD-LIKE INVERTER PAIRS
 vref refs 0 pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
@@ -17,12 +23,9 @@ xr2 refm 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
 xf1 fbs 0 0 vdd vdd fbm sky130_fd_sc_hd__inv_2
 xf2 fbm 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
 
-* DEVICE UNDER TEST, PUMP GATE LOAD
+* DEVICE UNDER TEST, LOADED BY THE PUMP
 xpfd vddp 0 ref fb en up upb dn dnb sq_pfd
-cu up 0 8f
-cub upb 0 8f
-cd dn 0 8f
-cdb dnb 0 8f
+xcp vddc 0 up upb dn dnb ibn hold vmid vctrl sq_cp
 
 .control
 set num_threads=1

@@ -17,14 +17,17 @@ SETTLE = 20e-9
 CYCLES = 16
 
 
-def guess(code, vctrl):
-    return 1.55e9 * 0.981 ** code * (1 + 0.2 * (vctrl - VMID))
+SPEED = {"tt_27C_1v80": 1.0, "ss_125C_1v71": 0.7, "ff_n40C_1v89": 1.3}
+
+
+def guess(code, vctrl, corner):
+    return 1.2e9 * SPEED[corner] * 0.98 ** code * (1 + 0.5 * (vctrl - VMID))
 
 
 def deck(code, vctrl, corner, where, data=None, vreg=1.3):
     """One operating point. Includes are relative to the folder the deck is written to."""
     build = os.path.relpath(os.path.join(ROOT, "build"), where)
-    frequency = guess(code, vctrl)
+    frequency = guess(code, vctrl, corner)
     tmax = 1 / (50 * 1.2 * frequency)
     tstop = SETTLE + (CYCLES + 3) / (0.75 * frequency)
     bits = "\n".join(
@@ -58,11 +61,11 @@ CFB ckfb 0 10f
 * QUADRATURE DIVIDER WITH THE SERIALIZER LOAD
 VRST rstin 0 pwl(0 0 3n 0 3.1n {{vdd}})
 XBR rstin 0 0 vddq vddq rstb sky130_fd_sc_hd__buf_2
-XQD vddq 0 ck ckb rstb i q ib qb sq_qdiv
-CI i 0 90f
-CQ q 0 90f
-CIB ib 0 90f
-CQB qb 0 90f
+XQD vddq 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv
+CI phase_i 0 90f
+CQ phase_q 0 90f
+CIB phase_ib 0 90f
+CQB phase_qb 0 90f
 
 .ic v(xv.na)=0 v(xv.nb)=1.3
 
