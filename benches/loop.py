@@ -21,12 +21,13 @@ STOP = 3.2e-6
 SETTLE = 1.2e-6               # edges before this are not judged
 
 # LOCK POINT PRESETS
-# Band code, VCTRL and VREG that put the oscillator at N0 x 100 MHz, from the
-# tuning bench at each corner (benches/dev/vco_tune.py).
+# Band code, VCTRL and VREG that put the oscillator near N0 x 100 MHz. At tt
+# they come from the tuning bench and a first loop run; at ss and ff the band
+# is interpolated from short runs of this deck with VCTRL held at 0.85 V.
 PRESETS = {
     "tt_27C_1v80": {"band": 16, "vctrl": 0.75, "vreg": 1.38},
-    "ss_125C_1v71": {"band": 36, "vctrl": 0.85, "vreg": 1.28},
-    "ff_n40C_1v89": {"band": 36, "vctrl": 0.85, "vreg": 1.28},
+    "ss_125C_1v71": {"band": 12, "vctrl": 0.85, "vreg": 1.47},
+    "ff_n40C_1v89": {"band": 25, "vctrl": 0.85, "vreg": 1.30},
 }
 
 

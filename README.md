@@ -109,7 +109,8 @@ are the plan's targets for each block.
 | sq_cp | up/down mismatch, VCTRL 0.45 to 1.25 V, three corners | at most 0.96% | at most 2% | yes |
 | sq_cp | off-leakage | at most 0.44 nA (ss_125C_1v71, HOLD high) | at most 1 nA | yes |
 | sq_cp | power | 0.44 mW | 0.2 mW | no |
-| sq_pfd | reset pulse | PFD_RESET | at least 150 ps | PFD_MET |
+| sq_pfd | reset pulse, tt, ss_125C_1v71 and ff_n40C_1v89 | 417, 553 and 315 ps | at least 150 ps | yes |
+| sq_pfd | UP/UPB and DN/DNB skew | under 2 ps (tt), up to 9.4 ps (ss_125C_1v71) | a few ps | no |
 | sq_div23 | highest count, cell alone | 3.9 GHz | 2.2 GHz | yes |
 | sq_fbdiv | changing P at 2.2 GHz, ss_125C_1v71 | wrong periods | right | no |
 | sq_qdiv | spacing, nominal | 999.3 to 1000.8 ps | 1000 ps | |

@@ -65,6 +65,6 @@ We also checked these cases:
 - SETB floats while its clock is low, and ARM floats while its clock is high. There is no keeper.
   Leakage was harmless over 1 us at ss_125C_1v71, but a clock stopped for much longer has not
   been simulated.
-- Into 15 fF of plain capacitance instead of the pump, the skew is -4.8 / -7.7 ps at tt and
-  +5.8 / -2.3 ps at ss_125C_1v71.
+- Into 15 fF of plain capacitance instead of the pump, the skew is -4.8 / -7.7 ps at tt,
+  +5.8 / -2.3 ps at ss_125C_1v71 and -4.4 / -7.9 ps at ff_n40C_1v89.
 - The gain was run at tt_27C_1v80 only.
