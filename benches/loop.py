@@ -25,7 +25,7 @@ SETTLE = 1.2e-6               # edges before this are not judged
 # they come from the tuning bench and a first loop run; at ss and ff the band
 # is interpolated from short runs of this deck with VCTRL held at 0.85 V.
 PRESETS = {
-    "tt_27C_1v80": {"band": 16, "vctrl": 0.75, "vreg": 1.38},
+    "tt_27C_1v80": {"band": 16, "vctrl": 1.0, "vreg": 1.38},
     "ss_125C_1v71": {"band": 12, "vctrl": 0.85, "vreg": 1.47},
     "ff_n40C_1v89": {"band": 25, "vctrl": 0.85, "vreg": 1.30},
 }
@@ -109,8 +109,9 @@ quit
 """
 
 
-def cosim_lines():
-    vvp = ROOT / "build" / "cosim" / "sq_loop_cosim.vvp"
+def cosim_lines(vvp=None):
+    """The modulator between an adc_bridge on FB and kit buffers on P2..P0, with its reset."""
+    vvp = Path(vvp or ROOT / "build" / "cosim" / "sq_loop_cosim.vvp")
     if not vvp.exists():
         raise SystemExit(f"loop: {vvp} is not built")
     return f"""Vrst rst_src 0 PWL(0 0 2n 0 2.1n {{vdd}})

@@ -124,8 +124,14 @@ def phase_errors(ref_edges, fb_edges, n0, ref_period):
     """
     ref_edges = np.asarray(ref_edges)
     fb_edges = np.asarray(fb_edges)
-    if ref_edges.size < 2 or fb_edges.size < 2:
-        raise RecordError("too few edges for a phase error")
+    if ref_edges.size < 2:
+        raise RecordError("too few REF edges for a phase error")
+
+    # an FB edge past either end of the REF record has no REF edge of its own
+    inside = (fb_edges >= ref_edges[0] - ref_period / 2) & (fb_edges < ref_edges[-1] + ref_period / 2)
+    fb_edges = fb_edges[inside]
+    if fb_edges.size < 2:
+        raise RecordError("too few FB edges for a phase error")
     nearest = np.clip(np.searchsorted(ref_edges, fb_edges), 1, ref_edges.size - 1)
     earlier = ref_edges[nearest - 1]
     later = ref_edges[nearest]

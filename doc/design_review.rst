@@ -109,8 +109,9 @@ Second review
      - Still open. A first check on the tt ring (band 14, VREG held at
        1.28 V) gives 0.882 to 0.998 GHz over VCTRL at -40 C and 0.825 to
        0.908 GHz at 125 C, so a band that holds 0.937 GHz cold cannot reach
-       it hot. The row belongs to the osc bench, not built yet. Pending as
-       ``temperature_hold``.
+       it hot. The case is the row temperature_hold of
+       ``signoff/sinquad.toml``, on the osc bench, which is not built yet,
+       so the row stands in the pending list.
    * - R2-2
      - During band search at /15 a trial band near 0.75 GHz gives FB at
        50 MHz, exactly REF/2, so the watchdog samples a constant level, resets

@@ -108,6 +108,17 @@ def test_mash_error_is_taken_out_not_added(locked):
     assert np.ptp(corrected) < 2e-12
 
 
+def test_edges_past_the_reference_record_are_not_paired(locked):
+    grid, ref, fb, vctrl = locked
+    ref_edges = lm.rising_edges(grid, ref, VDD / 2)
+    fb_edges = lm.rising_edges(grid, fb, VDD / 2)
+    # one FB edge just before the record starts and one 9.9 ns after its last REF edge
+    extra = np.concatenate(([ref_edges[0] - 9.9e-9], fb_edges, [ref_edges[-1] + 9.9e-9]))
+    edges, _, corrected = lm.phase_errors(ref_edges, extra, N0, TREF)
+    assert edges[0] >= ref_edges[0] - TREF / 2 and edges[-1] < ref_edges[-1] + TREF / 2
+    assert abs(lm.worst_mean_phase_error(edges, corrected)) < 5e-12
+
+
 # COUNT WINDOW
 
 def test_count_difference_sees_missing_and_extra_edges():

@@ -9,6 +9,8 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+import loop  # noqa: E402
+import loop_measure  # noqa: E402
 import mash  # noqa: E402
 
 DECK = """\
@@ -21,23 +23,9 @@ vdd VDD 0 {{vdd}}
 vfb fb_src 0 pulse(0 {{vdd}} 5n 100p 100p 4.9n 10n)
 xfb1 fb_src 0 0 VDD VDD fb_b sky130_fd_sc_hd__inv_2
 xfb2 fb_b 0 0 VDD VDD FB sky130_fd_sc_hd__inv_2
-vrst rst_src 0 pwl(0 0 2n 0 2.1n {{vdd}})
-xrst rst_src 0 0 VDD VDD RST_N sky130_fd_sc_hd__buf_2
 
-* CO-SIMULATION
-* Every bridge and the co-simulation get explicit small delays, because
-* XSPICE defaults to 1 ns.
-abridge [FB RST_N] [d_fb d_rst_n] to_digital
-.model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
-amash [d_fb d_rst_n] [d_p2 d_p1 d_p0] mash
-.model mash d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
-adac [d_p2 d_p1 d_p0] [p2_dac p1_dac p0_dac] to_analog
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
-
-* BUFFERS TO THE DIVIDER
-xbuf2 p2_dac 0 0 VDD VDD P2 sky130_fd_sc_hd__buf_2
-xbuf1 p1_dac 0 0 VDD VDD P1 sky130_fd_sc_hd__buf_2
-xbuf0 p0_dac 0 0 VDD VDD P0 sky130_fd_sc_hd__buf_2
+* CO-SIMULATION AND BUFFERS TO THE DIVIDER
+COSIM
 * sq_div23 P input and 50 um of wire
 cp2 P2 0 7f
 cp1 P1 0 7f
@@ -60,9 +48,9 @@ def run(n0, cycles, folder, vvp, build, corner):
     data = os.path.join(folder, "chain.dat")
     stop = f"{(cycles + 1) * 10}n"
     with open(deck, "w") as handle:
-        handle.write(DECK.format(build=os.path.relpath(build, folder), corner=corner,
-                                 vvp=os.path.relpath(vvp, folder), stop=stop,
-                                 data="chain.dat"))
+        text = DECK.format(build=os.path.relpath(build, folder), corner=corner, stop=stop,
+                           data="chain.dat")
+        handle.write(text.replace("COSIM", loop.cosim_lines(vvp)))
     if os.path.exists(data):
         os.remove(data)
     with open(os.path.join(folder, "chain.log"), "w") as log:
@@ -92,8 +80,7 @@ def main():
     # P AFTER EACH FB EDGE
     # Each p is read 4 ns after its FB edge, and the delay to the last P
     # edge is taken from the FB crossing.
-    edges = [time[i] + (vdd / 2 - fb[i]) / (fb[i + 1] - fb[i]) * (time[i + 1] - time[i])
-             for i in np.nonzero((fb[:-1] < vdd / 2) & (fb[1:] >= vdd / 2))[0]]
+    edges = loop_measure.rising_edges(time, fb, vdd / 2)
     p_values, delays = [], []
     for edge in edges:
         sample = np.searchsorted(time, edge + 4e-9)

@@ -26,3 +26,5 @@ off.
 Every ratioed output is now built of repeated instances of its reference unit, ten of MP1 and
 MP1C and ten of MN1 and MN1C. Ratioed devices must never differ in nf. After the change the
 currents agree to 0.3% over VCTRL 0.45 to 1.25 V and VX follows VCTRL within 32 mV.
+
+The pump was later redrawn with one 100 uA reference branch, copied 1:1 into the up and down paths with equal finger counts, so the repeated units are gone (cp_lean.md).

@@ -20,3 +20,5 @@ A clkdlybuf4s50_1 was placed between the nand2 and the EN gate, which lengthens 
 667 ps and lets the later flip-flop settle before reset arrives. The width error fell to
 -0.5 to +4.4 ps over +-0.2 ns, and the charge now stays within 0.48 fC of a straight line from
 -2 to +2 ns. A buf_2 (440 ps overlap) only halved the error.
+
+The PFD was later redrawn with its own transistors and a 417 ps overlap, so this delay cell is gone (pfd_lean.md).
