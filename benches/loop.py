@@ -17,17 +17,20 @@ N0 = 9.37
 REF_PERIOD = 10e-9
 PHASE_ERROR = 1e-9            # REF ahead of FB at the first compared edge
 PRE_RUN = 30e-9
-STOP = 3.2e-6
-SETTLE = 1.2e-6               # edges before this are not judged
+# The behavioural loop settles within 100 ps in 0.6 us, and the run stops
+# 2 us after that. Phase error is judged from 1 us on.
+STOP = 2.6e-6
+SETTLE = 1.0e-6
 
 # LOCK POINT PRESETS
 # Band code, VCTRL and VREG that put the oscillator near N0 x 100 MHz. At tt
-# they come from the tuning bench and a first loop run; at ss and ff the band
-# is interpolated from short runs of this deck with VCTRL held at 0.85 V.
+# they come from the tuning bench and the loop's own lock point. At ss and ff
+# the band is interpolated from short runs of this deck with VCTRL held at
+# 0.85 V, moved by the 0.3 V that the tt loop settles above that estimate.
 PRESETS = {
     "tt_27C_1v80": {"band": 16, "vctrl": 1.0, "vreg": 1.38},
-    "ss_125C_1v71": {"band": 12, "vctrl": 0.85, "vreg": 1.47},
-    "ff_n40C_1v89": {"band": 25, "vctrl": 0.85, "vreg": 1.30},
+    "ss_125C_1v71": {"band": 8, "vctrl": 0.95, "vreg": 1.47},
+    "ff_n40C_1v89": {"band": 22, "vctrl": 0.95, "vreg": 1.30},
 }
 
 
