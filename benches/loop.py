@@ -219,8 +219,9 @@ def plot(time_axis, columns, vdd, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
+    # the first FB edge comes before the detector is on and is never compared
     ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
-    fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)[1:]
     try:
         edges, raw, corrected = loop_measure.phase_errors(ref_edges, fb_edges, N0, REF_PERIOD)
     except loop_measure.OffFrequency:

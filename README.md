@@ -36,7 +36,22 @@ Nothing is drawn yet, and most rows of the specification are still open (see
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from `signoff run signoff/sinquad.toml` in a fresh clone of this
+revision (the CI run), on schematics with wire-load estimates. Nothing is drawn or extracted
+yet, and no model figure exists yet. Every other row of the specification is open and listed,
+with its reason, in `signoff/pending`.
+
+| row | limit | result | run | source |
+|---|---|---|---|---|
+| lock_tt | locked = 1 at tt_27C_1v80 | 1: count difference 0 over 200 cycles, VCTRL mean 1.043 V moving 3.0 mV over the last 1 us, worst 16-cycle mean phase error -53 ps | loop bench, 2.6 us from a 0.92 ns phase error | schematic |
+| lock_corners | locked = 1 at every corner | tt 1, ff_n40C_1v89 1 (VCTRL 0.957 V, -24 ps), ss_125C_1v71 0 (VCTRL 0.594 V and counts held, but -379 ps of mean phase error at 2.6 us) | loop bench | schematic |
+| agree_overshoot, agree_settling | at most 20% | not measured, the model is not built yet | | |
+
+In every loop run the divider's ratios, recovered from the FB intervals, equal the MASH 1-1
+sequence of benches/mash.py (mash_errors = 0). The loop run took 315 s per simulated
+microsecond at tt, and CI took 18.6 minutes (doc/loop_timing.md). The lock transient of the tt
+run is doc/lock_tt.png, and the tuning curves of the oscillator are doc/tuning_tt.png
+(benches/dev/vco_tune.py, VREG held at 1.28 V).
 
 ## Running it
 

@@ -13,6 +13,7 @@ tt_27C_1v80, one ngspice thread, on this machine with other simulations running 
 | 3.2 us loop, locked | first cuts, lighter regulator floor | 10.8 | 33 | 1150 s | 20.1 min |
 | 100 ns timing, lean pump, PFD and P retiming | 360 MOSFETs | 7.4 | 33 | 24 s | 13.4 min predicted for 3.2 us |
 | 3.2 us loop in `signoff run`, three corners side by side | 360 MOSFETs | 11.9 | 33 | 1253 s | 21 min at tt; ss_125C_1v71 19 min; ff_n40C_1v89 over 30 min |
+| 2.6 us loop in `signoff run` (CI) | 360 MOSFETs | | | | 13.7 min at tt (315 s/us), 13.0 min at ss_125C_1v71, 17.6 min at ff_n40C_1v89; CI 18.6 min |
 
 ngspice lowers trtol to 1 wherever XSPICE devices sit in a deck, which doubled the points of
 this run. The only XSPICE parts here carry the modulator's word at 100 MHz, so the bench sets
