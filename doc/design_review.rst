@@ -1,11 +1,11 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by reviewers who had only the
-requirements and the plan. Each finding below carries a failing case worked by
-arithmetic, its severity, the fix taken into the plan, and the test or run that
-covers it now. Where that test is not built yet, the row says so, and the part
-stands in ``signoff/pending``.
+The plan went through two reviews before design work, both by reading the
+requirements and the plan, with no circuit simulation. Each finding below carries
+a failing case worked by arithmetic, its severity, the fix taken into the plan,
+and the test or run that covers it now. Where that test is not built yet, the
+row says so, and the part stands in ``signoff/pending``.
 
 First review
 ------------
