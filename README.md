@@ -48,8 +48,9 @@ with its reason, in `signoff/pending`.
 | agree_overshoot, agree_settling | at most 20% | not measured, the model is not built yet | | |
 
 In every loop run the divider's ratios, recovered from the FB intervals, equal the MASH 1-1
-sequence of benches/mash.py (mash_errors = 0). The loop run took 315 s per simulated
-microsecond at tt, and CI took 18.6 minutes (doc/loop_timing.md). The lock transient of the tt
+sequence of benches/mash.py (mash_errors = 0). The loop run took 264 to 315 s per
+simulated microsecond at tt in two CI runs of the same netlists, which took 17.3 and 18.6 minutes
+in all (doc/loop_timing.md). The lock transient of the tt
 run is doc/lock_tt.png, and the tuning curves of the oscillator are doc/tuning_tt.png
 (benches/dev/vco_tune.py, VREG held at 1.28 V).
 

@@ -14,6 +14,7 @@ tt_27C_1v80, one ngspice thread, on this machine with other simulations running 
 | 100 ns timing, lean pump, PFD and P retiming | 360 MOSFETs | 7.4 | 33 | 24 s | 13.4 min predicted for 3.2 us |
 | 3.2 us loop in `signoff run`, three corners side by side | 360 MOSFETs | 11.9 | 33 | 1253 s | 21 min at tt; ss_125C_1v71 19 min; ff_n40C_1v89 over 30 min |
 | 2.6 us loop in `signoff run` (CI) | 360 MOSFETs | | | | 13.7 min at tt (315 s/us), 13.0 min at ss_125C_1v71, 17.6 min at ff_n40C_1v89; CI 18.6 min |
+| the same, a second CI run | 360 MOSFETs | | | | 11.5 min at tt (264 s/us), 10.8 min at ss_125C_1v71, 16.7 min at ff_n40C_1v89; CI 17.3 min |
 
 ngspice lowers trtol to 1 wherever XSPICE devices sit in a deck, which doubled the points of
 this run. The only XSPICE parts here carry the modulator's word at 100 MHz, so the bench sets
