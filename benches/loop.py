@@ -138,12 +138,22 @@ def ngspice(folder, name, text):
     path.write_text(text)
     Path(folder, "loop.dat").unlink(missing_ok=True)
     started = time.monotonic()
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder,
-                            stdout=open(Path(folder, name + ".log"), "w"), stderr=subprocess.STDOUT)
+    with open(Path(folder, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
     elapsed = time.monotonic() - started
     if result.returncode != 0 or not Path(folder, "loop.dat").exists():
         raise SystemExit(f"loop: ngspice failed on {name}, see {folder}/{name}.log")
     return elapsed
+
+
+def read_record(folder, stop):
+    """REF, FB and VCTRL of a run, which must reach its stop time."""
+    time_axis, columns = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])
+    # ngspice can abort a transient and still write what it has
+    if time_axis[-1] < stop * (1 - 1e-6):
+        raise SystemExit(f"loop: the record ends at {time_axis[-1]:.4g} s, before {stop:.4g} s")
+    return time_axis, columns
 
 
 def transient_cost(folder, name):
@@ -159,7 +169,7 @@ def transient_cost(folder, name):
 
 
 def first_fb_edges(folder, vdd):
-    time_axis, columns = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])
+    time_axis, columns = read_record(folder, PRE_RUN)
     edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
     if edges.size < 2:
         raise SystemExit("loop: fewer than two FB edges in the pre-run")
@@ -192,7 +202,7 @@ def main(argv=None):
         return 0
 
     seconds = ngspice(folder, "loop", deck(env, args.stop, ref_delay, pfd_on))
-    time_axis, columns = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])
+    time_axis, columns = read_record(folder, args.stop)
     figures = loop_measure.judge(time_axis, columns["ref"], columns["fb"], columns["vctrl"],
                                  vdd, N0, REF_PERIOD, settle=SETTLE)
     ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)

@@ -106,32 +106,31 @@ The plan's en_vco has no port yet, because the first-cut ring has no enable.
 ## First cuts
 
 Every figure here is from the schematic at tt_27C_1v80 with wire-load estimates, in the
-development decks under benches/dev/ (not signed off), unless the row says otherwise. Limits
-are the plan's targets for each block.
+development decks under benches/dev/ named in each row (not signed off), unless the row says
+otherwise. Limits are the plan's targets for each block.
 
-| block | figure | first cut | target | met |
-|---|---|---|---|---|
-| sq_vco | bank span at VMID | 2.85 (1.178 to 0.413 GHz) | at least 2.8 | yes |
-| sq_vco | tuning per band over VCTRL 0.45 to 1.25 V | 11.7 to 22.8% | at least 8% | yes |
-| sq_vco | tuning above VMID, worst band | 4.38% (band 0) | at least 4% | yes |
-| sq_vco | worst adjacent band step | 8.3% (bands 31 to 32, where B5 switches) | at most 3% | no |
-| sq_vco | K_vco at VMID | 147 to 224 MHz/V | 100 to 150 MHz/V | no |
-| sq_vco | with B5 high and VCTRL at 0.45 V | ring stalls in some bands | oscillates | no |
-| sq_ldo | rejection VDD to VREG at 10 MHz | 41.6 dB (tt), 30.4 dB (ss_125C_1v71) | at least 30 dB | yes |
-| sq_ldo | VREG, headroom at 1.71 V | 1.38 V (tt); 1.49 V and 0.22 V (ss_125C_1v71) | 1.3 V, 0.3 V | no |
-| sq_bias, sq_ldo | cold start, VREG within 1% | 3.04 us | before the 5 us search | yes |
-| sq_lf | R1, C1, C2 | 5.5 kOhm, 86.8 pF, 6.5 pF | re-derived from K_vco | |
-| loop | crossover and phase margin, K_vco 193 MHz/V, 98.6 uA, N 9.37 | 1.60 MHz, 59.7 deg (model/openloop.py) | 0.9 to 2.2 MHz, at least 50 deg | yes |
-| sq_cp | up/down mismatch, VCTRL 0.45 to 1.25 V, three corners | at most 0.96% | at most 2% | yes |
-| sq_cp | off-leakage | at most 0.44 nA (ss_125C_1v71, HOLD high) | at most 1 nA | yes |
-| sq_cp | power | 0.44 mW | 0.2 mW | no |
-| sq_pfd | reset pulse, tt, ss_125C_1v71 and ff_n40C_1v89 | 417, 553 and 315 ps | at least 150 ps | yes |
-| sq_pfd | UP/UPB and DN/DNB skew | under 2 ps (tt), up to 9.4 ps (ss_125C_1v71) | a few ps | no |
-| sq_div23 | highest count, cell alone | 3.9 GHz | 2.2 GHz | yes |
-| sq_fbdiv | changing P at 2.2 GHz, ss_125C_1v71 | wrong periods | right | no |
-| sq_qdiv | spacing, nominal | 999.3 to 1000.8 ps | 1000 ps | |
-| sq_qdiv | duty cycle | 50.4% | 50% | |
-| sq_vco | band 14 at -40 C and 125 C, VREG held at 1.28 V | 0.882 to 0.998 GHz and 0.825 to 0.908 GHz | one band holds 0.937 GHz over temperature | no |
+| block | figure | first cut | target | met | run |
+|---|---|---|---|---|---|
+| sq_vco | bank span at VMID | 2.85 (1.178 to 0.413 GHz) | at least 2.8 | yes | vco_tune.py |
+| sq_vco | tuning per band over VCTRL 0.45 to 1.25 V | 11.7 to 22.8% | at least 8% | yes | vco_tune.py |
+| sq_vco | tuning above VMID, worst band | 4.38% (band 0) | at least 4% | yes | vco_tune.py |
+| sq_vco | worst adjacent band step | 8.3% at bands 31 to 32, where B5 switches; 2.65% elsewhere | at most 3% | no | vco_tune.py |
+| sq_vco | K_vco at VMID | 147 to 224 MHz/V | 100 to 150 MHz/V | no | vco_tune.py |
+| sq_ldo | rejection VDD to VREG at 10 MHz | 41.6 dB (tt), 30.4 dB (ss_125C_1v71) | at least 30 dB | yes | bias_ldo.spice, bias_ldo_ss.spice |
+| sq_ldo | VREG, headroom at 1.71 V | 1.38 V (tt); 1.49 V and 0.22 V (ss_125C_1v71) | 1.3 V, 0.3 V | no | bias_ldo.spice, bias_ldo_ss.spice |
+| sq_bias, sq_ldo | cold start, VREG within 1% | 3.04 us | before the 5 us search | yes | bias_ldo_start.spice |
+| sq_lf | R1, C1, C2 | 5.5 kOhm, 86.8 pF, 6.5 pF | re-derived from K_vco | | from K_vco of vco_tune.py |
+| loop | crossover and phase margin, K_vco 193 MHz/V, 98.6 uA, N 9.37 | 1.60 MHz, 59.7 deg | 0.9 to 2.2 MHz, at least 50 deg | yes | model/openloop.py, a hand model |
+| sq_cp | up/down mismatch, VCTRL 0.45 to 1.25 V, three corners | at most 0.96% | at most 2% | yes | pfd_cp_dc.spice |
+| sq_cp | off-leakage | at most 0.44 nA (ss_125C_1v71, HOLD high) | at most 1 nA | yes | pfd_cp_dc.spice, pfd_cp_hold.spice |
+| sq_cp | power | 0.44 mW | 0.2 mW | no | pfd_cp_dc.spice |
+| sq_pfd | reset pulse, tt, ss_125C_1v71 and ff_n40C_1v89 | 417, 553 and 315 ps | at least 150 ps | yes | pfd_cp_pfd.spice |
+| sq_pfd | UP/UPB and DN/DNB skew | under 2 ps (tt), up to 9.4 ps (ss_125C_1v71) | a few ps | no | pfd_cp_pfd.spice |
+| sq_div23 | highest count, cell alone | 3.9 GHz | 2.2 GHz | yes | div23_fmax.spice |
+| sq_fbdiv | changing P at 2.2 GHz, ss_125C_1v71 | wrong periods | right | no | div_random.spice |
+| sq_qdiv | spacing, nominal | 999.3 to 1000.8 ps | 1000 ps | | qdiv_tt.spice |
+| sq_qdiv | duty cycle | 50.4% | 50% | | qdiv_tt.spice |
+| sq_vco | band 14 at -40 C and 125 C, VREG held at 1.28 V | 0.882 to 0.998 GHz and 0.825 to 0.908 GHz | one band holds 0.937 GHz over temperature | no | a copy of vco_tt.spice at both temperatures |
 
 The weak figures are written down in doc/notes/, each with its cause and its fix or the fix
 still to make. The ring draws 0.8 mA, well under its 2.5 mW budget, and the regulator has a
