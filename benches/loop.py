@@ -9,10 +9,11 @@ from pathlib import Path
 
 import numpy as np
 
-import loop_measure
-from mash import mash11
-
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_measure  # noqa: E402
+from mash import mash11  # noqa: E402
 N0 = 9.37
 REF_PERIOD = 10e-9
 PHASE_ERROR = 1e-9            # REF ahead of FB at the first compared edge

@@ -1,7 +1,7 @@
 # MASH CO-SIMULATION AND THE BEHAVIOURAL LOOP
 
 N0 ?= 9.37
-COSIM_WORDS = $(shell $(PYTHON) benches/mash.py $(N0) --words)
+COSIM_WORDS = $(shell $(PYTHON) model/mash.py $(N0) --words)
 
 .PHONY: loop-dev cosim-n0
 
@@ -11,14 +11,14 @@ cosim-n0:
 	@echo $(N0) | cmp -s - build/cosim/n0 || echo $(N0) > build/cosim/n0
 build/cosim/n0: cosim-n0
 
-build/cosim/sq_loop_cosim.vvp: rtl/sq_loop_cosim.sv rtl/sq_mash11.sv benches/mash.py build/cosim/n0
+build/cosim/sq_loop_cosim.vvp: rtl/sq_loop_cosim.sv rtl/sq_mash11.sv model/mash.py build/cosim/n0
 	iverilog -g2012 -Wall -Wno-timescale -o $@ \
 	  -P sq_loop_cosim.N_INT=$(word 1,$(COSIM_WORDS)) \
 	  -P sq_loop_cosim.FRACTION=$(word 2,$(COSIM_WORDS)) \
 	  rtl/sq_loop_cosim.sv rtl/sq_mash11.sv
 
 # BUFFERED P AGAINST THE MODEL
-build/cosim/chain.txt: build/cosim/sq_loop_cosim.vvp benches/dev/loop_chain.py benches/mash.py \
+build/cosim/chain.txt: build/cosim/sq_loop_cosim.vvp benches/dev/loop_chain.py model/mash.py \
                        build/corner/tt_27C_1v80.spice build/sc_hd.spice
 	@mkdir -p build/run/cosim
 	$(PYTHON) benches/dev/loop_chain.py --n0 $(N0) --folder build/run/cosim \

@@ -5,7 +5,6 @@ import numpy as np
 import pytest
 from scipy.signal import lfilter
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 
 import loop_measure as lm  # noqa: E402
 from mash import mash11  # noqa: E402

@@ -5,7 +5,6 @@ import sys
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "benches"))
 import mash  # noqa: E402
 
 SOURCES = [os.path.join(ROOT, "tb", "sq_mash11_tb.sv"), os.path.join(ROOT, "rtl", "sq_mash11.sv")]

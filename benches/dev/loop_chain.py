@@ -1,5 +1,5 @@
 """Runs sq_loop_cosim between an adc_bridge on FB and kit buffers on P2 P1 P0 with a
-100 MHz FB, and checks the buffered p sequence against benches/mash.py."""
+100 MHz FB, and checks the buffered p sequence against model/mash.py."""
 
 import argparse
 import os
@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "model"))
 import loop  # noqa: E402
 import loop_measure  # noqa: E402
 import mash  # noqa: E402
