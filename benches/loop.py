@@ -12,6 +12,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
+import cosim  # noqa: E402
 import loop_measure  # noqa: E402
 from mash import mash11  # noqa: E402
 N0 = 9.37
@@ -77,7 +78,7 @@ Vpfd pfd_src 0 PWL(0 0 {pfd_on:.4e} 0 {pfd_on + 100e-12:.4e} {vdd})
 Xpfd pfd_src 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_2
 
 * MASH 1-1 ON CLK_FB
-{cosim_lines()}
+{cosim.lines()}
 
 * CORE
 * Bias and regulator enables, HOLD, the quadrature reset and the band code
@@ -113,25 +114,6 @@ quit
 """
 
 
-def cosim_lines(vvp=None):
-    """The modulator between an adc_bridge on FB and kit buffers on P2..P0, with its reset."""
-    vvp = Path(vvp or ROOT / "build" / "cosim" / "sq_loop_cosim.vvp")
-    if not vvp.exists():
-        raise SystemExit(f"loop: {vvp} is not built")
-    return f"""Vrst rst_src 0 PWL(0 0 2n 0 2.1n {{vdd}})
-Xrst rst_src 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
-* XSPICE bridges default to 1 ns of delay, so each is given its own.
-abridge [FB rst_n] [d_fb d_rst_n] to_digital
-.model to_digital adc_bridge in_low={{vdd/2}} in_high={{vdd/2}} rise_delay=10p fall_delay=10p
-amash [d_fb d_rst_n] [d_p2 d_p1 d_p0] mash
-.model mash d_cosim simulation="ivlng" sim_args=["{vvp}"] delay=10p
-adac [d_p2 d_p1 d_p0] [p2_dac p1_dac p0_dac] to_analog
-.model to_analog dac_bridge out_low=0 out_high={{vdd}} t_rise=20p t_fall=20p
-Xp2 p2_dac 0 0 vdd vdd P2 sky130_fd_sc_hd__buf_2
-Xp1 p1_dac 0 0 vdd vdd P1 sky130_fd_sc_hd__buf_2
-Xp0 p0_dac 0 0 vdd vdd P0 sky130_fd_sc_hd__buf_2"""
-
-
 # RUNS
 
 def ngspice(folder, name, text):
@@ -143,6 +125,10 @@ def ngspice(folder, name, text):
         result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
                                 stderr=subprocess.STDOUT)
     elapsed = time.monotonic() - started
+    try:
+        cosim.check_log(Path(folder, name + ".log").read_text(), f"{folder}/{name}.log")
+    except cosim.CosimError as error:
+        raise SystemExit(f"loop: {error}") from error
     if result.returncode != 0 or not Path(folder, "loop.dat").exists():
         raise SystemExit(f"loop: ngspice failed on {name}, see {folder}/{name}.log")
     return elapsed
@@ -185,6 +171,10 @@ def main(argv=None):
     env = environment()
     folder = env["SIGNOFF_DIR"]
     vdd = float(env["SIGNOFF_VDD"])
+    try:
+        cosim.stage(folder)
+    except cosim.CosimError as error:
+        raise SystemExit(f"loop: {error}") from error
 
     # find the first two FB edges, then start REF about 1 ns ahead of the second
     ngspice(folder, "prerun", deck(env, PRE_RUN, 2e-9, PRE_RUN))
@@ -234,6 +224,7 @@ def plot(time_axis, columns, vdd, path):
     ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
     fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)[1:]
     try:
+        fb_edges = fb_edges[loop_measure.on_frequency_from(fb_edges, N0, REF_PERIOD):]
         edges, raw, corrected = loop_measure.phase_errors(ref_edges, fb_edges, N0, REF_PERIOD)
     except loop_measure.OffFrequency:
         edges, raw, corrected = fb_edges, np.full(fb_edges.size, np.nan), None

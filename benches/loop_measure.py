@@ -101,6 +101,19 @@ def divider_ratios(fb_edges, n0, ref_period):
     return whole.astype(int)
 
 
+def on_frequency_from(fb_edges, n0, ref_period):
+    """Index of the first FB edge after which every interval is a whole number of nominal periods."""
+    fb_edges = np.asarray(fb_edges)
+    if fb_edges.size < 3:
+        raise RecordError("too few FB edges to find where the record is on frequency")
+    ratios = np.diff(fb_edges) / (ref_period / n0)
+    off = np.nonzero(np.abs(ratios - np.rint(ratios)) > 0.35)[0]
+    start = 0 if off.size == 0 else int(off[-1]) + 1
+    if start >= fb_edges.size - 2:
+        raise OffFrequency("the record never settles on the nominal oscillator period")
+    return start
+
+
 def sequence_errors(ratios, expected, max_shift=8):
     """Fewest mismatches of the measured ratios against the expected sequence, over start offsets.
 

@@ -220,3 +220,17 @@ def test_short_record_fails():
 def test_figures_refuse_nan():
     with pytest.raises(lm.RecordError):
         lm.format_figures({"locked": 0, "vctrl_mean_v": float("nan")})
+
+
+def test_on_frequency_from_skips_the_pull_in():
+    period = 10e-9 / 9.37
+    pull_in = np.cumsum(np.full(20, 9.6 * period))
+    locked = pull_in[-1] + np.cumsum(np.array(mash11(9.37, 50)) * period)
+    edges = np.concatenate((pull_in, locked))
+    assert lm.on_frequency_from(edges, 9.37, 10e-9) == 19
+
+
+def test_on_frequency_from_a_record_that_never_settles_fails():
+    edges = np.cumsum(np.full(40, 9.6 * 10e-9 / 9.37))
+    with pytest.raises(lm.OffFrequency):
+        lm.on_frequency_from(edges, 9.37, 10e-9)

@@ -10,7 +10,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "..", "model"))
-import loop  # noqa: E402
+import cosim  # noqa: E402
 import loop_measure  # noqa: E402
 import mash  # noqa: E402
 
@@ -51,12 +51,14 @@ def run(n0, cycles, folder, vvp, build, corner):
     with open(deck, "w") as handle:
         text = DECK.format(build=os.path.relpath(build, folder), corner=corner, stop=stop,
                            data="chain.dat")
-        handle.write(text.replace("COSIM", loop.cosim_lines(vvp)))
+        handle.write(text.replace("COSIM", cosim.lines(cosim.stage(folder, vvp))))
     if os.path.exists(data):
         os.remove(data)
     with open(os.path.join(folder, "chain.log"), "w") as log:
         result = subprocess.run(["ngspice", "-b", "chain.spice"], cwd=folder,
                                 stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, "chain.log")) as log:
+        cosim.check_log(log.read(), f"{folder}/chain.log")
     if result.returncode != 0 or not os.path.exists(data):
         raise SystemExit(f"ngspice failed, see {folder}/chain.log")
     return np.loadtxt(data)
