@@ -51,7 +51,7 @@ loop: setup all
 	@grep -q '^loop tt_27C_1v80: .*locked=' build/loop.txt || { echo "loop: the bench printed no figures"; exit 1; }
 	cp $(LOOP_RUN)/loop/tt_27C_1v80/lock.png doc/lock_tt.png
 	@open=$$(sed -n 's/^row \([a-z_0-9]*\), \(missed\|not measured\).*/\1/p' build/loop.txt); \
-	  echo "Rows still open: $${open:-none}"; \
+	  echo "Rows still open:" $${open:-none}; \
 	  for row in $$open; do grep -q "^sinquad:spec:$$row " signoff/pending || { echo "loop: row $$row is open and not in signoff/pending"; exit 1; }; done
 
 test: setup all

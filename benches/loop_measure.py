@@ -114,8 +114,8 @@ def on_frequency_from(fb_edges, n0, ref_period):
     return start
 
 
-def sequence_errors(ratios, expected, max_shift=8):
-    """Fewest mismatches of the measured ratios against the expected sequence, over start offsets.
+def sequence_match(ratios, expected, max_shift=8):
+    """Start offset into the expected sequence with the fewest mismatches, and their count.
 
     The measured record starts some FB cycles after the modulator's reset, so the expected
     sequence is tried from each of its first max_shift entries.
@@ -124,8 +124,15 @@ def sequence_errors(ratios, expected, max_shift=8):
     expected = np.asarray(expected)
     if ratios.size == 0 or expected.size < ratios.size + max_shift:
         raise RecordError("the expected sequence is shorter than the record")
-    return int(min(np.count_nonzero(ratios != expected[shift:shift + ratios.size])
-                   for shift in range(max_shift + 1)))
+    misses = [int(np.count_nonzero(ratios != expected[shift:shift + ratios.size]))
+              for shift in range(max_shift + 1)]
+    shift = int(np.argmin(misses))
+    return shift, misses[shift]
+
+
+def sequence_errors(ratios, expected, max_shift=8):
+    """Fewest mismatches of the measured ratios against the expected sequence, over start offsets."""
+    return sequence_match(ratios, expected, max_shift)[1]
 
 
 def phase_errors(ref_edges, fb_edges, n0, ref_period):

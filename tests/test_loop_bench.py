@@ -4,7 +4,7 @@ from pathlib import Path
 import pytest
 
 
-import loop  # noqa: E402
+import transistor_loop as loop  # noqa: E402
 
 RUSAGE = """
 Total iterations = 526129
@@ -51,3 +51,40 @@ def test_first_fb_edges_in_order(tmp_path):
     first, second = loop.first_fb_edges(tmp_path, 1.8)
     assert first == pytest.approx(5.0e-9, abs=0.1e-9)
     assert second == pytest.approx(14.0e-9, abs=0.1e-9)
+
+
+# AGREEMENT WITH THE MODEL
+
+BLOCKS = Path(__file__).resolve().parent / "cases" / "logic_blocks_tt.json"
+
+
+def model_step(blocks, band, cycles=300):
+    import loop as model
+    times, errors, _ = model.phase_step(blocks, band, loop.N0, 1e-9, 0.0, cycles)
+    return times, errors
+
+
+def test_model_agrees_with_its_own_step():
+    import loop as model
+    blocks = model.Blocks.load(BLOCKS)
+    band = model.nearest_band(blocks, loop.N0 / loop.REF_PERIOD)
+    figures, _ = loop.agreement(blocks, band, model_step(blocks, band), 1e-9, 0.0, 0)
+    assert figures["overshoot_err_pct"] == pytest.approx(0, abs=1)
+    assert figures["settle_err_pct"] == pytest.approx(0, abs=1)
+
+
+def test_a_record_twice_as_slow_differs_by_half_in_settling():
+    import loop as model
+    blocks = model.Blocks.load(BLOCKS)
+    band = model.nearest_band(blocks, loop.N0 / loop.REF_PERIOD)
+    times, errors = model_step(blocks, band, 600)
+    slow = (times[:times.size // 2 + 8] * 2, errors[:times.size // 2 + 8])
+    figures, _ = loop.agreement(blocks, band, slow, 1e-9, 0.0, 0)
+    assert figures["settle_err_pct"] == pytest.approx(50, abs=5)
+
+
+def test_relative_difference_of_a_zero_transistor_figure_fails():
+    with pytest.raises(loop.loop_measure.RecordError):
+        loop.relative_difference(1.0, 0.0)
+    assert loop.relative_difference(12.0, 10.0) == pytest.approx(20)
+    assert loop.relative_difference(8.0, 10.0) == pytest.approx(20)

@@ -313,7 +313,7 @@ C {lab_pin.sym} 1580 190 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 1580 160 0 1 {name=l65 lab=VSS}
 T {10 uA} 1620 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MN5
-W=8
+W=5.9
 L=2
 nf=1
 mult=1
@@ -330,7 +330,7 @@ C {lab_pin.sym} 1580 290 0 1 {name=l66 lab=IB_VCO}
 C {lab_pin.sym} 1540 320 0 0 {name=l67 lab=nb}
 C {lab_pin.sym} 1580 350 0 1 {name=l68 lab=VSS}
 C {lab_pin.sym} 1580 320 0 1 {name=l69 lab=VSS}
-T {10 uA} 1620 310 0 0 0.2 0.2 {}
+T {PTAT share of IB_VCO} 1620 310 0 0 0.2 0.2 {}
 C {capa.sym} 1560 480 0 0 {name=cw_ib_cp_200um
 value=20f
 footprint=1206
@@ -370,33 +370,23 @@ C {lab_pin.sym} 2000 0 0 1 {name=l79 lab=VDD}
 T {10 uA into the VREF stack} 2040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1980 160 0 0 {name=R2
 W=0.35
-L=60
+L=53.5
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1980 130 0 0 {name=l80 lab=vr0}
 C {lab_pin.sym} 1980 190 0 0 {name=l81 lab=vr1}
 C {lab_pin.sym} 1960 160 0 0 {name=l82 lab=VSS}
-T {I R against Vgs for a flat VREF} 2020 150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1980 320 0 0 {name=MN6
-W=8
-L=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
+T {I R against VBE, VREF flat within 1.2% at every corner} 2020 150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pnp_05v5.sym} 1980 320 0 0 {name=Q6
+model=pnp_05v5_W3p40L3p40
+m=1
 spiceprefix=X
 }
 C {lab_pin.sym} 2000 290 0 1 {name=l83 lab=vr1}
-C {lab_pin.sym} 1960 320 0 0 {name=l84 lab=vr1}
+C {lab_pin.sym} 1960 320 0 0 {name=l84 lab=VSS}
 C {lab_pin.sym} 2000 350 0 1 {name=l85 lab=VSS}
-C {lab_pin.sym} 2000 320 0 1 {name=l86 lab=VSS}
-T {CTAT half of VREF} 2040 310 0 0 0.2 0.2 {}
+T {substrate PNP, -1.7 mV/K CTAT half of VREF} 2040 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1980 480 0 0 {name=R3
 W=0.35
 L=100
@@ -515,3 +505,187 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 2400 610 0 0 {name=l114 lab=VMID}
 C {lab_pin.sym} 2400 670 0 0 {name=l115 lab=VSS}
+T {CTAT SHARE OF IB_VCO} 2900 -100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 0 0 0 {name=MN30
+W=40
+L=1
+nf=4
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2920 -30 0 1 {name=l400 lab=d30}
+C {lab_pin.sym} 2880 0 0 0 {name=l401 lab=g30}
+C {lab_pin.sym} 2920 30 0 1 {name=l402 lab=VSS}
+C {lab_pin.sym} 2920 0 0 1 {name=l403 lab=VSS}
+T {weak inversion, Vgs falls 0.8 mV/K} 2945 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2900 160 0 0 {name=MN31
+W=4
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2920 130 0 1 {name=l404 lab=p30}
+C {lab_pin.sym} 2880 160 0 0 {name=l405 lab=d30}
+C {lab_pin.sym} 2920 190 0 1 {name=l406 lab=g30}
+C {lab_pin.sym} 2920 160 0 1 {name=l407 lab=VSS}
+T {holds Vgs of MN30 across R30} 2945 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 2900 320 0 0 {name=R30
+L=12
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 2900 290 0 1 {name=l408 lab=g30}
+C {lab_pin.sym} 2900 350 0 1 {name=l409 lab=VSS}
+C {lab_pin.sym} 2880 320 0 0 {name=l410 lab=VSS}
+T {89 k, xhigh poly has no TC to speak of} 2925 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 0 0 0 {name=MP30
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 3220 -30 0 1 {name=l412 lab=VDD}
+C {lab_pin.sym} 3180 0 0 0 {name=l413 lab=p30}
+C {lab_pin.sym} 3220 30 0 1 {name=l414 lab=p30}
+C {lab_pin.sym} 3220 0 0 1 {name=l415 lab=VDD}
+T {Vgs/R, about 6 uA} 3245 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 160 0 0 {name=MP31
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 3220 130 0 1 {name=l416 lab=VDD}
+C {lab_pin.sym} 3180 160 0 0 {name=l417 lab=p30}
+C {lab_pin.sym} 3220 190 0 1 {name=l418 lab=d30}
+C {lab_pin.sym} 3220 160 0 1 {name=l419 lab=VDD}
+T {1:1 into MN30} 3245 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3200 320 0 0 {name=MP32
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 3220 290 0 1 {name=l420 lab=VDD}
+C {lab_pin.sym} 3180 320 0 0 {name=l421 lab=p30}
+C {lab_pin.sym} 3220 350 0 1 {name=l422 lab=n32}
+C {lab_pin.sym} 3220 320 0 1 {name=l423 lab=VDD}
+T {1:1 out} 3245 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 0 0 0 {name=MN32
+W=8
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3520 -30 0 1 {name=l424 lab=n32}
+C {lab_pin.sym} 3480 0 0 0 {name=l425 lab=n32}
+C {lab_pin.sym} 3520 30 0 1 {name=l426 lab=VSS}
+C {lab_pin.sym} 3520 0 0 1 {name=l427 lab=VSS}
+T {sink diode} 3545 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 160 0 0 {name=MN33
+W=4.9
+L=2
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3520 130 0 1 {name=l428 lab=IB_VCO}
+C {lab_pin.sym} 3480 160 0 0 {name=l429 lab=n32}
+C {lab_pin.sym} 3520 190 0 1 {name=l430 lab=VSS}
+C {lab_pin.sym} 3520 160 0 1 {name=l431 lab=VSS}
+T {CTAT share of IB_VCO} 3545 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3500 320 0 0 {name=MP33
+W=0.42
+L=16
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3520 290 0 1 {name=l432 lab=VDD}
+C {lab_pin.sym} 3480 320 0 0 {name=l433 lab=enb}
+C {lab_pin.sym} 3520 350 0 1 {name=l434 lab=d30}
+C {lab_pin.sym} 3520 320 0 1 {name=l435 lab=VDD}
+T {weak start-up pull-up, under 1 uA} 3545 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3500 480 0 0 {name=MN34
+W=0.5
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 3520 450 0 1 {name=l436 lab=d30}
+C {lab_pin.sym} 3480 480 0 0 {name=l437 lab=enb}
+C {lab_pin.sym} 3520 510 0 1 {name=l438 lab=VSS}
+C {lab_pin.sym} 3520 480 0 1 {name=l439 lab=VSS}
+T {holds the loop off when disabled} 3545 460 0 0 0.2 0.2 {}
+C {capa.sym} 3200 560 0 0 {name=cw_p30_40um
+value=4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3200 530 0 0 {name=l440 lab=p30}
+C {lab_pin.sym} 3200 590 0 0 {name=l441 lab=VSS}
+C {capa.sym} 3300 560 0 0 {name=cw_n32_40um
+value=4f
+footprint=1206
+device="ceramic capacitor"}
+C {lab_pin.sym} 3300 530 0 0 {name=l442 lab=n32}
+C {lab_pin.sym} 3300 590 0 0 {name=l443 lab=VSS}

@@ -48,14 +48,14 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_lvt
 spiceprefix=X}
 C {lab_pin.sym} 270 -630 0 1 {name=l16 lab=VREG}
-C {lab_pin.sym} 230 -600 0 0 {name=l17 lab=IB}
+C {lab_pin.sym} 230 -600 0 0 {name=l17 lab=IBF}
 C {lab_pin.sym} 270 -570 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 270 -600 0 1 {name=l19 lab=VREG}
 T {fixed part, 16x IB, sets the fastest band} 295 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MNC
-W=8
+W=32
 L=1
-nf=2
+nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -69,7 +69,7 @@ C {lab_pin.sym} 20 -430 0 1 {name=l20 lab=VBPC}
 C {lab_pin.sym} -20 -400 0 0 {name=l21 lab=VCTRL}
 C {lab_pin.sym} 20 -370 0 1 {name=l22 lab=DEG}
 C {lab_pin.sym} 20 -400 0 1 {name=l23 lab=VSS}
-T {wide, so VCTRL 0.45 V is above threshold} 45 -420 0 0 0.2 0.2 {}
+T {weak inversion, so its source stays low at 1.25 V} 45 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 0 -250 0 0 {name=RC
 L=55
 model=res_high_po_0p35
@@ -80,9 +80,9 @@ C {lab_pin.sym} 0 -220 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 -250 0 0 {name=l26 lab=VSS}
 T {60k degeneration, linear K_vco} 25 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -400 0 0 {name=MPC
-W=2
+W=16
 L=1
-nf=1
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,11 +96,11 @@ C {lab_pin.sym} 270 -430 0 1 {name=l27 lab=VREG}
 C {lab_pin.sym} 230 -400 0 0 {name=l28 lab=VBPC}
 C {lab_pin.sym} 270 -370 0 1 {name=l29 lab=VBPC}
 C {lab_pin.sym} 270 -400 0 1 {name=l30 lab=VREG}
-T {control diode} 295 -420 0 0 0.2 0.2 {}
+T {wide control diode, low Vsg leaves MNC headroom} 295 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MPCC
-W=12
+W=96
 L=1
-nf=2
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -134,7 +134,7 @@ C {lab_pin.sym} 520 -570 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 520 -600 0 1 {name=l38 lab=VSS}
 T {1:4.5 to the starvers, well starved} 545 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -600 0 0 {name=MND5
-W=20.4
+W=18.4
 L=0.3
 nf=4
 mult=1
@@ -150,7 +150,7 @@ C {lab_pin.sym} 770 -630 0 1 {name=l39 lab=VBN}
 C {lab_pin.sym} 730 -600 0 0 {name=l40 lab=VBN}
 C {lab_pin.sym} 770 -570 0 1 {name=l41 lab=X5}
 C {lab_pin.sym} 770 -600 0 1 {name=l42 lab=VSS}
-T {B5 widens the diode 3.5x} 795 -620 0 0 0.2 0.2 {}
+T {B5 widens the diode 3.3x} 795 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=MS5
 W=4
 L=0.15
@@ -662,3 +662,176 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 600 970 0 1 {name=l175 lab=B0}
 C {lab_pin.sym} 600 1030 0 1 {name=l176 lab=VSS}
+T {IB FILTER} 1700 -700 0 0 0.3 0.3 {}
+C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 -600 0 0 {name=RIB
+L=48
+model=res_xhigh_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 1700 -630 0 1 {name=l300 lab=IB}
+C {lab_pin.sym} 1700 -570 0 1 {name=l301 lab=IBF}
+C {lab_pin.sym} 1680 -600 0 0 {name=l302 lab=VSS}
+T {350k with CIB, 150 kHz, 36 dB down at 10 MHz} 1725 -620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1950 -600 0 0 {name=CIB
+W=20
+L=20
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1970 -630 0 1 {name=l304 lab=VREG}
+C {lab_pin.sym} 1930 -600 0 0 {name=l305 lab=IBF}
+C {lab_pin.sym} 1970 -570 0 1 {name=l306 lab=VREG}
+C {lab_pin.sym} 1970 -600 0 1 {name=l307 lab=VREG}
+T {3 pF MOS cap to VREG, so VREG ripple stays common} 1995 -620 0 0 0.2 0.2 {}
+T {OFF PLATE HOLD} 0 1100 0 0 0.3 0.3 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MH4A
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l320 lab=VBN}
+C {lab_pin.sym} -20 1200 0 0 {name=l321 lab=B4}
+C {lab_pin.sym} 20 1230 0 1 {name=l322 lab=T4A}
+C {lab_pin.sym} 20 1200 0 1 {name=l323 lab=VREG}
+T {holds the off plate near VBN} 45 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 1200 0 0 {name=MH4B
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 270 1170 0 1 {name=l324 lab=VBN}
+C {lab_pin.sym} 230 1200 0 0 {name=l325 lab=B4}
+C {lab_pin.sym} 270 1230 0 1 {name=l326 lab=T4B}
+C {lab_pin.sym} 270 1200 0 1 {name=l327 lab=VREG}
+T {holds the off plate near VBN} 295 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 1200 0 0 {name=MH4C
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 520 1170 0 1 {name=l328 lab=VBN}
+C {lab_pin.sym} 480 1200 0 0 {name=l329 lab=B4}
+C {lab_pin.sym} 520 1230 0 1 {name=l330 lab=T4C}
+C {lab_pin.sym} 520 1200 0 1 {name=l331 lab=VREG}
+T {holds the off plate near VBN} 545 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 750 1200 0 0 {name=MH3B
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 770 1170 0 1 {name=l332 lab=VBN}
+C {lab_pin.sym} 730 1200 0 0 {name=l333 lab=B3}
+C {lab_pin.sym} 770 1230 0 1 {name=l334 lab=T3B}
+C {lab_pin.sym} 770 1200 0 1 {name=l335 lab=VREG}
+T {holds the off plate near VBN} 795 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 1200 0 0 {name=MH3C
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1020 1170 0 1 {name=l336 lab=VBN}
+C {lab_pin.sym} 980 1200 0 0 {name=l337 lab=B3}
+C {lab_pin.sym} 1020 1230 0 1 {name=l338 lab=T3C}
+C {lab_pin.sym} 1020 1200 0 1 {name=l339 lab=VREG}
+T {holds the off plate near VBN} 1045 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1250 1200 0 0 {name=MH2
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1270 1170 0 1 {name=l340 lab=VBN}
+C {lab_pin.sym} 1230 1200 0 0 {name=l341 lab=B2}
+C {lab_pin.sym} 1270 1230 0 1 {name=l342 lab=T2}
+C {lab_pin.sym} 1270 1200 0 1 {name=l343 lab=VREG}
+T {holds the off plate near VBN} 1295 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1500 1200 0 0 {name=MH1
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1520 1170 0 1 {name=l344 lab=VBN}
+C {lab_pin.sym} 1480 1200 0 0 {name=l345 lab=B1}
+C {lab_pin.sym} 1520 1230 0 1 {name=l346 lab=T1}
+C {lab_pin.sym} 1520 1200 0 1 {name=l347 lab=VREG}
+T {holds the off plate near VBN} 1545 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1750 1200 0 0 {name=MH0
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 1770 1170 0 1 {name=l348 lab=VBN}
+C {lab_pin.sym} 1730 1200 0 0 {name=l349 lab=B0}
+C {lab_pin.sym} 1770 1230 0 1 {name=l350 lab=T0}
+C {lab_pin.sym} 1770 1200 0 1 {name=l351 lab=VREG}
+T {holds the off plate near VBN} 1795 1180 0 0 0.2 0.2 {}

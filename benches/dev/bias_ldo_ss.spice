@@ -13,8 +13,8 @@ XBIAS vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
 XLDO vdd 0 en vref ib_ldo vreg sq_ldo
 
 * LOADS
-* The ring stands in as 1.7 kOhm in parallel with 200 fF, the 0.8 mA that
-* sq_vco draws at band 16 from about 1.38 V in the tt loop.
+* The ring stands in as 1.7 kOhm in parallel with 200 fF, about 0.8 mA from
+* VREG at 1.29 V to 1.38 V.
 RRING vreg 0 1.7k
 CRING vreg 0 200f
 XPCP ib_cp ib_cp vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1

@@ -6,7 +6,7 @@
 
 * SUPPLY AND ENABLE
 * Every node starts discharged (uic), and EN follows VDD through a kit buffer.
-VDD vdd 0 pwl 0 0 1u 1.8
+VDD vdd 0 pwl 0 0 1u {vdd}
 XEN vdd 0 0 vdd vdd en sky130_fd_sc_hd__buf_2
 
 * BLOCKS

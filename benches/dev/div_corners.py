@@ -1,0 +1,171 @@
+"""sq_fbdiv at one corner: every ratio held, then the MASH pattern, with P moved by a logic stand-in on FB."""
+
+import argparse
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+
+import loop_measure  # noqa: E402
+from mash import mash11  # noqa: E402
+
+CORNERS = {"tt_27C_1v80": 1.80, "ss_125C_1v71": 1.71, "ff_n40C_1v89": 1.89}
+
+# At least 1.3 times the fastest band at VMID (band 0 at 1.165, 1.087 and 1.478 GHz)
+FREQUENCIES = {"tt_27C_1v80": 1.55e9, "ss_125C_1v71": 1.42e9, "ff_n40C_1v89": 2.1e9}
+
+# The logic moves P 0.13 to 2 ns after FB, so both ends are run.
+LOGIC_DELAYS = (0.15e-9, 2.0e-9)
+
+HELD_REPEATS = 3
+MASH_CHANNELS = ((9.37, 40), (13.37, 24))
+SKIPPED = 3                              # FB periods from the divider's arbitrary start
+
+
+def sequence():
+    """Ratios the stand-in presents, one a FB cycle: each of 8 to 15 held, then MASH runs."""
+    ratios = [n for n in range(8, 16) for _ in range(HELD_REPEATS)]
+    for n0, count in MASH_CHANNELS:
+        ratios += mash11(n0, count)
+    return ratios
+
+
+# DECK
+
+def ring(lane, bits):
+    """A ring of XSPICE flip-flops on FB that shows bits[k] on r{lane}_0 after the k-th edge."""
+    length = len(bits)
+    lines = []
+    for index in range(length):
+        start = bits[(length - index) % length]
+        source = f"r{lane}_{(index - 1) % length}"
+        lines.append(f"A{lane}_{index} {source} fbd NULL NULL r{lane}_{index} NULL ff{start}")
+    lines.append(f"Ab{lane} [r{lane}_0] [p{lane}_logic] to_analog")
+    lines.append(f"Xb{lane} p{lane}_logic 0 0 vdd vdd p{lane} sky130_fd_sc_hd__buf_2")
+    return "\n".join(lines)
+
+
+def deck(corner, frequency, logic_delay, ratios):
+    vdd = CORNERS[corner]
+    period = 1 / frequency
+    words = [ratio - 8 for ratio in ratios]
+    lanes = "\n\n".join(ring(lane, [(word >> lane) & 1 for word in words]) for lane in (2, 1, 0))
+    stop = (sum(ratios) + 12 * 15) * period
+    return f"""* sq_fbdiv at {corner}, {frequency / 1e9:.3f} GHz, P moved {logic_delay * 1e9:.2f} ns after FB
+.include {ROOT / 'build' / 'corner' / (corner + '.spice')}
+.include {ROOT / 'build' / 'sc_hd.spice'}
+.include {ROOT / 'build' / 'sq_div23.spice'}
+.include {ROOT / 'build' / 'sq_pret.spice'}
+.include {ROOT / 'spice' / 'sq_fbdiv.spice'}
+
+Vdd vdd 0 {vdd}
+Vdiv vddd 0 {vdd}
+
+* CLOCK THROUGH A KIT INVERTER PAIR
+Vck ck_src 0 PULSE(0 {vdd} 0 50p 50p {period / 2 - 50e-12:.5e} {period:.5e})
+Xck1 ck_src 0 0 vdd vdd ck_n sky130_fd_sc_hd__inv_2
+Xck2 ck_n 0 0 vdd vdd ck sky130_fd_sc_hd__inv_4
+
+* DIVIDER, FB LOADED BY THE PFD AND THE LOGIC CLOCK
+Xdiv vddd 0 ck p2 p1 p0 fb sq_fbdiv
+Cfb fb 0 20f
+
+* LOGIC STAND-IN
+* Rings of flip-flops on FB present word k after the k-th FB edge, through
+* kit buffers as the logic's outputs would.
+.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+.model ff0 d_dff clk_delay={logic_delay:.4e} rise_delay=1p fall_delay=1p ic=0
+.model ff1 d_dff clk_delay={logic_delay:.4e} rise_delay=1p fall_delay=1p ic=1
+Afb [fb] [fbd] to_digital
+
+{lanes}
+
+.control
+set num_threads=1
+set numdgt=12
+option method=trap
+tran {period / 50:.5e} {stop:.5e}
+wrdata div.dat v(fb) v(p2) v(p1) v(p0)
+quit
+.endc
+.end
+"""
+
+
+# CHECK
+
+def counted(time_axis, fb, p2, p1, p0, vdd, frequency, skipped=SKIPPED):
+    """Each FB period in CK periods beside the word read just before the edge that starts it.
+    The retiming loads a word after one FB edge and uses it from the next."""
+    edges = loop_measure.rising_edges(time_axis, fb, vdd / 2)
+    if edges.size < skipped + 3:
+        raise loop_measure.RecordError(f"only {edges.size} FB edges")
+    periods = np.diff(edges) * frequency
+    rows = []
+    for index in range(skipped, periods.size):
+        read_at = edges[index] - 50e-12
+        bits = [np.interp(read_at, time_axis, signal) > vdd / 2 for signal in (p2, p1, p0)]
+        word = 4 * bits[0] + 2 * bits[1] + bits[2]
+        rows.append((8 + word, float(periods[index])))
+    return rows
+
+
+def judge(rows, tolerance=0.05):
+    return [(want, got) for want, got in rows if abs(got - want) > tolerance]
+
+
+def run(corner, frequency, logic_delay, folder):
+    folder.mkdir(parents=True, exist_ok=True)
+    ratios = sequence()
+    path = folder / "div.spice"
+    path.write_text(deck(corner, frequency, logic_delay, ratios))
+    (folder / "div.dat").unlink(missing_ok=True)
+    started = time.monotonic()
+    with open(folder / "div.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    seconds = time.monotonic() - started
+    if result.returncode != 0 or not (folder / "div.dat").exists():
+        raise SystemExit(f"div_corners: ngspice failed, see {folder}/div.log")
+    time_axis, data = loop_measure.read_wrdata(folder / "div.dat", ["fb", "p2", "p1", "p0"])
+    rows = counted(time_axis, data["fb"], data["p2"], data["p1"], data["p0"], CORNERS[corner],
+                   frequency)
+    return rows, seconds
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("corner", choices=sorted(CORNERS))
+    parser.add_argument("--frequency", type=float, help="CK in Hz, 1.3 times the fastest band")
+    parser.add_argument("--folder", default=".")
+    args = parser.parse_args(argv)
+    frequency = args.frequency or FREQUENCIES[args.corner]
+
+    failed = False
+    for logic_delay in LOGIC_DELAYS:
+        folder = Path(args.folder, f"{args.corner}_{frequency / 1e9:.2f}g_{logic_delay * 1e12:.0f}ps")
+        rows, seconds = run(args.corner, frequency, logic_delay, folder)
+        wrong = judge(rows)
+        covered = sorted({want for want, _ in rows})
+        # a run cut short must not pass on the periods it has
+        passed = not wrong and covered == list(range(8, 16)) and len(rows) >= len(sequence())
+        failed |= not passed
+        print(f"corner = {args.corner}, ck_ghz = {frequency / 1e9:.3f}, "
+              f"p_after_fb_ns = {logic_delay * 1e9:.2f}")
+        print("counted = " + " ".join(f"{got:.2f}" for _, got in rows))
+        print("wanted  = " + " ".join(f"{want}" for want, _ in rows))
+        print(f"periods = {len(rows)}, wrong = {len(wrong)}, ratios = {covered[0]}..{covered[-1]}, "
+              f"minutes = {seconds / 60:.2f}")
+        print("result = " + ("pass" if passed else "FAIL"))
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,319 @@
+import argparse
+import json
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import oscillator  # noqa: E402
+
+LOW, HIGH = 0.91e9, 1.04e9          # range the bands must cover
+VCTRL_MIN, VCTRL_MAX = 0.45, 1.25
+OFFSET = 0.053                      # gain checked this far from a band's VMID frequency
+SEED_BANDS = (0, 31, 32, 63)        # ends of both B5 halves
+TARGETS = 27                        # targets across the range for temperature_hold
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
+             "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"osc: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def curve_vctrl(vmid):
+    return sorted({VCTRL_MIN, 0.65, round(vmid, 4), 1.05, VCTRL_MAX})
+
+
+# BAND SEARCH
+
+def predict(at_mid):
+    """VMID frequency of every code, from measured codes, with the period linear in the code
+    within each B5 half. Measured codes keep their own value."""
+    predicted = {}
+    for half in (0, 32):
+        known = sorted(code for code in at_mid if half <= code < half + 32)
+        if len(known) < 2:
+            raise BenchError(f"fewer than two measured codes in the half from {half}")
+        codes = np.array(known, dtype=float)
+        periods = np.array([1 / at_mid[code] for code in known])
+        for code in range(half, half + 32):
+            predicted[code] = at_mid.get(code) or 1 / float(np.interp(code, codes, periods))
+    return predicted
+
+
+def bands_for_range(at_mid, low=LOW, high=HIGH):
+    """Codes whose VMID frequency lies in the range, with the nearest code beyond each end.
+    Frequency falls as the code rises, across the B5 step as well."""
+    ordered = sorted(at_mid, key=lambda code: -at_mid[code])
+    inside = [code for code in ordered if low <= at_mid[code] <= high]
+    above = [code for code in ordered if at_mid[code] > high]
+    below = [code for code in ordered if at_mid[code] < low]
+    chosen = ([above[-1]] if above else []) + inside + ([below[0]] if below else [])
+    if not chosen:
+        raise BenchError("no band near the range")
+    return chosen
+
+
+# CURVE FIGURES
+
+class Curve:
+    def __init__(self, band, vctrl, frequency):
+        order = np.argsort(vctrl)
+        self.band = band
+        self.vctrl = np.asarray(vctrl, dtype=float)[order]
+        self.frequency = np.asarray(frequency, dtype=float)[order]
+        if self.vctrl.size < 3:
+            raise BenchError(f"band {band}: {self.vctrl.size} points, at least 3 needed")
+        if np.any(np.diff(self.frequency) <= 0):
+            raise BenchError(f"band {band}: frequency does not rise with VCTRL")
+        self.spline = PchipInterpolator(self.vctrl, self.frequency)
+        self.slope = self.spline.derivative()
+
+    def at(self, vctrl):
+        return float(self.spline(vctrl))
+
+    def gain(self, vctrl):
+        return float(self.slope(vctrl))
+
+    def vctrl_for(self, frequency):
+        """VCTRL at which the band runs at frequency, or None outside its curve."""
+        if not self.frequency[0] <= frequency <= self.frequency[-1]:
+            return None
+        fine = np.linspace(self.vctrl[0], self.vctrl[-1], 801)
+        return float(np.interp(frequency, self.spline(fine), fine))
+
+    @property
+    def low(self):
+        return self.frequency[0]
+
+    @property
+    def high(self):
+        return self.frequency[-1]
+
+
+def least_overlap(curves, bands, low=LOW, high=HIGH):
+    """Least overlap of adjacent bands whose reach meets the range, % of frequency, with the
+    pair it belongs to. Adjacent means next in frequency; a gap comes out negative."""
+    ordered = sorted(bands, key=lambda band: -curves[band].at(VCTRL_MIN))
+    worst = None
+    for fast, slow in zip(ordered, ordered[1:]):
+        if curves[fast].low > high or curves[slow].high < low:
+            continue
+        overlap = 100 * (curves[slow].high / curves[fast].low - 1)
+        if worst is None or overlap < worst[0]:
+            worst = (overlap, fast, slow)
+    if worst is None:
+        raise BenchError("no pair of adjacent bands inside the range")
+    return worst
+
+
+def coverage_gaps(curves, bands, low=LOW, high=HIGH):
+    """Parts of the range that no measured band reaches, as (from, to) in Hz."""
+    spans = sorted((curves[band].low, curves[band].high) for band in bands)
+    gaps, reached = [], low
+    for start, stop in spans:
+        if start > reached and reached < high:
+            gaps.append((reached, min(start, high)))
+        reached = max(reached, stop)
+    if reached < high:
+        gaps.append((reached, high))
+    return gaps
+
+
+def chosen_band(at_mid, target):
+    """The band the search keeps for a target: VMID frequency nearest to it."""
+    return min(at_mid, key=lambda band: (abs(at_mid[band] / target - 1), band))
+
+
+def hold_margin(at_mid, other, targets):
+    """Worst tuning left, % of frequency, when the band chosen here for each target must
+    reach it at the other temperature end inside the control range. Negative when it cannot."""
+    worst = None
+    for target in targets:
+        band = chosen_band(at_mid, target)
+        if band not in other:
+            raise BenchError(f"band {band} was not measured at the other temperature")
+        low, high = other[band]
+        margin = 100 * min(high / target - 1, 1 - low / target)
+        if worst is None or margin < worst[0]:
+            worst = (margin, target, band)
+    return worst
+
+
+def gain_figures(curve, vmid):
+    """Gains in MHz/V at VMID, at OFFSET either side of the VMID frequency and at the ends."""
+    centre = curve.at(vmid)
+    figures = {"vmid": curve.gain(vmid)}
+    for name, factor in (("minus", 1 - OFFSET), ("plus", 1 + OFFSET)):
+        vctrl = curve.vctrl_for(centre * factor)
+        figures[name] = curve.gain(vctrl) if vctrl is not None else float("nan")
+    # The spline's slope at an end is an extrapolation, so the ends take the
+    # secant of their own interval.
+    figures["low"] = (curve.frequency[1] - curve.frequency[0]) / (curve.vctrl[1] - curve.vctrl[0])
+    figures["high"] = (curve.frequency[-1] - curve.frequency[-2]) / (curve.vctrl[-1] - curve.vctrl[-2])
+    return {name: value / 1e6 for name, value in figures.items()}
+
+
+# RUN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--plot", help="write the tuning curves to this PNG")
+    parser.add_argument("--replot", metavar="CURVES_JSON", nargs="+",
+                        help="plot the curves.json of earlier runs (one corner, either "
+                             "temperature end) instead of simulating")
+    args = parser.parse_args(argv)
+    if args.replot:
+        if not args.plot:
+            parser.error("--replot needs --plot")
+        runs = []
+        for path in args.replot:
+            saved = json.loads(Path(path).read_text())
+            curves = {int(band): Curve(int(band), *values) for band, values in saved["curves"].items()}
+            runs.append((saved["temp"], saved["vmid"], curves))
+        plot(runs, saved["corner"], args.plot)
+        return 0
+    env = environment()
+    started = time.monotonic()
+    folder = Path(env["SIGNOFF_DIR"])
+    header, netlist = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
+    vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
+    other_temp = -40.0 if temp > 42.5 else 125.0
+    points = 0
+
+    def run(name, wanted, **options):
+        nonlocal points
+        points += len(wanted)
+        return oscillator.measure(wanted, folder / name, header, netlist, vdd, **options)
+
+    try:
+        vmid = oscillator.vmid(folder / "vmid", header, netlist, vdd)
+
+        # SEARCH AT VMID
+        seeds = run("seed", [(band, vmid) for band in SEED_BANDS], slowest=0.3e9)
+        at_mid = {result["band"]: result["frequency"] for result in seeds}
+        span = at_mid[SEED_BANDS[0]] / at_mid[SEED_BANDS[-1]]
+        bands = bands_for_range(predict(at_mid))
+
+        # CURVES OF THE BANDS IN USE
+        vctrl_levels = curve_vctrl(vmid)
+        slowest = 0.75 * min(predict(at_mid)[band] for band in bands)
+        results = run("curves", [(band, v) for band in bands for v in vctrl_levels],
+                      slowest=slowest)
+        for extra in range(3):
+            curves = {band: Curve(band, *zip(*[(r["vctrl"], r["frequency"]) for r in results
+                                               if r["band"] == band])) for band in bands}
+            for band in bands:
+                at_mid[band] = curves[band].at(vmid)
+            if extra == 2:
+                break
+            wanted = []
+            if max(curves[b].high for b in bands) < HIGH and bands[0] > 0:
+                wanted.append(bands[0] - 1)
+            if min(curves[b].low for b in bands) > LOW and bands[-1] < 63:
+                wanted.append(bands[-1] + 1)
+            wanted = [band for band in wanted if band not in bands]
+            if not wanted:
+                break
+            slowest = 0.75 * min(predict(at_mid)[band] for band in wanted)
+            results += run(f"curves_{extra + 1}", [(band, v) for band in wanted for v in vctrl_levels],
+                           slowest=slowest)
+            bands = sorted(set(bands) | set(wanted), key=lambda band: -predict(at_mid)[band])
+
+        # OTHER TEMPERATURE END
+        at_mid_used = {band: at_mid[band] for band in bands}
+        targets = np.linspace(LOW, HIGH, TARGETS)
+        kept = sorted({chosen_band(at_mid_used, target) for target in targets})
+        ends = run("other_temperature", [(band, v) for band in kept for v in (VCTRL_MIN, VCTRL_MAX)],
+                   temp=other_temp, slowest=0.6 * min(at_mid[band] for band in kept))
+        other = {band: (min(r["frequency"] for r in ends if r["band"] == band),
+                        max(r["frequency"] for r in ends if r["band"] == band)) for band in kept}
+    except (oscillator.MeasureError, BenchError) as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+
+    # FIGURES
+    figures = {}
+    figures["f_low_ghz"] = min(curve.low for curve in curves.values()) / 1e9
+    figures["f_high_ghz"] = max(curve.high for curve in curves.values()) / 1e9
+    try:
+        overlap, fast, slow = least_overlap(curves, bands)
+        margin, target, held = hold_margin(at_mid_used, other, targets)
+    except BenchError as error:
+        print(f"osc: {error}", file=sys.stderr)
+        return 1
+    figures["overlap_pct"] = overlap
+    figures["temp_hold_margin_pct"] = margin
+    mid_points = [r for r in results if abs(r["vctrl"] - round(vmid, 4)) < 1e-6]
+    figures["vreg_v"] = float(np.mean([r["vreg"] for r in mid_points]))
+    figures["vreg_drift_mv_per_us"] = max((abs(r["vreg_drift"]) for r in results)) * 1e3 / 1e6
+    figures["vmid_v"] = vmid
+    figures["span_at_vmid"] = span
+    ordered = sorted(bands, key=lambda band: -at_mid[band])
+    steps = [100 * (at_mid[a] / at_mid[b] - 1) for a, b in zip(ordered, ordered[1:])]
+    figures["step_max_pct"] = max(steps) if steps else float("nan")
+    relative = []
+    for band in ordered:
+        gains = gain_figures(curves[band], vmid)
+        for name, value in gains.items():
+            figures[f"gain_b{band}_{name}_mhz_per_v"] = value
+        relative.append(gains["vmid"] * 1e6 / at_mid[band])
+        figures[f"tuning_b{band}_below_pct"] = 100 * (1 - curves[band].low / at_mid[band])
+        figures[f"tuning_b{band}_above_pct"] = 100 * (curves[band].high / at_mid[band] - 1)
+        figures[f"f_b{band}_vmid_ghz"] = at_mid[band] / 1e9
+    figures["gain_relative_spread_pct"] = 100 * (max(relative) / min(relative) - 1)
+    figures["points"] = points
+    figures["bench_minutes"] = (time.monotonic() - started) / 60
+
+    saved = {"corner": env["SIGNOFF_CORNER"], "temp": temp, "vmid": vmid,
+             "curves": {band: [curves[band].vctrl.tolist(), curves[band].frequency.tolist()]
+                        for band in ordered},
+             "other_temperature": {band: list(other[band]) for band in kept}, "figures": figures}
+    (folder / "curves.json").write_text(json.dumps(saved, indent=1))
+    print(f"# {env['SIGNOFF_CORNER']} at {temp:g} C, other end {other_temp:g} C; "
+          f"least overlap between bands {fast} and {slow}; worst hold at "
+          f"{target / 1e9:.4f} GHz on band {held}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    if args.plot:
+        plot([(temp, vmid, curves)], env["SIGNOFF_CORNER"], args.plot)
+    return 0
+
+
+def plot(runs, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(1, len(runs), figsize=(4.2 * len(runs), 3.4), dpi=80, squeeze=False)
+    fine = np.linspace(VCTRL_MIN, VCTRL_MAX, 81)
+    for axis, (temp, vmid, curves) in zip(axes[0], sorted(runs, key=lambda run: run[0])):
+        for band in sorted(curves):
+            curve = curves[band]
+            line, = axis.plot(fine, curve.spline(fine) / 1e9, lw=1, label=f"{band}")
+            axis.plot(curve.vctrl, curve.frequency / 1e9, ".", color=line.get_color())
+        axis.axhspan(LOW / 1e9, HIGH / 1e9, color="0.92")
+        axis.axvline(vmid, color="0.6", lw=0.8, ls="--")
+        axis.set_xlabel("VCTRL (V)")
+        axis.set_ylabel("frequency (GHz)")
+        axis.set_title(f"{temp:g} C", fontsize=9)
+        axis.legend(title="band", fontsize=6, title_fontsize=6, ncol=2)
+        axis.grid(alpha=0.3)
+    figure.suptitle(f"sq_vco bands in use, schematic, {corner}", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,384 @@
+"""Closed loop on transistors: writes the corner's deck, runs ngspice and judges lock."""
+
+import argparse
+import importlib.util
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+
+import cosim  # noqa: E402
+import loop  # noqa: E402
+import loop_measure  # noqa: E402
+import presets  # noqa: E402
+from mash import mash11  # noqa: E402
+N0 = 9.37
+REF_PERIOD = 10e-9
+PHASE_ERROR = 1e-9            # REF ahead of FB at the first compared edge
+PRE_RUN = 30e-9
+HOLD_TIME = 2e-6              # judged after the model's settling time
+LONGEST = 12e-6
+LOCK_SPAN = 0.08              # VCTRL either side of the predicted lock point
+SHARE_PER_VOLT = 0.15         # a band's nominal tuning, for the first guess only
+VCTRL_AGREE = 30e-3
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise SystemExit(f"loop: {', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def pdk_path(*parts):
+    return Path(os.environ["PDK_ROOT"], "sky130A", *parts)
+
+
+# DECK
+
+def deck(env, preset, stop, ref_delay, pfd_on, step="5p"):
+    corner = env["SIGNOFF_CORNER"]
+    vdd = float(env["SIGNOFF_VDD"])
+    band = " ".join("vdd" if (preset["band"] >> bit) & 1 else "0" for bit in range(5, -1, -1))
+    return f"""* sinquad loop, {corner}
+.include {env['SIGNOFF_HEADER']}
+.include {env['SIGNOFF_NETLIST']}
+.include {pdk_path('libs.ref', 'sky130_fd_sc_hd', 'spice', 'sky130_fd_sc_hd.spice')}
+.include {ROOT / 'spice' / 'sq_fbdiv.spice'}
+.include {ROOT / 'spice' / 'sq_core.spice'}
+
+* SUPPLY
+Vdd vdd 0 {vdd}
+
+* REFERENCE, 100 ps edges through a pad receiver's inverter pair
+Vref ref_src 0 PULSE(0 {vdd} {ref_delay:.4e} 100p 100p 4.9n 10n)
+Rref ref_src ref_pad 50
+Xref1 ref_pad 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
+Xref2 ref_n 0 0 vdd vdd REF sky130_fd_sc_hd__inv_4
+
+* DETECTOR ENABLE
+* The divider starts from an arbitrary state, so the detector is held off
+* until its first FB edge has passed and compares from the second one on.
+Vpfd pfd_src 0 PWL(0 0 {pfd_on:.4e} 0 {pfd_on + 100e-12:.4e} {vdd})
+Xpfd pfd_src 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_2
+
+* MASH 1-1 ON CLK_FB
+{cosim.lines()}
+
+* CORE
+* Bias and regulator enables, HOLD, the quadrature reset and the band code
+* are tied to the rails.
+Xcore vdd 0 REF vdd vdd pfd_en 0 vdd {band} P2 P1 P0
++ FB I Q IB QB VCTRL VREG sq_core
+
+* SERIALIZER LOAD, 60 fF of gate and 30 fF of wire a phase
+Cli I 0 90f
+Clq Q 0 90f
+Clib IB 0 90f
+Clqb QB 0 90f
+
+.ic v(VCTRL)={preset['vctrl']:.5f} v(xcore.xlf.zero)={preset['zero']:.5f} v(VREG)={preset['vreg']:.5f}
+
+.control
+set num_threads=1
+option method=trap
+* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the
+* points of this run. The bridges carry only the modulator's word, so the usual
+* 7 is kept.
+option xtrtol=7
+option abstol=1e-10 vntol=1e-5
+save v(REF) v(FB) v(VCTRL)
+* The maximum step stops the dac_bridge edges from forcing a step too small.
+tran {step} {stop:.4e} 0 40p
+rusage totiter trantime tranpoints traniter
+set numdgt=12
+wrdata loop.dat v(REF) v(FB) v(VCTRL)
+quit
+.endc
+.end
+"""
+
+
+# RUNS
+
+def ngspice(folder, name, text):
+    path = Path(folder, name + ".spice")
+    path.write_text(text)
+    Path(folder, "loop.dat").unlink(missing_ok=True)
+    started = time.monotonic()
+    with open(Path(folder, name + ".log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT)
+    elapsed = time.monotonic() - started
+    try:
+        cosim.check_log(Path(folder, name + ".log").read_text(), f"{folder}/{name}.log")
+    except cosim.CosimError as error:
+        raise SystemExit(f"loop: {error}") from error
+    if result.returncode != 0 or not Path(folder, "loop.dat").exists():
+        raise SystemExit(f"loop: ngspice failed on {name}, see {folder}/{name}.log")
+    return elapsed
+
+
+def read_record(folder, stop):
+    """REF, FB and VCTRL of a run, which must reach its stop time."""
+    time_axis, columns = loop_measure.read_wrdata(Path(folder, "loop.dat"), ["ref", "fb", "vctrl"])
+    # ngspice can abort a transient and still write what it has
+    if time_axis[-1] < stop * (1 - 1e-6):
+        raise SystemExit(f"loop: the record ends at {time_axis[-1]:.4g} s, before {stop:.4g} s")
+    return time_axis, columns
+
+
+def transient_cost(folder, name):
+    """Seconds and time points of the transient analysis, from ngspice's own count."""
+    figures = {}
+    for line in Path(folder, name + ".log").read_text().splitlines():
+        for key, label in (("seconds", "Transient analysis time"), ("points", "Transient timepoints")):
+            if line.strip().startswith(label + " ="):
+                figures[key] = float(line.split("=")[1])
+    if len(figures) != 2:
+        raise SystemExit(f"loop: no transient time in {folder}/{name}.log")
+    return figures["seconds"], figures["points"]
+
+
+def first_fb_edges(folder, vdd):
+    time_axis, columns = read_record(folder, PRE_RUN)
+    edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    if edges.size < 2:
+        raise SystemExit("loop: fewer than two FB edges in the pre-run")
+    return edges[0], edges[1]
+
+
+# PRESETS FROM THE BLOCKS
+
+def model_bench():
+    """benches/model.py, loaded by path: the model's own folder holds a loop.py too."""
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def measure_presets(env, folder, log=print):
+    """The search's band, its lock point and the model of the loop there, all at this corner.
+
+    Only the search's trials at VMID and the chosen band at three VCTRL points near the
+    predicted lock point are simulated."""
+    import oscillator
+    import pump
+    bench = model_bench()
+    header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])
+    bench_env = {**env, "vdd": vdd, "folder": Path(folder)}
+    target = N0 / REF_PERIOD
+
+    vmid = oscillator.vmid(Path(folder, "vmid"), header, netlist, vdd)
+    measure = bench.oscillator_runner(bench_env, folder)
+    band, trials = presets.search(lambda code: measure([(code, vmid)])[0]["frequency"], N0)
+    at_vmid = dict(trials)
+    log(f"note: search trials at VMID {vmid:.4f} V: "
+        + ", ".join(f"{code} {frequency / 1e9:.4f} GHz" for code, frequency in trials)
+        + f"; band {band} kept")
+
+    guess = presets.predicted_vctrl(vmid, at_vmid[band], target, SHARE_PER_VOLT)
+    guess = min(max(guess, 0.45 + LOCK_SPAN), 1.25 - LOCK_SPAN)
+    points = measure([(band, guess + offset) for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)])
+    vctrl, vreg = presets.lock_point(points, target)
+
+    charge_pump = pump.measure(Path(folder, "pump"), header, netlist, vdd, vctrl_points=(round(vmid, 3),))
+    r1, c1, c2 = bench.measure_filter(bench_env, Path(folder, "filter"), vmid)
+    curve = sorted([(point["vctrl"], point["frequency"]) for point in points]
+                   + ([(vmid, at_vmid[band])] if all(abs(point["vctrl"] - vmid) > 1e-3 for point in points) else []))
+    blocks = loop.Blocks(corner=env["SIGNOFF_CORNER"], ref_period=REF_PERIOD,
+                         i_up=charge_pump["i_up_vmid"], i_dn=charge_pump["i_dn_vmid"],
+                         reset_delay=charge_pump["reset_delay"], r1=r1, c1=c1, c2=c2, vmid=vmid,
+                         curves={band: ([row[0] for row in curve], [row[1] for row in curve])},
+                         vmid_frequency=loop.vmid_table(at_vmid), vmid_measured=sorted(at_vmid), vdd=vdd)
+    blocks.save(Path(folder, "blocks.json"))
+    return {"band": band, "vctrl": vctrl, "zero": vctrl, "vreg": vreg, "vmid": vmid,
+            "blocks": blocks}
+
+
+def model_settling(blocks, band, phase_error=PHASE_ERROR):
+    """Settling time of the model's phase step at N0, from the first compared REF edge."""
+    cycles = int(LONGEST / REF_PERIOD)
+    times, errors, _ = loop.phase_step(blocks, band, N0, phase_error, 0.0, cycles)
+    return loop.settling(times, errors, loop.SETTLE_BAND)
+
+
+# AGREEMENT WITH THE MODEL
+
+def transistor_step(ref_edges, fb_edges):
+    """16-cycle mean phase error less the MASH error, against time from the first compared REF edge."""
+    edges, _, corrected = loop_measure.phase_errors(ref_edges, fb_edges, N0, REF_PERIOD)
+    means = loop.running_mean(corrected)
+    return edges[loop.MEAN_CYCLES - 1:] - ref_edges[0], means
+
+
+def agreement(blocks, band, transistor, phase_error, vctrl_offset, mash_start):
+    """Overshoot and settling of the model's step against the transistor run's, in percent."""
+    times, errors = transistor
+    cycles = int(round((times[-1] + REF_PERIOD) / REF_PERIOD)) + loop.MEAN_CYCLES
+    model_times, model_errors, _ = loop.phase_step(blocks, band, N0, phase_error, vctrl_offset,
+                                                   cycles, mash_start=mash_start)
+    measured = {"overshoot": loop.overshoot(times, errors),
+                "settle": loop.settling(times, errors, loop.SETTLE_BAND)}
+    modelled = {"overshoot": loop.overshoot(model_times, model_errors),
+                "settle": loop.settling(model_times, model_errors, loop.SETTLE_BAND)}
+    figures = {
+        "overshoot_pct": measured["overshoot"], "model_overshoot_pct": modelled["overshoot"],
+        "settle_us": measured["settle"] * 1e6, "model_settle_us": modelled["settle"] * 1e6,
+        "overshoot_err_pct": relative_difference(modelled["overshoot"], measured["overshoot"]),
+        "settle_err_pct": relative_difference(modelled["settle"], measured["settle"]),
+    }
+    return figures, (model_times, model_errors)
+
+
+def relative_difference(model, transistor):
+    if transistor == 0:
+        raise loop_measure.RecordError("the transistor figure is zero, so no relative difference")
+    return abs(model - transistor) / abs(transistor) * 100
+
+
+# MAIN
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--timing", action="store_true", help="a 100 ns run for the time per step")
+    args = parser.parse_args(argv)
+    started = time.monotonic()
+    env = environment()
+    folder = env["SIGNOFF_DIR"]
+    vdd = float(env["SIGNOFF_VDD"])
+    try:
+        cosim.stage(folder)
+    except cosim.CosimError as error:
+        raise SystemExit(f"loop: {error}") from error
+
+    try:
+        preset = measure_presets(env, folder)
+        settle = model_settling(preset["blocks"], preset["band"])
+    except (RuntimeError, ValueError, OSError) as error:
+        raise SystemExit(f"loop: presets: {error}") from error
+    stop = min(settle + HOLD_TIME, LONGEST)
+    measured_minutes = (time.monotonic() - started) / 60
+
+    # find the first two FB edges, then start REF about 1 ns ahead of the second
+    ngspice(folder, "prerun", deck(env, preset, PRE_RUN, 2e-9, PRE_RUN))
+    first, second = first_fb_edges(folder, vdd)
+    inverter_delay = 60e-12
+    ref_delay = second - PHASE_ERROR - inverter_delay
+    pfd_on = (first + second) / 2
+
+    if args.timing:
+        wall = ngspice(folder, "timing", deck(env, preset, 100e-9, ref_delay, pfd_on))
+        seconds, points = transient_cost(folder, "timing")
+        print(f"timing_s_per_step = {seconds / points:.4g}")
+        print(f"timing_points_per_ns = {points / 100:.4g}")
+        print(f"timing_setup_s = {wall - seconds:.4g}")
+        print(f"timing_predicted_min = {(wall - seconds + seconds * stop / 100e-9) / 60:.4g}")
+        return 0
+
+    seconds = ngspice(folder, "loop", deck(env, preset, stop, ref_delay, pfd_on))
+    time_axis, columns = read_record(folder, stop)
+    figures = {"preset_band": preset["band"], "preset_vctrl_v": preset["vctrl"],
+               "preset_vreg_v": preset["vreg"], "model_settle_us": settle * 1e6,
+               "stop_us": stop * 1e6}
+    figures.update(loop_measure.judge(time_axis, columns["ref"], columns["fb"], columns["vctrl"],
+                                      vdd, N0, REF_PERIOD, settle=stop - HOLD_TIME))
+    ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
+    fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    phase_error = float(fb_edges[1] - ref_edges[0])
+    figures["initial_phase_error_ps"] = phase_error * 1e12
+
+    # settled VCTRL against the lock point that the oscillator's curve predicts
+    vctrl_offset = preset["vctrl"] - figures["vctrl_mean_v"]
+    figures["vctrl_agree_mv"] = -vctrl_offset * 1e3
+
+    # divider ratios against the modulator, a check on the co-simulation
+    judged = fb_edges[fb_edges >= stop - HOLD_TIME]
+    mash_start = None
+    try:
+        ratios = loop_measure.divider_ratios(judged, N0, REF_PERIOD)
+        expected = mash11(N0, fb_edges.size + 8)
+        shift, figures["mash_errors"] = loop_measure.sequence_match(
+            ratios, expected, max_shift=fb_edges.size - judged.size + 8)
+        # the compared edges start at the second FB edge
+        mash_start = shift - (fb_edges.size - judged.size) + 1
+    except loop_measure.OffFrequency as error:
+        figures["note"] = f"{figures.get('note', '')} no modulator check: {error}".strip()
+
+    # the model against the transistors, from the same phase error and VCTRL offset
+    step = None
+    if mash_start is not None and mash_start >= 0:
+        try:
+            transistor = transistor_step(ref_edges, fb_edges[1:])
+            agreed, step = agreement(preset["blocks"], preset["band"], transistor, phase_error,
+                                     vctrl_offset, mash_start)
+            figures.update(agreed)
+            figures["agree_vctrl_offset_mv"] = vctrl_offset * 1e3
+        except (loop.NotSettled, loop_measure.RecordError, loop_measure.OffFrequency,
+                ValueError, RuntimeError) as error:
+            figures["note"] = f"{figures.get('note', '')} no model comparison: {error}".strip()
+    figures["s_per_us"] = seconds / (stop * 1e6)
+    figures["presets_minutes"] = measured_minutes
+    figures["bench_minutes"] = (time.monotonic() - started) / 60
+    print(loop_measure.format_figures(figures))
+    plot(time_axis, columns, vdd, Path(folder, "lock.png"))
+    if step is not None:
+        plot_step(transistor, step, env["SIGNOFF_CORNER"], Path(folder, "step.png"))
+    return 0
+
+
+def plot_step(transistor, model, corner, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    figure, axes = plt.subplots(figsize=(6, 3), dpi=80)
+    axes.plot(transistor[0] * 1e6, transistor[1] * 1e12, lw=1, label="transistors")
+    axes.plot(model[0] * 1e6, model[1] * 1e12, lw=1, ls="--", label="model")
+    axes.axhline(0, color="0.6", lw=0.5)
+    axes.set_xlabel("us from the first compared REF edge")
+    axes.set_ylabel("16-cycle mean phase error, ps")
+    axes.set_title(f"phase step, {corner}, N0 = {N0}", fontsize=9)
+    axes.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def plot(time_axis, columns, vdd, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    # the first FB edge comes before the detector is on and is never compared
+    ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
+    fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)[1:]
+    try:
+        fb_edges = fb_edges[loop_measure.on_frequency_from(fb_edges, N0, REF_PERIOD):]
+        edges, raw, corrected = loop_measure.phase_errors(ref_edges, fb_edges, N0, REF_PERIOD)
+    except loop_measure.OffFrequency:
+        edges, raw, corrected = fb_edges, np.full(fb_edges.size, np.nan), None
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6, 4), sharex=True, dpi=80)
+    grid, mean = loop_measure.running_mean(time_axis, columns["vctrl"], 16 * REF_PERIOD, REF_PERIOD / 50)
+    top.plot(time_axis * 1e6, columns["vctrl"], lw=0.3, color="0.6", label="VCTRL")
+    top.plot(grid * 1e6, mean, lw=1, label="16-cycle mean")
+    top.set_ylabel("V")
+    top.legend(fontsize=7)
+    bottom.plot(edges * 1e6, raw * 1e9, ".", ms=1, color="0.6", label="FB - REF")
+    if corrected is not None:
+        bottom.plot(edges * 1e6, corrected * 1e9, lw=0.8, label="less MASH error")
+    bottom.set_ylabel("ns")
+    bottom.set_xlabel("us")
+    bottom.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(path)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,194 @@
+import math
+
+import numpy as np
+import pytest
+
+import loop
+import model as bench
+from test_model_loop import scratch_blocks
+
+
+# FILTER
+
+def admittance(frequency, r1, c1, c2):
+    s = 2j * np.pi * frequency
+    return s * c2 + s * c1 / (1 + s * r1 * c1)
+
+
+FREQUENCY = np.logspace(3, 9, 61)
+
+
+def test_filter_fit_returns_r1_c1_c2():
+    r1, c1, c2 = bench.fit_filter(FREQUENCY, admittance(FREQUENCY, 5.5e3, 86.8e-12, 6.5e-12))
+    assert r1 == pytest.approx(5.5e3, rel=1e-4)
+    assert c1 == pytest.approx(86.8e-12, rel=1e-4)
+    assert c2 == pytest.approx(6.5e-12, rel=1e-4)
+
+
+def test_filter_fit_tells_c1_from_c2():
+    r1, c1, c2 = bench.fit_filter(FREQUENCY, admittance(FREQUENCY, 8.4e3, 4.3e-12 * 10, 57e-12 / 10))
+    assert (c1, c2) == (pytest.approx(43e-12, rel=1e-4), pytest.approx(5.7e-12, rel=1e-4))
+
+
+@pytest.mark.parametrize("values", [FREQUENCY[:3], FREQUENCY[::-1]])
+def test_filter_fit_refuses_too_few_or_reversed_points(values):
+    with pytest.raises(bench.BenchError):
+        bench.fit_filter(values, admittance(FREQUENCY, 5.5e3, 86.8e-12, 6.5e-12)[:values.size])
+
+
+def test_filter_fit_refuses_a_plain_capacitor():
+    with pytest.raises(bench.BenchError):
+        bench.fit_filter(FREQUENCY, 2j * np.pi * FREQUENCY * 90e-12)
+
+
+# START-UP
+
+def startup_record(delay, tau, stop=12e-6):
+    time_axis = np.linspace(0, stop, 6001)
+    enable = np.where(time_axis >= 1.5e-6, 1.8, 0.0)
+    settle = np.clip(time_axis - 1.5e-6 - delay, 0, None)
+    output = 1.3 * (1 - np.exp(-settle / tau)) * (time_axis > 1.5e-6 + delay)
+    return time_axis, enable, output
+
+
+def test_startup_is_the_last_output_to_settle():
+    time_axis, enable, slow = startup_record(1e-6, 0.5e-6)
+    _, _, fast = startup_record(0.2e-6, 0.2e-6)
+    expected = 1e-6 + 0.5e-6 * math.log(100)
+    for outputs in ({"vreg": slow, "vref": fast}, {"vref": fast, "vreg": slow}):
+        assert bench.startup_time(time_axis, enable, outputs, 1.8) == pytest.approx(expected, abs=5e-9)
+
+
+def test_startup_that_never_settles_fails():
+    time_axis, enable, _ = startup_record(1e-6, 0.5e-6)
+    with pytest.raises(bench.BenchError):
+        bench.startup_time(time_axis, enable, {"vreg": 1.3 * time_axis / time_axis[-1]}, 1.8)
+    with pytest.raises(bench.BenchError):
+        bench.startup_time(time_axis, np.zeros(time_axis.size), {"vreg": np.ones(time_axis.size)}, 1.8)
+
+
+# BAND SEARCH
+
+BANK = {band: 1.18e9 * 0.983 ** band for band in range(64)}
+
+
+@pytest.mark.parametrize("target", [0.92e9, 0.947e9, 0.99e9, 1.04e9, 1.0123e9])
+def test_search_keeps_the_nearest_band(target):
+    chosen = bench.search(BANK, target)
+    assert chosen == min(BANK, key=lambda band: abs(BANK[band] - target))
+
+
+def test_search_asks_for_the_bands_it_visits():
+    with pytest.raises(bench.Unmeasured) as first:
+        bench.search({}, 1e9)
+    assert first.value.band == 32
+    slow_half = {32: BANK[32]}
+    with pytest.raises(bench.Unmeasured) as second:
+        bench.search(slow_half, 1e9)
+    assert second.value.band == 16
+
+
+def test_search_rounds_measure_only_visited_bands():
+    calls = []
+
+    def measure_vmid(bands):
+        calls.append(bands)
+        return {band: BANK[band] for band in bands}
+
+    targets = bench.search_targets()
+    measured = bench.measure_search(measure_vmid, targets)
+    assert len(calls) <= 7
+    assert calls[0] == [32]
+    assert len(measured) < 24
+    for target in targets:
+        assert bench.search(measured, target) == bench.search(BANK, target)
+
+
+def test_search_targets_span_a_band_step_at_both_ends():
+    targets = bench.search_targets()
+    assert min(targets) == pytest.approx(0.92e9)
+    assert max(targets) == pytest.approx(1.04e9)
+    assert sum(target < 0.96e9 for target in targets) == bench.SEARCH_TARGETS + 1
+
+
+# FIGURES
+
+def test_loop_figures_name_every_band_in_use():
+    blocks = scratch_blocks()
+    figures, notes = bench.loop_figures(blocks)
+    assert not notes
+    for band in loop.bands_in_use(blocks):
+        for point in ("vmid", "low", "high"):
+            assert f"crossover_mhz_b{band}_{point}" in figures
+            assert f"phase_margin_deg_b{band}_{point}" in figures
+    assert figures["phase_margin_deg_min"] == min(
+        value for name, value in figures.items() if name.startswith("phase_margin_deg_b"))
+
+
+def test_loop_figures_note_a_point_out_of_reach():
+    vctrl = [0.45, 0.85, 1.25]
+    curves = {band: (vctrl, [f * 0.97 ** (band - 8) for f in (0.97e9, 1.0e9, 1.02e9)])
+              for band in range(6, 12)}
+    figures, notes = bench.loop_figures(scratch_blocks(curves=curves))
+    assert notes and "does not reach" in notes[0]
+    assert not any(name.endswith("_high") for name in figures)
+
+
+def test_figures_that_are_not_finite_fail():
+    assert bench.format_figures({"lock_us": 12.5, "band": 10}) == "lock_us = 12.5\nband = 10"
+    with pytest.raises(bench.BenchError):
+        bench.format_figures({"spread_pct": float("nan")})
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(bench.BenchError):
+        bench.environment()
+    assert bench.main([]) == 1
+
+
+def test_a_garbled_blocks_file_makes_the_bench_exit_nonzero(tmp_path, monkeypatch):
+    for name, value in (("SIGNOFF_HEADER", "h"), ("SIGNOFF_NETLIST", "n"), ("SIGNOFF_DIR", str(tmp_path)),
+                        ("SIGNOFF_CORNER", "tt_27C_1v80"), ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    (tmp_path / "bad.json").write_text("{")
+    assert bench.main(["--blocks", str(tmp_path / "bad.json")]) == 1
+
+
+def test_curve_plan_measures_the_ends_and_middle_and_every_band_at_vmid():
+    table = [BANK[band] for band in range(64)]
+    at_vmid = {band: BANK[band] for band in (8, 12)}
+    bands, points = bench.curve_plan(table, at_vmid, 0.857)
+    in_use = sorted({bench.nearest(table, target) for target in np.arange(0.92e9, 1.041e9, 1e6)})
+    assert bands == [in_use[0], in_use[len(in_use) // 2], in_use[-1]]
+    assert {band for band, vctrl in points if vctrl == 0.857} == set(in_use) - {8, 12}
+    assert sum(1 for band, vctrl in points if vctrl != 0.857) == 3 * len(bench.CURVE_POINTS)
+
+
+def slow_bank(fastest):
+    vctrl = [0.45, 0.65, 0.85, 1.05, 1.25]
+    return {band: (vctrl, [fastest * 0.97 ** band * (1 + 0.05 * (v - 0.85)) for v in vctrl])
+            for band in range(6)}
+
+
+def test_a_channel_out_of_reach_gives_a_note_and_no_worst_spread(tmp_path):
+    blocks = scratch_blocks(curves=slow_bank(0.95e9))
+    figures, notes = bench.spread_figures(blocks, tmp_path)
+    assert "spread_pct_9v2" in figures
+    assert "spread_pct" not in figures and "peak_drop_db" not in figures
+    assert any("N0 = 10.4" in note for note in notes)
+
+
+def test_a_step_out_of_reach_gives_a_note(tmp_path):
+    figures, notes = bench.step_figures(scratch_blocks(curves=slow_bank(0.85e9)), tmp_path)
+    assert figures == {}
+    assert "does not reach" in notes[0]
+
+
+def test_step_figures_of_the_scratch_loop(tmp_path):
+    figures, notes = bench.step_figures(scratch_blocks(), tmp_path)
+    assert not notes
+    assert 10 < figures["step_overshoot_pct"] < 60
+    assert 0.3 < figures["step_settle_us"] < 3
+    assert (tmp_path / "step.png").exists()

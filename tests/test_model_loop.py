@@ -1,0 +1,180 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+import loop
+from loop import Blocks, BlocksError, SampledLoop
+
+VCTRL_POINTS = [0.45 + 0.1 * step for step in range(9)]
+
+
+def band_frequency(band, vctrl):
+    return 1.25e9 * 0.97 ** band * (1 + 0.2 * (vctrl - 0.85))
+
+
+def scratch_blocks(**changes):
+    fields = dict(corner="tt_27C_1v80", ref_period=10e-9, i_up=100e-6, i_dn=100e-6,
+                  reset_delay=400e-12, r1=5.5e3, c1=86.8e-12, c2=6.5e-12, vmid=0.85,
+                  curves={band: (VCTRL_POINTS, [band_frequency(band, v) for v in VCTRL_POINTS])
+                          for band in range(6, 16)},
+                  startup=3e-6)
+    fields.update(changes)
+    return Blocks(**fields)
+
+
+# BLOCKS
+
+def test_measured_curve_is_returned_where_there_is_one():
+    blocks = scratch_blocks()
+    assert blocks.frequency(10, 0.65) == pytest.approx(band_frequency(10, 0.65), rel=1e-9)
+    assert blocks.gain(10, 0.85) == pytest.approx(0.2 * band_frequency(10, 0.85), rel=1e-6)
+
+
+def test_band_without_curve_takes_its_vmid_frequency_and_the_nearest_shape():
+    blocks = scratch_blocks()
+    assert len(blocks.vmid_frequency) == 64
+    assert blocks.vmid_measured == list(range(6, 16))
+    # the table is straight in log frequency, as the scratch bank is
+    assert blocks.frequency(30, 0.85) == pytest.approx(band_frequency(30, 0.85), rel=1e-6)
+    assert blocks.frequency(30, 1.05) == pytest.approx(band_frequency(30, 1.05), rel=1e-6)
+    assert blocks.frequency(20, 0.85) < blocks.frequency(19, 0.85)
+
+
+def test_curve_extends_with_its_end_slopes():
+    curve = loop.Curve([0.45, 0.85, 1.25], [0.9e9, 1.0e9, 1.05e9])
+    assert curve(1.45) == pytest.approx(1.05e9 + curve.slope(1.25) * 0.2)
+    assert curve(0.25) == pytest.approx(0.9e9 - curve.slope(0.45) * 0.2)
+
+
+def test_save_and_load_give_the_same_blocks(tmp_path):
+    blocks = scratch_blocks()
+    blocks.save(tmp_path / "blocks.json")
+    again = Blocks.load(tmp_path / "blocks.json")
+    assert again == blocks
+    assert again.frequency(22, 0.7) == pytest.approx(blocks.frequency(22, 0.7), rel=1e-12)
+
+
+@pytest.mark.parametrize("text", ["", "{", json.dumps({"corner": "tt_27C_1v80"})])
+def test_a_missing_or_garbled_blocks_file_fails(tmp_path, text):
+    path = tmp_path / "blocks.json"
+    path.write_text(text)
+    with pytest.raises(BlocksError):
+        Blocks.load(path)
+    with pytest.raises(BlocksError):
+        Blocks.load(tmp_path / "none.json")
+
+
+@pytest.mark.parametrize("change", [{"c1": -1e-12}, {"i_up": float("nan")}, {"curves": {}},
+                                    {"vmid_frequency": [1e9] * 10},
+                                    {"curves": {3: ([0.85], [1e9])}}])
+def test_a_bad_block_value_fails(change):
+    with pytest.raises(BlocksError):
+        scratch_blocks(**change)
+
+
+# PUMP AND FILTER
+
+def test_a_known_charge_moves_vctrl_by_q_over_c1_plus_c2():
+    blocks = scratch_blocks()
+    model = SampledLoop(blocks, 10, 0.8)
+    model.cycle(1e-9)
+    model.pfd_en = False
+    for _ in range(500):
+        model.cycle(0.0)
+    charge = 100e-6 * 1e-9
+    assert model.vctrl - 0.8 == pytest.approx(charge / (86.8e-12 + 6.5e-12), rel=1e-3)
+    assert model.zero == pytest.approx(model.vctrl, abs=1e-9)
+
+
+def test_a_doubled_pump_current_is_seen():
+    single = SampledLoop(scratch_blocks(), 10, 0.8)
+    double = SampledLoop(scratch_blocks(i_up=200e-6, i_dn=200e-6), 10, 0.8)
+    for model in (single, double):
+        model.cycle(-0.5e-9)
+        model.pfd_en = False
+        for _ in range(500):
+            model.cycle(0.0)
+    assert (double.vctrl - 0.8) / (single.vctrl - 0.8) == pytest.approx(2, rel=1e-3)
+    assert single.vctrl - 0.8 == pytest.approx(-50e-15 / 93.3e-12, rel=1e-3)
+
+
+def test_fb_late_pushes_the_frequency_up_and_early_pulls_it_down():
+    blocks = scratch_blocks()
+    start = SampledLoop(blocks, 10, 0.8).frequency()
+    late = SampledLoop(blocks, 10, 0.8)
+    early = SampledLoop(blocks, 10, 0.8)
+    late.cycle(0.2e-9)
+    early.cycle(-0.2e-9)
+    assert late.frequency() > start > early.frequency()
+    assert late.vctrl > 0.8 > early.vctrl
+
+
+def test_mismatch_leaves_charge_at_zero_error_for_the_reset_delay():
+    blocks = scratch_blocks(i_up=101e-6, i_dn=99e-6, reset_delay=500e-12)
+    assert loop.pump_charge(blocks, 0.0) == pytest.approx(2e-6 * 500e-12)
+    assert loop.pump_charge(blocks, 1e-9) == pytest.approx(101e-6 * 1e-9 + 2e-6 * 500e-12)
+    assert loop.pump_charge(blocks, -1e-9) == pytest.approx(-99e-6 * 1e-9 + 2e-6 * 500e-12)
+
+
+def test_filter_step_follows_the_charge_and_the_r1_time_constant():
+    r1, c1, c2 = 5e3, 80e-12, 8e-12
+    network = loop.Filter(r1, c1, c2)
+    amps, duration = 50e-6, 2e-9
+    state = network.advance((0.8, 0.8, 0.0), duration, amps)
+    # charge is shared by C1 and C2; the difference settles with R1 C1 C2 / (C1 + C2)
+    tau = r1 * c1 * c2 / (c1 + c2)
+    difference = amps * tau / c2 * (1 - math.exp(-duration / tau))
+    total = amps * duration / (c1 + c2)
+    assert state[0] == pytest.approx(0.8 + total + c1 / (c1 + c2) * difference, rel=1e-9)
+    assert state[1] == pytest.approx(0.8 + total - c2 / (c1 + c2) * difference, rel=1e-9)
+
+
+def test_no_charge_with_the_detector_off():
+    model = SampledLoop(scratch_blocks(), 10, 0.8, pfd_en=False)
+    for _ in range(10):
+        model.cycle(2e-9)
+    assert model.vctrl == pytest.approx(0.8, abs=1e-12)
+
+
+def test_hold_ties_vctrl_to_vmid_and_the_c1_node_follows():
+    blocks = scratch_blocks()
+    model = SampledLoop(blocks, 10, 1.1, hold=True)
+    model.cycle(3e-9)
+    assert model.vctrl == 0.85
+    assert model.frequency() == pytest.approx(blocks.frequency(10, 0.85))
+    for _ in range(2000):
+        model.cycle(3e-9)
+    assert model.zero == pytest.approx(0.85, abs=1e-4)
+    model.hold = False
+    model.pfd_en = False
+    model.cycle(0.0)
+    assert model.vctrl == pytest.approx(0.85, abs=1e-4)
+
+
+def test_loop_closed_on_the_sampled_model_locks():
+    blocks = scratch_blocks()
+    model = SampledLoop(blocks, 10, 0.8)
+    target = 9.4 / blocks.ref_period
+    error = 0.0
+    for _ in range(3000):
+        model.cycle(error)
+        # FB advances by the frequency shortfall each cycle, in seconds
+        error += (target - model.last_frequency) / target * blocks.ref_period
+    assert model.last_frequency == pytest.approx(target, rel=1e-6)
+    assert abs(error) < 5e-12
+
+
+def test_filter_closed_form_is_the_state_space_solution():
+    from scipy.linalg import expm
+    r1, c1, c2 = 5.5e3, 86.8e-12, 6.5e-12
+    a = np.array([[-1 / (r1 * c2), 1 / (r1 * c2), 0], [1 / (r1 * c1), -1 / (r1 * c1), 0], [1, 0, 0]])
+    augmented = np.zeros((4, 4))
+    augmented[:3, :3] = a
+    augmented[0, 3] = 1 / c2
+    start = np.array([0.9, 0.7, 1e-9, 0.0])
+    for duration, amps in ((0.4e-9, 100e-6), (7e-9, -60e-6), (10e-9, 0.0)):
+        expected = expm(augmented * duration) @ (start + [0, 0, 0, amps])
+        state = loop.Filter(r1, c1, c2).advance(tuple(start[:3]), duration, amps)
+        assert np.allclose(state, expected[:3], rtol=1e-9, atol=1e-18)

@@ -1,7 +1,7 @@
 # Loop run time
 
 The transistor loop holds about 520 MOSFETs in its first form, so its time per step decides
-whether it can run in CI. We time a 100 ns run first (`python3 benches/loop.py --timing` in a
+whether it can run in CI. We time a 100 ns run first (`python3 benches/transistor_loop.py --timing` in a
 signoff run folder), then the whole run. Every figure below is from the schematic at
 tt_27C_1v80, one ngspice thread, on this machine with other simulations running beside it.
 

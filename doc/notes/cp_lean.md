@@ -79,3 +79,35 @@ dead zone, and the slope within 0.2 ns of zero is 100.5 uA.
   the first 0.45 us of it run with a weak pump.
 - In HOLD the leakage into VCTRL reaches 0.44 nA at ss_125C_1v71 when DN is high, through the
   wide MN1C with its gate at VSS. VCTRL is held at VMID then, so it has no effect.
+
+## With sq_bias and sq_pfd at three corners
+
+benches/pump.py drives sq_cp from sq_pfd, takes IB and VMID from sq_bias, and holds VCTRL through
+10 Ohm. Currents are read 2 to 4.5 ns after the held side turns on (see Pump current drifts when
+one side stays on). Schematic, in uA:
+
+| corner | VCTRL | up | down | mismatch |
+|---|---|---|---|---|
+| tt_27C_1v80 | 0.45 V | 100.45 | 100.09 | 0.35% |
+| tt_27C_1v80 | 0.85 V | 100.45 | 100.52 | -0.07% |
+| tt_27C_1v80 | 1.25 V | 100.70 | 100.48 | 0.22% |
+| ss_125C_1v71 | 0.45 V | 111.94 | 111.20 | 0.67% |
+| ss_125C_1v71 | 0.85 V | 111.95 | 111.94 | 0.01% |
+| ss_125C_1v71 | 1.25 V | 110.64 | 111.62 | -0.89% |
+| ff_n40C_1v89 | 0.45 V | 95.71 | 95.36 | 0.36% |
+| ff_n40C_1v89 | 0.85 V | 95.70 | 95.84 | -0.14% |
+| ff_n40C_1v89 | 1.25 V | 96.09 | 95.74 | 0.36% |
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| VMID | 0.858 V | 0.815 V | 0.900 V |
+| reset pulse | 411 ps | 554 ps | 306 ps |
+| leakage, both clocks stopped, worst over VCTRL | 1.9 pA | 43 pA | 4.2 pA |
+| slope of charge against phase error, -0.4 to +0.4 ns | 99.8 uA | 111.1 uA | 95.0 uA |
+| slope within 0.1 ns of zero | 100.2 uA | 111.5 uA | 95.3 uA |
+| charge at zero phase error | 1.55 fC | 0.39 fC | 1.33 fC |
+| worst departure from a straight line | 0.05 fC | 0.05 fC | 0.06 fC |
+
+The charge rises monotonically at every corner, so there is no dead zone. At ss_125C_1v71 the
+current is 10.5% above the 101.3 uA that the DC bench gives with an ideal 10 uA sink, so the
+spread of 96 to 112 uA over the corners comes from the IB of sq_bias and not from the pump.

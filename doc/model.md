@@ -1,0 +1,198 @@
+# Loop model
+
+The loop model is a sampled loop with one sample a reference cycle (model/loop.py). Its
+parameters are the blocks measured on transistors at one corner by the model bench
+(benches/model.py), which saves them as blocks.json in its run folder. The lock-time run
+(tb/lock_time.py, the RTL's sequencer, search and detector around the model) reads the same
+record.
+
+## Blocks
+
+| parameter | measured by | at |
+|---|---|---|
+| i_up, i_dn | benches/pump.py, one side held on | VCTRL at VMID |
+| reset_delay | benches/pump.py, overlap of UP and DN | VMID |
+| r1, c1, c2 | .ac of sq_lf through the corner's header, fitted | 1 kHz to 1 GHz |
+| vmid | operating point of sq_bias | |
+| vmid_frequency | benches/oscillator.py, every band the search visits | VMID |
+| curves | benches/oscillator.py, the two end bands in use and the middle one | 0.45, 0.65, VMID, 1.05 and 1.25 V |
+| startup | sq_bias and sq_ldo from a discharged start, EN after a 1 us supply ramp | |
+
+The 64 VMID frequencies are straight in log frequency between the measured bands. A band with
+no curve of its own takes the shape of the nearest band that has one, scaled to its own VMID
+frequency, so its gain is a fixed share of its frequency. A curve is a monotone cubic through
+its points, continued with its end slopes outside them.
+
+The start-up run loads sq_ldo with 1.7 kOhm and 200 fF in place of the ring, because an
+oscillating ring over 10 us would cost more than the whole bench. EN_BIAS and EN_LDO rise
+together.
+Start-up ends when VREG, VREF and VMID are all within 1% of their final values.
+
+## Equations
+
+The phase error of cycle k is e = t_FB - t_REF, positive when FB is late. The first edge turns
+its pump on, the second turns the other on, and both stay on for the reset delay t_r. The
+charge of one comparison is
+
+    Q = I_up (e + t_r) - I_dn t_r      for e >= 0
+    Q = I_up t_r - I_dn (|e| + t_r)    for e < 0
+
+as a current that is piecewise constant from the first edge on. The filter has VCTRL (v) and
+the C1 node (v1) as its state:
+
+    C2 dv/dt  = i - (v - v1) / R1
+    C1 dv1/dt = (v - v1) / R1
+
+In the total charge q = C1 v1 + C2 v and the voltage d = v - v1 across R1 the equations
+decouple (dq/dt = i, dd/dt = i / C2 - d / tau, tau = R1 C1 C2 / (C1 + C2)), so each stretch of
+constant current, and the rest of the period, is advanced exactly. The integral of v is carried
+as a third state, and its mean over the cycle sets the oscillator's frequency f(band, v) for
+that cycle. The pump cannot take VCTRL past the rails, so v is clipped to 0 and VDD. With HOLD,
+v is VMID and v1 relaxes towards it through R1.
+
+The oscillator's phase is counted in cycles at each REF edge. FB edge k + 1 comes N_k cycles
+after FB edge k, with N_k = 8 + p from the MASH 1-1 (model/mash.py, or the RTL for the
+spread), and each word is used one FB cycle after it is loaded, as in sq_fbdiv. An FB edge is
+placed with the frequency of the cycle before it, and the charge of its comparison is given
+at the start of the cycle that begins at its REF edge.
+
+For small errors this is the impulse-invariant image of the continuous loop. A pytest case
+holds the sampled loop's phase-step response to the z-domain loop from the control package
+within 1% of the step.
+
+## Loop gain
+
+The crossover and phase margin are those of
+
+    L(s) = (Icp / 2 pi) Z(s) (2 pi K_vco / s) (1 / N) (1 - exp(-sT)) / (sT)
+    Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s tau))
+
+with Icp the mean of I_up and I_dn, K_vco the slope of the curve at the band and VCTRL, N the
+band's frequency there times the reference period T, and the sample-and-hold of one reference
+period. The hold costs 180 fc T degrees (about 3 deg at 1.5 MHz). The sampled loop itself
+delivers its charge in a pulse at the start of each cycle, so its own z-domain margin is about
+that much higher, and the figure printed is the conservative one.
+
+A band is judged at VMID and where it runs 5.3% below and above its VMID frequency. A point
+outside VCTRL 0.45 to 1.25 V is reported as out of reach, with no figure.
+
+## Phase-step response
+
+The phase-step run starts at the lock point of the band the search keeps for N0 (the VCTRL at
+which that band gives N0 x 100 MHz), with the C1 node at the same voltage, plus an optional
+VCTRL offset (a frequency step), and with FB a given time late at the first compared edge.
+The divider follows mash11(N0) from its first entry.
+
+The record is treated as benches/loop_measure.py treats the transistor record. Each error has
+the divider's accumulated error taken out, its mean over the record kept, and the result is
+averaged over 16 cycles. Times are the ends of the 16-cycle windows, measured from the first
+compared REF edge.
+
+Overshoot and settling are defined on such a record:
+
+- The final value is the mean of the last quarter of the record.
+- The peak deviation is the sample farthest from the final value.
+- Overshoot is the largest excursion past the final value, on the far side from the peak and
+  after it, in percent of the peak deviation.
+- Settling time is the time after which the record stays within 5% of the peak deviation from
+  the final value, interpolated between samples. A record that is outside that band anywhere
+  in its last quarter has not settled, and the function raises instead of returning a time.
+
+The record must therefore be long enough for its last quarter to be settled. The functions
+are phase_step(blocks, band, n0, phase_error, vctrl_offset, cycles), overshoot(times, errors)
+and settling(times, errors, band) in model/loop.py, with band = 0.05 (SETTLE_BAND). The bench
+prints them for a 1 ns step at N0 = 9.37, the transistor loop's channel, over 400 cycles.
+
+## Spread
+
+The divider words come from the RTL: rtl/sq_tri.sv and rtl/sq_mash11.sv run in Icarus with
+the spread requested 64 FB cycles after reset, once sq_tri has formed its step, and p is
+recorded from that cycle on. The loop starts in lock at N0 and runs four triangles.
+
+- spread_pct is the peak-to-peak fall of the oscillator's frequency, averaged over 100
+  reference cycles (1 us), after the first triangle, in percent of N0 x 100 MHz. The average
+  takes a slope times 25 cycles off each corner of the triangle, 0.016 points in all, and
+  leaves about as much of the MASH's own wander.
+- peak_drop_db is the peak of the spread spectrum below the unspread one. The spectrum is what
+  a swept analyser with a 100 kHz (-3 dB) Gaussian filter sees, averaged while its filter's
+  centre moves over two whole triangles. The unspread run has the same MASH at N0.
+- VCTRL must stay inside 0.45 to 1.25 V, judged on its 100-cycle mean.
+
+## Printed figures
+
+| name | meaning |
+|---|---|
+| vmid_v, i_up_ua, i_dn_ua, reset_delay_ps, r1_kohm, c1_pf, c2_pf, startup_us | measured blocks |
+| crossover_mhz_bB_P, phase_margin_deg_bB_P | band B at P = vmid, low or high (5.3% below or above its VMID frequency) |
+| crossover_mhz_min, crossover_mhz_max, phase_margin_deg_min | over every band and point printed |
+| step_band, step_lock_vctrl_v, step_overshoot_pct, step_settle_us | phase step at N0 = 9.37 |
+| spread_pct_9v2, spread_pct_10v4, peak_drop_db_9v2, peak_drop_db_10v4 | spread at each channel |
+| spread_pct, peak_drop_db | the worst channel (spread nearest a limit, least drop), only when both ran |
+| spread_vctrl_min_v_*, spread_vctrl_max_v_*, spread_vctrl_inside | VCTRL during the spread |
+| lock_us, lock_worst_n0, lock_worst_band | worst lock time of ten targets, five across a 3% step at each end |
+| jitter_ps_rms and jitter_SOURCE_ps_rms_9v21, _10 | tt only, the worst channel and each source |
+| minutes_STAGE, bench_minutes | wall-clock time |
+
+A figure that cannot be formed (a target out of reach, a target that never locks) is left out
+with a note line that says why, so its row fails. A simulation that fails makes the bench exit
+non-zero.
+
+## Results
+
+Every figure below is from the model with blocks measured on the schematic (with wire-load
+estimates). The cells changed while these runs went on, so the corners do not share one
+design state:
+
+- tt_27C_1v80: `python3 benches/model.py` with the environment of a signoff run, on a copy
+  of the netlists taken at 22:01 UTC (sq_vco netlisted at 21:59), 15.4 minutes.
+- ss_125C_1v71: `signoff sim signoff/sinquad.toml model --corner ss_125C_1v71` from 21:38 UTC
+  (sq_vco of 21:28). Its measuring part ran to the end (7.1 minutes). The model was then run
+  on its blocks.json with `python3 benches/model.py --blocks` (0.7 minutes), after the bench
+  had learnt to report a target out of reach instead of stopping.
+- ff_n40C_1v89: `signoff sim` of the bench from 21:48 UTC (sq_vco of 21:28), 10.4 minutes.
+
+Measured blocks:
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| VMID | 0.857 V | 0.815 V | 0.900 V |
+| I_up, I_dn at VMID | 100.4, 100.5 uA | 124.2, 124.2 uA | 101.9, 102.1 uA |
+| PFD reset delay | 411 ps | 554 ps | 306 ps |
+| R1, C1, C2 | 5.51 kOhm, 86.8 pF, 6.54 pF | 6.58 kOhm, 97.1 pF, 7.32 pF | 4.61 kOhm, 77.1 pF, 5.80 pF |
+| start-up of sq_bias and sq_ldo | 4.58 us | 5.32 us | 3.94 us |
+| bands in use for 0.92 to 1.04 GHz | 10 to 19 | band 1 alone (0.909 GHz at VMID) | 21 to 31 |
+| bands with a curve of their own | 10, 15, 19 | 1 | 21, 26, 31 |
+
+Model figures:
+
+| figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
+|---|---|---|---|
+| crossover at VMID, bands in use | 1.40 to 1.46 MHz | 1.10 MHz | 1.53 to 1.56 MHz |
+| crossover 5.3% below and above VMID frequency | 1.46 to 1.60, 0.93 to 1.00 MHz | out of reach | 1.54 to 1.57, 1.35 to 1.38 MHz |
+| least phase margin | 56.8 deg | 58.1 deg | 57.3 deg |
+| phase step, N0 = 9.37, 1 ns: band, lock VCTRL | 17, 0.832 V | 1, 1.168 V | 30, 0.899 V |
+| overshoot, 5% settling | 29.2%, 1.12 us | 23.5%, 1.49 us | 34.7%, 0.93 us |
+| spread_pct at N0 = 9.2 and 10.4 | 0.497%, 0.493% | 0.495%, none | 0.498%, 0.494% |
+| peak_drop_db at N0 = 9.2 and 10.4 | 14.3 dB, 14.7 dB | 14.3 dB, none | 14.3 dB, 14.7 dB |
+| VCTRL during the spread (100-cycle mean) | 0.808 to 0.891 V | 0.890 to 0.948 V (9.2) | 0.835 to 0.912 V |
+| lock_us, worst of ten targets | 22.5 us (N0 = 9.2, band 18) | none, cal_fail for N0 = 10.10 and up | 22.5 us (N0 = 10.10, band 23) |
+| jitter_ps_rms, N0 = 9.21 and 10.0 | 25.8 ps, 21.9 ps | tt only | tt only |
+
+At tt the jitter at N0 = 9.21 splits into 19.3 ps from the regulator, 12.5 ps from the ring's
+bias, 11.4 ps from the MASH and 2.4 ps from the ring itself (model/noise.py, an estimate from
+.noise and the ring's impulse sensitivity). The jitter at N0 = 10 uses the ring's noise
+measured in band 18, the band of N0 = 9.21, to keep the bench inside its time.
+
+The tt run took 2.8 minutes for the pump, 5.1 for the search's 14 bands, 2.6 for the three
+curves and 4.8 for the model, of which the noise sources took about 3.5.
+
+At tt every band in use reaches 5.3% above its VMID frequency, but its gain there is 0.66 to
+0.70 of its gain at VMID, so the crossover falls to 0.93 MHz. At ss_125C_1v71 the fastest band
+reaches only 0.943 GHz at 1.25 V, so the search raises cal_fail for the five targets from 1.01
+to 1.04 GHz, and N0 = 10.4 has no lock point (doc/notes/model_band_reach.md).
+
+## Running it
+
+`signoff sim signoff/sinquad.toml model --corner CORNER` measures the blocks and runs the
+model. `python3 benches/model.py --blocks FILE` in a folder set up the same way runs the model
+on a saved blocks.json and measures nothing.
