@@ -313,7 +313,8 @@ def measure_blocks(env, folder=None, seconds=None):
 
     started = time.monotonic()
     vmid = oscillator.vmid(folder / "vmid", header, netlist, vdd)
-    charge_pump = pump.measure(folder / "pump", header, netlist, vdd, vctrl_points=(round(vmid, 3),))
+    charge_pump = pump.measure(folder / "pump", header, netlist, vdd, vctrl_points=(round(vmid, 3),),
+                               gain_errors=())
     seconds["pump"] = time.monotonic() - started
 
     started = time.monotonic()

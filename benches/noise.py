@@ -38,6 +38,7 @@ GAIN_EDGE = 1e-9
 GAIN_SETTLE = 15e-9                # after the start and after the step
 GAIN_STOP = 120e-9
 LOAD_GUESS = 0.8e-3                # A, the ring's current for the first operating point
+VREG_GUESS = 1.3                   # V, sets the stand-in's slope with LOAD_GUESS
 VREG_AGREEMENT = 5e-3              # V, first and final operating points of VREG
 BIAS_POINTS = 16
 SWEEP_POINTS = 8                   # a decade
@@ -638,7 +639,7 @@ def measure(folder, header, netlist, vdd, band, vctrl, frequency_guess=1e9):
     # The ring's frequency and current are taken on both sides of a small step of
     # VREG, so the gain is a slope at the point and not across a settling swing.
     seconds["regulator_guess"] = ngspice(folder, "regulator_guess", regulator_deck(
-        header, netlist, vdd, band, vctrl, 1.3, LOAD_GUESS, LOAD_GUESS / 1.3),
+        header, netlist, vdd, band, vctrl, VREG_GUESS, LOAD_GUESS, LOAD_GUESS / VREG_GUESS),
         ["operating_point.raw"])
     first_vreg = preset_nodes(read_operating_point(folder / "operating_point.raw"))["vreg"]
     seconds["gain"] = ngspice(folder, "gain", gain_deck(

@@ -41,7 +41,7 @@ def pdk_cells():
 
 # DECK
 
-def deck(header, netlist, vdd, vctrl_points):
+def deck(header, netlist, vdd, vctrl_points, gain_errors=GAIN_ERRORS):
     runs = []
 
     # bias point and leakage, both clocks stopped
@@ -79,7 +79,7 @@ reset
 tran 2p {RESET_STOP:.4e}
 wrdata reset.dat v(up) v(dn) v(ref) v(fb)
 destroy all""")
-    for index, error in enumerate(GAIN_ERRORS):
+    for index, error in enumerate(gain_errors):
         runs.append(f"""alterparam lag={error:.4e}
 reset
 tran 10p {GAIN_STOP:.4e}
@@ -274,8 +274,11 @@ def mismatch(i_up, i_dn):
 
 # RUN
 
-def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25)):
+def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25), gain_errors=GAIN_ERRORS):
     """Pump currents at each VCTRL point and at VMID, the reset pulse, leakage and gain.
+
+    With no gain_errors the gain runs and figures are left out, for a caller that needs
+    only the currents and the reset pulse.
 
     Keys: vctrl, i_up, i_dn, mismatch (lists by point), vmid, i_up_vmid, i_dn_vmid,
     reset_delay (s), leakage (A, worst magnitude with both clocks stopped), leakage_points,
@@ -286,7 +289,7 @@ def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25)):
     vdd = float(vdd)
     vctrl_points = [float(point) for point in vctrl_points]
     path = folder / "pump.spice"
-    path.write_text(deck(header, netlist, vdd, vctrl_points))
+    path.write_text(deck(header, netlist, vdd, vctrl_points, gain_errors))
     for old in folder.glob("*.dat"):
         old.unlink()
 
@@ -324,7 +327,7 @@ def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25)):
     reset_delay = reset_pulse(time_axis, data["up"], data["dn"], vdd)
 
     charges = []
-    for index in range(len(GAIN_ERRORS)):
+    for index in range(len(gain_errors)):
         time_axis, data = record(f"gain_{index}", ["up", "dn", "i"])
         charges.append(charge_per_cycle(time_axis, data["i"]))
 
@@ -342,11 +345,11 @@ def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25)):
         "reset_delay": reset_delay,
         "leakage": max(abs(value) for value in leakage_points),
         "leakage_points": leakage_points,
-        "gain_errors": list(GAIN_ERRORS),
-        "gain_charges": charges,
         "seconds": seconds,
     }
-    figures.update(gain(GAIN_ERRORS, charges))
+    if gain_errors:
+        figures.update(gain_errors=list(gain_errors), gain_charges=charges)
+        figures.update(gain(gain_errors, charges))
     return figures
 
 

@@ -178,7 +178,15 @@ def measure_presets(env, folder, log=print):
 
     vmid = oscillator.vmid(Path(folder, "vmid"), header, netlist, vdd)
     measure = bench.oscillator_runner(bench_env, folder)
-    band, trials = presets.search(lambda code: measure([(code, vmid)])[0]["frequency"], N0)
+    measured = {}
+
+    def trial(code):
+        # the seventh trial may revisit a band, which needs no second run
+        if code not in measured:
+            measured[code] = measure([(code, vmid)])[0]["frequency"]
+        return measured[code]
+
+    band, trials = presets.search(trial, N0)
     at_vmid = dict(trials)
     log(f"note: search trials at VMID {vmid:.4f} V: "
         + ", ".join(f"{code} {frequency / 1e9:.4f} GHz" for code, frequency in trials)
@@ -189,7 +197,8 @@ def measure_presets(env, folder, log=print):
     points = measure([(band, guess + offset) for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)])
     vctrl, vreg = presets.lock_point(points, target)
 
-    charge_pump = pump.measure(Path(folder, "pump"), header, netlist, vdd, vctrl_points=(round(vmid, 3),))
+    charge_pump = pump.measure(Path(folder, "pump"), header, netlist, vdd,
+                               vctrl_points=(round(vmid, 3),), gain_errors=())
     r1, c1, c2 = bench.measure_filter(bench_env, Path(folder, "filter"), vmid)
     curve = sorted([(point["vctrl"], point["frequency"]) for point in points]
                    + ([(vmid, at_vmid[band])] if all(abs(point["vctrl"] - vmid) > 1e-3 for point in points) else []))

@@ -540,7 +540,7 @@ C {lab_pin.sym} 2540 130 0 1 {name=l203 lab=VSS}
 C {lab_pin.sym} 2500 160 0 0 {name=l204 lab=vreff}
 C {lab_pin.sym} 2540 190 0 1 {name=l205 lab=VSS}
 C {lab_pin.sym} 2540 160 0 1 {name=l206 lab=VSS}
-T {1.5 pF of gate, inverted at VREF} 2580 150 0 0 0.2 0.2 {}
+T {1.4 pF of gate, inverted at VREF} 2580 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2520 320 0 0 {name=MPS
 W=2
 L=0.35
@@ -578,7 +578,7 @@ C {lab_pin.sym} 2540 450 0 1 {name=l211 lab=VDD}
 C {lab_pin.sym} 2500 480 0 0 {name=l212 lab=IB}
 C {lab_pin.sym} 2540 510 0 1 {name=l213 lab=fs}
 C {lab_pin.sym} 2540 480 0 1 {name=l214 lab=VDD}
-T {0.26 uA from the 10 uA diode MP1} 2580 470 0 0 0.2 0.2 {}
+T {about 0.3 uA from the 10 uA diode MP1} 2580 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2520 640 0 0 {name=CT model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2520 610 0 1 {name=l215 lab=fs}
 C {lab_pin.sym} 2520 670 0 1 {name=l216 lab=VSS}

@@ -143,13 +143,17 @@ Every figure below is from the model with blocks measured on the schematic (with
 estimates). The cells changed while these runs went on, so the corners do not share one
 design state:
 
-- tt_27C_1v80: `python3 benches/model.py` with the environment of a signoff run, on a copy
-  of the netlists taken at 22:01 UTC (sq_vco netlisted at 21:59), 15.4 minutes.
+- tt_27C_1v80: `python3 benches/model.py` with the SIGNOFF_ variables set by hand, the header
+  from benches/corner.py and a copy of the netlists taken at 22:01 UTC (sq_vco netlisted at
+  21:59), 15.4 minutes.
 - ss_125C_1v71: `signoff sim signoff/sinquad.toml model --corner ss_125C_1v71` from 21:38 UTC
   (sq_vco of 21:28). Its measuring part ran to the end (7.1 minutes). The model was then run
   on its blocks.json with `python3 benches/model.py --blocks` (0.7 minutes), after the bench
-  had learnt to report a target out of reach instead of stopping.
+  was changed to report a target out of reach instead of stopping.
 - ff_n40C_1v89: `signoff sim` of the bench from 21:48 UTC (sq_vco of 21:28), 10.4 minutes.
+
+A run at ss_125C_1v71 on the copy of 22:01 was stopped after it stalled in one oscillator
+point (doc/notes/model_bench_time.md), so ss and ff have not been run with the later sq_vco.
 
 Measured blocks:
 

@@ -37,6 +37,9 @@ input pair", "sq_ldo pass at L = 0.5 um", "sq_ldo compensation into the mirror d
 
 ## Results
 
+These figures were taken before sq_ldo filtered VREF at its input and before sq_bias took its
+PNP reference. The current ones are in "sq_ldo VREF filter".
+
 Schematic with junction areas and cw_* wire loads, sq_bias as it stands, from the decks under
 benches/dev (tt deck without suffix, then _ss and _ff). The ring stands in as a resistor sized
 from its current at 1.3 V (2.6 kOhm, 1.6 kOhm and 870 Ohm for 0.5, 0.8 and 1.5 mA), except in

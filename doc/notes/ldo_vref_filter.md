@@ -3,15 +3,15 @@
 ## Design
 
 sq_ldo now filters VREF before the input pair. RV (res_xhigh_po, 100 um, about 0.74 MOhm) and
-MCV (1.5 pF of NMOS gate, inverted at VREF) put a pole near 0.15 MHz, ten times below the
+MCV (1.4 pF of NMOS gate, inverted at VREF) put a pole near 0.15 MHz, ten times below the
 loop's 1.5 MHz crossover. MN4's gate sits on the filtered node vreff, and VREG follows vreff.
 RV carries no DC current, so the regulator keeps its level.
 
 During start-up the pole would hold VREG back for several microseconds, so MPS (lvt PMOS,
-2/0.35 um) shorts RV while its gate fs is low. fs is charged from VDD by MPT, a 0.26 uA copy
-of the 10 uA that MP1 takes from IB, into CT (1 pF MIM). The timer therefore starts only when
-sq_bias delivers IB, and MPS turns off about 2.5 us later, once fs passes VREF less one lvt
-threshold. MNT discharges fs while EN is low.
+2/0.35 um) shorts RV while its gate fs is low. MPT charges fs from VDD into CT (1 pF MIM) with
+a copy of about 0.3 uA of the 10 uA that MP1 takes from IB. The timer therefore starts only
+when sq_bias delivers IB, and MPS turns off about 2.5 us later, once fs passes VREF less one
+lvt threshold. MNT discharges fs while EN is low.
 
 ## Failure
 
@@ -47,14 +47,15 @@ without suffix, then _ss and _ff), with sq_bias as it stands:
 | phase margin, 0.5, 0.8, 1.5 mA | 55, 56, 63 deg | 58, 59, 66 deg | 53, 54, 58 deg | ldo_ac |
 | rejection at 10 MHz, 0.5, 0.8, 1.5 mA | 37.1, 36.2, 39.1 dB | 38.7, 37.8, 41.5 dB | 35.3, 34.3, 36.2 dB | ldo_ac |
 | rejection at 1 kHz, 0.8 mA | 19.0 dB | 15.3 dB | 20.3 dB | ldo_ac |
-| rejection at 10 MHz with sq_vco and sq_ckbuf | TT_RING | 39.1 dB | FF_RING | ldo_ring |
+| rejection at 10 MHz with sq_vco and sq_ckbuf | 36.9 dB | 39.1 dB | 34.4 dB | ldo_ring |
+| ring frequency in that run | 0.975 GHz | 0.838 GHz | 1.115 GHz | ldo_ring |
 | step 0.5 to 1.5 mA, dip and settling to 2 mV | 118 mV, 0.81 us | 130 mV, 1.21 us | 104 mV, 0.54 us | ldo_step |
 | step 1.5 to 0.5 mA, peak and settling to 2 mV | 119 mV, 0.77 us | 133 mV, 1.09 us | 105 mV, 0.53 us | ldo_step |
 | VREG within 1% after the supply ramp | 4.00 us | 4.32 us | 3.79 us | bias_ldo_start |
 | VREG peak during start-up | 1.37 V | 1.29 V | 1.42 V | bias_ldo_start |
 
 ldo_ac now takes the loop gain from VREG over vreff, so that the filter's own pole is not read
-as part of the loop. The offset over temperature rose from at most 1.6 mV to 2.3 mV. Note that
+as part of the loop. VREG stays within 2.3 mV of VREF over temperature. Note that
 the start-up margin at ss_125C_1v71 is 0.7 us, and it shrinks if MCV grows.
 
 The noise of VREG from the same .noise bench as the jitter (benches/noise.py, tt_27C_1v80,
@@ -65,5 +66,5 @@ own mirror MP6 and MP7 and gate sink MN2. With an ideal filter in the same run t
 share would be 10.1 ps rms instead of 10.7 ps.
 
 Wall-clock minutes, one ngspice process: ldo_dc 0.02, ldo_ac 0.02, ldo_step 0.1 and
-bias_ldo_start 0.06 at each corner, ldo_ring 2.6 at ss_125C_1v71, TT_MIN at tt_27C_1v80 and
-FF_MIN at ff_n40C_1v89.
+bias_ldo_start 0.06 at each corner, ldo_ring 2.6 at ss_125C_1v71, 3.8 at tt_27C_1v80 and
+3.5 at ff_n40C_1v89 (on a machine shared with other runs).

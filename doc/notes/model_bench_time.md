@@ -14,10 +14,12 @@ run on the netlists of 22:01 UTC took 15.4 minutes: 2.8 for the pump, 5.1 for th
 14 bands, 2.6 for the three curves and 4.8 for the model, of which the noise sources took
 about 3.5.
 
-One run on those netlists stalled in the oscillator's first point (band 32 at VMID), where
-ngspice's source stepping failed and the transient operating point had not finished after
-9 minutes. The same point alone then took 32 s. Nothing in the bench bounds an ngspice run,
-so signoff's 30-minute time-out is what stops such a run.
+Two runs on those netlists stalled in an oscillator point, where ngspice's source stepping
+failed and the transient operating point that followed had not finished after 9 minutes (band
+32 at VMID, tt_27C_1v80) and 5 minutes (band 8 at VMID, ss_125C_1v71). Both runs were stopped.
+The tt point alone, at 0.8575 V instead of 0.857493 V, then took 32 s. Nothing in the bench
+bounds an ngspice run, so signoff's 30-minute time-out is what stops such a run, and the
+operating point of the oscillator deck needs a sturdier start.
 
 The cost is in the bands that borrow a curve. A borrowed shape is scaled to the band's own VMID
 frequency, so the band crosses over exactly where its donor does. On the first run's 37 points
