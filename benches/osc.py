@@ -16,6 +16,8 @@ LOW, HIGH = 0.91e9, 1.04e9          # range the bands must cover
 VCTRL_MIN, VCTRL_MAX = 0.45, 1.25
 OFFSET = 0.053                      # gain checked this far from a band's VMID frequency
 SEED_BANDS = (0, 31, 32, 63)        # ends of both B5 halves
+SEED_FLOOR = {0: 0.6e9, 31: 0.4e9, 32: 0.4e9, 63: 0.25e9}   # below any corner's seed frequency
+FLOOR = 0.8                         # a band's window is sized for this share of its VMID frequency
 TARGETS = 27                        # targets across the range for temperature_hold
 
 
@@ -33,7 +35,18 @@ def environment():
 
 
 def curve_vctrl(vmid):
-    return sorted({VCTRL_MIN, 0.65, round(vmid, 4), 1.05, VCTRL_MAX})
+    """Every band's levels: the ends, which set reach and overlap, and VMID."""
+    return sorted({VCTRL_MIN, round(vmid, 4), VCTRL_MAX})
+
+
+def gain_vctrl(vmid):
+    """Levels added on the bands that get gain figures."""
+    return sorted({0.65, 1.05} - {round(vmid, 4)})
+
+
+def gain_bands(bands):
+    """The fastest and slowest band in use and the one between them."""
+    return sorted({bands[0], bands[len(bands) // 2], bands[-1]})
 
 
 # BAND SEARCH
@@ -193,25 +206,30 @@ def main(argv=None):
     other_temp = -40.0 if temp > 42.5 else 125.0
     points = 0
 
-    def run(name, wanted, **options):
+    def run(name, wanted, floor, **options):
         nonlocal points
         points += len(wanted)
-        return oscillator.measure(wanted, folder / name, header, netlist, vdd, **options)
+        expected = [floor(band) for band, _ in wanted]
+        return oscillator.measure(wanted, folder / name, header, netlist, vdd, expected=expected,
+                                  **options)
 
     try:
         vmid = oscillator.vmid(folder / "vmid", header, netlist, vdd)
 
         # SEARCH AT VMID
-        seeds = run("seed", [(band, vmid) for band in SEED_BANDS], slowest=0.3e9)
+        seeds = run("seed", [(band, vmid) for band in SEED_BANDS], SEED_FLOOR.get)
         at_mid = {result["band"]: result["frequency"] for result in seeds}
         span = at_mid[SEED_BANDS[0]] / at_mid[SEED_BANDS[-1]]
         bands = bands_for_range(predict(at_mid))
 
         # CURVES OF THE BANDS IN USE
+        def floor(band):
+            return FLOOR * predict(at_mid)[band]
+
         vctrl_levels = curve_vctrl(vmid)
-        slowest = 0.75 * min(predict(at_mid)[band] for band in bands)
-        results = run("curves", [(band, v) for band in bands for v in vctrl_levels],
-                      slowest=slowest)
+        wanted = [(band, v) for band in bands for v in vctrl_levels]
+        wanted += [(band, v) for band in gain_bands(bands) for v in gain_vctrl(vmid)]
+        results = run("curves", wanted, floor)
         for extra in range(3):
             curves = {band: Curve(band, *zip(*[(r["vctrl"], r["frequency"]) for r in results
                                                if r["band"] == band])) for band in bands}
@@ -227,17 +245,18 @@ def main(argv=None):
             wanted = [band for band in wanted if band not in bands]
             if not wanted:
                 break
-            slowest = 0.75 * min(predict(at_mid)[band] for band in wanted)
             results += run(f"curves_{extra + 1}", [(band, v) for band in wanted for v in vctrl_levels],
-                           slowest=slowest)
+                           floor)
             bands = sorted(set(bands) | set(wanted), key=lambda band: -predict(at_mid)[band])
 
         # OTHER TEMPERATURE END
+        # A band moves by several percent between the ends, so its window is
+        # sized for a little less than at this end.
         at_mid_used = {band: at_mid[band] for band in bands}
         targets = np.linspace(LOW, HIGH, TARGETS)
         kept = sorted({chosen_band(at_mid_used, target) for target in targets})
         ends = run("other_temperature", [(band, v) for band in kept for v in (VCTRL_MIN, VCTRL_MAX)],
-                   temp=other_temp, slowest=0.6 * min(at_mid[band] for band in kept))
+                   lambda band: 0.9 * FLOOR * at_mid[band], temp=other_temp)
         other = {band: (min(r["frequency"] for r in ends if r["band"] == band),
                         max(r["frequency"] for r in ends if r["band"] == band)) for band in kept}
     except (oscillator.MeasureError, BenchError) as error:
@@ -266,10 +285,12 @@ def main(argv=None):
     figures["step_max_pct"] = max(steps) if steps else float("nan")
     relative = []
     for band in ordered:
-        gains = gain_figures(curves[band], vmid)
-        for name, value in gains.items():
-            figures[f"gain_b{band}_{name}_mhz_per_v"] = value
-        relative.append(gains["vmid"] * 1e6 / at_mid[band])
+        # Gains come only from the bands measured at five levels.
+        if curves[band].vctrl.size >= 5:
+            gains = gain_figures(curves[band], vmid)
+            for name, value in gains.items():
+                figures[f"gain_b{band}_{name}_mhz_per_v"] = value
+            relative.append(gains["vmid"] * 1e6 / at_mid[band])
         figures[f"tuning_b{band}_below_pct"] = 100 * (1 - curves[band].low / at_mid[band])
         figures[f"tuning_b{band}_above_pct"] = 100 * (curves[band].high / at_mid[band] - 1)
         figures[f"f_b{band}_vmid_ghz"] = at_mid[band] / 1e9

@@ -8,19 +8,24 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-SETTLE = 6e-9                 # ring and level shifter settle after the .ic
+SETTLE = 12e-9                # ring, level shifter and off band plates settle after the operating point
+STEP_SETTLE = 2e-9            # ring settles after a band step that turns plates on only
+PLATE_SETTLE = 0.25e-9        # added per fF of band plate that a step turns off
+PLATES = {4: 44.0, 3: 22.0, 2: 10.5, 1: 5.9, 0: 2.3}   # sq_vco's MIM per band bit, fF
 PRE_RUN = 8e-9                # ring's mean current for the regulator preset
-CYCLES = 8
+CYCLES = 4                    # the quadrature divider repeats its load every 4 cycles
+MARGIN = 1.0                  # cycles of slack at the end of each band window
 STEPS_PER_CYCLE = 50
 FASTEST = 1.2e9               # sets the time step
-SLOWEST = 0.7e9               # sets the stop time
+SLOWEST = 0.7e9               # sets each band's window
+EDGE = 20e-12                 # band code source edge, ahead of the kit buffers
 VCTRL_RESISTANCE = 5.5e3      # sq_lf's R1
 VCTRL_CAPACITANCE = 6.5e-12   # sq_lf's C2
 
 # ngspice keeps going after these, so the log is read for them.
 LOG_FAILURES = re.compile(
     r"error|timestep too small|singular matrix|aborted|no such vector|not found|cannot|"
-    r"unknown (?:subckt|model|parameter)|could not", re.IGNORECASE)
+    r"unknown (?:subckt|model|parameter)|could not|failed -|iteration limit", re.IGNORECASE)
 
 
 class MeasureError(RuntimeError):
@@ -31,7 +36,7 @@ def pdk_path(*parts):
     return Path(os.environ["PDK_ROOT"], "sky130A", *parts)
 
 
-# DECK
+# PLAN
 
 def band_bits(band):
     if not 0 <= int(band) <= 63:
@@ -39,35 +44,103 @@ def band_bits(band):
     return [(int(band) >> bit) & 1 for bit in range(5, -1, -1)]
 
 
-def deck(points, header, netlist, vdd, temp=None, settle=SETTLE, cycles=CYCLES,
-         slowest=SLOWEST, fastest=FASTEST, preset=True):
-    """The whole run: one circuit, one transient a point, each written to point_<k>.txt."""
+def step_settle_time(before, after, step_settle=STEP_SETTLE):
+    """Settling after a step from code before to after.
+
+    A plate switched off starts at ground and its hold device pulls it to its
+    running level in tens of ns, so a step that turns plates off waits longer,
+    in proportion to their capacitance."""
+    off = sum(PLATES[bit] for bit in PLATES if (before >> bit) & 1 and not (after >> bit) & 1)
+    return step_settle + PLATE_SETTLE * off
+
+
+class Segment:
+    """One band inside a VCTRL level's transient, from start to stop, read after settle."""
+
+    def __init__(self, band, start, settle, stop):
+        self.band, self.start, self.settle, self.stop = band, start, settle, stop
+
+
+def plan(points, expected=None, settle=SETTLE, step_settle=STEP_SETTLE, cycles=CYCLES,
+         slowest=SLOWEST):
+    """One transient for each VCTRL level, lowest first, stepping its bands in code order.
+
+    Each band gets its settling time (settle after the operating point, else
+    step_settle_time()) and cycles + MARGIN periods at its expected frequency
+    (slowest when none is given). Returns [(vctrl, [Segment])]."""
+    if expected is None:
+        expected = [slowest] * len(points)
+    if len(expected) != len(points):
+        raise MeasureError(f"{len(expected)} expected frequencies for {len(points)} points")
+    lowest = {}
+    for (band, vctrl), frequency in zip(points, expected):
+        if not frequency > 0:
+            raise MeasureError(f"expected frequency {frequency} for band {band} is not positive")
+        band_bits(band)
+        key = (vctrl, band)
+        lowest[key] = min(lowest.get(key, frequency), frequency)
+    levels = []
+    for vctrl in sorted({vctrl for _, vctrl in points}):
+        segments, start = [], 0.0
+        for band in sorted(band for level, band in lowest if level == vctrl):
+            wait = settle if not segments else step_settle_time(segments[-1].band, band, step_settle)
+            length = wait + (cycles + MARGIN) / lowest[(vctrl, band)]
+            segments.append(Segment(band, start, start + wait, start + length))
+            start += length
+        levels.append((vctrl, segments))
+    return levels
+
+
+# DECK
+
+def band_sources(segments, vdd):
+    """PWL for each code bit, switching at the start of each segment."""
+    sources = []
+    for bit in range(6):
+        name = 5 - bit
+        values = [vdd * band_bits(segment.band)[bit] for segment in segments]
+        pairs = [(0.0, values[0])]
+        for segment, before, after in zip(segments[1:], values, values[1:]):
+            if after != before:
+                pairs += [(segment.start, before), (segment.start + EDGE, after)]
+        wave = " ".join(f"{t:.6g} {v:.6g}" for t, v in pairs)
+        sources.append(f"Vb{name} band{name}_src 0 pwl({wave})")
+    return sources
+
+
+def deck(points, header, netlist, vdd, temp=None, expected=None, settle=SETTLE,
+         step_settle=STEP_SETTLE, cycles=CYCLES, slowest=SLOWEST, fastest=FASTEST, preset=True):
+    """The whole run: one circuit, one transient a VCTRL level, each written to level_<k>.txt."""
+    levels = plan(points, expected, settle, step_settle, cycles, slowest)
     step = 1 / (STEPS_PER_CYCLE * fastest)
-    stop = settle + (cycles + 3) / slowest
     temperature = "" if temp is None else f".temp {temp}\n"
-    first_band, first_vctrl = points[0]
-    bits = band_bits(first_band)
 
     running = ["let extra = running - i(Vring)[0]", "set extra = \"$&extra\"", "destroy all",
                "alter Vpreset dc=$extra"]
     runs = []
-    for index, (band, vctrl) in enumerate(points):
-        lines = [f"alter Vb{5 - k} dc={vdd * bit}" for k, bit in enumerate(band_bits(band))]
-        lines.append(f"alter Vctrl dc={float(vctrl):.6g}")
+    for index, (vctrl, segments) in enumerate(levels):
+        first = segments[0]
+        lines = [f"alter Vctrl dc={vctrl:.6g}"]
+        for line in band_sources(segments, vdd):
+            name, _, _, wave = line.split(" ", 3)
+            lines.append(f"alter @{name}[pwl] = [ {wave[4:-1]} ]")
         if preset and index == 0:
             for _ in range(2):
                 lines += [f"tran {step:.4g} {PRE_RUN:.4g} 0 {step:.4g}",
                           f"meas tran running avg i(Vring) from={PRE_RUN / 2:.4g} to={PRE_RUN:.4g}",
                           *running]
-        lines += [f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-                  f"wrdata point_{index}.txt v(ck) v(vreg) i(Vdd) v(vmid) i(Vddck)"]
+        lines += [f"tran {step:.4g} {segments[-1].stop:.6g} 0 {step:.4g}",
+                  f"wrdata level_{index}.txt v(ck) v(vreg) i(Vdd) v(vmid) i(Vddck)"]
         if preset:
-            # Each point's run sets the preset for the next, which is close.
-            lines += [f"meas tran running avg i(Vring) from={settle:.4g} to={stop:.4g}", *running]
+            # The first band's mean running current at this level presets the
+            # next level, which starts from the same band.
+            lines += [f"meas tran running avg i(Vring) from={first.settle:.6g} to={first.stop:.6g}",
+                      *running]
         else:
             lines.append("destroy all")
         runs.append("\n".join(lines))
     runs = "\n\n".join(runs)
+    sources = "\n".join(band_sources(levels[0][1], vdd))
 
     return f"""* sq_vco, sq_bias, sq_ldo and sq_ckbuf, {len(points)} operating points
 .include {header}
@@ -89,22 +162,18 @@ Vrst rst_src 0 pwl(0 0 3n 0 3.1n {vdd})
 Xrst rst_src 0 0 vddl vddl rstb sky130_fd_sc_hd__buf_2
 
 * BAND CODE
-Vb5 band5_src 0 {vdd * bits[0]}
+* Each bit steps through the level's bands at the segment starts.
+{sources}
 Xb5 band5_src 0 0 vddl vddl b5 sky130_fd_sc_hd__buf_1
-Vb4 band4_src 0 {vdd * bits[1]}
 Xb4 band4_src 0 0 vddl vddl b4 sky130_fd_sc_hd__buf_1
-Vb3 band3_src 0 {vdd * bits[2]}
 Xb3 band3_src 0 0 vddl vddl b3 sky130_fd_sc_hd__buf_1
-Vb2 band2_src 0 {vdd * bits[3]}
 Xb2 band2_src 0 0 vddl vddl b2 sky130_fd_sc_hd__buf_1
-Vb1 band1_src 0 {vdd * bits[4]}
 Xb1 band1_src 0 0 vddl vddl b1 sky130_fd_sc_hd__buf_1
-Vb0 band0_src 0 {vdd * bits[5]}
 Xb0 band0_src 0 0 vddl vddl b0 sky130_fd_sc_hd__buf_1
 
 * CONTROL VOLTAGE
 * Held by a source behind the filter's R1, with C2 at the pin.
-Vctrl vctrl_src 0 {float(first_vctrl):.6g}
+Vctrl vctrl_src 0 {levels[0][0]:.6g}
 Rctrl vctrl_src vctrl {VCTRL_RESISTANCE:g}
 Cctrl vctrl 0 {VCTRL_CAPACITANCE:g}
 
@@ -149,7 +218,7 @@ cw_ckfb_80um ckfb 0 8f
 * running load and VREG starts high, then takes hundreds of ns to settle. Bpreset
 * draws the difference during the operating point only and is gone 20 ps into
 * the run. Its value is the ring's mean current in the previous run, or in a
-* short pre-run for the first point, less its current in the operating point.
+* short pre-run for the first level, less its current in the operating point.
 Vpreset preset 0 0
 Bpreset vreg 0 i=v(preset)*max(0, 1 - time/20p)
 
@@ -169,6 +238,7 @@ option method=trap
 set wr_singlescale
 set numdgt=10
 set extra = 0
+optran 1 1 1 0 1n 0
 {runs}
 quit
 .endc
@@ -179,7 +249,7 @@ quit
 # RECORD
 
 def read_record(path):
-    """Time, CK, VREG, current into the chain's supplies and VMID from one point's wrdata."""
+    """Time, CK, VREG, current into the chain's supplies and VMID from one level's wrdata."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except (OSError, ValueError) as error:
@@ -211,10 +281,13 @@ def window_mean(time_axis, value, start, stop):
     return float(np.trapezoid(value[inside], time_axis[inside]) / (time_axis[inside][-1] - time_axis[inside][0]))
 
 
-def figures(time_axis, ck, vreg, current, vmid, vdd, settle=SETTLE, cycles=CYCLES):
-    """Frequency over the first cycles after settle, and means over exactly those cycles."""
+def figures(time_axis, ck, vreg, current, vmid, vdd, settle=SETTLE, cycles=CYCLES, stop=None):
+    """Frequency over the first cycles after settle (and before stop), and means over
+    exactly those cycles."""
     edges = rising_edges(time_axis, ck, vdd / 2)
     edges = edges[edges > settle]
+    if stop is not None:
+        edges = edges[edges < stop]
     if edges.size < cycles + 1:
         raise MeasureError(f"{edges.size} rising CK edges after {settle * 1e9:g} ns, "
                            f"{cycles + 1} needed")
@@ -242,18 +315,19 @@ def check_log(text, temp=None):
 
 # RUN
 
+DECK_OPTIONS = ("expected", "settle", "step_settle", "cycles", "slowest", "fastest", "preset")
+
+
 def run(points, folder, header, netlist, vdd, temp=None, name="oscillator", **options):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    points = [(int(band), float(vctrl)) for band, vctrl in points]
     if not points:
         raise MeasureError("no operating points")
-    for index in range(len(points)):
-        Path(folder, f"point_{index}.txt").unlink(missing_ok=True)
+    for old in folder.glob("level_*.txt"):
+        old.unlink()
     deck_path = folder / f"{name}.spice"
     deck_path.write_text(deck(points, header, netlist, vdd, temp, **{
-        key: value for key, value in options.items()
-        if key in ("settle", "cycles", "slowest", "fastest", "preset")}))
+        key: value for key, value in options.items() if key in DECK_OPTIONS}))
     started = time.monotonic()
     with open(folder / f"{name}.log", "w") as log:
         result = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, stdout=log,
@@ -263,38 +337,50 @@ def run(points, folder, header, netlist, vdd, temp=None, name="oscillator", **op
     if result.returncode != 0:
         raise MeasureError(f"ngspice exited {result.returncode}, see {folder / name}.log")
     check_log(log_text, temp)
-    return points, seconds
+    return seconds
 
 
 def measure(points, folder, header, netlist, vdd, temp=None, **options):
     """Frequency, VREG, supply current and VMID at each (band, vctrl) point.
 
-    One ngspice process runs every point in turn. Each dict holds band, vctrl,
-    frequency (Hz, from CK rising edges after the settling time), vreg (V),
-    supply_current (A, the mean from the chain's VDD, which feeds sq_bias,
-    sq_ldo and so sq_vco, and sq_ckbuf), vmid (V, sq_bias's VMID at this
-    corner and temperature) and vreg_drift (V/s over the counted cycles, a
-    check that the regulator has settled). With temp, the deck sets that
-    temperature after the header. Options: settle (s), cycles, slowest and
-    fastest (Hz, for the stop time and step), vreg_start (V, VREG's initial
-    condition). Any failure raises MeasureError. The run's wall time in seconds
-    is left in measure.seconds.
+    One ngspice process runs one transient for each VCTRL level and steps the
+    band code through the kit buffers inside it, so the operating point is
+    solved once a level. Each dict holds band, vctrl, frequency (Hz, from CK
+    rising edges after the settling time), vreg (V), supply_current (A, the
+    mean from the chain's VDD, which feeds sq_bias, sq_ldo and so sq_vco, and
+    sq_ckbuf), vmid (V, sq_bias's VMID at this corner and temperature) and
+    vreg_drift (V/s over the counted cycles, a check that the regulator has
+    settled), in the order of points. With temp, the deck sets that
+    temperature after the header. Options: expected (Hz for each point, a
+    frequency the ring will not fall below, which sets that band's window),
+    slowest (Hz, the same for every point without expected), fastest (Hz, sets
+    the time step), settle and step_settle (s, after the operating point and
+    after a band step), cycles. Any failure raises MeasureError, and an
+    operating point that does not converge fails without ngspice's transient
+    fallback. The run's wall time in seconds is left in measure.seconds.
     """
-    settle = options.get("settle", SETTLE)
+    points = [(int(band), float(vctrl)) for band, vctrl in points]
+    expected = options.get("expected")
+    levels = plan(points, expected, options.get("settle", SETTLE),
+                  options.get("step_settle", STEP_SETTLE), options.get("cycles", CYCLES),
+                  options.get("slowest", SLOWEST))
     cycles = options.get("cycles", CYCLES)
-    points, seconds = run(points, folder, header, netlist, vdd, temp, **options)
-    results = []
-    for index, (band, vctrl) in enumerate(points):
-        path = Path(folder, f"point_{index}.txt")
+    seconds = run(points, folder, header, netlist, vdd, temp, **options)
+
+    found = {}
+    for index, (vctrl, segments) in enumerate(levels):
+        path = Path(folder, f"level_{index}.txt")
         if not path.exists():
-            raise MeasureError(f"no record for band {band} at VCTRL {vctrl} V ({path})")
-        try:
-            values = figures(*read_record(path), vdd, settle=settle, cycles=cycles)
-        except MeasureError as error:
-            raise MeasureError(f"band {band} at VCTRL {vctrl} V: {error}") from error
-        results.append({"band": band, "vctrl": vctrl, **values})
+            raise MeasureError(f"no record for VCTRL {vctrl} V ({path})")
+        record = read_record(path)
+        for segment in segments:
+            try:
+                found[(segment.band, vctrl)] = figures(*record, vdd, settle=segment.settle,
+                                                       cycles=cycles, stop=segment.stop)
+            except MeasureError as error:
+                raise MeasureError(f"band {segment.band} at VCTRL {vctrl} V: {error}") from error
     measure.seconds = seconds
-    return results
+    return [{"band": band, "vctrl": vctrl, **found[(band, vctrl)]} for band, vctrl in points]
 
 
 def vmid(folder, header, netlist, vdd, temp=None):
@@ -320,6 +406,7 @@ Rldo vdd ib_ldo 100k
 Rvco vdd ib_vco 100k
 .control
 set num_threads=1
+optran 1 1 1 0 1n 0
 op
 echo "vmid = $&v(vmid)" > vmid.txt
 quit

@@ -1,3 +1,5 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -120,6 +122,113 @@ def test_wrong_temperature_fails():
         oscillator.check_log("Doing analysis at TEMP = 27.000000 and TNOM = 27.000000\n", temp=125)
 
 
+# LEVELS AND BAND STEPS
+
+def test_plan_groups_levels_and_orders_bands():
+    points = [(16, 1.25), (10, 0.85), (16, 0.85), (10, 0.85)]
+    levels = oscillator.plan(points, expected=[1e9, 1e9, 0.5e9, 1e9], settle=10e-9,
+                             step_settle=2e-9, cycles=4)
+    assert [vctrl for vctrl, _ in levels] == [0.85, 1.25]
+    low = levels[0][1]
+    assert [segment.band for segment in low] == [10, 16]
+    # band 10 settles after the operating point, band 16 after its step and
+    # gets the longer window of its lower expected frequency
+    assert low[0].settle == pytest.approx(10e-9)
+    assert low[0].stop == pytest.approx(10e-9 + (4 + oscillator.MARGIN) / 1e9)
+    assert low[1].start == pytest.approx(low[0].stop)
+    # 10 to 16 turns the plates of B3 and B1 off
+    wait = 2e-9 + oscillator.PLATE_SETTLE * (oscillator.PLATES[3] + oscillator.PLATES[1])
+    assert low[1].stop - low[1].start == pytest.approx(wait + (4 + oscillator.MARGIN) / 0.5e9)
+
+
+def test_step_that_turns_plates_off_waits_longer():
+    assert oscillator.step_settle_time(16, 17) == pytest.approx(oscillator.STEP_SETTLE)
+    assert oscillator.step_settle_time(17, 16) == pytest.approx(
+        oscillator.STEP_SETTLE + oscillator.PLATE_SETTLE * oscillator.PLATES[0])
+    # B5 switches no plate, and 31 to 32 turns every plate off
+    assert oscillator.step_settle_time(32, 31) == pytest.approx(oscillator.STEP_SETTLE)
+    assert oscillator.step_settle_time(31, 32) == pytest.approx(oscillator.STEP_SETTLE + 0.25e-9 * 84.7)
+
+
+def test_plan_refuses_bad_expectations():
+    with pytest.raises(oscillator.MeasureError):
+        oscillator.plan([(1, 0.85), (2, 0.85)], expected=[1e9])
+    with pytest.raises(oscillator.MeasureError):
+        oscillator.plan([(1, 0.85)], expected=[0.0])
+
+
+def test_band_sources_step_at_segment_starts():
+    segments = [oscillator.Segment(15, 0.0, 1e-9, 5e-9), oscillator.Segment(16, 5e-9, 7e-9, 9e-9)]
+    sources = {line.split()[0]: line for line in oscillator.band_sources(segments, 1.8)}
+    # 15 is 001111 and 16 is 010000
+    assert sources["Vb4"].endswith("pwl(0 0 5e-09 0 5.02e-09 1.8)")
+    assert sources["Vb0"].endswith("pwl(0 1.8 5e-09 1.8 5.02e-09 0)")
+    assert sources["Vb5"].endswith("pwl(0 0)")
+
+
+def stepped_record(path, first, second, switch, stop=40e-9):
+    """One level's record: a clock at first until switch, then at second."""
+    time_axis, early = clock_record(first, stop=stop)
+    _, late = clock_record(second, stop=stop, start=switch)
+    ck = np.where(time_axis < switch, early, late)
+    write_record(path, time_axis, ck)
+
+
+@pytest.mark.parametrize("first, second", [(1.05e9, 0.93e9), (0.93e9, 1.05e9)])
+def test_each_segment_reads_its_own_band(tmp_path, monkeypatch, first, second):
+    points = [(12, 0.85), (7, 0.85)]
+    levels = oscillator.plan(points, expected=[0.8e9, 0.8e9], settle=4e-9, step_settle=2e-9)
+    switch = levels[0][1][1].start
+
+    def fake_run(points, folder, *args, **options):
+        stepped_record(Path(folder, "level_0.txt"), first, second, switch)
+        return 1.0
+
+    monkeypatch.setattr(oscillator, "run", fake_run)
+    results = oscillator.measure(points, tmp_path, "header", "netlist", 1.8,
+                                 expected=[0.8e9, 0.8e9], settle=4e-9, step_settle=2e-9)
+    # results come back in the order asked, band 7 first in the level
+    assert [result["band"] for result in results] == [12, 7]
+    assert results[1]["frequency"] == pytest.approx(first, rel=1e-3)
+    assert results[0]["frequency"] == pytest.approx(second, rel=1e-3)
+
+
+def test_segment_too_short_for_its_band_fails(tmp_path, monkeypatch):
+    points = [(3, 0.85), (4, 0.85)]
+    levels = oscillator.plan(points, expected=[1e9, 1e9], settle=4e-9, step_settle=2e-9)
+
+    def fake_run(points, folder, *args, **options):
+        # the second band runs at a third of the frequency its window was sized for
+        stepped_record(Path(folder, "level_0.txt"), 1e9, 0.33e9, levels[0][1][1].start)
+        return 1.0
+
+    monkeypatch.setattr(oscillator, "run", fake_run)
+    with pytest.raises(oscillator.MeasureError, match="band 4"):
+        oscillator.measure(points, tmp_path, "header", "netlist", 1.8, expected=[1e9, 1e9],
+                           settle=4e-9, step_settle=2e-9)
+
+
+def test_missing_level_record_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(oscillator, "run", lambda *args, **options: 1.0)
+    with pytest.raises(oscillator.MeasureError, match="no record"):
+        oscillator.measure([(3, 0.85)], tmp_path, "header", "netlist", 1.8)
+
+
+def test_failed_operating_point_fails():
+    log = ("Warning: source stepping failed\n"
+           "Error: The operating point could not be simulated successfully.\n"
+           "Transient solution failed -\n")
+    with pytest.raises(oscillator.MeasureError):
+        oscillator.check_log(log)
+
+
+def test_deck_has_no_transient_fallback():
+    text = oscillator.deck([(16, 0.85), (17, 0.85), (16, 1.25)], "header.spice", "netlist.spice", 1.8)
+    assert "optran 1 1 1 0 " in text
+    assert text.count("\ntran ") == 2 + 2       # two pre-runs, then one a level
+    assert "alter @Vb0[pwl] = [ 0 0 " in text
+
+
 def test_band_outside_the_code_fails():
     with pytest.raises(oscillator.MeasureError):
         oscillator.band_bits(64)
@@ -201,3 +310,10 @@ def test_gain_of_a_straight_curve():
         assert gains[name] == pytest.approx(150, rel=1e-6)
     assert gains["plus"] == pytest.approx(150, rel=1e-6)
     assert gains["minus"] == pytest.approx(150, rel=1e-6)
+
+
+def test_every_band_gets_the_ends_and_vmid():
+    assert osc.curve_vctrl(0.8574) == [0.45, 0.8574, 1.25]
+    assert osc.gain_vctrl(0.8574) == [0.65, 1.05]
+    assert osc.gain_bands([5, 6, 7, 8, 9]) == [5, 7, 9]
+    assert osc.gain_bands([9]) == [9]
