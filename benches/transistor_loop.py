@@ -6,6 +6,7 @@ import os
 import subprocess
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,11 @@ PHASE_ERROR = 1e-9            # REF ahead of FB at the first compared edge
 PRE_RUN = 30e-9
 HOLD_TIME = 2e-6              # judged after the model's settling time
 LONGEST = 12e-6
+# The ring runs slow in a transient by about 0.2% x (step / 30 ps)^2 (band 17, tt,
+# benches/oscillator.py: -0.32% at 40 ps, -0.16% at 25 ps, -0.06% at 17 ps), which
+# moves the settled VCTRL by 24, 12 and 5 mV against the osc bench's curve.
+MAX_STEP = 25e-12
+LOCK_SETTLE = 40e-9           # off band plates settle before the loop's own lock point is read
 LOCK_SPAN = 0.08              # VCTRL either side of the predicted lock point
 SHARE_PER_VOLT = 0.15         # a band's nominal tuning, for the first guess only
 VCTRL_AGREE = 30e-3
@@ -42,7 +48,7 @@ def pdk_path(*parts):
 
 # DECK
 
-def deck(env, preset, stop, ref_delay, pfd_on, step="5p"):
+def deck(env, preset, stop, ref_delay, pfd_on, step="5p", max_step=MAX_STEP):
     corner = env["SIGNOFF_CORNER"]
     vdd = float(env["SIGNOFF_VDD"])
     band = " ".join("vdd" if (preset["band"] >> bit) & 1 else "0" for bit in range(5, -1, -1))
@@ -94,8 +100,9 @@ option method=trap
 option xtrtol=7
 option abstol=1e-10 vntol=1e-5
 save v(REF) v(FB) v(VCTRL)
-* The maximum step stops the dac_bridge edges from forcing a step too small.
-tran {step} {stop:.4e} 0 40p
+* The maximum step keeps the dac_bridge edges from forcing a step too small,
+* and sets how true the ring's frequency is (MAX_STEP).
+tran {step} {stop:.4e} 0 {max_step:.4g}
 rusage totiter trantime tranpoints traniter
 set numdgt=12
 wrdata loop.dat v(REF) v(FB) v(VCTRL)
@@ -177,6 +184,13 @@ def measure_presets(env, folder, log=print):
     target = N0 / REF_PERIOD
 
     vmid = oscillator.vmid(Path(folder, "vmid"), header, netlist, vdd)
+    # The pump and the filter do not depend on the band, so they run in their own
+    # ngspice processes beside the search.
+    side = ThreadPoolExecutor(max_workers=2)
+    charge_pump_run = side.submit(pump.measure, Path(folder, "pump"), header, netlist, vdd,
+                                  vctrl_points=(round(vmid, 3),), gain_errors=())
+    filter_run = side.submit(bench.measure_filter, bench_env, Path(folder, "filter"), vmid)
+    side.shutdown(wait=False)
     measure = bench.oscillator_runner(bench_env, folder)
     measured = {}
 
@@ -194,12 +208,19 @@ def measure_presets(env, folder, log=print):
 
     guess = presets.predicted_vctrl(vmid, at_vmid[band], target, SHARE_PER_VOLT)
     guess = min(max(guess, 0.45 + LOCK_SPAN), 1.25 - LOCK_SPAN)
-    points = measure([(band, guess + offset) for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)])
-    vctrl, vreg = presets.lock_point(points, target)
+    near = [(band, guess + offset) for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)]
+    points = measure(near)
+    curve_vctrl, _ = presets.lock_point(points, target)
 
-    charge_pump = pump.measure(Path(folder, "pump"), header, netlist, vdd,
-                               vctrl_points=(round(vmid, 3),), gain_errors=())
-    r1, c1, c2 = bench.measure_filter(bench_env, Path(folder, "filter"), vmid)
+    # The loop's own lock point, with the ring run at the loop's step and settled,
+    # so that the run starts where it will settle.
+    own = measure(near, settle=LOCK_SETTLE, fastest=1 / (oscillator.STEPS_PER_CYCLE * MAX_STEP))
+    vctrl, vreg = presets.lock_point(own, target)
+    log(f"note: lock point of band {band}: {curve_vctrl:.4f} V on the osc bench's curve, "
+        f"{vctrl:.4f} V at the loop's {MAX_STEP * 1e12:g} ps step")
+
+    charge_pump = charge_pump_run.result()
+    r1, c1, c2 = filter_run.result()
     curve = sorted([(point["vctrl"], point["frequency"]) for point in points]
                    + ([(vmid, at_vmid[band])] if all(abs(point["vctrl"] - vmid) > 1e-3 for point in points) else []))
     blocks = loop.Blocks(corner=env["SIGNOFF_CORNER"], ref_period=REF_PERIOD,
@@ -209,7 +230,7 @@ def measure_presets(env, folder, log=print):
                          vmid_frequency=loop.vmid_table(at_vmid), vmid_measured=sorted(at_vmid), vdd=vdd)
     blocks.save(Path(folder, "blocks.json"))
     return {"band": band, "vctrl": vctrl, "zero": vctrl, "vreg": vreg, "vmid": vmid,
-            "blocks": blocks}
+            "curve_vctrl": curve_vctrl, "blocks": blocks}
 
 
 def model_settling(blocks, band, phase_error=PHASE_ERROR):
@@ -305,8 +326,9 @@ def main(argv=None):
     figures["initial_phase_error_ps"] = phase_error * 1e12
 
     # settled VCTRL against the lock point that the oscillator's curve predicts
+    figures["curve_vctrl_v"] = preset["curve_vctrl"]
+    figures["vctrl_agree_mv"] = (figures["vctrl_mean_v"] - preset["curve_vctrl"]) * 1e3
     vctrl_offset = preset["vctrl"] - figures["vctrl_mean_v"]
-    figures["vctrl_agree_mv"] = -vctrl_offset * 1e3
 
     # divider ratios against the modulator, a check on the co-simulation
     judged = fb_edges[fb_edges >= stop - HOLD_TIME]

@@ -26,7 +26,9 @@ First review
      - Blocks lock_time and the logic bench
      - Running difference D of FB and REF counts. Lock when abs(D) <= 1 for
        512 reference cycles, loss of lock when abs(D) reaches 2.
-     - Not built yet (sq_lockdet and its cocotb cases).
+     - ``rtl/sq_lockdet.sv``; the logic bench's cases ``cold_*`` (four
+       channels, spread off and on), ``jittered_fb_locks``, ``offset_0.5pct``
+       and ``step_1pct_lol`` (rows logic_failures and logic_cases).
    * - DR-2
      - The loop bench judged VCTRL on its raw ripple (16 to 23 mV in perfect
        lock), counted in windows ending near REF edges, and had no end time.
@@ -43,35 +45,39 @@ First review
      - Blocks lock_time
      - Seventh trial on the neighbouring band, at least 8% tuning per band,
        cal_fail when the end band misses by more than half its range.
-     - Not built yet (sq_bandsearch, the model's lock-time sweep).
+     - ``rtl/sq_bandsearch.sv``; the logic bench's ``band_edge`` and
+       ``past_fastest_band``; the model bench's lock_us over ten targets
+       across a band step at both ends of the range (row lock_time).
    * - DR-4
      - Five bits of 3% steps span 1.93, while the ring's speed moves 2.1 to
        2.7 times from slow-cold to fast-hot.
      - Blocks osc_low, osc_high, osc_overlap
      - Six bits spanning at least 2.8 at VMID, centred between slow-cold and
        fast-hot.
-     - First-cut figures at tt in the README. The osc bench is not built yet.
+     - The osc bench at every corner and both temperature ends (rows
+       osc_low, osc_high, osc_overlap).
    * - DR-5
      - The first loop values crossed over at 1.65 to 2.75 MHz, not 1.5 MHz,
        and the MASH term grew to 22 ps.
      - Risks jitter and its stretch
      - R1 8.4 kOhm, C1 57 pF, C2 4.3 pF re-derived from the measured K_vco.
-     - First-cut crossover and phase margin at tt in the README. The model
-       bench is not built yet.
+     - The model bench prints crossover and phase margin of every band in
+       use at VMID and 5.3% either side, at every corner (``doc/model.md``),
+       and the jitter at tt.
    * - DR-6
      - At N0 = 9.2 the down-spread reaches 0.9149 GHz, below bands sized for
        0.92 GHz.
      - Risks spread
      - Bands cover 0.91 to 1.04 GHz (osc_low holds 0.91 GHz).
-     - Not built yet (osc bench, model spread).
+     - Rows osc_low on the osc bench and spread on the model bench.
    * - DR-7
      - A 0.3 mW regulator has no loop gain at 10 MHz, and the pass device's
        output resistance into the ring gives only 17 dB of rejection.
      - Risks supply_jitter
      - Pass PMOS with L of at least 0.5 um, gate drive referenced to VDD, at
        least 300 pF on VREG.
-     - ``benches/dev/bias_ldo*.spice``: rejection at 10 MHz at tt and
-       ss_125C_1v71 with a resistive ring load. The supply bench is not built
+     - ``benches/dev/ldo_ring*.spice``: rejection at 10 MHz with the ring
+       as load at the three corners (FL-6). The supply bench is not built
        yet.
    * - DR-8
      - About 450 MOSFETs and 160k to 600k time points a corner had no time
@@ -85,7 +91,8 @@ First review
        high and APB reads hung.
      - Minor, no row
      - Watchdog on REF in the FB domain, registers on PCLK.
-     - Not built yet (logic bench case).
+     - The logic bench's ``ref_stopped``: lol within the watchdog's time and
+       registers readable on PCLK.
 
 Second review
 -------------
@@ -106,11 +113,8 @@ Second review
      - Risks lock over temperature
      - Widen tuning per band or compensate the ring current, so that the band
        chosen at either temperature end still reaches its target at the other.
-     - Still open. A first check on the tt ring (band 14, VREG held at
-       1.28 V) gives 0.882 to 0.998 GHz over VCTRL at -40 C and 0.825 to
-       0.908 GHz at 125 C, so a band that holds 0.937 GHz cold cannot reach
-       it hot. The case is the row temperature_hold of
-       ``signoff/sinquad.toml``, on the osc bench, which is not built yet,
+     - Row temperature_hold of ``signoff/sinquad.toml`` on the osc bench at
+       every corner and both ends. Still missed at tt and ss (FL-4 below),
        so the row stands in the pending list.
    * - R2-2
      - During band search at /15 a trial band near 0.75 GHz gives FB at
@@ -118,8 +122,9 @@ Second review
        the sequencer, and the same trial repeats for ever.
      - Blocks lock on some parts
      - Watchdog observes REF/16 with a timeout of 32 FB cycles.
-     - Not built yet (logic case sweeping the trial frequency through
-       0.75 GHz). Pending as ``watchdog_alias``.
+     - ``rtl/sq_lockdet.sv``; the logic bench's ``trial_through_750mhz``,
+       and the fault ``watchdog_ref2`` (a REF/2 watchdog), which that case
+       catches.
    * - R2-3
      - After REF is lost the watchdog resets the sequencer, which stops the
        oscillator and so the watchdog's own clock. The reset request can then
@@ -127,14 +132,133 @@ Second review
      - Blocks recovery after loss of REF
      - Clear the watchdog's request in the REF domain after a few returned
        REF edges.
-     - Not built yet (logic case with FB stopping whenever en_vco is low).
-       Pending as ``watchdog_restart``.
+     - The logic bench's ``ref_restored``, whose harness stops FB whenever
+       en_vco is low.
    * - R2-4
      - No bench starts bias and regulator from cold, so lock_time rests on an
        assumed 5 us, and a bias cell resting at zero current would pass.
      - Risks lock_time
      - Ramp VDD and EN from discharged nodes with sq_bias, sq_ldo and sq_vco
        on transistors at each corner, and use that time in lock_time.
-     - ``benches/dev/bias_ldo_start.spice`` at the three corners with a
-       resistive ring load. The model bench is not built yet. Pending as
-       ``cold_start``.
+     - The model bench's start-up run of sq_bias and sq_ldo at its corner,
+       whose time lock_us includes (``doc/model.md``).
+
+Review of the first loop
+------------------------
+
+The first closed loop on transistors was reviewed from its netlists, loop deck,
+measurements, plots and notes. Each finding is below with what was changed and
+the test that now covers it. Figures are in the README's results table, each with
+its run; a finding whose test still misses stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Id
+     - Case seen
+     - Fix taken
+     - Test
+   * - FL-1
+     - The loop settled 0.3 V above the VCTRL at which its own oscillator
+       curve gave the target; later, with the repaired ring, 36.5 mV above.
+     - Off band plates held toward VBN by a weak PMOS each (note "sq_vco off
+       band capacitors floated below ground"); the osc measurement waits for
+       the plates and reads with sq_ldo and sq_ckbuf loading the ring; the
+       loop's transient step cut from 40 to 25 ps, which ran the ring 0.3%
+       slow (note "Loop settled 36 mV above the osc curve's lock point").
+     - Own row vctrl_agree on the loop bench at every corner.
+   * - FL-2
+     - ss_125C_1v71 still moving at 2.6 us from a hand preset 0.35 V off.
+     - The loop bench measures its presets at its corner (the search's trials
+       at VMID, the chosen band at three VCTRL points, pump, filter) and stops
+       2 us after the model's settling time there; the lock plot starts its
+       phase where the record is on frequency.
+     - lock_corners; ``tests/test_presets.py`` (the search emulation against
+       the RTL's rule, the lock point's fit) and ``tests/test_loop_bench.py``.
+   * - FL-3
+     - Tuning curve flat above about 1.0 V.
+     - V-to-I headroom in sq_vco (note "sq_vco tuning went flat above
+       about 1 V"). The gain window of RC-1 is not met yet, and the 2-bit
+       pump code per band is not built.
+     - The osc bench prints each band's gain at VMID, 5.3% either side and at
+       the ends; the model bench prints crossover and phase margin of every
+       band in use. Pending as ``vco_gain_window``.
+   * - FL-4
+     - A band chosen cold loses its target hot.
+     - PTAT plus CTAT IB_VCO in sq_bias, an RC near 150 kHz on IB's mirror in
+       sq_vco, VREF flat within 1.2% (notes "Ring frequency followed the PTAT
+       reference over temperature", "sq_vco starver bias pumped by the
+       ring").
+     - temperature_hold on the osc bench at every corner and both ends, still
+       missed at tt and ss; the logic bench's ``lol_returns_to_search``.
+   * - FL-5
+     - 8.3% step where B5 switches.
+     - B5's diode MND5 resized from 20.4 to 18.4 um; the step still moves
+       with corner and temperature, 13.1% at ff_n40C_1v89 and -40 C (note
+       "sq_vco step where B5 switches was 8.3%").
+     - osc_overlap; the osc bench's step_max_pct. Pending as ``vco_b5_step``.
+   * - FL-6
+     - Regulator with a loop gain of a few.
+     - sq_ldo redrawn: loop gain 47 to 61 dB, VREG 1.24 to 1.30 V, headroom at
+       least 0.43 V at 1.71 V, a filtered VREF with a start-up bypass.
+     - ``benches/dev/ldo_dc*``, ``ldo_ac*``, ``ldo_ring*`` and ``ldo_step*``
+       at the three corners; VREG printed by the osc bench.
+   * - FL-7
+     - Divider speed judged against a fixed 2.2 GHz.
+     - Judged at 1.3 times the fastest band at VMID of its own corner.
+     - ``benches/dev/div_corners.py``, every ratio 8 to 15 right at the three
+       corners.
+   * - FL-8
+     - I and QB carry a load that Q and IB do not.
+     - Dummy inputs on Q and IB in the drawn divider.
+     - Not built: it belongs to the drawn sq_qdiv, whose quad rows are
+       pending.
+   * - FL-9
+     - The co-simulation did not load from a path with capitals, and the
+       bench reported "not locked".
+     - The Icarus image is copied into the run folder under a lowercase name;
+       every co-simulating bench fails with its reason when the log shows the
+       co-simulator unloaded or its port counts mismatched.
+     - ``tests/test_cosim.py``, including a real ngspice run from a folder
+       with capitals.
+   * - FL-10
+     - ``make loop`` exited 1 after a locked run.
+     - The main job judges its own run: it fails only when the bench printed
+       no figures or an open row is missing from the pending list, prints
+       the open rows and copies the plot.
+     - The README's two commands in a fresh clone in a folder with capitals
+       and an empty HOME.
+   * - RC-1
+     - Gain spread wider than one filter holds.
+     - Tuning as a share of frequency in the osc and model benches; the
+       window is not met yet and the pump code per band is not built.
+     - Model bench: crossover and phase margin at VMID and 5.3% either side
+       of every band in use at every corner. Pending as ``vco_gain_window``.
+   * - RC-2
+     - Agreement rows measured the preset's offset.
+     - The model starts from the same phase error and the same VCTRL offset
+       from its lock point as the transistor run has from its settled VCTRL,
+       printed beside the figures; VREG preset from its operating point.
+     - agree_overshoot and agree_settling; ``tests/test_model_response.py``
+       on records with known overshoot and settling.
+   * - RC-3
+     - Temperature budget did not close with VREG and VREF counted.
+     - The 2% judged on the whole chain with the real sq_bias and sq_ldo at
+       every process corner with its resistor corner.
+     - temperature_hold, and VREG printed at both temperature ends by the osc
+       bench.
+   * - RC-4
+     - The PTAT share brings VDD ripple and bias noise into the ring.
+     - RC of the kit's parts on IB's mirror gate in sq_vco, pole near
+       149 kHz.
+     - The model bench's jitter with the bias as its own source. The supply
+       bench, which prints the rejection to the ring's bias current, is not
+       built.
+   * - RC-5
+     - Block measurements repeated in three benches would take hours.
+     - The osc bench searches for the bands that cover the range and steps
+       the band code inside one transient a VCTRL level; the loop bench
+       measures only the search's trials and the chosen band near its lock
+       point; every bench prints its minutes.
+     - CI's time, recorded in the README and ``doc/loop_timing.md``.
