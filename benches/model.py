@@ -31,6 +31,7 @@ BAND_STEP = 0.03                        # the plan's largest band step
 SEARCH_TARGETS = 4                      # parts of a band step at each end
 CURVE_POINTS = (0.45, 0.65, 1.05, 1.25)  # with VMID
 CURVE_SLOWEST = 0.75e9                  # stop time of the curve runs, bands in use only
+SEARCH_SLOWEST = 0.4e9                  # a retried search round, below band 32 cold
 STEP_CHANNEL = 9.37                     # the transistor loop's channel
 STEP_ERROR = 1e-9
 STEP_CYCLES = 400
@@ -325,7 +326,14 @@ def measure_blocks(env, folder=None, seconds=None):
     measure = oscillator_runner(env, folder)
 
     def measure_vmid(bands):
-        results = measure([(band, vmid) for band in bands])
+        points = [(band, vmid) for band in bands]
+        # The default window is sized for 0.7 GHz, which band 32 misses when cold
+        # with slow transistors or high capacitors, so a failed round is measured
+        # once more with windows for SEARCH_SLOWEST.
+        try:
+            results = measure(points)
+        except oscillator.MeasureError:
+            results = measure(points, slowest=SEARCH_SLOWEST)
         return {result["band"]: result["frequency"] for result in results}
 
     started = time.monotonic()

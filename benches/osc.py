@@ -18,6 +18,7 @@ OFFSET = 0.053                      # gain checked this far from a band's VMID f
 SEED_BANDS = (0, 31, 32, 63)        # ends of both B5 halves
 SEED_FLOOR = {0: 0.6e9, 31: 0.4e9, 32: 0.4e9, 63: 0.25e9}   # below any corner's seed frequency
 FLOOR = 0.8                         # a band's window is sized for this share of its VMID frequency
+SLOW_RETRY = 0.5                    # window of a second try at a ring below its window
 TARGETS = 27                        # targets across the range for temperature_hold
 
 
@@ -210,8 +211,21 @@ def main(argv=None):
         nonlocal points
         points += len(wanted)
         expected = [floor(band) for band, _ in wanted]
-        return oscillator.measure(wanted, folder / name, header, netlist, vdd, expected=expected,
-                                  **options)
+        try:
+            return oscillator.measure(wanted, folder / name, header, netlist, vdd,
+                                      expected=expected, **options)
+        except oscillator.MeasureError as error:
+            # A ring slower than its window allows is measured once more with
+            # windows for half the frequency and twice the settling, so that it
+            # gets a figure. A clock that is still starting then fails on its
+            # unsteady periods.
+            if "rising CK edges" not in str(error):
+                raise
+            print(f"note: {name}: {error}; measured again with longer windows")
+            points += len(wanted)
+            return oscillator.measure(wanted, folder / f"{name}_long", header, netlist, vdd,
+                                      expected=[SLOW_RETRY * value for value in expected],
+                                      settle=2 * oscillator.SETTLE, **options)
 
     try:
         vmid = oscillator.vmid(folder / "vmid", header, netlist, vdd)
@@ -267,14 +281,20 @@ def main(argv=None):
     figures = {}
     figures["f_low_ghz"] = min(curve.low for curve in curves.values()) / 1e9
     figures["f_high_ghz"] = max(curve.high for curve in curves.values()) / 1e9
+    # A figure that cannot be formed is left out with a note, so its row fails.
+    summary = [f"{env['SIGNOFF_CORNER']} at {temp:g} C, other end {other_temp:g} C"]
     try:
         overlap, fast, slow = least_overlap(curves, bands)
-        margin, target, held = hold_margin(at_mid_used, other, targets)
+        figures["overlap_pct"] = overlap
+        summary.append(f"least overlap between bands {fast} and {slow}")
     except BenchError as error:
-        print(f"osc: {error}", file=sys.stderr)
-        return 1
-    figures["overlap_pct"] = overlap
-    figures["temp_hold_margin_pct"] = margin
+        print(f"note: no overlap_pct: {error}")
+    try:
+        margin, target, held = hold_margin(at_mid_used, other, targets)
+        figures["temp_hold_margin_pct"] = margin
+        summary.append(f"worst hold at {target / 1e9:.4f} GHz on band {held}")
+    except BenchError as error:
+        print(f"note: no temp_hold_margin_pct: {error}")
     mid_points = [r for r in results if abs(r["vctrl"] - round(vmid, 4)) < 1e-6]
     figures["vreg_v"] = float(np.mean([r["vreg"] for r in mid_points]))
     figures["vreg_drift_mv_per_us"] = max((abs(r["vreg_drift"]) for r in results)) * 1e3 / 1e6
@@ -303,9 +323,7 @@ def main(argv=None):
                         for band in ordered},
              "other_temperature": {band: list(other[band]) for band in kept}, "figures": figures}
     (folder / "curves.json").write_text(json.dumps(saved, indent=1))
-    print(f"# {env['SIGNOFF_CORNER']} at {temp:g} C, other end {other_temp:g} C; "
-          f"least overlap between bands {fast} and {slow}; worst hold at "
-          f"{target / 1e9:.4f} GHz on band {held}")
+    print("# " + "; ".join(summary))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if args.plot:

@@ -15,6 +15,7 @@ PLATES = {4: 44.0, 3: 22.0, 2: 10.5, 1: 5.9, 0: 2.3}   # sq_vco's MIM per band b
 PRE_RUN = 8e-9                # ring's mean current for the regulator preset
 CYCLES = 4                    # the quadrature divider repeats its load every 4 cycles
 MARGIN = 1.0                  # cycles of slack at the end of each band window
+UNSTEADY = 0.1                # largest spread of the counted periods
 STEPS_PER_CYCLE = 50
 FASTEST = 1.2e9               # sets the time step
 SLOWEST = 0.7e9               # sets each band's window
@@ -135,7 +136,7 @@ def deck(points, header, netlist, vdd, temp=None, expected=None, settle=SETTLE,
             # The first band's mean running current at this level presets the
             # next level, which starts from the same band.
             lines += [f"meas tran running avg i(Vring) from={first.settle:.6g} to={first.stop:.6g}",
-                      *running]
+                      *running, f"echo preset_current_{index} = $extra"]
         else:
             lines.append("destroy all")
         runs.append("\n".join(lines))
@@ -291,6 +292,10 @@ def figures(time_axis, ck, vreg, current, vmid, vdd, settle=SETTLE, cycles=CYCLE
     if edges.size < cycles + 1:
         raise MeasureError(f"{edges.size} rising CK edges after {settle * 1e9:g} ns, "
                            f"{cycles + 1} needed")
+    periods = np.diff(edges[:cycles + 1])
+    if periods.max() > (1 + UNSTEADY) * periods.min():
+        raise MeasureError(f"CK periods from {periods.min() * 1e9:.4g} to {periods.max() * 1e9:.4g} ns "
+                           f"after {settle * 1e9:g} ns, not steady")
     start, stop = edges[0], edges[cycles]
     half = (start + stop) / 2
     return {
@@ -379,8 +384,22 @@ def measure(points, folder, header, netlist, vdd, temp=None, **options):
                                                        cycles=cycles, stop=segment.stop)
             except MeasureError as error:
                 raise MeasureError(f"band {segment.band} at VCTRL {vctrl} V: {error}") from error
+    # The ring's running current less its current in the operating point, at
+    # each level's first band: what a deck of the same ring must draw from VREG
+    # in its operating point to start the regulator at its running load.
+    log_path = Path(folder, "oscillator.log")
+    log_text = log_path.read_text() if log_path.exists() else ""
+    preset = {int(index): float(value) for index, value in
+              re.findall(r"^preset_current_(\d+) = ([-+.\deE]+)\s*$", log_text, re.MULTILINE)}
     measure.seconds = seconds
-    return [{"band": band, "vctrl": vctrl, **found[(band, vctrl)]} for band, vctrl in points]
+    results = []
+    for band, vctrl in points:
+        result = {"band": band, "vctrl": vctrl, **found[(band, vctrl)]}
+        level = [index for index, (level_vctrl, _) in enumerate(levels) if level_vctrl == vctrl][0]
+        if level in preset:
+            result["preset_current"] = preset[level]
+        results.append(result)
+    return results
 
 
 def vmid(folder, header, netlist, vdd, temp=None):

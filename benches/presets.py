@@ -86,3 +86,22 @@ def lock_point(points, target):
 def predicted_vctrl(vmid, frequency_at_vmid, target, share_per_volt):
     """First guess of the lock point from the VMID trial and a nominal gain as a share per volt."""
     return vmid + (target / frequency_at_vmid - 1) / share_per_volt
+
+
+def bracket(measure, band, centre, target, span, low=0.45, high=1.25, tries=4):
+    """Three points of band at centre and span either side, moved by two spans
+    towards the target until their frequencies straddle it.
+
+    measure takes [(band, vctrl)] and returns dicts with vctrl and frequency."""
+    for _ in range(tries):
+        centre = min(max(centre, low + span), high - span)
+        points = measure([(band, centre + offset) for offset in (-span, 0.0, span)])
+        frequencies = [point["frequency"] for point in points]
+        if min(frequencies) <= target <= max(frequencies):
+            return points
+        upward = target > max(frequencies)
+        if (upward and centre >= high - span) or (not upward and centre <= low + span):
+            break
+        centre += 2 * span if upward else -2 * span
+    raise PresetError(f"band {band} does not reach {target / 1e9:.4f} GHz inside "
+                      f"{low:g} to {high:g} V")

@@ -26,8 +26,8 @@ PRE_RUN = 30e-9
 HOLD_TIME = 2e-6              # judged after the model's settling time
 LONGEST = 12e-6
 # The ring runs slow in a transient by about 0.2% x (step / 30 ps)^2 (band 17, tt,
-# benches/oscillator.py: -0.32% at 40 ps, -0.16% at 25 ps, -0.06% at 17 ps), which
-# moves the settled VCTRL by 24, 12 and 5 mV against the osc bench's curve.
+# benches/oscillator.py: -0.32% at 40 ps, -0.12% at 25 ps, -0.05% at 17 ps against
+# 8 ps), which moves the settled VCTRL against the osc bench's curve.
 MAX_STEP = 25e-12
 LOCK_SETTLE = 40e-9           # off band plates settle before the loop's own lock point is read
 LOCK_SPAN = 0.08              # VCTRL either side of the predicted lock point
@@ -89,7 +89,18 @@ Clq Q 0 90f
 Clib IB 0 90f
 Clqb QB 0 90f
 
-.ic v(VCTRL)={preset['vctrl']:.5f} v(xcore.xlf.zero)={preset['zero']:.5f} v(VREG)={preset['vreg']:.5f}
+* REGULATOR AT THE RING'S RUNNING LOAD
+* The operating point has the ring stopped in its balanced state, which draws a
+* different current from VREG than the running ring. Bpreset makes up the
+* difference, as measured with the osc bench's deck at the lock point, during
+* the operating point only, so that sq_ldo's inner nodes start where they run.
+* The ring's first two nodes are held apart in the operating point, as in that
+* deck, whose ring current the preset was taken against. Without the preset VREG
+* dipped 32 mV in the first 100 ns at tt.
+Bpreset VREG 0 i={preset['preset_current']:.6g}*max(0, 1 - time/20p)
+
+.ic v(VCTRL)={preset['vctrl']:.5f} v(xcore.xlf.zero)={preset['zero']:.5f}
++ v(xcore.xvco.na)=0 v(xcore.xvco.nb)=1.0
 
 .control
 set num_threads=1
@@ -207,15 +218,22 @@ def measure_presets(env, folder, log=print):
         + f"; band {band} kept")
 
     guess = presets.predicted_vctrl(vmid, at_vmid[band], target, SHARE_PER_VOLT)
-    guess = min(max(guess, 0.45 + LOCK_SPAN), 1.25 - LOCK_SPAN)
-    near = [(band, guess + offset) for offset in (-LOCK_SPAN, 0.0, LOCK_SPAN)]
-    points = measure(near)
+    points = presets.bracket(measure, band, guess, target, LOCK_SPAN)
     curve_vctrl, _ = presets.lock_point(points, target)
 
     # The loop's own lock point, with the ring run at the loop's step and settled,
     # so that the run starts where it will settle.
-    own = measure(near, settle=LOCK_SETTLE, fastest=1 / (oscillator.STEPS_PER_CYCLE * MAX_STEP))
+    def measure_own(wanted):
+        return measure(wanted, settle=LOCK_SETTLE,
+                       fastest=1 / (oscillator.STEPS_PER_CYCLE * MAX_STEP))
+
+    own = presets.bracket(measure_own, band, curve_vctrl, target, LOCK_SPAN)
     vctrl, vreg = presets.lock_point(own, target)
+    if any("preset_current" not in point for point in own):
+        raise presets.PresetError("the oscillator run gave no running-load preset")
+    ordered = sorted(own, key=lambda point: point["vctrl"])
+    preset_current = float(np.interp(vctrl, [point["vctrl"] for point in ordered],
+                                     [point["preset_current"] for point in ordered]))
     log(f"note: lock point of band {band}: {curve_vctrl:.4f} V on the osc bench's curve, "
         f"{vctrl:.4f} V at the loop's {MAX_STEP * 1e12:g} ps step")
 
@@ -230,7 +248,7 @@ def measure_presets(env, folder, log=print):
                          vmid_frequency=loop.vmid_table(at_vmid), vmid_measured=sorted(at_vmid), vdd=vdd)
     blocks.save(Path(folder, "blocks.json"))
     return {"band": band, "vctrl": vctrl, "zero": vctrl, "vreg": vreg, "vmid": vmid,
-            "curve_vctrl": curve_vctrl, "blocks": blocks}
+            "curve_vctrl": curve_vctrl, "preset_current": preset_current, "blocks": blocks}
 
 
 def model_settling(blocks, band, phase_error=PHASE_ERROR):
@@ -294,7 +312,8 @@ def main(argv=None):
         settle = model_settling(preset["blocks"], preset["band"])
     except (RuntimeError, ValueError, OSError) as error:
         raise SystemExit(f"loop: presets: {error}") from error
-    stop = min(settle + HOLD_TIME, LONGEST)
+    # rounded as the deck writes it, so that the record's end can be checked
+    stop = float(f"{min(settle + HOLD_TIME, LONGEST):.4e}")
     measured_minutes = (time.monotonic() - started) / 60
 
     # find the first two FB edges, then start REF about 1 ns ahead of the second

@@ -167,6 +167,8 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
        the plates and reads with sq_ldo and sq_ckbuf loading the ring; the
        loop's transient step cut from 40 to 25 ps, which ran the ring 0.3%
        slow (note "Loop settled 36 mV above the osc curve's lock point").
+       Still missed at ss_125C_1v71, where band 0 locks near 1.0 V on a
+       flat curve.
      - Own row vctrl_agree on the loop bench at every corner.
    * - FL-2
      - ss_125C_1v71 still moving at 2.6 us from a hand preset 0.35 V off.
@@ -239,7 +241,10 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
      - Agreement rows measured the preset's offset.
      - The model starts from the same phase error and the same VCTRL offset
        from its lock point as the transistor run has from its settled VCTRL,
-       printed beside the figures; VREG preset from its operating point.
+       printed beside the figures. The transistor run starts at its own lock
+       point, measured at its own time step, and sq_ldo starts at the ring's
+       running load (note "Transistor loop overshoots twice as much as the
+       model").
      - agree_overshoot and agree_settling; ``tests/test_model_response.py``
        on records with known overshoot and settling.
    * - RC-3

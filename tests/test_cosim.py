@@ -26,7 +26,8 @@ def test_deck_names_the_image_in_lowercase(tmp_path):
     image.write_text("image")
     name = cosim.stage(env["SIGNOFF_DIR"], image)
     assert (tmp_path / "Clone" / "Run" / name).read_text() == "image"
-    text = loop.deck(env, {"band": 16, "vctrl": 0.85, "zero": 0.85, "vreg": 1.3}, 100e-9, 2e-9, 10e-9)
+    text = loop.deck(env, {"band": 16, "vctrl": 0.85, "zero": 0.85, "vreg": 1.3,
+                           "preset_current": -0.5e-3}, 100e-9, 2e-9, 10e-9)
     line = next(line for line in text.splitlines() if "d_cosim" in line)
     assert line == line.lower()
     assert f'sim_args=["{name}"]' in line

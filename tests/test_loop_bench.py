@@ -88,3 +88,13 @@ def test_relative_difference_of_a_zero_transistor_figure_fails():
         loop.relative_difference(1.0, 0.0)
     assert loop.relative_difference(12.0, 10.0) == pytest.approx(20)
     assert loop.relative_difference(8.0, 10.0) == pytest.approx(20)
+
+
+def test_deck_starts_the_regulator_at_its_running_load():
+    env = {"SIGNOFF_CORNER": "tt_27C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice",
+           "SIGNOFF_NETLIST": "n.spice"}
+    text = loop.deck(env, {"band": 12, "vctrl": 0.859, "zero": 0.859, "vreg": 1.275,
+                           "preset_current": -5.48e-4}, 100e-9, 2e-9, 10e-9)
+    assert "Bpreset VREG 0 i=-0.000548*max(0, 1 - time/20p)" in text
+    assert "v(VREG)=" not in text
+    assert "v(xcore.xvco.na)=0 v(xcore.xvco.nb)=1.0" in text

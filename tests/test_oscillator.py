@@ -60,6 +60,21 @@ def test_edges_before_settling_are_ignored():
     assert result["frequency"] == pytest.approx(1e9, rel=1e-4)
 
 
+def test_a_clock_that_skips_cycles_fails():
+    # A buffer that passes every third cycle as it starts is not a slow ring
+    time_axis, ck = clock_record(1.2e9)
+    _, skipping = clock_record(0.4e9)
+    ck = np.where(time_axis < 14e-9, skipping, ck)
+    with pytest.raises(oscillator.MeasureError, match="not steady"):
+        oscillator.figures(time_axis, ck, ck, ck, ck, 1.8, settle=10e-9, cycles=4)
+
+
+def test_a_slow_steady_ring_is_measured():
+    time_axis, ck = clock_record(0.3e9, stop=80e-9)
+    result = oscillator.figures(time_axis, ck, ck, ck, ck, 1.8, settle=24e-9, cycles=4)
+    assert result["frequency"] == pytest.approx(0.3e9, rel=1e-4)
+
+
 # FAILURES
 
 def test_record_cut_short_fails():
@@ -317,3 +332,21 @@ def test_every_band_gets_the_ends_and_vmid():
     assert osc.gain_vctrl(0.8574) == [0.65, 1.05]
     assert osc.gain_bands([5, 6, 7, 8, 9]) == [5, 7, 9]
     assert osc.gain_bands([9]) == [9]
+
+
+def test_each_level_carries_its_own_running_load_preset(tmp_path, monkeypatch):
+    points = [(12, 0.95), (12, 0.75)]
+
+    def fake_run(points, folder, *args, **options):
+        # levels run lowest VCTRL first
+        for index in range(2):
+            stepped_record(Path(folder, f"level_{index}.txt"), 0.9e9, 0.9e9, 40e-9)
+        Path(folder, "oscillator.log").write_text(
+            "running = 1.0e-03\npreset_current_0 = -5.40e-04\n"
+            "running = 1.1e-03\npreset_current_1 = -5.60e-04\n")
+        return 1.0
+
+    monkeypatch.setattr(oscillator, "run", fake_run)
+    results = oscillator.measure(points, tmp_path, "header", "netlist", 1.8,
+                                 expected=[0.8e9, 0.8e9], settle=4e-9)
+    assert [result["preset_current"] for result in results] == [-5.60e-4, -5.40e-4]

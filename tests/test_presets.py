@@ -60,3 +60,40 @@ def test_lock_point_of_a_falling_curve_fails():
 def test_lock_point_needs_three_points():
     with pytest.raises(presets.PresetError):
         presets.lock_point(points()[:2], 0.95e9)
+
+
+def straight_band(slope=0.1e9, at_zero=0.85e9):
+    calls = []
+
+    def measure(points):
+        calls.append([vctrl for _, vctrl in points])
+        return [{"vctrl": vctrl, "frequency": at_zero + slope * vctrl} for _, vctrl in points]
+
+    return measure, calls
+
+
+def test_bracket_keeps_a_window_that_straddles_the_target():
+    measure, calls = straight_band()
+    points = presets.bracket(measure, 3, 0.8, 0.93e9, 0.08)
+    assert len(calls) == 1
+    assert [round(point["vctrl"], 3) for point in points] == [0.72, 0.8, 0.88]
+
+
+def test_bracket_moves_up_to_a_high_target():
+    measure, calls = straight_band()
+    points = presets.bracket(measure, 3, 0.6, 0.95e9, 0.08)
+    assert [round(window[1], 3) for window in calls] == [0.6, 0.76, 0.92]
+    assert points[0]["frequency"] <= 0.95e9 <= points[-1]["frequency"]
+
+
+def test_bracket_moves_down_to_a_low_target():
+    measure, calls = straight_band()
+    presets.bracket(measure, 3, 1.0, 0.91e9, 0.08)
+    assert [round(window[1], 3) for window in calls] == [1.0, 0.84, 0.68]
+
+
+def test_bracket_fails_past_the_control_range():
+    measure, calls = straight_band()
+    with pytest.raises(presets.PresetError, match="does not reach"):
+        presets.bracket(measure, 3, 1.0, 1.2e9, 0.08)
+    assert calls[-1][1] == pytest.approx(1.17)

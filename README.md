@@ -13,10 +13,12 @@ DLLs for Flexible Low Jitter Multiphase Clock Generation", sections III and IV; 
 "Flip-Flops for Accurate Multiphase Clocking: Transmission Gate Versus Current Mode Logic",
 section II-A).
 
-This is the first closed loop: every analog block is a first-cut transistor schematic, and the
-loop locks on transistors at the typical corner with the modulator's RTL running in ngspice.
-Nothing is drawn yet, and most rows of the specification are still open (see
-`signoff/pending`).
+Every analog block is a transistor schematic with wire-load estimates, and nothing is drawn
+yet. The control logic (sq_logic) starts the bias, regulator and oscillator, searches for the
+band, detects lock and loss of lock, and runs the modulator and the spread. A sampled loop model
+is fitted to the blocks at each corner, and the loop is closed on transistors at every corner
+with the modulator's RTL running inside ngspice. Rows of the specification that are not met yet
+stand in `signoff/pending`, each with its best figure.
 
 ## Block diagram
 
@@ -36,23 +38,69 @@ Nothing is drawn yet, and most rows of the specification are still open (see
 
 ## Results
 
-The figures below come from `signoff run signoff/sinquad.toml` in a fresh clone of this
-revision (the CI run), on schematics with wire-load estimates. Nothing is drawn or extracted
-yet, and no model figure exists yet. Every other row of the specification is open and listed,
-with its reason, in `signoff/pending`.
+Every figure below is from the schematic with wire-load estimates, from `signoff run
+signoff/sinquad.toml` in the CI run of revision 0333f0d in a fresh clone (56 minutes on 8 cores
+with other simulations beside it), unless the row names another run. Model figures come from
+the model fitted to blocks measured on that schematic at each corner. Rows that are not met
+stand in `signoff/pending` with their reasons.
 
-| row | limit | result | run | source |
-|---|---|---|---|---|
-| lock_tt | locked = 1 at tt_27C_1v80 | 1: count difference 0 over 200 cycles, VCTRL mean 1.043 V moving 3.0 mV over the last 1 us, worst 16-cycle mean phase error -53 ps | loop bench, 2.6 us from a 0.92 ns phase error | schematic |
-| lock_corners | locked = 1 at every corner | tt 1, ff_n40C_1v89 1 (VCTRL 0.957 V, -24 ps), ss_125C_1v71 0 (VCTRL 0.594 V and counts held, but -379 ps of mean phase error at 2.6 us) | loop bench | schematic |
-| agree_overshoot, agree_settling | at most 20% | not measured, the model is not built yet | | |
+| row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | status |
+|---|---|---|---|---|---|
+| osc_low, -40 / 125 C | at most 0.91 GHz | 0.824 / 0.871 | 0.835 / 0.876 | 0.715 / 0.865 | met |
+| osc_high, -40 / 125 C | at least 1.04 GHz | 1.125 / 1.088 | 1.014 / 0.958 | 1.122 / 1.084 | missed at ss |
+| osc_overlap, -40 / 125 C | at least 1% | 13.6 / 5.61 | 11.4 / 5.29 | 16.7 / 5.97 | met |
+| temperature_hold, -40 / 125 C | at least 0% | -1.69 / 1.75 | -7.75 / -2.26 | -1.72 / 3.92 | missed |
+| ref_spur, -40 / 125 C | at most -32 dBc | -73.4 / -75.2 | -76.3 / -77.3 | -70.6 / -73.1 | met |
+| jitter (estimate) | at most 25 ps (stretch 20) | 19.3 | | | met, stretch met |
+| lock_time | at most 40 us | 22.5 | none, cal_fail from N0 = 10.10 | 22.5 | missed at ss |
+| spread | 0.45 to 0.55% | 0.493 | none at N0 = 10.4 | 0.494 | missed at ss |
+| spread_peak_stretch | at least 12 dB | 14.3 | none | 14.3 | stretch |
+| lock_tt, lock_corners | locked = 1 | 1 | 1 (see below) | 1 | met |
+| vctrl_agree | -30 to 30 mV | 20.8 | 49.5 (see below) | 4.8 | missed at ss |
+| agree_overshoot | at most 20% | 25.7 (see below) | see below | no comparison | missed |
+| agree_settling | at most 20% | 17.7 (see below) | see below | no comparison | |
+| logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 20 | | | met |
+
+The jitter estimate at tt splits into 11.8 ps from the regulator, 10.8 ps from the ring's bias,
+10.5 ps from the MASH and 2.5 ps from the ring itself (N0 = 9.21, model/noise.py). At N0 = 10.0
+it is 15.8 ps. Crossover lies between 1.00 and 1.38 MHz at tt, 1.36 and 1.61 MHz at ff and at
+1.11 MHz at ss, with at least 57.3 deg of phase margin (bands in use at VMID and 5.3% either
+side). The model's phase step at N0 = 9.37 overshoots 29.2% at tt.
+
+In the CI run the loop locked at tt (band 12, VCTRL 0.863 V, count difference 0 over 200
+cycles, -51.5 ps of mean phase error) and at ff_n40C_1v89 (band 29, 0.848 V, -33.3 ps). At
+ss_125C_1v71 the bench stopped in its presets, because band 0's lock point lay above the three
+points it measured. The bench now moves its points until they straddle the target, and a
+`signoff sim` run of the loop bench at ss_125C_1v71 locked (band 0, VCTRL 1.026 V, count
+difference 0, -33.0 ps), with vctrl_agree at 49.5 mV. Its record was read after the run, because
+the bench stopped on a rounding of its stop time that is now fixed.
+
+In that CI run the transistor loop started with sq_ldo's inner nodes solved for the stopped
+ring, and VREG fell 32 mV in the first 100 ns, so the phase step that the model was compared
+with carried a large frequency step (agree_overshoot 53.2%, agree_settling 24.8% at tt). With
+sq_ldo started at the ring's running load, a `signoff sim` run of the loop bench at tt gives
+an overshoot of 28.8% on transistors against 21.4% in the model (25.7%), and settling in 0.94 us
+against the model's (17.7%), with vctrl_agree at 20.8 mV (doc/notes/loop_agreement_overshoot.md).
+The other corners have not been run with that start.
 
 In every loop run the divider's ratios, recovered from the FB intervals, equal the MASH 1-1
-sequence of benches/mash.py (mash_errors = 0). The loop run took 264 to 315 s per
-simulated microsecond at tt in two CI runs of the same netlists, which took 17.3 and 18.6 minutes
-in all (doc/loop_timing.md). The lock transient of the tt
-run is doc/lock_tt.png, and the tuning curves of the oscillator are doc/tuning_tt.png
-(benches/dev/vco_tune.py, VREG held at 1.28 V).
+sequence of model/mash.py (mash_errors = 0). The loop takes about 500 s per simulated
+microsecond at its 25 ps step, and 33 minutes a corner in CI (doc/loop_timing.md). The lock
+transient at tt is doc/lock_tt.png, the model against the transistors at tt is doc/step_tt.png,
+the phase noise by source doc/phase_noise_tt.png, and the tuning curves doc/tuning_tt.png,
+doc/tuning_ss.png and doc/tuning_ff.png.
+
+| bench | minutes a run in CI |
+|---|---|
+| osc | 4.2 to 12.8 |
+| spur | 3.7 to 5.5 |
+| model | 7.0 to 14.0 |
+| logic | 1.7 |
+| loop | 33.3 (tt), 33.4 (ff_n40C_1v89) |
+| faults (three) | 12.6 in all |
+
+Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
+against the transistors') are recorded in doc/crossing.md.
 
 ## Running it
 
@@ -60,13 +108,16 @@ Two commands do everything on a fresh machine of this kind, including the Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists and the co-simulation, runs the closed loop on transistors at tt_27C_1v80 through `signoff sim`, prints its figures and writes `doc/lock_tt.png` |
+| `make loop` | the main job: builds the netlists and the co-simulation, runs the closed loop on transistors at tt_27C_1v80 through `signoff sim` (about 25 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
 | `make test` | builds everything from source, runs pytest, then `signoff run signoff/sinquad.toml` |
 
-CI runs `.ci/run`, which calls `make test`.
+CI runs `.ci/run`, which calls `make test`. Outside CI, `make synth` maps the logic to the
+kit's cells, `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make
+logic-bench` runs the logic's cases without signoff. A deck run by hand needs signoff's ngspice
+start-up lines in a .spiceinit in its folder (doc/notes/ngspice_outside_signoff.md).
 
 The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice
-45 with XSPICE and d_cosim, xschem, Icarus Verilog, and Python 3.11 with numpy, scipy, control,
+45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys with read_slang, and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 Today the run ends with SIGNOFF OPEN, because every row that is not met is on the pending list.
@@ -103,38 +154,47 @@ The plan's en_vco has no port yet, because the first-cut ring has no enable.
 | sq_cp | VDD VSS UP UPB DN DNB IB HOLD VMID VCTRL |
 | sq_lf | VCTRL VSS |
 
-## First cuts
+## Operation
 
-Every figure here is from the schematic at tt_27C_1v80 with wire-load estimates, in the
-development decks under benches/dev/ named in each row (not signed off), unless the row says
-otherwise. Limits are the plan's targets for each block.
+Every state but RESET returns to RESET when CONTROL[0] is cleared. After it is set, the
+sequencer enables the bias, then the regulator (512 reference cycles), then the
+oscillator, with HOLD tying VCTRL to VMID and the pump off. The band search makes six binary
+trials and a seventh on the neighbouring band, each counting FB against REF at VMID, and raises
+cal_fail when the band it ends on misses the target by more than MISS_LIMIT. HOLD is then
+released and the detector keeps a running difference of FB and REF counts. Lock is asserted
+when the difference stays within 1 for 512 reference cycles, and loss of lock when it reaches 2,
+which returns the sequencer to the search. With spread requested, the triangle starts once the
+loop is locked. A watchdog in the FB domain observes REF divided by 16 and raises loss of lock
+within 32 FB cycles of a stopped reference. Its reset request clears in the REF domain once
+REF returns.
 
-| block | figure | first cut | target | met | run |
-|---|---|---|---|---|---|
-| sq_vco | bank span at VMID | 2.85 (1.178 to 0.413 GHz) | at least 2.8 | yes | vco_tune.py |
-| sq_vco | tuning per band over VCTRL 0.45 to 1.25 V | 11.7 to 22.8% | at least 8% | yes | vco_tune.py |
-| sq_vco | tuning above VMID, worst band | 4.38% (band 0) | at least 4% | yes | vco_tune.py |
-| sq_vco | worst adjacent band step | 8.3% at bands 31 to 32, where B5 switches; 2.65% elsewhere | at most 3% | no | vco_tune.py |
-| sq_vco | K_vco at VMID | 147 to 224 MHz/V | 100 to 150 MHz/V | no | vco_tune.py |
-| sq_ldo | rejection VDD to VREG at 10 MHz | 41.6 dB (tt), 30.4 dB (ss_125C_1v71) | at least 30 dB | yes | bias_ldo.spice, bias_ldo_ss.spice |
-| sq_ldo | VREG, headroom at 1.71 V | 1.38 V (tt); 1.49 V and 0.22 V (ss_125C_1v71) | 1.3 V, 0.3 V | no | bias_ldo.spice, bias_ldo_ss.spice |
-| sq_bias, sq_ldo | cold start, VREG within 1% | 3.04 us | before the 5 us search | yes | bias_ldo_start.spice |
-| sq_lf | R1, C1, C2 | 5.5 kOhm, 86.8 pF, 6.5 pF | re-derived from K_vco | | from K_vco of vco_tune.py |
-| loop | crossover and phase margin, K_vco 193 MHz/V, 98.6 uA, N 9.37 | 1.60 MHz, 59.7 deg | 0.9 to 2.2 MHz, at least 50 deg | yes | model/openloop.py, a hand model |
-| sq_cp | up/down mismatch, VCTRL 0.45 to 1.25 V, three corners | at most 0.96% | at most 2% | yes | pfd_cp_dc.spice |
-| sq_cp | off-leakage | at most 0.44 nA (ss_125C_1v71, HOLD high) | at most 1 nA | yes | pfd_cp_dc.spice, pfd_cp_hold.spice |
-| sq_cp | power | 0.44 mW | 0.2 mW | no | pfd_cp_dc.spice |
-| sq_pfd | reset pulse, tt, ss_125C_1v71 and ff_n40C_1v89 | 417, 553 and 315 ps | at least 150 ps | yes | pfd_cp_pfd.spice |
-| sq_pfd | UP/UPB and DN/DNB skew | under 2 ps (tt), up to 9.4 ps (ss_125C_1v71) | a few ps | no | pfd_cp_pfd.spice |
-| sq_div23 | highest count, cell alone | 3.9 GHz | 2.2 GHz | yes | div23_fmax.spice |
-| sq_fbdiv | changing P at 2.2 GHz, ss_125C_1v71 | wrong periods | right | no | div_random.spice |
-| sq_qdiv | spacing, nominal | 999.3 to 1000.8 ps | 1000 ps | | qdiv_tt.spice |
-| sq_qdiv | duty cycle | 50.4% | 50% | | qdiv_tt.spice |
-| sq_vco | band 14 at -40 C and 125 C, VREG held at 1.28 V | 0.882 to 0.998 GHz and 0.825 to 0.908 GHz | one band holds 0.937 GHz over temperature | no | a copy of vco_tt.spice at both temperatures |
+| state | value | leaves on |
+|---|---|---|
+| RESET | 0 | CONTROL[0] set |
+| BIAS | 1 | 100 REF cycles |
+| REGULATOR | 2 | 512 REF cycles |
+| OSCILLATOR | 3 | 100 REF cycles |
+| SEARCH | 4 | the seventh trial, or cal_fail |
+| ACQUIRE | 5 | lock, or back to SEARCH after 4096 REF cycles |
+| LOCK | 6 | spread requested, or loss of lock (to SEARCH) |
+| SPREAD | 7 | spread cleared (to LOCK), or loss of lock (to SEARCH) |
+| FAIL | 8 | CONTROL[0] cleared |
 
-The weak figures are written down in doc/notes/, each with its cause and its fix or the fix
-still to make. The ring draws 0.8 mA, well under its 2.5 mW budget, and the regulator has a
-loop gain of only a few, so VREG follows the ring's current (doc/notes/ldo_light_load.md).
+## Registers
+
+APB on PCLK, 16-bit data. A write whose value does not fit its field is refused and the
+register keeps its value. Writes reach the REF domain through a shadow copy and a handshake.
+
+| address | name | bits | reset | use |
+|---|---|---|---|---|
+| 0x0 | CONTROL | [0] enable, [1] spread, [2] band override | 0 | |
+| 0x1 | N_INT | [3:0] | 9 | integer part of N0, 9 to 13 |
+| 0x2 | FRACTION_LOW | [15:0] | 0xB852 | fraction of N0 in 2^-24 |
+| 0x3 | FRACTION_HIGH | [7:0] | 0x5E | with FRACTION_LOW, N0 = 9.37 at reset |
+| 0x4 | BAND_OVERRIDE | [5:0] | 32 | band used while CONTROL[2] is set |
+| 0x5 | MISS_LIMIT | [9:0] | 61 | miss of the end band allowed by the search, in 1/1024 |
+| 0x6 | BAND | [5:0], read only | 32 | band in use |
+| 0x7 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] REF lost, [7:4] state, read only | 0 | |
 
 ## Repository
 
@@ -142,12 +202,23 @@ loop gain of only a few, so VREG follows the ring's current (doc/notes/ldo_light
 |---|---|
 | xschem/ | leaf schematics and symbols, netlisted by `make netlist` into build/ |
 | spice/ | hand-written parents, sq_fbdiv and sq_core |
-| rtl/, tb/ | sq_mash11, its co-simulation top and its Icarus testbench |
-| benches/ | the loop bench and its measurements; benches/dev/ holds development decks that nothing signs off |
-| tests/ | pytest for the measurements and the modulator |
+| rtl/ | sq_logic and its blocks, sq_mash11 and the co-simulation top |
+| tb/ | the logic's cocotb cases around the model, its Icarus reset test, synthesis, and the lock-time run |
+| model/ | the sampled loop model, the MASH 1-1 reference, the spread and the noise sources |
+| benches/ | signoff's command benches (osc, spur, model, logic, loop) and their measurements; benches/dev/ holds development decks that nothing signs off |
+| tests/ | pytest for every measurement, the model and the logic, and the planted faults under tests/faults/ |
 | signoff/ | the configuration, the copied limits and the pending list |
-| doc/ | design review, loop timing, plots and the notes on design failures |
+| doc/ | design review, loop model, loop timing, plots and the notes on design failures (doc/notes/) |
 
+| bench | what it runs | rows |
+|---|---|---|
+| osc (benches/osc.py) | sq_bias, sq_ldo, sq_vco and sq_ckbuf with the dividers as load, the bands that cover 0.91 to 1.04 GHz found by a search, at both temperature ends | osc_low, osc_high, osc_overlap, temperature_hold |
+| spur (benches/spur.py) | sq_pfd, sq_cp and sq_lf in lock with the MASH edge pattern at N0 = 9.37, and the oscillator's gain | ref_spur |
+| model (benches/model.py) | every block measured at its corner, then the loop model, the RTL's spread and the lock-time run | jitter, lock_time, spread |
+| logic (benches/logic.py) | every cocotb case of sq_logic around the model, and the reset test | logic_failures, logic_cases |
+| loop (benches/transistor_loop.py) | presets measured at its corner, then the whole loop on transistors with sq_mash11 in d_cosim, against the model | lock_tt, lock_corners, agree_overshoot, agree_settling, vctrl_agree |
+
+`make synth` maps sq_logic to sky130_fd_sc_hd with Yosys (read_slang) and fails on any latch.
 The schematics were first laid out from device lists by short drafting scripts, which were not
 kept. They are maintained as xschem sources, and no file in the repository is generated from
 another except what the Makefile writes into build/.

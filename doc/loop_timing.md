@@ -15,16 +15,20 @@ tt_27C_1v80, one ngspice thread, on this machine with other simulations running 
 | 3.2 us loop in `signoff run`, three corners side by side | 360 MOSFETs | 11.9 | 33 | 1253 s | 21 min at tt; ss_125C_1v71 19 min; ff_n40C_1v89 over 30 min |
 | 2.6 us loop in `signoff run` (CI) | 360 MOSFETs | | | | 13.7 min at tt (315 s/us), 13.0 min at ss_125C_1v71, 17.6 min at ff_n40C_1v89; CI 18.6 min |
 | the same, a second CI run | 360 MOSFETs | | | | 11.5 min at tt (264 s/us), 10.8 min at ss_125C_1v71, 16.7 min at ff_n40C_1v89; CI 17.3 min |
+| 3.1 us loop at a 40 ps step, repaired blocks, presets measured in the bench | 360 MOSFETs and the repaired bias, regulator and ring | | | 292 s/us | 25 min at tt, of which 9.5 min of presets |
+| 3.1 us loop at a 25 ps step, pump and filter measured beside the search | the same | | | 408 s/us | 25.3 min at tt, of which 3.4 min of presets |
+| the same in `signoff run` (CI, 0333f0d), with other runs beside it | the same | | | 497 s/us (tt), 556 s/us (ff_n40C_1v89) | 33.3 min at tt, 33.4 min at ff_n40C_1v89; CI 56 min |
+| 3.1 us loop at tt with sq_ldo preset at the running load, `signoff sim` | the same | | | 471 s/us | 30.9 min, of which 5.9 min of presets |
 
 ngspice lowers trtol to 1 wherever XSPICE devices sit in a deck, which doubled the points of
 this run. The only XSPICE parts here carry the modulator's word at 100 MHz, so the bench sets
 xtrtol back to ngspice's usual 7. Looser abstol and vntol cut the Newton iterations by about a
 tenth. Gear integration and KLU were tried and were no faster.
 
-The stop time is the model's settling time plus 2 us. The model is not built yet, so the
-settling time is taken from the behavioural loop (`make loop-dev`), which settles within 100 ps
-in 0.6 us, and the run stops at 2.6 us. Phase error is judged from 1 us on. The transistor loop
-at tt settles within 100 ps in about 1 us from a 1 ns start (doc/lock_tt.png).
+The stop time is the model's settling time plus 2 us, at most 12 us. The model is fitted to
+the bench's own block measurements at its corner (doc/model.md), and at tt it settles in
+0.59 us from the 0.92 ns phase error, so the run stops at 3.13 us. Phase error and counts are
+judged over the last 2 us.
 
 In `signoff run` the three corners run side by side, and the slowest sets the time of CI. The
 ff_n40C_1v89 run takes about half as long again per microsecond as tt, because it needs about a
@@ -35,3 +39,11 @@ To cut the time per step the first cuts were redrawn with fewer devices where th
 figure: the pump's ten repeated source units became one 100 uA reference branch copied 1:1
 (78 to 36 MOSFETs), the divider's P retiming became three dynamic latches (94 to 8), and the
 PFD's kit flip-flops became our own transistors.
+
+The largest step was cut from 40 to 25 ps because the trapezoidal rule runs the ring slow by
+about 0.3% at 40 ps and 0.16% at 25 ps, which moved the settled VCTRL by 24 and 12 mV against the
+osc bench's curve (doc note "Loop settled 36 mV above the osc curve's lock point"). That costs
+about 40% more points. No separate 100 ns timing run was made at the new step, and the two tt
+runs above are whole loop runs through `signoff sim` with other simulations beside them. The
+bench's limit is 60 minutes, because ff_n40C_1v89 took about 1.3 times as long as tt per
+simulated microsecond in every earlier run.
