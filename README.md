@@ -39,10 +39,10 @@ stand in `signoff/pending`, each with its best figure.
 ## Results
 
 Every figure below is from the schematic with wire-load estimates, from `signoff run
-signoff/sinquad.toml` in the CI run of revision 0333f0d in a fresh clone (56 minutes on 8 cores
-with other simulations beside it), unless the row names another run. Model figures come from
-the model fitted to blocks measured on that schematic at each corner. Rows that are not met
-stand in `signoff/pending` with their reasons.
+signoff/sinquad.toml` in CI (a fresh clone in a folder with capitals, an empty HOME, `bash
+.ci/run`) of revision 324d1b6. The revision that carries this README changes only the pending
+list and documents. Model figures come from the model fitted to blocks measured on that
+schematic at each corner. Rows that are not met stand in `signoff/pending` with their reasons.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
@@ -55,52 +55,45 @@ stand in `signoff/pending` with their reasons.
 | lock_time | at most 40 us | 22.5 | none, cal_fail from N0 = 10.10 | 22.5 | missed at ss |
 | spread | 0.45 to 0.55% | 0.493 | none at N0 = 10.4 | 0.494 | missed at ss |
 | spread_peak_stretch | at least 12 dB | 14.3 | none | 14.3 | stretch |
-| lock_tt, lock_corners | locked = 1 | 1 | 1 (see below) | 1 | met |
-| vctrl_agree | -30 to 30 mV | 20.8 | 49.5 (see below) | 4.8 | missed at ss |
-| agree_overshoot | at most 20% | 25.7 (see below) | see below | no comparison | missed |
-| agree_settling | at most 20% | 17.7 (see below) | see below | no comparison | |
+| lock_tt, lock_corners | locked = 1 | 1 | 1 | 1 | met |
+| vctrl_agree | -30 to 30 mV | 20.8 | 49.7 | 4.7 | missed at ss |
+| agree_overshoot | at most 20% | 25.7 | 40.9 | 17.3 | missed at tt and ss |
+| agree_settling | at most 20% | 17.7 | 3.2 | 4.1 | met |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 20 | | | met |
 
 The jitter estimate at tt splits into 11.8 ps from the regulator, 10.8 ps from the ring's bias,
 10.5 ps from the MASH and 2.5 ps from the ring itself (N0 = 9.21, model/noise.py). At N0 = 10.0
 it is 15.8 ps. Crossover lies between 1.00 and 1.38 MHz at tt, 1.36 and 1.61 MHz at ff and at
 1.11 MHz at ss, with at least 57.3 deg of phase margin (bands in use at VMID and 5.3% either
-side). The model's phase step at N0 = 9.37 overshoots 29.2% at tt.
+side).
 
-In the CI run the loop locked at tt (band 12, VCTRL 0.863 V, count difference 0 over 200
-cycles, -51.5 ps of mean phase error) and at ff_n40C_1v89 (band 29, 0.848 V, -33.3 ps). At
-ss_125C_1v71 the bench stopped in its presets, because band 0's lock point lay above the three
-points it measured. The bench now moves its points until they straddle the target, and a
-`signoff sim` run of the loop bench at ss_125C_1v71 locked (band 0, VCTRL 1.026 V, count
-difference 0, -33.0 ps), with vctrl_agree at 49.5 mV. Its record was read after the run, because
-the bench stopped on a rounding of its stop time that is now fixed.
+| loop run | band | VCTRL settled | mean phase error | overshoot, transistors / model | settling, transistors |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 12 | 0.863 V | -29.7 ps | 28.8 / 21.4% | 0.94 us |
+| ss_125C_1v71 | 0 | 1.026 V | -20.6 ps | 28.9 / 17.1% | 1.22 us |
+| ff_n40C_1v89 | 29 | 0.848 V | -23.3 ps | 33.8 / 27.9% | 0.85 us |
 
-In that CI run the transistor loop started with sq_ldo's inner nodes solved for the stopped
-ring, and VREG fell 32 mV in the first 100 ns, so the phase step that the model was compared
-with carried a large frequency step (agree_overshoot 53.2%, agree_settling 24.8% at tt). With
-sq_ldo started at the ring's running load, a `signoff sim` run of the loop bench at tt gives
-an overshoot of 28.8% on transistors against 21.4% in the model (25.7%), and settling in 0.94 us
-against the model's (17.7%), with vctrl_agree at 20.8 mV (doc/notes/loop_agreement_overshoot.md).
-The other corners have not been run with that start.
-
-In every loop run the divider's ratios, recovered from the FB intervals, equal the MASH 1-1
-sequence of model/mash.py (mash_errors = 0). The loop takes about 500 s per simulated
-microsecond at its 25 ps step, and 33 minutes a corner in CI (doc/loop_timing.md). The lock
-transient at tt is doc/lock_tt.png, the model against the transistors at tt is doc/step_tt.png,
-the phase noise by source doc/phase_noise_tt.png, and the tuning curves doc/tuning_tt.png,
+Each loop run counts FB against REF over its last 2 us with no difference, and the divider's
+ratios recovered from the FB intervals equal the MASH 1-1 sequence of model/mash.py
+(mash_errors = 0). The lock transient at tt is doc/lock_tt.png, the model against the
+transistors at tt doc/step_tt.png (from `make loop` and `signoff sim ... loop` at tt), the phase
+noise by source doc/phase_noise_tt.png, and the tuning curves doc/tuning_tt.png,
 doc/tuning_ss.png and doc/tuning_ff.png.
 
 | bench | minutes a run in CI |
 |---|---|
-| osc | 4.2 to 12.8 |
-| spur | 3.7 to 5.5 |
-| model | 7.0 to 14.0 |
-| logic | 1.7 |
-| loop | 33.3 (tt), 33.4 (ff_n40C_1v89) |
-| faults (three) | 12.6 in all |
+| osc | 5.0 to 14.0 |
+| spur | 3.8 to 6.0 |
+| model | 7.4 to 14.1 |
+| logic | 1.4 |
+| loop | 39.2 (tt), 36.6 (ss_125C_1v71), 38.6 (ff_n40C_1v89) |
 
-Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
-against the transistors') are recorded in doc/crossing.md.
+CI took CI_TOTAL minutes on 8 cores with nothing else running but the main job below.
+
+`make loop`, the main job, took 40 minutes in a fresh clone with an empty HOME and printed
+agree_overshoot as the one row still open at tt. Crossing runs outside CI (ss devices at -40 C,
+ff devices at 125 C, and the passives' corners against the transistors') are recorded in
+doc/crossing.md.
 
 ## Running it
 

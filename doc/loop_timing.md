@@ -19,6 +19,7 @@ tt_27C_1v80, one ngspice thread, on this machine with other simulations running 
 | 3.1 us loop at a 25 ps step, pump and filter measured beside the search | the same | | | 408 s/us | 25.3 min at tt, of which 3.4 min of presets |
 | the same in `signoff run` (CI, 0333f0d), with other runs beside it | the same | | | 497 s/us (tt), 556 s/us (ff_n40C_1v89) | 33.3 min at tt, 33.4 min at ff_n40C_1v89; CI 56 min |
 | 3.1 us loop at tt with sq_ldo preset at the running load, `signoff sim` | the same | | | 471 s/us | 30.9 min, of which 5.9 min of presets |
+| the same in `signoff run` (CI, 324d1b6), with other runs beside it | the same | | | 600 s/us (tt), 528 s/us (ss_125C_1v71), 670 s/us (ff_n40C_1v89) | 39.2, 36.6 and 38.6 min |
 
 ngspice lowers trtol to 1 wherever XSPICE devices sit in a deck, which doubled the points of
 this run. The only XSPICE parts here carry the modulator's word at 100 MHz, so the bench sets

@@ -30,3 +30,9 @@ difference during the operating point only, with the ring's first nodes held apa
 deck now does the same, with the difference that the osc bench's deck reports at the loop's
 own lock point. In the same 200 ns rerun VREG then stayed within 1 mV of 1.2748 V and the ring
 ran at 937 MHz from 20 ns on.
+
+In CI of the revision with that start (324d1b6) the overshoot on transistors against the model
+was 28.8 against 21.4% at tt, 28.9 against 17.1% at ss_125C_1v71 and 33.8 against 27.9% at
+ff_n40C_1v89, so agree_overshoot is met only at ff, while agree_settling is met at every corner
+(17.7, 3.2 and 4.1%). The transistor loop still overshoots more than the model at every
+corner, which fits the ring's extra gain above 2 MHz that the model leaves out.
