@@ -88,7 +88,8 @@ doc/tuning_ss.png and doc/tuning_ff.png.
 | logic | 1.4 |
 | loop | 39.2 (tt), 36.6 (ss_125C_1v71), 38.6 (ff_n40C_1v89) |
 
-CI took CI_TOTAL minutes on 8 cores with nothing else running but the main job below.
+CI of 324d1b6 took 72 minutes on 8 cores, with the main job below running beside it. On a 2-core
+machine it would take about 130 minutes, which is listed in `signoff/pending` as ci_time.
 
 `make loop`, the main job, took 40 minutes in a fresh clone with an empty HOME and printed
 agree_overshoot as the one row still open at tt. Crossing runs outside CI (ss devices at -40 C,
