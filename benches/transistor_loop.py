@@ -185,10 +185,12 @@ def model_bench():
 def measure_presets(env, folder, log=print):
     """The search's band, its lock point and the model of the loop there, all at this corner.
 
-    Only the search's trials at VMID and the chosen band at three VCTRL points near the
-    predicted lock point are simulated."""
+    Only the search's trials at VMID, the chosen band at three VCTRL points near the
+    predicted lock point and the regulator's part of the ring's gain at the lock point
+    are simulated."""
     import oscillator
     import pump
+    import regulator_step
     bench = model_bench()
     header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])
     bench_env = {**env, "vdd": vdd, "folder": Path(folder)}
@@ -237,6 +239,15 @@ def measure_presets(env, folder, log=print):
     log(f"note: lock point of band {band}: {curve_vctrl:.4f} V on the osc bench's curve, "
         f"{vctrl:.4f} V at the loop's {MAX_STEP * 1e12:g} ps step")
 
+    # VREG's sag under the ring's current, which the curve holds only once settled
+    regulator = regulator_step.measure(Path(folder, "regulator"), header, netlist, vdd, band,
+                                       vctrl, vreg)
+    log(f"note: regulator at the lock point: ring {regulator['vreg_gain'] / 1e9:.3f} GHz/V "
+        f"on VREG, {regulator['current_slope'] * 1e6:.1f} uA/V on VCTRL; VREG peaks "
+        f"{regulator['peak_resistance']:.1f} Ohm x the load step at "
+        f"{regulator['peak_time'] * 1e9:.0f} ns, settles to {regulator['settled_resistance']:.2f} Ohm; "
+        f"{regulator['seconds']:.0f} s")
+
     charge_pump = charge_pump_run.result()
     r1, c1, c2 = filter_run.result()
     curve = sorted([(point["vctrl"], point["frequency"]) for point in points]
@@ -245,10 +256,12 @@ def measure_presets(env, folder, log=print):
                          i_up=charge_pump["i_up_vmid"], i_dn=charge_pump["i_dn_vmid"],
                          reset_delay=charge_pump["reset_delay"], r1=r1, c1=c1, c2=c2, vmid=vmid,
                          curves={band: ([row[0] for row in curve], [row[1] for row in curve])},
-                         vmid_frequency=loop.vmid_table(at_vmid), vmid_measured=sorted(at_vmid), vdd=vdd)
+                         vmid_frequency=loop.vmid_table(at_vmid), vmid_measured=sorted(at_vmid), vdd=vdd,
+                         regulator={name: value for name, value in regulator.items() if name != "seconds"})
     blocks.save(Path(folder, "blocks.json"))
     return {"band": band, "vctrl": vctrl, "zero": vctrl, "vreg": vreg, "vmid": vmid,
-            "curve_vctrl": curve_vctrl, "preset_current": preset_current, "blocks": blocks}
+            "curve_vctrl": curve_vctrl, "preset_current": preset_current, "blocks": blocks,
+            "regulator_minutes": regulator["seconds"] / 60}
 
 
 def model_settling(blocks, band, phase_error=PHASE_ERROR):
@@ -286,6 +299,74 @@ def agreement(blocks, band, transistor, phase_error, vctrl_offset, mash_start):
     return figures, (model_times, model_errors)
 
 
+def comparison(time_axis, columns, vdd, stop, preset_vctrl, curve_vctrl, blocks, band):
+    """Lock figures of a finished record and the model's step against it. Returns the
+    figures, the transistor step and the model's, the steps None when not compared."""
+    figures = loop_measure.judge(time_axis, columns["ref"], columns["fb"], columns["vctrl"],
+                                 vdd, N0, REF_PERIOD, settle=stop - HOLD_TIME)
+    ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
+    fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    phase_error = float(fb_edges[1] - ref_edges[0])
+    figures["initial_phase_error_ps"] = phase_error * 1e12
+
+    # settled VCTRL against the lock point that the oscillator's curve predicts
+    figures["curve_vctrl_v"] = curve_vctrl
+    figures["vctrl_agree_mv"] = (figures["vctrl_mean_v"] - curve_vctrl) * 1e3
+    vctrl_offset = preset_vctrl - figures["vctrl_mean_v"]
+
+    # divider ratios against the modulator, a check on the co-simulation
+    judged = fb_edges[fb_edges >= stop - HOLD_TIME]
+    mash_start = None
+    try:
+        ratios = loop_measure.divider_ratios(judged, N0, REF_PERIOD)
+        expected = mash11(N0, fb_edges.size + 8)
+        shift, figures["mash_errors"] = loop_measure.sequence_match(
+            ratios, expected, max_shift=fb_edges.size - judged.size + 8)
+        # the compared edges start at the second FB edge
+        mash_start = shift - (fb_edges.size - judged.size) + 1
+    except loop_measure.OffFrequency as error:
+        figures["note"] = f"{figures.get('note', '')} no modulator check: {error}".strip()
+
+    # the model against the transistors, from the same phase error and VCTRL offset
+    transistor, step = None, None
+    if mash_start is not None and mash_start >= 0:
+        try:
+            transistor = transistor_step(ref_edges, fb_edges[1:])
+            agreed, step = agreement(blocks, band, transistor, phase_error, vctrl_offset,
+                                     mash_start)
+            figures.update(agreed)
+            figures["agree_vctrl_offset_mv"] = vctrl_offset * 1e3
+        except (loop.NotSettled, loop_measure.RecordError, loop_measure.OffFrequency,
+                ValueError, RuntimeError) as error:
+            figures["note"] = f"{figures.get('note', '')} no model comparison: {error}".strip()
+    return figures, transistor, step
+
+
+def recompare(folder):
+    """The comparison again from a finished run's folder, with the model as it is now.
+
+    Reads blocks.json, loop.dat and the presets that the run printed in command.log."""
+    folder = Path(folder)
+    try:
+        printed = dict(line.split(" = ", 1) for line in Path(folder, "command.log").read_text().splitlines()
+                       if " = " in line and not line.startswith("note"))
+        band, preset_vctrl = int(printed["preset_band"]), float(printed["preset_vctrl_v"])
+        curve_vctrl, stop = float(printed["curve_vctrl_v"]), float(printed["stop_us"]) * 1e-6
+    except (OSError, KeyError, ValueError) as error:
+        raise SystemExit(f"loop: {folder}/command.log: {error}") from error
+    try:
+        blocks = loop.Blocks.load(Path(folder, "blocks.json"))
+    except loop.BlocksError as error:
+        raise SystemExit(f"loop: {error}") from error
+    try:
+        time_axis, columns = read_record(folder, stop)
+    except loop_measure.RecordError as error:
+        raise SystemExit(f"loop: {error}") from error
+    figures, _, _ = comparison(time_axis, columns, blocks.vdd, stop, preset_vctrl, curve_vctrl,
+                               blocks, band)
+    return figures
+
+
 def relative_difference(model, transistor):
     if transistor == 0:
         raise loop_measure.RecordError("the transistor figure is zero, so no relative difference")
@@ -297,7 +378,12 @@ def relative_difference(model, transistor):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--timing", action="store_true", help="a 100 ns run for the time per step")
+    parser.add_argument("--recompare", metavar="FOLDER",
+                        help="only compare the model with the record of a finished run in FOLDER")
     args = parser.parse_args(argv)
+    if args.recompare:
+        print(loop_measure.format_figures(recompare(args.recompare)))
+        return 0
     started = time.monotonic()
     env = environment()
     folder = env["SIGNOFF_DIR"]
@@ -337,45 +423,12 @@ def main(argv=None):
     figures = {"preset_band": preset["band"], "preset_vctrl_v": preset["vctrl"],
                "preset_vreg_v": preset["vreg"], "model_settle_us": settle * 1e6,
                "stop_us": stop * 1e6}
-    figures.update(loop_measure.judge(time_axis, columns["ref"], columns["fb"], columns["vctrl"],
-                                      vdd, N0, REF_PERIOD, settle=stop - HOLD_TIME))
-    ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
-    fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
-    phase_error = float(fb_edges[1] - ref_edges[0])
-    figures["initial_phase_error_ps"] = phase_error * 1e12
-
-    # settled VCTRL against the lock point that the oscillator's curve predicts
-    figures["curve_vctrl_v"] = preset["curve_vctrl"]
-    figures["vctrl_agree_mv"] = (figures["vctrl_mean_v"] - preset["curve_vctrl"]) * 1e3
-    vctrl_offset = preset["vctrl"] - figures["vctrl_mean_v"]
-
-    # divider ratios against the modulator, a check on the co-simulation
-    judged = fb_edges[fb_edges >= stop - HOLD_TIME]
-    mash_start = None
-    try:
-        ratios = loop_measure.divider_ratios(judged, N0, REF_PERIOD)
-        expected = mash11(N0, fb_edges.size + 8)
-        shift, figures["mash_errors"] = loop_measure.sequence_match(
-            ratios, expected, max_shift=fb_edges.size - judged.size + 8)
-        # the compared edges start at the second FB edge
-        mash_start = shift - (fb_edges.size - judged.size) + 1
-    except loop_measure.OffFrequency as error:
-        figures["note"] = f"{figures.get('note', '')} no modulator check: {error}".strip()
-
-    # the model against the transistors, from the same phase error and VCTRL offset
-    step = None
-    if mash_start is not None and mash_start >= 0:
-        try:
-            transistor = transistor_step(ref_edges, fb_edges[1:])
-            agreed, step = agreement(preset["blocks"], preset["band"], transistor, phase_error,
-                                     vctrl_offset, mash_start)
-            figures.update(agreed)
-            figures["agree_vctrl_offset_mv"] = vctrl_offset * 1e3
-        except (loop.NotSettled, loop_measure.RecordError, loop_measure.OffFrequency,
-                ValueError, RuntimeError) as error:
-            figures["note"] = f"{figures.get('note', '')} no model comparison: {error}".strip()
+    judged, transistor, step = comparison(time_axis, columns, vdd, stop, preset["vctrl"],
+                                          preset["curve_vctrl"], preset["blocks"], preset["band"])
+    figures.update(judged)
     figures["s_per_us"] = seconds / (stop * 1e6)
     figures["presets_minutes"] = measured_minutes
+    figures["regulator_minutes"] = preset["regulator_minutes"]
     figures["bench_minutes"] = (time.monotonic() - started) / 60
     print(loop_measure.format_figures(figures))
     plot(time_axis, columns, vdd, Path(folder, "lock.png"))

@@ -101,6 +101,7 @@ class Blocks:
     vmid_measured: list = field(default_factory=list)
     startup: float = None
     vdd: float = 1.8
+    regulator: dict = None
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -130,6 +131,8 @@ class Blocks:
         self.vmid_measured = [int(band) for band in self.vmid_measured]
         if self.startup is not None and not (math.isfinite(self.startup) and self.startup >= 0):
             raise BlocksError(f"startup = {self.startup!r}")
+        if self.regulator is not None:
+            Regulator.check(self.regulator)
 
     def curve(self, band):
         """The measured curve of band, or the nearest measured band's."""
@@ -162,6 +165,9 @@ class Blocks:
                   if not name.startswith("_")}
         record["curves"] = {str(band): {"vctrl": vctrl, "frequency": frequency}
                             for band, (vctrl, frequency) in sorted(self.curves.items())}
+        # a record measured without the regulator reads as before
+        if self.regulator is None:
+            del record["regulator"]
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -178,6 +184,55 @@ class Blocks:
             return cls(**record)
         except (KeyError, TypeError, AttributeError) as error:
             raise BlocksError(f"{path}: {error}") from error
+
+
+# REGULATOR
+
+class Regulator:
+    """sq_ldo's VREG under the ring's current, less the settled part that the curve holds.
+
+        i = G VCTRL
+        tau_j ds_j/dt = i - s_j
+        dVREG = -sum_j r_j (i - s_j)
+        f = f(band, VCTRL) (1 + S dVREG)
+
+    Each lag s_j is advanced exactly over a cycle of constant current, and the cycle's
+    mean dVREG is returned."""
+
+    def __init__(self, measured, vctrl, period):
+        self.check(measured)
+        self.slope = float(measured["current_slope"])
+        self.sensitivity = float(measured["vreg_sensitivity"])
+        self.lags = [(float(r), float(tau)) for r, tau in measured["lags"]]
+        self.period = period
+        self.lagged = [self.slope * vctrl] * len(self.lags)
+
+    @staticmethod
+    def check(measured):
+        try:
+            numbers = [measured["current_slope"], measured["vreg_sensitivity"]]
+            lags = [(float(r), float(tau)) for r, tau in measured["lags"]]
+        except (KeyError, TypeError, ValueError) as error:
+            raise BlocksError(f"regulator: {error!r}") from error
+        if not lags or not all(isinstance(value, (int, float)) and math.isfinite(value)
+                               for value in numbers + [x for lag in lags for x in lag]):
+            raise BlocksError(f"regulator: {measured!r} is not a set of finite numbers")
+        if any(tau <= 0 for _, tau in lags):
+            raise BlocksError("regulator: a lag's time constant is not positive")
+
+    def sag(self, vctrl, advance=True):
+        current = self.slope * vctrl
+        mean, lagged = 0.0, []
+        for (r, tau), held in zip(self.lags, self.lagged):
+            decay = math.exp(-self.period / tau)
+            mean -= r * (current - held) * tau / self.period * (1 - decay)
+            lagged.append(current - (current - held) * decay)
+        if advance:
+            self.lagged = lagged
+        return mean
+
+    def frequency(self, settled, vctrl, advance=True):
+        return settled * (1 + self.sensitivity * self.sag(vctrl, advance))
 
 
 # SAMPLED LOOP
@@ -241,7 +296,7 @@ class SampledLoop:
         self.hold = hold
         self.pfd_en = pfd_en
         self.filter = Filter(blocks.r1, blocks.c1, blocks.c2)
-        self.state = [float(vctrl), float(vctrl)]
+        self.vctrl = vctrl
         self.last_vctrl = float(vctrl)    # mean VCTRL over the cycle just run
         self.last_frequency = self.frequency()
 
@@ -251,8 +306,11 @@ class SampledLoop:
 
     @vctrl.setter
     def vctrl(self, value):
-        # a preset starts the filter settled, with the C1 node at VCTRL
+        # a preset starts the filter settled, with the C1 node at VCTRL, and VREG settled
         self.state = [float(value), float(value)]
+        self.regulator = None
+        if self.blocks.regulator is not None:
+            self.regulator = Regulator(self.blocks.regulator, float(value), self.blocks.ref_period)
 
     @property
     def zero(self):
@@ -266,9 +324,16 @@ class SampledLoop:
         period = self.blocks.ref_period
         return self.filter.advance((*self.state, 0.0), period)[2] / period
 
+    def oscillator(self, vctrl, advance=True):
+        """Frequency over a cycle of mean VCTRL, with VREG's unsettled sag when measured."""
+        settled = self.blocks.frequency(self.band, vctrl)
+        if self.regulator is None:
+            return settled
+        return self.regulator.frequency(settled, vctrl, advance)
+
     def frequency(self):
         """Oscillator frequency for the coming cycle."""
-        return self.blocks.frequency(self.band, self.mean_vctrl())
+        return self.oscillator(self.mean_vctrl(), advance=False)
 
     def cycle(self, error):
         """One reference cycle. error = t_fb - t_ref of the compared edges,
@@ -281,7 +346,7 @@ class SampledLoop:
             decay = math.exp(-period / (blocks.r1 * blocks.c1))
             self.state = [blocks.vmid, blocks.vmid + (self.state[1] - blocks.vmid) * decay]
             self.last_vctrl = blocks.vmid
-            self.last_frequency = blocks.frequency(self.band, blocks.vmid)
+            self.last_frequency = self.oscillator(blocks.vmid)
             return
 
         state = (*self.state, 0.0)
@@ -298,7 +363,7 @@ class SampledLoop:
         # the pump cannot drive VCTRL past the rails
         self.state = [min(max(state[0], 0.0), blocks.vdd), state[1]]
         self.last_vctrl = float(state[2] / period)
-        self.last_frequency = blocks.frequency(self.band, self.last_vctrl)
+        self.last_frequency = self.oscillator(self.last_vctrl)
 
 
 # CLOSED LOOP AGAINST A DIVIDER SEQUENCE

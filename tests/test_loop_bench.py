@@ -1,6 +1,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 
@@ -98,3 +99,96 @@ def test_deck_starts_the_regulator_at_its_running_load():
     assert "Bpreset VREG 0 i=-0.000548*max(0, 1 - time/20p)" in text
     assert "v(VREG)=" not in text
     assert "v(xcore.xvco.na)=0 v(xcore.xvco.nb)=1.0" in text
+
+
+# COMPARISON FROM A FINISHED RUN
+
+def model_record(folder, cycles=330, vdd=1.8, offset=0.0, regulator=None):
+    """A run folder whose record is the model's own phase step, as the loop bench leaves it."""
+    import dataclasses
+    import loop as model
+    from mash import mash11
+    blocks = dataclasses.replace(model.Blocks.load(BLOCKS), regulator=regulator)
+    band = model.nearest_band(blocks, loop.N0 / loop.REF_PERIOD)
+    lock = model.lock_vctrl(blocks, band, loop.N0 / loop.REF_PERIOD)
+    start = 20e-9
+    record = model.run(blocks, band, mash11(loop.N0, cycles), lock + offset, 1e-9)
+    ref = start + record.ref_edges
+    fb = np.concatenate(([start + record.fb_edges[0] - 9 * loop.REF_PERIOD / loop.N0],
+                         start + record.fb_edges))
+
+    def pulses(edges, t):
+        level = np.zeros_like(t)
+        for edge in edges:
+            level += np.clip((t - edge) / 100e-12 + 0.5, 0, 1) - np.clip((t - edge - 4e-9) / 100e-12 + 0.5, 0, 1)
+        return level * vdd
+
+    stop = ref[-1] + 5e-9
+    corners = np.concatenate([edges + offset for edges in (ref, fb)
+                              for offset in (-50e-12, 50e-12, 3.95e-9, 4.05e-9)])
+    t = np.unique(np.concatenate((np.arange(0, stop, 1e-9), corners[corners < stop], [stop])))
+    vctrl = np.interp(t, start + record.ref_edges, record.vctrl)
+    rows = np.column_stack((t, pulses(ref, t), t, pulses(fb, t), t, vctrl))
+    np.savetxt(folder / "loop.dat", rows, fmt="%.12e")
+    blocks.save(folder / "blocks.json")
+    (folder / "command.log").write_text(
+        f"note: a record made by the model\npreset_band = {band}\npreset_vctrl_v = {lock + offset:.8f}\n"
+        f"curve_vctrl_v = {lock:.8f}\nstop_us = {stop * 1e6:.8f}\n")
+    return record
+
+
+@pytest.mark.parametrize("offset", [0.0, -4e-3])
+def test_recompare_of_the_model_own_record_agrees(tmp_path, offset):
+    model_record(tmp_path, offset=offset)
+    figures = loop.recompare(tmp_path)
+    assert figures["agree_vctrl_offset_mv"] == pytest.approx(offset * 1e3, abs=0.1)
+    assert figures["initial_phase_error_ps"] == pytest.approx(1000, abs=1)
+    assert figures["mash_errors"] == 0
+    assert figures["overshoot_err_pct"] < 2
+    assert figures["settle_err_pct"] < 2
+
+
+@pytest.mark.parametrize("missing", ["command.log", "blocks.json", "loop.dat"])
+def test_recompare_without_a_record_file_fails(tmp_path, missing):
+    model_record(tmp_path, cycles=80)
+    (tmp_path / missing).unlink()
+    with pytest.raises(SystemExit):
+        loop.recompare(tmp_path)
+
+
+def test_recompare_with_a_garbled_command_log_fails(tmp_path):
+    model_record(tmp_path, cycles=80)
+    (tmp_path / "command.log").write_text("preset_band = twelve\n")
+    with pytest.raises(SystemExit):
+        loop.recompare(tmp_path)
+
+
+REGULATOR = {"current_slope": 0.23e-3, "vreg_sensitivity": 0.83,
+             "lags": [[290.0, 160e-9], [-292.5, 50e-9]]}
+
+
+def test_recompare_carries_the_regulator_of_the_record(tmp_path):
+    import json
+    model_record(tmp_path, regulator=REGULATOR)
+    assert loop.recompare(tmp_path)["overshoot_err_pct"] < 2
+    # the same record against a model without the regulator, as an older blocks.json reads
+    record = json.loads((tmp_path / "blocks.json").read_text())
+    del record["regulator"]
+    (tmp_path / "blocks.json").write_text(json.dumps(record))
+    assert loop.recompare(tmp_path)["overshoot_err_pct"] > 5
+
+
+def test_a_failed_regulator_measurement_stops_the_bench(tmp_path, monkeypatch):
+    import regulator_step
+
+    def fails(env, folder, log=print):
+        raise regulator_step.StepError("ngspice exited 1 on regulator/ring.spice")
+
+    for name, value in (("SIGNOFF_HEADER", "h.spice"), ("SIGNOFF_NETLIST", "n.spice"),
+                        ("SIGNOFF_DIR", str(tmp_path)), ("SIGNOFF_CORNER", "tt_27C_1v80"),
+                        ("SIGNOFF_VDD", "1.8")):
+        monkeypatch.setenv(name, value)
+    monkeypatch.setattr(loop.cosim, "stage", lambda folder: None)
+    monkeypatch.setattr(loop, "measure_presets", fails)
+    with pytest.raises(SystemExit, match="presets: ngspice exited 1"):
+        loop.main([])

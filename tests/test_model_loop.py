@@ -178,3 +178,78 @@ def test_filter_closed_form_is_the_state_space_solution():
         expected = expm(augmented * duration) @ (start + [0, 0, 0, amps])
         state = loop.Filter(r1, c1, c2).advance(tuple(start[:3]), duration, amps)
         assert np.allclose(state, expected[:3], rtol=1e-9, atol=1e-18)
+
+
+# REGULATOR
+
+REGULATOR = {"current_slope": 0.23e-3, "vreg_sensitivity": 0.83,
+             "lags": [[290.0, 160e-9], [-292.5, 50e-9]], "settled_resistance": 2.5}
+
+
+def test_one_lag_sag_after_a_vctrl_step():
+    # sag over cycle k: -r G dV exp(-k T / tau) (tau / T) (1 - exp(-T / tau))
+    regulator = loop.Regulator({"current_slope": 2e-4, "vreg_sensitivity": 1.0,
+                                "lags": [[100.0, 200e-9]]}, 0.80, 10e-9)
+    sags = np.array([regulator.sag(0.85) for _ in range(40)])
+    cycles = np.arange(40)
+    expected = -100 * 2e-4 * 0.05 * np.exp(-cycles / 20) * 20 * (1 - np.exp(-1 / 20))
+    assert np.allclose(sags, expected, rtol=1e-9, atol=0)
+
+
+def test_two_lags_peak_and_recover():
+    regulator = loop.Regulator(REGULATOR, 0.80, 10e-9)
+    sags = np.array([regulator.sag(0.84) for _ in range(300)])
+    peak = int(np.argmin(sags))
+    # 9.2 uA of load: the sag peaks near 120 Ohm x 9.2 uA after about 90 ns, then recovers
+    assert 5 <= peak <= 14
+    assert sags[peak] == pytest.approx(-1.1e-3, rel=0.1)
+    assert abs(sags[-1]) < 1e-3 * abs(sags[peak])
+
+
+def test_regulator_slows_the_frequency_rise_then_lets_it_settle():
+    plain = SampledLoop(scratch_blocks(), 10, 0.8)
+    sagging = SampledLoop(scratch_blocks(regulator=REGULATOR), 10, 0.8)
+    assert sagging.frequency() == pytest.approx(plain.frequency(), rel=1e-12)
+    shortfall = []
+    for model in (plain, sagging):
+        # VCTRL and the C1 node stepped by 50 mV with VREG left where it was
+        model.state = [0.85, 0.85]
+        model.pfd_en = False
+    for _ in range(300):
+        plain.cycle(0.0)
+        sagging.cycle(0.0)
+        shortfall.append(plain.last_frequency - sagging.last_frequency)
+    # about 120 Ohm x 0.23 mA/V x 50 mV at the peak, times the VREG sensitivity
+    assert max(shortfall) == pytest.approx(120 * 0.23e-3 * 0.05 * 0.83 * band_frequency(10, 0.85),
+                                           rel=0.1)
+    assert abs(shortfall[-1]) < 1e-3 * max(shortfall)
+
+
+def test_regulator_raises_the_overshoot_of_a_phase_step():
+    runs = {}
+    for name, regulator in (("plain", None), ("sagging", REGULATOR)):
+        blocks = scratch_blocks(regulator=regulator)
+        times, errors, _ = loop.phase_step(blocks, 10, 9.37, 1e-9, 0.0, 400)
+        runs[name] = loop.overshoot(times, errors)
+    assert runs["sagging"] > runs["plain"] + 2
+
+
+def test_blocks_keep_the_regulator_and_read_records_without_it(tmp_path):
+    blocks = scratch_blocks(regulator=REGULATOR)
+    blocks.save(tmp_path / "blocks.json")
+    assert Blocks.load(tmp_path / "blocks.json") == blocks
+    scratch_blocks().save(tmp_path / "old.json")
+    assert "regulator" not in json.loads((tmp_path / "old.json").read_text())
+    assert Blocks.load(tmp_path / "old.json").regulator is None
+
+
+@pytest.mark.parametrize("regulator", [
+    {"vreg_sensitivity": 0.83, "lags": [[290.0, 160e-9]]},
+    {"current_slope": 0.23e-3, "vreg_sensitivity": float("nan"), "lags": [[290.0, 160e-9]]},
+    {"current_slope": 0.23e-3, "vreg_sensitivity": 0.83, "lags": [[290.0, -160e-9]]},
+    {"current_slope": 0.23e-3, "vreg_sensitivity": 0.83, "lags": []},
+    {"current_slope": 0.23e-3, "vreg_sensitivity": 0.83, "lags": [[290.0]]},
+    {"current_slope": "0.23m", "vreg_sensitivity": 0.83, "lags": [[290.0, 160e-9]]}])
+def test_a_garbled_regulator_fails(regulator):
+    with pytest.raises(BlocksError):
+        scratch_blocks(regulator=regulator)

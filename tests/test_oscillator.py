@@ -160,8 +160,8 @@ def test_step_that_turns_plates_off_waits_longer():
     assert oscillator.step_settle_time(16, 17) == pytest.approx(oscillator.STEP_SETTLE)
     assert oscillator.step_settle_time(17, 16) == pytest.approx(
         oscillator.STEP_SETTLE + oscillator.PLATE_SETTLE * oscillator.PLATES[0])
-    # B5 switches no plate, and 31 to 32 turns every plate off
-    assert oscillator.step_settle_time(32, 31) == pytest.approx(oscillator.STEP_SETTLE)
+    # 32 to 31 turns B5's plates off, and 31 to 32 every other plate
+    assert oscillator.step_settle_time(32, 31) == pytest.approx(oscillator.STEP_SETTLE + 0.25e-9 * 90.8)
     assert oscillator.step_settle_time(31, 32) == pytest.approx(oscillator.STEP_SETTLE + 0.25e-9 * 84.7)
 
 

@@ -313,7 +313,7 @@ C {lab_pin.sym} 1580 190 0 1 {name=l64 lab=VSS}
 C {lab_pin.sym} 1580 160 0 1 {name=l65 lab=VSS}
 T {10 uA} 1620 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1560 320 0 0 {name=MN5
-W=5.9
+W=8
 L=2
 nf=1
 mult=1
@@ -624,7 +624,7 @@ C {lab_pin.sym} 3520 30 0 1 {name=l426 lab=VSS}
 C {lab_pin.sym} 3520 0 0 1 {name=l427 lab=VSS}
 T {sink diode} 3545 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3500 160 0 0 {name=MN33
-W=4.9
+W=3
 L=2
 nf=1
 mult=1

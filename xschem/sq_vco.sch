@@ -35,9 +35,9 @@ C {lab_pin.sym} 20 -570 0 1 {name=l14 lab=IB}
 C {lab_pin.sym} 20 -600 0 1 {name=l15 lab=VREG}
 T {10 uA diode, long L} 45 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -600 0 0 {name=MPF
-W=32
+W=24
 L=1
-nf=8
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,7 +51,7 @@ C {lab_pin.sym} 270 -630 0 1 {name=l16 lab=VREG}
 C {lab_pin.sym} 230 -600 0 0 {name=l17 lab=IBF}
 C {lab_pin.sym} 270 -570 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 270 -600 0 1 {name=l19 lab=VREG}
-T {fixed part, 16x IB, sets the fastest band} 295 -620 0 0 0.2 0.2 {}
+T {fixed part, 12x IB} 295 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MNC
 W=32
 L=1
@@ -98,9 +98,9 @@ C {lab_pin.sym} 270 -370 0 1 {name=l29 lab=VBPC}
 C {lab_pin.sym} 270 -400 0 1 {name=l30 lab=VREG}
 T {wide control diode, low Vsg leaves MNC headroom} 295 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MPCC
-W=96
+W=192
 L=1
-nf=16
+nf=32
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -114,7 +114,7 @@ C {lab_pin.sym} 520 -430 0 1 {name=l31 lab=VREG}
 C {lab_pin.sym} 480 -400 0 0 {name=l32 lab=VBPC}
 C {lab_pin.sym} 520 -370 0 1 {name=l33 lab=VBN}
 C {lab_pin.sym} 520 -400 0 1 {name=l34 lab=VREG}
-T {6x gain sets the tuning range} 545 -420 0 0 0.2 0.2 {}
+T {1:12, near the fixed share at 1.25 V} 545 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MND
 W=8
 L=0.3
@@ -132,43 +132,7 @@ C {lab_pin.sym} 520 -630 0 1 {name=l35 lab=VBN}
 C {lab_pin.sym} 480 -600 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 520 -570 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 520 -600 0 1 {name=l38 lab=VSS}
-T {1:4.5 to the starvers, well starved} 545 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 750 -600 0 0 {name=MND5
-W=18.4
-L=0.3
-nf=4
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 770 -630 0 1 {name=l39 lab=VBN}
-C {lab_pin.sym} 730 -600 0 0 {name=l40 lab=VBN}
-C {lab_pin.sym} 770 -570 0 1 {name=l41 lab=X5}
-C {lab_pin.sym} 770 -600 0 1 {name=l42 lab=VSS}
-T {B5 widens the diode 3.3x} 795 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 750 -400 0 0 {name=MS5
-W=4
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 770 -430 0 1 {name=l43 lab=X5}
-C {lab_pin.sym} 730 -400 0 0 {name=l44 lab=B5}
-C {lab_pin.sym} 770 -370 0 1 {name=l45 lab=VSS}
-C {lab_pin.sym} 770 -400 0 1 {name=l46 lab=VSS}
-T {switch} 795 -420 0 0 0.2 0.2 {}
+T {1:5.4 to the starvers} 545 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=MNM
 W=8
 L=0.3
@@ -204,7 +168,7 @@ C {lab_pin.sym} 1020 -630 0 1 {name=l51 lab=VREG}
 C {lab_pin.sym} 980 -600 0 0 {name=l52 lab=VBP}
 C {lab_pin.sym} 1020 -570 0 1 {name=l53 lab=VBP}
 C {lab_pin.sym} 1020 -600 0 1 {name=l54 lab=VREG}
-T {1:4.5 to the starvers, well starved} 1045 -620 0 0 0.2 0.2 {}
+T {1:5.4 to the starvers} 1045 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -250 0 0 {name=CDN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -280 0 1 {name=l55 lab=VBN}
 C {lab_pin.sym} 1000 -220 0 1 {name=l56 lab=VSS}
@@ -235,9 +199,9 @@ C {lab_pin.sym} 1550 -630 0 1 {name=l65 lab=IB}
 C {lab_pin.sym} 1550 -570 0 1 {name=l66 lab=VSS}
 T {RING} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS1
-W=72
+W=86.4
 L=0.35
-nf=16
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -289,9 +253,9 @@ C {lab_pin.sym} 20 330 0 1 {name=l77 lab=NS1}
 C {lab_pin.sym} 20 300 0 1 {name=l78 lab=VSS}
 T {2x min L for flicker} 45 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MNS1
-W=36
+W=43.2
 L=0.3
-nf=8
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -307,9 +271,9 @@ C {lab_pin.sym} 20 480 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 20 450 0 1 {name=l82 lab=VSS}
 T {starver} 45 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPS2
-W=72
+W=86.4
 L=0.35
-nf=16
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -361,9 +325,9 @@ C {lab_pin.sym} 420 330 0 1 {name=l93 lab=NS2}
 C {lab_pin.sym} 420 300 0 1 {name=l94 lab=VSS}
 T {2x min L for flicker} 445 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 450 0 0 {name=MNS2
-W=36
+W=43.2
 L=0.3
-nf=8
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -379,9 +343,9 @@ C {lab_pin.sym} 420 480 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 420 450 0 1 {name=l98 lab=VSS}
 T {starver} 445 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPS3
-W=72
+W=86.4
 L=0.35
-nf=16
+nf=18
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -433,9 +397,9 @@ C {lab_pin.sym} 820 330 0 1 {name=l109 lab=NS3}
 C {lab_pin.sym} 820 300 0 1 {name=l110 lab=VSS}
 T {2x min L for flicker} 845 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 450 0 0 {name=MNS3
-W=36
+W=43.2
 L=0.3
-nf=8
+nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -835,3 +799,123 @@ C {lab_pin.sym} 1730 1200 0 0 {name=l349 lab=B0}
 C {lab_pin.sym} 1770 1230 0 1 {name=l350 lab=T0}
 C {lab_pin.sym} 1770 1200 0 1 {name=l351 lab=VREG}
 T {holds the off plate near VBN} 1795 1180 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=CB5A model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2000 670 0 1 {name=l400 lab=NA}
+C {lab_pin.sym} 2000 730 0 1 {name=l401 lab=T5A}
+T {63 fF, 32 units, split over the ring} 2025 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=MB5A
+W=4
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2020 820 0 1 {name=l402 lab=T5A}
+C {lab_pin.sym} 1980 850 0 0 {name=l403 lab=B5}
+C {lab_pin.sym} 2020 880 0 1 {name=l404 lab=VSS}
+C {lab_pin.sym} 2020 850 0 1 {name=l405 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2000 1200 0 0 {name=MH5A
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 2020 1170 0 1 {name=l406 lab=VBN}
+C {lab_pin.sym} 1980 1200 0 0 {name=l407 lab=B5}
+C {lab_pin.sym} 2020 1230 0 1 {name=l408 lab=T5A}
+C {lab_pin.sym} 2020 1200 0 1 {name=l409 lab=VREG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 700 0 0 {name=CB5B model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2250 670 0 1 {name=l410 lab=NB}
+C {lab_pin.sym} 2250 730 0 1 {name=l411 lab=T5B}
+T {63 fF} 2275 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 850 0 0 {name=MB5B
+W=4
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2270 820 0 1 {name=l412 lab=T5B}
+C {lab_pin.sym} 2230 850 0 0 {name=l413 lab=B5}
+C {lab_pin.sym} 2270 880 0 1 {name=l414 lab=VSS}
+C {lab_pin.sym} 2270 850 0 1 {name=l415 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2250 1200 0 0 {name=MH5B
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 2270 1170 0 1 {name=l416 lab=VBN}
+C {lab_pin.sym} 2230 1200 0 0 {name=l417 lab=B5}
+C {lab_pin.sym} 2270 1230 0 1 {name=l418 lab=T5B}
+C {lab_pin.sym} 2270 1200 0 1 {name=l419 lab=VREG}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 700 0 0 {name=CB5C model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {lab_pin.sym} 2500 670 0 1 {name=l420 lab=OSC}
+C {lab_pin.sym} 2500 730 0 1 {name=l421 lab=T5C}
+T {63 fF} 2525 680 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2500 850 0 0 {name=MB5C
+W=4
+L=0.15
+nf=2
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 2520 820 0 1 {name=l422 lab=T5C}
+C {lab_pin.sym} 2480 850 0 0 {name=l423 lab=B5}
+C {lab_pin.sym} 2520 880 0 1 {name=l424 lab=VSS}
+C {lab_pin.sym} 2520 850 0 1 {name=l425 lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 2500 1200 0 0 {name=MH5C
+W=0.42
+L=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_lvt
+spiceprefix=X}
+C {lab_pin.sym} 2520 1170 0 1 {name=l426 lab=VBN}
+C {lab_pin.sym} 2480 1200 0 0 {name=l427 lab=B5}
+C {lab_pin.sym} 2520 1230 0 1 {name=l428 lab=T5C}
+C {lab_pin.sym} 2520 1200 0 1 {name=l429 lab=VREG}
+T {switch scales with weight} 2045 830 0 0 0.2 0.2 {}
+T {holds the off plate near VBN} 2045 1180 0 0 0.2 0.2 {}
+T {switch scales with weight} 2295 830 0 0 0.2 0.2 {}
+T {holds the off plate near VBN} 2295 1180 0 0 0.2 0.2 {}
+T {switch scales with weight} 2545 830 0 0 0.2 0.2 {}
+T {holds the off plate near VBN} 2545 1180 0 0 0.2 0.2 {}

@@ -17,6 +17,7 @@ record.
 | vmid_frequency | benches/oscillator.py, every band the search visits | VMID |
 | curves | benches/oscillator.py, the two end bands in use and the middle one | 0.45, 0.65, VMID, 1.05 and 1.25 V |
 | startup | sq_bias and sq_ldo from a discharged start, EN after a 1 us supply ramp | |
+| regulator | benches/regulator_step.py, in the loop bench only | the loop's band and lock point |
 
 The 64 VMID frequencies are straight in log frequency between the measured bands. A band with
 no curve of its own takes the shape of the nearest band that has one, scaled to its own VMID
@@ -27,6 +28,29 @@ The start-up run loads sq_ldo with 1.7 kOhm and 200 fF in place of the ring, bec
 oscillating ring over 10 us would cost more than the whole bench. EN_BIAS and EN_LDO rise
 together.
 Start-up ends when VREG, VREF and VMID are all within 1% of their final values.
+
+The regulator entry holds what the ring's frequency owes to VREG while sq_ldo recovers from a
+change of the ring's current. Two runs give it:
+
+- The ring deck runs sq_bias, sq_ldo, sq_vco, sq_ckbuf and the osc bench's loads at the lock
+  point, with VREG held through 0.1 Ohm and VCTRL through 1 Ohm (25 ps step, 120 ns). VREG
+  steps up by 5 mV at 56 ns and VCTRL by 20 mV at 82 ns. Over the last 16 ns before each step
+  and before the end it reads the frequency and the current that the ring and sq_ckbuf draw
+  from VREG. This gives the ring's VREG sensitivity S (the fractional change of frequency per
+  volt), its conductance to VREG and its current slope G against VCTRL.
+- The load deck runs sq_bias and sq_ldo alone. A source at VREG draws the ring's running
+  current with the ring's conductance, so sq_ldo starts at its running operating point, and
+  steps up by G x 40 mV at 50 ns. The next 2.5 us of VREG are fitted with a settled part and
+  two lags,
+
+      dV(t) = -dI (R_dc + r_1 exp(-t / tau_1) + r_2 exp(-t / tau_2)),   r_2 = -(R_dc + r_1)
+
+  and a misfit above 5% of the peak fails the bench.
+
+G is taken from the ring deck's VREG probe and not from the osc bench's supply current,
+because that current includes sq_ckbuf's own supply. In the CI records of 324d1b6 at tt the
+osc bench's VDD current rose by 0.23 mA/V with VCTRL and sq_ckbuf's by another 0.06 mA/V. The
+two runs take about a minute a corner (40 to 55 s on the CI netlists of 324d1b6).
 
 ## Equations
 
@@ -49,6 +73,20 @@ constant current, and the rest of the period, is advanced exactly. The integral 
 as a third state, and its mean over the cycle sets the oscillator's frequency f(band, v) for
 that cycle. The pump cannot take VCTRL past the rails, so v is clipped to 0 and VDD. With HOLD,
 v is VMID and v1 relaxes towards it through R1.
+
+When the blocks hold a regulator entry, VREG's unsettled part moves the ring as well. The
+ring's current i follows VCTRL, and sq_ldo catches up with it through the measured lags:
+
+    i = G v
+    tau_j ds_j/dt = i - s_j
+    dVREG = -sum_j r_j (i - s_j)
+    f = f(band, v) (1 + S dVREG)
+
+The settled part R_dc is left out, because each osc bench level starts VREG at its running
+load, so the curve already holds it. The lags start settled at a VCTRL preset (s_j = G v). Over
+a cycle i is held at G times the cycle's mean v, so each s_j is advanced exactly and dVREG is
+its mean over the cycle. A record without the entry (blocks.json of the model bench and of
+runs before it) gives f = f(band, v).
 
 The oscillator's phase is counted in cycles at each REF edge. FB edge k + 1 comes N_k cycles
 after FB edge k, with N_k = 8 + p from the MASH 1-1 (model/mash.py, or the RTL for the
@@ -102,6 +140,36 @@ The record must therefore be long enough for its last quarter to be settled. The
 are phase_step(blocks, band, n0, phase_error, vctrl_offset, cycles), overshoot(times, errors)
 and settling(times, errors, band) in model/loop.py, with band = 0.05 (SETTLE_BAND). The bench
 prints them for a 1 ns step at N0 = 9.37, the transistor loop's channel, over 400 cycles.
+
+## Agreement with the transistor loop
+
+The loop bench compares this step with the transistor loop's, started from the same phase
+error, VCTRL offset and MASH entry (benches/transistor_loop.py, comparison()). The comparison
+can be repeated on a finished run's folder, which needs its blocks.json, loop.dat and
+command.log, with the model as it stands:
+
+    python3 benches/transistor_loop.py --recompare FOLDER
+
+It measures nothing. Its figures match the run's own to the precision of the presets printed
+in command.log, to within 0.01 points on the CI runs of 324d1b6.
+
+The overshoot depends strongly on the frequency error at the start. On those runs each
+100 kHz of start error moved the model's overshoot by 1.5 to 2 points, so the VCTRL offset
+must be passed exactly.
+
+The regulator's sag makes the transistor loop overshoot more than a model without it. We ran
+the two regulator runs by hand on the CI netlists and headers of 324d1b6 (schematic, decks
+written by benches/regulator_step.py, signoff's start-up lines in a .spiceinit) and repeated
+the comparison on the CI records with and without the entry:
+
+| corner | overshoot, transistors | model without, with the regulator | settling, transistors | model without, with |
+|---|---|---|---|---|
+| tt_27C_1v80 | 28.8% | 21.4%, 26.9% | 0.936 us | 1.101, 0.998 us |
+| ss_125C_1v71 | 28.9% | 17.1%, 26.9% | 1.216 us | 1.255, 1.214 us |
+| ff_n40C_1v89 | 33.8% | 27.9%, 31.2% | 0.850 us | 0.885, 0.841 us |
+
+With the entry the overshoot differs by 6.4, 6.8 and 7.5% and the settling by 6.7, 0.2 and
+1.1% (note "Loop agreement: the regulator's sag, not a fast ring gain").
 
 ## Spread
 

@@ -35,4 +35,7 @@ In CI of the revision with that start (324d1b6) the overshoot on transistors aga
 was 28.8 against 21.4% at tt, 28.9 against 17.1% at ss_125C_1v71 and 33.8 against 27.9% at
 ff_n40C_1v89, so agree_overshoot is met only at ff, while agree_settling is met at every corner
 (17.7, 3.2 and 4.1%). The transistor loop still overshoots more than the model at every
-corner, which fits the ring's extra gain above 2 MHz that the model leaves out.
+corner. We first took this for the ring's extra gain above 2 MHz, but a fast gain is phase lead
+and lowers the model's overshoot further. The cause is VREG sagging under the ring's extra
+current and recovering over hundreds of ns (see "Loop agreement: the regulator's sag, not a
+fast ring gain").
