@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 
-SETTLE = 12e-9                # ring, level shifter and off band plates settle after the operating point
+SETTLE = 40e-9                # ring bias, VREG, level shifter and off band plates settle after the operating point
 STEP_SETTLE = 2e-9            # ring settles after a band step that turns plates on only
 PLATE_SETTLE = 0.25e-9        # added per fF of band plate that a step turns off
 PLATES = {5: 90.8, 4: 44.0, 3: 22.0, 2: 10.5, 1: 5.9, 0: 2.3}   # sq_vco's MIM per band bit, fF

@@ -192,8 +192,23 @@ def test_nearest_band_found_beyond_a_poor_guess(monkeypatch, tmp_path):
     monkeypatch.setattr(spur.oscillator, "vmid", lambda *args, **kwargs: 0.85)
     estimate = spur.band_estimate
     monkeypatch.setattr(spur, "band_estimate",
-                        lambda results, target: 3 if len(results) == 3 else estimate(results, target))
+                        lambda results, target: 3 if len(results) == len(spur.COARSE_BANDS) else estimate(results, target))
     gain = spur.oscillator_gain(tmp_path, "header", "netlist", 1.8, None)
     assert gain["band"] == 10
     assert synthetic(10, gain["vctrl_lock"]) == pytest.approx(spur.TARGET, rel=1e-9)
     assert len(calls) > 3
+
+
+def test_target_in_the_slow_half(monkeypatch, tmp_path):
+    # the target sits at band 40, below band 32, as at ff_n40C_1v89 and -40 C
+    def slow_bank(band, vctrl):
+        return spur.TARGET / 0.99 ** 40 * 0.99 ** band * (1 + 0.18 * (vctrl - 0.85))
+
+    def measure(points, folder, header, netlist, vdd, temp=None, **options):
+        return [{"band": b, "vctrl": v, "frequency": slow_bank(b, v), "vreg": 1.3} for b, v in points]
+
+    monkeypatch.setattr(spur.oscillator, "measure", measure)
+    monkeypatch.setattr(spur.oscillator, "vmid", lambda *args, **kwargs: 0.85)
+    gain = spur.oscillator_gain(tmp_path, "header", "netlist", 1.8, None)
+    assert gain["band"] == 40
+    assert slow_bank(40, gain["vctrl_lock"]) == pytest.approx(spur.TARGET, rel=1e-9)
