@@ -166,9 +166,10 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
        band capacitors floated below ground"); the osc measurement waits for
        the plates and reads with sq_ldo and sq_ckbuf loading the ring; the
        loop's transient step cut from 40 to 25 ps, which ran the ring 0.3%
-       slow (note "Loop settled 36 mV above the osc curve's lock point").
-       Still missed at ss_125C_1v71, where band 0 locks near 1.0 V on a
-       flat curve.
+       slow (note "Loop settled 36 mV above the osc curve's lock point");
+       every oscillator reading waits 40 ns for the ring's bias and VREG
+       (note "Oscillator readings 0.5% fast 12 ns after the operating
+       point").
      - Own row vctrl_agree on the loop bench at every corner.
    * - FL-2
      - ss_125C_1v71 still moving at 2.6 us from a hand preset 0.35 V off.
@@ -181,7 +182,9 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
    * - FL-3
      - Tuning curve flat above about 1.0 V.
      - V-to-I headroom in sq_vco (note "sq_vco tuning went flat above
-       about 1 V"). The gain window of RC-1 is not met yet, and the 2-bit
+       about 1 V"); a smaller fixed share and a 1:12 converter (note "sq_vco
+       ring barely starved at the slow corner"). Hot bands still tune only
+       4 to 6% above VMID, the gain window of RC-1 is not met, and the 2-bit
        pump code per band is not built.
      - The osc bench prints each band's gain at VMID, 5.3% either side and at
        the ends; the model bench prints crossover and phase margin of every
@@ -191,15 +194,19 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
      - PTAT plus CTAT IB_VCO in sq_bias, an RC near 150 kHz on IB's mirror in
        sq_vco, VREF flat within 1.2% (notes "Ring frequency followed the PTAT
        reference over temperature", "sq_vco starver bias pumped by the
-       ring").
-     - temperature_hold on the osc bench at every corner and both ends, still
-       missed at tt and ss; the logic bench's ``lol_returns_to_search``.
+       ring"); IB_VCO rebalanced towards PTAT with the smaller fixed share.
+     - temperature_hold on the osc bench at every corner and both ends,
+       missed at ff_n40C_1v89 and -40 C; the logic bench's
+       ``lol_returns_to_search``.
    * - FL-5
      - 8.3% step where B5 switches.
-     - B5's diode MND5 resized from 20.4 to 18.4 um; the step still moves
-       with corner and temperature, 13.1% at ff_n40C_1v89 and -40 C (note
-       "sq_vco step where B5 switches was 8.3%").
-     - osc_overlap; the osc bench's step_max_pct. Pending as ``vco_b5_step``.
+     - B5 became a capacitor bit of 32 units instead of a wider starver
+       diode, so both halves share one temperature coefficient (note "sq_vco
+       B5 step moved with corner once the bias was rebalanced"); the step
+       where B5 switches is 2.7% at most, but bands 0 and 1 step 3.4% at
+       ss_125C_1v71 and -40 C.
+     - osc_overlap; the osc bench's step_max_pct. Pending as
+       ``vco_band_step``.
    * - FL-6
      - Regulator with a loop gain of a few.
      - sq_ldo redrawn: loop gain 47 to 61 dB, VREG 1.24 to 1.30 V, headroom at

@@ -40,61 +40,68 @@ stand in `signoff/pending`, each with its best figure.
 
 Every figure below is from the schematic with wire-load estimates, from `signoff run
 signoff/sinquad.toml` in CI (a fresh clone in a folder with capitals, an empty HOME, `bash
-.ci/run`) of revision 324d1b6. The revision that carries this README changes only the pending
-list and documents. Model figures come from the model fitted to blocks measured on that
-schematic at each corner. Rows that are not met stand in `signoff/pending` with their reasons.
+.ci/run`) of revision 79b6687. Model figures come from the model fitted to blocks measured on
+that schematic at each corner. Rows that are not met stand in `signoff/pending` with their
+reasons, and doc/attempts.md lists what was tried on each of them.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| osc_low, -40 / 125 C | at most 0.91 GHz | 0.824 / 0.871 | 0.835 / 0.876 | 0.715 / 0.865 | met |
-| osc_high, -40 / 125 C | at least 1.04 GHz | 1.125 / 1.088 | 1.014 / 0.958 | 1.122 / 1.084 | missed at ss |
-| osc_overlap, -40 / 125 C | at least 1% | 13.6 / 5.61 | 11.4 / 5.29 | 16.7 / 5.97 | met |
-| temperature_hold, -40 / 125 C | at least 0% | -1.69 / 1.75 | -7.75 / -2.26 | -1.72 / 3.92 | missed |
-| ref_spur, -40 / 125 C | at most -32 dBc | -73.4 / -75.2 | -76.3 / -77.3 | -70.6 / -73.1 | met |
-| jitter (estimate) | at most 25 ps (stretch 20) | 19.3 | | | met, stretch met |
-| lock_time | at most 40 us | 22.5 | none, cal_fail from N0 = 10.10 | 22.5 | missed at ss |
-| spread | 0.45 to 0.55% | 0.493 | none at N0 = 10.4 | 0.494 | missed at ss |
-| spread_peak_stretch | at least 12 dB | 14.3 | none | 14.3 | stretch |
+| osc_low, -40 / 125 C | at most 0.91 GHz | 0.744 / 0.842 | 0.757 / 0.857 | 0.732 / 0.839 | met |
+| osc_high, -40 / 125 C | at least 1.04 GHz | 1.181 / 1.102 | 1.129 / 1.0395 | 1.171 / 1.096 | missed at ss by 0.05% |
+| osc_overlap, -40 / 125 C | at least 1% | 32.8 / 11.3 | 27.3 / 10.4 | 33.8 / 10.2 | met |
+| temperature_hold, -40 / 125 C | at least 0% | 1.53 / 12.0 | 0.95 / 10.5 | -0.54 / 13.8 | missed at ff |
+| ref_spur, -40 / 125 C | at most -32 dBc | -68.0 / -71.4 | -70.7 / -73.5 | -65.5 / -69.1 | met |
+| jitter (estimate) | at most 25 ps (stretch 20) | 21.8 | | | met, stretch missed |
+| lock_time | at most 40 us | 22.5 | 22.5 | 22.5 | met |
+| spread | 0.45 to 0.55% | 0.494 | 0.494 | 0.503 | met |
 | lock_tt, lock_corners | locked = 1 | 1 | 1 | 1 | met |
-| vctrl_agree | -30 to 30 mV | 20.8 | 49.7 | 4.7 | missed at ss |
-| agree_overshoot | at most 20% | 25.7 | 40.9 | 17.3 | missed at tt and ss |
-| agree_settling | at most 20% | 17.7 | 3.2 | 4.1 | met |
+| vctrl_agree | -30 to 30 mV | 10.0 | 16.0 | 7.1 | met |
+| agree_overshoot | at most 20% | 35.4 | 22.9 | 1.9 | missed at tt and ss |
+| agree_settling | at most 20% | 2.0 | 110.3 | 44.4 | missed at ss and ff |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 20 | | | met |
 
-The jitter estimate at tt splits into 11.8 ps from the regulator, 10.8 ps from the ring's bias,
-10.5 ps from the MASH and 2.5 ps from the ring itself (N0 = 9.21, model/noise.py). At N0 = 10.0
-it is 15.8 ps. Crossover lies between 1.00 and 1.38 MHz at tt, 1.36 and 1.61 MHz at ff and at
-1.11 MHz at ss, with at least 57.3 deg of phase margin (bands in use at VMID and 5.3% either
-side).
+The oscillator is read 40 ns after each operating point, once the ring's bias and VREG have
+settled (doc/notes/vco_bench_settle_vreg.md). Its gain at VMID is 132 to 156 MHz/V at 125 C and
+366 to 429 MHz/V at -40 C, so the model's crossover runs from 0.92 MHz (ss_125C_1v71) to
+3.07 MHz (ff_n40C_1v89) with at least 49.4 deg of phase margin. The 2-bit pump code per band
+that would hold Icp x K_vco inside +-15% is not built yet. The jitter estimate at tt splits into
+18.2 ps from the MASH, 9.5 ps from the regulator, 7.1 ps from the ring's bias and 1.7 ps from the
+ring itself (N0 = 9.21, model/noise.py). At N0 = 10.0 it is 11.4 ps.
 
 | loop run | band | VCTRL settled | mean phase error | overshoot, transistors / model | settling, transistors |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 12 | 0.863 V | -29.7 ps | 28.8 / 21.4% | 0.94 us |
-| ss_125C_1v71 | 0 | 1.026 V | -20.6 ps | 28.9 / 17.1% | 1.22 us |
-| ff_n40C_1v89 | 29 | 0.848 V | -23.3 ps | 33.8 / 27.9% | 0.85 us |
+| tt_27C_1v80 | 18 | 0.837 V | -33.5 ps | 19.7 / 12.7% | 0.56 us |
+| ss_125C_1v71 | 3 | 0.844 V | -28.7 ps | 20.4 / 15.8% | 0.77 us |
+| ff_n40C_1v89 | 40 | 0.900 V | -31.9 ps | 26.9 / 27.4% | 0.54 us |
 
-Each loop run counts FB against REF over its last 2 us with no difference, and the divider's
-ratios recovered from the FB intervals equal the MASH 1-1 sequence of model/mash.py
-(mash_errors = 0). The lock transient at tt is doc/lock_tt.png, the model against the
-transistors at tt doc/step_tt.png (from `make loop` and `signoff sim ... loop` at tt), the phase
-noise by source doc/phase_noise_tt.png, and the tuning curves doc/tuning_tt.png,
-doc/tuning_ss.png and doc/tuning_ff.png.
+Each loop run counts FB against REF over its last 2 us, and the divider's ratios recovered from
+the FB intervals equal the MASH 1-1 sequence of model/mash.py (mash_errors = 0). The model
+carries VREG's sag under the ring's extra current, measured at each corner
+(benches/regulator_step.py), and still overshoots less than the transistors at tt and ss. The
+lock transient at tt is doc/lock_tt.png and the model against the transistors at tt
+doc/step_tt.png (both from the loop bench in CI), the phase noise by source doc/phase_noise_tt.png
+(model/noise.py on the blocks of the model bench's tt run in CI, with the noise sources measured
+again by benches/noise.py on that run's netlists, 21.83 ps as in CI), and the tuning curves
+doc/tuning_tt.png, doc/tuning_ss.png and doc/tuning_ff.png (the osc bench's curves in CI, drawn
+by `benches/osc.py --replot`).
 
 | bench | minutes a run in CI |
 |---|---|
-| osc | 5.0 to 14.0 |
-| spur | 3.8 to 6.0 |
-| model | 7.4 to 14.1 |
-| logic | 1.4 |
-| loop | 39.2 (tt), 36.6 (ss_125C_1v71), 38.6 (ff_n40C_1v89) |
+| osc | 11.1 to 18.7 |
+| spur | 5.5 to 7.1 |
+| model | 11.7 to 18.3 |
+| logic | 1.6 |
+| loop | 36.0 (tt), 38.3 (ss_125C_1v71), 36.7 (ff_n40C_1v89) |
 
-CI of 324d1b6 took 72 minutes on 8 cores, with the main job below running beside it. On a 2-core
-machine it would take about 130 minutes, which is listed in `signoff/pending` as ci_time.
+CI of 79b6687 took 73 minutes on 8 cores, with the main job below running beside it for its first 32. On 2 cores a CI run of 13a666c ran 105 minutes
+before the loop at ff_n40C_1v89 and the faults had run, so the whole run would take over 150
+minutes (doc/loop_timing.md). That is listed in `signoff/pending` as ci_time.
 
-`make loop`, the main job, took 40 minutes in a fresh clone with an empty HOME and printed
-agree_overshoot as the one row still open at tt. Crossing runs outside CI (ss devices at -40 C,
-ff devices at 125 C, and the passives' corners against the transistors') are recorded in
-doc/crossing.md.
+`make loop`, the main job, took 52 minutes in a fresh clone with an empty HOME (revision
+bfd992a, the same circuits and benches, with CI running beside it) and printed agree_overshoot
+as the one row still open at tt. Crossing runs outside CI (ss devices at -40 C, ff devices at
+125 C, and the passives' corners against the transistors') are recorded in doc/crossing.md for
+the ring before its rebalance and were not repeated on it.
 
 ## Running it
 
@@ -102,7 +109,7 @@ Two commands do everything on a fresh machine of this kind, including the Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists and the co-simulation, runs the closed loop on transistors at tt_27C_1v80 through `signoff sim` (about 25 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
+| `make loop` | the main job: builds the netlists and the co-simulation, runs the closed loop on transistors at tt_27C_1v80 through `signoff sim` (about 30 minutes alone), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
 | `make test` | builds everything from source, runs pytest, then `signoff run signoff/sinquad.toml` |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make synth` maps the logic to the
@@ -114,7 +121,9 @@ The project needs these tools on the path: `signoff` (the project's sign-off com
 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys with read_slang, and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-Today the run ends with SIGNOFF OPEN, because every row that is not met is on the pending list.
+CI of 79b6687 ended with SIGNOFF FAIL, because agree_settling, met in every earlier run, was
+missed at ss_125C_1v71 and ff_n40C_1v89 and was not on the pending list. It stands there now, so
+the same figures give SIGNOFF OPEN, but CI was not run again on this revision.
 
 ## Ports
 

@@ -38,6 +38,9 @@ that run's wall-clock time per bench. An earlier `make -j2 crossing` (23:57 to 0
 the model bench fault described under Failures. Every run that passed there printed the same
 figures as here, and so did the two model runs repeated by their own targets after the fix.
 
+sq_vco and IB_VCO have been rebalanced since (note "sq_vco ring barely starved at the slow
+corner"), and the crossings have not been run on the present ring.
+
 Each crossing runs a bench once, at its own temperature. The osc bench takes the bands it keeps
 to the other end of the range itself for temperature_hold.
 

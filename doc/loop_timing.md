@@ -20,6 +20,8 @@ tt_27C_1v80, one ngspice thread, on this machine with other simulations running 
 | the same in `signoff run` (CI, 0333f0d), with other runs beside it | the same | | | 497 s/us (tt), 556 s/us (ff_n40C_1v89) | 33.3 min at tt, 33.4 min at ff_n40C_1v89; CI 56 min |
 | 3.1 us loop at tt with sq_ldo preset at the running load, `signoff sim` | the same | | | 471 s/us | 30.9 min, of which 5.9 min of presets |
 | the same in `signoff run` (CI, 324d1b6), with other runs beside it | the same | | | 600 s/us (tt), 528 s/us (ss_125C_1v71), 670 s/us (ff_n40C_1v89) | 39.2, 36.6 and 38.6 min |
+| the same in a CI run of 13a666c on 2 cores (taskset), other runs beside it | the same | | | 596 s/us (tt), 651 s/us (ss_125C_1v71) | 42.5 and 44.5 min, of which 8.0 and 9.9 min of presets |
+| rebalanced sq_vco and the regulator measurement, `signoff sim` at each corner, other runs beside it | the same | | | 434 s/us (tt), 421 s/us (ss_125C_1v71), 540 s/us (ff_n40C_1v89) | 27.6, 26.8 and 38.8 min, of which 6.7, 5.8 and 5.1 min of presets (ff_n40C_1v89 without the regulator measurement) |
 
 ngspice lowers trtol to 1 wherever XSPICE devices sit in a deck, which doubled the points of
 this run. The only XSPICE parts here carry the modulator's word at 100 MHz, so the bench sets
@@ -48,3 +50,19 @@ about 40% more points. No separate 100 ns timing run was made at the new step, a
 runs above are whole loop runs through `signoff sim` with other simulations beside them. The
 bench's limit is 60 minutes, because ff_n40C_1v89 took about 1.3 times as long as tt per
 simulated microsecond in every earlier run.
+
+## CI on two cores
+
+signoff runs as many benches side by side as the machine has cores. We ran CI of 13a666c in a
+fresh clone pinned to two cores with taskset, with other simulations running on the other six.
+pytest took 1 minute. The osc runs took 3.3 to 13.4 minutes each (47 CPU-minutes in all), spur
+28, model 37 and logic 1.7, and the loop bench 42.5 and 44.5 minutes at tt and ss_125C_1v71. We
+stopped the run there, about 105 minutes in, with the loop at ff_n40C_1v89 and the faults still to
+run, so the whole run would have passed 150 minutes. On two cores the loop bench takes more than
+the specification's 30 minutes a corner, where its two-run form (a settling run with behavioural
+oscillator and dividers, and ten reference cycles on transistors started in lock) should take
+its place. That form is not built, and the item stands in signoff/pending as ci_time.
+
+To cut the faults' share, the oscillator fault (the fixed-share mirror of sq_vco drawn narrow,
+six osc runs) was replaced by a loop filter fault that the model bench catches at tt alone (one
+run of about 13 minutes).

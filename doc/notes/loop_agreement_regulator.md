@@ -125,3 +125,13 @@ gives:
 
 The loop bench with the new measurement has not been run in signoff. A record without the
 entry (the model bench's, and older loop runs) runs the model as before.
+
+## In CI with the rebalanced ring
+
+CI of 79b6687 ran the regulator term inside the loop bench with the rebalanced sq_vco, whose
+current rises 1.8 times as fast with VCTRL at tt. The overshoot difference was 35.4% at tt,
+22.9% at ss_125C_1v71 and 1.9% at ff_n40C_1v89 (19.7, 20.4 and 26.9% on transistors against
+12.7, 15.8 and 27.4% in the model). The settling difference, met everywhere before, rose to
+110% at ss and 44.4% at ff: the model settles within 5% in 1.626 and 0.778 us against 0.773 and
+0.539 us on transistors, with 2.0% at tt. The model's slow tail points at the regulator term's
+recovery of hundreds of ns, which may be fitted too large for this ring. This is not resolved.

@@ -1,0 +1,54 @@
+# Attempts at the rows still missed
+
+Each row below is still in signoff/pending. The attempts are listed in the order they were made,
+each with the note that records it and the figure it gave. Every figure is from the schematic
+with wire-load estimates. None of these rows is shown out of reach yet, because each has a
+known next step, so none is named in an out_of_reach list.
+
+## osc_high at ss_125C_1v71
+
+| attempt | note | fastest band at 125 C |
+|---|---|---|
+| Low-threshold devices on VREG, starvers sized for 8% a band | "sq_vco ring too slow on standard-threshold devices" | not run at ss (1.17 GHz at tt, 27 C) |
+| Wider V-to-I converter for headroom above 1 V | "sq_vco tuning went flat above about 1 V", "Bands that do not hold 5.3% above their VMID frequency" | 0.958 GHz (CI of 324d1b6) |
+| Fixed share 14 times IB_VCO, converter 1:12, starvers 1.25 times wider, B5 as a capacitor bit | "Faster sq_vco lost CK in sq_ckbuf at ss_125C_1v71" | no figure, CK unsteady at -40 C |
+| Fixed share 12 times IB_VCO, starvers 1.2 times wider | "sq_vco ring barely starved at the slow corner" | 1.043 GHz read 12 ns after the operating point, 1.0395 GHz read at 40 ns |
+
+The next step is about 1% more ring current at 125 C. The ring cannot simply run faster at
+every temperature, because sq_ckbuf drops edges above about 1.16 GHz at ss_125C_1v71 and
+-40 C, where the same band reaches 1.1285 GHz.
+
+## temperature_hold
+
+| attempt | note | least margin |
+|---|---|---|
+| IB_VCO from the PTAT core alone | "Ring frequency followed the PTAT reference over temperature" | band 16 at VMID 6.5% slower at -40 C than at 27 C (tt) |
+| IB_VCO from a PTAT and a CTAT share | the same note | -7.75% at ss_125C_1v71 and -40 C (CI of 324d1b6) |
+| IB_VCO with more PTAT share, with the smaller fixed share and larger converter | "sq_vco ring barely starved at the slow corner" | -0.88% at ff_n40C_1v89 and -40 C; tt and ss met |
+
+A band's frequency at VMID still falls 3 to 5% from -40 to 125 C. A larger PTAT share raised the
+hot end by about 3% but hardly changed that drift.
+
+## agree_overshoot at tt_27C_1v80 and ss_125C_1v71
+
+| attempt | note | overshoot difference at tt / ss / ff |
+|---|---|---|
+| sq_ldo started at the ring's running load | "Transistor loop overshoots twice as much as the model" | 25.7 / 40.9 / 17.3% (CI of 324d1b6) |
+| A fast ring gain in the model | "Loop agreement: the regulator's sag, not a fast ring gain" | wider, the model's overshoot fell to 17.2 / 13.4 / 22.7% |
+| The ring's measured VCTRL step in the model | the same note | 21.7 / 18.0% model overshoot against 28.8 / 28.9%, not run at ff |
+| VREG's sag as a state of the model, measured at each corner | the same note | 6.4 / 6.8 / 7.5% on the records of 324d1b6; 35.4 / 22.9 / 1.9% with the rebalanced ring (CI of 79b6687) |
+
+With the rebalanced ring and the oscillator read 40 ns after its operating point, the transistor
+loop overshoots by 19.7% at tt and 20.4% at ss against 12.7% and 15.8% in the model (CI of
+79b6687). The ring now draws 1.8 times the current a volt of VCTRL at tt (399 against
+225 uA/V), so the regulator's part is larger, and the model's regulator term is measured at one
+band and lock point. What remains of the gap is not explained yet.
+
+## agree_settling at ss_125C_1v71 and ff_n40C_1v89
+
+This row was met at every corner in CI of 324d1b6 (17.7, 3.2 and 4.1%). In CI of 79b6687, with
+the rebalanced ring and the model's regulator term, the model settles within 5% in 1.626 us at
+ss and 0.778 us at ff against 0.773 and 0.539 us on transistors (110 and 44.4%), while tt stays
+at 2.0%. At ff the overshoots agree within 1.9%, so the model's slow tail, most likely the
+regulator term's recovery of hundreds of ns, is the first suspect. No attempt at it has been
+made yet.
