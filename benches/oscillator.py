@@ -29,6 +29,45 @@ LOG_FAILURES = re.compile(
     r"unknown (?:subckt|model|parameter)|could not|failed -|iteration limit", re.IGNORECASE)
 
 
+# Blocks around the ring in every deck that runs it: bias, regulator, clock buffer,
+# quadrature divider with the serializer load, feedback divider at /8 and wires.
+SURROUNDINGS = """* BIAS AND REGULATOR
+Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
+Xldo vdd 0 en vref ib_ldo vreg sq_ldo
+* The pump's bias sink is loaded by a resistor from vddl.
+Rcp vddl ib_cp 100k
+
+* OSCILLATOR AND CLOCK BUFFER
+* Vring measures the current that the ring and the clock buffer draw from VREG.
+Vring vreg vreg_ring 0
+Xvco vreg_ring 0 vctrl ib_vco b5 b4 b3 b2 b1 b0 osc sq_vco
+Xckbuf vddck vreg_ring 0 osc ck ckb ckfb sq_ckbuf
+
+* QUADRATURE DIVIDER WITH THE SERIALIZER LOAD
+Xqdiv vddl 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv
+Cphase_i phase_i 0 90f
+Cphase_q phase_q 0 90f
+Cphase_ib phase_ib 0 90f
+Cphase_qb phase_qb 0 90f
+
+* FEEDBACK DIVIDER AT /8
+Vp p_src 0 0
+Xp2 p_src 0 0 vddl vddl p2 sky130_fd_sc_hd__buf_1
+Xp1 p_src 0 0 vddl vddl p1 sky130_fd_sc_hd__buf_1
+Xp0 p_src 0 0 vddl vddl p0 sky130_fd_sc_hd__buf_1
+Xfbdiv vddl 0 ckfb p2 p1 p0 fb sq_fbdiv
+Cfb fb 0 20f
+
+* WIRES BETWEEN BLOCKS
+cw_vreg_200um vreg 0 20f
+cw_vmid_150um vmid 0 15f
+cw_vref_100um vref 0 10f
+cw_ib_vco_100um ib_vco 0 10f
+cw_ck_60um ck 0 6f
+cw_ckb_60um ckb 0 6f
+cw_ckfb_80um ckfb 0 8f"""
+
+
 class MeasureError(RuntimeError):
     pass
 
@@ -178,41 +217,7 @@ Vctrl vctrl_src 0 {levels[0][0]:.6g}
 Rctrl vctrl_src vctrl {VCTRL_RESISTANCE:g}
 Cctrl vctrl 0 {VCTRL_CAPACITANCE:g}
 
-* BIAS AND REGULATOR
-Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
-Xldo vdd 0 en vref ib_ldo vreg sq_ldo
-* The pump's bias sink is loaded by a resistor from vddl.
-Rcp vddl ib_cp 100k
-
-* OSCILLATOR AND CLOCK BUFFER
-* Vring is a current probe for the regulator preset below.
-Vring vreg vreg_ring 0
-Xvco vreg_ring 0 vctrl ib_vco b5 b4 b3 b2 b1 b0 osc sq_vco
-Xckbuf vddck vreg_ring 0 osc ck ckb ckfb sq_ckbuf
-
-* QUADRATURE DIVIDER WITH THE SERIALIZER LOAD
-Xqdiv vddl 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv
-Cphase_i phase_i 0 90f
-Cphase_q phase_q 0 90f
-Cphase_ib phase_ib 0 90f
-Cphase_qb phase_qb 0 90f
-
-* FEEDBACK DIVIDER AT /8
-Vp p_src 0 0
-Xp2 p_src 0 0 vddl vddl p2 sky130_fd_sc_hd__buf_1
-Xp1 p_src 0 0 vddl vddl p1 sky130_fd_sc_hd__buf_1
-Xp0 p_src 0 0 vddl vddl p0 sky130_fd_sc_hd__buf_1
-Xfbdiv vddl 0 ckfb p2 p1 p0 fb sq_fbdiv
-Cfb fb 0 20f
-
-* WIRES BETWEEN BLOCKS
-cw_vreg_200um vreg 0 20f
-cw_vmid_150um vmid 0 15f
-cw_vref_100um vref 0 10f
-cw_ib_vco_100um ib_vco 0 10f
-cw_ck_60um ck 0 6f
-cw_ckb_60um ckb 0 6f
-cw_ckfb_80um ckfb 0 8f
+{SURROUNDINGS}
 
 * REGULATOR AT THE RING'S MEAN CURRENT
 * The operating point has the ring stopped, so the regulator sees less than its

@@ -62,34 +62,7 @@ Rforce vreg_src vreg {FORCE_RESISTANCE:g}
 Vctrl vctrl_src 0 pwl(0 {vctrl:.6g} {VCTRL_AT:.4g} {vctrl:.6g} {VCTRL_AT + EDGE:.4g} {vctrl + VCTRL_STEP:.6g})
 Rctrl vctrl_src vctrl 1
 
-* BIAS AND REGULATOR
-Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
-Xldo vdd 0 en vref ib_ldo vreg sq_ldo
-Rcp vddl ib_cp 100k
-
-* OSCILLATOR AND LOADS, as in the osc bench
-* Vring measures the current that the ring and the clock buffer draw from VREG.
-Vring vreg vreg_ring 0
-Xvco vreg_ring 0 vctrl ib_vco b5 b4 b3 b2 b1 b0 osc sq_vco
-Xckbuf vddck vreg_ring 0 osc ck ckb ckfb sq_ckbuf
-Xqdiv vddl 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv
-Cphase_i phase_i 0 90f
-Cphase_q phase_q 0 90f
-Cphase_ib phase_ib 0 90f
-Cphase_qb phase_qb 0 90f
-Vp p_src 0 0
-Xp2 p_src 0 0 vddl vddl p2 sky130_fd_sc_hd__buf_1
-Xp1 p_src 0 0 vddl vddl p1 sky130_fd_sc_hd__buf_1
-Xp0 p_src 0 0 vddl vddl p0 sky130_fd_sc_hd__buf_1
-Xfbdiv vddl 0 ckfb p2 p1 p0 fb sq_fbdiv
-Cfb fb 0 20f
-cw_vreg_200um vreg 0 20f
-cw_vmid_150um vmid 0 15f
-cw_vref_100um vref 0 10f
-cw_ib_vco_100um ib_vco 0 10f
-cw_ck_60um ck 0 6f
-cw_ckb_60um ckb 0 6f
-cw_ckfb_80um ckfb 0 8f
+{oscillator.SURROUNDINGS}
 
 * RING START, as in the osc bench
 .ic v(xvco.na)=0 v(xvco.nb)=1.0

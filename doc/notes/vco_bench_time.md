@@ -52,3 +52,10 @@ three for the seeds, seven for the curves, four for the other temperature end).
 
 One oscillator.measure() call of 3 points (bands 10 and 16 at 0.85 V, band 16 at 1.25 V,
 tt_27C_1v80, 27 C) took 42 s against 89 s before.
+
+## Time-out after the 40 ns wait
+
+Once every reading waited 40 ns after its operating point, a CI run of bfd992a stopped the osc
+run at ff_n40C_1v89 and 125 C at the bench's 20 minutes, and the run at -40 C finished in 19.9
+minutes, with the main job running beside CI. The limit is now 30 minutes. In the next CI run
+(79b6687) the ff runs took 17.8 and 18.7 minutes.
