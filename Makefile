@@ -3,7 +3,7 @@ CORNERS := tt_27C_1v80 ss_125C_1v71 ff_n40C_1v89
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
-.PHONY: all setup netlist headers loop test clean
+.PHONY: all setup netlist headers loop loop-whole test clean
 all: netlist headers build/sc_hd.spice build/cosim/sq_loop_cosim.vvp
 
 # PYTHON PACKAGES
@@ -53,6 +53,14 @@ loop: setup all
 	@open=$$(sed -n 's/^row \([a-z_0-9]*\), \(missed\|not measured\).*/\1/p' build/loop.txt); \
 	  echo "Rows still open:" $${open:-none}; \
 	  for row in $$open; do grep -q "^sinquad:spec:$$row " signoff/pending || { echo "loop: row $$row is open and not in signoff/pending"; exit 1; }; done
+
+# The whole loop on transistors until it settles, which CI's two runs stand in for
+# (36 to 39 minutes a corner in CI); CORNER is one of the configuration's corners.
+CORNER ?= tt_27C_1v80
+loop-whole: setup all
+	@mkdir -p build
+	SINQUAD_LOOP_WHOLE=1 signoff sim signoff/sinquad.toml loop --corner $(CORNER) > build/loop_whole_$(CORNER).txt 2>&1; \
+	  cat build/loop_whole_$(CORNER).txt
 
 test: setup all
 	$(PYTHON) -m pytest -q tests

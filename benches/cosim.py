@@ -1,4 +1,5 @@
-"""The MASH modulator's Icarus image in an ngspice deck, and the checks that it ran."""
+"""The MASH modulator's Icarus image in an ngspice deck, the checks that it ran, and the
+sources and transient that the loop decks share."""
 
 import re
 import shutil
@@ -55,3 +56,46 @@ def check_log(text, where="ngspice log"):
         match = pattern.search(text)
         if match:
             raise CosimError(f"{where}: {reason} ({match.group(0).strip()})")
+
+
+def loop_sources(vdd, ref_delay, pfd_on):
+    """The loop decks' supply, REF with real edges, the detector's enable and the modulator."""
+    return f"""* SUPPLY
+Vdd vdd 0 {vdd}
+
+* REFERENCE, 100 ps edges through a pad receiver's inverter pair
+Vref ref_src 0 PULSE(0 {vdd} {ref_delay:.4e} 100p 100p 4.9n 10n)
+Rref ref_src ref_pad 50
+Xref1 ref_pad 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
+Xref2 ref_n 0 0 vdd vdd REF sky130_fd_sc_hd__inv_4
+
+* DETECTOR ENABLE
+* The divider starts from an arbitrary state, so the detector is held off
+* until its first FB edge has passed and compares from the second one on.
+Vpfd pfd_src 0 PWL(0 0 {pfd_on:.4e} 0 {pfd_on + 100e-12:.4e} {vdd})
+Xpfd pfd_src 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_2
+
+* MASH 1-1 ON FB
+{lines()}"""
+
+
+def loop_control(stop, max_step, step="5p"):
+    """The loop decks' transient: REF, FB and VCTRL into loop.dat, and ngspice's own count."""
+    return f""".control
+set num_threads=1
+option method=trap
+* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the
+* points of a run. Here they carry digital words and edges, and in the settling
+* run a control voltage that moves over tens of ns, so the usual 7 is kept.
+option xtrtol=7
+option abstol=1e-10 vntol=1e-5
+save v(REF) v(FB) v(VCTRL)
+* The maximum step keeps the dac_bridge edges from forcing a step too small,
+* and, where the ring is on transistors, sets how true its frequency is.
+tran {step} {stop:.4e} 0 {max_step:.4g}
+rusage totiter trantime tranpoints traniter
+set numdgt=12
+wrdata loop.dat v(REF) v(FB) v(VCTRL)
+quit
+.endc
+.end"""

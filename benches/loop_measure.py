@@ -214,3 +214,79 @@ def format_figures(figures):
             raise RecordError(f"{name} is not finite")
         lines.append(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
     return "\n".join(lines)
+
+
+# CHECK RUN
+# Ten reference cycles of the whole loop on transistors, started at its lock point with
+# FB late or early, which stand beside the settling run (benches/settling.py).
+
+def check_figures(time, ref, fb, vctrl, vdd, n0, ref_period, first, cycles, expected, target):
+    """Count, divider sequence, correction and lock point of a short run in lock.
+
+    first: time of the first compared REF edge; cycles: REF periods compared from it.
+    expected: the modulator's sequence from its reset, whose start is searched. target:
+    the oscillator frequency in lock.
+    Returns a dict; correction_mv (VCTRL's mean over the window's second half less its
+    first) and phase_gain_ps (how much nearer REF the last FB edge is than the first) are
+    positive when the loop acts against the first phase error. raw_errors (FB minus REF of
+    each compared pair, s) and mash_shift (the expected sequence's entry of the first
+    compared FB cycle) let a model follow the same run."""
+    threshold = vdd / 2
+    ref_edges = rising_edges(time, ref, threshold)
+    fb_edges = rising_edges(time, fb, threshold)
+    if not (np.isfinite(target) and target > 0):
+        raise RecordError(f"target {target!r} is not a positive frequency")
+    end = first + cycles * ref_period
+    ref_edges = ref_edges[(ref_edges >= first - ref_period / 2) & (ref_edges < end + ref_period / 2)]
+    if ref_edges.size != cycles + 1:
+        raise RecordError(f"{ref_edges.size} REF edges from {first * 1e9:.4g} ns, "
+                          f"expected {cycles + 1}")
+    window = (fb_edges >= ref_edges[0] - ref_period / 2) & (fb_edges < ref_edges[-1] + ref_period / 2)
+    compared = fb_edges[window]
+    figures = {"count_diff": int(compared.size - ref_edges.size)}
+    if compared.size < 3:
+        raise RecordError(f"{compared.size} FB edges in the check window")
+    try:
+        ratios = divider_ratios(compared, n0, ref_period)
+    except OffFrequency:
+        figures["mash_errors"] = compared.size - 1
+        figures["note"] = "an FB interval of the check run is not a whole number of periods"
+        return figures
+    earlier = int(np.count_nonzero(fb_edges < compared[0]))
+    shift, figures["mash_errors"] = sequence_match(ratios, expected, max_shift=earlier + 8)
+
+    # FB minus REF less the modulator's error accumulated since its reset, whose mean over
+    # the expected sequence is kept, as phase_errors() keeps a whole record's
+    osc_period = ref_period / n0
+    accumulated = np.concatenate(([0.0], np.cumsum(np.asarray(expected, dtype=float) - n0)))
+    pairs = min(compared.size, ref_edges.size)
+    raw = compared[:pairs] - ref_edges[:pairs]
+    corrected = raw - osc_period * (accumulated[shift:shift + pairs] - accumulated.mean())
+    start_error = corrected[0]
+    if start_error == 0:
+        raise RecordError("the check run starts with no phase error")
+    sign = np.sign(start_error)
+    # VCTRL over the last half of the window against the first half
+    middle = ref_edges[cycles // 2]
+    first_half = window_mean(time, vctrl, ref_edges[0], middle)
+    last_half = window_mean(time, vctrl, middle, ref_edges[-1])
+    figures["correction_mv"] = float((last_half - first_half) * sign * 1e3)
+    figures["phase_gain_ps"] = float((abs(start_error) - corrected[-1] * sign) * 1e12)
+    figures["start_error_ps"] = float(start_error * 1e12)
+    figures["raw_errors"] = raw
+    figures["mash_shift"] = shift
+
+    # the ring's mean frequency over the window, against the target
+    frequency = ratios.sum() / (compared[-1] - compared[0])
+    figures["frequency_error_ppm"] = float((frequency / target - 1) * 1e6)
+    return figures
+
+
+def window_mean(time, value, start, stop):
+    """Time average of a piecewise-linear record between start and stop."""
+    if not (time[0] <= start < stop <= time[-1]):
+        raise RecordError(f"window {start:.4g} to {stop:.4g} s lies outside the record")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(grid, time, value)
+    return float(np.trapezoid(samples, grid) / (stop - start))

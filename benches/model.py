@@ -363,8 +363,24 @@ def measure_blocks(env, folder=None, seconds=None):
                     reset_delay=charge_pump["reset_delay"], r1=r1, c1=c1, c2=c2, vmid=vmid,
                     curves=curves, vmid_frequency=loop.vmid_table(at_vmid),
                     vmid_measured=sorted(at_vmid), startup=startup, vdd=vdd)
+
+    # sq_vco follows VCTRL through its converter's lag, measured at the step channel's
+    # band and lock point with VREG held at what the nearest curve point read
+    started = time.monotonic()
+    blocks.control_lag = control_lag(env, folder, blocks, results)
+    seconds["ring"] = time.monotonic() - started
     blocks.save(folder / "blocks.json")
     return blocks
+
+
+def control_lag(env, folder, blocks, results):
+    import regulator_step
+    band = loop.nearest_band(blocks, STEP_CHANNEL / REF_PERIOD)
+    vctrl = loop.lock_vctrl(blocks, band, STEP_CHANNEL / REF_PERIOD)
+    nearest = min(results, key=lambda result: (abs(result["band"] - band), abs(result["vctrl"] - vctrl)))
+    figures = regulator_step.ring(Path(folder, "ring"), env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                  env["vdd"], band, vctrl, nearest["vreg"])
+    return figures["control_lag"]
 
 
 # MODEL FIGURES
@@ -570,6 +586,7 @@ def block_figures(blocks):
         "c2_pf": blocks.c2 * 1e12,
         "startup_us": blocks.startup * 1e6,
         "bands_measured_at_vmid": len(blocks.vmid_measured),
+        **({} if blocks.control_lag is None else {"control_lag_ns": blocks.control_lag * 1e9}),
     }
 
 

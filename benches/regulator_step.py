@@ -13,7 +13,7 @@ VREG_STEP = 5e-3
 VREG_AT = 56e-9
 VCTRL_STEP = 20e-3
 VCTRL_AT = 82e-9
-RING_STOP = 120e-9
+RING_STOP = 180e-9           # VCTRL's step settles within 98 ns at ss_125C_1v71, its slow tail near 140 ns
 WINDOW = 16e-9                # each level is read over the last 16 ns before the next step
 FORCE_RESISTANCE = 0.1
 EDGE = 100e-12
@@ -117,7 +117,51 @@ def ring_figures(time_axis, ck, vreg, vctrl, current, vdd):
         "conductance": (vreg_up["current"] - held["current"]) / vreg_change,
         "current_slope": (vctrl_up["current"] - vreg_up["current"]) / vctrl_change,
         "vctrl_gain": (vctrl_up["frequency"] - vreg_up["frequency"]) / vctrl_change,
+        "control_lag": control_lag(time_axis, ck, vdd, VCTRL_AT + EDGE / 2, vreg_up["frequency"],
+                                   vctrl_up["frequency"] - vreg_up["frequency"], RING_STOP),
     }
+
+
+def control_lag(time_axis, ck, vdd, step_at, before, change, end):
+    """The ring's delay from a VCTRL step to its frequency, in seconds.
+
+    The CK edges after the step are fitted, cycle by cycle, with a frequency that steps
+    after a dead time and then follows a first-order lag,
+
+        f(t) = f_before + df (1 - exp(-(t - step_at - dead) / tau)),  t > step_at + dead
+
+    and the returned figure is dead + tau, the mean delay, which a first-order lag of that
+    time constant shares. df starts from change, the settled levels' difference, and is
+    fitted, since the last level may still be rising."""
+    if not (np.isfinite(before) and before > 0 and np.isfinite(change) and change != 0):
+        raise StepError(f"no frequency step ({change:.6g} Hz from {before:.6g} Hz)")
+    edges = oscillator.rising_edges(time_axis, ck, vdd / 2)
+    earlier = edges[edges <= step_at]
+    edges = edges[(edges > step_at) & (edges <= end)]
+    if earlier.size == 0 or edges.size < 8:
+        raise StepError(f"too few CK edges around the VCTRL step at {step_at * 1e9:g} ns")
+    at_step = before * (step_at - earlier[-1])
+    since = edges - step_at
+    counts = np.arange(1, edges.size + 1)
+
+    # fitted in MHz and ns
+    def misfit(x):
+        df, tau, dead = x[0] * 1e6, x[1] * 1e-9, x[2] * 1e-9
+        moving = np.clip(since - dead, 0, None)
+        phase = at_step + before * since + df * (moving - tau * (1 - np.exp(-moving / tau)))
+        return phase - counts
+
+    span = since[-1] * 1e9
+    fit = least_squares(misfit, [change / 1e6, span / 10, span / 50],
+                        bounds=([-np.inf, span / 1e4, 0], [np.inf, span, span / 2]),
+                        xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    rms = float(np.sqrt(np.mean(fit.fun ** 2)))
+    if not fit.success or rms > 0.01:
+        raise StepError(f"the ring's response to VCTRL is not a lag: {rms:.3g} cycles rms misfit")
+    df, tau, dead = fit.x
+    if df * change <= 0:
+        raise StepError("the fitted frequency step has the wrong sign")
+    return float((dead + tau) * 1e-9)
 
 
 def read_columns(path, count):
@@ -179,8 +223,9 @@ def recovery(time_axis, vreg, step_time, step_current):
         dV(t) = -dI (R_dc + r_slow exp(-t / tau_slow) + r_fast exp(-t / tau_fast)),
         r_fast = -(R_dc + r_slow)
 
-    so that it starts from zero. Returns R_dc as settled_resistance and the unsettled
-    part as lags [[r_slow, tau_slow], [r_fast, tau_fast]] (Ohm, s)."""
+    so that it starts from zero. Returns R_dc as settled_resistance, the unsettled
+    part as lags [[r_slow, tau_slow], [r_fast, tau_fast]] (Ohm, s), and VREG before
+    the step as loaded_vreg."""
     time_axis = np.asarray(time_axis, dtype=float)
     vreg = np.asarray(vreg, dtype=float)
     if time_axis.ndim != 1 or time_axis.shape != vreg.shape or time_axis.size < 20:
@@ -227,7 +272,7 @@ def recovery(time_axis, vreg, step_time, step_current):
     settled, slow, log_slow, log_fast = fit.x
     lags = sorted([[float(slow), float(np.exp(log_slow))],
                    [float(-(settled + slow)), float(np.exp(log_fast))]], key=lambda lag: -lag[1])
-    return {"settled_resistance": float(settled), "lags": lags,
+    return {"settled_resistance": float(settled), "lags": lags, "loaded_vreg": start,
             "peak_resistance": peak, "peak_time": peak_time}
 
 
@@ -252,16 +297,22 @@ def ngspice(folder, name, text, output):
     return Path(folder, output)
 
 
+def ring(folder, header, netlist, vdd, band, vctrl, vreg):
+    """The ring's figures (ring_figures()) at one band and lock point, from the ring deck."""
+    path = ngspice(folder, "ring", ring_deck(header, netlist, vdd, band, vctrl, vreg), "ring.dat")
+    figures = ring_figures(*read_columns(path, 4), vdd)
+    if not figures["current_slope"] > 0:
+        raise StepError(f"the ring's current falls with VCTRL ({figures['current_slope']:.3g} A/V)")
+    return figures
+
+
 def measure(folder, header, netlist, vdd, band, vctrl, vreg):
     """The regulator's part of the ring's gain at one band and lock point.
 
     Returns the ring's figures (ring_figures()), the regulator's recovery (recovery())
     and seconds, the wall time of both runs."""
     started = time.monotonic()
-    path = ngspice(folder, "ring", ring_deck(header, netlist, vdd, band, vctrl, vreg), "ring.dat")
-    figures = ring_figures(*read_columns(path, 4), vdd)
-    if not figures["current_slope"] > 0:
-        raise StepError(f"the ring's current falls with VCTRL ({figures['current_slope']:.3g} A/V)")
+    figures = ring(folder, header, netlist, vdd, band, vctrl, vreg)
 
     step = figures["current_slope"] * LOAD_STEP_VCTRL
     path = ngspice(folder, "ldo", ldo_deck(header, netlist, vdd, figures["ring_current"],

@@ -2,6 +2,7 @@
 
 import argparse
 import importlib.util
+import math
 import os
 import subprocess
 import sys
@@ -18,6 +19,7 @@ import cosim  # noqa: E402
 import loop  # noqa: E402
 import loop_measure  # noqa: E402
 import presets  # noqa: E402
+import settling  # noqa: E402
 from mash import mash11  # noqa: E402
 N0 = 9.37
 REF_PERIOD = 10e-9
@@ -59,23 +61,7 @@ def deck(env, preset, stop, ref_delay, pfd_on, step="5p", max_step=MAX_STEP):
 .include {ROOT / 'spice' / 'sq_fbdiv.spice'}
 .include {ROOT / 'spice' / 'sq_core.spice'}
 
-* SUPPLY
-Vdd vdd 0 {vdd}
-
-* REFERENCE, 100 ps edges through a pad receiver's inverter pair
-Vref ref_src 0 PULSE(0 {vdd} {ref_delay:.4e} 100p 100p 4.9n 10n)
-Rref ref_src ref_pad 50
-Xref1 ref_pad 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
-Xref2 ref_n 0 0 vdd vdd REF sky130_fd_sc_hd__inv_4
-
-* DETECTOR ENABLE
-* The divider starts from an arbitrary state, so the detector is held off
-* until its first FB edge has passed and compares from the second one on.
-Vpfd pfd_src 0 PWL(0 0 {pfd_on:.4e} 0 {pfd_on + 100e-12:.4e} {vdd})
-Xpfd pfd_src 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_2
-
-* MASH 1-1 ON CLK_FB
-{cosim.lines()}
+{cosim.loop_sources(vdd, ref_delay, pfd_on)}
 
 * CORE
 * Bias and regulator enables, HOLD, the quadrature reset and the band code
@@ -102,24 +88,7 @@ Bpreset VREG 0 i={preset['preset_current']:.6g}*max(0, 1 - time/20p)
 .ic v(VCTRL)={preset['vctrl']:.5f} v(xcore.xlf.zero)={preset['zero']:.5f}
 + v(xcore.xvco.na)=0 v(xcore.xvco.nb)=1.0
 
-.control
-set num_threads=1
-option method=trap
-* ngspice cuts trtol to 1 where XSPICE devices are present, which doubles the
-* points of this run. The bridges carry only the modulator's word, so the usual
-* 7 is kept.
-option xtrtol=7
-option abstol=1e-10 vntol=1e-5
-save v(REF) v(FB) v(VCTRL)
-* The maximum step keeps the dac_bridge edges from forcing a step too small,
-* and sets how true the ring's frequency is (MAX_STEP).
-tran {step} {stop:.4e} 0 {max_step:.4g}
-rusage totiter trantime tranpoints traniter
-set numdgt=12
-wrdata loop.dat v(REF) v(FB) v(VCTRL)
-quit
-.endc
-.end
+{cosim.loop_control(stop, max_step, step)}
 """
 
 
@@ -162,14 +131,6 @@ def transient_cost(folder, name):
     if len(figures) != 2:
         raise SystemExit(f"loop: no transient time in {folder}/{name}.log")
     return figures["seconds"], figures["points"]
-
-
-def first_fb_edges(folder, vdd):
-    time_axis, columns = read_record(folder, PRE_RUN)
-    edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
-    if edges.size < 2:
-        raise SystemExit("loop: fewer than two FB edges in the pre-run")
-    return edges[0], edges[1]
 
 
 # PRESETS FROM THE BLOCKS
@@ -246,18 +207,25 @@ def measure_presets(env, folder, log=print):
         f"on VREG, {regulator['current_slope'] * 1e6:.1f} uA/V on VCTRL; VREG peaks "
         f"{regulator['peak_resistance']:.1f} Ohm x the load step at "
         f"{regulator['peak_time'] * 1e9:.0f} ns, settles to {regulator['settled_resistance']:.2f} Ohm; "
-        f"{regulator['seconds']:.0f} s")
+        f"{regulator['seconds']:.0f} s; the ring follows VCTRL {regulator['control_lag'] * 1e9:.1f} ns late")
 
     charge_pump = charge_pump_run.result()
     r1, c1, c2 = filter_run.result()
+    # The search's trial at VMID comes from another run, whose reading differs from the
+    # bracket's by up to 0.1%. Near a bracket point that bent the curve: at ss_125C_1v71
+    # a trial 6 mV from the centre point cut the model's gain at the lock point from 138
+    # to 83 MHz/V. It extends the curve only from at least half a span away.
     curve = sorted([(point["vctrl"], point["frequency"]) for point in points]
-                   + ([(vmid, at_vmid[band])] if all(abs(point["vctrl"] - vmid) > 1e-3 for point in points) else []))
+                   + ([(vmid, at_vmid[band])] if all(abs(point["vctrl"] - vmid) >= LOCK_SPAN / 2
+                                                     for point in points) else []))
     blocks = loop.Blocks(corner=env["SIGNOFF_CORNER"], ref_period=REF_PERIOD,
                          i_up=charge_pump["i_up_vmid"], i_dn=charge_pump["i_dn_vmid"],
                          reset_delay=charge_pump["reset_delay"], r1=r1, c1=c1, c2=c2, vmid=vmid,
                          curves={band: ([row[0] for row in curve], [row[1] for row in curve])},
                          vmid_frequency=loop.vmid_table(at_vmid), vmid_measured=sorted(at_vmid), vdd=vdd,
-                         regulator={name: value for name, value in regulator.items() if name != "seconds"})
+                         regulator={name: value for name, value in regulator.items()
+                                    if name not in ("seconds", "control_lag")},
+                         control_lag=regulator["control_lag"])
     blocks.save(Path(folder, "blocks.json"))
     return {"band": band, "vctrl": vctrl, "zero": vctrl, "vreg": vreg, "vmid": vmid,
             "curve_vctrl": curve_vctrl, "preset_current": preset_current, "blocks": blocks,
@@ -373,11 +341,144 @@ def relative_difference(model, transistor):
     return abs(model - transistor) / abs(transistor) * 100
 
 
+# TWO RUNS IN PLACE OF THE WHOLE LOOP
+# The whole loop on transistors takes 36 to 39 minutes a corner in CI (doc/loop_timing.md),
+# past the specification's 30, so two runs stand in its place: the settling run, with a
+# behavioural oscillator and dividers fitted to this corner's measurements
+# (benches/settling.py), and ten reference cycles of the whole loop on transistors, started
+# at its lock point with FB late, which must count right and correct the right way.
+
+CHECK_CYCLES = 10
+CHECK_SETTLE = 40e-9          # the ring's bias and VREG settle before the first compared edge
+CHECK_PRERUN = 60e-9
+INVERTER_DELAY = 60e-12       # the REF receiver's two kit inverters
+
+
+def rename_record(folder, name):
+    Path(folder, "loop.dat").replace(Path(folder, name + ".dat"))
+
+
+def reference_timing(folder, vdd, after=0.0):
+    """REF's delay and the detector's enable for a pre-run's FB edges: REF PHASE_ERROR
+    ahead of the first FB edge past after, the detector on from the edge before it."""
+    time_axis, columns = read_record(folder, 2e-9)
+    edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    # the first FB edge comes before the detector is on and is never compared
+    index = max(1, int(np.searchsorted(edges, after, side="right")))
+    if index < 1 or index >= edges.size:
+        raise SystemExit(f"loop: no FB edge after {after * 1e9:g} ns with one before it in the pre-run")
+    return edges[index] - PHASE_ERROR - INVERTER_DELAY, (edges[index - 1] + edges[index]) / 2
+
+
+def check_run(env, folder, preset, blocks, band):
+    """Ten reference cycles of the whole loop on transistors from the loop's own lock point."""
+    vdd = float(env["SIGNOFF_VDD"])
+    target = N0 / REF_PERIOD
+    ngspice(folder, "check_prerun", deck(env, preset, CHECK_PRERUN, 2e-9, CHECK_PRERUN))
+    ref_delay, pfd_on = reference_timing(folder, vdd, CHECK_SETTLE)
+    stop = float(f"{ref_delay + (CHECK_CYCLES + 0.5) * REF_PERIOD:.4e}")
+    seconds = ngspice(folder, "check", deck(env, preset, stop, ref_delay, pfd_on))
+    time_axis, columns = read_record(folder, stop)
+    rename_record(folder, "check")
+    try:
+        figures = loop_measure.check_figures(
+            time_axis, columns["ref"], columns["fb"], columns["vctrl"], vdd, N0, REF_PERIOD,
+            ref_delay + INVERTER_DELAY, CHECK_CYCLES, mash11(N0, 400), target)
+        if "raw_errors" in figures:
+            figures["lock_vctrl_v"], rms = ring_lock_point(
+                blocks, band, preset["vctrl"], figures.pop("raw_errors"), figures.pop("mash_shift"))
+            figures["fit_rms_ps"] = rms * 1e12
+    except (loop_measure.RecordError, loop.CycleSlip) as error:
+        raise SystemExit(f"loop: check run: {error}") from error
+    figures["seconds"] = seconds
+    return figures
+
+
+def ring_lock_point(blocks, band, start_vctrl, raw_errors, shift, span=0.1):
+    """VCTRL at which the check run's ring gives the target, through the model.
+
+    The model is run from the check run's first phase error and MASH entry, from
+    start_vctrl + x, and x is chosen so that its FB edges follow the check run's. A ring that
+    needs delta more VCTRL than the curve for the same frequency behaves as the model started
+    delta lower, so the ring's lock point is the model's less x."""
+    from scipy.optimize import minimize_scalar
+    raw = np.asarray(raw_errors, dtype=float)
+    if raw.size < 4 or not np.all(np.isfinite(raw)):
+        raise loop_measure.RecordError(f"{raw.size} check errors, the fit needs four finite ones")
+    ratios = np.array(mash11(N0, shift + raw.size + 1)[shift:shift + raw.size], dtype=float)
+
+    def misfit(offset):
+        record = loop.run(blocks, band, ratios, start_vctrl + offset, raw[0])
+        return float(np.sum((record.errors - raw) ** 2))
+
+    fit = minimize_scalar(misfit, bounds=(-span, span), method="bounded",
+                          options={"xatol": 1e-5})
+    if not fit.success or abs(abs(fit.x) - span) < 1e-3:
+        raise loop_measure.RecordError(f"no model start within {span * 1e3:g} mV follows the check run")
+    rms = math.sqrt(fit.fun / raw.size)
+    return loop.lock_vctrl(blocks, band, N0 / REF_PERIOD) - fit.x, rms
+
+
+def check_passes(check):
+    """The check run counts right, follows the modulator, and acts against its phase error."""
+    return (check["count_diff"] == 0 and check["mash_errors"] == 0
+            and check.get("correction_mv", 0) > 0 and check.get("phase_gain_ps", 0) > 0)
+
+
+def settling_run(env, folder, blocks, band, stop):
+    """The settling run from the model's lock point; its record stays as loop.dat."""
+    vdd = float(env["SIGNOFF_VDD"])
+    vctrl = loop.lock_vctrl(blocks, band, N0 / REF_PERIOD)
+    try:
+        ngspice(folder, "settling_prerun", settling.deck(env, blocks, band, vctrl, PRE_RUN, 2e-9,
+                                                         PRE_RUN))
+        ref_delay, pfd_on = reference_timing(folder, vdd)
+        seconds = ngspice(folder, "settling", settling.deck(env, blocks, band, vctrl, stop,
+                                                            ref_delay, pfd_on))
+    except settling.SettlingError as error:
+        raise SystemExit(f"loop: settling run: {error}") from error
+    time_axis, columns = read_record(folder, stop)
+    return vctrl, seconds, time_axis, columns
+
+
+def two_runs(env, folder, preset, stop):
+    """Figures of the settling run and the check run, and the lock decision of both."""
+    vdd = float(env["SIGNOFF_VDD"])
+    blocks, band = preset["blocks"], preset["band"]
+    check = check_run(env, folder, preset, blocks, band)
+    vctrl, seconds, time_axis, columns = settling_run(env, folder, blocks, band, stop)
+    figures = {"preset_band": band, "preset_vctrl_v": vctrl, "check_preset_vctrl_v": preset["vctrl"],
+               "preset_vreg_v": preset["vreg"], "stop_us": stop * 1e6}
+    judged, transistor, step = comparison(time_axis, columns, vdd, stop, vctrl,
+                                          preset["curve_vctrl"], blocks, band)
+    # the settling run's oscillator is the curve itself, so its VCTRL says nothing of the ring
+    judged.pop("vctrl_agree_mv")
+    notes = ["figures without check_ come from the settling run (behavioural oscillator and "
+             "dividers, the rest on transistors); check_ figures and vctrl_agree_mv from ten "
+             "reference cycles of the whole loop on transistors"]
+    notes += [text for text in (judged.pop("note", None), check.pop("note", None)) if text]
+    settled = judged.pop("locked")
+    figures.update(judged)
+    figures["settling_locked"] = settled
+    figures.update({f"check_{name}": value for name, value in check.items() if name != "seconds"})
+    if "lock_vctrl_v" in check:
+        figures["vctrl_agree_mv"] = (check["lock_vctrl_v"] - preset["curve_vctrl"]) * 1e3
+    figures["locked"] = int(bool(settled) and check_passes(check))
+    figures["s_per_us"] = seconds / (stop * 1e6)
+    figures["check_minutes"] = check["seconds"] / 60
+    figures["note"] = "; ".join(notes)
+    return figures, time_axis, columns, transistor, step
+
+
 # MAIN
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--timing", action="store_true", help="a 100 ns run for the time per step")
+    parser.add_argument("--whole", action="store_true",
+                        default=os.environ.get("SINQUAD_LOOP_WHOLE") == "1",
+                        help="the whole loop on transistors until settled, in place of the two "
+                             "runs (also SINQUAD_LOOP_WHOLE=1, as make loop-whole sets)")
     parser.add_argument("--recompare", metavar="FOLDER",
                         help="only compare the model with the record of a finished run in FOLDER")
     args = parser.parse_args(argv)
@@ -402,14 +503,30 @@ def main(argv=None):
     stop = float(f"{min(settle + HOLD_TIME, LONGEST):.4e}")
     measured_minutes = (time.monotonic() - started) / 60
 
+    if args.whole or args.timing:
+        return whole_run(env, folder, preset, settle, stop, measured_minutes, started, args.timing)
+
+    figures, time_axis, columns, transistor, step = two_runs(env, folder, preset, stop)
+    figures["model_settle_us"] = settle * 1e6
+    figures["presets_minutes"] = measured_minutes
+    figures["regulator_minutes"] = preset["regulator_minutes"]
+    figures["bench_minutes"] = (time.monotonic() - started) / 60
+    print(loop_measure.format_figures(figures))
+    title = "settling run: behavioural oscillator and dividers"
+    plot(time_axis, columns, vdd, Path(folder, "lock.png"), title)
+    if step is not None:
+        plot_step(transistor, step, env["SIGNOFF_CORNER"], Path(folder, "step.png"), "settling run")
+    return 0
+
+
+def whole_run(env, folder, preset, settle, stop, measured_minutes, started, timing):
+    """The whole loop on transistors from its own lock point until settled."""
+    vdd = float(env["SIGNOFF_VDD"])
     # find the first two FB edges, then start REF about 1 ns ahead of the second
     ngspice(folder, "prerun", deck(env, preset, PRE_RUN, 2e-9, PRE_RUN))
-    first, second = first_fb_edges(folder, vdd)
-    inverter_delay = 60e-12
-    ref_delay = second - PHASE_ERROR - inverter_delay
-    pfd_on = (first + second) / 2
+    ref_delay, pfd_on = reference_timing(folder, vdd)
 
-    if args.timing:
+    if timing:
         wall = ngspice(folder, "timing", deck(env, preset, 100e-9, ref_delay, pfd_on))
         seconds, points = transient_cost(folder, "timing")
         print(f"timing_s_per_step = {seconds / points:.4g}")
@@ -431,18 +548,18 @@ def main(argv=None):
     figures["regulator_minutes"] = preset["regulator_minutes"]
     figures["bench_minutes"] = (time.monotonic() - started) / 60
     print(loop_measure.format_figures(figures))
-    plot(time_axis, columns, vdd, Path(folder, "lock.png"))
+    plot(time_axis, columns, vdd, Path(folder, "lock.png"), "whole loop on transistors")
     if step is not None:
-        plot_step(transistor, step, env["SIGNOFF_CORNER"], Path(folder, "step.png"))
+        plot_step(transistor, step, env["SIGNOFF_CORNER"], Path(folder, "step.png"), "transistors")
     return 0
 
 
-def plot_step(transistor, model, corner, path):
+def plot_step(transistor, model, corner, path, label):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     figure, axes = plt.subplots(figsize=(6, 3), dpi=80)
-    axes.plot(transistor[0] * 1e6, transistor[1] * 1e12, lw=1, label="transistors")
+    axes.plot(transistor[0] * 1e6, transistor[1] * 1e12, lw=1, label=label)
     axes.plot(model[0] * 1e6, model[1] * 1e12, lw=1, ls="--", label="model")
     axes.axhline(0, color="0.6", lw=0.5)
     axes.set_xlabel("us from the first compared REF edge")
@@ -454,7 +571,7 @@ def plot_step(transistor, model, corner, path):
     plt.close(figure)
 
 
-def plot(time_axis, columns, vdd, path):
+def plot(time_axis, columns, vdd, path, title):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -473,6 +590,7 @@ def plot(time_axis, columns, vdd, path):
     top.plot(grid * 1e6, mean, lw=1, label="16-cycle mean")
     top.set_ylabel("V")
     top.legend(fontsize=7)
+    top.set_title(title, fontsize=9)
     bottom.plot(edges * 1e6, raw * 1e9, ".", ms=1, color="0.6", label="FB - REF")
     if corrected is not None:
         bottom.plot(edges * 1e6, corrected * 1e9, lw=0.8, label="less MASH error")

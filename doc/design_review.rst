@@ -170,7 +170,10 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
        every oscillator reading waits 40 ns for the ring's bias and VREG
        (note "Oscillator readings 0.5% fast 12 ns after the operating
        point").
-     - Own row vctrl_agree on the loop bench at every corner.
+     - Own row vctrl_agree on the loop bench at every corner, now from the
+       check run: the model, started where the check run started, is fitted
+       to its ten FB edges, and the offset that makes it follow them is the
+       ring's distance from its curve.
    * - FL-2
      - ss_125C_1v71 still moving at 2.6 us from a hand preset 0.35 V off.
      - The loop bench measures its presets at its corner (the search's trials
@@ -251,9 +254,18 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
        printed beside the figures. The transistor run starts at its own lock
        point, measured at its own time step, and sq_ldo starts at the ring's
        running load (note "Transistor loop overshoots twice as much as the
-       model").
+       model"). The model carries VREG's sag and the ring's lag
+       behind VCTRL, both measured at the corner, and the band's curve no
+       longer takes the search's VMID trial from near its bracket (notes
+       "sq_vco followed VCTRL 10 to 16 ns late" and "The search's VMID trial
+       bent the model's curve"). In CI the comparison is with the settling
+       run, one of the two runs that stand in for the whole loop; the whole
+       loop runs as ``make loop-whole`` outside CI. The converter's mirror
+       at half length cut the lag from 15 to 6 ns at ss_125C_1v71.
      - agree_overshoot and agree_settling; ``tests/test_model_response.py``
-       on records with known overshoot and settling.
+       on records with known overshoot and settling;
+       ``tests/test_loop_bench.py`` on the check run's lock point through
+       the model.
    * - RC-3
      - Temperature budget did not close with VREG and VREF counted.
      - The 2% judged on the whole chain with the real sq_bias and sq_ldo at
@@ -272,5 +284,8 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
      - The osc bench searches for the bands that cover the range and steps
        the band code inside one transient a VCTRL level; the loop bench
        measures only the search's trials and the chosen band near its lock
-       point; every bench prints its minutes.
+       point; every bench prints its minutes. The whole transistor loop took
+       36 to 39 minutes a corner in CI, so two runs stand in its place: a
+       settling run with a behavioural oscillator and dividers fitted at the
+       corner, and ten reference cycles of the whole loop on transistors.
      - CI's time, recorded in the README and ``doc/loop_timing.md``.

@@ -1,9 +1,9 @@
-# MASH CO-SIMULATION AND THE BEHAVIOURAL LOOP
+# MASH CO-SIMULATION
 
 N0 ?= 9.37
 COSIM_WORDS = $(shell $(PYTHON) model/mash.py $(N0) --words)
 
-.PHONY: loop-dev cosim-n0
+.PHONY: cosim-n0
 
 # The ratio is kept in a file so that a new N0 rebuilds the model.
 cosim-n0:
@@ -25,11 +25,3 @@ build/cosim/chain.txt: build/cosim/sq_loop_cosim.vvp benches/dev/loop_chain.py m
 	  --vvp build/cosim/sq_loop_cosim.vvp --build build > $@.part
 	mv $@.part $@
 	cat $@
-
-# DEVELOPMENT LOOP
-loop-dev: build/cosim/sq_loop_cosim.vvp build/corner/tt_27C_1v80.spice build/sc_hd.spice \
-          build/sq_lf.spice
-	@mkdir -p build/run/cosim
-	rm -f build/run/cosim/loop.dat
-	cd build/run/cosim && ngspice -b ../../../benches/dev/loop_behavioural.spice > loop.log 2>&1
-	$(PYTHON) benches/dev/loop_report.py --n0 $(N0) build/run/cosim/loop.dat

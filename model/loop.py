@@ -102,6 +102,7 @@ class Blocks:
     startup: float = None
     vdd: float = 1.8
     regulator: dict = None
+    control_lag: float = None
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
 
     def __post_init__(self):
@@ -133,6 +134,10 @@ class Blocks:
             raise BlocksError(f"startup = {self.startup!r}")
         if self.regulator is not None:
             Regulator.check(self.regulator)
+        if self.control_lag is not None and not (isinstance(self.control_lag, (int, float))
+                                                 and math.isfinite(self.control_lag)
+                                                 and self.control_lag > 0):
+            raise BlocksError(f"control_lag = {self.control_lag!r} is not a positive time")
 
     def curve(self, band):
         """The measured curve of band, or the nearest measured band's."""
@@ -168,6 +173,8 @@ class Blocks:
         # a record measured without the regulator reads as before
         if self.regulator is None:
             del record["regulator"]
+        if self.control_lag is None:
+            del record["control_lag"]
         Path(path).write_text(json.dumps(record, indent=1) + "\n")
 
     @classmethod
@@ -260,16 +267,25 @@ class Filter:
 
     The state is VCTRL, the C1 node and the integral of VCTRL. In the charge on the two
     capacitors and the voltage across R1 the state equations decouple, so a stretch of
-    constant current is advanced exactly in closed form."""
+    constant current is advanced exactly in closed form. Within a stretch
 
-    def __init__(self, r1, c1, c2):
+        VCTRL(t) = A + B t + C exp(-t / tau)
+
+    With lag, the state goes on with the oscillator's control, VCTRL through a first-order
+    lag of that time constant (sq_vco's V-to-I converter), and its integral, advanced
+    exactly from the same three terms."""
+
+    def __init__(self, r1, c1, c2, lag=None):
         self.c1 = c1
         self.c2 = c2
         self.total = c1 + c2
         self.tau = r1 * c1 * c2 / (c1 + c2)
+        if lag is not None and not (math.isfinite(lag) and lag > 0):
+            raise BlocksError(f"control lag {lag!r} is not a positive time")
+        self.lag = lag
 
     def advance(self, state, duration, amps=0.0):
-        vctrl, zero, integral = state
+        vctrl, zero, integral = state[:3]
         if duration <= 0:
             return state
         charge = self.c1 * zero + self.c2 * vctrl
@@ -282,9 +298,33 @@ class Filter:
         integral += (charge * duration + amps * duration ** 2 / 2
                      + self.c1 * (settled * duration
                                   + (across - settled) * self.tau * (1 - decay))) / self.total
-        return ((charge_end + self.c1 * across_end) / self.total,
-                (charge_end - self.c2 * across_end) / self.total,
-                integral)
+        result = ((charge_end + self.c1 * across_end) / self.total,
+                  (charge_end - self.c2 * across_end) / self.total,
+                  integral)
+        if len(state) == 3:
+            return result
+        terms = ((charge + self.c1 * settled) / self.total, amps / self.total,
+                 self.c1 * (across - settled) / self.total)
+        return result + self._lagged(state[3], state[4], terms, duration)
+
+    def _lagged(self, lagged, lagged_integral, terms, duration):
+        """The lag's output and its integral after duration, driven by A + B t + C exp(-t / tau)."""
+        a, b, c = terms
+        lag, tau = self.lag, self.tau
+        kept = math.exp(-duration / lag)
+        gone = 1 - kept
+        gone_filter = 1 - math.exp(-duration / tau)
+        end = lagged * kept + a * gone + b * (duration - lag * gone)
+        area = (lagged * lag * gone + a * (duration - lag * gone)
+                + b * (duration ** 2 / 2 - lag * duration + lag ** 2 * gone))
+        if abs(tau - lag) > 1e-6 * lag:
+            share = c * tau / (tau - lag)
+            end += share * ((1 - gone_filter) - kept)
+            area += share * (tau * gone_filter - lag * gone)
+        else:
+            end += c * duration / lag * kept
+            area += c * (lag * gone - duration * kept)
+        return end, lagged_integral + area
 
 
 class SampledLoop:
@@ -295,7 +335,7 @@ class SampledLoop:
         self.band = band
         self.hold = hold
         self.pfd_en = pfd_en
-        self.filter = Filter(blocks.r1, blocks.c1, blocks.c2)
+        self.filter = Filter(blocks.r1, blocks.c1, blocks.c2, blocks.control_lag)
         self.vctrl = vctrl
         self.last_vctrl = float(vctrl)    # mean VCTRL over the cycle just run
         self.last_frequency = self.frequency()
@@ -306,8 +346,10 @@ class SampledLoop:
 
     @vctrl.setter
     def vctrl(self, value):
-        # a preset starts the filter settled, with the C1 node at VCTRL, and VREG settled
+        # a preset starts the filter settled, with the C1 node at VCTRL, and VREG and
+        # the oscillator's lagged control settled
         self.state = [float(value), float(value)]
+        self.lagged = float(value)
         self.regulator = None
         if self.blocks.regulator is not None:
             self.regulator = Regulator(self.blocks.regulator, float(value), self.blocks.ref_period)
@@ -317,12 +359,19 @@ class SampledLoop:
         """Voltage of the C1 node."""
         return float(self.state[1])
 
-    def mean_vctrl(self):
-        """Mean VCTRL over the coming cycle with no pump charge."""
+    def _start(self):
+        if self.filter.lag is None:
+            return (*self.state, 0.0)
+        return (*self.state, 0.0, self.lagged, 0.0)
+
+    def mean_control(self):
+        """Mean of the oscillator's control over the coming cycle with no pump charge:
+        VCTRL, or VCTRL through sq_vco's lag where it is measured."""
         if self.hold:
             return self.blocks.vmid
         period = self.blocks.ref_period
-        return self.filter.advance((*self.state, 0.0), period)[2] / period
+        state = self.filter.advance(self._start(), period)
+        return state[2 if self.filter.lag is None else 4] / period
 
     def oscillator(self, vctrl, advance=True):
         """Frequency over a cycle of mean VCTRL, with VREG's unsettled sag when measured."""
@@ -333,7 +382,7 @@ class SampledLoop:
 
     def frequency(self):
         """Oscillator frequency for the coming cycle."""
-        return self.oscillator(self.mean_vctrl(), advance=False)
+        return self.oscillator(self.mean_control(), advance=False)
 
     def cycle(self, error):
         """One reference cycle. error = t_fb - t_ref of the compared edges,
@@ -345,11 +394,12 @@ class SampledLoop:
             # the C1 node follows VCTRL through R1
             decay = math.exp(-period / (blocks.r1 * blocks.c1))
             self.state = [blocks.vmid, blocks.vmid + (self.state[1] - blocks.vmid) * decay]
+            self.lagged = blocks.vmid
             self.last_vctrl = blocks.vmid
             self.last_frequency = self.oscillator(blocks.vmid)
             return
 
-        state = (*self.state, 0.0)
+        state = self._start()
         elapsed = 0.0
         if self.pfd_en:
             if not math.isfinite(error):
@@ -363,7 +413,11 @@ class SampledLoop:
         # the pump cannot drive VCTRL past the rails
         self.state = [min(max(state[0], 0.0), blocks.vdd), state[1]]
         self.last_vctrl = float(state[2] / period)
-        self.last_frequency = self.oscillator(self.last_vctrl)
+        control = self.last_vctrl
+        if self.filter.lag is not None:
+            self.lagged = state[3]
+            control = float(state[4] / period)
+        self.last_frequency = self.oscillator(control)
 
 
 # CLOSED LOOP AGAINST A DIVIDER SEQUENCE
@@ -540,6 +594,9 @@ def open_loop(blocks, band, vctrl):
     series = c1 * c2 / (c1 + c2)
     impedance = control.tf([r1 * c1, 1], [(c1 + c2) * r1 * series, c1 + c2, 0])
     oscillator = control.tf([2 * math.pi * kvco], [1, 0])
+    if blocks.control_lag is not None:
+        # sq_vco's V-to-I converter
+        oscillator = oscillator * control.tf([1], [blocks.control_lag, 1])
     return icp / (2 * math.pi) * impedance * oscillator / n, n
 
 

@@ -36,22 +36,32 @@ def test_a_record_cut_short_fails(tmp_path):
     assert loop.read_record(tmp_path, 9.9e-9)[0].size == 100
 
 
-def test_two_fb_edges_are_needed(tmp_path):
-    rows = [f"{t:.3e} 0 {t:.3e} {1.8 if 5e-9 < t < 6e-9 else 0} {t:.3e} 0.8" for t in
-            [i * 0.2e-9 for i in range(151)]]
-    (tmp_path / "loop.dat").write_text("\n".join(rows) + "\n")
-    with pytest.raises(SystemExit):
-        loop.first_fb_edges(tmp_path, 1.8)
-
-
-def test_first_fb_edges_in_order(tmp_path):
+def fb_record(folder, pulses):
     def fb(t):
-        return 1.8 if (5e-9 < t < 6e-9 or 14e-9 < t < 15e-9) else 0.0
-    rows = [f"{t:.4e} 0 {t:.4e} {fb(t)} {t:.4e} 0.8" for t in [i * 0.1e-9 for i in range(301)]]
-    (tmp_path / "loop.dat").write_text("\n".join(rows) + "\n")
-    first, second = loop.first_fb_edges(tmp_path, 1.8)
-    assert first == pytest.approx(5.0e-9, abs=0.1e-9)
-    assert second == pytest.approx(14.0e-9, abs=0.1e-9)
+        return 1.8 if any(start < t < start + 1e-9 for start in pulses) else 0.0
+    rows = [f"{t:.4e} 0 {t:.4e} {fb(t)} {t:.4e} 0.8" for t in [i * 0.1e-9 for i in range(601)]]
+    (folder / "loop.dat").write_text("\n".join(rows) + "\n")
+
+
+def test_two_fb_edges_are_needed(tmp_path):
+    fb_record(tmp_path, [5e-9])
+    with pytest.raises(SystemExit):
+        loop.reference_timing(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("after, ahead_of, enable", [(0.0, 14e-9, 9.5e-9), (20e-9, 24e-9, 19e-9),
+                                                    (30e-9, 41e-9, 32.5e-9)])
+def test_reference_leads_the_fb_edge_past_its_time(tmp_path, after, ahead_of, enable):
+    fb_record(tmp_path, [5e-9, 14e-9, 24e-9, 41e-9, 52e-9])
+    ref_delay, pfd_on = loop.reference_timing(tmp_path, 1.8, after)
+    assert ref_delay == pytest.approx(ahead_of - loop.PHASE_ERROR - loop.INVERTER_DELAY, abs=0.1e-9)
+    assert pfd_on == pytest.approx(enable, abs=0.1e-9)
+
+
+def test_no_fb_edge_past_its_time_fails(tmp_path):
+    fb_record(tmp_path, [5e-9, 14e-9])
+    with pytest.raises(SystemExit):
+        loop.reference_timing(tmp_path, 1.8, 20e-9)
 
 
 # AGREEMENT WITH THE MODEL
@@ -192,3 +202,46 @@ def test_a_failed_regulator_measurement_stops_the_bench(tmp_path, monkeypatch):
     monkeypatch.setattr(loop, "measure_presets", fails)
     with pytest.raises(SystemExit, match="presets: ngspice exited 1"):
         loop.main([])
+
+
+# THE CHECK RUN'S LOCK POINT
+
+@pytest.mark.parametrize("offset", [-8e-3, 12e-3])
+def test_ring_lock_point_of_a_ring_off_the_curve(offset):
+    # a ring that runs as the model started offset higher reaches the target offset lower
+    import dataclasses
+    import loop as model
+    from mash import mash11
+    blocks = dataclasses.replace(model.Blocks.load(BLOCKS), control_lag=12e-9)
+    band = model.nearest_band(blocks, loop.N0 / loop.REF_PERIOD)
+    lock = model.lock_vctrl(blocks, band, loop.N0 / loop.REF_PERIOD)
+    start, shift = lock + 6e-3, 17
+    ratios = mash11(loop.N0, shift + 12)[shift:shift + 11]
+    errors = model.run(blocks, band, ratios, start + offset, 1e-9).errors
+    found, rms = loop.ring_lock_point(blocks, band, start, errors, shift)
+    assert found == pytest.approx(lock - offset, abs=0.2e-3)
+    assert rms < 1e-12
+
+
+def test_ring_lock_point_needs_errors():
+    import loop as model
+    blocks = model.Blocks.load(BLOCKS)
+    with pytest.raises(loop.loop_measure.RecordError):
+        loop.ring_lock_point(blocks, 12, 0.85, [1e-9, 0.9e-9], 0)
+    with pytest.raises(loop.loop_measure.RecordError):
+        loop.ring_lock_point(blocks, 12, 0.85, [1e-9, float("nan"), 0.9e-9, 0.8e-9, 0.7e-9], 0)
+
+
+GOOD_CHECK = {"count_diff": 0, "mash_errors": 0, "correction_mv": 30.5, "phase_gain_ps": 331.0}
+
+
+@pytest.mark.parametrize("change", [{"count_diff": -1}, {"mash_errors": 2}, {"correction_mv": -30.5},
+                                    {"phase_gain_ps": -331.0}])
+def test_a_check_run_that_miscounts_or_corrects_the_wrong_way_fails(change):
+    assert loop.check_passes(GOOD_CHECK)
+    assert not loop.check_passes({**GOOD_CHECK, **change})
+
+
+def test_a_check_run_without_its_correction_fails():
+    # an FB interval off the oscillator period leaves no correction figures
+    assert not loop.check_passes({"count_diff": 0, "mash_errors": 10})

@@ -26,7 +26,7 @@ def clock(grid, edges, high_time, rise=100e-12):
     return np.interp(grid, points_t, points_v, left=0.0, right=0.0)
 
 
-def record(cycles=1200, osc_scale=1.0, offset=0.0, drift=0.0, ratios=None):
+def record(cycles=1200, osc_scale=1.0, offset=0.0, drift=0.0, ratios=None, kick=0.02):
     """REF, FB and VCTRL of a loop locked at N0, FB late by offset seconds."""
     osc_period = TREF / N0 * osc_scale
     if ratios is None:
@@ -41,7 +41,7 @@ def record(cycles=1200, osc_scale=1.0, offset=0.0, drift=0.0, ratios=None):
 
     # pump kicks on C2 decaying in 34 ns, one a cycle, sized by the MASH error
     kicks = np.zeros(grid.size)
-    kicks[np.searchsorted(grid, ref_edges[:-1])] = 0.02 * (accumulated[:cycles] - accumulated.mean())
+    kicks[np.searchsorted(grid, ref_edges[:-1])] = kick * (accumulated[:cycles] - accumulated.mean())
     ripple = lfilter([1.0], [1.0, -np.exp(-STEP / 34e-9)], kicks)
     vctrl = 0.85 + ripple + drift * grid
     return grid, ref, fb, vctrl
@@ -234,3 +234,79 @@ def test_on_frequency_from_a_record_that_never_settles_fails():
     edges = np.cumsum(np.full(40, 9.6 * 10e-9 / 9.37))
     with pytest.raises(lm.OffFrequency):
         lm.on_frequency_from(edges, 9.37, 10e-9)
+
+
+# CHECK RUN
+
+def check(grid, ref, fb, vctrl, first=20e-9 + 30 * TREF, cycles=10, target=N0 / TREF):
+    return lm.check_figures(grid, ref, fb, vctrl, VDD, N0, TREF, first, cycles,
+                            mash11(N0, 1300), target)
+
+
+def short(**options):
+    """A record long enough that its MASH error's mean is the modulator's own."""
+    return record(cycles=600, kick=0.002, **options)
+
+
+@pytest.fixture(scope="module")
+def late_rising():
+    # FB 1 ns late, VCTRL rising 0.1 mV a ns
+    return short(offset=1e-9, drift=0.1e-3 / 1e-9)
+
+
+def test_check_run_counts_and_follows_the_mash(late_rising):
+    figures = check(*late_rising)
+    assert figures["count_diff"] == 0
+    assert figures["mash_errors"] == 0
+    assert figures["start_error_ps"] == pytest.approx(1000, abs=5)
+
+
+@pytest.mark.parametrize("offset, sign", [(1e-9, 1), (-1e-9, -1)])
+def test_check_correction_is_signed_by_the_first_error(offset, sign):
+    # VCTRL rises 0.1 mV a ns; the halves' means are five REF periods apart: +-5 mV
+    figures = check(*short(offset=offset, drift=0.1e-3 / 1e-9))
+    assert figures["correction_mv"] == pytest.approx(5.0 * sign, rel=0.05)
+
+
+@pytest.mark.parametrize("scale, gained", [(0.999, 100.0), (1.001, -100.0)])
+def test_check_phase_gain_of_a_fast_and_a_slow_ring(scale, gained):
+    # FB 1 ns late; a ring 0.1% fast pulls FB 10 ps a cycle earlier, so 100 ps over ten
+    figures = check(*short(offset=1e-9, osc_scale=scale))
+    assert figures["phase_gain_ps"] == pytest.approx(gained, rel=0.03)
+
+
+@pytest.mark.parametrize("scale", [1.001, 0.998])
+def test_check_frequency_of_a_ring_off_target(scale):
+    figures = check(*short(osc_scale=scale))
+    assert figures["frequency_error_ppm"] == pytest.approx((1 / scale - 1) * 1e6, rel=0.01)
+
+
+def test_check_hands_on_its_errors_and_mash_entry(late_rising):
+    figures = check(*late_rising)
+    assert len(figures["raw_errors"]) == 11
+    # the record's first compared FB cycle is entry 30 of the modulator's sequence
+    assert figures["mash_shift"] == 30
+
+
+def test_check_sees_a_missing_fb_edge(late_rising):
+    grid, ref, fb, vctrl = late_rising
+    first = 20e-9 + 34 * TREF
+    fb = np.where((grid > first) & (grid < first + 6e-9), 0.0, fb)
+    figures = check(grid, ref, fb, vctrl)
+    assert figures["count_diff"] == -1
+    assert figures["mash_errors"] > 0
+
+
+def test_check_needs_its_reference_cycles_and_a_gain(late_rising):
+    with pytest.raises(lm.RecordError):
+        check(*late_rising, first=20e-9 + 595 * TREF)
+    with pytest.raises(lm.RecordError):
+        check(*late_rising, target=0.0)
+
+
+def test_window_mean_of_a_ramp_and_outside_the_record():
+    time = np.array([0.0, 1.0, 3.0])
+    value = np.array([0.0, 1.0, 3.0])
+    assert lm.window_mean(time, value, 0.5, 2.5) == pytest.approx(1.5)
+    with pytest.raises(lm.RecordError):
+        lm.window_mean(time, value, 2.0, 4.0)

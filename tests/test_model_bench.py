@@ -192,3 +192,26 @@ def test_step_figures_of_the_scratch_loop(tmp_path):
     assert 10 < figures["step_overshoot_pct"] < 60
     assert 0.3 < figures["step_settle_us"] < 3
     assert (tmp_path / "step.png").exists()
+
+
+# CONTROL LAG
+
+@pytest.mark.parametrize("lag", [8e-9, 16e-9])
+def test_control_lag_is_measured_at_the_step_channel_lock_point(monkeypatch, tmp_path, lag):
+    import regulator_step
+    blocks = scratch_blocks()
+    band = loop.nearest_band(blocks, bench.STEP_CHANNEL / bench.REF_PERIOD)
+    lock = loop.lock_vctrl(blocks, band, bench.STEP_CHANNEL / bench.REF_PERIOD)
+    results = [{"band": band, "vctrl": lock - 0.2, "vreg": 1.27},
+               {"band": band, "vctrl": lock + 0.01, "vreg": 1.28},
+               {"band": band + 1, "vctrl": lock, "vreg": 1.29}]
+    asked = {}
+
+    def ring(folder, header, netlist, vdd, band_asked, vctrl, vreg):
+        asked.update(band=band_asked, vctrl=vctrl, vreg=vreg)
+        return {"control_lag": lag}
+
+    monkeypatch.setattr(regulator_step, "ring", ring)
+    env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "vdd": 1.8}
+    assert bench.control_lag(env, tmp_path, blocks, results) == lag
+    assert asked == {"band": band, "vctrl": pytest.approx(lock), "vreg": 1.28}

@@ -180,6 +180,46 @@ def test_filter_closed_form_is_the_state_space_solution():
         assert np.allclose(state, expected[:3], rtol=1e-9, atol=1e-18)
 
 
+@pytest.mark.parametrize("lag", [4e-9, 12e-9, 0.4e-9])
+def test_lagged_control_is_the_state_space_solution(lag):
+    # VCTRL, C1 node, integral of VCTRL, the lagged control and its integral
+    from scipy.linalg import expm
+    r1, c1, c2 = 5.5e3, 86.8e-12, 6.5e-12
+    a = np.zeros((6, 6))
+    a[0, :2] = [-1 / (r1 * c2), 1 / (r1 * c2)]
+    a[1, :2] = [1 / (r1 * c1), -1 / (r1 * c1)]
+    a[2, 0] = 1
+    a[3, 0], a[3, 3] = 1 / lag, -1 / lag
+    a[4, 3] = 1
+    a[0, 5] = 1 / c2
+    start = np.array([0.9, 0.7, 1e-9, 0.8, 2e-9, 0.0])
+    for duration, amps in ((0.4e-9, 100e-6), (7e-9, -60e-6), (10e-9, 0.0)):
+        expected = expm(a * duration) @ (start + [0, 0, 0, 0, 0, amps])
+        state = loop.Filter(r1, c1, c2, lag).advance(tuple(start[:5]), duration, amps)
+        assert np.allclose(state, expected[:5], rtol=1e-9, atol=1e-18)
+
+
+def test_a_control_lag_raises_the_overshoot_of_a_phase_step():
+    runs = {}
+    for lag in (None, 5e-9, 10e-9):
+        times, errors, _ = loop.phase_step(scratch_blocks(control_lag=lag), 10, 9.37, 1e-9, 0.0, 400)
+        runs[lag] = loop.overshoot(times, errors)
+    assert runs[None] + 1 < runs[5e-9] < runs[10e-9] - 1
+
+
+@pytest.mark.parametrize("lag", [0.0, -1e-9, float("nan"), "10n"])
+def test_a_garbled_control_lag_fails(lag):
+    with pytest.raises(BlocksError):
+        scratch_blocks(control_lag=lag)
+
+
+def test_blocks_keep_the_control_lag(tmp_path):
+    scratch_blocks(control_lag=9e-9).save(tmp_path / "blocks.json")
+    assert Blocks.load(tmp_path / "blocks.json").control_lag == 9e-9
+    scratch_blocks().save(tmp_path / "old.json")
+    assert "control_lag" not in json.loads((tmp_path / "old.json").read_text())
+
+
 # REGULATOR
 
 REGULATOR = {"current_slope": 0.23e-3, "vreg_sensitivity": 0.83,

@@ -101,6 +101,17 @@ def test_phase_margin_follows_zero_pole_and_hold():
     assert 1e6 < crossover < 2.2e6
 
 
+@pytest.mark.parametrize("lag", [5e-9, 15e-9])
+def test_control_lag_takes_its_phase_at_crossover(lag):
+    blocks = scratch_blocks(control_lag=lag)
+    crossover, margin = loop.margins(blocks, 10, 0.85)
+    w = 2 * math.pi * crossover
+    r1, c1, c2 = blocks.r1, blocks.c1, blocks.c2
+    expected = math.degrees(math.atan(w * r1 * c1) - math.atan(w * r1 * c1 * c2 / (c1 + c2))
+                            - w * blocks.ref_period / 2 - math.atan(w * lag))
+    assert margin == pytest.approx(expected, abs=0.2)
+
+
 def test_doubled_pump_current_raises_the_crossover():
     base = loop.margins(scratch_blocks(), 10, 0.85)[0]
     double = loop.margins(scratch_blocks(i_up=200e-6, i_dn=200e-6), 10, 0.85)[0]

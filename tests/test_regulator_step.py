@@ -85,11 +85,15 @@ def test_a_zero_load_step_fails():
 
 def ring_record(frequency=0.937e9, vreg_gain=0.78e9, vctrl_gain=0.15e9, current=0.83e-3,
                 conductance=0.92e-3, slope=0.23e-3, vreg_step=step.VREG_STEP,
-                vctrl_step=step.VCTRL_STEP):
+                vctrl_step=step.VCTRL_STEP, lag=0.0, dead=0.0):
+    """A ring whose frequency follows VCTRL through a dead time and a first-order lag."""
     time_axis = np.arange(0, step.RING_STOP, 5e-12)
     vreg = 1.275 + vreg_step * (time_axis >= step.VREG_AT)
     vctrl = 0.859 + vctrl_step * (time_axis >= step.VCTRL_AT)
-    rate = (frequency + vreg_gain * (vreg - 1.275) + vctrl_gain * (vctrl - 0.859))
+    since = np.clip(time_axis - step.VCTRL_AT - dead, 0, None)
+    control = 0.859 + vctrl_step * (time_axis >= step.VCTRL_AT + dead) * (
+        1 - np.exp(-since / lag) if lag > 0 else 1)
+    rate = (frequency + vreg_gain * (vreg - 1.275) + vctrl_gain * (control - 0.859))
     phase = np.concatenate(([0.0], np.cumsum(rate[1:] * np.diff(time_axis))))
     ck = 0.9 - 0.9 * np.cos(2 * np.pi * phase)
     ring = current + conductance * (vreg - 1.275) + slope * (vctrl - 0.859)
@@ -105,6 +109,27 @@ def test_ring_gains_of_a_known_record():
     assert figures["ring_current"] == pytest.approx(0.83e-3, rel=1e-3)
     assert figures["conductance"] == pytest.approx(0.92e-3, rel=0.02)
     assert figures["current_slope"] == pytest.approx(0.23e-3, rel=0.02)
+
+
+@pytest.mark.parametrize("lag, dead", [(10e-9, 0.0), (5e-9, 0.0), (6e-9, 2e-9)])
+@pytest.mark.parametrize("sign", [1, -1])
+def test_control_lag_of_a_known_ring(lag, dead, sign):
+    figures = step.ring_figures(*ring_record(lag=lag, dead=dead, vctrl_step=sign * step.VCTRL_STEP), 1.8)
+    # the step is read from the middle of its 100 ps edge
+    assert figures["control_lag"] == pytest.approx(lag + dead - step.EDGE / 2, rel=0.05)
+
+
+def test_an_instant_ring_has_no_control_lag():
+    assert abs(step.ring_figures(*ring_record(), 1.8)["control_lag"]) < 0.2e-9
+
+
+def test_control_lag_needs_a_frequency_step_and_edges():
+    time_axis, ck, *_ = ring_record(lag=10e-9)
+    with pytest.raises(step.StepError):
+        step.control_lag(time_axis, ck, 1.8, step.VCTRL_AT, 0.94e9, 0.0, step.RING_STOP)
+    with pytest.raises(step.StepError):
+        step.control_lag(time_axis, np.zeros_like(ck), 1.8, step.VCTRL_AT, 0.937e9, 3e6,
+                         step.RING_STOP)
 
 
 def test_a_ring_record_without_its_steps_fails():

@@ -80,9 +80,9 @@ C {lab_pin.sym} 0 -220 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 -250 0 0 {name=l26 lab=VSS}
 T {60k degeneration, linear K_vco} 25 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -400 0 0 {name=MPC
-W=16
-L=1
-nf=4
+W=8
+L=0.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -96,11 +96,11 @@ C {lab_pin.sym} 270 -430 0 1 {name=l27 lab=VREG}
 C {lab_pin.sym} 230 -400 0 0 {name=l28 lab=VBPC}
 C {lab_pin.sym} 270 -370 0 1 {name=l29 lab=VBPC}
 C {lab_pin.sym} 270 -400 0 1 {name=l30 lab=VREG}
-T {wide control diode, low Vsg leaves MNC headroom} 295 -420 0 0 0.2 0.2 {}
+T {wide control diode, low Vsg leaves MNC headroom; half length, so its pole with MPCC near 25 MHz} 295 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MPCC
-W=192
-L=1
-nf=32
+W=96
+L=0.5
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -114,7 +114,7 @@ C {lab_pin.sym} 520 -430 0 1 {name=l31 lab=VREG}
 C {lab_pin.sym} 480 -400 0 0 {name=l32 lab=VBPC}
 C {lab_pin.sym} 520 -370 0 1 {name=l33 lab=VBN}
 C {lab_pin.sym} 520 -400 0 1 {name=l34 lab=VREG}
-T {1:12, near the fixed share at 1.25 V} 545 -420 0 0 0.2 0.2 {}
+T {1:12, near the fixed share at 1.25 V; L 0.5, a quarter of the gate area of L 1} 545 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MND
 W=8
 L=0.3

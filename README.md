@@ -109,10 +109,11 @@ Two commands do everything on a fresh machine of this kind, including the Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists and the co-simulation, runs the closed loop on transistors at tt_27C_1v80 through `signoff sim` (about 30 minutes alone), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
+| `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 10 minutes alone), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
 | `make test` | builds everything from source, runs pytest, then `signoff run signoff/sinquad.toml` |
 
-CI runs `.ci/run`, which calls `make test`. Outside CI, `make synth` maps the logic to the
+CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=ss_125C_1v71`
+runs the whole loop on transistors until it settles (36 to 39 minutes a corner in CI), `make synth` maps the logic to the
 kit's cells, `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make
 logic-bench` runs the logic's cases without signoff. A deck run by hand needs signoff's ngspice
 start-up lines in a .spiceinit in its folder (doc/notes/ngspice_outside_signoff.md).
@@ -219,7 +220,7 @@ register keeps its value. Writes reach the REF domain through a shadow copy and 
 | spur (benches/spur.py) | sq_pfd, sq_cp and sq_lf in lock with the MASH edge pattern at N0 = 9.37, and the oscillator's gain | ref_spur |
 | model (benches/model.py) | every block measured at its corner, then the loop model, the RTL's spread and the lock-time run | jitter, lock_time, spread |
 | logic (benches/logic.py) | every cocotb case of sq_logic around the model, and the reset test | logic_failures, logic_cases |
-| loop (benches/transistor_loop.py) | presets measured at its corner, then the whole loop on transistors with sq_mash11 in d_cosim, against the model | lock_tt, lock_corners, agree_overshoot, agree_settling, vctrl_agree |
+| loop (benches/transistor_loop.py) | presets measured at its corner, then two runs in place of the whole loop: the settling run (sq_pfd, sq_cp, sq_lf, sq_bias and sq_ldo on transistors, the oscillator and dividers behavioural, fitted at the corner, benches/settling.py) against the model, and ten reference cycles of the whole loop on transistors with sq_mash11 in d_cosim, which must count right and correct the right way | lock_tt, lock_corners, agree_overshoot, agree_settling, vctrl_agree |
 
 `make synth` maps sq_logic to sky130_fd_sc_hd with Yosys (read_slang) and fails on any latch.
 The schematics were first laid out from device lists by short drafting scripts, which were not

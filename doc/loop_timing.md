@@ -51,6 +51,30 @@ runs above are whole loop runs through `signoff sim` with other simulations besi
 bench's limit is 60 minutes, because ff_n40C_1v89 took about 1.3 times as long as tt per
 simulated microsecond in every earlier run.
 
+## Two runs in place of the whole loop
+
+The whole loop took 36 to 39 minutes a corner in CI, past the specification's 30, so the loop
+bench now runs its two runs in that place (benches/settling.py and check_run() in
+benches/transistor_loop.py):
+
+- the settling run: sq_pfd, sq_cp, sq_lf, sq_bias and sq_ldo on transistors, the oscillator an
+  XSPICE d_osc on the band's measured curve with the ring's measured control lag, VREG
+  sensitivity and supply current, and the divider XSPICE gates that read P as sq_fbdiv does,
+  from the model's lock point to the model's settling time plus 2 us, at a 100 ps step limit;
+- the check run: the whole loop deck on transistors, started at its own lock point, with REF
+  1 ns ahead of the first FB edge after 40 ns and ten reference cycles compared (a 60 ns
+  pre-run finds that edge).
+
+| run (schematic, ss_125C_1v71, `signoff sim`, nothing else running) | transient | wall time |
+|---|---|---|
+| presets: search, bracket, the loop's own lock point, pump, filter | | 4.8 min |
+| regulator: ring deck to 180 ns, load deck | | 1.0 min |
+| check run: 60 ns pre-run and 145 ns | 18 s and 56 s | 1.1 min |
+| settling run: 30 ns pre-run and 2.89 us | 143 s (49.5 s/us) | 2.4 min |
+| whole bench | | 9.9 min |
+
+The whole loop on transistors is still there, as `make loop-whole CORNER=...` outside CI.
+
 ## CI on two cores
 
 signoff runs as many benches side by side as the machine has cores. We ran CI of 13a666c in a

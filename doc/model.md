@@ -18,11 +18,15 @@ record.
 | curves | benches/oscillator.py, the two end bands in use and the middle one | 0.45, 0.65, VMID, 1.05 and 1.25 V |
 | startup | sq_bias and sq_ldo from a discharged start, EN after a 1 us supply ramp | |
 | regulator | benches/regulator_step.py, in the loop bench only | the loop's band and lock point |
+| control_lag | the ring deck of benches/regulator_step.py, in the loop and model benches | the loop's band and lock point; in the model bench the band kept for N0 = 9.37 |
 
 The 64 VMID frequencies are straight in log frequency between the measured bands. A band with
 no curve of its own takes the shape of the nearest band that has one, scaled to its own VMID
 frequency, so its gain is a fixed share of its frequency. A curve is a monotone cubic through
-its points, continued with its end slopes outside them.
+its points, continued with its end slopes outside them. In the loop bench the curve of the
+band in use is its three bracket points; the search's trial at VMID joins them only from at
+least 40 mV away, since a trial from another run, a few mV from a bracket point, bent the curve
+(note "The search's VMID trial bent the model's curve").
 
 The start-up run loads sq_ldo with 1.7 kOhm and 200 fF in place of the ring, because an
 oscillating ring over 10 us would cost more than the whole bench. EN_BIAS and EN_LDO rise
@@ -33,11 +37,14 @@ The regulator entry holds what the ring's frequency owes to VREG while sq_ldo re
 change of the ring's current. Two runs give it:
 
 - The ring deck runs sq_bias, sq_ldo, sq_vco, sq_ckbuf and the osc bench's loads at the lock
-  point, with VREG held through 0.1 Ohm and VCTRL through 1 Ohm (25 ps step, 120 ns). VREG
+  point, with VREG held through 0.1 Ohm and VCTRL through 1 Ohm (25 ps step, 180 ns). VREG
   steps up by 5 mV at 56 ns and VCTRL by 20 mV at 82 ns. Over the last 16 ns before each step
   and before the end it reads the frequency and the current that the ring and sq_ckbuf draw
   from VREG. This gives the ring's VREG sensitivity S (the fractional change of frequency per
-  volt), its conductance to VREG and its current slope G against VCTRL.
+  volt), its conductance to VREG and its current slope G against VCTRL. The CK edges after the
+  VCTRL step, fitted with a dead time and a first-order lag, give the control lag: the dead
+  time plus the lag's time constant, the mean delay from VCTRL to the ring's frequency (note
+  "sq_vco followed VCTRL 10 to 16 ns late").
 - The load deck runs sq_bias and sq_ldo alone. A source at VREG draws the ring's running
   current with the ring's conductance, so sq_ldo starts at its running operating point, and
   steps up by G x 40 mV at 50 ns. The next 2.5 us of VREG are fitted with a settled part and
@@ -74,8 +81,18 @@ as a third state, and its mean over the cycle sets the oscillator's frequency f(
 that cycle. The pump cannot take VCTRL past the rails, so v is clipped to 0 and VDD. With HOLD,
 v is VMID and v1 relaxes towards it through R1.
 
+When the blocks hold a control lag tau_c, the ring follows u, VCTRL through sq_vco's
+converter, in place of v:
+
+    tau_c du/dt = v - u
+
+Within a stretch of constant current v = A + B t + C exp(-t / tau), so u and its integral are
+advanced exactly as well, and the mean of u over the cycle sets the frequency (and the
+regulator's current below). The loop gain takes the factor 1 / (1 + s tau_c).
+
 When the blocks hold a regulator entry, VREG's unsettled part moves the ring as well. The
-ring's current i follows VCTRL, and sq_ldo catches up with it through the measured lags:
+ring's current i follows VCTRL (u with a control lag), and sq_ldo catches up with it through
+the measured lags:
 
     i = G v
     tau_j ds_j/dt = i - s_j
@@ -102,10 +119,11 @@ within 1% of the step.
 
 The crossover and phase margin are those of
 
-    L(s) = (Icp / 2 pi) Z(s) (2 pi K_vco / s) (1 / N) (1 - exp(-sT)) / (sT)
+    L(s) = (Icp / 2 pi) Z(s) (2 pi K_vco / (s (1 + s tau_c))) (1 / N) (1 - exp(-sT)) / (sT)
     Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s tau))
 
-with Icp the mean of I_up and I_dn, K_vco the slope of the curve at the band and VCTRL, N the
+with Icp the mean of I_up and I_dn, K_vco the slope of the curve at the band and VCTRL, tau_c
+the control lag (none in a record without it), N the
 band's frequency there times the reference period T, and the sample-and-hold of one reference
 period. The hold costs 180 fc T degrees (about 3 deg at 1.5 MHz). The sampled loop itself
 delivers its charge in a pulse at the start of each cycle, so its own z-domain margin is about
@@ -143,8 +161,13 @@ prints them for a 1 ns step at N0 = 9.37, the transistor loop's channel, over 40
 
 ## Agreement with the transistor loop
 
-The loop bench compares this step with the transistor loop's, started from the same phase
-error, VCTRL offset and MASH entry (benches/transistor_loop.py, comparison()). The comparison
+The loop bench compares this step with its settling run's, started from the same phase
+error, VCTRL offset and MASH entry (benches/transistor_loop.py, comparison()). The settling run
+has the detector, pump, filter, bias and regulator on transistors and the oscillator and
+dividers behavioural, fitted to the same measurements as the model (benches/settling.py); the
+ring, clock buffer and divider are on transistors only in the bench's ten-cycle check run.
+`make loop-whole` runs the whole loop on transistors in place of the two runs, outside CI, and
+compares the model with it in the same way. The comparison
 can be repeated on a finished run's folder, which needs its blocks.json, loop.dat and
 command.log, with the model as it stands:
 
@@ -170,6 +193,13 @@ the comparison on the CI records with and without the entry:
 
 With the entry the overshoot differs by 6.4, 6.8 and 7.5% and the settling by 6.7, 0.2 and
 1.1% (note "Loop agreement: the regulator's sag, not a fast ring gain").
+
+With the rebalanced sq_vco (CI of 79b6687) the model missed the whole transistor loop again, by
+35.4, 22.9 and 1.9% in overshoot and 2.0, 110 and 44.4% in settling. Two causes were found: the
+search's VMID trial bent the curve of the band in use at ss and ff, and the ring follows VCTRL
+10 to 16 ns late. With both in the model the same records give 12.0, 15.6 and 8.7% in
+overshoot and 1.0, 1.7 and 0.5% in settling (notes "The search's VMID trial bent the model's
+curve" and "sq_vco followed VCTRL 10 to 16 ns late").
 
 ## Spread
 
