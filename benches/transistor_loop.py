@@ -447,8 +447,10 @@ def two_runs(env, folder, preset, stop):
     blocks, band = preset["blocks"], preset["band"]
     check = check_run(env, folder, preset, blocks, band)
     vctrl, seconds, time_axis, columns = settling_run(env, folder, blocks, band, stop)
-    figures = {"preset_band": band, "preset_vctrl_v": vctrl, "check_preset_vctrl_v": preset["vctrl"],
-               "preset_vreg_v": preset["vreg"], "stop_us": stop * 1e6}
+    # the lock decision first, where the summary line of signoff sim shows it
+    figures = {"locked": 0, "preset_band": band, "preset_vctrl_v": vctrl,
+               "check_preset_vctrl_v": preset["vctrl"], "preset_vreg_v": preset["vreg"],
+               "stop_us": stop * 1e6}
     judged, transistor, step = comparison(time_axis, columns, vdd, stop, vctrl,
                                           preset["curve_vctrl"], blocks, band)
     # the settling run's oscillator is the curve itself, so its VCTRL says nothing of the ring
