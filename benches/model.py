@@ -345,7 +345,13 @@ def measure_blocks(env, folder=None, seconds=None):
     # middle one over the control range
     curve_bands, points = curve_plan(table, at_vmid, vmid)
     started = time.monotonic()
-    results = measure(points, slowest=CURVE_SLOWEST)
+    # A band in use can run below CURVE_SLOWEST at VCTRL 0.45 V: band 17 did at ff devices,
+    # 1.89 V, -40 C with high passives (doc/crossing.md), so a failed curve run is measured
+    # once more with the search's slowest windows.
+    try:
+        results = measure(points, slowest=CURVE_SLOWEST)
+    except oscillator.MeasureError:
+        results = measure(points, slowest=SEARCH_SLOWEST)
     seconds["curves"] = time.monotonic() - started
     for result in results:
         if result["vctrl"] == vmid:

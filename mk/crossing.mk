@@ -16,7 +16,7 @@ CROSSING_ss_125C_1v71_rc_low := ss 1.71 125 low low
 
 # A run is stopped after its bench's minutes in signoff/sinquad.toml, as
 # signoff would stop it, because an oscillator point can stall for good.
-CROSSING_MINUTES_osc := 20
+CROSSING_MINUTES_osc := 30
 CROSSING_MINUTES_spur := 20
 CROSSING_MINUTES_model := 30
 

@@ -1,7 +1,7 @@
 # Attempts at the rows still missed
 
-Each row below is in signoff/pending, except osc_high, met once sq_vco's converter mirror was
-shortened, and agree_overshoot and agree_settling, which left it once the model carried the
+Each row below is in signoff/pending, except osc_high and temperature_hold, met once sq_vco's
+converter mirror was shortened, and agree_overshoot and agree_settling, which left it once the model carried the
 ring's control lag and its curve was mended (their sections keep the record). The attempts are listed in the order they were made,
 each with the note that records it and the figure it gave. Every figure is from the schematic
 with wire-load estimates. None of these rows is shown out of reach yet, because each has a
@@ -30,9 +30,12 @@ signoff/pending.
 | IB_VCO from the PTAT core alone | "Ring frequency followed the PTAT reference over temperature" | band 16 at VMID 6.5% slower at -40 C than at 27 C (tt) |
 | IB_VCO from a PTAT and a CTAT share | the same note | -7.75% at ss_125C_1v71 and -40 C (CI of 324d1b6) |
 | IB_VCO with more PTAT share, with the smaller fixed share and larger converter | "sq_vco ring barely starved at the slow corner" | -0.88% at ff_n40C_1v89 and -40 C; tt and ss met |
+| The converter's mirror at half length (for its lag) | "sq_vco followed VCTRL 10 to 16 ns late" | met: 3.18% at tt, 1.42% at ss_125C_1v71, 0.85% at ff_n40C_1v89 (osc bench by `signoff sim` at each corner) |
 
 A band's frequency at VMID still falls 3 to 5% from -40 to 125 C. A larger PTAT share raised the
-hot end by about 3% but hardly changed that drift.
+hot end by about 3% but hardly changed that drift. The shorter mirror gives the converter's
+share more current high in the control range, which lets the band kept cold reach its target
+hot; the drift at VMID itself stays in signoff/pending as vco_temp_drift.
 
 ## agree_overshoot at tt_27C_1v80 and ss_125C_1v71 (CI of 79b6687)
 
