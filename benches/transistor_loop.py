@@ -509,7 +509,9 @@ def main(argv=None):
         return whole_run(env, folder, preset, settle, stop, measured_minutes, started, args.timing)
 
     figures, time_axis, columns, transistor, step = two_runs(env, folder, preset, stop)
-    figures["model_settle_us"] = settle * 1e6
+    # the model's settling time that set the stop, from the first MASH entry; the one
+    # compared with the settling run is model_settle_us
+    figures["stop_settle_us"] = settle * 1e6
     figures["presets_minutes"] = measured_minutes
     figures["regulator_minutes"] = preset["regulator_minutes"]
     figures["bench_minutes"] = (time.monotonic() - started) / 60
@@ -540,7 +542,7 @@ def whole_run(env, folder, preset, settle, stop, measured_minutes, started, timi
     seconds = ngspice(folder, "loop", deck(env, preset, stop, ref_delay, pfd_on))
     time_axis, columns = read_record(folder, stop)
     figures = {"preset_band": preset["band"], "preset_vctrl_v": preset["vctrl"],
-               "preset_vreg_v": preset["vreg"], "model_settle_us": settle * 1e6,
+               "preset_vreg_v": preset["vreg"], "stop_settle_us": settle * 1e6,
                "stop_us": stop * 1e6}
     judged, transistor, step = comparison(time_axis, columns, vdd, stop, preset["vctrl"],
                                           preset["curve_vctrl"], preset["blocks"], preset["band"])
