@@ -114,8 +114,8 @@ Second review
      - Widen tuning per band or compensate the ring current, so that the band
        chosen at either temperature end still reaches its target at the other.
      - Row temperature_hold of ``signoff/sinquad.toml`` on the osc bench at
-       every corner and both ends. Still missed at tt and ss (FL-4 below),
-       so the row stands in the pending list.
+       every corner and both ends, met at all three in CI of cd103be (least
+       margin 0.85% at ff_n40C_1v89 and -40 C).
    * - R2-2
      - During band search at /15 a trial band near 0.75 GHz gives FB at
        50 MHz, exactly REF/2, so the watchdog samples a constant level, resets
@@ -197,19 +197,21 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
      - PTAT plus CTAT IB_VCO in sq_bias, an RC near 150 kHz on IB's mirror in
        sq_vco, VREF flat within 1.2% (notes "Ring frequency followed the PTAT
        reference over temperature", "sq_vco starver bias pumped by the
-       ring"); IB_VCO rebalanced towards PTAT with the smaller fixed share.
-     - temperature_hold on the osc bench at every corner and both ends,
-       missed at ff_n40C_1v89 and -40 C; the logic bench's
-       ``lol_returns_to_search``.
+       ring"); IB_VCO rebalanced towards PTAT with the smaller fixed share;
+       the converter's mirror at half length gives the top of the control
+       range a little more current. A band's VMID frequency still moves up
+       to 3.8% over temperature (pending as ``vco_temp_drift``).
+     - temperature_hold on the osc bench at every corner and both ends, met
+       in CI of cd103be; the logic bench's ``lol_returns_to_search``.
    * - FL-5
      - 8.3% step where B5 switches.
      - B5 became a capacitor bit of 32 units instead of a wider starver
        diode, so both halves share one temperature coefficient (note "sq_vco
        B5 step moved with corner once the bias was rebalanced"); the step
-       where B5 switches is 2.7% at most, but bands 0 and 1 step 3.4% at
-       ss_125C_1v71 and -40 C.
-     - osc_overlap; the osc bench's step_max_pct. Pending as
-       ``vco_band_step``.
+       where B5 switches is 2.7% at most. Bands 0 and 1 stepped 3.4% at
+       ss_125C_1v71 and -40 C in an earlier run; in CI of cd103be no
+       adjacent step is above 2.76% at any corner.
+     - osc_overlap; the osc bench's step_max_pct.
    * - FL-6
      - Regulator with a loop gain of a few.
      - sq_ldo redrawn: loop gain 47 to 61 dB, VREG 1.24 to 1.30 V, headroom at

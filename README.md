@@ -75,7 +75,7 @@ code per band that would hold Icp x K_vco inside +-15% is not built. The jitter 
 splits into 17.8 ps from the MASH, 10.2 ps from the regulator, 7.2 ps from the ring's bias and
 1.7 ps from the ring itself (N0 = 9.21, model/noise.py). At N0 = 10.0 it is 12.0 ps.
 
-| loop run | band | settling run: VCTRL settled, mean phase error | overshoot, settling run / model | settling within 5%, settling run / model | check run: count, MASH, VCTRL moved, phase gained | model fit to the check run |
+| loop run | band | settling run: VCTRL settled, mean phase error | overshoot, settling run / model | settling within 5%, settling run / model | check run: count, MASH, VCTRL second half less first, phase gained | model fit to the check run |
 |---|---|---|---|---|---|---|
 | tt_27C_1v80 | 18 | 0.814 V, -27.6 ps | 39.5 / 39.6% | 0.822 / 0.839 us | 0, 0 errors, +18.6 mV, 891 ps | 2.7 ps rms |
 | ss_125C_1v71 | 3 | 0.796 V, 9.8 ps | 36.7 / 36.2% | 0.931 / 0.921 us | 0, 0 errors, +28.8 mV, 370 ps | 5.3 ps rms |
@@ -99,7 +99,9 @@ was shortened) re-compared with the present model give 12.0, 15.6 and 8.7% in ov
 1.7 and 0.5% in settling (note "sq_vco followed VCTRL 10 to 16 ns late"); that comparison is
 not a CI figure. The lock transient at tt is doc/lock_tt.png and the model against the settling
 run at tt doc/step_tt.png (both from the loop bench in CI), the phase noise by source
-doc/phase_noise_tt.png, and the tuning curves doc/tuning_tt.png, doc/tuning_ss.png and
+doc/phase_noise_tt.png (model/noise.py on the blocks of the model bench's tt run in CI, with
+the noise sources measured again by benches/noise.py on that run's netlists, 21.79 ps as in
+CI), and the tuning curves doc/tuning_tt.png, doc/tuning_ss.png and
 doc/tuning_ff.png (the osc bench's curves in CI, drawn by `benches/osc.py --replot`).
 
 | bench | minutes a run in CI |
@@ -110,7 +112,20 @@ doc/tuning_ff.png (the osc bench's curves in CI, drawn by `benches/osc.py --repl
 | logic | 1.5 |
 | loop | 20.2 (tt), 17.6 (ss_125C_1v71), 18.4 (ff_n40C_1v89) |
 
-CI_TIME_PARAGRAPH
+CI of cd103be took 60 minutes on 8 cores with nothing else running (the benches 37.6 minutes,
+the faults 21.8, pytest and the build the rest), against the specification's aim of 30. It has
+not been timed on 2 cores: its benches' and faults' minutes add up to about 297, so at the
+speeds seen here it would take about 150 minutes there, past the 120-minute bar. That is
+listed in `signoff/pending` as ci_time (doc/loop_timing.md). The faults were caught: the pump's
+reference diode drawn ten times wide (jitter 49.5 ps at tt), the loop filter's R1 drawn at a tenth
+(32.0 ps) and the REF watchdog toggling on every REF edge instead of every eighth (one logic
+failure).
+
+`make loop`, the main job, took about 19 minutes in a fresh clone in a folder with capitals and
+an empty HOME (revision 1047c4a, with the same circuits and benches as the CI run; the loop
+bench itself 18.6 minutes, of which 12.1 of presets, with one other simulation beside it for its
+first 5), printed the same figures as CI at tt_27C_1v80 and "Rows still open: none", and wrote
+doc/lock_tt.png.
 
 Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
 against the transistors') on the present ring are recorded in doc/crossing.md: every row that
@@ -123,7 +138,7 @@ Two commands do everything on a fresh machine of this kind, including the Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 10 minutes alone), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
+| `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 19 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
 | `make test` | builds everything from source, runs pytest, then `signoff run signoff/sinquad.toml` |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=ss_125C_1v71`
@@ -136,9 +151,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off com
 45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys with read_slang, and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-CI of 79b6687 ended with SIGNOFF FAIL, because agree_settling, met in every earlier run, was
-missed at ss_125C_1v71 and ff_n40C_1v89 and was not on the pending list. It stands there now, so
-the same figures give SIGNOFF OPEN, but CI was not run again on this revision.
+CI of cd103be ended with SIGNOFF OPEN: every row that failed is on the pending list.
 
 ## Ports
 

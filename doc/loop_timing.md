@@ -73,6 +73,11 @@ benches/transistor_loop.py):
 | settling run: 30 ns pre-run and 2.89 us | 143 s (49.5 s/us) | 2.4 min |
 | whole bench | | 9.9 min |
 
+In CI of cd103be, with the other benches beside it on 8 cores, the loop bench took 20.2, 17.6
+and 18.4 minutes at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89: presets 13.4, 11.1 and 10.7
+minutes (the regulator's two runs 1.8, 1.7 and 2.2 of them), the check run 2.2, 1.9 and 2.5
+minutes, and the settling run 72 to 81 s a simulated microsecond.
+
 The whole loop on transistors is still there, as `make loop-whole CORNER=...` outside CI.
 
 ## CI on two cores
@@ -90,3 +95,12 @@ its place. That form is not built, and the item stands in signoff/pending as ci_
 To cut the faults' share, the oscillator fault (the fixed-share mirror of sq_vco drawn narrow,
 six osc runs) was replaced by a loop filter fault that the model bench catches at tt alone (one
 run of about 13 minutes).
+
+CI of cd103be, with the two runs in place of the whole loop, took 60 minutes on 8 cores: pytest
+and the build about 1.5 minutes, the benches 37.6 minutes and the faults 21.8 minutes (two
+model runs at tt and the logic bench, side by side). Its benches' minutes add up to about 252
+(osc 96.6, spur 44.0, model 53.6, logic 1.5, loop 56.2) and the faults' to about 45, each
+measured with the others beside it. On 2 cores that is about 150 minutes if a bench takes as
+long as it did here, and less if it runs faster alone (the loop bench took 9.9 minutes alone at
+ss_125C_1v71 against 17.6 in CI); CI was not timed on 2 cores, so ci_time stays in
+signoff/pending.

@@ -238,60 +238,45 @@ non-zero.
 ## Results
 
 Every figure below is from the model with blocks measured on the schematic (with wire-load
-estimates). The cells changed while these runs went on, so the corners do not share one
-design state:
-
-- tt_27C_1v80: `python3 benches/model.py` with the SIGNOFF_ variables set by hand, the header
-  from benches/corner.py and a copy of the netlists taken at 22:01 UTC (sq_vco netlisted at
-  21:59), 15.4 minutes.
-- ss_125C_1v71: `signoff sim signoff/sinquad.toml model --corner ss_125C_1v71` from 21:38 UTC
-  (sq_vco of 21:28). Its measuring part ran to the end (7.1 minutes). The model was then run
-  on its blocks.json with `python3 benches/model.py --blocks` (0.7 minutes), after the bench
-  was changed to report a target out of reach instead of stopping.
-- ff_n40C_1v89: `signoff sim` of the bench from 21:48 UTC (sq_vco of 21:28), 10.4 minutes.
-
-A run at ss_125C_1v71 on the copy of 22:01 was stopped after it stalled in one oscillator
-point (doc/notes/model_bench_time.md), so ss and ff have not been run with the later sq_vco.
+estimates), by the model bench in CI of cd103be (`signoff run`, a fresh clone, 8 cores).
 
 Measured blocks:
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | VMID | 0.857 V | 0.815 V | 0.900 V |
-| I_up, I_dn at VMID | 100.4, 100.5 uA | 124.2, 124.2 uA | 101.9, 102.1 uA |
+| I_up, I_dn at VMID | 109.1, 109.1 uA | 124.2, 124.2 uA | 101.9, 102.1 uA |
 | PFD reset delay | 411 ps | 554 ps | 306 ps |
 | R1, C1, C2 | 5.51 kOhm, 86.8 pF, 6.54 pF | 6.58 kOhm, 97.1 pF, 7.32 pF | 4.61 kOhm, 77.1 pF, 5.80 pF |
 | start-up of sq_bias and sq_ldo | 4.58 us | 5.32 us | 3.94 us |
-| bands in use for 0.92 to 1.04 GHz | 10 to 19 | band 1 alone (0.909 GHz at VMID) | 21 to 31 |
-| bands with a curve of their own | 10, 15, 19 | 1 | 21, 26, 31 |
+| control lag of the ring | 5.07 ns | 6.44 ns | 4.04 ns |
+| bands in use for 0.92 to 1.04 GHz | 11 to 21 | 0 to 5 | 30 to 42 |
+| bands measured at VMID | 16 | 10 | 18 |
 
 Model figures:
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| crossover at VMID, bands in use | 1.40 to 1.46 MHz | 1.10 MHz | 1.53 to 1.56 MHz |
-| crossover 5.3% below and above VMID frequency | 1.46 to 1.60, 0.93 to 1.00 MHz | out of reach | 1.54 to 1.57, 1.35 to 1.38 MHz |
-| least phase margin | 56.8 deg | 58.1 deg | 57.3 deg |
-| phase step, N0 = 9.37, 1 ns: band, lock VCTRL | 17, 0.832 V | 1, 1.168 V | 30, 0.899 V |
-| overshoot, 5% settling | 29.2%, 1.12 us | 23.5%, 1.49 us | 34.7%, 0.93 us |
-| spread_pct at N0 = 9.2 and 10.4 | 0.497%, 0.493% | 0.495%, none | 0.498%, 0.494% |
-| peak_drop_db at N0 = 9.2 and 10.4 | 14.3 dB, 14.7 dB | 14.3 dB, none | 14.3 dB, 14.7 dB |
-| VCTRL during the spread (100-cycle mean) | 0.808 to 0.891 V | 0.890 to 0.948 V (9.2) | 0.835 to 0.912 V |
-| lock_us, worst of ten targets | 22.5 us (N0 = 9.2, band 18) | none, cal_fail for N0 = 10.10 and up | 22.5 us (N0 = 10.10, band 23) |
-| jitter_ps_rms, N0 = 9.21 and 10.0 | 25.8 ps, 21.9 ps | tt only | tt only |
+| crossover, bands in use at VMID and 5.3% either side | 1.67 to 2.41 MHz | 0.96 to 2.17 MHz | 2.17 to 2.75 MHz |
+| phase margin, least and greatest | 46.5, 53.3 deg | 43.1, 56.4 deg | 48.6, 52.6 deg |
+| phase step, N0 = 9.37, 1 ns: band, lock VCTRL | 19, 0.854 V | 3, 0.788 V | 40, 0.908 V |
+| overshoot, 5% settling | 39.0%, 0.92 us | 33.6%, 1.11 us | 46.7%, not settled in 400 cycles |
+| spread_pct at N0 = 9.2 and 10.4 | 0.499%, 0.494% | 0.496%, 0.493% | 0.502%, 0.497% |
+| peak_drop_db at N0 = 9.2 and 10.4 | 14.3 dB, 14.7 dB | 14.3 dB, 14.7 dB | 14.3 dB, 14.7 dB |
+| lock_us, worst of the targets | 22.5 us (N0 = 9.41, band 19) | 22.5 us (N0 = 9.2, band 4) | 22.5 us (N0 = 9.48, band 39) |
+| jitter_ps_rms, N0 = 9.21 and 10.0 | 21.8 ps, 12.0 ps | tt only | tt only |
 
-At tt the jitter at N0 = 9.21 splits into 19.3 ps from the regulator, 12.5 ps from the ring's
-bias, 11.4 ps from the MASH and 2.4 ps from the ring itself (model/noise.py, an estimate from
+At tt the jitter at N0 = 9.21 splits into 17.8 ps from the MASH, 10.2 ps from the regulator,
+7.2 ps from the ring's bias and 1.7 ps from the ring itself (model/noise.py, an estimate from
 .noise and the ring's impulse sensitivity). The jitter at N0 = 10 uses the ring's noise
-measured in band 18, the band of N0 = 9.21, to keep the bench inside its time.
+measured in band 21, the band of N0 = 9.21, to keep the bench inside its time.
 
-The tt run took 2.8 minutes for the pump, 5.1 for the search's 14 bands, 2.6 for the three
-curves and 4.8 for the model, of which the noise sources took about 3.5.
+The tt run took 23.4 minutes beside the other benches: 1.1 for the pump, 8.7 for the search,
+4.5 for the curves, 1.8 for the ring's control lag and 7.2 for the model, of which the noise
+sources take most.
 
-At tt every band in use reaches 5.3% above its VMID frequency, but its gain there is 0.66 to
-0.70 of its gain at VMID, so the crossover falls to 0.93 MHz. At ss_125C_1v71 the fastest band
-reaches only 0.943 GHz at 1.25 V, so the search raises cal_fail for the five targets from 1.01
-to 1.04 GHz, and N0 = 10.4 has no lock point (doc/notes/model_band_reach.md).
+The phase margin is under the plan's 50 deg wherever the crossover is high, and the phase
+step overshoots by 34 to 47%: the gain spread that vco_gain_window in signoff/pending lists.
 
 ## Running it
 
