@@ -221,7 +221,7 @@ def format_figures(figures):
 # FB late or early, which stand beside the settling run (benches/settling.py).
 
 def check_figures(time, ref, fb, vctrl, vdd, n0, ref_period, first, cycles, expected, target):
-    """Count, divider sequence, correction and lock point of a short run in lock.
+    """Count, divider sequence, correction and frequency error of a short run in lock.
 
     first: time of the first compared REF edge; cycles: REF periods compared from it.
     expected: the modulator's sequence from its reset, whose start is searched. target:
@@ -259,9 +259,8 @@ def check_figures(time, ref, fb, vctrl, vdd, n0, ref_period, first, cycles, expe
     # the expected sequence is kept, as phase_errors() keeps a whole record's
     osc_period = ref_period / n0
     accumulated = np.concatenate(([0.0], np.cumsum(np.asarray(expected, dtype=float) - n0)))
-    pairs = min(compared.size, ref_edges.size)
-    raw = compared[:pairs] - ref_edges[:pairs]
-    corrected = raw - osc_period * (accumulated[shift:shift + pairs] - accumulated.mean())
+    _, raw, _ = phase_errors(ref_edges, compared, n0, ref_period)
+    corrected = raw - osc_period * (accumulated[shift:shift + raw.size] - accumulated.mean())
     start_error = corrected[0]
     if start_error == 0:
         raise RecordError("the check run starts with no phase error")

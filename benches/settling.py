@@ -18,12 +18,10 @@ with VCTRL taken through the lag of sq_vco's V-to-I converter in both, so that s
 own transistors give VREG's recovery that the model fits as two lags.
 """
 
-import os
-from pathlib import Path
-
 import numpy as np
 
 import cosim
+import oscillator
 
 TABLE_STEP = 5e-3            # VCTRL between points of the oscillator's table
 MAX_STEP = 100e-12           # no ring to resolve; the detector's edges are breakpoints
@@ -121,14 +119,14 @@ def deck(env, blocks, band, vctrl, stop, ref_delay, pfd_on, max_step=MAX_STEP):
     vdd = float(env["SIGNOFF_VDD"])
     control, frequency = oscillator_table(blocks, band, vdd)
 
-    def rows(values, scale):
-        text = [f"{value / scale:.9g}" for value in values]
+    def rows(values):
+        text = [f"{value:.9g}" for value in values]
         return "\n".join("+ " + " ".join(text[start:start + 12]) for start in range(0, len(text), 12))
 
     return f"""* sinquad settling run, {corner}, band {band}: behavioural oscillator and dividers
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
-.include {Path(os.environ['PDK_ROOT'], 'sky130A', 'libs.ref', 'sky130_fd_sc_hd', 'spice', 'sky130_fd_sc_hd.spice')}
+.include {oscillator.pdk_path('libs.ref', 'sky130_fd_sc_hd', 'spice', 'sky130_fd_sc_hd.spice')}
 
 {cosim.loop_sources(vdd, ref_delay, pfd_on)}
 
@@ -162,9 +160,9 @@ Cp0 P0 0 7f
 aosc vco_ctrl d_osc oscillator
 .model oscillator d_osc duty_cycle=0.5 init_phase=0 rise_delay=10p fall_delay=10p
 + cntl_array=[
-{rows(control, 1)}
+{rows(control)}
 + ] freq_array=[
-{rows(frequency, 1)}
+{rows(frequency)}
 + ]
 {divider()}
 

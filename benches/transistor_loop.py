@@ -365,7 +365,7 @@ def reference_timing(folder, vdd, after=0.0):
     edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
     # the first FB edge comes before the detector is on and is never compared
     index = max(1, int(np.searchsorted(edges, after, side="right")))
-    if index < 1 or index >= edges.size:
+    if index >= edges.size:
         raise SystemExit(f"loop: no FB edge after {after * 1e9:g} ns with one before it in the pre-run")
     return edges[index] - PHASE_ERROR - INVERTER_DELAY, (edges[index - 1] + edges[index]) / 2
 
@@ -384,13 +384,23 @@ def check_run(env, folder, preset, blocks, band):
         figures = loop_measure.check_figures(
             time_axis, columns["ref"], columns["fb"], columns["vctrl"], vdd, N0, REF_PERIOD,
             ref_delay + INVERTER_DELAY, CHECK_CYCLES, mash11(N0, 400), target)
-        if "raw_errors" in figures:
-            figures["lock_vctrl_v"], rms = ring_lock_point(
-                blocks, band, preset["vctrl"], figures.pop("raw_errors"), figures.pop("mash_shift"))
-            figures["fit_rms_ps"] = rms * 1e12
+        check_lock_point(figures, blocks, band, preset["vctrl"])
     except (loop_measure.RecordError, loop.CycleSlip) as error:
         raise SystemExit(f"loop: check run: {error}") from error
     figures["seconds"] = seconds
+    return figures
+
+
+def check_lock_point(figures, blocks, band, start_vctrl):
+    """Replaces the check figures' errors and MASH entry by the ring's lock point and the
+    fit's misfit; a model follows only a run that counts as the modulator asks."""
+    raw_errors, shift = figures.pop("raw_errors", None), figures.pop("mash_shift", None)
+    if raw_errors is not None and figures["count_diff"] == 0 and figures["mash_errors"] == 0:
+        figures["lock_vctrl_v"], rms = ring_lock_point(blocks, band, start_vctrl, raw_errors, shift)
+        figures["fit_rms_ps"] = rms * 1e12
+    else:
+        figures["note"] = (f"{figures.get('note', '')} no lock point: the check run does not "
+                           "count as the modulator asks").strip()
     return figures
 
 

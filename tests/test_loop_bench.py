@@ -245,3 +245,13 @@ def test_a_check_run_that_miscounts_or_corrects_the_wrong_way_fails(change):
 def test_a_check_run_without_its_correction_fails():
     # an FB interval off the oscillator period leaves no correction figures
     assert not loop.check_passes({"count_diff": 0, "mash_errors": 10})
+
+
+@pytest.mark.parametrize("change", [{"count_diff": 1}, {"mash_errors": 3}])
+def test_no_lock_point_from_a_check_run_that_miscounts(change):
+    import loop as model
+    figures = {"count_diff": 0, "mash_errors": 0, "raw_errors": [1e-9] * 11, "mash_shift": 3,
+               **change}
+    loop.check_lock_point(figures, model.Blocks.load(BLOCKS), 12, 0.85)
+    assert "lock_vctrl_v" not in figures and "raw_errors" not in figures
+    assert "no lock point" in figures["note"]

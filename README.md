@@ -129,8 +129,8 @@ doc/lock_tt.png.
 
 Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
 against the transistors') on the present ring are recorded in doc/crossing.md: every row that
-they judge is met, and the phase margin falls to 40.1 deg with ff devices at -40 C and high
-passives.
+they judge is met (schematic, `make -j4 crossing` on 8cd19e1 with the model bench of cd103be),
+and the model's phase margin falls to 40.1 deg with ff devices at -40 C and high passives.
 
 ## Running it
 
