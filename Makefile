@@ -62,9 +62,11 @@ loop-whole: setup all
 	SINQUAD_LOOP_WHOLE=1 signoff sim signoff/sinquad.toml loop --corner $(CORNER) > build/loop_whole_$(CORNER).txt 2>&1; \
 	  cat build/loop_whole_$(CORNER).txt
 
+# Every configuration runs whole, and the target fails if either one failed.
+CONFIGS := signoff/sinquad.toml signoff/sq_qdiv.toml
 test: setup all
 	$(PYTHON) -m pytest -q tests
-	signoff run signoff/sinquad.toml
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 clean:
 	rm -rf build

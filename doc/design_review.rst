@@ -225,9 +225,13 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
        corners.
    * - FL-8
      - I and QB carry a load that Q and IB do not.
-     - Dummy inputs on Q and IB in the drawn divider.
-     - Not built: it belongs to the drawn sq_qdiv, whose quad rows are
-       pending.
+     - Each flip-flop has a dummy input (a transmission gate and the master
+       node's gate load), driven by the other flip-flop's unused output, so
+       every phase drives exactly one input stage. The drawn sq_qdiv runs each
+       output on its own full-width track between two others (11.6 to
+       11.9 fF of wire each).
+     - The quad bench's mean and sigma of each spacing on the extraction, and
+       qdiv_spacing in ``signoff/sq_qdiv.toml``.
    * - FL-9
      - The co-simulation did not load from a path with capitals, and the
        bench reported "not locked".
@@ -278,9 +282,9 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
      - The PTAT share brings VDD ripple and bias noise into the ring.
      - RC of the kit's parts on IB's mirror gate in sq_vco, pole near
        149 kHz.
-     - The model bench's jitter with the bias as its own source. The supply
-       bench, which prints the rejection to the ring's bias current, is not
-       built.
+     - The model bench's jitter with the bias as its own source, and the
+       supply bench's bias_rejection_db: VDD's share over the share of the
+       ring's bias current past the RC (the mirror's drain current) at 10 MHz.
    * - RC-5
      - Block measurements repeated in three benches would take hours.
      - The osc bench searches for the bands that cover the range and steps

@@ -10,8 +10,9 @@ C {ipin.sym} -300 80 0 1 {name=p3 lab=CK}
 C {ipin.sym} -300 120 0 1 {name=p4 lab=CKB}
 C {ipin.sym} -300 160 0 1 {name=p5 lab=RSTB}
 C {ipin.sym} -300 200 0 1 {name=p6 lab=D}
-C {opin.sym} -300 240 0 0 {name=p7 lab=QT}
-C {opin.sym} -300 280 0 0 {name=p8 lab=QC}
+C {ipin.sym} -300 240 0 1 {name=p9 lab=DX}
+C {opin.sym} -300 280 0 0 {name=p7 lab=QT}
+C {opin.sym} -300 320 0 0 {name=p8 lab=QC}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=M1
 W=1
 L=0.15
@@ -408,3 +409,111 @@ C {lab_pin.sym} 760 1000 0 0 {name=l86 lab=s2}
 C {lab_pin.sym} 800 1030 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 800 1000 0 1 {name=l88 lab=VSS}
 T {as M16} 840 1040 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=M23
+W=1
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=lM23t lab=dm}
+C {lab_pin.sym} -20 1200 0 0 {name=lM23g lab=CKB}
+C {lab_pin.sym} 20 1230 0 1 {name=lM23s lab=DX}
+C {lab_pin.sym} 20 1200 0 1 {name=lM23b lab=VSS}
+T {dummy input, so the other flip-flop's unused output carries the same load as its D output} 60 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1200 0 0 {name=M24
+W=2
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 280 1170 0 1 {name=lM24t lab=DX}
+C {lab_pin.sym} 240 1200 0 0 {name=lM24g lab=CK}
+C {lab_pin.sym} 280 1230 0 1 {name=lM24s lab=dm}
+C {lab_pin.sym} 280 1200 0 1 {name=lM24b lab=VDD}
+T {as M2} 320 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1200 0 0 {name=M25
+W=6
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 540 1170 0 1 {name=lM25t lab=VDD}
+C {lab_pin.sym} 500 1200 0 0 {name=lM25g lab=dm}
+C {lab_pin.sym} 540 1230 0 1 {name=lM25s lab=dx1}
+C {lab_pin.sym} 540 1200 0 1 {name=lM25b lab=VDD}
+T {as M3, gate load of m1} 580 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1200 0 0 {name=M26
+W=3
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 800 1170 0 1 {name=lM26t lab=dx1}
+C {lab_pin.sym} 760 1200 0 0 {name=lM26g lab=dm}
+C {lab_pin.sym} 800 1230 0 1 {name=lM26s lab=VSS}
+C {lab_pin.sym} 800 1200 0 1 {name=lM26b lab=VSS}
+T {as M5} 840 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1200 0 0 {name=M27
+W=6
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1060 1170 0 1 {name=lM27t lab=VDD}
+C {lab_pin.sym} 1020 1200 0 0 {name=lM27g lab=dm}
+C {lab_pin.sym} 1060 1230 0 1 {name=lM27s lab=dx2}
+C {lab_pin.sym} 1060 1200 0 1 {name=lM27b lab=VDD}
+T {as M7} 1100 1240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1200 0 0 {name=M28
+W=3
+L=0.15
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1320 1170 0 1 {name=lM28t lab=dx2}
+C {lab_pin.sym} 1280 1200 0 0 {name=lM28g lab=dm}
+C {lab_pin.sym} 1320 1230 0 1 {name=lM28s lab=VSS}
+C {lab_pin.sym} 1320 1200 0 1 {name=lM28b lab=VSS}
+T {as M9} 1360 1240 0 0 0.2 0.2 {}

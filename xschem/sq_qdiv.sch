@@ -23,8 +23,9 @@ C {lab_pin.sym} -70 40 0 0 {name=l3 lab=CK}
 C {lab_pin.sym} -70 60 0 0 {name=l4 lab=CKB}
 C {lab_pin.sym} -70 80 0 0 {name=l5 lab=RSTB}
 C {lab_pin.sym} -70 100 0 0 {name=l6 lab=QB}
-C {lab_pin.sym} 70 120 0 1 {name=l7 lab=I}
-C {lab_pin.sym} 70 140 0 1 {name=l8 lab=IB}
+C {lab_pin.sym} -70 120 0 0 {name=l27 lab=Q}
+C {lab_pin.sym} 70 140 0 1 {name=l7 lab=I}
+C {lab_pin.sym} 70 160 0 1 {name=l8 lab=IB}
 C {sq_dtgff.sym} 0 200 0 0 {name=x2}
 C {lab_pin.sym} -70 200 0 0 {name=l9 lab=VDD}
 C {lab_pin.sym} -70 220 0 0 {name=l10 lab=VSS}
@@ -32,30 +33,6 @@ C {lab_pin.sym} -70 240 0 0 {name=l11 lab=CK}
 C {lab_pin.sym} -70 260 0 0 {name=l12 lab=CKB}
 C {lab_pin.sym} -70 280 0 0 {name=l13 lab=RSTB}
 C {lab_pin.sym} -70 300 0 0 {name=l14 lab=I}
-C {lab_pin.sym} 70 320 0 1 {name=l15 lab=Q}
-C {lab_pin.sym} 70 340 0 1 {name=l16 lab=QB}
-C {capa.sym} 0 400 0 0 {name=cw_ck_40um value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 0 370 0 1 {name=l17 lab=CK}
-C {lab_pin.sym} 0 430 0 1 {name=l18 lab=VSS}
-C {capa.sym} 260 400 0 0 {name=cw_ckb_40um value=4f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 260 370 0 1 {name=l19 lab=CKB}
-C {lab_pin.sym} 260 430 0 1 {name=l20 lab=VSS}
-C {capa.sym} 520 400 0 0 {name=cw_i_20um value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 520 370 0 1 {name=l21 lab=I}
-C {lab_pin.sym} 520 430 0 1 {name=l22 lab=VSS}
-C {capa.sym} 780 400 0 0 {name=cw_qb_20um value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 780 370 0 1 {name=l23 lab=QB}
-C {lab_pin.sym} 780 430 0 1 {name=l24 lab=VSS}
-C {capa.sym} 1040 400 0 0 {name=cw_rstb_20um value=2f
-footprint=1206
-device="ceramic capacitor"}
-C {lab_pin.sym} 1040 370 0 1 {name=l25 lab=RSTB}
-C {lab_pin.sym} 1040 430 0 1 {name=l26 lab=VSS}
+C {lab_pin.sym} -70 320 0 0 {name=l28 lab=IB}
+C {lab_pin.sym} 70 340 0 1 {name=l15 lab=Q}
+C {lab_pin.sym} 70 360 0 1 {name=l16 lab=QB}

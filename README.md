@@ -13,8 +13,9 @@ DLLs for Flexible Low Jitter Multiphase Clock Generation", sections III and IV; 
 "Flip-Flops for Accurate Multiphase Clocking: Transmission Gate Versus Current Mode Logic",
 section II-A).
 
-Every analog block is a transistor schematic with wire-load estimates, and nothing is drawn
-yet. The control logic (sq_logic) starts the bias, regulator and oscillator, searches for the
+Every analog block but sq_qdiv is a transistor schematic with wire-load estimates. sq_qdiv is
+drawn in Magic by one Tcl script (layout/sq_qdiv.tcl), matches its schematic in netgen, and
+every bench that holds it simulates its capacitance extraction. The control logic (sq_logic) starts the bias, regulator and oscillator, searches for the
 band, detects lock and loss of lock, and runs the modulator and the spread. A sampled loop model
 is fitted to the blocks at each corner. At every corner the loop bench settles the loop in
 ngspice with the detector, pump, filter, bias and regulator on transistors and a behavioural
@@ -139,16 +140,17 @@ Two commands do everything on a fresh machine of this kind, including the Python
 | command | what it does |
 |---|---|
 | `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 19 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
-| `make test` | builds everything from source, runs pytest, then `signoff run signoff/sinquad.toml` |
+| `make test` | builds everything from source (the netlists, the co-simulation and sq_qdiv's layout), runs pytest, then `signoff run` on signoff/sinquad.toml and signoff/sq_qdiv.toml |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=ss_125C_1v71`
 runs the whole loop on transistors until it settles (36 to 39 minutes a corner in CI), `make synth` maps the logic to the
-kit's cells, `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make
+kit's cells, `make layout` draws sq_qdiv into build/layout (`make layout-png` also writes
+doc/layout_qdiv.png from it), `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make
 logic-bench` runs the logic's cases without signoff. A deck run by hand needs signoff's ngspice
 start-up lines in a .spiceinit in its folder (doc/notes/ngspice_outside_signoff.md).
 
 The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice
-45 with XSPICE and d_cosim, xschem, Icarus Verilog, Yosys with read_slang, and Python 3.11 with numpy, scipy, control,
+45 with XSPICE and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 CI of cd103be ended with SIGNOFF OPEN: every row that failed is on the pending list.
@@ -233,12 +235,13 @@ register keeps its value. Writes reach the REF domain through a shadow copy and 
 |---|---|
 | xschem/ | leaf schematics and symbols, netlisted by `make netlist` into build/ |
 | spice/ | hand-written parents, sq_fbdiv and sq_core |
+| layout/ | the drawing script of sq_qdiv and the script that plots its GDS |
 | rtl/ | sq_logic and its blocks, sq_mash11 and the co-simulation top |
 | tb/ | the logic's cocotb cases around the model, its Icarus reset test, synthesis, and the lock-time run |
 | model/ | the sampled loop model, the MASH 1-1 reference, the spread and the noise sources |
-| benches/ | signoff's command benches (osc, spur, model, logic, loop) and their measurements; benches/dev/ holds development decks that nothing signs off |
+| benches/ | signoff's command benches (osc, spur, model, logic, loop, quad, supply and qdiv) and their measurements; benches/dev/ holds development decks that nothing signs off |
 | tests/ | pytest for every measurement, the model and the logic, and the planted faults under tests/faults/ |
-| signoff/ | the configuration, the copied limits and the pending list |
+| signoff/ | the two configurations (sinquad.toml of kind models, sq_qdiv.toml of kind analog), the copied limits and the pending list |
 | doc/ | design review, loop model, loop timing, plots and the notes on design failures (doc/notes/) |
 
 | bench | what it runs | rows |
@@ -248,6 +251,9 @@ register keeps its value. Writes reach the REF domain through a shadow copy and 
 | model (benches/model.py) | every block measured at its corner, then the loop model, the RTL's spread and the lock-time run | jitter, lock_time, spread |
 | logic (benches/logic.py) | every cocotb case of sq_logic around the model, and the reset test | logic_failures, logic_cases |
 | loop (benches/transistor_loop.py) | presets measured at its corner, then two runs in place of the whole loop: the settling run (sq_pfd, sq_cp, sq_lf, sq_bias and sq_ldo on transistors, the oscillator and dividers behavioural, fitted at the corner, benches/settling.py) against the model, and ten reference cycles of the whole loop on transistors with sq_mash11 in d_cosim, which must count right and correct the right way | lock_tt, lock_corners, agree_overshoot, agree_settling, vctrl_agree |
+| quad (benches/quad.py) | sq_ckbuf driving the extracted sq_qdiv and the serializer load (an inverter of 29 sc_hd fingers, 58 fF of gate, and 30 fF of wire a phase), OSC from a kit inverter on VREG of sq_bias and sq_ldo, one mismatch sample a run | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i |
+| supply (benches/supply.py) | sq_bias, sq_ldo, sq_vco and sq_ckbuf on transistors with the extracted sq_qdiv, the band the search keeps near N0 = 9.37 at its lock point, VCTRL held by the precharged filter with the pump off, a 20 mV pp 10 MHz sine on VDD through 2 Ohm, 1.1 us to settle and ten sine periods judged | supply_jitter |
+| qdiv (benches/qdiv.py, signoff/sq_qdiv.toml) | the extracted sq_qdiv alone, clocked by kit clock inverters (clkinv_4 then clkinv_8 on each side) from a differential source with 100 ps edges, with the serializer load | qdiv_spacing |
 
 `make synth` maps sq_logic to sky130_fd_sc_hd with Yosys (read_slang) and fails on any latch.
 The schematics were first laid out from device lists by short drafting scripts, which were not

@@ -75,3 +75,33 @@ the regulator term's recovery of hundreds of ns.
 
 The cause was the model's input, not the regulator term: the trial bent the curve and halved
 the model's gain at the lock point at ss and ff.
+
+## qdiv_spacing at ss_125C_1v71
+
+The row judges sq_qdiv alone, extracted, clocked by two chains of kit inverters from a
+differential source. Its figure is the error of largest magnitude of the four spacings with its
+sign, so the 50 samples split into two groups and their sigma is about 1.5 times that of one
+spacing.
+
+| attempt | record | qdiv_spacing, mean +-3 sigma |
+|---|---|---|
+| inv_2 then clkinv_8 on each side | `signoff sim signoff/sq_qdiv.toml qdiv --corner ss_125C_1v71`, 50 samples | 10.003 ps, missed (sigma of one spacing 1.8 to 2.3 ps) |
+| clkinv_4 then clkinv_8 on each side | the same run on the changed bench | 8.32 ps, met (sigma of one spacing 1.5 to 1.8 ps) |
+
+The first stage's own mismatch between CK and CKB was counted against the divider. In the IP
+sq_ckbuf's split stage (8 um PMOS) and its weak latch drive the divider, and the quad bench
+with sq_ckbuf gave sigma 1.5 to 1.8 ps a spacing at the same corner. clkinv_4 is near that
+split stage in size. The margin at ss is 1.7 ps, so a larger divider or a cross-coupled pair
+of kit inverters is the next step if the row moves.
+
+## supply_jitter at ss_125C_1v71
+
+| attempt | record | supply_jitter |
+|---|---|---|
+| Sine started at its peak, 100 ns to settle | `signoff sim` of the supply bench, schematic sq_qdiv | 85.6 ps pp, of which 10.1 to 11.4 ps at 10 MHz |
+| Sine started at zero phase, VREG's .nodeset, extracted sq_qdiv, 100 ns to settle | the same, extracted sq_qdiv | 39.1 ps pp, of which 11.4 to 11.9 ps at 10 MHz |
+| As above, 1.1 us to settle | the same; its figures read again from the run's records after the record's rounded end stopped the bench | 21.8 ps pp, of which 11.7 to 12.1 ps at 10 MHz, met |
+
+Each missed figure was the bench's own start, read as jitter (note "Supply bench started off
+the regulator's regulating state"). After 1.1 us VREG still drifts by 0.08 mV/us, which makes
+up most of the 10 ps between the figure and its 10 MHz part.
