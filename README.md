@@ -42,96 +42,134 @@ settles is a make target outside CI. Rows of the specification that are not met 
 
 ## Results
 
-Every figure below is from the schematic with wire-load estimates, from `signoff run
-signoff/sinquad.toml` in CI (a fresh clone in a folder with capitals, an empty HOME, `bash
-.ci/run`) of revision cd103be. Model figures come from the model fitted to blocks measured on
-that schematic at each corner. The loop figures name their run: the settling run has a
-behavioural oscillator and divider fitted at the corner, and the check run is ten reference
-cycles of the whole loop on transistors. Rows that are not met stand in `signoff/pending` with
-their reasons, and doc/attempts.md lists what was tried on the rows that were or are missed.
+Every figure below is from `signoff run` in CI (a fresh clone in a folder with capitals, an
+empty HOME, `bash .ci/run`) of revision 26282d8. Transistor figures come from the schematic
+with wire-load estimates, except sq_qdiv, which every bench simulates as extracted from its
+layout (capacitance only). Model figures come from the model fitted to blocks measured at each
+corner. The loop figures name their run: the settling run has a behavioural oscillator and
+divider fitted at the corner, and the check run is ten reference cycles of the whole loop on
+transistors. Rows that are not met stand in `signoff/pending` with their reasons, and
+doc/attempts.md lists what was tried on the rows that were or are missed.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
 | osc_low, -40 / 125 C | at most 0.91 GHz | 0.753 / 0.839 | 0.777 / 0.861 | 0.733 / 0.843 | met |
 | osc_high, -40 / 125 C | at least 1.04 GHz | 1.179 / 1.108 | 1.125 / 1.044 | 1.164 / 1.087 | met |
 | osc_overlap, -40 / 125 C | at least 1% | 32.6 / 11.2 | 27.1 / 10.4 | 32.8 / 10.1 | met |
-| temperature_hold, -40 / 125 C | at least 0% | 3.18 / 12.8 | 1.42 / 9.98 | 0.85 / 14.4 | met |
-| ref_spur, -40 / 125 C | at most -32 dBc | -68.4 / -71.6 | -71.4 / -73.5 | -65.9 / -69.2 | met |
+| temperature_hold, -40 / 125 C | at least 0% | 3.18 / 12.8 | 1.42 / 9.99 | 0.84 / 14.4 | met |
+| ref_spur, -40 / 125 C | at most -32 dBc | -68.4 / -71.6 | -71.4 / -73.5 | -65.9 / -69.3 | met |
+| quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (extracted, 50 samples, mean +-3 sigma) | -10 to 10 ps | -2.81 to 3.72, -3.03 to 3.83, -3.99 to 3.64, -4.17 to 2.82 | | | met |
+| supply_jitter (extracted sq_qdiv) | at most 25 ps pp | | 21.8 | | met |
+| qdiv_spacing (sq_qdiv alone, extracted, 50 samples, mean +-3 sigma) | -10 to 10 ps | -5.48 to 5.18 | | | met |
 | jitter (estimate) | at most 25 ps (stretch 20) | 21.8 | | | met, stretch missed |
 | lock_time | at most 40 us | 22.5 | 22.5 | 22.5 | met |
 | spread | 0.45 to 0.55% | 0.494 | 0.493 | 0.497 | met |
+| spectral peak (stretch) | at least 12 dB | 14.3 | 14.3 | 14.3 | met |
 | lock_tt, lock_corners (both runs) | locked = 1 | 1 | 1 | 1 | met |
-| vctrl_agree (check run) | -30 to 30 mV | 11.7 | 17.2 | 7.9 | met |
-| agree_overshoot (settling run) | at most 20% | 0.16 | 1.42 | 0.75 | met |
-| agree_settling (settling run) | at most 20% | 1.98 | 1.02 | 1.87 | met |
+| vctrl_agree (check run) | -30 to 30 mV | 11.4 | 17.1 | 7.7 | met |
+| agree_overshoot (settling run) | at most 20% | 0.06 | 4.40 | 1.48 | met |
+| agree_settling (settling run) | at most 20% | 2.32 | 2.21 | 0.10 | met |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 20 | | | met |
 
-The rows not built yet (quad_*, supply_jitter, power and the six flow rows) fail as pending, so
-the run ends SIGNOFF OPEN. The oscillator is read 40 ns after each operating point. Its gain at
-VMID is 126 to 151 MHz/V at 125 C and 353 to 405 MHz/V at -40 C, and it follows VCTRL 4.0 to
-6.4 ns late (sq_vco's converter; it was 10 to 16 ns before its mirror was shortened). The
-model's crossover runs from 0.96 MHz (ss_125C_1v71) to 2.75 MHz (ff_n40C_1v89), with 43.1 deg
-of phase margin at least (ss), against the plan's 0.9 to 2.2 MHz and 50 deg; the 2-bit pump
-code per band that would hold Icp x K_vco inside +-15% is not built. The jitter estimate at tt
-splits into 17.8 ps from the MASH, 10.2 ps from the regulator, 7.2 ps from the ring's bias and
+The rows not built yet (power and the six flow rows) fail as pending, so the sinquad
+configuration ends SIGNOFF OPEN, and signoff/sq_qdiv.toml ends SIGNOFF PASS (DRC, LVS,
+extraction, qdiv_spacing and the layout fault). The oscillator is read 40 ns after each
+operating point, and it follows VCTRL 4.1 to 7.0 ns late (sq_vco's converter). The model's
+crossover runs from 0.96 MHz (ss_125C_1v71) to 2.75 MHz (ff_n40C_1v89), with 42.7 deg of
+phase margin at least (ss), against the plan's 0.9 to 2.2 MHz and 50 deg; the 2-bit pump code
+per band that would hold Icp x K_vco inside +-15% is not built. The jitter estimate at tt
+splits into 17.8 ps from the MASH, 10.1 ps from the regulator, 7.2 ps from the ring's bias and
 1.7 ps from the ring itself (N0 = 9.21, model/noise.py). At N0 = 10.0 it is 12.0 ps.
 
 | loop run | band | settling run: VCTRL settled, mean phase error | overshoot, settling run / model | settling within 5%, settling run / model | check run: count, MASH, VCTRL second half less first, phase gained | model fit to the check run |
 |---|---|---|---|---|---|---|
-| tt_27C_1v80 | 18 | 0.814 V, -27.6 ps | 39.5 / 39.6% | 0.822 / 0.839 us | 0, 0 errors, +18.6 mV, 891 ps | 2.7 ps rms |
-| ss_125C_1v71 | 3 | 0.796 V, 9.8 ps | 36.7 / 36.2% | 0.931 / 0.921 us | 0, 0 errors, +28.8 mV, 370 ps | 5.3 ps rms |
-| ff_n40C_1v89 | 39 | 0.877 V, -19.7 ps | 47.1 / 47.5% | 1.721 / 1.689 us | 0, 0 errors, +7.2 mV, 807 ps | 4.3 ps rms |
+| tt_27C_1v80 | 18 | 0.814 V, -25.2 ps | 39.8 / 39.8% | 0.817 / 0.836 us | 0, 0 errors, +18.8 mV, 885 ps | 1.6 ps rms |
+| ss_125C_1v71 | 3 | 0.796 V, 10.0 ps | 37.9 / 36.2% | 0.939 / 0.918 us | 0, 0 errors, +28.8 mV, 371 ps | 4.1 ps rms |
+| ff_n40C_1v89 | 39 | 0.877 V, -19.8 ps | 46.8 / 47.5% | 1.688 / 1.689 us | 0, 0 errors, +7.2 mV, 805 ps | 2.1 ps rms |
 
 The settling run counts FB against REF over its last 2 us, and its divider's ratios equal the
 MASH 1-1 sequence of model/mash.py. The check run starts the whole loop on transistors at its
 own lock point with FB about 1 ns late, and over ten reference cycles its FB edges follow the
 modulator's sequence and VCTRL rises. The model, started where the check run started and
 fitted to its ten FB edges, gives the VCTRL at which the transistor ring reaches the target,
-which vctrl_agree compares with the osc bench's curve. The model's settling times in the
-second table are those of the comparison, read again with `benches/transistor_loop.py
---recompare` on the CI run's folders (within 0.003 points of the CI differences, from the
-presets' printed precision): the bench printed, under the same name, the model's settling time
-that set the run's stop, and that figure has been renamed stop_settle_us since. The phase step
-overshoots by 37 to 47% at the loop's lock points: the loop is less damped than the plan's
-50 deg would give, as vco_gain_window in `signoff/pending` says.
+which vctrl_agree compares with the osc bench's curve. The phase step overshoots by 37 to 47%
+at the loop's lock points: the loop is less damped than the plan's 50 deg would give, as
+vco_gain_window in `signoff/pending` says.
 
 Against the whole loop on transistors, the last such runs in CI (79b6687, before the converter
-was shortened) re-compared with the present model give 12.0, 15.6 and 8.7% in overshoot and 1.0,
-1.7 and 0.5% in settling (note "sq_vco followed VCTRL 10 to 16 ns late"); that comparison is
-not a CI figure. The lock transient at tt is doc/lock_tt.png and the model against the settling
-run at tt doc/step_tt.png (both from the loop bench in CI), the phase noise by source
-doc/phase_noise_tt.png (model/noise.py on the blocks of the model bench's tt run in CI, with
-the noise sources measured again by benches/noise.py on that run's netlists, 21.79 ps as in
-CI), and the tuning curves doc/tuning_tt.png, doc/tuning_ss.png and
-doc/tuning_ff.png (the osc bench's curves in CI, drawn by `benches/osc.py --replot`).
+was shortened) re-compared with the model of cd103be give 12.0, 15.6 and 8.7% in overshoot and
+1.0, 1.7 and 0.5% in settling (note "sq_vco followed VCTRL 10 to 16 ns late"); that comparison
+is not a CI figure. The lock transient at tt is doc/lock_tt.png (`make loop` on 26282d8, with
+the extracted sq_qdiv, the same figures as CI) and the model against the settling run at tt
+doc/step_tt.png (the loop bench in CI of cd103be, before sq_qdiv was drawn), the phase noise by source doc/phase_noise_tt.png (model/noise.py on the blocks of
+the model bench's tt run in CI of cd103be, 21.79 ps as in CI), and the tuning curves
+doc/tuning_tt.png, doc/tuning_ss.png and doc/tuning_ff.png (the osc bench's curves in CI of
+cd103be, drawn by `benches/osc.py --replot`).
 
-| bench | minutes a run in CI |
+## Quadrature divider
+
+sq_qdiv is drawn by layout/sq_qdiv.tcl (doc/layout_qdiv.png). Each flip-flop is one row with
+its PMOS above and its NMOS below, and every net runs on a metal1 track in the channel between
+the rows. The second flip-flop is the mirror of the first about the clock spine, where CK
+enters from below and CKB from above on metal2, so both flip-flops see the same clock wire.
+The four output inverters have the same orientation and wiring, and each output runs the full
+width on its own track between two others. Shorted dummies close both row ends, and VSS is the
+only net on the substrate.
+
+Each flip-flop has a dummy input, a transmission gate with the master node's gate load, driven
+by the other flip-flop's unused output (Q and IB), so every phase drives exactly one input
+stage. In CI of 26282d8 the block is DRC clean in Magic's full rules and the kit's KLayout deck,
+matches its schematic in netgen (56 devices), and its extraction carries 142.0 fF of wiring
+(11.6 to 11.9 fF on each output, from the drawing run).
+
+| figure | value | run |
+|---|---|---|
+| area | 603 um2 | signoff/sq_qdiv.toml, CI of 26282d8 |
+| wiring capacitance | 142.0 fF | the same run (pex) |
+| spacing mean of the 50 samples, I-Q, Q-IB, IB-QB, QB-I | 0.46, 0.40, -0.18, -0.68 ps | quad bench at tt_27C_1v80, CI of 26282d8 |
+| spacing sigma of the 50 samples | 1.09, 1.14, 1.27, 1.17 ps | the same |
+| duty cycle, mean of the 50 samples | 49.41 to 49.44% | the same |
+| spacing error with nominal devices, Q-IB and QB-I | +1.64, -1.71 ps | supply bench at ss_125C_1v71, CI of 26282d8 |
+| VREG, headroom at the sine's low, rejection at 10 MHz | 1.241 V, 0.454 V, 38.3 dB | the same |
+| rejection to the ring's bias current at 10 MHz | 44.8 dB | the same |
+| supply jitter, its 10 MHz part | 21.8 ps pp, 11.7 to 12.1 ps pp | the same |
+
+The layout fault (tests/faults/qdiv_ck_strap_via.patch, the via of each CK strap left out) is
+caught by LVS. With nominal devices IB and QB come about 1.7 ps late at ss_125C_1v71, against
+the plan's 1 ps for a spacing's mean; the quad rows hold it, and it stands in `signoff/pending`
+as quad_mean.
+
+## CI time
+
+| bench | minutes a run in CI of 26282d8 |
 |---|---|
-| osc | 11.2 to 20.5 |
-| spur | 6.2 to 9.4 |
-| model | 13.6 to 23.4 |
-| logic | 1.5 |
-| loop | 20.2 (tt), 17.6 (ss_125C_1v71), 18.4 (ff_n40C_1v89) |
+| osc | 4.5 to 7.9 |
+| spur | 2.5 to 3.3 |
+| model | 6.7 to 10.1 |
+| logic | 0.9 |
+| loop | 8.4 (tt), 7.6 (ss_125C_1v71), 8.5 (ff_n40C_1v89) |
+| quad | 0.15 to 0.23 a sample, 50 samples at tt |
+| supply | 20.7 (ss_125C_1v71) |
+| qdiv (signoff/sq_qdiv.toml) | 6.5 for 50 samples at tt |
 
-CI of cd103be took 60 minutes on 8 cores with nothing else running (the benches 37.6 minutes,
-the faults 21.8, pytest and the build the rest), against the specification's aim of 30. It has
-not been timed on 2 cores: its benches' and faults' minutes add up to about 297, so at the
-speeds seen here it would take about 150 minutes there, past the 120-minute bar. That is
-listed in `signoff/pending` as ci_time (doc/loop_timing.md). The faults were caught: the pump's
-reference diode drawn ten times wide (jitter 49.5 ps at tt), the loop filter's R1 drawn at a tenth
-(32.0 ps) and the REF watchdog toggling on every REF edge instead of every eighth (one logic
-failure).
+CI of 26282d8 took 38 minutes on 8 cores with nothing else running: pytest 0.7 minutes, the
+sinquad benches 25.4, its faults 10.9 and the sq_qdiv configuration 1.0. The minutes that its
+benches and faults print add up to 163 (benches 140.7, faults 22.6), under the 180 that lets CI
+land on two cores, but CI has not been timed on 2 cores, so ci_time stays in
+`signoff/pending` (doc/loop_timing.md). The faults were caught: the pump's reference diode
+drawn ten times wide (jitter 49.5 ps at tt), the loop filter's R1 drawn at a tenth (32.0 ps),
+the REF watchdog toggling on every REF edge instead of every eighth (one logic failure) and the
+missing CK strap vias in sq_qdiv (LVS).
 
-`make loop`, the main job, took about 19 minutes in a fresh clone in a folder with capitals and
-an empty HOME (revision 1047c4a, with the same circuits and benches as the CI run; the loop
-bench itself 18.6 minutes, of which 12.1 of presets, with one other simulation beside it for its
-first 5), printed the same figures as CI at tt_27C_1v80 and "Rows still open: none", and wrote
-doc/lock_tt.png.
+`make loop`, the main job, took 7.8 minutes in a fresh clone of 26282d8 in a folder with
+capitals and an empty HOME, with nothing else running, printed the same figures as CI at
+tt_27C_1v80 and "Rows still open: none", exited 0 and wrote doc/lock_tt.png.
 
 Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
 against the transistors') on the present ring are recorded in doc/crossing.md: every row that
 they judge is met (schematic, `make -j4 crossing` on 8cd19e1 with the model bench of cd103be),
 and the model's phase margin falls to 40.1 deg with ff devices at -40 C and high passives.
+These runs were made before sq_qdiv was drawn.
 
 ## Running it
 
@@ -139,7 +177,7 @@ Two commands do everything on a fresh machine of this kind, including the Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 19 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
+| `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 8 minutes alone), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
 | `make test` | builds everything from source (the netlists, the co-simulation and sq_qdiv's layout), runs pytest, then `signoff run` on signoff/sinquad.toml and signoff/sq_qdiv.toml |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=ss_125C_1v71`
@@ -153,7 +191,8 @@ The project needs these tools on the path: `signoff` (the project's sign-off com
 45 with XSPICE and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-CI of cd103be ended with SIGNOFF OPEN: every row that failed is on the pending list.
+In CI of 26282d8 signoff/sinquad.toml ended SIGNOFF OPEN, with every row that failed on the
+pending list, and signoff/sq_qdiv.toml ended SIGNOFF PASS.
 
 ## Ports
 
@@ -258,4 +297,5 @@ register keeps its value. Writes reach the REF domain through a shadow copy and 
 `make synth` maps sq_logic to sky130_fd_sc_hd with Yosys (read_slang) and fails on any latch.
 The schematics were first laid out from device lists by short drafting scripts, which were not
 kept. They are maintained as xschem sources, and no file in the repository is generated from
-another except what the Makefile writes into build/.
+another except what the Makefile writes into build/ and the plots in doc/: doc/layout_qdiv.png
+is written by `make layout-png` (layout/plot.py), and the others name their runs above.

@@ -79,7 +79,9 @@ the model's gain at the lock point at ss and ff.
 ## qdiv_spacing at ss_125C_1v71
 
 The row judges sq_qdiv alone, extracted, clocked by two chains of kit inverters from a
-differential source. Its figure is the error of largest magnitude of the four spacings with its
+differential source. signoff takes its 50 samples at tt_27C_1v80 (-5.48 to 5.18 ps in CI of
+26282d8); the runs below were made at ss_125C_1v71 with `signoff sim` before CI, to see the
+margin at the slow corner, and are not CI figures. Its figure is the error of largest magnitude of the four spacings with its
 sign, so the 50 samples split into two groups and their sigma is about 1.5 times that of one
 spacing.
 

@@ -104,3 +104,27 @@ measured with the others beside it. On 2 cores that is about 150 minutes if a be
 long as it did here, and less if it runs faster alone (the loop bench took 9.9 minutes alone at
 ss_125C_1v71 against 17.6 in CI); CI was not timed on 2 cores, so ci_time stays in
 signoff/pending.
+
+## CI with the drawn divider
+
+CI of 26282d8 ran both configurations in a fresh clone on 8 cores with nothing else running, in
+38 minutes: pytest 0.7, the sinquad benches 25.4, its faults 10.9 and signoff/sq_qdiv.toml
+1.0. The minutes that the benches and faults printed add up to 163.2.
+
+| bench or fault | runs | printed minutes |
+|---|---|---|
+| osc | 6 | 37.8 |
+| model | 3 | 24.4 |
+| loop | 3 | 24.5 |
+| supply | 1 | 20.7 |
+| spur | 6 | 16.3 |
+| quad | 50 | 9.6 |
+| qdiv (sq_qdiv) | 50 | 6.5 |
+| logic | 1 | 0.9 |
+| faults cp_reference_width, lf_zero_resistor, watchdog_ref2 | 3 | 10.9, 10.8, 0.9 |
+
+signoff takes the mismatch samples of the quad and qdiv rows at tt_27C_1v80 alone. The loop
+bench took 7.6 to 8.5 minutes a corner against 17.6 to 20.2 in CI of cd103be, with the same
+bench and blocks but for sq_qdiv. We have not found the cause of that difference, and 11.3
+minutes at tt_27C_1v80 by `signoff sim` before CI, with one other simulation beside it, lies
+between them. CI has not been timed on 2 cores.
