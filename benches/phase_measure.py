@@ -35,15 +35,8 @@ def crossings(time, value, threshold):
         raise PhaseError("a time or value is not finite")
     if np.any(np.diff(time) <= 0):
         raise PhaseError("time does not increase")
-    below = value < threshold
-    up = np.nonzero(below[:-1] & ~below[1:])[0]
-    down = np.nonzero(~below[:-1] & below[1:])[0]
-
-    def interpolate(index):
-        fraction = (threshold - value[index]) / (value[index + 1] - value[index])
-        return time[index] + fraction * (time[index + 1] - time[index])
-
-    return interpolate(up), interpolate(down)
+    return (loop_measure.rising_edges(time, value, threshold),
+            loop_measure.rising_edges(time, -value, -threshold))
 
 
 def phase_edges(time, columns, threshold, start=0.0, stop=None):

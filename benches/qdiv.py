@@ -64,7 +64,8 @@ def main():
     vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
     _, start, stop, _ = quad.timing(FREQUENCY, RELEASE)
     try:
-        quad.ngspice(folder, "qdiv", deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd), temp)
+        quad.ngspice(folder, "qdiv", deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd), temp,
+                     ["phases.txt"])
         figures = quad.measure(folder, vdd, start, stop)
     except (quad.BenchError, quad.phase_measure.PhaseError) as error:
         print(f"qdiv: {error}", file=sys.stderr)

@@ -141,10 +141,13 @@ Xqdiv vdd 0 ck ckb rstb i q ib qb sq_qdiv
 
 # RUN
 
-def ngspice(folder, name, text, temp=None):
-    """Runs a deck in folder and checks its log; seconds of wall time."""
+def ngspice(folder, name, text, temp=None, outputs=()):
+    """Runs a deck in folder, checks its log and that it wrote every output anew;
+    seconds of wall time."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
+    for output in outputs:
+        Path(folder, output).unlink(missing_ok=True)
     path = folder / f"{name}.spice"
     path.write_text(text)
     started = time.monotonic()
@@ -157,6 +160,9 @@ def ngspice(folder, name, text, temp=None):
         oscillator.check_log((folder / f"{name}.log").read_text(errors="replace"), temp)
     except oscillator.MeasureError as error:
         raise BenchError(f"{folder / name}.log: {error}") from error
+    missing = [output for output in outputs if not Path(folder, output).exists()]
+    if missing:
+        raise BenchError(f"{path} wrote no {', '.join(missing)}")
     return time.monotonic() - started
 
 
@@ -183,7 +189,8 @@ def main():
     vdd, temp = float(env["SIGNOFF_VDD"]), float(env["SIGNOFF_TEMP"])
     _, start, stop, _ = timing()
     try:
-        ngspice(folder, "quad", deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd), temp)
+        ngspice(folder, "quad", deck(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], vdd), temp,
+                ["phases.txt"])
         figures = measure(folder, vdd, start, stop)
     except (BenchError, phase_measure.PhaseError) as error:
         print(f"quad: {error}", file=sys.stderr)

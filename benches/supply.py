@@ -330,7 +330,7 @@ def main(argv=None):
         search_minutes = (time.monotonic() - started) / 60
 
         quad.ngspice(folder, "supply", deck(header, netlist, vdd, band, vctrl, preset_current, vreg),
-                     temp)
+                     temp, ["phases.txt", "supply.txt"])
         _, start, stop = timing(TARGET)
         time_axis, columns = read_supply(folder / "supply.txt")
         figures = quad.measure(folder, vdd, start, stop, jitter=True)

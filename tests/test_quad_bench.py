@@ -132,6 +132,14 @@ def test_a_log_with_an_error_line_fails(tmp_path):
         quad.ngspice(tmp_path, "failing", deck)
 
 
+def test_a_deck_that_writes_no_record_fails(tmp_path):
+    # a record left by an earlier run in the folder must not be read as this run's
+    (tmp_path / "phases.txt").write_text("stale\n")
+    deck = "* no record\nR1 1 0 1k\nV1 1 0 1\n.control\nop\nquit\n.endc\n.end\n"
+    with pytest.raises(quad.BenchError, match="wrote no phases.txt"):
+        quad.ngspice(tmp_path, "silent", deck, outputs=["phases.txt"])
+
+
 def test_benches_need_their_environment(monkeypatch):
     for name in quad.NAMES:
         monkeypatch.delenv(name, raising=False)

@@ -119,10 +119,11 @@ only net on the substrate.
 Each flip-flop has a dummy input, a transmission gate with the master node's gate load, driven
 by the other flip-flop's unused output (Q and IB), so every phase drives exactly one input
 stage. In CI of 26282d8 the block is DRC clean in Magic's full rules and the kit's KLayout deck,
-matches its schematic in netgen (56 devices), and its extraction carries 142.0 fF of wiring
-(11.6 to 11.9 fF on each output, from the drawing run).
+matches its schematic in netgen (65 devices a side, the output inverters' fingers counted
+apart), and its extraction carries 142.0 fF of wiring: 11.84, 11.84, 11.91 and 11.58 fF on I,
+Q, IB and QB, 13.57 fF on CK and 11.24 fF on CKB (summed from that run's extracted netlist).
 
-| figure | value | run |
+| figure | value | run (sq_qdiv extracted, every other block schematic) |
 |---|---|---|
 | area | 603 um2 | signoff/sq_qdiv.toml, CI of 26282d8 |
 | wiring capacitance | 142.0 fF | the same run (pex) |

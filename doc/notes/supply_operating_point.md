@@ -34,3 +34,10 @@ We have not found which node of sq_ldo holds the other state, and the start-up b
 sq_bias and sq_ldo (supply ramp, no operating point) is not affected. The osc and loop benches
 start the same way without a .nodeset, and the loop bench at tt_27C_1v80 ran right with the
 extracted sq_qdiv.
+
+## Record end
+
+The first run with 1.1 us of settling stopped on its own record: ngspice ended the record at
+2.1 us, which the bench compared against a window end computed as 2.1000000000000002 us, and
+refused the record as cut short. The deck now runs 1 ns past the window. The figures read from
+that run's records were the same as the next run's in CI (21.8 ps).
