@@ -155,9 +155,11 @@ as quad_mean.
 
 CI of 26282d8 took 38 minutes on 8 cores with nothing else running: pytest 0.7 minutes, the
 sinquad benches 25.4, its faults 10.9 and the sq_qdiv configuration 1.0. The minutes that its
-benches and faults print add up to 163 (benches 140.7, faults 22.6), under the 180 that lets CI
-land on two cores, but CI has not been timed on 2 cores, so ci_time stays in
-`signoff/pending` (doc/loop_timing.md). The faults were caught: the pump's reference diode
+benches and faults print add up to 163 (benches 140.7, faults 22.6). CI of c89d5fe, which
+changed only the bench runner's record check and the phase crossings' code, printed the same
+figures in 29 minutes, with 130 printed minutes. Both are under the 180 that lets CI land on
+two cores, but CI has not been timed on 2 cores, so ci_time stays in `signoff/pending`
+(doc/loop_timing.md). The faults were caught: the pump's reference diode
 drawn ten times wide (jitter 49.5 ps at tt), the loop filter's R1 drawn at a tenth (32.0 ps),
 the REF watchdog toggling on every REF edge instead of every eighth (one logic failure) and the
 missing CK strap vias in sq_qdiv (LVS).

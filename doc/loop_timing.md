@@ -128,3 +128,8 @@ bench took 7.6 to 8.5 minutes a corner against 17.6 to 20.2 in CI of cd103be, wi
 bench and blocks but for sq_qdiv. We have not found the cause of that difference, and 11.3
 minutes at tt_27C_1v80 by `signoff sim` before CI, with one other simulation beside it, lies
 between them. CI has not been timed on 2 cores.
+
+CI of c89d5fe, in a fresh clone on 8 cores with nothing else running, took 29 minutes (pytest
+0.6, sinquad benches 21.0, its faults 6.6, sq_qdiv 0.6) and gave the figures of 26282d8 to every
+printed digit. Its benches and faults printed 130.0 minutes: osc 32.8, loop 19.6, model 19.9,
+supply 16.6, spur 13.6, quad 9.0, qdiv 5.0, logic 0.7 and the faults 13.7 (rounded a bench at a time).
