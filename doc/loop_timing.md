@@ -131,5 +131,6 @@ between them. CI has not been timed on 2 cores.
 
 CI of c89d5fe, in a fresh clone on 8 cores with nothing else running, took 29 minutes (pytest
 0.6, sinquad benches 21.0, its faults 6.6, sq_qdiv 0.6) and gave the figures of 26282d8 to every
-printed digit. Its benches and faults printed 130.0 minutes: osc 32.8, loop 19.6, model 19.9,
-supply 16.6, spur 13.6, quad 9.0, qdiv 5.0, logic 0.7 and the faults 13.7 (rounded a bench at a time).
+printed digit. Its benches and faults printed 130.0 minutes: osc 32.9, loop 19.7, model 20.0,
+supply 16.6, spur 13.6, quad 9.0, qdiv 3.8, logic 0.7 and the faults 13.7 (rounded a bench at a
+time).
