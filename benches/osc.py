@@ -10,9 +10,14 @@ from scipy.interpolate import PchipInterpolator
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import chain_speed  # noqa: E402
 import oscillator  # noqa: E402
 
 LOW, HIGH = 0.91e9, 1.04e9          # range the bands must cover
+RANGE_LOW = 0.92e9                  # the range's own ends, which the margins are taken from
+FASTEST_BAND = 0
+CHAIN_FACTOR = 1.3                  # the chain-speed run starts here, times the fastest band's top
+CHAIN_STEPS = 3                     # runs of 6% each above or below the start
 VCTRL_MIN, VCTRL_MAX = 0.45, 1.25
 OFFSET = 0.053                      # gain checked this far from a band's VMID frequency
 SEED_BANDS = (0, 31, 32, 63)        # ends of both B5 halves
@@ -180,6 +185,23 @@ def gain_figures(curve, vmid):
     return {name: value / 1e6 for name, value in figures.items()}
 
 
+def range_margins(low, high, range_low=RANGE_LOW, range_high=HIGH):
+    """How far the bands reach beyond each end of the range, % of that end (top, bottom)."""
+    return 100 * (high / range_high - 1), 100 * (1 - low / range_low)
+
+
+def chain_figures(highest, runs, fastest):
+    """The chain-speed run's figures and notes. With no right run there is no figure, so
+    its row fails; with no wrong run the highest is only a lower bound."""
+    if highest is None:
+        return {}, ["no chain_highest_ghz: the chain counted wrong at every frequency it ran"]
+    notes = []
+    if all(result["right"] for result in runs):
+        notes.append("the chain counted right at every frequency it ran, so chain_highest_ghz "
+                     "is a lower bound")
+    return {"chain_highest_ghz": highest / 1e9, "chain_ratio": highest / fastest}, notes
+
+
 # RUN
 
 def main(argv=None):
@@ -243,7 +265,12 @@ def main(argv=None):
         vctrl_levels = curve_vctrl(vmid)
         wanted = [(band, v) for band in bands for v in vctrl_levels]
         wanted += [(band, v) for band in gain_bands(bands) for v in gain_vctrl(vmid)]
+        # The fastest band rides along at the top level when it is not in use.
+        if FASTEST_BAND not in bands:
+            wanted.append((FASTEST_BAND, VCTRL_MAX))
         results = run("curves", wanted, floor)
+        fastest = next(r for r in results
+                       if r["band"] == FASTEST_BAND and abs(r["vctrl"] - VCTRL_MAX) < 1e-6)
         for extra in range(3):
             curves = {band: Curve(band, *zip(*[(r["vctrl"], r["frequency"]) for r in results
                                                if r["band"] == band])) for band in bands}
@@ -273,7 +300,13 @@ def main(argv=None):
                    lambda band: 0.9 * FLOOR * at_mid[band], temp=other_temp)
         other = {band: (min(r["frequency"] for r in ends if r["band"] == band),
                         max(r["frequency"] for r in ends if r["band"] == band)) for band in kept}
-    except (oscillator.MeasureError, BenchError) as error:
+
+        # CHAIN SPEED
+        highest, chain_runs = chain_speed.highest(folder / "chain", header, netlist, vdd,
+                                                  fastest["vreg"],
+                                                  CHAIN_FACTOR * fastest["frequency"],
+                                                  steps=CHAIN_STEPS)
+    except (oscillator.MeasureError, BenchError, chain_speed.ChainError) as error:
         print(f"osc: {error}", file=sys.stderr)
         return 1
 
@@ -281,6 +314,9 @@ def main(argv=None):
     figures = {}
     figures["f_low_ghz"] = min(curve.low for curve in curves.values()) / 1e9
     figures["f_high_ghz"] = max(curve.high for curve in curves.values()) / 1e9
+    figures["range_top_margin_pct"], figures["range_bottom_margin_pct"] = range_margins(
+        figures["f_low_ghz"] * 1e9, figures["f_high_ghz"] * 1e9)
+    figures["f_fastest_ghz"] = fastest["frequency"] / 1e9
     # A figure that cannot be formed is left out with a note, so its row fails.
     summary = [f"{env['SIGNOFF_CORNER']} at {temp:g} C, other end {other_temp:g} C"]
     try:
@@ -315,6 +351,15 @@ def main(argv=None):
         figures[f"tuning_b{band}_above_pct"] = 100 * (curves[band].high / at_mid[band] - 1)
         figures[f"f_b{band}_vmid_ghz"] = at_mid[band] / 1e9
     figures["gain_relative_spread_pct"] = 100 * (max(relative) / min(relative) - 1)
+    for result in chain_runs:
+        print(f"# chain at {result['frequency'] / 1e9:.4f} GHz: "
+              f"{'right' if result['right'] else 'wrong'}, {result['wrong']} of "
+              f"{result['periods']} periods wrong{', ' + result['why'] if result['why'] else ''}")
+    found, notes = chain_figures(highest, chain_runs, fastest["frequency"])
+    figures.update(found)
+    for note in notes:
+        print(f"note: {note}")
+    figures["chain_runs"] = len(chain_runs)
     figures["points"] = points
     figures["bench_minutes"] = (time.monotonic() - started) / 60
 

@@ -295,3 +295,49 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
        settling run with a behavioural oscillator and dividers fitted at the
        corner, and ten reference cycles of the whole loop on transistors.
      - CI's time, recorded in the README and ``doc/loop_timing.md``.
+
+Review of the calibrated loop
+-----------------------------
+
+The loop that first calibrated itself and held every corner was reviewed from the netlists of
+sq_vco, sq_ldo and sq_bias, the three loop records and the model bench's figures. The rows
+below are the findings taken so far; R3-1 and R3-2 stand in ``signoff/pending`` as
+vco_gain_window and gain_temperature.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Id
+     - Case seen
+     - Fix taken
+     - Test or run
+   * - R3-1
+     - Crossover about 2.1 MHz at tt instead of 1.5 MHz, so the MASH term
+       sets the jitter.
+     - Not taken yet.
+     - The model bench's crossover, phase margin and jitter by source; the
+       stretch row.
+   * - R3-2
+     - The loop gain follows temperature by 2.7 to 1.
+     - Not taken yet.
+     - Not built: a worst crossover and margin over bands, corners and both
+       temperature ends.
+   * - R3-3
+     - The range's top held by 0.4% at ss_125C_1v71 and 125 C, and sq_ckbuf
+       dropped edges above about 1.16 GHz at ss and -40 C.
+     - sq_ckbuf's crossing latch removed and its inverter resized; the
+       ring's starving current raised 18% (MND 6.8 um). Notes "sq_ckbuf's
+       crossing latch drops clock edges at the slow corner" and "The range's
+       top held by 0.4% at the slow corner".
+     - range_margin_top and range_margin_bottom (osc bench, both temperature
+       ends, at least 2%); chain_speed, the osc bench's chain-speed run of
+       sq_ckbuf, the extracted sq_qdiv and sq_fbdiv with a moving ratio, from
+       1.3 times band 0 at VCTRL 1.25 V (``benches/chain_speed.py``,
+       ``tests/test_chain_speed.py``).
+   * - R3-4
+     - CI would not land on two cores once every bench is built.
+     - The chain-speed run searches in at most four runs of about 30 s, and
+       the benches still share no results.
+     - The printed minutes added up with each CI run and one CI run on two
+       cores, in ``doc/loop_timing.md``.

@@ -350,3 +350,37 @@ def test_each_level_carries_its_own_running_load_preset(tmp_path, monkeypatch):
     results = oscillator.measure(points, tmp_path, "header", "netlist", 1.8,
                                  expected=[0.8e9, 0.8e9], settle=4e-9)
     assert [result["preset_current"] for result in results] == [-5.60e-4, -5.40e-4]
+
+
+# RANGE MARGINS AND CHAIN FIGURES
+
+def test_range_margins_at_two_percent():
+    top, bottom = osc.range_margins(0.9016e9, 1.0608e9)
+    assert top == pytest.approx(2.0, abs=1e-9)
+    assert bottom == pytest.approx(2.0, abs=1e-9)
+
+
+def test_range_margins_keep_their_ends_apart():
+    top, bottom = osc.range_margins(0.86e9, 1.0443e9)
+    assert top == pytest.approx(0.4135, abs=1e-3)
+    assert bottom == pytest.approx(6.522, abs=1e-3)
+    top, bottom = osc.range_margins(0.93e9, 1.03e9)
+    assert top < 0 and bottom < 0
+
+
+def test_chain_figures_from_a_search_that_turned():
+    runs = [{"right": True}, {"right": True}, {"right": False}]
+    found, notes = osc.chain_figures(1.6483e9, runs, 1.19615e9)
+    assert found["chain_highest_ghz"] == pytest.approx(1.6483)
+    assert found["chain_ratio"] == pytest.approx(1.378, abs=1e-3)
+    assert notes == []
+    found, _ = osc.chain_figures(1.6483e9, list(reversed(runs)), 1.19615e9)
+    assert found["chain_ratio"] == pytest.approx(1.378, abs=1e-3)
+
+
+def test_chain_figures_flag_a_lower_bound_and_a_miss():
+    found, notes = osc.chain_figures(1.6671e9, [{"right": True}] * 4, 1.07674e9)
+    assert found["chain_ratio"] == pytest.approx(1.5483, abs=1e-3)
+    assert "lower bound" in notes[0]
+    found, notes = osc.chain_figures(None, [{"right": False}] * 4, 1.07674e9)
+    assert found == {} and "no chain_highest_ghz" in notes[0]

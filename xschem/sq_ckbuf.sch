@@ -62,7 +62,7 @@ C {lab_pin.sym} 420 -470 0 1 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -500 0 1 {name=l20 lab=VSS}
 T {COMPLEMENT SPLIT} 0 -250 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -150 0 0 {name=MP1
-W=8
+W=10
 L=0.15
 nf=2
 mult=1
@@ -78,9 +78,9 @@ C {lab_pin.sym} 20 -180 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} -20 -150 0 0 {name=l22 lab=A}
 C {lab_pin.sym} 20 -120 0 1 {name=l23 lab=P1}
 C {lab_pin.sym} 20 -150 0 1 {name=l24 lab=VDD}
-T {inverting branch} 45 -170 0 0 0.2 0.2 {}
+T {inverting branch, sized so its edges meet the gate path within 10 ps} 45 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=MN1
-W=1.75
+W=2.6
 L=0.15
 nf=1
 mult=1
@@ -131,75 +131,6 @@ C {lab_pin.sym} 320 -30 0 1 {name=l33 lab=N1}
 C {lab_pin.sym} 280 0 0 0 {name=l34 lab=VDD}
 C {lab_pin.sym} 320 30 0 1 {name=l35 lab=A}
 C {lab_pin.sym} 320 0 0 1 {name=l36 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 600 -150 0 0 {name=MPX1
-W=1.8
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 620 -180 0 1 {name=l37 lab=VDD}
-C {lab_pin.sym} 580 -150 0 0 {name=l38 lab=P1}
-C {lab_pin.sym} 620 -120 0 1 {name=l39 lab=N1}
-C {lab_pin.sym} 620 -150 0 1 {name=l40 lab=VDD}
-T {weak latch pulls crossings together} 645 -170 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 0 0 0 {name=MNX1
-W=0.6
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 620 -30 0 1 {name=l41 lab=N1}
-C {lab_pin.sym} 580 0 0 0 {name=l42 lab=P1}
-C {lab_pin.sym} 620 30 0 1 {name=l43 lab=VSS}
-C {lab_pin.sym} 620 0 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -150 0 0 {name=MPX2
-W=1.8
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 920 -180 0 1 {name=l45 lab=VDD}
-C {lab_pin.sym} 880 -150 0 0 {name=l46 lab=N1}
-C {lab_pin.sym} 920 -120 0 1 {name=l47 lab=P1}
-C {lab_pin.sym} 920 -150 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 0 0 0 {name=MNX2
-W=0.6
-L=0.15
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X}
-C {lab_pin.sym} 920 -30 0 1 {name=l49 lab=P1}
-C {lab_pin.sym} 880 0 0 0 {name=l50 lab=N1}
-C {lab_pin.sym} 920 30 0 1 {name=l51 lab=VSS}
-C {lab_pin.sym} 920 0 0 1 {name=l52 lab=VSS}
 T {CLOCK DRIVERS} 0 150 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 250 0 0 {name=MPD1
 W=12

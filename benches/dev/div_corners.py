@@ -6,14 +6,12 @@ import sys
 import time
 from pathlib import Path
 
-import numpy as np
-
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import chain_speed  # noqa: E402
 import loop_measure  # noqa: E402
-from mash import mash11  # noqa: E402
 
 CORNERS = {"tt_27C_1v80": 1.80, "ss_125C_1v71": 1.71, "ff_n40C_1v89": 1.89}
 
@@ -29,33 +27,14 @@ SKIPPED = 3                              # FB periods from the divider's arbitra
 
 
 def sequence():
-    """Ratios the stand-in presents, one a FB cycle: each of 8 to 15 held, then MASH runs."""
-    ratios = [n for n in range(8, 16) for _ in range(HELD_REPEATS)]
-    for n0, count in MASH_CHANNELS:
-        ratios += mash11(n0, count)
-    return ratios
+    return chain_speed.sequence(HELD_REPEATS, MASH_CHANNELS)
 
 
 # DECK
 
-def ring(lane, bits):
-    """A ring of XSPICE flip-flops on FB that shows bits[k] on r{lane}_0 after the k-th edge."""
-    length = len(bits)
-    lines = []
-    for index in range(length):
-        start = bits[(length - index) % length]
-        source = f"r{lane}_{(index - 1) % length}"
-        lines.append(f"A{lane}_{index} {source} fbd NULL NULL r{lane}_{index} NULL ff{start}")
-    lines.append(f"Ab{lane} [r{lane}_0] [p{lane}_logic] to_analog")
-    lines.append(f"Xb{lane} p{lane}_logic 0 0 vdd vdd p{lane} sky130_fd_sc_hd__buf_2")
-    return "\n".join(lines)
-
-
 def deck(corner, frequency, logic_delay, ratios):
     vdd = CORNERS[corner]
     period = 1 / frequency
-    words = [ratio - 8 for ratio in ratios]
-    lanes = "\n\n".join(ring(lane, [(word >> lane) & 1 for word in words]) for lane in (2, 1, 0))
     stop = (sum(ratios) + 12 * 15) * period
     return f"""* sq_fbdiv at {corner}, {frequency / 1e9:.3f} GHz, P moved {logic_delay * 1e9:.2f} ns after FB
 .include {ROOT / 'build' / 'corner' / (corner + '.spice')}
@@ -76,16 +55,7 @@ Xck2 ck_n 0 0 vdd vdd ck sky130_fd_sc_hd__inv_4
 Xdiv vddd 0 ck p2 p1 p0 fb sq_fbdiv
 Cfb fb 0 20f
 
-* LOGIC STAND-IN
-* Rings of flip-flops on FB present word k after the k-th FB edge, through
-* kit buffers as the logic's outputs would.
-.model to_digital adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=1p fall_delay=1p
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
-.model ff0 d_dff clk_delay={logic_delay:.4e} rise_delay=1p fall_delay=1p ic=0
-.model ff1 d_dff clk_delay={logic_delay:.4e} rise_delay=1p fall_delay=1p ic=1
-Afb [fb] [fbd] to_digital
-
-{lanes}
+{chain_speed.stand_in(ratios, vdd, logic_delay)}
 
 .control
 set num_threads=1
@@ -97,28 +67,6 @@ quit
 .endc
 .end
 """
-
-
-# CHECK
-
-def counted(time_axis, fb, p2, p1, p0, vdd, frequency, skipped=SKIPPED):
-    """Each FB period in CK periods beside the word read just before the edge that starts it.
-    The retiming loads a word after one FB edge and uses it from the next."""
-    edges = loop_measure.rising_edges(time_axis, fb, vdd / 2)
-    if edges.size < skipped + 3:
-        raise loop_measure.RecordError(f"only {edges.size} FB edges")
-    periods = np.diff(edges) * frequency
-    rows = []
-    for index in range(skipped, periods.size):
-        read_at = edges[index] - 50e-12
-        bits = [np.interp(read_at, time_axis, signal) > vdd / 2 for signal in (p2, p1, p0)]
-        word = 4 * bits[0] + 2 * bits[1] + bits[2]
-        rows.append((8 + word, float(periods[index])))
-    return rows
-
-
-def judge(rows, tolerance=0.05):
-    return [(want, got) for want, got in rows if abs(got - want) > tolerance]
 
 
 def run(corner, frequency, logic_delay, folder):
@@ -135,8 +83,10 @@ def run(corner, frequency, logic_delay, folder):
     if result.returncode != 0 or not (folder / "div.dat").exists():
         raise SystemExit(f"div_corners: ngspice failed, see {folder}/div.log")
     time_axis, data = loop_measure.read_wrdata(folder / "div.dat", ["fb", "p2", "p1", "p0"])
-    rows = counted(time_axis, data["fb"], data["p2"], data["p1"], data["p0"], CORNERS[corner],
-                   frequency)
+    rows = chain_speed.counted(time_axis, data["fb"], data["p2"], data["p1"], data["p0"],
+                               CORNERS[corner], frequency, skipped=SKIPPED)
+    if not rows:
+        raise SystemExit(f"div_corners: no FB period counted, see {folder}/div.dat")
     return rows, seconds
 
 
@@ -152,7 +102,7 @@ def main(argv=None):
     for logic_delay in LOGIC_DELAYS:
         folder = Path(args.folder, f"{args.corner}_{frequency / 1e9:.2f}g_{logic_delay * 1e12:.0f}ps")
         rows, seconds = run(args.corner, frequency, logic_delay, folder)
-        wrong = judge(rows)
+        wrong = chain_speed.miscounted(rows)
         covered = sorted({want for want, _ in rows})
         # a run cut short must not pass on the periods it has
         passed = not wrong and covered == list(range(8, 16)) and len(rows) >= len(sequence())
