@@ -326,10 +326,12 @@ vco_gain_window and gain_temperature.
    * - R3-3
      - The range's top held by 0.4% at ss_125C_1v71 and 125 C, and sq_ckbuf
        dropped edges above about 1.16 GHz at ss and -40 C.
-     - sq_ckbuf's crossing latch removed and its inverter resized; the
-       ring's starving current raised 18% (MND 6.8 um). Notes "sq_ckbuf's
-       crossing latch drops clock edges at the slow corner" and "The range's
-       top held by 0.4% at the slow corner".
+     - sq_ckbuf's crossing latch removed and its inverter resized (note
+       "sq_ckbuf's crossing latch drops clock edges at the slow corner").
+       The top's 2% is not reached yet: every ring change that lifted the
+       slow hot top cut temperature_hold at the cold ends (note "The range's
+       top held by 0.4% at the slow corner"), so range_margin_top stands in
+       ``signoff/pending`` with R3-2.
      - range_margin_top and range_margin_bottom (osc bench, both temperature
        ends, at least 2%); chain_speed, the osc bench's chain-speed run of
        sq_ckbuf, the extracted sq_qdiv and sq_fbdiv with a moving ratio, from

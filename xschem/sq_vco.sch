@@ -116,7 +116,7 @@ C {lab_pin.sym} 520 -370 0 1 {name=l33 lab=VBN}
 C {lab_pin.sym} 520 -400 0 1 {name=l34 lab=VREG}
 T {1:12, near the fixed share at 1.25 V; L 0.5, a quarter of the gate area of L 1} 545 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MND
-W=6.8
+W=8
 L=0.3
 nf=1
 mult=1
@@ -132,7 +132,7 @@ C {lab_pin.sym} 520 -630 0 1 {name=l35 lab=VBN}
 C {lab_pin.sym} 480 -600 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 520 -570 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 520 -600 0 1 {name=l38 lab=VSS}
-T {1:6.35 to the starvers, so band 0 holds 2% above 1.04 GHz at ss, 125 C} 545 -620 0 0 0.2 0.2 {}
+T {1:5.4 to the starvers} 545 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=MNM
 W=8
 L=0.3
@@ -168,7 +168,7 @@ C {lab_pin.sym} 1020 -630 0 1 {name=l51 lab=VREG}
 C {lab_pin.sym} 980 -600 0 0 {name=l52 lab=VBP}
 C {lab_pin.sym} 1020 -570 0 1 {name=l53 lab=VBP}
 C {lab_pin.sym} 1020 -600 0 1 {name=l54 lab=VREG}
-T {1:5.4 to the starvers, 6.35 with MNM 8 over MND 6.8} 1045 -620 0 0 0.2 0.2 {}
+T {1:5.4 to the starvers} 1045 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -250 0 0 {name=CDN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 -280 0 1 {name=l55 lab=VBN}
 C {lab_pin.sym} 1000 -220 0 1 {name=l56 lab=VSS}

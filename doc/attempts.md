@@ -107,3 +107,18 @@ of kit inverters is the next step if the row moves.
 Each missed figure was the bench's own start, read as jitter (note "Supply bench started off
 the regulator's regulating state"). After 1.1 us VREG still drifts by 0.08 mV/us, which makes
 up most of the 10 ps between the figure and its 10 MHz part.
+
+## range_margin_top at ss_125C_1v71 and 125 C
+
+The plan asks for 2% above 1.04 GHz at every corner and temperature end; the present ring gives
+0.42% at ss_125C_1v71 and 125 C (CI of 26282d8). Each attempt is in the note "The range's top
+holds 0.4% at the slow corner, and lifting it breaks temperature_hold".
+
+| attempt | run | top margin | temperature_hold at the cold ends |
+|---|---|---|---|
+| 18% more starving current (MND 6.8 um) | CI of 85abffb, osc bench | 3.53% | -1.91% at ff_n40C_1v89, -0.04% at tt_27C_1v80, failed |
+| wider switching devices (32 and 16 um, 28 and 14 um) with MND 6.8 or 6.0 um | single-point runs | about -1.7 to +0.9% | band 37's hot-over-cold figure -1.8 to +1.9% against +1.2% now |
+| wider NMOS switches only (16 or 20 um) with MND 6.8 or 6.2 um | single-point runs | about +0.7 to +1.6% | +0.7% against +1.2% now; ff at -40 C did not converge with 20 um |
+
+The top margin figures of the single-point rows take the bench's figure as 1% below the
+single-point figure, as it was for the ring as built. The next step is the ring of R3-2.
