@@ -138,6 +138,10 @@ cw_ckfb_80um ckfb 0 8f
 
 * RING START
 .ic v(xvco.na)=0 v(xvco.nb)={vdd}
+
+* CLOCK BUFFER START
+* Its first stage's output is held low, as in the osc bench's deck.
+.ic v(xckbuf.a)=0
 {presets}"""
 
 

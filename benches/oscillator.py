@@ -234,6 +234,13 @@ Bpreset vreg 0 i=v(preset)*max(0, 1 - time/20p)
 * second high, below any VREG.
 .ic v(xvco.na)=0 v(xvco.nb)=1.0
 
+* CLOCK BUFFER START
+* sq_ckbuf's input sits at its own trip point, so in the operating point every
+* stage behind it, sq_fbdiv's cells too, is balanced, and Newton fails at some
+* corners. Its first stage's output is held low instead; the input's bias
+* settles in a few ns.
+.ic v(xckbuf.a)=0
+
 * A gate node behind a resistor (IB's filter in sq_vco) goes singular in source
 * stepping while its diode is off, so every node gets 1 TOhm to ground.
 .option rshunt=1e12

@@ -163,8 +163,9 @@ Bpreset vreg 0 i=v(preset)*max(0, 1 - time/20p)
 
 * PRESETS
 * The filter's nodes start at the lock point. The ring's first node is held low
-* and its second high, below any VREG, so that it starts at once.
-.ic v(vctrl)={vctrl:.5f} v(xlf.zero)={vctrl:.5f} v(xvco.na)=0 v(xvco.nb)=1.0
+* and its second high, below any VREG, so that it starts at once, and sq_ckbuf's
+* first stage low, as in the osc bench's deck.
+.ic v(vctrl)={vctrl:.5f} v(xlf.zero)={vctrl:.5f} v(xvco.na)=0 v(xvco.nb)=1.0 v(xckbuf.a)=0
 
 * From its default start the operating point can leave sq_ldo off its regulating
 * state with the extracted sq_qdiv in the deck (VREG 0.95 V, falling through the

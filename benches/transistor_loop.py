@@ -81,12 +81,13 @@ Clqb QB 0 90f
 * difference, as measured with the osc bench's deck at the lock point, during
 * the operating point only, so that sq_ldo's inner nodes start where they run.
 * The ring's first two nodes are held apart in the operating point, as in that
-* deck, whose ring current the preset was taken against. Without the preset VREG
+* deck, whose ring current the preset was taken against, and sq_ckbuf's first
+* stage is held low as there. Without the preset VREG
 * dipped 32 mV in the first 100 ns at tt.
 Bpreset VREG 0 i={preset['preset_current']:.6g}*max(0, 1 - time/20p)
 
 .ic v(VCTRL)={preset['vctrl']:.5f} v(xcore.xlf.zero)={preset['zero']:.5f}
-+ v(xcore.xvco.na)=0 v(xcore.xvco.nb)=1.0
++ v(xcore.xvco.na)=0 v(xcore.xvco.nb)=1.0 v(xcore.xckbuf.a)=0
 
 {cosim.loop_control(stop, max_step, step)}
 """

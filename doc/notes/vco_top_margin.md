@@ -20,6 +20,8 @@ lifts the hot top little and the cold end a lot.
   cores the top held 3.5% (1.0767 GHz), but temperature_hold fell to -1.91% at ff_n40C_1v89 and
   -0.04% at tt_27C_1v80, both at -40 C. The bands the search keeps cold now need VCTRL above
   1.25 V hot: band 37 at ff reaches 1.0202 GHz at 125 C against its 1.0395 GHz at VMID cold.
+  In the same run the osc bench at ff_n40C_1v89 and 125 C failed, because the operating point
+  of its run at the other end (-40 C) did not converge.
 - Single-point runs of band 0 at 1.25 V (ss, 125 C) and of band 37 (ff, its top at 125 C over
   its VMID frequency at -40 C), schematic with the new sq_ckbuf:
 
