@@ -341,5 +341,6 @@ vco_gain_window and gain_temperature.
      - CI would not land on two cores once every bench is built.
      - The chain-speed run searches in at most four runs of about 30 s, and
        the benches still share no results.
-     - The printed minutes added up with each CI run and one CI run on two
-       cores, in ``doc/loop_timing.md``.
+     - The printed minutes added up with each CI run, and CI of 81d098c on
+       two cores with taskset: 64.7 minutes, 125.5 printed minutes
+       (``doc/loop_timing.md``).

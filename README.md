@@ -43,7 +43,7 @@ settles is a make target outside CI. Rows of the specification that are not met 
 ## Results
 
 Every figure below is from `signoff run` in CI (a fresh clone in a folder with capitals, an
-empty HOME, `bash .ci/run`) of revision 26282d8. Transistor figures come from the schematic
+empty HOME, `taskset -c 0,1 bash .ci/run` on two cores) of revision 81d098c. Transistor figures come from the schematic
 with wire-load estimates, except sq_qdiv, which every bench simulates as extracted from its
 layout (capacitance only). Model figures come from the model fitted to blocks measured at each
 corner. The loop figures name their run: the settling run has a behavioural oscillator and
@@ -53,44 +53,47 @@ doc/attempts.md lists what was tried on the rows that were or are missed.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | status |
 |---|---|---|---|---|---|
-| osc_low, -40 / 125 C | at most 0.91 GHz | 0.753 / 0.839 | 0.777 / 0.861 | 0.733 / 0.843 | met |
-| osc_high, -40 / 125 C | at least 1.04 GHz | 1.179 / 1.108 | 1.125 / 1.044 | 1.164 / 1.087 | met |
-| osc_overlap, -40 / 125 C | at least 1% | 32.6 / 11.2 | 27.1 / 10.4 | 32.8 / 10.1 | met |
-| temperature_hold, -40 / 125 C | at least 0% | 3.18 / 12.8 | 1.42 / 9.99 | 0.84 / 14.4 | met |
-| ref_spur, -40 / 125 C | at most -32 dBc | -68.4 / -71.6 | -71.4 / -73.5 | -65.9 / -69.3 | met |
-| quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (extracted, 50 samples, mean +-3 sigma) | -10 to 10 ps | -2.81 to 3.72, -3.03 to 3.83, -3.99 to 3.64, -4.17 to 2.82 | | | met |
-| supply_jitter (extracted sq_qdiv) | at most 25 ps pp | | 21.8 | | met |
+| osc_low, -40 / 125 C | at most 0.91 GHz | 0.753 / 0.839 | 0.779 / 0.842 | 0.741 / 0.843 | met |
+| osc_high, -40 / 125 C | at least 1.04 GHz | 1.182 / 1.109 | 1.128 / 1.046 | 1.166 / 1.087 | met |
+| osc_overlap, -40 / 125 C | at least 1% | 32.7 / 11.1 | 27.0 / 10.5 | 32.9 / 10.0 | met |
+| temperature_hold, -40 / 125 C | at least 0% | 2.56 / 12.7 | 1.56 / 10.3 | 0.82 / 14.5 | met |
+| range_margin_top (own row), -40 / 125 C | at least 2% | 13.7 / 6.64 | 8.48 / 0.56 | 12.1 / 4.55 | missed at ss, 125 C |
+| range_margin_bottom (own row), -40 / 125 C | at least 2% | 18.2 / 8.80 | 15.3 / 8.43 | 19.4 / 8.41 | met |
+| chain_speed (own row), -40 / 125 C | at least 1.3 | 1.55 / 1.55 | 1.46 / 1.55 | 1.55 / 1.55 | met |
+| ref_spur, -40 / 125 C | at most -32 dBc | -68.4 / -71.6 | -71.3 / -73.5 | -65.9 / -69.2 | met |
+| quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (extracted, 50 samples, mean +-3 sigma) | -10 to 10 ps | -3.25 to 3.31, -2.21 to 3.76, -3.42 to 2.54, -3.50 to 2.77 | | | met |
+| supply_jitter (extracted sq_qdiv) | at most 25 ps pp | | 14.2 | | met |
 | qdiv_spacing (sq_qdiv alone, extracted, 50 samples, mean +-3 sigma) | -10 to 10 ps | -5.48 to 5.18 | | | met |
-| jitter (estimate) | at most 25 ps (stretch 20) | 21.8 | | | met, stretch missed |
-| lock_time | at most 40 us | 22.5 | 22.5 | 22.5 | met |
+| jitter (estimate) | at most 25 ps (stretch 20) | 21.9 | | | met, stretch missed |
+| lock_time | at most 40 us | 22.5 | 22.6 | 22.5 | met |
 | spread | 0.45 to 0.55% | 0.494 | 0.493 | 0.497 | met |
 | spectral peak (stretch) | at least 12 dB | 14.3 | 14.3 | 14.3 | met |
 | lock_tt, lock_corners (both runs) | locked = 1 | 1 | 1 | 1 | met |
-| vctrl_agree (check run) | -30 to 30 mV | 11.4 | 17.1 | 7.7 | met |
-| agree_overshoot (settling run) | at most 20% | 0.06 | 4.40 | 1.48 | met |
-| agree_settling (settling run) | at most 20% | 2.32 | 2.21 | 0.10 | met |
+| vctrl_agree (check run) | -30 to 30 mV | 11.6 | 16.1 | 7.9 | met |
+| agree_overshoot (settling run) | at most 20% | 1.14 | 3.34 | 0.35 | met |
+| agree_settling (settling run) | at most 20% | 0.45 | 0.41 | 0.21 | met |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 20 | | | met |
 
-The rows not built yet (power and the six flow rows) fail as pending, so the sinquad
-configuration ends SIGNOFF OPEN, and signoff/sq_qdiv.toml ends SIGNOFF PASS (DRC, LVS,
+The rows not built yet (power and the six flow rows) and range_margin_top fail as pending, so
+the sinquad configuration ends SIGNOFF OPEN, and signoff/sq_qdiv.toml ends SIGNOFF PASS (DRC, LVS,
 extraction, qdiv_spacing and the layout fault). The oscillator is read 40 ns after each
 operating point, and it follows VCTRL 4.1 to 7.0 ns late (sq_vco's converter). The model's
-crossover runs from 0.96 MHz (ss_125C_1v71) to 2.75 MHz (ff_n40C_1v89), with 42.7 deg of
+crossover runs from 0.97 MHz (ss_125C_1v71) to 2.76 MHz (ff_n40C_1v89), with 43.6 deg of
 phase margin at least (ss), against the plan's 0.9 to 2.2 MHz and 50 deg; the 2-bit pump code
 per band that would hold Icp x K_vco inside +-15% is not built. The jitter estimate at tt
-splits into 17.8 ps from the MASH, 10.1 ps from the regulator, 7.2 ps from the ring's bias and
+splits into 17.9 ps from the MASH, 10.1 ps from the regulator, 7.2 ps from the ring's bias and
 1.7 ps from the ring itself (N0 = 9.21, model/noise.py). At N0 = 10.0 it is 12.0 ps.
 
-| loop run | band | settling run: VCTRL settled, mean phase error | overshoot, settling run / model | settling within 5%, settling run / model | check run: count, MASH, VCTRL second half less first, phase gained | model fit to the check run |
+| loop run | band | settling run: VCTRL settled, mean phase error | overshoot, settling run / model | settling within 5%, settling run / model | check run: count, MASH, phase gained | model fit to the check run |
 |---|---|---|---|---|---|---|
-| tt_27C_1v80 | 18 | 0.814 V, -25.2 ps | 39.8 / 39.8% | 0.817 / 0.836 us | 0, 0 errors, +18.8 mV, 885 ps | 1.6 ps rms |
-| ss_125C_1v71 | 3 | 0.796 V, 10.0 ps | 37.9 / 36.2% | 0.939 / 0.918 us | 0, 0 errors, +28.8 mV, 371 ps | 4.1 ps rms |
-| ff_n40C_1v89 | 39 | 0.877 V, -19.8 ps | 46.8 / 47.5% | 1.688 / 1.689 us | 0, 0 errors, +7.2 mV, 805 ps | 2.1 ps rms |
+| tt_27C_1v80 | 18 | 0.813 V, -25.0 ps | 40.1 / 39.6% | 0.845 / 0.841 us | 0, 0 errors, 607 ps | 1.7 ps rms |
+| ss_125C_1v71 | 3 | 0.788 V, 9.7 ps | 37.2 / 36.0% | 0.917 / 0.913 us | 0, 0 errors, 385 ps | 4.1 ps rms |
+| ff_n40C_1v89 | 39 | 0.879 V, -20.0 ps | 47.4 / 47.5% | 1.686 / 1.689 us | 0, 0 errors, 815 ps | 3.1 ps rms |
 
 The settling run counts FB against REF over its last 2 us, and its divider's ratios equal the
 MASH 1-1 sequence of model/mash.py. The check run starts the whole loop on transistors at its
-own lock point with FB about 1 ns late, and over ten reference cycles its FB edges follow the
-modulator's sequence and VCTRL rises. The model, started where the check run started and
+own lock point with FB about 0.9 ns late, and over ten reference cycles its FB edges follow the
+modulator's sequence and gain 385 to 815 ps of phase. The model, started where the check run started and
 fitted to its ten FB edges, gives the VCTRL at which the transistor ring reaches the target,
 which vctrl_agree compares with the osc bench's curve. The phase step overshoots by 37 to 47%
 at the loop's lock points: the loop is less damped than the plan's 50 deg would give, as
@@ -99,12 +102,43 @@ vco_gain_window in `signoff/pending` says.
 Against the whole loop on transistors, the last such runs in CI (79b6687, before the converter
 was shortened) re-compared with the model of cd103be give 12.0, 15.6 and 8.7% in overshoot and
 1.0, 1.7 and 0.5% in settling (note "sq_vco followed VCTRL 10 to 16 ns late"); that comparison
-is not a CI figure. The lock transient at tt is doc/lock_tt.png (`make loop` on 26282d8, with
+is not a CI figure. The lock transient at tt is doc/lock_tt.png (`make loop` on 81d098c, with
 the extracted sq_qdiv, the same figures as CI) and the model against the settling run at tt
 doc/step_tt.png (the loop bench in CI of cd103be, before sq_qdiv was drawn), the phase noise by source doc/phase_noise_tt.png (model/noise.py on the blocks of
 the model bench's tt run in CI of cd103be, 21.79 ps as in CI), and the tuning curves
 doc/tuning_tt.png, doc/tuning_ss.png and doc/tuning_ff.png (the osc bench's curves in CI of
 cd103be, drawn by `benches/osc.py --replot`).
+
+## Range and clock chain
+
+The osc bench prints how far the bands in use reach beyond each end of the range, below
+0.92 GHz at VCTRL 0.45 V and above 1.04 GHz at 1.25 V. It then searches the highest frequency at
+which the clock chain counts right: a sine of the ring's full VREG swing drives sq_ckbuf, which
+clocks the extracted sq_qdiv with the serializer load and sq_fbdiv, whose ratio a stand-in for
+the logic moves through every value from 8 to 15 and two MASH 1-1 channels. The search starts
+at 1.3 times band 0's frequency at VCTRL 1.25 V and steps by 6%, at most three times
+(benches/chain_speed.py). At band 0's top the ring swings from rail to rail of VREG, with edges
+a little faster than the sine's.
+
+| corner, temperature | band 0 at 1.25 V | highest counted right | over band 0 |
+|---|---|---|---|
+| tt_27C_1v80, -40 C | 1.380 GHz | at least 2.137 GHz | at least 1.55 |
+| tt_27C_1v80, 125 C | 1.211 GHz | at least 1.875 GHz | at least 1.55 |
+| ss_125C_1v71, -40 C | 1.128 GHz | 1.648 GHz | 1.46 |
+| ss_125C_1v71, 125 C | 1.046 GHz | at least 1.619 GHz | at least 1.55 |
+| ff_n40C_1v89, -40 C | 1.644 GHz | at least 2.546 GHz | at least 1.55 |
+| ff_n40C_1v89, 125 C | 1.403 GHz | at least 2.172 GHz | at least 1.55 |
+
+At ss_125C_1v71 and -40 C the extracted sq_qdiv is the first to miss, at 1.747 GHz, where every
+I period is wrong while CK and CKFB still count right. sq_ckbuf reached this only once its
+crossing latch was removed (doc/notes/ckbuf_latch_speed.md).
+
+The range's top holds 0.56% at ss_125C_1v71 and 125 C against the plan's 2%. There the bands in
+use are the bank's fastest, and the hot ring is slowed by its switching devices, so more
+starving current lifts the hot top little and the cold bands a lot. Every ring change tried so
+far that lifted the top cut temperature_hold at a cold end (doc/notes/vco_top_margin.md,
+doc/attempts.md), so range_margin_top stands in `signoff/pending` until the ring's hot gain is
+mended.
 
 ## Quadrature divider
 
@@ -127,46 +161,43 @@ Q, IB and QB, 13.57 fF on CK and 11.24 fF on CKB (summed from that run's extract
 |---|---|---|
 | area | 603 um2 | signoff/sq_qdiv.toml, CI of 26282d8 |
 | wiring capacitance | 142.0 fF | the same run (pex) |
-| spacing mean of the 50 samples, I-Q, Q-IB, IB-QB, QB-I | 0.46, 0.40, -0.18, -0.68 ps | quad bench at tt_27C_1v80, CI of 26282d8 |
-| spacing sigma of the 50 samples | 1.09, 1.14, 1.27, 1.17 ps | the same |
-| duty cycle, mean of the 50 samples | 49.41 to 49.44% | the same |
-| spacing error with nominal devices, Q-IB and QB-I | +1.64, -1.71 ps | supply bench at ss_125C_1v71, CI of 26282d8 |
-| VREG, headroom at the sine's low, rejection at 10 MHz | 1.241 V, 0.454 V, 38.3 dB | the same |
-| rejection to the ring's bias current at 10 MHz | 44.8 dB | the same |
-| supply jitter, its 10 MHz part | 21.8 ps pp, 11.7 to 12.1 ps pp | the same |
+| spacing mean of the 50 samples, I-Q, Q-IB, IB-QB, QB-I | 0.03, 0.78, -0.44, -0.37 ps | quad bench at tt_27C_1v80, CI of 81d098c |
+| spacing sigma of the 50 samples | 1.09, 1.00, 0.99, 1.04 ps | the same |
+| duty cycle, mean of the 50 samples | 49.40 to 49.43% | the same |
+| spacing error with nominal devices, Q-IB and QB-I | +1.38, -1.44 ps | supply bench at ss_125C_1v71, CI of 81d098c |
+| VREG, headroom at the sine's low, rejection at 10 MHz | 1.241 V, 0.455 V, 38.3 dB | the same |
+| rejection to the ring's bias current at 10 MHz | 44.9 dB | the same |
+| supply jitter, its 10 MHz part | 14.2 ps pp, 12.3 to 12.7 ps pp | the same |
 
 The layout fault (tests/faults/qdiv_ck_strap_via.patch, the via of each CK strap left out) is
-caught by LVS. With nominal devices IB and QB come about 1.7 ps late at ss_125C_1v71, against
+caught by LVS. With nominal devices IB and QB come about 1.4 ps late at ss_125C_1v71, against
 the plan's 1 ps for a spacing's mean; the quad rows hold it, and it stands in `signoff/pending`
 as quad_mean.
 
 ## CI time
 
-| bench | minutes a run in CI of 26282d8 |
+| bench | minutes a run in CI of 81d098c, two cores |
 |---|---|
-| osc | 4.5 to 7.9 |
-| spur | 2.5 to 3.3 |
-| model | 6.7 to 10.1 |
-| logic | 0.9 |
-| loop | 8.4 (tt), 7.6 (ss_125C_1v71), 8.5 (ff_n40C_1v89) |
-| quad | 0.15 to 0.23 a sample, 50 samples at tt |
-| supply | 20.7 (ss_125C_1v71) |
-| qdiv (signoff/sq_qdiv.toml) | 6.5 for 50 samples at tt |
+| osc | 5.8 to 8.5, with the chain-speed search |
+| spur | 1.7 to 2.4 |
+| model | 3.7 to 6.4 |
+| logic | 0.6 |
+| loop | 4.8 (tt), 5.3 (ss_125C_1v71), 6.2 (ff_n40C_1v89) |
+| quad | about 0.14 a sample, 50 samples at tt |
+| supply | 15.2 (ss_125C_1v71) |
+| qdiv (signoff/sq_qdiv.toml) | 4.3 for 50 samples at tt |
 
-CI of 26282d8 took 38 minutes on 8 cores with nothing else running: pytest 0.7 minutes, the
-sinquad benches 25.4, its faults 10.9 and the sq_qdiv configuration 1.0. The minutes that its
-benches and faults print add up to 163 (benches 140.7, faults 22.6). CI of c89d5fe, which
-changed only the bench runner's record check and the phase crossings' code, printed the same
-figures in 29 minutes, with 130 printed minutes. Both are under the 180 that lets CI land on
-two cores, but CI has not been timed on 2 cores, so ci_time stays in `signoff/pending`
-(doc/loop_timing.md). The faults were caught: the pump's reference diode
-drawn ten times wide (jitter 49.5 ps at tt), the loop filter's R1 drawn at a tenth (32.0 ps),
-the REF watchdog toggling on every REF edge instead of every eighth (one logic failure) and the
-missing CK strap vias in sq_qdiv (LVS).
+CI of 81d098c took 64.7 minutes on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone):
+pytest 0.5 minutes, the sinquad benches 54.5, its faults 7.4 and the sq_qdiv configuration 2.4.
+The minutes that its benches and faults print add up to 125.5, under the 180 that lets CI land
+on two cores. It was not run on eight cores, where CI of c89d5fe took 29 minutes with 130
+printed minutes (doc/loop_timing.md). The faults were caught: the pump's reference diode drawn
+ten times wide, the loop filter's R1 drawn at a tenth, the REF watchdog toggling on every REF
+edge instead of every eighth, and the missing CK strap vias in sq_qdiv (LVS).
 
-`make loop`, the main job, took 7.8 minutes in a fresh clone of 26282d8 in a folder with
-capitals and an empty HOME, with nothing else running, printed the same figures as CI at
-tt_27C_1v80 and "Rows still open: none", exited 0 and wrote doc/lock_tt.png.
+`make loop`, the main job, took 5.3 minutes in a fresh clone of 81d098c in a folder with
+capitals and an empty HOME, on four cores beside the end of that CI run, printed the same
+figures as CI at tt_27C_1v80 and "Rows still open: none", exited 0 and wrote doc/lock_tt.png.
 
 Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
 against the transistors') on the present ring are recorded in doc/crossing.md: every row that
@@ -194,7 +225,7 @@ The project needs these tools on the path: `signoff` (the project's sign-off com
 45 with XSPICE and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-In CI of 26282d8 signoff/sinquad.toml ended SIGNOFF OPEN, with every row that failed on the
+In CI of 81d098c signoff/sinquad.toml ended SIGNOFF OPEN, with every row that failed on the
 pending list, and signoff/sq_qdiv.toml ended SIGNOFF PASS.
 
 ## Ports

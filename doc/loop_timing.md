@@ -134,3 +134,24 @@ CI of c89d5fe, in a fresh clone on 8 cores with nothing else running, took 29 mi
 printed digit. Its benches and faults printed 130.0 minutes: osc 32.9, loop 19.7, model 20.0,
 supply 16.6, spur 13.6, quad 9.0, qdiv 3.8, logic 0.7 and the faults 13.7 (rounded a bench at a
 time).
+
+## CI on two cores, pinned
+
+Three CI runs were made on two cores with `taskset -c 0,1 bash .ci/run` (or cores 2 and 3) in a
+fresh clone, so that signoff saw two cores and ran two benches side by side. The benches took
+less time each than with eight side by side (the loop bench 4.8 to 6.2 minutes a corner against
+7.6 to 8.5), so their printed minutes add up to less than on eight cores.
+
+| CI | cores, what else ran | result | time | printed minutes (benches and faults) |
+|---|---|---|---|---|
+| 85abffb | 0 and 1; CI of 02fbfb2 on cores 2 and 3 for its last 31 minutes, single-corner benches on other cores at times | red: the osc bench's operating point at ff_n40C_1v89 failed | 61.7 min | 113.4 (one osc run printed none) |
+| 02fbfb2 | 2 and 3; CI of 85abffb on cores 0 and 1 for its first 31 minutes, single-corner benches on other cores at times | red: four operating points failed (note "Operating points failed once sq_ckbuf lost its latch") | 55.5 min | 106.1 (three runs printed none) |
+| 81d098c | 0 and 1; `make loop` on cores 4 to 7 for its last 10 minutes | green: sinquad SIGNOFF OPEN with every failed row pending, sq_qdiv SIGNOFF PASS | 64.7 min | 125.5 |
+
+In CI of 81d098c pytest took 0.5 minutes, the sinquad benches 54.5, its faults 7.4 and the
+sq_qdiv configuration 2.4. Its printed minutes: osc 41.5 (six runs, each with its chain-speed
+search of four runs), supply 15.2, loop 16.3, model 15.2, spur 11.5, quad 7.0, qdiv 4.3, logic
+0.6, and the faults cp_reference_width 6.6, lf_zero_resistor 6.6 and watchdog_ref2 0.7. The
+chain-speed search takes about 1.5 minutes of each osc run. These 125.5 minutes leave about 55
+of the 180 for the power and flow benches. CI of 81d098c was not run on eight cores; the last
+run there, of c89d5fe, took 29 minutes.
