@@ -35,7 +35,6 @@ RECORD = "chain.dat"
 # The kit's netlists are read wrongly without ngbehavior=hsa, which signoff's
 # start-up lines or a .spiceinit in the run folder must set.
 BEHAVIOUR = re.compile(r"^Note: Compatibility modes selected:.*\bhs\b.*\ba\b", re.MULTILINE)
-WIRED = ("ck", "ckb", "ckfb")
 
 
 class ChainError(RuntimeError):
@@ -89,15 +88,6 @@ Afb [fb] [fbd] to_digital
 {lanes}"""
 
 
-def wires():
-    lines = [line for line in oscillator.SURROUNDINGS.splitlines()
-             if line.startswith("cw_") and line.split()[1] in WIRED]
-    if len(lines) != len(WIRED):
-        raise ChainError(f"oscillator.SURROUNDINGS has {len(lines)} wires on "
-                         f"{', '.join(WIRED)}, expected {len(WIRED)}")
-    return "\n".join(lines)
-
-
 def deck(header, netlist, vdd, vreg, frequency, ratios, delay=LOGIC_DELAY):
     period = 1 / frequency
     step = period / STEPS_PER_PERIOD
@@ -109,6 +99,7 @@ def deck(header, netlist, vdd, vreg, frequency, ratios, delay=LOGIC_DELAY):
 
 * SUPPLIES
 Vdd vdd 0 {vdd}
+Vddl vddl 0 {vdd}
 Vreg vreg 0 {vreg}
 Vrst rstb 0 {vdd}
 
@@ -122,19 +113,14 @@ Vosc osc 0 SIN({vreg / 2:.6g} {vreg / 2:.6g} {frequency:.6g})
 * CLOCK BUFFER
 Xckbuf vdd vreg 0 osc ck ckb ckfb sq_ckbuf
 
-* QUADRATURE DIVIDER WITH THE SERIALIZER LOAD
-Xqdiv vdd 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv
-Cphase_i phase_i 0 90f
-Cphase_q phase_q 0 90f
-Cphase_ib phase_ib 0 90f
-Cphase_qb phase_qb 0 90f
+{oscillator.QUADRATURE_LOAD}
 
 * FEEDBACK DIVIDER, FB LOADED BY THE PFD AND THE LOGIC CLOCK
 Xfbdiv vdd 0 ckfb p2 p1 p0 fb sq_fbdiv
 Cfb fb 0 20f
 
 * WIRES BETWEEN BLOCKS
-{wires()}
+{oscillator.CLOCK_WIRES}
 
 {stand_in(ratios, vdd, delay)}
 

@@ -16,6 +16,9 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import oscillator  # noqa: E402
 
 # model/noise.py has this file's name, so it is loaded by its path.
 _spec = importlib.util.spec_from_file_location("noise_model", ROOT / "model" / "noise.py")
@@ -114,12 +117,7 @@ Rcp vddl ib_cp 100k
 Xvco vreg 0 vctrl ib_vco b5 b4 b3 b2 b1 b0 osc sq_vco
 Xckbuf vdd vreg 0 osc ck ckb ckfb sq_ckbuf
 
-* QUADRATURE DIVIDER WITH THE SERIALIZER LOAD
-Xqdiv vddl 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv
-Cphase_i phase_i 0 90f
-Cphase_q phase_q 0 90f
-Cphase_ib phase_ib 0 90f
-Cphase_qb phase_qb 0 90f
+{oscillator.QUADRATURE_LOAD}
 
 * FEEDBACK DIVIDER INPUT
 * sq_fbdiv draws nothing from VREG and cannot reach the ring past the buffer,

@@ -29,9 +29,20 @@ LOG_FAILURES = re.compile(
     r"unknown (?:subckt|model|parameter)|could not|failed -|iteration limit", re.IGNORECASE)
 
 
+# sq_qdiv on vddl with the serializer load, and the wires on the clock buffer's outputs
+QUADRATURE_LOAD = """* QUADRATURE DIVIDER WITH THE SERIALIZER LOAD
+Xqdiv vddl 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv
+Cphase_i phase_i 0 90f
+Cphase_q phase_q 0 90f
+Cphase_ib phase_ib 0 90f
+Cphase_qb phase_qb 0 90f"""
+CLOCK_WIRES = """cw_ck_60um ck 0 6f
+cw_ckb_60um ckb 0 6f
+cw_ckfb_80um ckfb 0 8f"""
+
 # Blocks around the ring in every deck that runs it: bias, regulator, clock buffer,
 # quadrature divider with the serializer load, feedback divider at /8 and wires.
-SURROUNDINGS = """* BIAS AND REGULATOR
+SURROUNDINGS = f"""* BIAS AND REGULATOR
 Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
 Xldo vdd 0 en vref ib_ldo vreg sq_ldo
 * The pump's bias sink is loaded by a resistor from vddl.
@@ -43,12 +54,7 @@ Vring vreg vreg_ring 0
 Xvco vreg_ring 0 vctrl ib_vco b5 b4 b3 b2 b1 b0 osc sq_vco
 Xckbuf vddck vreg_ring 0 osc ck ckb ckfb sq_ckbuf
 
-* QUADRATURE DIVIDER WITH THE SERIALIZER LOAD
-Xqdiv vddl 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv
-Cphase_i phase_i 0 90f
-Cphase_q phase_q 0 90f
-Cphase_ib phase_ib 0 90f
-Cphase_qb phase_qb 0 90f
+{QUADRATURE_LOAD}
 
 * FEEDBACK DIVIDER AT /8
 Vp p_src 0 0
@@ -63,9 +69,7 @@ cw_vreg_200um vreg 0 20f
 cw_vmid_150um vmid 0 15f
 cw_vref_100um vref 0 10f
 cw_ib_vco_100um ib_vco 0 10f
-cw_ck_60um ck 0 6f
-cw_ckb_60um ckb 0 6f
-cw_ckfb_80um ckfb 0 8f"""
+{CLOCK_WIRES}"""
 
 
 class MeasureError(RuntimeError):

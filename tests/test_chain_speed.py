@@ -377,7 +377,8 @@ def test_the_deck_drives_and_loads_the_chain(tmp_path):
     assert "Vosc osc 0 SIN(0.63 0.63 2e+09)" in text
     assert "Vdd vdd 0 1.71" in text and "Vreg vreg 0 1.26" in text and "Vrst rstb 0 1.71" in text
     assert "Xckbuf vdd vreg 0 osc ck ckb ckfb sq_ckbuf" in text
-    assert "Xqdiv vdd 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv" in text
+    assert "Xqdiv vddl 0 ck ckb rstb phase_i phase_q phase_ib phase_qb sq_qdiv" in text
+    assert "Vddl vddl 0 1.71" in text
     assert "Xfbdiv vdd 0 ckfb p2 p1 p0 fb sq_fbdiv" in text
     for phase in ("phase_i", "phase_q", "phase_ib", "phase_qb"):
         assert f"C{phase} {phase} 0 90f" in text
