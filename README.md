@@ -118,7 +118,9 @@ clocks the extracted sq_qdiv with the serializer load and sq_fbdiv, whose ratio 
 the logic moves through every value from 8 to 15 and two MASH 1-1 channels. The search starts
 at 1.3 times band 0's frequency at VCTRL 1.25 V and steps by 6%, at most three times
 (benches/chain_speed.py). At band 0's top the ring swings from rail to rail of VREG, with edges
-a little faster than the sine's.
+a little faster than the sine's (one run of the oscillator deck at ss_125C_1v71 and -40 C,
+schematic, while sizing). The figures below are from the osc bench in CI of 81d098c, schematic
+with the extracted sq_qdiv.
 
 | corner, temperature | band 0 at 1.25 V | highest counted right | over band 0 |
 |---|---|---|---|
@@ -133,7 +135,7 @@ At ss_125C_1v71 and -40 C the extracted sq_qdiv is the first to miss, at 1.747 G
 I period is wrong while CK and CKFB still count right. sq_ckbuf reached this only once its
 crossing latch was removed (doc/notes/ckbuf_latch_speed.md).
 
-The range's top holds 0.56% at ss_125C_1v71 and 125 C against the plan's 2%. There the bands in
+The range's top holds 0.56% at ss_125C_1v71 and 125 C against the plan's 2% (the same run). There the bands in
 use are the bank's fastest, and the hot ring is slowed by its switching devices, so more
 starving current lifts the hot top little and the cold bands a lot. Every ring change tried so
 far that lifted the top cut temperature_hold at a cold end (doc/notes/vco_top_margin.md,
