@@ -342,5 +342,5 @@ vco_gain_window and gain_temperature.
      - The chain-speed run searches in at most four runs of about 30 s, and
        the benches still share no results.
      - The printed minutes added up with each CI run, and CI of 81d098c on
-       two cores with taskset: 64.7 minutes, 125.5 printed minutes
-       (``doc/loop_timing.md``).
+       two cores with taskset: 64.7 minutes, 125.5 printed minutes; CI of
+       aaed893 on eight cores: 26.8 minutes (``doc/loop_timing.md``).

@@ -192,14 +192,15 @@ as quad_mean.
 CI of 81d098c took 64.7 minutes on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone):
 pytest 0.5 minutes, the sinquad benches 54.5, its faults 7.4 and the sq_qdiv configuration 2.4.
 The minutes that its benches and faults print add up to 125.5, under the 180 that lets CI land
-on two cores. It was not run on eight cores, where CI of c89d5fe took 29 minutes with 130
-printed minutes (doc/loop_timing.md). The faults were caught: the pump's reference diode drawn
+on two cores. CI of aaed893, with the same decks and figures, took 26.8 minutes on eight cores
+with 133.6 printed minutes (doc/loop_timing.md). The faults were caught: the pump's reference diode drawn
 ten times wide, the loop filter's R1 drawn at a tenth, the REF watchdog toggling on every REF
 edge instead of every eighth, and the missing CK strap vias in sq_qdiv (LVS).
 
 `make loop`, the main job, took 5.3 minutes in a fresh clone of 81d098c in a folder with
 capitals and an empty HOME, on four cores beside the end of that CI run, printed the same
-figures as CI at tt_27C_1v80 and "Rows still open: none", exited 0 and wrote doc/lock_tt.png.
+figures as CI at tt_27C_1v80 and "Rows still open: none", exited 0 and wrote doc/lock_tt.png. On
+aaed893 it took 4.9 minutes in a fresh clone with nothing else running, with the same figures.
 
 Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
 against the transistors') on the present ring are recorded in doc/crossing.md: every row that

@@ -153,5 +153,13 @@ sq_qdiv configuration 2.4. Its printed minutes: osc 41.5 (six runs, each with it
 search of four runs), supply 15.2, loop 16.3, model 15.2, spur 11.5, quad 7.0, qdiv 4.3, logic
 0.6, and the faults cp_reference_width 6.6, lf_zero_resistor 6.6 and watchdog_ref2 0.7. The
 chain-speed search takes about 1.5 minutes of each osc run. These 125.5 minutes leave about 55
-of the 180 for the power and flow benches. CI of 81d098c was not run on eight cores; the last
-run there, of c89d5fe, took 29 minutes.
+of the 180 for the power and flow benches.
+
+CI of aaed893, whose decks are those of 81d098c but for the chain-speed deck's quadrature
+divider on its own supply source, ran on all eight cores with nothing else running: green in
+26.8 minutes (pytest 0.5, sinquad benches 19.0, faults 6.6, sq_qdiv 0.7), every row's figure
+equal to that of 81d098c, and 133.6 printed minutes (osc 45.1, model 17.7, loop 17.5, supply
+15.3, spur 12.2, quad 7.0, qdiv 4.2, logic 0.7, faults 13.9).
+
+With these two runs, under 100 minutes on two cores and under 30 on eight, ci_time left
+signoff/pending.
