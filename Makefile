@@ -4,7 +4,7 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 
 .PHONY: all setup netlist headers loop loop-whole test clean
-all: netlist headers build/sc_hd.spice build/cosim/sq_loop_cosim.vvp
+all: netlist headers build/sc_hd.spice build/cosim/sq_loop_cosim.vvp sw
 
 # PYTHON PACKAGES
 PY_PACKAGES := numpy scipy control cocotb pytest matplotlib
@@ -64,7 +64,7 @@ loop-whole: setup all
 
 # Every configuration runs whole, and the target fails if either one failed.
 CONFIGS := signoff/sinquad.toml signoff/sq_qdiv.toml
-test: setup all
+test: setup all flow
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 

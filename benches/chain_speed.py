@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop_measure  # noqa: E402
 import oscillator  # noqa: E402
-from mash import mash11  # noqa: E402
+from mash import settled  # noqa: E402
 
 RATIOS = list(range(8, 16))
 HELD = 2                                  # FB periods each ratio is held
@@ -44,10 +44,11 @@ class ChainError(RuntimeError):
 # SEQUENCE
 
 def sequence(held=HELD, channels=MASH_CHANNELS):
-    """Ratios the stand-in presents, one an FB period: each of 8 to 15 held, then MASH runs."""
+    """Ratios the stand-in presents, one an FB period: each of 8 to 15 held, then MASH runs
+    past the modulator's pipeline fill."""
     ratios = [n for n in RATIOS for _ in range(held)]
     for n0, count in channels:
-        ratios += mash11(n0, count)
+        ratios += settled(n0, count)
     return ratios
 
 

@@ -558,6 +558,10 @@ def jitter_figures(blocks, env, folder):
                          f"in band {sources['band']}")
         result = noise_model.jitter(blocks, band, n0, sources)
         name = channel_name(n0)
+        noise_model.plot_phase_noise(blocks, band, n0, sources,
+                                     Path(folder, f"phase_noise_{name}.png"),
+                                     f"{env['SIGNOFF_CORNER']}, N0 = {n0}, band {band}, "
+                                     f"{result['total_ps_rms']:.1f} ps rms (estimate)")
         for key, value in result.items():
             if key.endswith("_ps_rms"):
                 figures[f"jitter_{key.removesuffix('_ps_rms')}_ps_rms_{name}"] = value

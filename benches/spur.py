@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 import loop_measure  # noqa: E402
 import oscillator  # noqa: E402
-from mash import mash11  # noqa: E402
+from mash import settled  # noqa: E402
 
 N0 = 9.37
 REF_PERIOD = 10e-9
@@ -158,7 +158,7 @@ def oscillator_gain(folder, header, netlist, vdd, temp):
 
 def words(count):
     """Divider words from the MASH, one a FB period."""
-    return [ratio - 8 for ratio in mash11(N0, count)]
+    return [ratio - 8 for ratio in settled(N0, count)]
 
 
 def phase_errors(count, osc_period=REF_PERIOD / N0, ref_period=REF_PERIOD):

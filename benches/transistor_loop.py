@@ -20,11 +20,14 @@ import loop  # noqa: E402
 import loop_measure  # noqa: E402
 import presets  # noqa: E402
 import settling  # noqa: E402
-from mash import mash11  # noqa: E402
+from mash import LATENCY, mash11  # noqa: E402
 N0 = 9.37
 REF_PERIOD = 10e-9
 PHASE_ERROR = 1e-9            # REF ahead of FB at the first compared edge
-PRE_RUN = 30e-9
+# The modulator's pipeline divides by 8 for its first LATENCY FB edges after its reset at
+# 2 ns, so no compared edge comes before that ends, with an FB period to spare.
+MASH_FILL = 2e-9 + (LATENCY + 2) * 8 * REF_PERIOD / N0
+PRE_RUN = 100e-9
 HOLD_TIME = 2e-6              # judged after the model's settling time
 LONGEST = 12e-6
 # The ring runs slow in a transient by about 0.2% x (step / 30 ps)^2 (band 17, tt,
@@ -50,16 +53,20 @@ def pdk_path(*parts):
 
 # DECK
 
-def deck(env, preset, stop, ref_delay, pfd_on, step="5p", max_step=MAX_STEP):
+def deck(env, preset, stop, ref_delay, pfd_on, step="5p", max_step=MAX_STEP, core="sq_core",
+         includes=(), control=None):
+    """The whole loop on transistors. core names the subcircuit placed as Xcore, includes
+    adds files after sq_core's and control replaces the transient's control block."""
     corner = env["SIGNOFF_CORNER"]
     vdd = float(env["SIGNOFF_VDD"])
     band = " ".join("vdd" if (preset["band"] >> bit) & 1 else "0" for bit in range(5, -1, -1))
+    extra = "".join(f"\n.include {path}" for path in includes)
     return f"""* sinquad loop, {corner}
 .include {env['SIGNOFF_HEADER']}
 .include {env['SIGNOFF_NETLIST']}
 .include {pdk_path('libs.ref', 'sky130_fd_sc_hd', 'spice', 'sky130_fd_sc_hd.spice')}
 .include {ROOT / 'spice' / 'sq_fbdiv.spice'}
-.include {ROOT / 'spice' / 'sq_core.spice'}
+.include {ROOT / 'spice' / 'sq_core.spice'}{extra}
 
 {cosim.loop_sources(vdd, ref_delay, pfd_on)}
 
@@ -67,7 +74,7 @@ def deck(env, preset, stop, ref_delay, pfd_on, step="5p", max_step=MAX_STEP):
 * Bias and regulator enables, HOLD, the quadrature reset and the band code
 * are tied to the rails.
 Xcore vdd 0 REF vdd vdd pfd_en 0 vdd {band} P2 P1 P0
-+ FB I Q IB QB VCTRL VREG sq_core
++ FB I Q IB QB VCTRL VREG {core}
 
 * SERIALIZER LOAD, 60 fF of gate and 30 fF of wire a phase
 Cli I 0 90f
@@ -89,7 +96,7 @@ Bpreset VREG 0 i={preset['preset_current']:.6g}*max(0, 1 - time/20p)
 .ic v(VCTRL)={preset['vctrl']:.5f} v(xcore.xlf.zero)={preset['zero']:.5f}
 + v(xcore.xvco.na)=0 v(xcore.xvco.nb)=1.0 v(xcore.xckbuf.a)=0
 
-{cosim.loop_control(stop, max_step, step)}
+{control or cosim.loop_control(stop, max_step, step)}
 """
 
 
@@ -275,7 +282,9 @@ def comparison(time_axis, columns, vdd, stop, preset_vctrl, curve_vctrl, blocks,
                                  vdd, N0, REF_PERIOD, settle=stop - HOLD_TIME)
     ref_edges = loop_measure.rising_edges(time_axis, columns["ref"], vdd / 2)
     fb_edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
-    phase_error = float(fb_edges[1] - ref_edges[0])
+    # REF was placed ahead of the first FB edge past the modulator's fill
+    first = int(np.searchsorted(fb_edges, ref_edges[0]))
+    phase_error = float(fb_edges[first] - ref_edges[0])
     figures["initial_phase_error_ps"] = phase_error * 1e12
 
     # settled VCTRL against the lock point that the oscillator's curve predicts
@@ -291,8 +300,7 @@ def comparison(time_axis, columns, vdd, stop, preset_vctrl, curve_vctrl, blocks,
         expected = mash11(N0, fb_edges.size + 8)
         shift, figures["mash_errors"] = loop_measure.sequence_match(
             ratios, expected, max_shift=fb_edges.size - judged.size + 8)
-        # the compared edges start at the second FB edge
-        mash_start = shift - (fb_edges.size - judged.size) + 1
+        mash_start = shift - (fb_edges.size - judged.size) + first
     except loop_measure.OffFrequency as error:
         figures["note"] = f"{figures.get('note', '')} no modulator check: {error}".strip()
 
@@ -300,7 +308,7 @@ def comparison(time_axis, columns, vdd, stop, preset_vctrl, curve_vctrl, blocks,
     transistor, step = None, None
     if mash_start is not None and mash_start >= 0:
         try:
-            transistor = transistor_step(ref_edges, fb_edges[1:])
+            transistor = transistor_step(ref_edges, fb_edges[first:])
             agreed, step = agreement(blocks, band, transistor, phase_error, vctrl_offset,
                                      mash_start)
             figures.update(agreed)
@@ -350,8 +358,9 @@ def relative_difference(model, transistor):
 # at its lock point with FB late, which must count right and correct the right way.
 
 CHECK_CYCLES = 10
-CHECK_SETTLE = 40e-9          # the ring's bias and VREG settle before the first compared edge
-CHECK_PRERUN = 60e-9
+# the ring's bias and VREG settle before the first compared edge
+CHECK_SETTLE = max(40e-9, MASH_FILL)
+CHECK_PRERUN = 100e-9
 INVERTER_DELAY = 60e-12       # the REF receiver's two kit inverters
 
 
@@ -443,7 +452,7 @@ def settling_run(env, folder, blocks, band, stop):
     try:
         ngspice(folder, "settling_prerun", settling.deck(env, blocks, band, vctrl, PRE_RUN, 2e-9,
                                                          PRE_RUN))
-        ref_delay, pfd_on = reference_timing(folder, vdd)
+        ref_delay, pfd_on = reference_timing(folder, vdd, MASH_FILL)
         seconds = ngspice(folder, "settling", settling.deck(env, blocks, band, vctrl, stop,
                                                             ref_delay, pfd_on))
     except settling.SettlingError as error:
@@ -537,9 +546,9 @@ def main(argv=None):
 def whole_run(env, folder, preset, settle, stop, measured_minutes, started, timing):
     """The whole loop on transistors from its own lock point until settled."""
     vdd = float(env["SIGNOFF_VDD"])
-    # find the first two FB edges, then start REF about 1 ns ahead of the second
+    # start REF about 1 ns ahead of the first FB edge past the modulator's fill
     ngspice(folder, "prerun", deck(env, preset, PRE_RUN, 2e-9, PRE_RUN))
-    ref_delay, pfd_on = reference_timing(folder, vdd)
+    ref_delay, pfd_on = reference_timing(folder, vdd, MASH_FILL)
 
     if timing:
         wall = ngspice(folder, "timing", deck(env, preset, 100e-9, ref_delay, pfd_on))

@@ -7,7 +7,7 @@ import numpy as np
 from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
-from mash import mash11
+from mash import LATENCY, mash11
 
 BANDS = 64
 
@@ -507,13 +507,14 @@ def running_mean(values, cycles=MEAN_CYCLES):
     return np.convolve(values, np.ones(cycles) / cycles, mode="valid")
 
 
-def phase_step(blocks, band, n0, phase_error, vctrl_offset=0.0, cycles=300, mash_start=0):
+def phase_step(blocks, band, n0, phase_error, vctrl_offset=0.0, cycles=300, mash_start=LATENCY):
     """Response of the loop at N0 to FB starting phase_error late, with VCTRL and the
     C1 node vctrl_offset from the lock point.
 
     Returns the end time of each 16-cycle window from the first compared REF edge,
     the window's mean phase error less the MASH error, and its mean VCTRL. The
-    divider follows mash11(n0) from entry mash_start on."""
+    divider follows mash11(n0) from entry mash_start on, by default the first
+    entry past the modulator's pipeline."""
     if cycles < 4 * MEAN_CYCLES:
         raise ValueError(f"{cycles} cycles is too short a record")
     ratios = np.array(mash11(n0, mash_start + cycles)[mash_start:], dtype=float)

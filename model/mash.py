@@ -5,6 +5,9 @@ import sys
 
 FRACTION_BITS = 24
 MODULUS = 1 << FRACTION_BITS
+# sq_mash11 is pipelined, so p shows its reset value 0 on the first seven
+# edges and then the MASH 1-1 sequence.
+LATENCY = 7
 
 
 class SequenceError(ValueError):
@@ -24,6 +27,12 @@ def mash11(n0, count, n_int=None, fraction=None):
     """Divider ratios N[k] = 8 + p[k], where p[k] is loaded on the k-th
     clk_fb rising edge after reset is released. n0 is ignored when both
     words are given."""
+    return [8] * min(count, LATENCY) + settled(n0, count - LATENCY, n_int, fraction)
+
+
+def settled(n0, count, n_int=None, fraction=None):
+    """The ratios of mash11 once its pipeline has filled, without its
+    first LATENCY entries."""
     if n_int is None or fraction is None:
         n_int, fraction = split(n0)
     acc1 = acc2 = carry2_last = 0

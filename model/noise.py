@@ -9,7 +9,7 @@ import sys
 import numpy as np
 from scipy.optimize import brentq
 
-from mash import MODULUS, mash11, split
+from mash import MODULUS, settled, split
 from openloop import open_loop
 
 BAND = (10e3, 50e6)                # Hz, integration band
@@ -202,7 +202,7 @@ def mash_time_error(n0, f_vco, count=MASH_CYCLES):
     """FB edge displacement (s) at each reference cycle: the running sum of N[k] less the
     ratio that the 24-bit word really sets, in oscillator periods."""
     n_int, fraction = split(n0)
-    ratios = np.asarray(mash11(n0, count), dtype=float)
+    ratios = np.asarray(settled(n0, count), dtype=float)
     return np.cumsum(ratios - (n_int + fraction / MODULUS)) / f_vco
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import loop
-from mash import MODULUS, read_p
+from mash import LATENCY, MODULUS, read_p
 
 SPREAD = 0.005
 TRIANGLE_CYCLES = 3125        # 32 kHz at 100 MHz
@@ -29,7 +29,14 @@ def words(n0, profile, spread=SPREAD):
 
 
 def mash_ratios(words):
-    """mash11 with the words changing from cycle to cycle."""
+    """mash11 with the words changing from cycle to cycle, word k entering on the
+    k-th edge after reset, so its first LATENCY ratios are 8."""
+    ratios = settled_ratios(words)[:max(len(words) - LATENCY, 0)]
+    return np.concatenate((np.full(min(len(words), LATENCY), 8.0), ratios))
+
+
+def settled_ratios(words):
+    """The same once the pipeline has filled, ratio k from word k."""
     acc1 = acc2 = carry2_last = 0
     ratios = []
     for n_int, fraction in words:
@@ -44,7 +51,7 @@ def mash_ratios(words):
 
 def python_ratios(n0, count, spread=SPREAD):
     """The triangle profile written here in Python, through the MASH."""
-    return mash_ratios(words(n0, triangle(count), spread))
+    return settled_ratios(words(n0, triangle(count), spread))
 
 
 # RUNS
@@ -110,7 +117,7 @@ def figures(blocks, n0, ratios=None, periods=4):
     if ratios.size < count:
         raise ValueError(f"{ratios.size} divider ratios, {count} needed")
     band, spread = run(blocks, n0, ratios)
-    _, plain = run(blocks, n0, mash_ratios(words(n0, np.zeros(count))), band)
+    _, plain = run(blocks, n0, settled_ratios(words(n0, np.zeros(count))), band)
     vctrl = loop.running_mean(spread.vctrl[TRIANGLE_CYCLES:])
     return {
         "band": band,
@@ -124,7 +131,7 @@ def figures(blocks, n0, ratios=None, periods=4):
 
 # RTL PROFILE
 
-WARM_UP = 64                  # sq_tri forms its step one bit a cycle after reset
+WARM_UP = 64                  # sq_tri forms its step in 49 cycles after reset
 
 
 def rtl_top(n0, count):

@@ -29,22 +29,30 @@ module sq_bandsearch (
     // TRIAL ERROR
     // 15 x count x 2^17 - N0 x 2^24 is the frequency error in units of
     // 2^-24 of N, so no division is needed. It is registered before the
-    // decision to keep the subtract and the compares in separate cycles.
+    // decision to keep the subtract and the compares in separate cycles. Both
+    // differences are formed side by side and the one that is not negative
+    // gives the size, so only one carry chain is left in the cycle.
     logic [11:0]        count15;
-    logic signed [30:0] difference;
+    logic signed [30:0] difference, reversed;
     logic signed [30:0] error;
     logic [30:0]        error_size, kept_size;
     logic               fast;
 
     assign count15    = {count, 4'b0} - {4'b0, count};
     assign difference = $signed({2'b00, count15, 17'b0}) - $signed({3'b000, ratio});
+    assign reversed   = $signed({3'b000, ratio}) - $signed({2'b00, count15, 17'b0});
     assign fast       = error > 0;
 
     // REACH OF A BAND
-    // ratio x miss_limit, formed one bit a cycle during the first trial.
+    // ratio x miss_limit, formed one bit a cycle during the first trial, least
+    // significant first, so that the sum is only as wide as ratio and the
+    // bits below it shift out into the low end of reach.
     logic [37:0] reach;
     logic [3:0]  reach_bit;
     logic        reach_busy;
+    logic [28:0] reach_sum;
+
+    assign reach_sum = {1'b0, reach[37:10]} + {1'b0, miss_limit[reach_bit] ? ratio : 28'd0};
 
     always_ff @(posedge clk_ref or negedge rst_n) begin
         if (!rst_n) begin
@@ -53,12 +61,12 @@ module sq_bandsearch (
             reach_busy <= 1'b0;
         end else if (start) begin
             reach      <= '0;
-            reach_bit  <= 4'd9;
+            reach_bit  <= 4'd0;
             reach_busy <= 1'b1;
         end else if (reach_busy) begin
-            reach <= {reach[36:0], 1'b0} + (miss_limit[reach_bit] ? {10'b0, ratio} : 38'd0);
-            if (reach_bit == 4'd0) reach_busy <= 1'b0;
-            else reach_bit <= reach_bit - 4'd1;
+            reach <= {reach_sum, reach[9:1]};
+            if (reach_bit == 4'd9) reach_busy <= 1'b0;
+            else reach_bit <= reach_bit + 4'd1;
         end
     end
 
@@ -117,7 +125,7 @@ module sq_bandsearch (
 
                 MEASURE: begin
                     error      <= difference;
-                    error_size <= difference[30] ? -difference : difference;
+                    error_size <= difference[30] ? reversed : difference;
                     phase      <= DECIDE;
                 end
 

@@ -101,7 +101,8 @@ module sq_logic (
 
     // MODULATOR ON FB
     // The modulator leaves reset one FB edge before its p is passed on, so
-    // the divider never sees the reset value of p.
+    // the divider never sees p held in reset. Its pipeline then gives p = 0
+    // (a divide of 8) for seven edges.
     logic       run_meta, run_sync, run_passed;
     logic       spread_meta, spread_sync;
     logic       mash_rst_n;

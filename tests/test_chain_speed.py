@@ -5,7 +5,7 @@ import numpy as np
 import pytest
 
 import chain_speed
-from mash import mash11
+from mash import mash11, settled
 
 VDD = 1.8
 VREG = 1.26
@@ -402,7 +402,7 @@ def test_the_run_lasts_the_sequence_and_its_margins():
 def test_the_sequence_holds_every_ratio_then_runs_the_mash():
     ratios = chain_speed.sequence()
     assert ratios[:16] == [8, 8, 9, 9, 10, 10, 11, 11, 12, 12, 13, 13, 14, 14, 15, 15]
-    assert ratios[16:] == mash11(9.37, 20) + mash11(13.37, 20)
+    assert ratios[16:] == settled(9.37, 20) + settled(13.37, 20)
     assert chain_speed.sequence(3, ((9.37, 4),))[:4] == [8, 8, 8, 9]
 
 

@@ -6,6 +6,7 @@ import pytest
 
 
 import transistor_loop as loop  # noqa: E402
+from mash import LATENCY  # noqa: E402
 
 RUSAGE = """
 Total iterations = 526129
@@ -79,7 +80,7 @@ def test_model_agrees_with_its_own_step():
     import loop as model
     blocks = model.Blocks.load(BLOCKS)
     band = model.nearest_band(blocks, loop.N0 / loop.REF_PERIOD)
-    figures, _ = loop.agreement(blocks, band, model_step(blocks, band), 1e-9, 0.0, 0)
+    figures, _ = loop.agreement(blocks, band, model_step(blocks, band), 1e-9, 0.0, LATENCY)
     assert figures["overshoot_err_pct"] == pytest.approx(0, abs=1)
     assert figures["settle_err_pct"] == pytest.approx(0, abs=1)
 
@@ -90,7 +91,7 @@ def test_a_record_twice_as_slow_differs_by_half_in_settling():
     band = model.nearest_band(blocks, loop.N0 / loop.REF_PERIOD)
     times, errors = model_step(blocks, band, 600)
     slow = (times[:times.size // 2 + 8] * 2, errors[:times.size // 2 + 8])
-    figures, _ = loop.agreement(blocks, band, slow, 1e-9, 0.0, 0)
+    figures, _ = loop.agreement(blocks, band, slow, 1e-9, 0.0, LATENCY)
     assert figures["settle_err_pct"] == pytest.approx(50, abs=5)
 
 
@@ -117,12 +118,12 @@ def model_record(folder, cycles=330, vdd=1.8, offset=0.0, regulator=None):
     """A run folder whose record is the model's own phase step, as the loop bench leaves it."""
     import dataclasses
     import loop as model
-    from mash import mash11
+    from mash import settled
     blocks = dataclasses.replace(model.Blocks.load(BLOCKS), regulator=regulator)
     band = model.nearest_band(blocks, loop.N0 / loop.REF_PERIOD)
     lock = model.lock_vctrl(blocks, band, loop.N0 / loop.REF_PERIOD)
     start = 20e-9
-    record = model.run(blocks, band, mash11(loop.N0, cycles), lock + offset, 1e-9)
+    record = model.run(blocks, band, settled(loop.N0, cycles), lock + offset, 1e-9)
     ref = start + record.ref_edges
     fb = np.concatenate(([start + record.fb_edges[0] - 9 * loop.REF_PERIOD / loop.N0],
                          start + record.fb_edges))

@@ -7,7 +7,7 @@ from scipy.signal import lfilter
 
 
 import loop_measure as lm  # noqa: E402
-from mash import mash11  # noqa: E402
+from mash import settled  # noqa: E402
 
 VDD = 1.8
 TREF = 10e-9
@@ -30,7 +30,7 @@ def record(cycles=1200, osc_scale=1.0, offset=0.0, drift=0.0, ratios=None, kick=
     """REF, FB and VCTRL of a loop locked at N0, FB late by offset seconds."""
     osc_period = TREF / N0 * osc_scale
     if ratios is None:
-        ratios = np.array(mash11(N0, cycles))
+        ratios = np.array(settled(N0, cycles))
     accumulated = np.concatenate(([0.0], np.cumsum(ratios - N0)))
     ref_edges = 20e-9 + TREF * np.arange(cycles + 1)
     start = ref_edges[0] - TREF / N0 * accumulated.mean() + offset
@@ -147,13 +147,13 @@ def test_count_needs_enough_cycles():
 # DIVIDER SEQUENCE
 
 def test_sequence_errors_find_the_offset_and_count_misses():
-    expected = np.array(mash11(N0, 400))
+    expected = np.array(settled(N0, 400))
     measured = expected[3:303].copy()
     assert lm.sequence_errors(measured, expected) == 0
     measured[100] += 1
     measured[200] -= 1
     assert lm.sequence_errors(measured, expected) == 2
-    assert lm.sequence_errors(np.array(mash11(10.123, 300)), expected) > 100
+    assert lm.sequence_errors(np.array(settled(10.123, 300)), expected) > 100
 
 
 def test_sequence_errors_need_a_long_enough_model():
@@ -165,7 +165,7 @@ def test_recorded_ratios_follow_the_mash(locked):
     grid, ref, fb, vctrl = locked
     fb_edges = lm.rising_edges(grid, fb, VDD / 2)
     ratios = lm.divider_ratios(fb_edges, N0, TREF)
-    assert lm.sequence_errors(ratios, np.array(mash11(N0, ratios.size + 8))) == 0
+    assert lm.sequence_errors(ratios, np.array(settled(N0, ratios.size + 8))) == 0
 
 
 # WORST OF A SERIES
@@ -225,7 +225,7 @@ def test_figures_refuse_nan():
 def test_on_frequency_from_skips_the_pull_in():
     period = 10e-9 / 9.37
     pull_in = np.cumsum(np.full(20, 9.6 * period))
-    locked = pull_in[-1] + np.cumsum(np.array(mash11(9.37, 50)) * period)
+    locked = pull_in[-1] + np.cumsum(np.array(settled(9.37, 50)) * period)
     edges = np.concatenate((pull_in, locked))
     assert lm.on_frequency_from(edges, 9.37, 10e-9) == 19
 
@@ -240,7 +240,7 @@ def test_on_frequency_from_a_record_that_never_settles_fails():
 
 def check(grid, ref, fb, vctrl, first=20e-9 + 30 * TREF, cycles=10, target=N0 / TREF):
     return lm.check_figures(grid, ref, fb, vctrl, VDD, N0, TREF, first, cycles,
-                            mash11(N0, 1300), target)
+                            settled(N0, 1300), target)
 
 
 def short(**options):

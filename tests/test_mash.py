@@ -41,19 +41,21 @@ def test_check_command_accepts_rtl(testbench, tmp_path):
 
 
 # MEAN AND RANGE
+# Judged on the cycles after the pipeline has filled.
 
 @pytest.mark.parametrize("n0", CHANNELS)
 def test_mean_over_65536_cycles(testbench, tmp_path, n0):
     count = 1 << 16
-    p_values = mash.read_p(run_rtl(testbench, tmp_path, n0, count))
-    mean = 8 + sum(p_values) / count
+    p_values = mash.read_p(run_rtl(testbench, tmp_path, n0, mash.LATENCY + count))
+    assert p_values[:mash.LATENCY] == [0] * mash.LATENCY
+    mean = 8 + sum(p_values[mash.LATENCY:]) / count
     assert abs(mean - n0) <= 2 ** -16
 
 
 @pytest.mark.parametrize("n0", [9.2, 10.4])
 def test_ratio_stays_within_8_to_12(testbench, tmp_path, n0):
-    p_values = mash.read_p(run_rtl(testbench, tmp_path, n0, 1 << 16))
-    ratios = [8 + p for p in p_values]
+    p_values = mash.read_p(run_rtl(testbench, tmp_path, n0, mash.LATENCY + (1 << 16)))
+    ratios = [8 + p for p in p_values[mash.LATENCY:]]
     assert min(ratios) >= 8 and max(ratios) <= 12
     assert min(ratios) == int(n0) - 1 and max(ratios) == int(n0) + 2
 
@@ -66,7 +68,13 @@ def test_model_words():
 
 
 def test_integer_channel_is_idle():
-    assert set(mash.mash11(10.0, 1000)) == {10}
+    ratios = mash.mash11(10.0, 1000)
+    assert ratios[:mash.LATENCY] == [8] * mash.LATENCY
+    assert set(ratios[mash.LATENCY:]) == {10}
+
+
+def test_settled_sequence_follows_the_pipeline():
+    assert mash.settled(9.37, 1000 - mash.LATENCY) == mash.mash11(9.37, 1000)[mash.LATENCY:]
 
 
 # WRONG OR MISSING INPUT

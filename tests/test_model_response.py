@@ -192,8 +192,8 @@ def test_mash_correction_matches_the_loop_bench():
     import loop_measure
     rng = np.random.default_rng(1)
     n0, period = 9.37, 10e-9
-    from mash import mash11
-    ratios = np.array(mash11(n0, 300), dtype=float)
+    from mash import settled
+    ratios = np.array(settled(n0, 300), dtype=float)
     fb_edges = np.concatenate(([0.3e-9], 0.3e-9 + np.cumsum(ratios[:-1]) * period / n0))
     fb_edges += rng.normal(0, 5e-12, fb_edges.size)
     ref_edges = np.arange(-2, 305) * period

@@ -215,95 +215,29 @@ Two commands do everything on a fresh machine of this kind, including the Python
 | command | what it does |
 |---|---|
 | `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 8 minutes alone), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
-| `make test` | builds everything from source (the netlists, the co-simulation and sq_qdiv's layout), runs pytest, then `signoff run` on signoff/sinquad.toml and signoff/sq_qdiv.toml |
+| `make test` | builds everything from source (the netlists, the co-simulation, sq_qdiv's layout, the bring-up library and sq_logic through the stock OpenROAD flow, about 12 minutes on two threads), runs pytest, then `signoff run` on signoff/sinquad.toml and signoff/sq_qdiv.toml |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=ss_125C_1v71`
 runs the whole loop on transistors until it settles (36 to 39 minutes a corner in CI), `make synth` maps the logic to the
-kit's cells, `make layout` draws sq_qdiv into build/layout (`make layout-png` also writes
+kit's cells, `make flow` takes it through the stock OpenROAD flow into build/flow, `make sw` builds the bring-up library, `make layout` draws sq_qdiv into build/layout (`make layout-png` also writes
 doc/layout_qdiv.png from it), `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make
 logic-bench` runs the logic's cases without signoff. A deck run by hand needs signoff's ngspice
 start-up lines in a .spiceinit in its folder (doc/notes/ngspice_outside_signoff.md).
 
 The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice
-45 with XSPICE and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang, and Python 3.11 with numpy, scipy, control,
+45 with XSPICE and d_cosim, xschem, Magic, netgen, KLayout, Icarus Verilog, Yosys with read_slang,
+OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow if unset), gcc
+(installed by .ci/run from Debian's packages where it is missing), and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
 In CI of 81d098c signoff/sinquad.toml ended SIGNOFF OPEN, with every row that failed on the
 pending list, and signoff/sq_qdiv.toml ended SIGNOFF PASS.
 
-## Ports
+## Datasheet
 
-sq_core is the top of the transistor deck (`spice/sq_core.spice`).
-
-| port | direction | use |
-|---|---|---|
-| VDD, VSS | supply | 1.8 V +-5% |
-| REF | in | 100 MHz reference, from a pad receiver |
-| EN_BIAS, EN_LDO, PFD_EN | in | start-up enables |
-| HOLD | in | ties VCTRL to VMID with the pump off, for band search |
-| QDIV_RSTB | in | resets the quadrature divider, active low |
-| B5..B0 | in | band code; the frequency falls as the code rises |
-| P2..P0 | in | divider word from sq_mash11, N = 8 + 4 P2 + 2 P1 + P0 |
-| FB | out | divided clock, to the PFD and the logic's clk_fb |
-| I, Q, IB, QB | out | the four phases, each for 60 fF of gate and 30 fF of wire |
-| VCTRL, VREG | analog | control and regulated supply, for test |
-
-The plan's en_vco has no port yet, because the first-cut ring has no enable.
-
-| cell | ports, in order |
-|---|---|
-| sq_bias | VDD VSS EN IB_CP IB_LDO IB_VCO VREF VMID |
-| sq_ldo | VDD VSS EN VREF IB VREG |
-| sq_vco | VREG VSS VCTRL IB B5 B4 B3 B2 B1 B0 OSC |
-| sq_ckbuf | VDD VREG VSS OSC CK CKB CKFB |
-| sq_qdiv | VDD VSS CK CKB RSTB I Q IB QB |
-| sq_div23 | VDD VSS CKIN MODIN P CKOUT MODOUT |
-| sq_fbdiv | VDD VSS CK P2 P1 P0 FB |
-| sq_pfd | VDD VSS REF FB EN UP UPB DN DNB |
-| sq_cp | VDD VSS UP UPB DN DNB IB HOLD VMID VCTRL |
-| sq_lf | VCTRL VSS |
-
-## Operation
-
-Every state but RESET returns to RESET when CONTROL[0] is cleared. After it is set, the
-sequencer enables the bias, then the regulator (512 reference cycles), then the
-oscillator, with HOLD tying VCTRL to VMID and the pump off. The band search makes six binary
-trials and a seventh on the neighbouring band, each counting FB against REF at VMID, and raises
-cal_fail when the band it ends on misses the target by more than MISS_LIMIT. HOLD is then
-released and the detector keeps a running difference of FB and REF counts. Lock is asserted
-when the difference stays within 1 for 512 reference cycles, and loss of lock when it reaches 2,
-which returns the sequencer to the search. With spread requested, the triangle starts once the
-loop is locked. A watchdog in the FB domain observes REF divided by 16 and raises loss of lock
-within 32 FB cycles of a stopped reference. Its reset request clears in the REF domain once
-REF returns.
-
-| state | value | leaves on |
-|---|---|---|
-| RESET | 0 | CONTROL[0] set |
-| BIAS | 1 | 100 REF cycles |
-| REGULATOR | 2 | 512 REF cycles |
-| OSCILLATOR | 3 | 100 REF cycles |
-| SEARCH | 4 | the seventh trial, or cal_fail |
-| ACQUIRE | 5 | lock, or back to SEARCH after 4096 REF cycles |
-| LOCK | 6 | spread requested, or loss of lock (to SEARCH) |
-| SPREAD | 7 | spread cleared (to LOCK), or loss of lock (to SEARCH) |
-| FAIL | 8 | CONTROL[0] cleared |
-
-## Registers
-
-APB on PCLK, 16-bit data. A write whose value does not fit its field is refused and the
-register keeps its value. Writes reach the REF domain through a shadow copy and a handshake.
-
-| address | name | bits | reset | use |
-|---|---|---|---|---|
-| 0x0 | CONTROL | [0] enable, [1] spread, [2] band override | 0 | |
-| 0x1 | N_INT | [3:0] | 9 | integer part of N0, 9 to 13 |
-| 0x2 | FRACTION_LOW | [15:0] | 0xB852 | fraction of N0 in 2^-24 |
-| 0x3 | FRACTION_HIGH | [7:0] | 0x5E | with FRACTION_LOW, N0 = 9.37 at reset |
-| 0x4 | BAND_OVERRIDE | [5:0] | 32 | band used while CONTROL[2] is set |
-| 0x5 | MISS_LIMIT | [9:0] | 61 | miss of the end band allowed by the search, in 1/1024 |
-| 0x6 | BAND | [5:0], read only | 32 | band in use |
-| 0x7 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] REF lost, [7:4] state, read only | 0 | |
+doc/datasheet.md gives the ports of sq_core and sq_logic, the register map, the operating
+states, the bring-up library's use, every row's figure at every corner with its run and view,
+power by block, area and the rows not met.
 
 ## Repository
 
@@ -313,12 +247,14 @@ register keeps its value. Writes reach the REF domain through a shadow copy and 
 | spice/ | hand-written parents, sq_fbdiv and sq_core |
 | layout/ | the drawing script of sq_qdiv and the script that plots its GDS |
 | rtl/ | sq_logic and its blocks, sq_mash11 and the co-simulation top |
-| tb/ | the logic's cocotb cases around the model, its Icarus reset test, synthesis, and the lock-time run |
+| flow/ | the stock OpenROAD flow's configuration, SDC and run script for sq_logic |
+| sw/ | the C bring-up library and its ctypes bridge (sw/README.md) |
+| tb/ | the logic's cocotb cases around the model, its Icarus reset test, synthesis, the lock-time run, the bring-up library's cases and the logic's activity run for power |
 | model/ | the sampled loop model, the MASH 1-1 reference, the spread and the noise sources |
-| benches/ | signoff's command benches (osc, spur, model, logic, loop, quad, supply and qdiv) and their measurements; benches/dev/ holds development decks that nothing signs off |
+| benches/ | signoff's command benches (osc, spur, model, logic, loop, quad, supply, power, flow and qdiv) and their measurements; benches/dev/ holds development decks that nothing signs off |
 | tests/ | pytest for every measurement, the model and the logic, and the planted faults under tests/faults/ |
 | signoff/ | the two configurations (sinquad.toml of kind models, sq_qdiv.toml of kind analog), the copied limits and the pending list |
-| doc/ | design review, loop model, loop timing, plots and the notes on design failures (doc/notes/) |
+| doc/ | datasheet, design review, loop model, loop timing, plots and the notes on design failures (doc/notes/) |
 
 | bench | what it runs | rows |
 |---|---|---|
@@ -329,6 +265,8 @@ register keeps its value. Writes reach the REF domain through a shadow copy and 
 | loop (benches/transistor_loop.py) | presets measured at its corner, then two runs in place of the whole loop: the settling run (sq_pfd, sq_cp, sq_lf, sq_bias and sq_ldo on transistors, the oscillator and dividers behavioural, fitted at the corner, benches/settling.py) against the model, and ten reference cycles of the whole loop on transistors with sq_mash11 in d_cosim, which must count right and correct the right way | lock_tt, lock_corners, agree_overshoot, agree_settling, vctrl_agree |
 | quad (benches/quad.py) | sq_ckbuf driving the extracted sq_qdiv and the serializer load (an inverter of 29 sc_hd fingers, 58 fF of gate, and 30 fF of wire a phase), OSC from a kit inverter on VREG of sq_bias and sq_ldo, one mismatch sample a run | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i |
 | supply (benches/supply.py) | sq_bias, sq_ldo, sq_vco and sq_ckbuf on transistors with the extracted sq_qdiv, the band the search keeps near N0 = 9.37 at its lock point, VCTRL held by the precharged filter with the pump off, a 20 mV pp 10 MHz sine on VDD through 2 Ohm, 1.1 us to settle and ten sine periods judged | supply_jitter |
+| power (benches/power.py) | at tt_27C_1v80, the loop bench's presets, then sq_core on transistors started at its own lock point with a 0 V meter on each block's supply, 20 reference cycles averaged; the routed netlist of sq_logic in Icarus (the kit's functional cell models) around the loop model from a cold start into SPREAD, and OpenSTA's report_power on its VCD with the routed parasitics at the typical Liberty | power |
+| flow (benches/flow.py) | reads the stock flow's reports of the routed sq_logic (`make flow` writes them before sign-off) | route_violations, drv_violations, setup_slow, hold_slow, setup_fast, hold_fast |
 | qdiv (benches/qdiv.py, signoff/sq_qdiv.toml) | the extracted sq_qdiv alone, clocked by kit clock inverters (clkinv_4 then clkinv_8 on each side) from a differential source with 100 ps edges, with the serializer load | qdiv_spacing |
 
 `make synth` maps sq_logic to sky130_fd_sc_hd with Yosys (read_slang) and fails on any latch.
