@@ -1,21 +1,19 @@
 """Cases of the logic bench, one a simulation, chosen by LOGIC_CASE."""
 
-import json
 import math
 import os
 import sys
-import time
 from pathlib import Path
 
 import cocotb
 from cocotb.clock import Clock
-from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from loop_harness import (ACQUIRE, BIAS, FAIL, LOCK, ROOT, SEARCH,  # noqa: E402
                           SPREAD, Harness, value)
+from logic_run import recorded  # noqa: E402
 from mash import mash11, split  # noqa: E402
 
 BLOCKS = os.environ.get("LOGIC_BLOCKS", str(ROOT / "tests" / "cases" / "logic_blocks_tt.json"))
@@ -484,18 +482,4 @@ async def case(dut):
     else:
         function, arguments = CASES[name]
 
-    result = {"case": name, "passed": False, "reason": "", "figures": {}}
-    wall = time.time()
-    try:
-        result["figures"] = await function(dut, harness, **arguments)
-        result["passed"] = True
-    except AssertionError as failure:
-        result["reason"] = str(failure)
-        raise
-    except Exception as failure:
-        result["reason"] = f"{type(failure).__name__}: {failure}"
-        raise
-    finally:
-        result["simulated_us"] = get_sim_time(unit="us")
-        result["seconds"] = time.time() - wall
-        result_path.write_text(json.dumps(result, indent=1) + "\n")
+    await recorded(name, result_path, function(dut, harness, **arguments))

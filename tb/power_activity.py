@@ -8,16 +8,14 @@ import os
 import re
 import subprocess
 import sys
-import time
 from pathlib import Path
 
 import cocotb
-from cocotb.simtime import get_sim_time
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 from logic_cases import BLOCKS, check, cold_start  # noqa: E402
-from logic_run import RTL  # noqa: E402
+from logic_run import RTL, recorded  # noqa: E402
 from loop_harness import ROOT, SPREAD, Harness, value  # noqa: E402
 
 N0 = 9.37
@@ -128,53 +126,43 @@ endmodule
 
 # COCOTB TEST
 
+async def spread_window(dut, harness, window):
+    _, release = await cold_start(dut, harness, N0, spread=True)
+    lock_at, _ = harness.first("lock", 1)
+    check(lock_at is not None, "no lock within 60 us")
+    await harness.run(SPREAD_LIMIT, until=lambda h: h.last.get("state") == SPREAD)
+    check(harness.last["state"] == SPREAD, f"state {harness.last['state']} after lock, not SPREAD")
+    spread_at, _ = harness.first("state", SPREAD)
+    await harness.run(SPREAD_SETTLE)
+
+    # the window opens and closes on REF edges
+    await harness.run(harness.blocks.ref_period, until=lambda h: True)
+    start, ref_start, fb_start = harness.time, harness.ref_edges, harness.fb_edges
+    before = value(dut.mismatches)
+    dut.dump.value = 1
+    await harness.run(window)
+    dut.dump.value = 0
+    stop = harness.time
+    check(harness.first("lol", 1, after=start)[0] is None, "lol in the window")
+    left = [level for when, name, level, _ in harness.events
+            if name == "state" and start <= when <= stop]
+    check(not left and harness.last["state"] == SPREAD, f"the window left SPREAD: {left}")
+    check(harness.last["lock"] == 1, "lock low in the window")
+    mismatches = value(dut.mismatches)
+    check(mismatches == 0, f"the netlist's outputs differ from the RTL's on {mismatches} "
+                           f"clock edges, {mismatches - before} of them in the window")
+    return dict(lock_us=(lock_at - release) * 1e6, spread_us=(spread_at - release) * 1e6,
+                window_start_us=start * 1e6, window_stop_us=stop * 1e6,
+                ref_edges=harness.ref_edges - ref_start, fb_edges=harness.fb_edges - fb_start,
+                band=harness.last["band"])
+
+
 @cocotb.test()
-async def spread_window(dut):
-    result_path = Path(os.environ["POWER_RESULT"])
+async def activity(dut):
     window = float(os.environ.get("POWER_WINDOW", WINDOW))
     harness = Harness(dut, BLOCKS, seed=1, start_delay=0.0)
-    result = {"passed": False, "reason": ""}
-    wall = time.time()
-    try:
-        _, release = await cold_start(dut, harness, N0, spread=True)
-        lock_at, _ = harness.first("lock", 1)
-        check(lock_at is not None, "no lock within 60 us")
-        await harness.run(SPREAD_LIMIT, until=lambda h: h.last.get("state") == SPREAD)
-        check(harness.last["state"] == SPREAD, f"state {harness.last['state']} after lock, not SPREAD")
-        spread_at, _ = harness.first("state", SPREAD)
-        await harness.run(SPREAD_SETTLE)
-
-        # the window opens and closes on REF edges
-        await harness.run(harness.blocks.ref_period, until=lambda h: True)
-        start, ref_start, fb_start = harness.time, harness.ref_edges, harness.fb_edges
-        before = value(dut.mismatches)
-        dut.dump.value = 1
-        await harness.run(window)
-        dut.dump.value = 0
-        stop = harness.time
-        check(harness.first("lol", 1, after=start)[0] is None, "lol in the window")
-        left = [level for when, name, level, _ in harness.events
-                if name == "state" and start <= when <= stop]
-        check(not left and harness.last["state"] == SPREAD, f"the window left SPREAD: {left}")
-        check(harness.last["lock"] == 1, "lock low in the window")
-        mismatches = value(dut.mismatches)
-        check(mismatches == 0, f"the netlist's outputs differ from the RTL's on {mismatches} "
-                               f"clock edges, {mismatches - before} of them in the window")
-        result.update(
-            passed=True, lock_us=(lock_at - release) * 1e6, spread_us=(spread_at - release) * 1e6,
-            window_start_us=start * 1e6, window_stop_us=stop * 1e6,
-            ref_edges=harness.ref_edges - ref_start, fb_edges=harness.fb_edges - fb_start,
-            band=harness.last["band"])
-    except AssertionError as failure:
-        result["reason"] = str(failure)
-        raise
-    except Exception as failure:
-        result["reason"] = f"{type(failure).__name__}: {failure}"
-        raise
-    finally:
-        result["simulated_us"] = get_sim_time(unit="us")
-        result["seconds"] = time.time() - wall
-        result_path.write_text(json.dumps(result, indent=1) + "\n")
+    await recorded("spread_window", os.environ["POWER_RESULT"],
+                   spread_window(dut, harness, window))
 
 
 # BUILD AND RUN
@@ -235,8 +223,8 @@ def finish(process, folder, timeout=900):
     vcd = Path(folder, VCD)
     if not vcd.is_file() or vcd.stat().st_size == 0:
         raise ActivityError(f"{vcd}: no VCD of the window")
-    result["vcd"] = str(vcd)
-    return result
+    figures = dict(result["figures"], vcd=str(vcd))
+    return figures
 
 
 def main():

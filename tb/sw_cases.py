@@ -1,14 +1,11 @@
 """Cases of the bring-up library on sq_logic's APB bus around the loop model, one a
 simulation, chosen by SW_CASE."""
 
-import json
 import os
 import sys
-import time
 from pathlib import Path
 
 import cocotb
-from cocotb.simtime import get_sim_time
 from cocotb.task import bridge, resume
 from cocotb.triggers import ClockCycles, Timer
 
@@ -19,6 +16,7 @@ sys.path.insert(0, str(TB.parent / "sw"))
 import sinquad  # noqa: E402
 from logic_cases import (BLOCKS, Apb, CaseFailure, check, frequency_step, reset,  # noqa: E402
                          spread_depth)
+from logic_run import recorded  # noqa: E402
 from loop_harness import FAIL, LOCK, RESET, SPREAD, Harness, value  # noqa: E402
 from sinquad import (CONTROL, FRACTION_HIGH, FRACTION_LOW, N_INT, STATUS,  # noqa: E402
                      BandError, CalibrationFailed, ChannelError, LockTimeout, LoopDisabled,
@@ -340,18 +338,4 @@ async def case(dut):
     name = os.environ["SW_CASE"]
     result_path = Path(os.environ["SW_RESULT"])
     harness = Harness(dut, os.environ.get("SW_BLOCKS", BLOCKS), seed=1)
-    result = {"case": name, "passed": False, "reason": "", "figures": {}}
-    wall = time.time()
-    try:
-        result["figures"] = await CASES[name](dut, harness)
-        result["passed"] = True
-    except AssertionError as failure:
-        result["reason"] = str(failure)
-        raise
-    except Exception as failure:
-        result["reason"] = f"{type(failure).__name__}: {failure}"
-        raise
-    finally:
-        result["simulated_us"] = get_sim_time(unit="us")
-        result["seconds"] = time.time() - wall
-        result_path.write_text(json.dumps(result, indent=1) + "\n")
+    await recorded(name, result_path, CASES[name](dut, harness))

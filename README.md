@@ -42,72 +42,62 @@ settles is a make target outside CI. Rows of the specification that are not met 
 
 ## Results
 
-Every figure below is from `signoff run` in CI (a fresh clone in a folder with capitals, an
-empty HOME, `taskset -c 0,1 bash .ci/run` on two cores) of revision 81d098c. Transistor figures come from the schematic
-with wire-load estimates, except sq_qdiv, which every bench simulates as extracted from its
-layout (capacitance only). Model figures come from the model fitted to blocks measured at each
-corner. The loop figures name their run: the settling run has a behavioural oscillator and
-divider fitted at the corner, and the check run is ten reference cycles of the whole loop on
-transistors. Rows that are not met stand in `signoff/pending` with their reasons, and
-doc/attempts.md lists what was tried on the rows that were or are missed.
+Every figure below is from `signoff run` in CI of 2cc5c6d (a fresh clone in a folder with
+capitals, an empty HOME, `bash .ci/run` on eight cores). Transistor figures come from the
+schematic with wire-load estimates, except sq_qdiv, which every bench simulates as extracted
+from its layout (capacitance only). Model figures come from the model fitted to blocks measured
+at each corner. doc/datasheet.md gives every row at every corner and temperature end with its
+run, the loop's figures, power by block, the logic's timing and the plots.
 
-| row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | status |
+| row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
-| osc_low, -40 / 125 C | at most 0.91 GHz | 0.753 / 0.839 | 0.779 / 0.842 | 0.741 / 0.843 | met |
-| osc_high, -40 / 125 C | at least 1.04 GHz | 1.182 / 1.109 | 1.128 / 1.046 | 1.166 / 1.087 | met |
-| osc_overlap, -40 / 125 C | at least 1% | 32.7 / 11.1 | 27.0 / 10.5 | 32.9 / 10.0 | met |
-| temperature_hold, -40 / 125 C | at least 0% | 2.56 / 12.7 | 1.56 / 10.3 | 0.82 / 14.5 | met |
-| range_margin_top (own row), -40 / 125 C | at least 2% | 13.7 / 6.64 | 8.48 / 0.56 | 12.1 / 4.55 | missed at ss, 125 C |
-| range_margin_bottom (own row), -40 / 125 C | at least 2% | 18.2 / 8.80 | 15.3 / 8.43 | 19.4 / 8.41 | met |
-| chain_speed (own row), -40 / 125 C | at least 1.3 | 1.55 / 1.55 | 1.46 / 1.55 | 1.55 / 1.55 | met |
-| ref_spur, -40 / 125 C | at most -32 dBc | -68.4 / -71.6 | -71.3 / -73.5 | -65.9 / -69.2 | met |
-| quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (extracted, 50 samples, mean +-3 sigma) | -10 to 10 ps | -3.25 to 3.31, -2.21 to 3.76, -3.42 to 2.54, -3.50 to 2.77 | | | met |
-| supply_jitter (extracted sq_qdiv) | at most 25 ps pp | | 14.2 | | met |
-| qdiv_spacing (sq_qdiv alone, extracted, 50 samples, mean +-3 sigma) | -10 to 10 ps | -5.48 to 5.18 | | | met |
-| jitter (estimate) | at most 25 ps (stretch 20) | 21.9 | | | met, stretch missed |
-| lock_time | at most 40 us | 22.5 | 22.6 | 22.5 | met |
-| spread | 0.45 to 0.55% | 0.494 | 0.493 | 0.497 | met |
-| spectral peak (stretch) | at least 12 dB | 14.3 | 14.3 | 14.3 | met |
-| lock_tt, lock_corners (both runs) | locked = 1 | 1 | 1 | 1 | met |
-| vctrl_agree (check run) | -30 to 30 mV | 11.6 | 16.1 | 7.9 | met |
-| agree_overshoot (settling run) | at most 20% | 1.14 | 3.34 | 0.35 | met |
-| agree_settling (settling run) | at most 20% | 0.45 | 0.41 | 0.21 | met |
-| logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 20 | | | met |
+| osc_low | at most 0.91 GHz | 0.843 GHz | ff_n40C_1v89, 125 C | schematic | met |
+| osc_high | at least 1.04 GHz | 1.046 GHz | ss_125C_1v71, 125 C | schematic | met |
+| osc_overlap | at least 1% | 10.0% | ff_n40C_1v89, 125 C | schematic | met |
+| temperature_hold (own row) | at least 0% | 0.82% | ff_n40C_1v89, -40 C | schematic | met |
+| range_margin_top (own row) | at least 2% | 0.56% | ss_125C_1v71, 125 C | schematic | missed, pending |
+| range_margin_bottom (own row) | at least 2% | 8.41% | ff_n40C_1v89, 125 C | schematic | met |
+| chain_speed (own row) | at least 1.3 | 1.46 | ss_125C_1v71, -40 C | schematic, extracted sq_qdiv | met |
+| ref_spur | at most -32 dBc | -65.9 dBc | ff_n40C_1v89, -40 C | schematic | met |
+| quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (mean +-3 sigma, 50 samples) | -10 to 10 ps | 3.76 ps (Q to IB) | tt_27C_1v80 | extracted sq_qdiv | met |
+| supply_jitter | at most 25 ps pp | 14.2 ps | ss_125C_1v71 | schematic, extracted sq_qdiv | met |
+| jitter (estimate) | at most 25 ps rms (stretch 20) | 21.9 ps | tt_27C_1v80 | model | met, stretch missed |
+| lock_time | at most 40 us | 22.6 us | ff_n40C_1v89 | model | met |
+| spread | 0.45 to 0.55% | 0.492% | ss_125C_1v71 | model | met |
+| spectral peak (stretch) | at least 12 dB | 14.3 dB | ss_125C_1v71 | model | met |
+| power | at most 25 mW | 11.9 mW | tt_27C_1v80 | schematic, extracted sq_qdiv, routed logic | met |
+| lock_tt, lock_corners | locked | 1 | every corner | schematic, both loop runs | met |
+| agree_overshoot, agree_settling | at most 20% | 3.39%, 5.79% | ff_n40C_1v89 | settling run against the model | met |
+| vctrl_agree (own row) | -30 to 30 mV | 14.8 mV | ss_125C_1v71 | check run on transistors | met |
+| logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 20 | | RTL around the model | met |
+| route_violations, drv_violations | 0 | 0, 0 | | routed logic | met |
+| setup_slow, hold_slow (ss_100C_1v60, 5% derate) | at least 0 ns | 0.174, 0.274 ns | | routed logic | met |
+| setup_fast, hold_fast (ff_n40C_1v95, 5% derate) | at least 0 ns | 1.981, 0.098 ns | | routed logic | met |
+| qdiv_spacing (signoff/sq_qdiv.toml) | -10 to 10 ps | -5.48 ps | tt_27C_1v80 | extracted sq_qdiv | met |
 
-The rows not built yet (power and the six flow rows) and range_margin_top fail as pending, so
-the sinquad configuration ends SIGNOFF OPEN, and signoff/sq_qdiv.toml ends SIGNOFF PASS (DRC, LVS,
-extraction, qdiv_spacing and the layout fault). The oscillator is read 40 ns after each
-operating point, and it follows VCTRL 4.1 to 7.0 ns late (sq_vco's converter). The model's
-crossover runs from 0.97 MHz (ss_125C_1v71) to 2.76 MHz (ff_n40C_1v89), with 43.6 deg of
-phase margin at least (ss), against the plan's 0.9 to 2.2 MHz and 50 deg; the 2-bit pump code
-per band that would hold Icp x K_vco inside +-15% is not built. The jitter estimate at tt
-splits into 17.9 ps from the MASH, 10.1 ps from the regulator, 7.2 ps from the ring's bias and
-1.7 ps from the ring itself (N0 = 9.21, model/noise.py). At N0 = 10.0 it is 12.0 ps.
+signoff/sinquad.toml ends SIGNOFF OPEN, because range_margin_top is missed (it stands in
+`signoff/pending` with three recorded attempts), and signoff/sq_qdiv.toml ends SIGNOFF PASS
+(DRC, LVS, extraction, qdiv_spacing and the layout fault). The slow Liberty of the logic is at
+1.60 V, below the specification's 1.71 V, so its slack is on the safe side.
 
-| loop run | band | settling run: VCTRL settled, mean phase error | overshoot, settling run / model | settling within 5%, settling run / model | check run: count, MASH, phase gained | model fit to the check run |
-|---|---|---|---|---|---|---|
-| tt_27C_1v80 | 18 | 0.813 V, -25.0 ps | 40.1 / 39.6% | 0.845 / 0.841 us | 0, 0 errors, 607 ps | 1.7 ps rms |
-| ss_125C_1v71 | 3 | 0.788 V, 9.7 ps | 37.2 / 36.0% | 0.917 / 0.913 us | 0, 0 errors, 385 ps | 4.1 ps rms |
-| ff_n40C_1v89 | 39 | 0.879 V, -20.0 ps | 47.4 / 47.5% | 1.686 / 1.689 us | 0, 0 errors, 815 ps | 3.1 ps rms |
+The model's crossover runs from 0.97 MHz (ss_125C_1v71) to 2.76 MHz (ff_n40C_1v89), with
+43.6 deg of phase margin at least (ss), against the plan's 1.125 to 1.875 MHz and 50 deg,
+because the ring's gain falls about 2.7 times from -40 to 125 C. The phase step overshoots 37 to
+47% at the loop's lock points. The pump code per band and the PTAT share of the pump that would
+hold the loop's gain are not built, and stand in `signoff/pending` as vco_gain_window and
+gain_temperature. The jitter estimate at tt splits into 17.9 ps from the MASH, 10.1 ps from the
+regulator, 7.2 ps from the ring's bias and 1.7 ps from the ring itself (N0 = 9.21). At
+N0 = 10.0 it is 12.0 ps.
 
 The settling run counts FB against REF over its last 2 us, and its divider's ratios equal the
 MASH 1-1 sequence of model/mash.py. The check run starts the whole loop on transistors at its
 own lock point with FB about 0.9 ns late, and over ten reference cycles its FB edges follow the
-modulator's sequence and gain 385 to 815 ps of phase. The model, started where the check run started and
-fitted to its ten FB edges, gives the VCTRL at which the transistor ring reaches the target,
-which vctrl_agree compares with the osc bench's curve. The phase step overshoots by 37 to 47%
-at the loop's lock points: the loop is less damped than the plan's 50 deg would give, as
-vco_gain_window in `signoff/pending` says.
-
-Against the whole loop on transistors, the last such runs in CI (79b6687, before the converter
-was shortened) re-compared with the model of cd103be give 12.0, 15.6 and 8.7% in overshoot and
-1.0, 1.7 and 0.5% in settling (note "sq_vco followed VCTRL 10 to 16 ns late"); that comparison
-is not a CI figure. The lock transient at tt is doc/lock_tt.png (`make loop` on 81d098c, with
-the extracted sq_qdiv, the same figures as CI) and the model against the settling run at tt
-doc/step_tt.png (the loop bench in CI of cd103be, before sq_qdiv was drawn), the phase noise by source doc/phase_noise_tt.png (model/noise.py on the blocks of
-the model bench's tt run in CI of cd103be, 21.79 ps as in CI), and the tuning curves
-doc/tuning_tt.png, doc/tuning_ss.png and doc/tuning_ff.png (the osc bench's curves in CI of
-cd103be, drawn by `benches/osc.py --replot`).
+modulator's sequence and gain 534 to 1046 ps of phase. The model, started where the check run
+started and fitted to its ten FB edges, gives the VCTRL at which the transistor ring reaches
+the target, which vctrl_agree compares with the osc bench's curve. Against the whole loop on
+transistors, the last such runs in CI (79b6687) re-compared with the model of cd103be give
+12.0, 15.6 and 8.7% in overshoot and 1.0, 1.7 and 0.5% in settling (note "sq_vco followed
+VCTRL 10 to 16 ns late"); that comparison is not a CI figure.
 
 ## Range and clock chain
 
@@ -119,7 +109,7 @@ the logic moves through every value from 8 to 15 and two MASH 1-1 channels. The 
 at 1.3 times band 0's frequency at VCTRL 1.25 V and steps by 6%, at most three times
 (benches/chain_speed.py). At band 0's top the ring swings from rail to rail of VREG, with edges
 a little faster than the sine's (one run of the oscillator deck at ss_125C_1v71 and -40 C,
-schematic, while sizing). The figures below are from the osc bench in CI of 81d098c, schematic
+schematic, while sizing). The figures below are from the osc bench in CI of 2cc5c6d, schematic
 with the extracted sq_qdiv.
 
 | corner, temperature | band 0 at 1.25 V | highest counted right | over band 0 |
@@ -163,10 +153,10 @@ Q, IB and QB, 13.57 fF on CK and 11.24 fF on CKB (summed from that run's extract
 |---|---|---|
 | area | 603 um2 | signoff/sq_qdiv.toml, CI of 26282d8 |
 | wiring capacitance | 142.0 fF | the same run (pex) |
-| spacing mean of the 50 samples, I-Q, Q-IB, IB-QB, QB-I | 0.03, 0.78, -0.44, -0.37 ps | quad bench at tt_27C_1v80, CI of 81d098c |
+| spacing mean of the 50 samples, I-Q, Q-IB, IB-QB, QB-I | 0.03, 0.78, -0.44, -0.37 ps | quad bench at tt_27C_1v80, CI of 2cc5c6d |
 | spacing sigma of the 50 samples | 1.09, 1.00, 0.99, 1.04 ps | the same |
 | duty cycle, mean of the 50 samples | 49.40 to 49.43% | the same |
-| spacing error with nominal devices, Q-IB and QB-I | +1.38, -1.44 ps | supply bench at ss_125C_1v71, CI of 81d098c |
+| spacing error with nominal devices, Q-IB and QB-I | +1.38, -1.44 ps | supply bench at ss_125C_1v71, CI of 2cc5c6d |
 | VREG, headroom at the sine's low, rejection at 10 MHz | 1.241 V, 0.455 V, 38.3 dB | the same |
 | rejection to the ring's bias current at 10 MHz | 44.9 dB | the same |
 | supply jitter, its 10 MHz part | 14.2 ps pp, 12.3 to 12.7 ps pp | the same |
@@ -178,29 +168,35 @@ as quad_mean.
 
 ## CI time
 
-| bench | minutes a run in CI of 81d098c, two cores |
+| bench | minutes a run in CI of 2cc5c6d, eight cores |
 |---|---|
-| osc | 5.8 to 8.5, with the chain-speed search |
-| spur | 1.7 to 2.4 |
-| model | 3.7 to 6.4 |
-| logic | 0.6 |
-| loop | 4.8 (tt), 5.3 (ss_125C_1v71), 6.2 (ff_n40C_1v89) |
+| osc | 5.8 to 8.2, with the chain-speed search |
+| spur | 1.6 to 1.9 |
+| model | 4.0 to 6.7 |
+| logic | 0.7 |
+| loop | 5.2 (tt), 5.2 (ss_125C_1v71), 6.0 (ff_n40C_1v89) |
 | quad | about 0.14 a sample, 50 samples at tt |
-| supply | 15.2 (ss_125C_1v71) |
-| qdiv (signoff/sq_qdiv.toml) | 4.3 for 50 samples at tt |
+| supply | 14.6 (ss_125C_1v71) |
+| power | 4.5 (tt), 3.0 of it the loop's presets |
+| flow | reads the reports only; `make flow` took 6 minutes on two threads before it |
+| qdiv (signoff/sq_qdiv.toml) | 4.6 for 50 samples at tt |
 
-CI of 81d098c took 64.7 minutes on two cores (`taskset -c 0,1 bash .ci/run` in a fresh clone):
-pytest 0.5 minutes, the sinquad benches 54.5, its faults 7.4 and the sq_qdiv configuration 2.4.
-The minutes that its benches and faults print add up to 125.5, under the 180 that lets CI land
-on two cores. CI of aaed893, with the same decks and figures, took 26.8 minutes on eight cores
-with 133.6 printed minutes (doc/loop_timing.md). The faults were caught: the pump's reference diode drawn
-ten times wide, the loop filter's R1 drawn at a tenth, the REF watchdog toggling on every REF
-edge instead of every eighth, and the missing CK strap vias in sq_qdiv (LVS).
+CI of 2cc5c6d took 33.7 minutes on eight cores in a fresh clone: the build with the stock flow
+about 7 minutes, pytest 1.2, the sinquad benches 18.3, its faults 6.7 and the sq_qdiv
+configuration 0.7. For six of those minutes a second run of the flow (`make flow-png` in the
+working tree) ran beside it on two threads. The minutes that its benches and faults print add
+up to 131.0 (osc 42.5, loop 16.4, model 16.0, supply 14.6, spur 10.8, quad 7.0, qdiv 4.6,
+power 4.5, logic 0.7, faults 13.8), under the 180 that lets CI land on two cores. CI was last
+run on two cores on 81d098c, before the flow and power benches (64.7 minutes, 125.5 printed
+minutes, doc/loop_timing.md); with the flow's 6 minutes on two threads and the power bench's
+4.5, a two-core run of 2cc5c6d should take about 76 minutes, an estimate that was not run. The
+faults were caught: the pump's reference diode drawn ten times wide, the loop filter's R1 drawn
+at a tenth, the REF watchdog toggling on every REF edge instead of every eighth, and the
+missing CK strap vias in sq_qdiv (LVS).
 
-`make loop`, the main job, took 5.3 minutes in a fresh clone of 81d098c in a folder with
-capitals and an empty HOME, on four cores beside the end of that CI run, printed the same
-figures as CI at tt_27C_1v80 and "Rows still open: none", exited 0 and wrote doc/lock_tt.png. On
-aaed893 it took 4.9 minutes in a fresh clone with nothing else running, with the same figures.
+`make loop`, the main job, took 4.9 minutes in a fresh clone of 2cc5c6d in a folder with
+capitals and an empty HOME, with nothing else running. It printed the same figures as CI at
+tt_27C_1v80 and "Rows still open: none", exited 0 and wrote doc/lock_tt.png.
 
 Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
 against the transistors') on the present ring are recorded in doc/crossing.md: every row that
@@ -214,7 +210,7 @@ Two commands do everything on a fresh machine of this kind, including the Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 8 minutes alone), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
+| `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 5 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
 | `make test` | builds everything from source (the netlists, the co-simulation, sq_qdiv's layout, the bring-up library and sq_logic through the stock OpenROAD flow, about 12 minutes on two threads), runs pytest, then `signoff run` on signoff/sinquad.toml and signoff/sq_qdiv.toml |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=ss_125C_1v71`
@@ -230,7 +226,7 @@ OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow 
 (installed by .ci/run from Debian's packages where it is missing), and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-In CI of 81d098c signoff/sinquad.toml ended SIGNOFF OPEN, with every row that failed on the
+In CI of 2cc5c6d signoff/sinquad.toml ended SIGNOFF OPEN, with every row that failed on the
 pending list, and signoff/sq_qdiv.toml ended SIGNOFF PASS.
 
 ## Datasheet
@@ -273,4 +269,6 @@ power by block, area and the rows not met.
 The schematics were first laid out from device lists by short drafting scripts, which were not
 kept. They are maintained as xschem sources, and no file in the repository is generated from
 another except what the Makefile writes into build/ and the plots in doc/: doc/layout_qdiv.png
-is written by `make layout-png` (layout/plot.py), and the others name their runs above.
+is written by `make layout-png` (layout/plot.py), doc/layout_logic.png by `make flow-png`
+(flow/plot.py, from the flow's own final image), and the others name their runs in
+doc/datasheet.md.

@@ -163,3 +163,12 @@ equal to that of 81d098c, and 133.6 printed minutes (osc 45.1, model 17.7, loop 
 
 With these two runs, under 100 minutes on two cores and under 30 on eight, ci_time left
 signoff/pending.
+
+CI of 2cc5c6d adds the stock flow of the logic to the build and the power and flow benches to
+sign-off. On all eight cores it was green in 33.7 minutes: the build with the flow about 7
+(the flow 6 minutes on two threads), pytest 1.2, the sinquad benches 18.3, its faults 6.7 and
+sq_qdiv 0.7. For six of those minutes a second flow run of the working tree ran beside it on
+two threads. Its printed minutes add up to 131.0: osc 42.5, loop 16.4, model 16.0, supply
+14.6, spur 10.8, quad 7.0, qdiv 4.6, power 4.5, logic 0.7, flow 0.0 (it reads the flow's
+reports), and the faults 13.8. It was not run on two cores. Taking 81d098c's 64.7 minutes
+there and adding the flow's 6 and the power bench's 4.5, we expect about 76 minutes.
