@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import sys
 import time
@@ -19,6 +20,7 @@ FASTEST_BAND = 0
 CHAIN_FACTOR = 1.3                  # the chain-speed run starts here, times the fastest band's top
 CHAIN_STEPS = 3                     # runs of 6% each above or below the start
 VCTRL_MIN, VCTRL_MAX = 0.45, 1.25
+TOP_APPROACH = 1.05                 # level run before VCTRL_MAX at the other temperature end
 OFFSET = 0.053                      # gain checked this far from a band's VMID frequency
 SEED_BANDS = (0, 31, 32, 63)        # ends of both B5 halves
 SEED_FLOOR = {0: 0.6e9, 31: 0.4e9, 32: 0.4e9, 63: 0.25e9}   # below any corner's seed frequency
@@ -48,6 +50,11 @@ def curve_vctrl(vmid):
 def gain_vctrl(vmid):
     """Levels added on the bands that get gain figures."""
     return sorted({0.65, 1.05} - {round(vmid, 4)})
+
+
+def slope_vctrl(vmid):
+    """VMID and the gain levels either side, which alone set the spline's slope at VMID."""
+    return sorted({round(vmid, 4), *gain_vctrl(vmid)})
 
 
 def gain_bands(bands):
@@ -185,6 +192,45 @@ def gain_figures(curve, vmid):
     return {name: value / 1e6 for name, value in figures.items()}
 
 
+def gain_ratios(gains, other_gains, temp, other_temp):
+    """Each band's VMID gain at the cold end over its VMID gain at the hot end, from the
+    gains (MHz/V by band) at this end and at the other, and the worst as (ratio, band).
+    A band without a finite positive gain at either end fails."""
+    if temp == other_temp:
+        raise BenchError(f"both temperature ends at {temp:g} C")
+    ends = sorted([(temp, gains), (other_temp, other_gains)], key=lambda end: end[0])
+    (cold_temp, cold), (hot_temp, hot) = ends
+    problems, ratios = [], {}
+    for band in sorted(set(cold) | set(hot)):
+        for end_temp, end in ((cold_temp, cold), (hot_temp, hot)):
+            value = end.get(band)
+            if value is None:
+                problems.append(f"band {band} has no VMID gain at {end_temp:g} C")
+            elif not (math.isfinite(value) and value > 0):
+                problems.append(f"band {band} has a VMID gain of {value:g} MHz/V at {end_temp:g} C")
+        if not problems:
+            ratios[band] = cold[band] / hot[band]
+    if problems:
+        raise BenchError(", ".join(problems))
+    if not ratios:
+        raise BenchError("no band has a VMID gain")
+    worst = max(ratios, key=lambda band: ratios[band])
+    return ratios, (ratios[worst], worst)
+
+
+def end_frequencies(results, band):
+    """A band's frequency at VCTRL_MIN and at VCTRL_MAX from one run's results."""
+    found = {}
+    for result in results:
+        if result["band"] == band:
+            for vctrl in (VCTRL_MIN, VCTRL_MAX):
+                if abs(result["vctrl"] - vctrl) < 1e-6:
+                    found[vctrl] = result["frequency"]
+    if len(found) != 2:
+        raise BenchError(f"band {band} lacks a frequency at VCTRL {VCTRL_MIN} or {VCTRL_MAX} V")
+    return found[VCTRL_MIN], found[VCTRL_MAX]
+
+
 def range_margins(low, high, range_low=RANGE_LOW, range_high=HIGH):
     """How far the bands reach beyond each end of the range, % of that end (top, bottom)."""
     return 100 * (high / range_high - 1), 100 * (1 - low / range_low)
@@ -263,8 +309,9 @@ def main(argv=None):
             return FLOOR * predict(at_mid)[band]
 
         vctrl_levels = curve_vctrl(vmid)
+        gained = gain_bands(bands)
         wanted = [(band, v) for band in bands for v in vctrl_levels]
-        wanted += [(band, v) for band in gain_bands(bands) for v in gain_vctrl(vmid)]
+        wanted += [(band, v) for band in gained for v in gain_vctrl(vmid)]
         # The fastest band rides along at the top level when it is not in use.
         if FASTEST_BAND not in bands:
             wanted.append((FASTEST_BAND, VCTRL_MAX))
@@ -296,10 +343,29 @@ def main(argv=None):
         at_mid_used = {band: at_mid[band] for band in bands}
         targets = np.linspace(LOW, HIGH, TARGETS)
         kept = sorted({chosen_band(at_mid_used, target) for target in targets})
-        ends = run("other_temperature", [(band, v) for band in kept for v in (VCTRL_MIN, VCTRL_MAX)],
+        # The top level runs after one at 1.05 V, as in the curves, because
+        # preset from the ring's current at 0.45 V the regulator starts short
+        # of its load and the top reads 1.3 to 2.3% fast.
+        ends = run("other_temperature",
+                   [(band, v) for band in kept for v in (VCTRL_MIN, TOP_APPROACH, VCTRL_MAX)],
                    lambda band: 0.9 * FLOOR * at_mid[band], temp=other_temp)
-        other = {band: (min(r["frequency"] for r in ends if r["band"] == band),
-                        max(r["frequency"] for r in ends if r["band"] == band)) for band in kept}
+        other = {band: end_frequencies(ends, band) for band in kept}
+
+        # GAIN AT THE OTHER END
+        # The gain bands are run at that end's own VMID and the gain levels
+        # only. The spline's slope at VMID takes nothing from the control
+        # range's ends, and the 3-level curve gave the 5-level gain within
+        # 40 ppm at tt. A failure here leaves only the gain ratios out.
+        other_vmid, other_curves, other_error = None, {}, None
+        try:
+            other_vmid = oscillator.vmid(folder / "other_vmid", header, netlist, vdd, temp=other_temp)
+            measured = run("other_gain", [(band, v) for band in gained for v in slope_vctrl(other_vmid)],
+                           lambda band: 0.9 * FLOOR * at_mid[band], temp=other_temp)
+            for band in gained:
+                other_curves[band] = Curve(band, *zip(*[(r["vctrl"], r["frequency"])
+                                                        for r in measured if r["band"] == band]))
+        except (oscillator.MeasureError, BenchError) as error:
+            other_error = str(error)
 
         # CHAIN SPEED
         highest, chain_runs = chain_speed.highest(folder / "chain", header, netlist, vdd,
@@ -339,7 +405,7 @@ def main(argv=None):
     ordered = sorted(bands, key=lambda band: -at_mid[band])
     steps = [100 * (at_mid[a] / at_mid[b] - 1) for a, b in zip(ordered, ordered[1:])]
     figures["step_max_pct"] = max(steps) if steps else float("nan")
-    relative = []
+    relative, vmid_gains = [], {}
     for band in ordered:
         # Gains come only from the bands measured at five levels.
         if curves[band].vctrl.size >= 5:
@@ -347,10 +413,30 @@ def main(argv=None):
             for name, value in gains.items():
                 figures[f"gain_b{band}_{name}_mhz_per_v"] = value
             relative.append(gains["vmid"] * 1e6 / at_mid[band])
+            vmid_gains[band] = gains["vmid"]
         figures[f"tuning_b{band}_below_pct"] = 100 * (1 - curves[band].low / at_mid[band])
         figures[f"tuning_b{band}_above_pct"] = 100 * (curves[band].high / at_mid[band] - 1)
         figures[f"f_b{band}_vmid_ghz"] = at_mid[band] / 1e9
     figures["gain_relative_spread_pct"] = 100 * (max(relative) / min(relative) - 1)
+
+    # GAIN RATIO OVER TEMPERATURE
+    other_gains = {}
+    if other_vmid is not None:
+        figures["other_vmid_v"] = other_vmid
+    for band, curve in other_curves.items():
+        other_gains[band] = gain_figures(curve, other_vmid)["vmid"]
+        figures[f"gain_b{band}_other_vmid_mhz_per_v"] = other_gains[band]
+    if other_error is not None:
+        print(f"note: no gain ratios: at {other_temp:g} C, {other_error}")
+    else:
+        try:
+            ratios, (ratio, band) = gain_ratios(vmid_gains, other_gains, temp, other_temp)
+            for each, value in ratios.items():
+                figures[f"gain_ratio_b{each}"] = value
+            figures["gain_ratio_max"] = ratio
+            summary.append(f"worst gain ratio on band {band}")
+        except BenchError as error:
+            print(f"note: no gain ratios: {error}")
     for result in chain_runs:
         print(f"# chain at {result['frequency'] / 1e9:.4f} GHz: "
               f"{'right' if result['right'] else 'wrong'}, {result['wrong']} of "
@@ -366,7 +452,11 @@ def main(argv=None):
     saved = {"corner": env["SIGNOFF_CORNER"], "temp": temp, "vmid": vmid,
              "curves": {band: [curves[band].vctrl.tolist(), curves[band].frequency.tolist()]
                         for band in ordered},
-             "other_temperature": {band: list(other[band]) for band in kept}, "figures": figures}
+             "other_temperature": {band: list(other[band]) for band in kept},
+             "other_vmid": other_vmid,
+             "other_gain": {band: [curve.vctrl.tolist(), curve.frequency.tolist()]
+                            for band, curve in other_curves.items()},
+             "figures": figures}
     (folder / "curves.json").write_text(json.dumps(saved, indent=1))
     print("# " + "; ".join(summary))
     for name, value in figures.items():

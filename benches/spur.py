@@ -13,8 +13,12 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "model"))
 
+import loop  # noqa: E402
 import loop_measure  # noqa: E402
+import model  # noqa: E402
 import oscillator  # noqa: E402
+import pump  # noqa: E402
+import regulator_step  # noqa: E402
 from mash import settled  # noqa: E402
 
 N0 = 9.37
@@ -29,6 +33,8 @@ RECORD_CYCLES = 24
 HARMONICS = 10
 SAMPLES_PER_CYCLE = 400
 EDGE_TOLERANCE = 20e-12
+TABLE_ROUNDS = 4
+POINT_OFFSETS = {"low": -loop.SPAN, "vmid": 0.0, "high": loop.SPAN}
 
 
 class SpurError(RuntimeError):
@@ -151,7 +157,8 @@ def oscillator_gain(folder, header, netlist, vdd, temp):
     if not 0.3 < lock < vdd - 0.3:
         raise SpurError(f"band {band} locks at VCTRL {lock:.3f} V, outside the control range")
     return {"band": band, "vmid": vmid, "vmid_frequency": frequency, "vctrl_lock": lock,
-            "kvco": kvco, "vreg": pair[0]["vreg"]}
+            "kvco": kvco, "vreg": pair[0]["vreg"],
+            "at_vmid": {result["band"]: result["frequency"] for result in at_vmid}}
 
 
 # DIVIDER PATTERN
@@ -307,6 +314,154 @@ def judge(time_axis, vctrl, ref_edges, fb_edges, errors):
     return figures
 
 
+# BANDS IN USE
+
+def in_use(table, low=model.LOW_TARGET, high=model.HIGH_TARGET):
+    """Bands the search keeps for targets 1 MHz apart from low to high: the VMID frequency
+    nearest each."""
+    targets = np.arange(low, high + 0.5e6, 1e6)
+    return sorted({model.nearest(table, target) for target in targets})
+
+
+def table_plan(at_vmid):
+    """Bands still to be measured at VMID so that every code from one beyond the first band
+    in use to one beyond the last is measured. Frequency falls as the code rises, so the
+    nearest band is then the one the search keeps."""
+    used = in_use(loop.vmid_table(at_vmid))
+    wanted = range(max(0, used[0] - 1), min(loop.BANDS - 1, used[-1] + 1) + 1)
+    return [band for band in wanted if band not in at_vmid]
+
+
+def measure_table(measure_vmid, at_vmid, rounds=TABLE_ROUNDS):
+    """VMID frequencies, the bands around those in use added in rounds."""
+    at_vmid = dict(at_vmid)
+    for _ in range(rounds):
+        missing = table_plan(at_vmid)
+        if not missing:
+            return at_vmid
+        at_vmid.update(measure_vmid(missing))
+    raise SpurError(f"the bands in use are not all measured after {rounds} rounds")
+
+
+def curves_from(results, bands, at_vmid, vmid):
+    """(VCTRL, frequency) lists of each band, the curve runs' points with its VMID point."""
+    curves = {}
+    for band in bands:
+        rows = [(result["vctrl"], result["frequency"]) for result in results
+                if result["band"] == band and result["vctrl"] != vmid]
+        if not rows or band not in at_vmid:
+            raise SpurError(f"band {band} has no curve measured")
+        rows = sorted(rows + [(vmid, at_vmid[band])])
+        curves[band] = ([row[0] for row in rows], [row[1] for row in rows])
+    return curves
+
+
+# LOOP MARGINS
+
+def loop_blocks(charge_pump, lowpass, vmid, at_vmid, curves, lag, vdd, label):
+    """The loop's blocks as the model bench records them, from this run's measurements."""
+    try:
+        r1, c1, c2 = lowpass
+        return loop.Blocks(corner=label, ref_period=REF_PERIOD, i_up=charge_pump["i_up_vmid"],
+                           i_dn=charge_pump["i_dn_vmid"], reset_delay=charge_pump["reset_delay"],
+                           r1=r1, c1=c1, c2=c2, vmid=vmid, curves=curves,
+                           vmid_frequency=loop.vmid_table(at_vmid),
+                           vmid_measured=sorted(at_vmid), vdd=vdd, control_lag=lag)
+    except (KeyError, TypeError, ValueError) as error:
+        raise SpurError(f"loop blocks: {error!r}") from error
+
+
+def band_margins(blocks, low=model.LOW_TARGET, high=model.HIGH_TARGET):
+    """Crossover (Hz) and phase margin (deg) of every band in use at VMID and loop.SPAN
+    either side of its VMID frequency, as the model bench forms them. A point outside
+    the control range is left out with a note, as there."""
+    rows, notes = [], []
+    for band in in_use(blocks.vmid_frequency, low, high):
+        for point, vctrl in loop.band_points(blocks, band).items():
+            if vctrl is None:
+                notes.append(f"band {band} does not reach {POINT_OFFSETS[point] * 100:+.1f}% "
+                             f"of its VMID frequency inside {blocks.vctrl_min} to "
+                             f"{blocks.vctrl_max} V")
+                continue
+            # A band that does not tune up, or a loop gain that does not fall, fails here
+            # rather than being left out.
+            try:
+                crossover, margin = loop.margins(blocks, band, vctrl)
+            except ValueError as error:
+                raise SpurError(f"band {band} at VCTRL {vctrl:.3f} V: {error}") from error
+            rows.append({"band": band, "point": point, "vctrl": vctrl,
+                         "crossover": crossover, "margin": margin})
+    if not rows:
+        raise SpurError("no band in use has a point inside the control range")
+    return rows, notes
+
+
+def worst(rows):
+    """The least and greatest crossover and the least phase margin, each with its row."""
+    if not rows:
+        raise SpurError("no crossover to judge")
+    return {"crossover_min": min(rows, key=lambda row: row["crossover"]),
+            "crossover_max": max(rows, key=lambda row: row["crossover"]),
+            "phase_margin_min": min(rows, key=lambda row: row["margin"])}
+
+
+def ran_at(log, temp):
+    try:
+        oscillator.check_log(Path(log).read_text(errors="replace"), temp)
+    except OSError as error:
+        raise SpurError(f"{log}: {error.strerror}") from error
+
+
+def loop_margins(folder, header, netlist, vdd, temp, gain, label):
+    """Pump, filter, ring lag and the curves of the bands in use at this temperature,
+    then the crossover and margin of each band in use."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    vmid = gain["vmid"]
+
+    # PUMP, FILTER AND RING LAG
+    charge_pump = pump.measure(folder / "pump", header, netlist, vdd,
+                               vctrl_points=(round(vmid, 3),), gain_errors=())
+    ran_at(folder / "pump" / "pump.log", temp)
+    lowpass = model.measure_filter({"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist},
+                                   folder / "filter", vmid)
+    ran_at(folder / "filter" / "filter.log", temp)
+    ring = regulator_step.ring(folder / "ring", header, netlist, vdd, gain["band"],
+                               gain["vctrl_lock"], gain["vreg"])
+    ran_at(folder / "ring" / "ring.log", temp)
+
+    # BANDS IN USE AT VMID
+    runs = []
+
+    def measure(points, slowest):
+        runs.append(len(points))
+        path = folder / f"osc_{len(runs) - 1}"
+        # a band below its window is measured once more with the model bench's
+        # slowest windows
+        try:
+            return oscillator.measure(points, path, header, netlist, vdd, temp, slowest=slowest)
+        except oscillator.MeasureError:
+            return oscillator.measure(points, path, header, netlist, vdd, temp,
+                                      slowest=model.SEARCH_SLOWEST)
+
+    def measure_vmid(bands):
+        results = measure([(band, vmid) for band in bands], oscillator.SLOWEST)
+        return {result["band"]: result["frequency"] for result in results}
+
+    at_vmid = measure_table(measure_vmid, gain["at_vmid"])
+
+    # CURVES
+    curve_bands, points = model.curve_plan(loop.vmid_table(at_vmid), at_vmid, vmid)
+    results = measure(points, model.CURVE_SLOWEST)
+    curves = curves_from(results, curve_bands, at_vmid, vmid)
+
+    blocks = loop_blocks(charge_pump, lowpass, vmid, at_vmid, curves, ring["control_lag"], vdd,
+                         label)
+    blocks.save(folder / "blocks.json")
+    rows, notes = band_margins(blocks)
+    return blocks, rows, notes
+
+
 # BENCH
 
 def environment():
@@ -320,16 +475,42 @@ def environment():
             float(temp) if temp else None)
 
 
+FAILURES = (SpurError, oscillator.MeasureError, loop_measure.RecordError, pump.PumpError,
+            model.BenchError, regulator_step.StepError)
+
+
+def point_pct(row):
+    return POINT_OFFSETS[row["point"]] * 100
+
+
+def where(row):
+    if row["point"] == "vmid":
+        return f"band {row['band']} at VMID"
+    side = "below" if row["point"] == "low" else "above"
+    return f"band {row['band']} {loop.SPAN * 100:.1f}% {side} its VMID frequency"
+
+
 def main():
     folder, header, netlist, vdd, temp = environment()
+    label = os.environ.get("SIGNOFF_CORNER", "unnamed") + ("" if temp is None else f" at {temp:g} C")
     started = time.monotonic()
     try:
         gain = oscillator_gain(folder / "oscillator", header, netlist, vdd, temp)
         figures = locked_run(folder / "lock", header, netlist, vdd, temp, gain["vctrl_lock"])
         spur = spur_dbc(gain["kvco"], figures["ripple_fundamental"])
-    except (SpurError, oscillator.MeasureError, loop_measure.RecordError) as error:
+    except FAILURES as error:
         print(f"spur: {error}", file=sys.stderr)
         return 1
+
+    # A failed margin stage leaves its own figures out with a note, so that their rows
+    # fail and ref_spur is still judged.
+    loop_started = time.monotonic()
+    try:
+        blocks, rows, notes = loop_margins(folder / "loop", header, netlist, vdd, temp, gain, label)
+        extremes = worst(rows)
+    except FAILURES as error:
+        blocks, notes = None, [f"no loop margins: {error}"]
+    loop_minutes = (time.monotonic() - loop_started) / 60
     minutes = (time.monotonic() - started) / 60
 
     print(f"ref_spur_dbc = {spur:.2f}")
@@ -343,7 +524,33 @@ def main():
     print(f"vctrl_drift_mv_per_us = {figures['vctrl_drift'] * 1e-3:.3f}")
     print(f"mean_phase_error_ps = {figures['mean_phase_error'] * 1e12:.2f}")
     print(f"rms_phase_error_ps = {figures['rms_phase_error'] * 1e12:.1f}")
+
+    # LOOP AT THIS TEMPERATURE
+    for note in notes:
+        print(f"note: {note}")
+    print(f"loop_minutes = {loop_minutes:.2f}")
     print(f"bench_minutes = {minutes:.2f}")
+    if blocks is None:
+        return 0
+    bands = in_use(blocks.vmid_frequency)
+    print(f"# {label}: bands {bands[0]} to {bands[-1]} in use; "
+          f"least crossover on {where(extremes['crossover_min'])}, "
+          f"greatest on {where(extremes['crossover_max'])}, "
+          f"least phase margin on {where(extremes['phase_margin_min'])}")
+    print(f"i_up_ua = {blocks.i_up * 1e6:.3f}")
+    print(f"i_dn_ua = {blocks.i_dn * 1e6:.3f}")
+    print(f"r1_kohm = {blocks.r1 / 1e3:.4f}")
+    print(f"c1_pf = {blocks.c1 * 1e12:.3f}")
+    print(f"c2_pf = {blocks.c2 * 1e12:.4f}")
+    print(f"control_lag_ns = {blocks.control_lag * 1e9:.3f}")
+    print(f"bands_in_use = {len(bands)}")
+    for figure, name, key, scale in (("crossover_mhz_min", "crossover_min", "crossover", 1e-6),
+                                     ("crossover_mhz_max", "crossover_max", "crossover", 1e-6),
+                                     ("phase_margin_deg_min", "phase_margin_min", "margin", 1)):
+        row = extremes[name]
+        print(f"{figure} = {row[key] * scale:.4f}")
+        print(f"{name}_band = {row['band']}")
+        print(f"{name}_point_pct = {point_pct(row):.1f}")
     return 0
 
 

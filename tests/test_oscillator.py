@@ -318,6 +318,16 @@ def test_curve_that_falls_with_vctrl_fails():
         osc.Curve(1, [0.45, 0.85, 1.25], [1.0e9, 0.99e9, 1.02e9])
 
 
+def test_slope_at_vmid_needs_only_its_neighbours():
+    vctrl = [0.45, 0.65, 0.8574, 1.05, 1.25]
+    frequency = [0.84e9, 0.87e9, 0.90e9, 0.93e9, 0.95e9]
+    full = osc.gain_figures(osc.Curve(20, vctrl, frequency), 0.85737)["vmid"]
+    three = osc.gain_figures(osc.Curve(20, vctrl[1:4], frequency[1:4]), 0.85737)["vmid"]
+    assert three == pytest.approx(full, rel=1e-4)
+    # weighted harmonic mean of 144.65 and 155.76 MHz/V, the secants either side
+    assert full == pytest.approx(150.06, abs=0.05)
+
+
 def test_gain_of_a_straight_curve():
     curve = osc.Curve(1, [0.45, 0.65, 0.85, 1.05, 1.25], [0.90e9, 0.93e9, 0.96e9, 0.99e9, 1.02e9])
     gains = osc.gain_figures(curve, 0.85)
@@ -330,6 +340,7 @@ def test_gain_of_a_straight_curve():
 def test_every_band_gets_the_ends_and_vmid():
     assert osc.curve_vctrl(0.8574) == [0.45, 0.8574, 1.25]
     assert osc.gain_vctrl(0.8574) == [0.65, 1.05]
+    assert osc.slope_vctrl(0.85737) == [0.65, 0.8574, 1.05]
     assert osc.gain_bands([5, 6, 7, 8, 9]) == [5, 7, 9]
     assert osc.gain_bands([9]) == [9]
 
@@ -350,6 +361,52 @@ def test_each_level_carries_its_own_running_load_preset(tmp_path, monkeypatch):
     results = oscillator.measure(points, tmp_path, "header", "netlist", 1.8,
                                  expected=[0.8e9, 0.8e9], settle=4e-9)
     assert [result["preset_current"] for result in results] == [-5.60e-4, -5.40e-4]
+
+
+# GAIN RATIO OVER TEMPERATURE
+
+def test_gain_ratio_of_a_known_pair():
+    ratios, (worst, band) = osc.gain_ratios({10: 360.0}, {10: 150.0}, -40.0, 125.0)
+    assert ratios == {10: pytest.approx(2.4)}
+    assert (worst, band) == (pytest.approx(2.4), 10)
+
+
+def test_gain_ratio_is_cold_over_hot_at_either_end():
+    cold = {7: 380.0, 14: 361.0, 20: 342.0}
+    hot = {7: 200.0, 14: 190.0, 20: 180.0}
+    from_cold = osc.gain_ratios(cold, hot, -40.0, 125.0)
+    from_hot = osc.gain_ratios(hot, cold, 125.0, -40.0)
+    assert from_cold == from_hot
+    assert from_cold[0][14] == pytest.approx(1.9)
+
+
+def test_worst_gain_ratio_in_both_orders():
+    cold = {7: 380.0, 14: 400.0, 20: 400.0}
+    hot = {7: 200.0, 14: 200.0, 20: 160.0}
+    for order in ([7, 14, 20], [20, 14, 7]):
+        here = {band: cold[band] for band in order}
+        there = {band: hot[band] for band in order}
+        for ratios, worst in (osc.gain_ratios(here, there, -40.0, 125.0),
+                              osc.gain_ratios(there, here, 125.0, -40.0)):
+            assert worst == (pytest.approx(2.5), 20)
+            assert ratios[7] == pytest.approx(1.9)
+            assert ratios[14] == pytest.approx(2.0)
+
+
+@pytest.mark.parametrize("other", [{7: 200.0}, {7: 200.0, 20: 0.0}, {7: 200.0, 20: -180.0},
+                                   {7: 200.0, 20: float("nan")}, {7: 200.0, 20: float("inf")}])
+def test_missing_or_bad_gain_fails(other):
+    with pytest.raises(osc.BenchError, match="band 20"):
+        osc.gain_ratios({7: 380.0, 20: 342.0}, other, -40.0, 125.0)
+    with pytest.raises(osc.BenchError, match="band 20"):
+        osc.gain_ratios(other, {7: 380.0, 20: 342.0}, 125.0, -40.0)
+
+
+def test_gain_ratio_needs_two_ends_and_a_band():
+    with pytest.raises(osc.BenchError):
+        osc.gain_ratios({7: 380.0}, {7: 200.0}, 125.0, 125.0)
+    with pytest.raises(osc.BenchError):
+        osc.gain_ratios({}, {}, -40.0, 125.0)
 
 
 # RANGE MARGINS AND CHAIN FIGURES
@@ -384,3 +441,13 @@ def test_chain_figures_flag_a_lower_bound_and_a_miss():
     assert "lower bound" in notes[0]
     found, notes = osc.chain_figures(None, [{"right": False}] * 4, 1.07674e9)
     assert found == {} and "no chain_highest_ghz" in notes[0]
+
+
+def test_end_frequencies_take_the_control_range_ends():
+    results = [{"band": 4, "vctrl": 0.45, "frequency": 0.90e9},
+               {"band": 4, "vctrl": 1.05, "frequency": 1.00e9},
+               {"band": 4, "vctrl": 1.25, "frequency": 1.05e9},
+               {"band": 5, "vctrl": 0.45, "frequency": 0.85e9}]
+    assert osc.end_frequencies(results, 4) == (0.90e9, 1.05e9)
+    with pytest.raises(osc.BenchError):
+        osc.end_frequencies(results, 5)

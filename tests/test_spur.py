@@ -1,8 +1,10 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
 
+import loop
 import spur
 
 F_REF = 100e6
@@ -212,3 +214,188 @@ def test_target_in_the_slow_half(monkeypatch, tmp_path):
     gain = spur.oscillator_gain(tmp_path, "header", "netlist", 1.8, None)
     assert gain["band"] == 40
     assert slow_bank(40, gain["vctrl_lock"]) == pytest.approx(spur.TARGET, rel=1e-9)
+
+
+# LOOP MARGINS
+
+ICP, R1, C1, C2 = 100e-6, 6e3, 100e-12, 7e-12
+RELATIVE_GAIN = 0.15                 # K_vco over f, per V
+VMID = 0.85
+
+
+def line(frequency, relative=RELATIVE_GAIN):
+    return ([0.45, 1.25], [frequency * (1 + relative * (vctrl - VMID)) for vctrl in (0.45, 1.25)])
+
+
+def known_blocks(curves=None, lag=None, **currents):
+    pump_figures = {"i_up_vmid": ICP, "i_dn_vmid": ICP, "reset_delay": 0.5e-9, **currents}
+    table = {band: 1e9 * 0.98 ** band for band in (0, 2, 4, 6)}
+    curves = curves or {0: line(1e9)}
+    return spur.loop_blocks(pump_figures, (R1, C1, C2), VMID, table, curves, lag, 1.8, "known")
+
+
+def row(band, point, crossover, margin):
+    return {"band": band, "point": point, "vctrl": VMID, "crossover": crossover, "margin": margin}
+
+
+def test_worst_picked_in_both_orders():
+    rows = [row(3, "vmid", 1.6e6, 49.0), row(1, "low", 2.1e6, 44.5),
+            row(5, "high", 0.9e6, 56.0), row(2, "low", 2.0e6, 43.9)]
+    for order in (rows, rows[::-1]):
+        extremes = spur.worst(order)
+        assert (extremes["crossover_min"]["band"], extremes["crossover_min"]["point"]) == (5, "high")
+        assert (extremes["crossover_max"]["band"], extremes["crossover_max"]["point"]) == (1, "low")
+        assert (extremes["phase_margin_min"]["band"], extremes["phase_margin_min"]["point"]) == (2, "low")
+    assert spur.point_pct(extremes["crossover_min"]) == pytest.approx(5.3)
+    assert spur.point_pct(extremes["crossover_max"]) == pytest.approx(-5.3)
+    with pytest.raises(spur.SpurError):
+        spur.worst([])
+
+
+def test_crossover_of_a_known_loop():
+    import openloop
+    rows, notes = spur.band_margins(known_blocks())
+    assert notes == []
+    assert sorted({entry["band"] for entry in rows}) == [0, 1, 2, 3, 4]
+    centre = next(entry for entry in rows if entry["band"] == 0 and entry["point"] == "vmid")
+
+    # by hand, above the zero and below the C2 pole
+    kvco, n = RELATIVE_GAIN * 1e9, 10.0
+    hand = ICP * R1 * kvco / (2 * math.pi * n) * C1 / (C1 + C2)
+    assert centre["crossover"] == pytest.approx(hand, rel=0.05)
+
+    # the sample-and-hold's magnitude barely moves the crossover, and its phase is pi f T
+    crossover, margin = openloop.crossover(ICP, R1, C1, C2, kvco, n)
+    assert centre["crossover"] == pytest.approx(crossover, rel=1e-3)
+    assert centre["margin"] == pytest.approx(margin - 180 * crossover * 10e-9, abs=0.05)
+
+    # 5.3% below VMID frequency N is 5.3% less, so the loop crosses over higher
+    low = next(entry for entry in rows if entry["band"] == 0 and entry["point"] == "low")
+    assert low["vctrl"] == pytest.approx(VMID - 0.053 / RELATIVE_GAIN, abs=1e-6)
+    assert low["crossover"] == pytest.approx(openloop.crossover(ICP, R1, C1, C2, kvco, 0.947 * n)[0],
+                                             rel=1e-3)
+
+
+def test_band_with_more_gain_is_the_worst():
+    # bands 0 to 3 share band 0's shape, band 4 has a third more gain
+    blocks = known_blocks(curves={0: line(1e9), 2: line(0.98 ** 2 * 1e9),
+                                  4: line(0.98 ** 4 * 1e9, RELATIVE_GAIN * 4 / 3)})
+    extremes = spur.worst(spur.band_margins(blocks)[0])
+    assert (extremes["crossover_max"]["band"], extremes["crossover_max"]["point"]) == (4, "low")
+    assert (extremes["phase_margin_min"]["band"], extremes["phase_margin_min"]["point"]) == (4, "low")
+    assert extremes["crossover_min"]["point"] == "high" and extremes["crossover_min"]["band"] != 4
+
+
+def test_control_lag_takes_phase():
+    plain = spur.band_margins(known_blocks())[0][0]
+    lagged = spur.band_margins(known_blocks(lag=7e-9))[0][0]
+    expected = math.degrees(math.atan(2 * math.pi * lagged["crossover"] * 7e-9))
+    assert plain["margin"] - lagged["margin"] == pytest.approx(expected, rel=0.05)
+
+
+@pytest.mark.parametrize("currents", [{"i_dn_vmid": 0.0}, {"i_up_vmid": -100e-6},
+                                      {"i_dn_vmid": float("nan")}, {"i_up_vmid": None}])
+def test_non_positive_or_missing_current_fails(currents):
+    with pytest.raises(spur.SpurError):
+        known_blocks(**currents)
+
+
+def test_missing_pump_figure_fails():
+    with pytest.raises(spur.SpurError):
+        spur.loop_blocks({"i_up_vmid": ICP, "reset_delay": 0.5e-9}, (R1, C1, C2), VMID,
+                         {0: 1e9, 2: 0.96e9}, {0: line(1e9)}, None, 1.8, "known")
+
+
+def test_falling_or_flat_gain_fails():
+    for relative in (-RELATIVE_GAIN, 0.0):
+        blocks = known_blocks(curves={0: line(1e9, relative)})
+        with pytest.raises(spur.SpurError):
+            spur.band_margins(blocks)
+
+
+def test_missing_curve_fails():
+    results = [{"band": 6, "vctrl": 0.45, "frequency": 0.9e9}]
+    with pytest.raises(spur.SpurError):
+        spur.curves_from(results, [6, 8], {6: 0.95e9, 8: 0.93e9}, VMID)
+    with pytest.raises(spur.SpurError):
+        spur.curves_from(results, [6], {8: 0.93e9}, VMID)
+    with pytest.raises(spur.SpurError):
+        known_blocks(curves={0: ([0.45], [0.9e9])})
+
+
+# BANDS IN USE
+
+def halves(band):
+    """Steps of 2.5% in the fast half and 1.5% in the slow one, falling across B5."""
+    if band < 32:
+        return 1.2e9 * 0.975 ** band
+    return 1.2e9 * 0.975 ** 31 * 0.985 ** (band - 30)
+
+
+def vmid_runner(bank, calls):
+    def measure_vmid(bands):
+        calls.append(list(bands))
+        return {band: bank(band) for band in bands}
+    return measure_vmid
+
+
+def test_table_holds_the_bands_in_use():
+    calls = []
+    coarse = {band: halves(band) for band in (0, 16, 32, 48)}
+    table = spur.measure_table(vmid_runner(halves, calls), coarse)
+    truth = spur.in_use([halves(band) for band in range(64)])
+    assert truth == [6, 7, 8, 9, 10]
+    assert spur.in_use(loop.vmid_table(table)) == truth
+    assert set(range(5, 12)) <= set(table)
+    assert len(calls) == 1 and spur.table_plan(table) == []
+
+
+def test_table_across_the_b5_step():
+    # a target range in the slow half, reached from a poor first guess
+    def slow(band):
+        return halves(band) * 1.16e9 / halves(40)
+
+    calls = []
+    table = spur.measure_table(vmid_runner(slow, calls), {0: slow(0), 63: slow(63)})
+    truth = spur.in_use([slow(band) for band in range(64)])
+    assert spur.in_use(loop.vmid_table(table)) == truth
+    assert truth[0] >= 32 and len(calls) > 1
+    with pytest.raises(spur.SpurError):
+        spur.measure_table(vmid_runner(slow, []), {0: slow(0), 63: slow(63)}, rounds=1)
+
+
+# WHOLE STAGE ON A SYNTHETIC RING
+
+def test_loop_margins_on_a_known_ring(monkeypatch, tmp_path):
+    import openloop
+
+    def bank(band, vctrl):
+        return 1.2e9 * 0.975 ** band * (1 + RELATIVE_GAIN * (vctrl - VMID))
+
+    calls, logs = [], []
+
+    def measure(points, folder, header, netlist, vdd, temp=None, **options):
+        calls.append((list(points), temp))
+        return [{"band": b, "vctrl": v, "frequency": bank(b, v), "vreg": 1.3} for b, v in points]
+
+    monkeypatch.setattr(spur.oscillator, "measure", measure)
+    monkeypatch.setattr(spur.pump, "measure", lambda *args, **kwargs: {
+        "i_up_vmid": ICP, "i_dn_vmid": ICP, "reset_delay": 0.5e-9})
+    monkeypatch.setattr(spur.model, "measure_filter", lambda env, folder, vmid: (R1, C1, C2))
+    monkeypatch.setattr(spur.regulator_step, "ring", lambda *args: {"control_lag": 1e-15})
+    monkeypatch.setattr(spur, "ran_at", lambda log, temp: logs.append((Path(log).name, temp)))
+    gain = {"vmid": VMID, "band": 8, "vctrl_lock": 0.86, "vreg": 1.3,
+            "at_vmid": {band: bank(band, VMID) for band in (0, 16, 32, 48, 7, 8, 9)}}
+    blocks, rows, notes = spur.loop_margins(tmp_path, "header", "netlist", 1.8, -40.0, gain, "known")
+
+    assert sorted({entry["band"] for entry in rows}) == [6, 7, 8, 9, 10]
+    assert len(rows) == 15 and notes == []
+    assert {temp for _, temp in calls} == {-40.0}
+    assert sorted(logs) == [("filter.log", -40.0), ("pump.log", -40.0), ("ring.log", -40.0)]
+    assert sorted(blocks.curves) == [6, 8, 10]
+    assert (tmp_path / "blocks.json").exists()
+    # K_vco over N is the same in every band, so every VMID point crosses over alike
+    crossover = openloop.crossover(ICP, R1, C1, C2, RELATIVE_GAIN * 1e9, 10.0)[0]
+    for entry in rows:
+        if entry["point"] == "vmid":
+            assert entry["crossover"] == pytest.approx(crossover, rel=1e-3)
