@@ -301,8 +301,9 @@ Review of the calibrated loop
 
 The loop that first calibrated itself and held every corner was reviewed from the netlists of
 sq_vco, sq_ldo and sq_bias, the three loop records and the model bench's figures. The rows
-below are the findings taken so far; R3-1 and R3-2 stand in ``signoff/pending`` as
-vco_gain_window and gain_temperature.
+below are the findings taken so far. R3-1 and R3-2 are measured at both temperature ends and
+stand in ``signoff/pending`` as the rows gain_temperature, loop_crossover_low,
+loop_crossover_high and loop_phase_margin, with the plan's vco_gain_window.
 
 .. list-table::
    :header-rows: 1
@@ -318,11 +319,17 @@ vco_gain_window and gain_temperature.
      - Not taken yet.
      - The model bench's crossover, phase margin and jitter by source; the
        stretch row.
-   * - R3-2
-     - The loop gain follows temperature by 2.7 to 1.
-     - Not taken yet.
-     - Not built: a worst crossover and margin over bands, corners and both
-       temperature ends.
+   * - R3-2, RC3-1, RC3-3
+     - The loop gain follows temperature by 2.7 to 1, and the model bench
+       sees only its corner's own temperature.
+     - Measured so far, not mended: the osc bench prints each gain band's
+       VMID gain at -40 C over its gain at 125 C, and the spur bench measures
+       the pump, filter, ring lag and the curves of the bands in use at its
+       own temperature end and forms their crossover and phase margin.
+     - gain_temperature (osc bench, at most 1.9); loop_crossover_low,
+       loop_crossover_high and loop_phase_margin (spur bench, 1.125 to
+       1.875 MHz and 50 deg at both ends); ``tests/test_oscillator.py``,
+       ``tests/test_spur.py``.
    * - R3-3
      - The range's top held by 0.4% at ss_125C_1v71 and 125 C, and sq_ckbuf
        dropped edges above about 1.16 GHz at ss and -40 C.

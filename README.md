@@ -42,8 +42,10 @@ settles is a make target outside CI. Rows of the specification that are not met 
 
 ## Results
 
-Every figure below is from `signoff run` in CI of 2cc5c6d (a fresh clone in a folder with
-capitals, an empty HOME, `bash .ci/run` on eight cores). Transistor figures come from the
+Every figure below is from `signoff run` in CI of 5c99efc (a fresh clone in a folder with
+capitals, an empty HOME, `bash .ci/run` on eight cores). Its figures equal those of CI of
+2cc5c6d except temperature_hold, whose bench was mended between them, and the rows 5c99efc
+added. Transistor figures come from the
 schematic with wire-load estimates, except sq_qdiv, which every bench simulates as extracted
 from its layout (capacitance only). Model figures come from the model fitted to blocks measured
 at each corner. doc/datasheet.md gives every row at every corner and temperature end with its
@@ -54,11 +56,14 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 | osc_low | at most 0.91 GHz | 0.843 GHz | ff_n40C_1v89, 125 C | schematic | met |
 | osc_high | at least 1.04 GHz | 1.046 GHz | ss_125C_1v71, 125 C | schematic | met |
 | osc_overlap | at least 1% | 10.0% | ff_n40C_1v89, 125 C | schematic | met |
-| temperature_hold (own row) | at least 0% | 0.82% | ff_n40C_1v89, -40 C | schematic | met |
+| temperature_hold (own row) | at least 0% | -0.31% | ff_n40C_1v89, -40 C | schematic | missed, pending |
+| gain_temperature (own row) | at most 1.9 | 2.98 | ff_n40C_1v89, run at 125 C | schematic | missed, pending |
 | range_margin_top (own row) | at least 2% | 0.56% | ss_125C_1v71, 125 C | schematic | missed, pending |
 | range_margin_bottom (own row) | at least 2% | 8.41% | ff_n40C_1v89, 125 C | schematic | met |
 | chain_speed (own row) | at least 1.3 | 1.46 | ss_125C_1v71, -40 C | schematic, extracted sq_qdiv | met |
 | ref_spur | at most -32 dBc | -65.9 dBc | ff_n40C_1v89, -40 C | schematic | met |
+| loop_crossover_low, loop_crossover_high (own rows) | 1.125 to 1.875 MHz | 0.71, 2.73 MHz | tt_27C_1v80, 125 C; ff_n40C_1v89, -40 C | schematic, loop model | missed, pending |
+| loop_phase_margin (own row) | at least 50 deg | 43.9 deg | ss_125C_1v71, 125 C | schematic, loop model | missed, pending |
 | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (mean +-3 sigma, 50 samples) | -10 to 10 ps | 3.76 ps (Q to IB) | tt_27C_1v80 | extracted sq_qdiv | met |
 | supply_jitter | at most 25 ps pp | 14.2 ps | ss_125C_1v71 | schematic, extracted sq_qdiv | met |
 | jitter (estimate) | at most 25 ps rms (stretch 20) | 21.9 ps | tt_27C_1v80 | model | met, stretch missed |
@@ -75,17 +80,21 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 | setup_fast, hold_fast (ff_n40C_1v95, 5% derate) | at least 0 ns | 1.981, 0.098 ns | | routed logic | met |
 | qdiv_spacing (signoff/sq_qdiv.toml) | -10 to 10 ps | -5.48 ps | tt_27C_1v80 | extracted sq_qdiv | met |
 
-signoff/sinquad.toml ends SIGNOFF OPEN, because range_margin_top is missed (it stands in
-`signoff/pending` with three recorded attempts), and signoff/sq_qdiv.toml ends SIGNOFF PASS
-(DRC, LVS, extraction, qdiv_spacing and the layout fault). The slow Liberty of the logic is at
+signoff/sinquad.toml ends SIGNOFF OPEN, because range_margin_top, temperature_hold,
+gain_temperature and the three loop rows are missed (they stand in `signoff/pending` with their
+best figures; range_margin_top has three recorded attempts), and signoff/sq_qdiv.toml ends
+SIGNOFF PASS (DRC, LVS, extraction, qdiv_spacing and the layout fault). The slow Liberty of the logic is at
 1.60 V, below the specification's 1.71 V, so its slack is on the safe side.
 
-The model's crossover runs from 0.97 MHz (ss_125C_1v71) to 2.76 MHz (ff_n40C_1v89), with
-43.6 deg of phase margin at least (ss), against the plan's 1.125 to 1.875 MHz and 50 deg,
-because the ring's gain falls about 2.7 times from -40 to 125 C. The phase step overshoots 37 to
-47% at the loop's lock points. The pump code per band and the PTAT share of the pump that would
-hold the loop's gain are not built, and stand in `signoff/pending` as vco_gain_window and
-gain_temperature. The jitter estimate at tt splits into 17.9 ps from the MASH, 10.1 ps from the
+The model's crossover at each corner's own temperature runs from 0.97 MHz (ss_125C_1v71) to
+2.76 MHz (ff_n40C_1v89), with 43.6 deg of phase margin at least (ss), and the spur bench, which
+measures the pump and the ring at both temperature ends, gives 0.71 to 2.73 MHz and 43.9 deg,
+against the plan's 1.125 to 1.875 MHz and 50 deg, because the ring's gain falls 2.6 to 3.0
+times from -40 to 125 C while the pump rises 1.7 times. At tt_27C_1v80 and -40 C the pump's
+measurement failed in that run ("dn is not the only side on in the current window"), so the
+spur bench formed no margin there. The phase step overshoots 37 to 47% at the loop's lock
+points. The pump code per band and the PTAT share of the pump that would hold the loop's gain
+are not built. The jitter estimate at tt splits into 17.9 ps from the MASH, 10.1 ps from the
 regulator, 7.2 ps from the ring's bias and 1.7 ps from the ring itself (N0 = 9.21). At
 N0 = 10.0 it is 12.0 ps.
 
@@ -168,28 +177,27 @@ as quad_mean.
 
 ## CI time
 
-| bench | minutes a run in CI of 2cc5c6d, eight cores |
+| bench | minutes a run in CI of 5c99efc, eight cores |
 |---|---|
-| osc | 5.8 to 8.2, with the chain-speed search |
-| spur | 1.6 to 1.9 |
-| model | 4.0 to 6.7 |
+| osc | 7.9 to 11.2, with the chain-speed search and the other end's gain |
+| spur | 2.5 to 5.3, with the loop's margins |
+| model | 4.3 to 7.0 |
 | logic | 0.7 |
-| loop | 5.2 (tt), 5.2 (ss_125C_1v71), 6.0 (ff_n40C_1v89) |
-| quad | about 0.14 a sample, 50 samples at tt |
-| supply | 14.6 (ss_125C_1v71) |
-| power | 4.5 (tt), 3.0 of it the loop's presets |
+| loop | 5.2 to 6.5 a corner |
+| quad | about 0.16 a sample, 50 samples at tt |
+| supply | 16.3 (ss_125C_1v71) |
+| power | 4.9 (tt), 3.0 of it the loop's presets |
 | flow | reads the reports only; `make flow` took 6 minutes on two threads before it |
-| qdiv (signoff/sq_qdiv.toml) | 4.6 for 50 samples at tt |
+| qdiv (signoff/sq_qdiv.toml) | 6.0 for 50 samples at tt |
 
-CI of 2cc5c6d took 33.7 minutes on eight cores in a fresh clone: the build with the stock flow
-about 7 minutes, pytest 1.2, the sinquad benches 18.3, its faults 6.7 and the sq_qdiv
-configuration 0.7. For six of those minutes a second run of the flow (`make flow-png` in the
-working tree) ran beside it on two threads. The minutes that its benches and faults print add
-up to 131.0 (osc 42.5, loop 16.4, model 16.0, supply 14.6, spur 10.8, quad 7.0, qdiv 4.6,
-power 4.5, logic 0.7, faults 13.8), under the 180 that lets CI land on two cores. CI was last
-run on two cores on 81d098c, before the flow and power benches (64.7 minutes, 125.5 printed
-minutes, doc/loop_timing.md); with the flow's 6 minutes on two threads and the power bench's
-4.5, a two-core run of 2cc5c6d should take about 76 minutes, an estimate that was not run. The
+CI of 5c99efc took 38.5 minutes on eight cores in a fresh clone with nothing else running. The
+minutes that its benches and faults print add up to 169.4 (osc 57.9, spur 26.0, loop 17.4,
+model 17.0, supply 16.3, quad 8.0, qdiv 6.0, power 4.9, logic 0.7, faults 15.2), under the 180
+that lets CI land on two cores, with 10.6 to spare. CI was last run on two cores on 81d098c,
+before the flow, power, gain-ratio and loop-margin additions (64.7 minutes for 125.5 printed
+minutes, doc/loop_timing.md). Scaled by the printed minutes and with the flow's 6 minutes, a
+two-core run of 5c99efc should take about 93 minutes, an estimate that was not run. CI of
+2cc5c6d, before the gain ratio and the loop margins, took 33.7 minutes with 131.0 printed. The
 faults were caught: the pump's reference diode drawn ten times wide, the loop filter's R1 drawn
 at a tenth, the REF watchdog toggling on every REF edge instead of every eighth, and the
 missing CK strap vias in sq_qdiv (LVS).
@@ -254,8 +262,8 @@ power by block, area and the rows not met.
 
 | bench | what it runs | rows |
 |---|---|---|
-| osc (benches/osc.py) | sq_bias, sq_ldo, sq_vco and sq_ckbuf with the dividers as load, the bands that cover 0.91 to 1.04 GHz found by a search, at both temperature ends | osc_low, osc_high, osc_overlap, temperature_hold |
-| spur (benches/spur.py) | sq_pfd, sq_cp and sq_lf in lock with the MASH edge pattern at N0 = 9.37, and the oscillator's gain | ref_spur |
+| osc (benches/osc.py) | sq_bias, sq_ldo, sq_vco and sq_ckbuf with the dividers as load, the bands that cover 0.91 to 1.04 GHz found by a search, at both temperature ends, each gain band's VMID gain at the other end too, and the clock chain's speed | osc_low, osc_high, osc_overlap, temperature_hold, range_margin_top, range_margin_bottom, chain_speed, gain_temperature |
+| spur (benches/spur.py) | sq_pfd, sq_cp and sq_lf in lock with the MASH edge pattern at N0 = 9.37, and the oscillator's gain; then the pump, the filter, the ring's lag and the curves of the bands in use at its temperature end, and the crossover and phase margin of each band in use | ref_spur, loop_crossover_low, loop_crossover_high, loop_phase_margin |
 | model (benches/model.py) | every block measured at its corner, then the loop model, the RTL's spread and the lock-time run | jitter, lock_time, spread |
 | logic (benches/logic.py) | every cocotb case of sq_logic around the model, and the reset test | logic_failures, logic_cases |
 | loop (benches/transistor_loop.py) | presets measured at its corner, then two runs in place of the whole loop: the settling run (sq_pfd, sq_cp, sq_lf, sq_bias and sq_ldo on transistors, the oscillator and dividers behavioural, fitted at the corner, benches/settling.py) against the model, and ten reference cycles of the whole loop on transistors with sq_mash11 in d_cosim, which must count right and correct the right way | lock_tt, lock_corners, agree_overshoot, agree_settling, vctrl_agree |

@@ -8,8 +8,10 @@ MASH 1-1 modulator sets the fractional ratio and spreads the clock down by 0.5% 
 triangle. The control logic starts the bias, regulator and oscillator, calibrates the band,
 detects lock and loss of lock, and is set through an APB register block.
 
-Figures in this document come from CI of 2cc5c6d (a fresh clone, empty HOME, `bash .ci/run`
-on eight cores) unless a row names another run. Each says whether it comes from the
+Figures in this document come from CI of 5c99efc (a fresh clone, empty HOME, `bash .ci/run`
+on eight cores) unless a row names another run. Its figures equal those of CI of 2cc5c6d,
+from which the plots come, except temperature_hold, whose bench was mended between them, and
+the rows that 5c99efc added. Each says whether it comes from the
 schematic with estimated wire loads, from the extracted layout (sq_qdiv only) or from the loop
 model fitted to blocks measured at the same corner. Random jitter is an estimate from .noise
 and the model.
@@ -165,11 +167,15 @@ rows give -40 / 125 C at each process corner. Every corner has its own supply
 | osc_low, -40 / 125 C | at most 0.91 GHz | 0.753 / 0.839 | 0.779 / 0.842 | 0.741 / 0.843 | schematic, osc bench | met |
 | osc_high, -40 / 125 C | at least 1.04 GHz | 1.182 / 1.109 | 1.128 / 1.046 | 1.166 / 1.087 | schematic, osc bench | met |
 | osc_overlap, -40 / 125 C | at least 1% | 32.7 / 11.1 | 27.0 / 10.5 | 32.9 / 10.0 | schematic, osc bench | met |
-| temperature_hold (own row), -40 / 125 C | at least 0% | 2.56 / 12.7 | 1.56 / 10.3 | 0.82 / 14.5 | schematic, osc bench | met |
+| temperature_hold (own row), -40 / 125 C | at least 0% | 1.64 / 12.7 | 0.65 / 8.59 | -0.31 / 13.4 | schematic, osc bench | missed at ff, -40 C |
+| gain_temperature (own row), runs at -40 / 125 C | at most 1.9 | 2.71 / 2.79 | 2.61 / 2.63 | 2.87 / 2.98 | schematic, osc bench | missed |
 | range_margin_top (own row), -40 / 125 C | at least 2% | 13.7 / 6.64 | 8.48 / 0.56 | 12.1 / 4.55 | schematic, osc bench | missed at ss, 125 C |
 | range_margin_bottom (own row), -40 / 125 C | at least 2% | 18.2 / 8.80 | 15.3 / 8.43 | 19.4 / 8.41 | schematic, osc bench | met |
 | chain_speed (own row), -40 / 125 C | at least 1.3 | 1.55 / 1.55 | 1.46 / 1.55 | 1.55 / 1.55 | schematic with extracted sq_qdiv, osc bench | met |
 | ref_spur, -40 / 125 C | at most -32 dBc | -68.4 / -71.6 | -71.3 / -73.5 | -65.9 / -69.2 | schematic, spur bench | met |
+| loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | not formed / 0.71 | 2.22 / 0.97 | 2.46 / 1.90 | schematic, model of the loop, spur bench | missed |
+| loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | not formed / 2.31 | 2.42 / 2.08 | 2.73 / 2.46 | the same | missed |
+| loop_phase_margin (own row), -40 / 125 C | at least 50 deg | not formed / 45.8 | 44.7 / 43.9 | 48.6 / 48.6 | the same | missed |
 | quad_i_q, mean -3 sigma / +3 sigma | -10 to 10 ps | -3.25 / 3.31 | | | extracted sq_qdiv, quad bench, 50 samples | met |
 | quad_q_ib | -10 to 10 ps | -2.21 / 3.76 | | | the same | met |
 | quad_ib_qb | -10 to 10 ps | -3.42 / 2.54 | | | the same | met |
@@ -226,6 +232,15 @@ transistors with the modulator's RTL in ngspice.
 | settling within 5%, settling run / model | 0.837 / 0.834 us | 0.912 / 0.914 us | 0.761 / 0.805 us |
 | check run: count difference, modulator errors | 0, 0 | 0, 0 | 0, 0 |
 | check run: phase gained over ten cycles, model fit | 804 ps, 1.6 ps rms | 534 ps, 3.4 ps rms | 1046 ps, 1.4 ps rms |
+
+The spur bench measures the pump, the filter, the ring's lag and the curves of the bands in use
+again at both temperature ends of every corner, and forms the crossover and phase margin of
+each band in use at VMID and 5.3% either side (rows loop_crossover_low, loop_crossover_high and
+loop_phase_margin above). At 125 C the pump runs 1.7 times its current at -40 C, while the
+ring's gain at VMID falls 2.6 to 3.0 times (gain_temperature), so the crossover moves from 2.2
+to 2.7 MHz cold to 0.7 to 2.5 MHz hot. Several hot bands do not reach 5.3% above their VMID
+frequency inside 0.45 to 1.25 V, and those points are left out. At tt_27C_1v80 and -40 C the
+pump's measurement failed in that run, so no margin was formed there.
 
 The crossover runs past the specification's 1.5 MHz bandwidth, and the least phase margin is
 under 50 deg, because the ring's gain falls about 2.7 times from -40 to 125 C. The
@@ -335,24 +350,30 @@ signoff/pending lists what is not met, with its reasons and best figures.
 | item | best figure | limit |
 |---|---|---|
 | range_margin_top (own row) | 0.56% above 1.04 GHz at ss_125C_1v71, 125 C | 2% |
+| temperature_hold (own row) | -0.31% at ff_n40C_1v89, -40 C | 0% |
+| gain_temperature (own row) | 2.61 at best, 2.98 at worst (ff_n40C_1v89) | 1.9 |
+| loop_crossover_low, loop_crossover_high (own rows) | 0.71 to 2.73 MHz | 1.125 to 1.875 MHz |
+| loop_phase_margin (own row) | 43.9 deg at ss_125C_1v71, 125 C | 50 deg |
 | jitter, stretch | 21.9 ps rms (estimate) | 20 ps |
-| loop bandwidth and phase margin over bands and temperature | crossover 0.97 to 2.76 MHz, 43.6 deg | 1.125 to 1.875 MHz, 50 deg |
-| a band's gain at -40 C over its gain at 125 C | about 2.7 | 1.9 |
+| a band's VMID gain within the plan's window | 126 to 151 MHz/V hot, 353 to 405 MHz/V cold | +-8% |
 | a band's VMID frequency, -40 to 125 C | falls by up to 3.8% | 2% |
 | spacing mean with nominal devices | +1.38 / -1.44 ps at ss_125C_1v71 (supply bench) | 1 ps |
 
-The last four are the plan's budgets rather than rows of the specification. The range's top
-and the loop's gain over temperature share one cause, the ring's gain at 125 C, and
+The last three are the plan's budgets rather than rows. temperature_hold was met in CI of
+2cc5c6d only because the osc bench read the top of the other temperature end 1.3 to 2.3% fast
+(note "Other temperature end read fast at the top of the control range"). The range's top,
+temperature_hold and the loop's gain over temperature share one cause, the ring's gain at
+125 C, where its switching devices rather than its bias current set its delay, and
 doc/attempts.md records what was tried.
 
 ## Verification
 
-CI of 2cc5c6d on eight cores took 33.7 minutes, and its benches and faults printed 131.0
-minutes of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (29 of 30 rows, range_margin_top
-open and pending; faults 3 of 3 caught), and signoff/sq_qdiv.toml ended SIGNOFF PASS (DRC, LVS,
-extraction, qdiv_spacing and the layout fault). Only SIGNOFF PASS is a sign-off. pytest ran
-640 tests, among them the bring-up library's unit tests and its five cocotb cases against the
-logic and the model.
+CI of 5c99efc on eight cores took 38.5 minutes, and its benches and faults printed 169.4
+minutes of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (28 of 34 rows; range_margin_top,
+temperature_hold, gain_temperature and the three loop rows open and pending; faults 3 of 3
+caught), and signoff/sq_qdiv.toml ended SIGNOFF PASS (DRC, LVS, extraction, qdiv_spacing and
+the layout fault). Only SIGNOFF PASS is a sign-off. pytest ran 665 tests, among them the
+bring-up library's unit tests and its five cocotb cases against the logic and the model.
 
 Not run in CI: the whole loop on transistors until it settles (`make loop-whole`), the
 crossing corners (doc/crossing.md, made before sq_qdiv was drawn), and the quad and qdiv

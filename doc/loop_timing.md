@@ -172,3 +172,10 @@ two threads. Its printed minutes add up to 131.0: osc 42.5, loop 16.4, model 16.
 14.6, spur 10.8, quad 7.0, qdiv 4.6, power 4.5, logic 0.7, flow 0.0 (it reads the flow's
 reports), and the faults 13.8. It was not run on two cores. Taking 81d098c's 64.7 minutes
 there and adding the flow's 6 and the power bench's 4.5, we expect about 76 minutes.
+
+CI of 5c99efc adds the other end's gain to the osc bench and the loop's margins to the spur
+bench. On eight cores with nothing else running it was green in 38.5 minutes, and its printed
+minutes add up to 169.4: osc 57.9, spur 26.0, loop 17.4, model 17.0, supply 16.3, quad 8.0,
+qdiv 6.0, power 4.9, logic 0.7 and the faults 15.2. That leaves 10.6 of the 180. Scaled from
+81d098c's two-core run by the printed minutes, with the flow's 6 minutes added, a two-core run
+should take about 93 minutes; it was not run.
