@@ -62,7 +62,7 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 | range_margin_bottom (own row) | at least 2% | 8.41% | ff_n40C_1v89, 125 C | schematic | met |
 | chain_speed (own row) | at least 1.3 | 1.46 | ss_125C_1v71, -40 C | schematic, extracted sq_qdiv | met |
 | ref_spur | at most -32 dBc | -65.9 dBc | ff_n40C_1v89, -40 C | schematic | met |
-| loop_crossover_low, loop_crossover_high (own rows) | 1.125 to 1.875 MHz | 0.71, 2.73 MHz | tt_27C_1v80, 125 C; ff_n40C_1v89, -40 C | schematic, loop model | missed, pending |
+| loop_crossover_low, loop_crossover_high (own rows) | 1.125 to 1.875 MHz | 0.71, 2.73 MHz | band 17 at tt_27C_1v80, 125 C; band 40 at ff_n40C_1v89, -40 C | schematic, loop model | missed, pending |
 | loop_phase_margin (own row) | at least 50 deg | 43.9 deg | ss_125C_1v71, 125 C | schematic, loop model | missed, pending |
 | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (mean +-3 sigma, 50 samples) | -10 to 10 ps | 3.76 ps (Q to IB) | tt_27C_1v80 | extracted sq_qdiv | met |
 | supply_jitter | at most 25 ps pp | 14.2 ps | ss_125C_1v71 | schematic, extracted sq_qdiv | met |
