@@ -393,27 +393,18 @@ def control_lag(env, folder, blocks, results):
 
 def loop_figures(blocks):
     """Crossover and phase margin of every band in use at VMID and 5.3% either side."""
-    figures, notes = {}, []
-    for band in loop.bands_in_use(blocks, LOW_TARGET, HIGH_TARGET):
-        for name, vctrl in loop.band_points(blocks, band).items():
-            if vctrl is None:
-                notes.append(f"band {band} does not reach {loop.SPAN * 100:.1f}% "
-                             f"{'below' if name == 'low' else 'above'} its VMID frequency "
-                             f"inside {blocks.vctrl_min} to {blocks.vctrl_max} V")
-                continue
-            try:
-                crossover, margin = loop.margins(blocks, band, vctrl)
-            except loop.OutOfReach as error:
-                notes.append(str(error))
-                continue
-            figures[f"crossover_mhz_b{band}_{name}"] = crossover / 1e6
-            figures[f"phase_margin_deg_b{band}_{name}"] = margin
-    crossovers = [value for name, value in figures.items() if name.startswith("crossover")]
-    margins = [value for name, value in figures.items() if name.startswith("phase_margin")]
-    if crossovers:
-        figures["crossover_mhz_min"] = min(crossovers)
-        figures["crossover_mhz_max"] = max(crossovers)
-        figures["phase_margin_deg_min"] = min(margins)
+    try:
+        rows, notes = loop.band_margins(blocks, LOW_TARGET, HIGH_TARGET)
+    except loop.OutOfReach as error:
+        return {}, [f"no loop margins: {error}"]
+    figures = {}
+    for row in rows:
+        figures[f"crossover_mhz_b{row['band']}_{row['point']}"] = row["crossover"] / 1e6
+        figures[f"phase_margin_deg_b{row['band']}_{row['point']}"] = row["margin"]
+    if rows:
+        figures["crossover_mhz_min"] = min(row["crossover"] for row in rows) / 1e6
+        figures["crossover_mhz_max"] = max(row["crossover"] for row in rows) / 1e6
+        figures["phase_margin_deg_min"] = min(row["margin"] for row in rows)
     return figures, notes
 
 

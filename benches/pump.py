@@ -138,6 +138,10 @@ cw_upb_30um upb 0 3f
 cw_dn_30um dn 0 3f
 cw_dnb_30um dnb 0 3f
 
+* The detector's set nodes are dynamic and float while idle, and cold the operating point
+* can leave them at mid-rail, so the side not clocked in a held run would read half on.
+.ic v(xpd.up_setb)={vdd} v(xpd.dn_setb)={vdd}
+
 .control
 set num_threads=1
 set numdgt=12

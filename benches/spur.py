@@ -372,25 +372,12 @@ def loop_blocks(charge_pump, lowpass, vmid, at_vmid, curves, lag, vdd, label):
 
 
 def band_margins(blocks, low=model.LOW_TARGET, high=model.HIGH_TARGET):
-    """Crossover (Hz) and phase margin (deg) of every band in use at VMID and loop.SPAN
-    either side of its VMID frequency, as the model bench forms them. A point outside
-    the control range is left out with a note, as there."""
-    rows, notes = [], []
-    for band in in_use(blocks.vmid_frequency, low, high):
-        for point, vctrl in loop.band_points(blocks, band).items():
-            if vctrl is None:
-                notes.append(f"band {band} does not reach {POINT_OFFSETS[point] * 100:+.1f}% "
-                             f"of its VMID frequency inside {blocks.vctrl_min} to "
-                             f"{blocks.vctrl_max} V")
-                continue
-            # A band that does not tune up, or a loop gain that does not fall, fails here
-            # rather than being left out.
-            try:
-                crossover, margin = loop.margins(blocks, band, vctrl)
-            except ValueError as error:
-                raise SpurError(f"band {band} at VCTRL {vctrl:.3f} V: {error}") from error
-            rows.append({"band": band, "point": point, "vctrl": vctrl,
-                         "crossover": crossover, "margin": margin})
+    """Crossover (Hz) and phase margin (deg) of every band in use, as the model bench forms
+    them. A band that does not tune up, or a loop gain that does not fall, fails here."""
+    try:
+        rows, notes = loop.band_margins(blocks, low, high)
+    except ValueError as error:
+        raise SpurError(str(error)) from error
     if not rows:
         raise SpurError("no band in use has a point inside the control range")
     return rows, notes
@@ -532,7 +519,7 @@ def main():
     print(f"bench_minutes = {minutes:.2f}")
     if blocks is None:
         return 0
-    bands = in_use(blocks.vmid_frequency)
+    bands = loop.bands_in_use(blocks, model.LOW_TARGET, model.HIGH_TARGET)
     print(f"# {label}: bands {bands[0]} to {bands[-1]} in use; "
           f"least crossover on {where(extremes['crossover_min'])}, "
           f"greatest on {where(extremes['crossover_max'])}, "

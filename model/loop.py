@@ -652,3 +652,24 @@ def bands_in_use(blocks, low=0.92e9, high=1.04e9, step=1e6):
     """Bands the search would choose for targets from low to high."""
     targets = np.arange(low, high + step / 2, step)
     return sorted({nearest_band(blocks, target) for target in targets})
+
+
+def band_margins(blocks, low=0.92e9, high=1.04e9):
+    """Crossover (Hz) and phase margin (deg) of every band in use at VMID and SPAN either
+    side of its VMID frequency, as rows, and a note for each point outside the control
+    range. A band that does not tune up, or a loop gain that does not fall, raises."""
+    rows, notes = [], []
+    for band in bands_in_use(blocks, low, high):
+        for point, vctrl in band_points(blocks, band).items():
+            if vctrl is None:
+                side = "below" if point == "low" else "above"
+                notes.append(f"band {band} does not reach {SPAN * 100:.1f}% {side} its VMID "
+                             f"frequency inside {blocks.vctrl_min} to {blocks.vctrl_max} V")
+                continue
+            try:
+                crossover, margin = margins(blocks, band, vctrl)
+            except ValueError as error:
+                raise type(error)(f"band {band} at VCTRL {vctrl:.3f} V: {error}") from error
+            rows.append({"band": band, "point": point, "vctrl": vctrl,
+                         "crossover": crossover, "margin": margin})
+    return rows, notes
