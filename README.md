@@ -42,10 +42,10 @@ settles is a make target outside CI. Rows of the specification that are not met 
 
 ## Results
 
-Every figure below is from `signoff run` in CI of 5c99efc (a fresh clone in a folder with
+Every figure below is from `signoff run` in CI of 2aa0304 (a fresh clone in a folder with
 capitals, an empty HOME, `bash .ci/run` on eight cores). Its figures equal those of CI of
-2cc5c6d except temperature_hold, whose bench was mended between them, and the rows 5c99efc
-added. Transistor figures come from the
+2cc5c6d except temperature_hold, whose bench was mended between them, the rows added since,
+and the loop's agreement rows, which moved in their fifth digit. Transistor figures come from the
 schematic with wire-load estimates, except sq_qdiv, which every bench simulates as extracted
 from its layout (capacitance only). Model figures come from the model fitted to blocks measured
 at each corner. doc/datasheet.md gives every row at every corner and temperature end with its
@@ -90,9 +90,7 @@ The model's crossover at each corner's own temperature runs from 0.97 MHz (ss_12
 2.76 MHz (ff_n40C_1v89), with 43.6 deg of phase margin at least (ss), and the spur bench, which
 measures the pump and the ring at both temperature ends, gives 0.71 to 2.73 MHz and 43.9 deg,
 against the plan's 1.125 to 1.875 MHz and 50 deg, because the ring's gain falls 2.6 to 3.0
-times from -40 to 125 C while the pump rises 1.7 times. At tt_27C_1v80 and -40 C the pump's
-measurement failed in that run ("dn is not the only side on in the current window"), so the
-spur bench formed no margin there. The phase step overshoots 37 to 47% at the loop's lock
+times from -40 to 125 C while the pump rises 1.7 times. The phase step overshoots 37 to 47% at the loop's lock
 points. The pump code per band and the PTAT share of the pump that would hold the loop's gain
 are not built. The jitter estimate at tt splits into 17.9 ps from the MASH, 10.1 ps from the
 regulator, 7.2 ps from the ring's bias and 1.7 ps from the ring itself (N0 = 9.21). At
@@ -177,34 +175,35 @@ as quad_mean.
 
 ## CI time
 
-| bench | minutes a run in CI of 5c99efc, eight cores |
+| bench | minutes a run in CI of 2aa0304, eight cores |
 |---|---|
-| osc | 7.9 to 11.2, with the chain-speed search and the other end's gain |
-| spur | 2.5 to 5.3, with the loop's margins |
-| model | 4.3 to 7.0 |
-| logic | 0.7 |
-| loop | 5.2 to 6.5 a corner |
+| osc | 7.5 to 10.9, with the chain-speed search and the other end's gain |
+| spur | 4.2 to 5.7, with the loop's margins |
+| model | 4.4 to 7.4 |
+| logic | 0.8 |
+| loop | 5.4 to 6.6 a corner |
 | quad | about 0.16 a sample, 50 samples at tt |
-| supply | 16.3 (ss_125C_1v71) |
-| power | 4.9 (tt), 3.0 of it the loop's presets |
+| supply | 16.2 (ss_125C_1v71) |
+| power | 4.8 (tt), 3.0 of it the loop's presets |
 | flow | reads the reports only; `make flow` took 6 minutes on two threads before it |
-| qdiv (signoff/sq_qdiv.toml) | 6.0 for 50 samples at tt |
+| qdiv (signoff/sq_qdiv.toml) | 4.4 for 50 samples at tt |
 
-CI of 5c99efc took 38.5 minutes on eight cores in a fresh clone with nothing else running. The
-minutes that its benches and faults print add up to 169.4 (osc 57.9, spur 26.0, loop 17.4,
-model 17.0, supply 16.3, quad 8.0, qdiv 6.0, power 4.9, logic 0.7, faults 15.2), under the 180
-that lets CI land on two cores, with 10.6 to spare. CI was last run on two cores on 81d098c,
-before the flow, power, gain-ratio and loop-margin additions (64.7 minutes for 125.5 printed
-minutes, doc/loop_timing.md). Scaled by the printed minutes and with the flow's 6 minutes, a
-two-core run of 5c99efc should take about 93 minutes, an estimate that was not run. CI of
-2cc5c6d, before the gain ratio and the loop margins, took 33.7 minutes with 131.0 printed. The
-faults were caught: the pump's reference diode drawn ten times wide, the loop filter's R1 drawn
-at a tenth, the REF watchdog toggling on every REF edge instead of every eighth, and the
-missing CK strap vias in sq_qdiv (LVS).
+CI of 2aa0304 took 39.0 minutes on eight cores in a fresh clone; `make loop` ran beside it on
+two cores for its first 6.4 minutes. The minutes that its benches and faults print add up to
+170.0 (osc 56.1, spur 29.5, loop 17.8, model 17.7, supply 16.2, quad 7.8, power 4.8, qdiv 4.4,
+logic 0.8, faults 14.9), under the 180 that lets CI land on two cores, with 10.0 to spare. CI
+was last run on two cores on 81d098c, before the flow, power, gain-ratio and loop-margin
+additions (64.7 minutes for 125.5 printed minutes, doc/loop_timing.md). Scaled by the printed
+minutes and with the flow's 6 minutes, a two-core run of 2aa0304 should take about 94
+minutes, an estimate that was not run. CI of 2cc5c6d, before the gain ratio and the loop
+margins, took 33.7 minutes with 131.0 printed. The faults were caught: the pump's reference
+diode drawn ten times wide, the loop filter's R1 drawn at a tenth, the REF watchdog toggling on
+every REF edge instead of every eighth, and the missing CK strap vias in sq_qdiv (LVS).
 
 `make loop`, the main job, took 4.9 minutes in a fresh clone of 2cc5c6d in a folder with
-capitals and an empty HOME, with nothing else running. It printed the same figures as CI at
-tt_27C_1v80 and "Rows still open: none", exited 0 and wrote doc/lock_tt.png.
+capitals and an empty HOME, with nothing else running, and 6.4 minutes in a fresh clone of
+2aa0304 beside that CI run. Each printed the same figures as CI at tt_27C_1v80 and "Rows still
+open: none", exited 0 and wrote doc/lock_tt.png (the plot is from 2cc5c6d).
 
 Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
 against the transistors') on the present ring are recorded in doc/crossing.md: every row that
@@ -234,7 +233,7 @@ OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow 
 (installed by .ci/run from Debian's packages where it is missing), and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-In CI of 2cc5c6d signoff/sinquad.toml ended SIGNOFF OPEN, with every row that failed on the
+In CI of 2aa0304 signoff/sinquad.toml ended SIGNOFF OPEN, with every row that failed on the
 pending list, and signoff/sq_qdiv.toml ended SIGNOFF PASS.
 
 ## Datasheet

@@ -8,10 +8,10 @@ MASH 1-1 modulator sets the fractional ratio and spreads the clock down by 0.5% 
 triangle. The control logic starts the bias, regulator and oscillator, calibrates the band,
 detects lock and loss of lock, and is set through an APB register block.
 
-Figures in this document come from CI of 5c99efc (a fresh clone, empty HOME, `bash .ci/run`
+Figures in this document come from CI of 2aa0304 (a fresh clone, empty HOME, `bash .ci/run`
 on eight cores) unless a row names another run. Its figures equal those of CI of 2cc5c6d,
-from which the plots come, except temperature_hold, whose bench was mended between them, and
-the rows that 5c99efc added. Each says whether it comes from the
+from which the plots come, except temperature_hold, whose bench was mended between them, the
+rows added since, and the loop's agreement rows, which moved in their fifth digit. Each says whether it comes from the
 schematic with estimated wire loads, from the extracted layout (sq_qdiv only) or from the loop
 model fitted to blocks measured at the same corner. Random jitter is an estimate from .noise
 and the model.
@@ -173,9 +173,9 @@ rows give -40 / 125 C at each process corner. Every corner has its own supply
 | range_margin_bottom (own row), -40 / 125 C | at least 2% | 18.2 / 8.80 | 15.3 / 8.43 | 19.4 / 8.41 | schematic, osc bench | met |
 | chain_speed (own row), -40 / 125 C | at least 1.3 | 1.55 / 1.55 | 1.46 / 1.55 | 1.55 / 1.55 | schematic with extracted sq_qdiv, osc bench | met |
 | ref_spur, -40 / 125 C | at most -32 dBc | -68.4 / -71.6 | -71.3 / -73.5 | -65.9 / -69.2 | schematic, spur bench | met |
-| loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | not formed / 0.71 | 2.22 / 0.97 | 2.46 / 1.90 | schematic, model of the loop, spur bench | missed |
-| loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | not formed / 2.31 | 2.42 / 2.08 | 2.73 / 2.46 | the same | missed |
-| loop_phase_margin (own row), -40 / 125 C | at least 50 deg | not formed / 45.8 | 44.7 / 43.9 | 48.6 / 48.6 | the same | missed |
+| loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | 2.36 / 0.71 | 2.22 / 0.97 | 2.46 / 1.90 | schematic, model of the loop, spur bench | missed |
+| loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | 2.61 / 2.31 | 2.42 / 2.08 | 2.73 / 2.46 | the same | missed |
+| loop_phase_margin (own row), -40 / 125 C | at least 50 deg | 45.6 / 45.8 | 44.7 / 43.9 | 48.6 / 48.6 | the same | missed |
 | quad_i_q, mean -3 sigma / +3 sigma | -10 to 10 ps | -3.25 / 3.31 | | | extracted sq_qdiv, quad bench, 50 samples | met |
 | quad_q_ib | -10 to 10 ps | -2.21 / 3.76 | | | the same | met |
 | quad_ib_qb | -10 to 10 ps | -3.42 / 2.54 | | | the same | met |
@@ -239,8 +239,7 @@ each band in use at VMID and 5.3% either side (rows loop_crossover_low, loop_cro
 loop_phase_margin above). At 125 C the pump runs 1.7 times its current at -40 C, while the
 ring's gain at VMID falls 2.6 to 3.0 times (gain_temperature), so the crossover moves from 2.2
 to 2.7 MHz cold to 0.7 to 2.5 MHz hot. Several hot bands do not reach 5.3% above their VMID
-frequency inside 0.45 to 1.25 V, and those points are left out. At tt_27C_1v80 and -40 C the
-pump's measurement failed in that run, so no margin was formed there.
+frequency inside 0.45 to 1.25 V, and those points are left out.
 
 The crossover runs past the specification's 1.5 MHz bandwidth, and the least phase margin is
 under 50 deg, because the ring's gain falls about 2.7 times from -40 to 125 C. The
@@ -368,7 +367,7 @@ doc/attempts.md records what was tried.
 
 ## Verification
 
-CI of 5c99efc on eight cores took 38.5 minutes, and its benches and faults printed 169.4
+CI of 2aa0304 on eight cores took 39.0 minutes, and its benches and faults printed 170.0
 minutes of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (28 of 34 rows; range_margin_top,
 temperature_hold, gain_temperature and the three loop rows open and pending; faults 3 of 3
 caught), and signoff/sq_qdiv.toml ended SIGNOFF PASS (DRC, LVS, extraction, qdiv_spacing and

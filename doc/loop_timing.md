@@ -179,3 +179,8 @@ minutes add up to 169.4: osc 57.9, spur 26.0, loop 17.4, model 17.0, supply 16.3
 qdiv 6.0, power 4.9, logic 0.7 and the faults 15.2. That leaves 10.6 of the 180. Scaled from
 81d098c's two-core run by the printed minutes, with the flow's 6 minutes added, a two-core run
 should take about 93 minutes; it was not run.
+
+CI of 2aa0304, with the loop margins formed once for both benches and the pump deck's detector
+started idle, was green in 39.0 minutes on eight cores, `make loop` beside it on two cores for
+its first 6.4 minutes. Printed minutes 170.0: osc 56.1, spur 29.5, loop 17.8, model 17.7,
+supply 16.2, quad 7.8, power 4.8, qdiv 4.4, logic 0.8, faults 14.9.
