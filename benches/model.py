@@ -23,6 +23,7 @@ for folder in ("benches", "model", "tb"):
 import loop  # noqa: E402
 import spread  # noqa: E402
 from loop import Blocks  # noqa: E402
+from pump_code import RESET_TABLE  # noqa: E402
 
 REF_PERIOD = 10e-9
 LOW_TARGET = 0.92e9
@@ -40,6 +41,7 @@ JITTER_CHANNELS = (9.21, 10.0)
 STARTUP_STOP = 12e-6
 STARTUP_ENABLE = 1.5e-6
 STARTUP_BAND = 0.01
+PUMP_TABLE = RESET_TABLE                # the logic's table from reset
 
 
 class BenchError(RuntimeError):
@@ -314,8 +316,8 @@ def measure_blocks(env, folder=None, seconds=None):
 
     started = time.monotonic()
     vmid = oscillator.vmid(folder / "vmid", header, netlist, vdd)
-    charge_pump = pump.measure(folder / "pump", header, netlist, vdd, vctrl_points=(round(vmid, 3),),
-                               gain_errors=())
+    charge_pump = pump.measure(folder / "pump", header, netlist, vdd, vctrl_points=(),
+                               gain_errors=(), codes=pump.table_codes(PUMP_TABLE))
     seconds["pump"] = time.monotonic() - started
 
     started = time.monotonic()
@@ -365,7 +367,7 @@ def measure_blocks(env, folder=None, seconds=None):
         curves[band] = ([row[0] for row in rows], [row[1] for row in rows])
 
     blocks = Blocks(corner=env["SIGNOFF_CORNER"], ref_period=REF_PERIOD,
-                    i_up=charge_pump["i_up_vmid"], i_dn=charge_pump["i_dn_vmid"],
+                    pump_currents=charge_pump["pump_currents"], pump_table=list(PUMP_TABLE),
                     reset_delay=charge_pump["reset_delay"], r1=r1, c1=c1, c2=c2, vmid=vmid,
                     curves=curves, vmid_frequency=loop.vmid_table(at_vmid),
                     vmid_measured=sorted(at_vmid), startup=startup, vdd=vdd)
@@ -392,7 +394,8 @@ def control_lag(env, folder, blocks, results):
 # MODEL FIGURES
 
 def loop_figures(blocks):
-    """Crossover and phase margin of every band in use at VMID and 5.3% either side."""
+    """Crossover and phase margin of every band in use at VMID and 5.3% either side, each
+    with the pump of its band's code, and the worst of them with where each occurs."""
     try:
         rows, notes = loop.band_margins(blocks, LOW_TARGET, HIGH_TARGET)
     except loop.OutOfReach as error:
@@ -401,10 +404,23 @@ def loop_figures(blocks):
     for row in rows:
         figures[f"crossover_mhz_b{row['band']}_{row['point']}"] = row["crossover"] / 1e6
         figures[f"phase_margin_deg_b{row['band']}_{row['point']}"] = row["margin"]
-    if rows:
-        figures["crossover_mhz_min"] = min(row["crossover"] for row in rows) / 1e6
-        figures["crossover_mhz_max"] = max(row["crossover"] for row in rows) / 1e6
-        figures["phase_margin_deg_min"] = min(row["margin"] for row in rows)
+    if not rows:
+        return figures, notes
+
+    extremes = loop.worst_margins(rows)
+    for figure, name, key, scale in (("crossover_mhz_min", "crossover_min", "crossover", 1e-6),
+                                     ("crossover_mhz_max", "crossover_max", "crossover", 1e-6),
+                                     ("phase_margin_deg_min", "phase_margin_min", "margin", 1)):
+        row = extremes[name]
+        figures[figure] = row[key] * scale
+        figures[f"{name}_band"] = row["band"]
+        figures[f"{name}_point_pct"] = loop.point_pct(row)
+        figures[f"{name}_code"] = row["code"]
+    bands = sorted({row["band"] for row in rows})
+    notes.append(f"{blocks.corner}: bands {bands[0]} to {bands[-1]} in use; least crossover on "
+                 f"{loop.where(extremes['crossover_min'])}, greatest on "
+                 f"{loop.where(extremes['crossover_max'])}, least phase margin on "
+                 f"{loop.where(extremes['phase_margin_min'])}")
     return figures, notes
 
 
@@ -418,6 +434,7 @@ def step_figures(blocks, folder):
         return {}, [f"no phase step at N0 = {STEP_CHANNEL}: {error}"]
     figures = {
         "step_band": band,
+        "step_code": blocks.code(band),
         "step_lock_vctrl_v": loop.lock_vctrl(blocks, band, STEP_CHANNEL / REF_PERIOD),
         "step_overshoot_pct": loop.overshoot(times, errors),
     }
@@ -543,7 +560,7 @@ def jitter_figures(blocks, env, folder):
         if sources is None:
             sources = noise_bench.measure(Path(folder, f"noise_b{band}"), env["SIGNOFF_HEADER"],
                                           env["SIGNOFF_NETLIST"], env["vdd"], band, vctrl,
-                                          n0 / REF_PERIOD)
+                                          n0 / REF_PERIOD, blocks.table)
         elif band != sources["band"]:
             notes.append(f"jitter at N0 = {n0} (band {band}) uses the ring's noise measured "
                          f"in band {sources['band']}")
@@ -577,10 +594,13 @@ def model_figures(blocks, env, folder):
 # REPORT
 
 def block_figures(blocks):
+    pump = {}
+    for code, (i_up, i_dn) in loop.measured_pump(blocks).items():
+        pump[f"i_up_ua_code{code}"] = i_up * 1e6
+        pump[f"i_dn_ua_code{code}"] = i_dn * 1e6
     return {
         "vmid_v": blocks.vmid,
-        "i_up_ua": blocks.i_up * 1e6,
-        "i_dn_ua": blocks.i_dn * 1e6,
+        **pump,
         "reset_delay_ps": blocks.reset_delay * 1e12,
         "r1_kohm": blocks.r1 / 1e3,
         "c1_pf": blocks.c1 * 1e12,

@@ -19,6 +19,8 @@ sys.path.insert(0, str(ROOT / "model"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import oscillator  # noqa: E402
+import pump as charge_pump  # noqa: E402
+from pump_code import RESET_TABLE, pump_code  # noqa: E402
 
 # model/noise.py has this file's name, so it is loaded by its path.
 _spec = importlib.util.spec_from_file_location("noise_model", ROOT / "model" / "noise.py")
@@ -342,9 +344,9 @@ quit
 """
 
 
-def supply_deck(header, netlist, vdd, band, vctrl, points):
-    """The ring's bias lines with the ring held at each bias point, the pump with both sides
-    on, and the filter alone."""
+def supply_deck(header, netlist, vdd, band, vctrl, points, code):
+    """The ring's bias lines with the ring held at each bias point, the pump at code with
+    both sides on, and the filter alone."""
     runs = []
     for index, point in enumerate(points):
         holds = [f"alter Vring_{name} dc={point[name]:.6f}" for name in NODES]
@@ -393,7 +395,8 @@ Xdn on_src 0 0 vdd vdd dn sky130_fd_sc_hd__buf_2
 Xdnb on_src 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 Vhold hold_src 0 0
 Xhold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
-Xcp vdd 0 up upb dn dnb ib_cp_cp hold vmid_cp vctrl_cp sq_cp
+{charge_pump.code_pins(code, vdd)}
+Xcp vdd 0 up upb dn dnb ib_cp_cp hold vmid_cp vctrl_cp pc1 pc0 sq_cp
 Vcp vctrl_cp 0 dc {vctrl} ac 1
 Hsense_cp sense_cp 0 Vcp 1
 
@@ -627,8 +630,9 @@ def bias_points(time_axis, columns, edges):
     return np.arange(BIAS_POINTS) / BIAS_POINTS, points
 
 
-def measure(folder, header, netlist, vdd, band, vctrl, frequency_guess=1e9):
-    """Every noise source of the loop at the corner of header, for the ring at band and vctrl.
+def measure(folder, header, netlist, vdd, band, vctrl, frequency_guess=1e9, table=RESET_TABLE):
+    """Every noise source of the loop at the corner of header, for the ring at band and vctrl,
+    with the pump at the code that table sets for band.
 
     The result is a dict of plain lists (JSON) that model.noise.jitter takes as its sources.
     Every spectrum is one-sided. Any failure raises NoiseError."""
@@ -716,7 +720,7 @@ def measure(folder, header, netlist, vdd, band, vctrl, frequency_guess=1e9):
         raise NoiseError("regulator.raw: frequency points differ from the ring's")
 
     seconds["supply_noise"] = ngspice(folder, "supply_noise", supply_deck(
-        header, netlist, vdd, band, vctrl, points),
+        header, netlist, vdd, band, vctrl, points, pump_code(band, table)),
         [f"bias_{index}.raw" for index in range(len(points))] + ["pump.raw", "filter.raw"])
     bias = []
     for index in range(len(points)):

@@ -1,4 +1,4 @@
-"""Detector and pump on transistors: currents, reset pulse, leakage and gain around zero."""
+"""Detector and pump on transistors: currents by pump code, reset pulse, leakage and gain around zero."""
 
 import argparse
 import math
@@ -12,8 +12,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 
 import loop_measure  # noqa: E402
+from pump_code import CODES, RESET_TABLE, bits, units  # noqa: E402
 
 REF_PERIOD = 10e-9
 REF_START = 5e-9
@@ -39,32 +41,62 @@ def pdk_cells():
                 "sky130_fd_sc_hd.spice")
 
 
+# PUMP CODE PINS
+
+def table_codes(table=RESET_TABLE):
+    """The codes that a pump table sets, each once."""
+    return sorted(set(table))
+
+
+def code_pins(code, vdd, supply="vdd"):
+    """PC1 and PC0 of a fixed code, each from a source through a kit buffer."""
+    high, low = bits(code)
+    return (f"Vpc1 pc1_src 0 {vdd * high:g}\n"
+            f"Xpc1 pc1_src 0 0 {supply} {supply} pc1 sky130_fd_sc_hd__buf_1\n"
+            f"Vpc0 pc0_src 0 {vdd * low:g}\n"
+            f"Xpc0 pc0_src 0 0 {supply} {supply} pc0 sky130_fd_sc_hd__buf_1")
+
+
+def code_name(code):
+    return f"c{code}"
+
+
 # DECK
 
-def deck(header, netlist, vdd, vctrl_points, gain_errors=GAIN_ERRORS):
+def deck(header, netlist, vdd, vctrl_points, gain_errors=GAIN_ERRORS, codes=(RESET_TABLE[0],)):
     runs = []
+
+    def code_lines(code):
+        high, low = bits(code)
+        return f"alterparam pc1={high}\nalterparam pc0={low}"
+
+    first = codes[0]
 
     # bias point and leakage, both clocks stopped
     runs.append("op\necho RESULT vmid $&v(vmid)\nset vmid_op = $&v(vmid)")
-    for index, vctrl in enumerate(vctrl_points):
+    points = [(str(index), str(vctrl)) for index, vctrl in enumerate(vctrl_points)]
+    for name, vctrl in points + [("vmid", "$vmid_op")]:
         runs.append(f"""alterparam vc={vctrl}
 alterparam refon=0
 alterparam fbon=0
+{code_lines(first)}
 reset
 op
-echo RESULT leak_{index} $&i(vset)
-echo RESULT leakup_{index} $&v(up)
-echo RESULT leakdn_{index} $&v(dn)""")
+echo RESULT leak_{name} $&i(vset)
+echo RESULT leakup_{name} $&v(up)
+echo RESULT leakdn_{name} $&v(dn)""")
 
-    # one side held on by the stopped clock of the other
-    points = [(str(index), str(vctrl)) for index, vctrl in enumerate(vctrl_points)]
-    points.append(("vmid", "$vmid_op"))
-    for name, vctrl in points:
+    # one side held on by the stopped clock of the other, at each VCTRL point at the
+    # first code and at VMID at every code
+    held = [(name, vctrl, first) for name, vctrl in points]
+    held += [(f"vmid_{code_name(code)}", "$vmid_op", code) for code in codes]
+    for name, vctrl, code in held:
         for side, refon, fbon in (("up", 1, 0), ("dn", 0, 1)):
             runs.append(f"""alterparam vc={vctrl}
 alterparam refon={refon}
 alterparam fbon={fbon}
 alterparam lag=0
+{code_lines(code)}
 reset
 tran 10p {CURRENT_STOP:.4e}
 wrdata {side}_{name}.dat v(up) v(dn) i(vset)
@@ -75,6 +107,7 @@ destroy all""")
 alterparam refon=1
 alterparam fbon=1
 alterparam lag=0
+{code_lines(first)}
 reset
 tran 2p {RESET_STOP:.4e}
 wrdata reset.dat v(up) v(dn) v(ref) v(fb)
@@ -91,7 +124,7 @@ destroy all""")
 .include {header}
 .include {netlist}
 .include {pdk_cells()}
-.param vc=0.85 lag=0 refon=1 fbon=1
+.param vc=0.85 lag=0 refon=1 fbon=1 pc1={bits(first)[0]} pc0={bits(first)[1]}
 
 * SUPPLY AND ENABLES
 Vdd vdd 0 {vdd}
@@ -101,6 +134,12 @@ Vpfd pfd_src 0 {vdd}
 Xpfd_en pfd_src 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_2
 Vhold hold_src 0 0
 Xhold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+
+* PUMP CODE, as the band bits reach the ring
+Vpc1 pc1_src 0 {{{vdd}*pc1}}
+Xpc1 pc1_src 0 0 vdd vdd pc1 sky130_fd_sc_hd__buf_1
+Vpc0 pc0_src 0 {{{vdd}*pc0}}
+Xpc0 pc0_src 0 0 vdd vdd pc0 sky130_fd_sc_hd__buf_1
 
 * BIAS, WITH THE REGULATOR AND A RING STAND-IN ON ITS OTHER OUTPUTS
 Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
@@ -121,7 +160,7 @@ Xfb2 fb_n 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
 
 * DEVICES UNDER TEST
 Xpd vdd 0 ref fb pfd_en up upb dn dnb sq_pfd
-Xcp vdd 0 up upb dn dnb ib_cp hold vmid vctrl sq_cp
+Xcp vdd 0 up upb dn dnb ib_cp hold vmid vctrl pc1 pc0 sq_cp
 
 * VCTRL HELD THROUGH A SMALL RESISTOR
 Vset vset 0 {{vc}}
@@ -276,24 +315,48 @@ def mismatch(i_up, i_dn):
     return 2 * (i_up - i_dn) / (i_up + i_dn)
 
 
+def unit_departure(currents):
+    """Largest departure of a code's current per unit from the mean over the codes, as a
+    fraction, with currents {code: amps} of at least two codes."""
+    if len(currents) < 2:
+        raise PumpError("the units of the code need at least two codes")
+    per_unit = {code: amps / units(code) for code, amps in currents.items()}
+    mean = sum(per_unit.values()) / len(per_unit)
+    if not (math.isfinite(mean) and mean > 0):
+        raise PumpError(f"pump currents {currents!r} give no unit")
+    return max(abs(value / mean - 1) for value in per_unit.values())
+
+
 # RUN
 
-def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25), gain_errors=GAIN_ERRORS):
+def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25), gain_errors=GAIN_ERRORS,
+            codes=None):
     """Pump currents at each VCTRL point and at VMID, the reset pulse, leakage and gain.
 
-    With no gain_errors the gain runs and figures are left out, for a caller that needs
-    only the currents and the reset pulse.
+    codes are the pump codes measured at VMID, the table's by default. The VCTRL points,
+    leakage, reset pulse and gain are taken at the first of them. With no gain_errors the
+    gain runs and figures are left out, for a caller that needs only the currents and the
+    reset pulse.
 
-    Keys: vctrl, i_up, i_dn, mismatch (lists by point), vmid, i_up_vmid, i_dn_vmid,
-    reset_delay (s), leakage (A, worst magnitude with both clocks stopped), leakage_points,
+    Keys: vctrl, i_up, i_dn, mismatch (lists by point), vmid, code, pump_currents
+    ({code: [i_up, i_dn]} at VMID), i_up_vmid and i_dn_vmid (at code), reset_delay (s),
+    leakage (A, worst magnitude with both clocks stopped, VMID included), leakage_points,
     gain_errors (s), gain_charges (C), gain_slope and gain_slope_centre (C/s), gain_offset (C),
     gain_departure (C), gain_monotonic, seconds."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vdd = float(vdd)
     vctrl_points = [float(point) for point in vctrl_points]
+    codes = list(table_codes() if codes is None else codes)
+    if not codes or len(set(codes)) != len(codes):
+        raise PumpError(f"pump codes {codes!r} are not a list of distinct codes")
+    for code in codes:
+        try:
+            bits(code)
+        except ValueError as error:
+            raise PumpError(str(error)) from error
     path = folder / "pump.spice"
-    path.write_text(deck(header, netlist, vdd, vctrl_points, gain_errors))
+    path.write_text(deck(header, netlist, vdd, vctrl_points, gain_errors, codes))
     for old in folder.glob("*.dat"):
         old.unlink()
 
@@ -310,18 +373,21 @@ def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25), gain_
         raise PumpError(f"ngspice: {errors[0].strip()}, see {folder}/pump.log")
 
     count = len(vctrl_points)
+    stopped = [str(index) for index in range(count)] + ["vmid"]
     names = ["vmid", "done"]
-    names += [f"{kind}_{index}" for index in range(count) for kind in ("leak", "leakup", "leakdn")]
+    names += [f"{kind}_{name}" for name in stopped for kind in ("leak", "leakup", "leakdn")]
     values = parse_results(text, names)
-    for index in range(count):
-        if max(values[f"leakup_{index}"], values[f"leakdn_{index}"]) > 0.1 * vdd:
-            raise PumpError(f"UP or DN is on with both clocks stopped at {vctrl_points[index]} V")
+    for name in stopped:
+        if max(values[f"leakup_{name}"], values[f"leakdn_{name}"]) > 0.1 * vdd:
+            where = "VMID" if name == "vmid" else f"{vctrl_points[int(name)]} V"
+            raise PumpError(f"UP or DN is on with both clocks stopped at {where}")
 
     def record(name, columns):
         return loop_measure.read_wrdata(folder / f"{name}.dat", columns)
 
     currents = {}
-    for name in [str(index) for index in range(count)] + ["vmid"]:
+    held = [str(index) for index in range(count)] + [f"vmid_{code_name(code)}" for code in codes]
+    for name in held:
         for side in ("up", "dn"):
             time_axis, data = record(f"{side}_{name}", ["up", "dn", "i"])
             currents[side, name] = held_current(time_axis, data["up"], data["dn"], data["i"],
@@ -337,6 +403,8 @@ def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25), gain_
 
     i_up = [currents["up", str(index)] for index in range(count)]
     i_dn = [currents["dn", str(index)] for index in range(count)]
+    by_code = {code: [currents["up", f"vmid_{code_name(code)}"],
+                      currents["dn", f"vmid_{code_name(code)}"]] for code in codes}
     leakage_points = [values[f"leak_{index}"] for index in range(count)]
     figures = {
         "vctrl": vctrl_points,
@@ -344,10 +412,12 @@ def measure(folder, header, netlist, vdd, vctrl_points=(0.45, 0.85, 1.25), gain_
         "i_dn": i_dn,
         "mismatch": [mismatch(up, dn) for up, dn in zip(i_up, i_dn)],
         "vmid": values["vmid"],
-        "i_up_vmid": currents["up", "vmid"],
-        "i_dn_vmid": currents["dn", "vmid"],
+        "code": codes[0],
+        "pump_currents": by_code,
+        "i_up_vmid": by_code[codes[0]][0],
+        "i_dn_vmid": by_code[codes[0]][1],
         "reset_delay": reset_delay,
-        "leakage": max(abs(value) for value in leakage_points),
+        "leakage": max(abs(value) for value in leakage_points + [values["leak_vmid"]]),
         "leakage_points": leakage_points,
         "seconds": seconds,
     }
@@ -367,19 +437,27 @@ def main(argv=None):
     if None in (args.folder, args.header, args.netlist, args.vdd):
         parser.error("folder, header, netlist and vdd are needed")
     try:
-        figures = measure(args.folder, args.header, args.netlist, args.vdd)
+        figures = measure(args.folder, args.header, args.netlist, args.vdd, codes=range(CODES))
+        pump = figures["pump_currents"]
+        departures = [unit_departure({code: pair[side] for code, pair in pump.items()})
+                      for side in (0, 1)]
     except (PumpError, loop_measure.RecordError) as error:
         print(f"pump: {error}", file=sys.stderr)
         return 1
 
+    print(f"code = {figures['code']}")
     for index, vctrl in enumerate(figures["vctrl"]):
         label = f"{vctrl:.2f}".replace(".", "v")
         print(f"i_up_ua_{label} = {figures['i_up'][index] * 1e6:.3f}")
         print(f"i_dn_ua_{label} = {figures['i_dn'][index] * 1e6:.3f}")
         print(f"mismatch_pct_{label} = {figures['mismatch'][index] * 100:.3f}")
     print(f"vmid = {figures['vmid']:.4f}")
-    print(f"i_up_ua_vmid = {figures['i_up_vmid'] * 1e6:.3f}")
-    print(f"i_dn_ua_vmid = {figures['i_dn_vmid'] * 1e6:.3f}")
+    for code, (up, dn) in pump.items():
+        print(f"i_up_ua_vmid_{code_name(code)} = {up * 1e6:.3f}")
+        print(f"i_dn_ua_vmid_{code_name(code)} = {dn * 1e6:.3f}")
+        print(f"mismatch_pct_vmid_{code_name(code)} = {mismatch(up, dn) * 100:.3f}")
+    print(f"unit_departure_pct_up = {departures[0] * 100:.3f}")
+    print(f"unit_departure_pct_dn = {departures[1] * 100:.3f}")
     print(f"reset_delay_ps = {figures['reset_delay'] * 1e12:.1f}")
     print(f"leakage_na = {figures['leakage'] * 1e9:.4f}")
     for error, charge in zip(figures["gain_errors"], figures["gain_charges"]):

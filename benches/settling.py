@@ -22,6 +22,7 @@ import numpy as np
 
 import cosim
 import oscillator
+import pump
 
 TABLE_STEP = 5e-3            # VCTRL between points of the oscillator's table
 MAX_STEP = 100e-12           # no ring to resolve; the detector's edges are breakpoints
@@ -130,11 +131,14 @@ def deck(env, blocks, band, vctrl, stop, ref_delay, pfd_on, max_step=MAX_STEP):
 
 {cosim.loop_sources(vdd, ref_delay, pfd_on)}
 
+* PUMP CODE OF THE BAND
+{pump.code_pins(blocks.code(band), vdd)}
+
 * BIAS, REGULATOR, DETECTOR, PUMP AND FILTER ON TRANSISTORS, wired as in sq_core
 xbias vdd 0 vdd ib_cp ib_ldo ib_vco vref vmid sq_bias
 xldo vdd 0 vdd vref ib_ldo VREG sq_ldo
 xpfd vdd 0 REF FB pfd_en up upb dn dnb sq_pfd
-xcp vdd 0 up upb dn dnb ib_cp 0 vmid VCTRL sq_cp
+xcp vdd 0 up upb dn dnb ib_cp 0 vmid VCTRL pc1 pc0 sq_cp
 xlf VCTRL 0 sq_lf
 * the ring's bias sink, loaded as in the regulator's load-step deck
 Rvco vdd ib_vco 100k

@@ -20,6 +20,7 @@ import oscillator  # noqa: E402
 import pump  # noqa: E402
 import regulator_step  # noqa: E402
 from mash import settled  # noqa: E402
+from pump_code import RESET_TABLE, pump_code  # noqa: E402
 
 N0 = 9.37
 REF_PERIOD = 10e-9
@@ -34,7 +35,7 @@ HARMONICS = 10
 SAMPLES_PER_CYCLE = 400
 EDGE_TOLERANCE = 20e-12
 TABLE_ROUNDS = 4
-POINT_OFFSETS = {"low": -loop.SPAN, "vmid": 0.0, "high": loop.SPAN}
+PUMP_TABLE = RESET_TABLE             # the logic's table from reset
 
 
 class SpurError(RuntimeError):
@@ -190,7 +191,7 @@ def edge_list(times, vdd, high, rise=100e-12):
 
 # DECK
 
-def deck(header, netlist, vdd, temp, vctrl, errors, stop):
+def deck(header, netlist, vdd, temp, vctrl, errors, stop, code):
     temperature = "" if temp is None else f".temp {temp}\n"
     ref_edges = REF_START + REF_PERIOD * np.arange(errors.size)
     fb = edge_list(ref_edges + errors, vdd, 4 * REF_PERIOD / N0)
@@ -207,6 +208,9 @@ Vpfd pfd_src 0 {vdd}
 Xpfd_en pfd_src 0 0 vdd vdd pfd_en sky130_fd_sc_hd__buf_2
 Vhold hold_src 0 0
 Xhold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
+
+* PUMP CODE OF THE BAND IN USE
+{pump.code_pins(code, vdd)}
 
 * BIAS, WITH THE REGULATOR AND A RING STAND-IN ON ITS OTHER OUTPUTS
 Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
@@ -229,7 +233,7 @@ Xfb2 fb_n 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
 
 * DETECTOR, PUMP AND FILTER
 Xpd vdd 0 ref fb pfd_en up upb dn dnb sq_pfd
-Xcp vdd 0 up upb dn dnb ib_cp hold vmid vctrl sq_cp
+Xcp vdd 0 up upb dn dnb ib_cp hold vmid vctrl pc1 pc0 sq_cp
 Xlf vctrl 0 sq_lf
 
 * WIRES BETWEEN BLOCKS
@@ -259,14 +263,15 @@ quit
 
 # LOCKED RUN
 
-def locked_run(folder, header, netlist, vdd, temp, vctrl):
+def locked_run(folder, header, netlist, vdd, temp, vctrl, band):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     cycles = SETTLE_CYCLES + RECORD_CYCLES + 1
     errors = phase_errors(cycles)
     stop = REF_START + cycles * REF_PERIOD
     path = folder / "spur.spice"
-    path.write_text(deck(header, netlist, vdd, temp, vctrl, errors, stop))
+    path.write_text(deck(header, netlist, vdd, temp, vctrl, errors, stop,
+                         pump_code(band, PUMP_TABLE)))
     (folder / "spur.dat").unlink(missing_ok=True)
 
     started = time.monotonic()
@@ -362,8 +367,9 @@ def loop_blocks(charge_pump, lowpass, vmid, at_vmid, curves, lag, vdd, label):
     """The loop's blocks as the model bench records them, from this run's measurements."""
     try:
         r1, c1, c2 = lowpass
-        return loop.Blocks(corner=label, ref_period=REF_PERIOD, i_up=charge_pump["i_up_vmid"],
-                           i_dn=charge_pump["i_dn_vmid"], reset_delay=charge_pump["reset_delay"],
+        return loop.Blocks(corner=label, ref_period=REF_PERIOD,
+                           pump_currents=charge_pump["pump_currents"], pump_table=list(PUMP_TABLE),
+                           reset_delay=charge_pump["reset_delay"],
                            r1=r1, c1=c1, c2=c2, vmid=vmid, curves=curves,
                            vmid_frequency=loop.vmid_table(at_vmid),
                            vmid_measured=sorted(at_vmid), vdd=vdd, control_lag=lag)
@@ -385,11 +391,10 @@ def band_margins(blocks, low=model.LOW_TARGET, high=model.HIGH_TARGET):
 
 def worst(rows):
     """The least and greatest crossover and the least phase margin, each with its row."""
-    if not rows:
-        raise SpurError("no crossover to judge")
-    return {"crossover_min": min(rows, key=lambda row: row["crossover"]),
-            "crossover_max": max(rows, key=lambda row: row["crossover"]),
-            "phase_margin_min": min(rows, key=lambda row: row["margin"])}
+    try:
+        return loop.worst_margins(rows)
+    except ValueError as error:
+        raise SpurError(str(error)) from error
 
 
 def ran_at(log, temp):
@@ -407,8 +412,8 @@ def loop_margins(folder, header, netlist, vdd, temp, gain, label):
     vmid = gain["vmid"]
 
     # PUMP, FILTER AND RING LAG
-    charge_pump = pump.measure(folder / "pump", header, netlist, vdd,
-                               vctrl_points=(round(vmid, 3),), gain_errors=())
+    charge_pump = pump.measure(folder / "pump", header, netlist, vdd, vctrl_points=(),
+                               gain_errors=(), codes=pump.table_codes(PUMP_TABLE))
     ran_at(folder / "pump" / "pump.log", temp)
     lowpass = model.measure_filter({"SIGNOFF_HEADER": header, "SIGNOFF_NETLIST": netlist},
                                    folder / "filter", vmid)
@@ -466,15 +471,8 @@ FAILURES = (SpurError, oscillator.MeasureError, loop_measure.RecordError, pump.P
             model.BenchError, regulator_step.StepError)
 
 
-def point_pct(row):
-    return POINT_OFFSETS[row["point"]] * 100
-
-
-def where(row):
-    if row["point"] == "vmid":
-        return f"band {row['band']} at VMID"
-    side = "below" if row["point"] == "low" else "above"
-    return f"band {row['band']} {loop.SPAN * 100:.1f}% {side} its VMID frequency"
+point_pct = loop.point_pct
+where = loop.where
 
 
 def main():
@@ -483,7 +481,8 @@ def main():
     started = time.monotonic()
     try:
         gain = oscillator_gain(folder / "oscillator", header, netlist, vdd, temp)
-        figures = locked_run(folder / "lock", header, netlist, vdd, temp, gain["vctrl_lock"])
+        figures = locked_run(folder / "lock", header, netlist, vdd, temp, gain["vctrl_lock"],
+                             gain["band"])
         spur = spur_dbc(gain["kvco"], figures["ripple_fundamental"])
     except FAILURES as error:
         print(f"spur: {error}", file=sys.stderr)
@@ -524,8 +523,9 @@ def main():
           f"least crossover on {where(extremes['crossover_min'])}, "
           f"greatest on {where(extremes['crossover_max'])}, "
           f"least phase margin on {where(extremes['phase_margin_min'])}")
-    print(f"i_up_ua = {blocks.i_up * 1e6:.3f}")
-    print(f"i_dn_ua = {blocks.i_dn * 1e6:.3f}")
+    for code, (i_up, i_dn) in loop.measured_pump(blocks).items():
+        print(f"i_up_ua_code{code} = {i_up * 1e6:.3f}")
+        print(f"i_dn_ua_code{code} = {i_dn * 1e6:.3f}")
     print(f"r1_kohm = {blocks.r1 / 1e3:.4f}")
     print(f"c1_pf = {blocks.c1 * 1e12:.3f}")
     print(f"c2_pf = {blocks.c2 * 1e12:.4f}")
@@ -538,6 +538,7 @@ def main():
         print(f"{figure} = {row[key] * scale:.4f}")
         print(f"{name}_band = {row['band']}")
         print(f"{name}_point_pct = {point_pct(row):.1f}")
+        print(f"{name}_code = {row['code']}")
     return 0
 
 

@@ -16,7 +16,9 @@ import osc  # noqa: E402
 import oscillator  # noqa: E402
 import phase_measure  # noqa: E402
 import presets  # noqa: E402
+import pump  # noqa: E402
 import quad  # noqa: E402
+from pump_code import RESET_TABLE, pump_code  # noqa: E402
 
 N0 = 9.37
 REF_PERIOD = 10e-9
@@ -95,7 +97,8 @@ def band_ties(band):
 
 
 def deck(header, netlist, vdd, band, vctrl, preset_current, vreg, frequency=TARGET,
-         resistance=SERIES_RESISTANCE, amplitude=SINE_PP / 2, sine_frequency=SINE_FREQUENCY):
+         resistance=SERIES_RESISTANCE, amplitude=SINE_PP / 2, sine_frequency=SINE_FREQUENCY,
+         table=RESET_TABLE):
     step, _, stop = timing(frequency, sine_frequency)
     coarse = 4 * step
     return f"""* sq_bias, sq_ldo, sq_vco, sq_ckbuf and sq_qdiv with a sine on VDD, VCTRL held
@@ -137,7 +140,8 @@ Xqdiv vdd 0 ck ckb rstb i q ib qb sq_qdiv
 
 * PUMP OFF AND FILTER
 * UP and DN low, HOLD low: the filter alone holds VCTRL from its preset.
-Xcp vdd 0 lo hi lo hi ib_cp lo vmid vctrl sq_cp
+{pump.code_pins(pump_code(band, table), vdd, "vddl")}
+Xcp vdd 0 lo hi lo hi ib_cp lo vmid vctrl pc1 pc0 sq_cp
 Xlf vctrl 0 sq_lf
 
 * WIRES BETWEEN BLOCKS

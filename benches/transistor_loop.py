@@ -19,8 +19,11 @@ import cosim  # noqa: E402
 import loop  # noqa: E402
 import loop_measure  # noqa: E402
 import presets  # noqa: E402
+import pump  # noqa: E402
 import settling  # noqa: E402
 from mash import LATENCY, mash11  # noqa: E402
+from pump_code import RESET_TABLE, pump_code  # noqa: E402
+
 N0 = 9.37
 REF_PERIOD = 10e-9
 PHASE_ERROR = 1e-9            # REF ahead of FB at the first compared edge
@@ -38,6 +41,7 @@ LOCK_SETTLE = 40e-9           # off band plates settle before the loop's own loc
 LOCK_SPAN = 0.08              # VCTRL either side of the predicted lock point
 SHARE_PER_VOLT = 0.15         # a band's nominal tuning, for the first guess only
 VCTRL_AGREE = 30e-3
+PUMP_TABLE = RESET_TABLE      # the logic's table from reset
 
 def environment():
     names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_VDD")
@@ -70,11 +74,14 @@ def deck(env, preset, stop, ref_delay, pfd_on, step="5p", max_step=MAX_STEP, cor
 
 {cosim.loop_sources(vdd, ref_delay, pfd_on)}
 
+* PUMP CODE OF THE BAND
+{pump.code_pins(preset.get('code', pump_code(preset['band'], PUMP_TABLE)), vdd)}
+
 * CORE
 * Bias and regulator enables, HOLD, the quadrature reset and the band code
 * are tied to the rails.
 Xcore vdd 0 REF vdd vdd pfd_en 0 vdd {band} P2 P1 P0
-+ FB I Q IB QB VCTRL VREG {core}
++ FB I Q IB QB VCTRL VREG pc1 pc0 {core}
 
 * SERIALIZER LOAD, 60 fF of gate and 30 fF of wire a phase
 Cli I 0 90f
@@ -158,7 +165,6 @@ def measure_presets(env, folder, log=print):
     predicted lock point and the regulator's part of the ring's gain at the lock point
     are simulated."""
     import oscillator
-    import pump
     import regulator_step
     bench = model_bench()
     header, netlist, vdd = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], float(env["SIGNOFF_VDD"])
@@ -170,7 +176,8 @@ def measure_presets(env, folder, log=print):
     # ngspice processes beside the search.
     side = ThreadPoolExecutor(max_workers=2)
     charge_pump_run = side.submit(pump.measure, Path(folder, "pump"), header, netlist, vdd,
-                                  vctrl_points=(round(vmid, 3),), gain_errors=())
+                                  vctrl_points=(), gain_errors=(),
+                                  codes=pump.table_codes(PUMP_TABLE))
     filter_run = side.submit(bench.measure_filter, bench_env, Path(folder, "filter"), vmid)
     side.shutdown(wait=False)
     measure = bench.oscillator_runner(bench_env, folder)
@@ -227,7 +234,7 @@ def measure_presets(env, folder, log=print):
                    + ([(vmid, at_vmid[band])] if all(abs(point["vctrl"] - vmid) >= LOCK_SPAN / 2
                                                      for point in points) else []))
     blocks = loop.Blocks(corner=env["SIGNOFF_CORNER"], ref_period=REF_PERIOD,
-                         i_up=charge_pump["i_up_vmid"], i_dn=charge_pump["i_dn_vmid"],
+                         pump_currents=charge_pump["pump_currents"], pump_table=list(PUMP_TABLE),
                          reset_delay=charge_pump["reset_delay"], r1=r1, c1=c1, c2=c2, vmid=vmid,
                          curves={band: ([row[0] for row in curve], [row[1] for row in curve])},
                          vmid_frequency=loop.vmid_table(at_vmid), vmid_measured=sorted(at_vmid), vdd=vdd,
@@ -235,7 +242,8 @@ def measure_presets(env, folder, log=print):
                                     if name not in ("seconds", "control_lag")},
                          control_lag=regulator["control_lag"])
     blocks.save(Path(folder, "blocks.json"))
-    return {"band": band, "vctrl": vctrl, "zero": vctrl, "vreg": vreg, "vmid": vmid,
+    return {"band": band, "code": blocks.code(band), "vctrl": vctrl, "zero": vctrl, "vreg": vreg,
+            "vmid": vmid,
             "curve_vctrl": curve_vctrl, "preset_current": preset_current, "blocks": blocks,
             "regulator_minutes": regulator["seconds"] / 60}
 

@@ -31,7 +31,7 @@ if {[info exists ::clock_tree_built] && $::clock_tree_built} {
 
 set apb_inputs [get_ports {psel penable pwrite paddr[*] pwdata[*]}]
 set apb_outputs [get_ports {prdata[*] pready}]
-set status_outputs [get_ports {band[*] en_bias en_ldo en_vco pfd_en hold qdiv_rstb lock lol cal_fail}]
+set status_outputs [get_ports {band[*] pc[*] en_bias en_ldo en_vco pfd_en hold qdiv_rstb lock lol cal_fail}]
 
 set at_pclk [at_mean_arrival pclk]
 set_input_delay {*}$at_pclk -max 3.0 $apb_inputs

@@ -8,8 +8,12 @@ from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq
 
 from mash import LATENCY, mash11
+from pump_code import CODES, RESET_TABLE, pump_code, units
 
 BANDS = 64
+# A record with one pump current, as saved before sq_cp had its code, reads as
+# measured at the reset code.
+SINGLE_CODE = 1
 
 
 class BlocksError(ValueError):
@@ -81,14 +85,62 @@ def vmid_table(measured):
     return [float(value) for value in np.exp(table)]
 
 
+# PUMP BY CODE
+
+def pump_rule(measured):
+    """sq_cp's (i_up, i_dn) at every code from the codes measured.
+
+    A measured code keeps its own currents. Any other lies on a straight line in
+    units(code) through the two nearest measured codes, or with one code measured,
+    in proportion to units(code)."""
+    codes = sorted(measured)
+    if not codes:
+        raise BlocksError("no pump code measured")
+    currents = {}
+    for code in range(CODES):
+        if code in measured:
+            currents[code] = tuple(measured[code])
+            continue
+        if len(codes) == 1:
+            share = units(code) / units(codes[0])
+            currents[code] = tuple(value * share for value in measured[codes[0]])
+            continue
+        below = [known for known in codes if known < code]
+        above = [known for known in codes if known > code]
+        if below and above:
+            low, high = below[-1], above[0]
+        elif above:
+            low, high = above[0], above[1]
+        else:
+            low, high = below[-2], below[-1]
+        share = (units(code) - units(low)) / (units(high) - units(low))
+        currents[code] = tuple(a + (b - a) * share for a, b in zip(measured[low], measured[high]))
+        if min(currents[code]) <= 0:
+            raise BlocksError(f"pump code {code} comes out at {currents[code]!r} A from the "
+                              f"measured codes")
+    return currents
+
+
+def measured_pump(blocks):
+    """{code: (i_up, i_dn)} of the codes that the record holds as measured."""
+    if blocks.pump_currents is None:
+        return {SINGLE_CODE: (blocks.i_up, blocks.i_dn)}
+    return {code: tuple(pair) for code, pair in blocks.pump_currents.items()}
+
+
+def mean_current(pump):
+    i_up, i_dn = pump
+    return (i_up + i_dn) / 2
+
+
 # MEASURED BLOCKS
 
-@dataclass
+@dataclass(kw_only=True)
 class Blocks:
     corner: str
     ref_period: float
-    i_up: float
-    i_dn: float
+    i_up: float = None            # a record of one pump current
+    i_dn: float = None
     reset_delay: float
     r1: float
     c1: float
@@ -103,13 +155,18 @@ class Blocks:
     vdd: float = 1.8
     regulator: dict = None
     control_lag: float = None
+    pump_currents: dict = None    # code: [i_up, i_dn] at VMID
+    pump_table: list = None       # code by band[5:4], the logic's reset table if None
     _curves: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    _pump: dict = field(default_factory=dict, init=False, repr=False, compare=False)
+    _table: tuple = field(default=RESET_TABLE, init=False, repr=False, compare=False)
 
     def __post_init__(self):
-        for name in ("ref_period", "i_up", "i_dn", "r1", "c1", "c2", "vmid", "vdd"):
+        for name in ("ref_period", "r1", "c1", "c2", "vmid", "vdd"):
             value = getattr(self, name)
             if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
                 raise BlocksError(f"{name} = {value!r} is not a positive number")
+        self._check_pump()
         if not (math.isfinite(self.reset_delay) and 0 <= self.reset_delay < self.ref_period):
             raise BlocksError(f"reset_delay = {self.reset_delay!r} outside one reference period")
         if not self.curves:
@@ -138,6 +195,59 @@ class Blocks:
                                                  and math.isfinite(self.control_lag)
                                                  and self.control_lag > 0):
             raise BlocksError(f"control_lag = {self.control_lag!r} is not a positive time")
+
+    def _check_pump(self):
+        def current(name, value):
+            if not (isinstance(value, (int, float)) and math.isfinite(value) and value > 0):
+                raise BlocksError(f"{name} = {value!r} is not a positive number")
+            return float(value)
+
+        if self.pump_currents is None:
+            measured = {SINGLE_CODE: (current("i_up", self.i_up), current("i_dn", self.i_dn))}
+        else:
+            if self.i_up is not None or self.i_dn is not None:
+                raise BlocksError("a record carries either one pump current or currents by code")
+            try:
+                measured = {int(code): tuple(pair) for code, pair in self.pump_currents.items()}
+            except (AttributeError, TypeError, ValueError) as error:
+                raise BlocksError(f"pump currents {self.pump_currents!r}: {error}") from error
+            for code, pair in measured.items():
+                if not 0 <= code < CODES or len(pair) != 2:
+                    raise BlocksError(f"pump code {code} with {pair!r} is not a code of 0 to "
+                                      f"{CODES - 1} with an up and a down current")
+                measured[code] = (current(f"i_up at code {code}", pair[0]),
+                                  current(f"i_dn at code {code}", pair[1]))
+            self.pump_currents = {code: list(pair) for code, pair in sorted(measured.items())}
+        if self.pump_table is not None:
+            try:
+                self._table = tuple(self.pump_table)
+                pump_code(0, self._table)
+            except (TypeError, ValueError) as error:
+                raise BlocksError(str(error)) from error
+            self.pump_table = list(self._table)
+        self._pump = pump_rule(measured)
+
+    @property
+    def table(self):
+        """The pump table in use: the record's own, or the logic's reset table."""
+        return self._table
+
+    def pump_at(self, code):
+        """sq_cp's (i_up, i_dn) at a pump code, A."""
+        if not (isinstance(code, int) and 0 <= code < CODES):
+            raise BlocksError(f"pump code {code!r} outside 0 to {CODES - 1}")
+        return self._pump[code]
+
+    def code(self, band):
+        """The pump code that the logic's table sets for band."""
+        try:
+            return pump_code(band, self._table)
+        except ValueError as error:
+            raise BlocksError(str(error)) from error
+
+    def pump(self, band):
+        """sq_cp's (i_up, i_dn) in band, A."""
+        return self.pump_at(self.code(band))
 
     def curve(self, band):
         """The measured curve of band, or the nearest measured band's."""
@@ -170,6 +280,13 @@ class Blocks:
                   if not name.startswith("_")}
         record["curves"] = {str(band): {"vctrl": vctrl, "frequency": frequency}
                             for band, (vctrl, frequency) in sorted(self.curves.items())}
+        if self.pump_table is None:
+            del record["pump_table"]
+        if self.pump_currents is None:
+            del record["pump_currents"]
+        else:
+            del record["i_up"], record["i_dn"]
+            record["pump_currents"] = {str(code): pair for code, pair in self.pump_currents.items()}
         # a record measured without the regulator reads as before
         if self.regulator is None:
             del record["regulator"]
@@ -244,22 +361,23 @@ class Regulator:
 
 # SAMPLED LOOP
 
-def pump_current(blocks, error):
+def pump_current(blocks, error, pump):
     """Net pump current against time within one comparison, as (start, end, amps)
-    segments from the first of the two edges.
+    segments from the first of the two edges, with pump the (i_up, i_dn) in use.
 
     The edge that comes first turns its pump on and the second turns the other on.
     Both then stay on for the reset delay. A pulse longer than the period is cut at
     the period."""
+    i_up, i_dn = pump
     late = abs(error)
-    first = blocks.i_up if error >= 0 else -blocks.i_dn
-    segments = [(0.0, late, first), (late, late + blocks.reset_delay, blocks.i_up - blocks.i_dn)]
+    first = i_up if error >= 0 else -i_dn
+    segments = [(0.0, late, first), (late, late + blocks.reset_delay, i_up - i_dn)]
     period = blocks.ref_period
     return [(start, min(end, period), amps) for start, end, amps in segments if start < period]
 
 
-def pump_charge(blocks, error):
-    return sum((end - start) * amps for start, end, amps in pump_current(blocks, error))
+def pump_charge(blocks, error, pump):
+    return sum((end - start) * amps for start, end, amps in pump_current(blocks, error, pump))
 
 
 class Filter:
@@ -328,11 +446,14 @@ class Filter:
 
 
 class SampledLoop:
-    """Pump, filter and oscillator, one sample a reference cycle."""
+    """Pump, filter and oscillator, one sample a reference cycle.
 
-    def __init__(self, blocks, band, vctrl, hold=False, pfd_en=True):
+    The pump runs at the table's code for the band, or at code when that is set."""
+
+    def __init__(self, blocks, band, vctrl, hold=False, pfd_en=True, code=None):
         self.blocks = blocks
         self.band = band
+        self.code = code
         self.hold = hold
         self.pfd_en = pfd_en
         self.filter = Filter(blocks.r1, blocks.c1, blocks.c2, blocks.control_lag)
@@ -353,6 +474,11 @@ class SampledLoop:
         self.regulator = None
         if self.blocks.regulator is not None:
             self.regulator = Regulator(self.blocks.regulator, float(value), self.blocks.ref_period)
+
+    def pump(self):
+        if self.code is None:
+            return self.blocks.pump(self.band)
+        return self.blocks.pump_at(self.code)
 
     @property
     def zero(self):
@@ -404,7 +530,7 @@ class SampledLoop:
         if self.pfd_en:
             if not math.isfinite(error):
                 raise ValueError(f"phase error {error!r}")
-            for start, end, amps in pump_current(blocks, error):
+            for start, end, amps in pump_current(blocks, error, self.pump()):
                 state = self.filter.advance(state, start - elapsed)
                 state = self.filter.advance(state, end - start, amps)
                 elapsed = end
@@ -583,11 +709,12 @@ def settling(times, errors, band):
 
 # LOOP GAIN
 
-def open_loop(blocks, band, vctrl):
-    """Loop gain without the sample-and-hold, as a control transfer function, and N."""
+def open_loop(blocks, band, vctrl, code=None):
+    """Loop gain without the sample-and-hold, as a control transfer function, and N.
+    The pump runs at the table's code for band unless code is given."""
     import control
     r1, c1, c2 = blocks.r1, blocks.c1, blocks.c2
-    icp = (blocks.i_up + blocks.i_dn) / 2
+    icp = mean_current(blocks.pump(band) if code is None else blocks.pump_at(code))
     kvco = blocks.gain(band, vctrl)
     n = blocks.frequency(band, vctrl) * blocks.ref_period
     if kvco <= 0:
@@ -601,10 +728,10 @@ def open_loop(blocks, band, vctrl):
     return icp / (2 * math.pi) * impedance * oscillator / n, n
 
 
-def margins(blocks, band, vctrl):
+def margins(blocks, band, vctrl, code=None):
     """0 dB crossover (Hz) and phase margin (deg) at band and VCTRL, with the
     sample-and-hold of one reference period (1 - exp(-sT)) / sT."""
-    gain, _ = open_loop(blocks, band, vctrl)
+    gain, _ = open_loop(blocks, band, vctrl, code)
     period = blocks.ref_period
 
     def loop_gain(frequency):
@@ -670,6 +797,32 @@ def band_margins(blocks, low=0.92e9, high=1.04e9):
                 crossover, margin = margins(blocks, band, vctrl)
             except ValueError as error:
                 raise type(error)(f"band {band} at VCTRL {vctrl:.3f} V: {error}") from error
-            rows.append({"band": band, "point": point, "vctrl": vctrl,
+            rows.append({"band": band, "point": point, "vctrl": vctrl, "code": blocks.code(band),
+                         "icp": mean_current(blocks.pump(band)),
                          "crossover": crossover, "margin": margin})
     return rows, notes
+
+
+POINT_OFFSETS = {"low": -SPAN, "vmid": 0.0, "high": SPAN}
+
+
+def worst_margins(rows):
+    """The least and greatest crossover and the least phase margin of band_margins'
+    rows, each as its row."""
+    if not rows:
+        raise ValueError("no crossover to judge")
+    return {"crossover_min": min(rows, key=lambda row: row["crossover"]),
+            "crossover_max": max(rows, key=lambda row: row["crossover"]),
+            "phase_margin_min": min(rows, key=lambda row: row["margin"])}
+
+
+def point_pct(row):
+    """Where a row's point lies from its band's VMID frequency, percent."""
+    return POINT_OFFSETS[row["point"]] * 100
+
+
+def where(row):
+    if row["point"] == "vmid":
+        return f"band {row['band']} at VMID"
+    side = "below" if row["point"] == "low" else "above"
+    return f"band {row['band']} {SPAN * 100:.1f}% {side} its VMID frequency"

@@ -191,8 +191,8 @@ def lock_point(blocks, band, n0):
     return vctrl, kvco
 
 
-def loop_gain(blocks, kvco, n0, frequency):
-    icp = 0.5 * (blocks.i_up + blocks.i_dn)
+def loop_gain(blocks, band, kvco, n0, frequency):
+    icp = sum(blocks.pump(band)) / 2
     return open_loop(frequency, icp, blocks.r1, blocks.c1, blocks.c2, kvco, n0)
 
 
@@ -271,9 +271,9 @@ def output_spectra(blocks, band, n0, sources, grid=None):
     period = blocks.ref_period
     vctrl, kvco = lock_point(blocks, band, n0)
     f_vco = n0 / period
-    icp = 0.5 * (blocks.i_up + blocks.i_dn)
+    icp = sum(blocks.pump(band)) / 2
 
-    gain = loop_gain(blocks, kvco, n0, grid)
+    gain = loop_gain(blocks, band, kvco, n0, grid)
     follow = abs(gain / (1 + gain)) ** 2           # REF, pump and divider, in time units
     reject = abs(1 / (1 + gain)) ** 2              # inside the oscillator
 
@@ -303,7 +303,7 @@ def output_spectra(blocks, band, n0, sources, grid=None):
                      + phase_noise_to_time(PHASE_DIVIDER_FLOOR, f_vco / 4) * np.ones_like(grid)),
     }
     mash_frequency, mash_psd = sequence_spectrum(mash_error, period)
-    mash_gain = loop_gain(blocks, kvco, n0, mash_frequency)
+    mash_gain = loop_gain(blocks, band, kvco, n0, mash_frequency)
     mash_psd = mash_psd * abs(mash_gain / (1 + mash_gain)) ** 2
     context = {"vctrl": vctrl, "kvco": kvco, "f_vco": f_vco, "duty": duty,
                "mash_frequency": mash_frequency, "mash_psd": mash_psd}
@@ -328,7 +328,7 @@ def jitter(blocks, band, n0, sources):
         else:
             shares[name] = integrated_jitter(grid, spectra[name])
     total = math.sqrt(sum(value ** 2 for value in shares.values()))
-    gain = loop_gain(blocks, context["kvco"], n0, grid)
+    gain = loop_gain(blocks, band, context["kvco"], n0, grid)
     crossing = np.nonzero(abs(gain) < 1)[0][0]
     result = {"total_ps_rms": total * 1e12, "band": band, "n0": n0,
               "vctrl": context["vctrl"], "kvco": context["kvco"], "pump_duty": context["duty"],

@@ -22,3 +22,9 @@ def units(code):
     if not (isinstance(code, int) and 0 <= code < CODES):
         raise ValueError(f"pump code {code!r} outside 0 to {CODES - 1}")
     return UNITS_AT_ZERO + code
+
+
+def bits(code):
+    """PC1 and PC0 of a code."""
+    units(code)
+    return code >> 1, code & 1

@@ -16,6 +16,7 @@ module sq_logic (
 
     output logic [2:0]  p,
     output logic [5:0]  band,
+    output logic [1:0]  pc,
     output logic        en_bias,
     output logic        en_ldo,
     output logic        en_vco,
@@ -61,13 +62,17 @@ module sq_logic (
     logic [3:0]  n_int;
     logic [23:0] fraction;
     logic [9:0]  miss_limit;
+    logic [7:0]  pump_table;
     logic [3:0]  state;
 
-    sq_regs regs (
+    // code 1 in every quarter of the bank
+    localparam logic [7:0] PUMP_TABLE_RESET = 8'h55;
+
+    sq_regs #(.PUMP_TABLE_RESET(PUMP_TABLE_RESET)) regs (
         .pclk, .rst_pclk_n, .psel, .penable, .pwrite, .paddr, .pwdata, .prdata, .pready,
         .clk_ref, .rst_ref_n,
         .enable, .spread_enable, .override_enable, .override_band, .n_int, .fraction,
-        .miss_limit,
+        .miss_limit, .pump_table,
         .band, .state, .lock, .lol, .cal_fail, .wd_request
     );
 
@@ -98,6 +103,14 @@ module sq_logic (
     );
 
     assign pfd_en = loop_closed & ~wd_request;
+
+    // PUMP CODE
+    // Taken from the table only when the search keeps its band. The pump is held
+    // through the trials, so pc does not follow them and stays still while the
+    // loop runs, whatever is written to PUMP_TABLE meanwhile.
+    always_ff @(posedge clk_ref or negedge rst_seq_n)
+        if (!rst_seq_n) pc <= PUMP_TABLE_RESET[5:4];     // band 32 at reset
+        else if (search_done) pc <= pump_table[2 * band[5:4] +: 2];
 
     // MODULATOR ON FB
     // The modulator leaves reset one FB edge before its p is passed on, so

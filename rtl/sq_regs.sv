@@ -1,6 +1,8 @@
 // APB registers on PCLK, with handshakes to and from the REF domain.
 
-module sq_regs (
+module sq_regs #(
+    parameter logic [7:0] PUMP_TABLE_RESET         // from sq_logic, which resets pc from it
+) (
     input  logic        pclk,
     input  logic        rst_pclk_n,
     input  logic        psel,
@@ -20,6 +22,7 @@ module sq_regs (
     output logic [3:0]  n_int,
     output logic [23:0] fraction,
     output logic [9:0]  miss_limit,
+    output logic [7:0]  pump_table,
 
     input  logic [5:0]  band,
     input  logic [3:0]  state,
@@ -37,6 +40,7 @@ module sq_regs (
     localparam logic [3:0] MISS_LIMIT    = 4'h5;
     localparam logic [3:0] BAND          = 4'h6;
     localparam logic [3:0] STATUS        = 4'h7;
+    localparam logic [3:0] PUMP_TABLE    = 4'h8;
 
     // RESET VALUES
     // The channel resets to N0 = 9.37, 6% of allowed miss is 61/1024.
@@ -46,7 +50,7 @@ module sq_regs (
     localparam logic [5:0]  BAND_RESET     = 6'd32;
     localparam logic [9:0]  MISS_RESET     = 10'd61;
 
-    localparam int CONFIG_BITS = 3 + 6 + 4 + 24 + 10;
+    localparam int CONFIG_BITS = 3 + 6 + 4 + 24 + 10 + 8;
 
     // APB WRITES
     // A value that does not fit its field is refused and the register kept.
@@ -55,6 +59,7 @@ module sq_regs (
     logic [23:0] fraction_p;
     logic [5:0]  band_p;
     logic [9:0]  miss_p;
+    logic [7:0]  table_p;
     logic        write;
     logic        write_fits;
 
@@ -69,6 +74,7 @@ module sq_regs (
             FRACTION_HIGH: write_fits = pwdata[15:8] == '0;
             BAND_OVERRIDE: write_fits = pwdata[15:6] == '0;
             MISS_LIMIT:    write_fits = pwdata[15:10] == '0;
+            PUMP_TABLE:    write_fits = pwdata[15:8] == '0;
             default:       write_fits = 1'b0;
         endcase
     end
@@ -80,7 +86,7 @@ module sq_regs (
     logic                   dirty, config_request, config_ack_meta, config_ack_p;
     logic                   config_request_meta, config_request_ref, config_ack_ref;
 
-    assign config_p = {control_p, band_p, n_int_p, fraction_p, miss_p};
+    assign config_p = {control_p, band_p, n_int_p, fraction_p, miss_p, table_p};
 
     always_ff @(posedge pclk or negedge rst_pclk_n) begin
         if (!rst_pclk_n) begin
@@ -89,11 +95,13 @@ module sq_regs (
             fraction_p      <= FRACTION_RESET;
             band_p          <= BAND_RESET;
             miss_p          <= MISS_RESET;
+            table_p         <= PUMP_TABLE_RESET;
             dirty           <= 1'b0;
             config_request  <= 1'b0;
             config_ack_meta <= 1'b0;
             config_ack_p    <= 1'b0;
-            config_shadow   <= {CONTROL_RESET, BAND_RESET, N_INT_RESET, FRACTION_RESET, MISS_RESET};
+            config_shadow   <= {CONTROL_RESET, BAND_RESET, N_INT_RESET, FRACTION_RESET, MISS_RESET,
+                                PUMP_TABLE_RESET};
         end else begin
             config_ack_meta <= config_ack_ref;
             config_ack_p    <= config_ack_meta;
@@ -111,6 +119,7 @@ module sq_regs (
                     FRACTION_HIGH: fraction_p[23:16] <= pwdata[7:0];
                     BAND_OVERRIDE: band_p            <= pwdata[5:0];
                     MISS_LIMIT:    miss_p            <= pwdata[9:0];
+                    PUMP_TABLE:    table_p           <= pwdata[7:0];
                     default:       ;
                 endcase
             end
@@ -127,12 +136,13 @@ module sq_regs (
             n_int               <= N_INT_RESET;
             fraction            <= FRACTION_RESET;
             miss_limit          <= MISS_RESET;
+            pump_table          <= PUMP_TABLE_RESET;
         end else begin
             config_request_meta <= config_request;
             config_request_ref  <= config_request_meta;
             if (config_request_ref != config_ack_ref) begin
-                {override_enable, spread_enable, enable, override_band, n_int, fraction, miss_limit}
-                    <= config_shadow;
+                {override_enable, spread_enable, enable, override_band, n_int, fraction, miss_limit,
+                 pump_table} <= config_shadow;
                 config_ack_ref <= config_request_ref;
             end
         end
@@ -200,6 +210,7 @@ module sq_regs (
             FRACTION_HIGH: prdata = {8'b0, fraction_p[23:16]};
             BAND_OVERRIDE: prdata = {10'b0, band_p};
             MISS_LIMIT:    prdata = {6'b0, miss_p};
+            PUMP_TABLE:    prdata = {8'b0, table_p};
             BAND:          prdata = {10'b0, band_read};
             STATUS:        prdata = {8'b0, state_read, lost_p, cal_fail_read,
                                      lol_read | lost_p, lock_read & ~lost_p};

@@ -1,7 +1,7 @@
 * sq_core: every analog block of sinquad, wired as in the block diagram
 
 .subckt sq_core VDD VSS REF EN_BIAS EN_LDO PFD_EN HOLD QDIV_RSTB B5 B4 B3 B2 B1 B0 P2 P1 P0
-+ FB I Q IB QB VCTRL VREG
++ FB I Q IB QB VCTRL VREG PC1 PC0
 
 * BIAS AND SUPPLY
 xbias VDD VSS EN_BIAS ib_cp ib_ldo ib_vco vref vmid sq_bias
@@ -19,7 +19,7 @@ xfbdiv VDD VSS ckfb P2 P1 P0 FB sq_fbdiv
 
 * DETECTOR, PUMP AND FILTER
 xpfd VDD VSS REF FB PFD_EN up upb dn dnb sq_pfd
-xcp VDD VSS up upb dn dnb ib_cp HOLD vmid VCTRL sq_cp
+xcp VDD VSS up upb dn dnb ib_cp HOLD vmid VCTRL PC1 PC0 sq_cp
 xlf VCTRL VSS sq_lf
 
 * WIRES BETWEEN BLOCKS
@@ -40,4 +40,6 @@ cw_up_30um up VSS 3f
 cw_upb_30um upb VSS 3f
 cw_dn_30um dn VSS 3f
 cw_dnb_30um dnb VSS 3f
+cw_pc1_100um PC1 VSS 10f
+cw_pc0_100um PC0 VSS 10f
 .ends

@@ -20,6 +20,7 @@ const char *sq_error_string(int error)
     case SQ_ERROR_BUS:          return "bus access failed";
     case SQ_ERROR_CAL_FAIL:     return "band search failed (cal_fail)";
     case SQ_ERROR_LOCK_TIMEOUT: return "no lock within the poll count";
+    case SQ_ERROR_PUMP_CODE:    return "pump code outside 0 to 3";
     default:                    return "unknown error";
     }
 }
@@ -183,6 +184,41 @@ int sq_set_spread(const sq_bus *bus, uint32_t ppm)
     if (ppm == 0)
         return update_control(bus, 0, SQ_CONTROL_SPREAD);
     return update_control(bus, SQ_CONTROL_SPREAD, 0);
+}
+
+/* The table reaches the pump code only when a search keeps its band, so like
+   the channel it is refused while the loop runs. */
+int sq_set_pump_table(const sq_bus *bus, const uint32_t codes[SQ_PUMP_QUARTERS])
+{
+    uint16_t word = 0;
+    int quarter, error;
+
+    if (!bus_valid(bus) || codes == NULL)
+        return SQ_ERROR_NULL;
+    for (quarter = 0; quarter < SQ_PUMP_QUARTERS; quarter++) {
+        if (codes[quarter] > SQ_PUMP_CODE_MAX)
+            return SQ_ERROR_PUMP_CODE;
+        word |= (uint16_t)(codes[quarter] << (2 * quarter));
+    }
+    error = require_disabled(bus);
+    if (error != SQ_OK)
+        return error;
+    return bus_write(bus, SQ_PUMP_TABLE, word);
+}
+
+int sq_get_pump_table(const sq_bus *bus, uint32_t codes[SQ_PUMP_QUARTERS])
+{
+    uint16_t word;
+    int quarter, error;
+
+    if (!bus_valid(bus) || codes == NULL)
+        return SQ_ERROR_NULL;
+    error = bus_read(bus, SQ_PUMP_TABLE, &word);
+    if (error != SQ_OK)
+        return error;
+    for (quarter = 0; quarter < SQ_PUMP_QUARTERS; quarter++)
+        codes[quarter] = (word >> (2 * quarter)) & SQ_PUMP_CODE_MAX;
+    return SQ_OK;
 }
 
 /* LOOP */

@@ -16,7 +16,8 @@ enum sq_register {
     SQ_BAND_OVERRIDE = 0x4,
     SQ_MISS_LIMIT    = 0x5,
     SQ_BAND          = 0x6,
-    SQ_STATUS        = 0x7
+    SQ_STATUS        = 0x7,
+    SQ_PUMP_TABLE    = 0x8
 };
 
 #define SQ_CONTROL_ENABLE   0x1u
@@ -50,6 +51,8 @@ enum sq_state {
 #define SQ_BAND_MAX      63
 #define SQ_BAND_SEARCH   (-1)
 #define SQ_SPREAD_PPM    5000u           /* the triangle's own depth */
+#define SQ_PUMP_QUARTERS 4               /* one code for each quarter of the bands, band / 16 */
+#define SQ_PUMP_CODE_MAX 3
 
 enum sq_error {
     SQ_OK                 = 0,
@@ -62,7 +65,8 @@ enum sq_error {
     SQ_ERROR_DISABLED     = 7,
     SQ_ERROR_BUS          = 8,
     SQ_ERROR_CAL_FAIL     = 9,
-    SQ_ERROR_LOCK_TIMEOUT = 10
+    SQ_ERROR_LOCK_TIMEOUT = 10,
+    SQ_ERROR_PUMP_CODE    = 11
 };
 
 /* BUS */
@@ -96,6 +100,8 @@ int sq_set_channel_hz(const sq_bus *bus, uint64_t hz);
 int sq_get_channel(const sq_bus *bus, uint32_t *n_int, uint32_t *fraction);
 int sq_set_band(const sq_bus *bus, int band);
 int sq_set_spread(const sq_bus *bus, uint32_t ppm);
+int sq_set_pump_table(const sq_bus *bus, const uint32_t codes[SQ_PUMP_QUARTERS]);
+int sq_get_pump_table(const sq_bus *bus, uint32_t codes[SQ_PUMP_QUARTERS]);
 
 /* LOOP */
 int sq_enable(const sq_bus *bus);

@@ -10,7 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 LIBRARY = ROOT / "build" / "sw" / "libsinquad.so"
 
 # REGISTER MAP
-CONTROL, N_INT, FRACTION_LOW, FRACTION_HIGH, BAND_OVERRIDE, MISS_LIMIT, BAND, STATUS = range(8)
+CONTROL, N_INT, FRACTION_LOW, FRACTION_HIGH, BAND_OVERRIDE, MISS_LIMIT, BAND, STATUS, \
+    PUMP_TABLE = range(9)
 ENABLE, SPREAD, OVERRIDE = 1, 2, 4
 RESET, BIAS, REGULATOR, OSCILLATOR, SEARCH, ACQUIRE, LOCK, SPREADING, FAIL = range(9)
 
@@ -18,6 +19,7 @@ REF_HZ = 100_000_000
 FRACTION_BITS = 24
 SPREAD_PPM = 5000
 BAND_SEARCH = -1
+PUMP_QUARTERS = 4
 
 
 # ERRORS
@@ -70,8 +72,13 @@ class LockTimeout(SinquadError):
     pass
 
 
+class PumpCodeError(SinquadError):
+    pass
+
+
 ERRORS = {1: NullPointer, 2: ChannelError, 3: BandError, 4: SpreadError, 5: PollCountError,
-          6: LoopEnabled, 7: LoopDisabled, 8: BusError, 9: CalibrationFailed, 10: LockTimeout}
+          6: LoopEnabled, 7: LoopDisabled, 8: BusError, 9: CalibrationFailed, 10: LockTimeout,
+          11: PumpCodeError}
 CODES = {error: code for code, error in ERRORS.items()}
 
 
@@ -94,6 +101,7 @@ class CStatus(Structure):
 Status = namedtuple("Status", [name for name, _ in CStatus._fields_])
 
 BUS = POINTER(CBus)
+CODES_ARRAY = c_uint32 * PUMP_QUARTERS
 SIGNATURES = {
     "sq_error_string": (c_char_p, [c_int]),
     "sq_check_channel": (c_int, [c_uint32, c_uint32]),
@@ -103,6 +111,8 @@ SIGNATURES = {
     "sq_get_channel": (c_int, [BUS, POINTER(c_uint32), POINTER(c_uint32)]),
     "sq_set_band": (c_int, [BUS, c_int]),
     "sq_set_spread": (c_int, [BUS, c_uint32]),
+    "sq_set_pump_table": (c_int, [BUS, POINTER(c_uint32)]),
+    "sq_get_pump_table": (c_int, [BUS, POINTER(c_uint32)]),
     "sq_enable": (c_int, [BUS]),
     "sq_disable": (c_int, [BUS]),
     "sq_read_status": (c_int, [BUS, POINTER(CStatus)]),
@@ -248,6 +258,20 @@ class Sinquad:
     def set_spread(self, ppm):
         fit(ppm, *U32, SpreadError, self.library)
         self._call("sq_set_spread", ppm)
+
+    def set_pump_table(self, codes):
+        """One pump code for each quarter of the bands, quarter 0 (bands 0 to 15) first."""
+        codes = list(codes)
+        if len(codes) != PUMP_QUARTERS:
+            raise ValueError(f"{len(codes)} pump codes, expected {PUMP_QUARTERS}")
+        for code in codes:
+            fit(code, *U32, PumpCodeError, self.library)
+        self._call("sq_set_pump_table", CODES_ARRAY(*codes))
+
+    def pump_table(self):
+        codes = CODES_ARRAY()
+        self._call("sq_get_pump_table", codes)
+        return tuple(codes)
 
     # LOOP
 

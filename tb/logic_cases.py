@@ -11,16 +11,19 @@ from cocotb.triggers import ClockCycles, FallingEdge, Timer
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
+import synthetic_blocks  # noqa: E402
 from loop_harness import (ACQUIRE, BIAS, FAIL, LOCK, ROOT, SEARCH,  # noqa: E402
                           SPREAD, Harness, value)
 from logic_run import recorded  # noqa: E402
 from mash import mash11, split  # noqa: E402
+from pump_code import RESET_TABLE, pump_code  # noqa: E402
 
 BLOCKS = os.environ.get("LOGIC_BLOCKS", str(ROOT / "tests" / "cases" / "logic_blocks_tt.json"))
 PCLK_NS = 25
 
 # REGISTER MAP
-CONTROL, N_INT, FRACTION_LOW, FRACTION_HIGH, BAND_OVERRIDE, MISS_LIMIT, BAND, STATUS = range(8)
+CONTROL, N_INT, FRACTION_LOW, FRACTION_HIGH, BAND_OVERRIDE, MISS_LIMIT, BAND, STATUS, \
+    PUMP_TABLE = range(9)
 ENABLE, SPREAD_BIT, OVERRIDE = 1, 2, 4
 
 LOCK_LIMIT = 40e-6                 # the specification's lock time
@@ -31,6 +34,11 @@ WATCHDOG_FB_CYCLES = 32 + 3 + 8    # timeout, synchroniser and edge, REF/16 phas
 
 class CaseFailure(AssertionError):
     pass
+
+
+def table_word(table):
+    """PUMP_TABLE as written: quarter 0's code in bits 1:0 up to quarter 3's in bits 7:6."""
+    return sum(code << 2 * quarter for quarter, code in enumerate(table))
 
 
 def check(condition, reason):
@@ -80,10 +88,12 @@ class Apb:
         dut.penable.value = 0
         return data
 
-    async def channel(self, n0, spread=False):
+    async def channel(self, n0, spread=False, table=None):
         # the registers leave reset two PCLK edges after rst_n
         await ClockCycles(self.dut.pclk, 3)
         n_int, fraction = split(n0)
+        if table is not None:
+            await self.write(PUMP_TABLE, table_word(table))
         await self.write(N_INT, n_int)
         await self.write(FRACTION_LOW, fraction & 0xFFFF)
         await self.write(FRACTION_HIGH, fraction >> 16)
@@ -106,14 +116,22 @@ async def reset(dut, harness):
     return apb
 
 
-async def cold_start(dut, harness, n0, spread=False, limit=60e-6):
-    """Reset, channel written, run to lock or cal_fail. Returns the bus and the
-    time of reset release."""
+async def cold_start(dut, harness, n0, spread=False, limit=60e-6, table=None):
+    """Reset, pump table and channel written, run to lock or cal_fail. Returns the
+    bus and the time of reset release."""
     apb = await reset(dut, harness)
     release = harness.time
-    cocotb.start_soon(apb.channel(n0, spread))
+    cocotb.start_soon(apb.channel(n0, spread, table))
     await harness.run(limit, until=lambda h: h.last.get("lock") == 1 or h.last.get("cal_fail") == 1)
     return apb, release
+
+
+def model_pump(harness, pc):
+    """The model's pump current in amperes, which must be the one at pc."""
+    loop = harness.loop
+    check(loop.code == pc and loop.pump() == harness.blocks.pump_at(pc),
+          f"the model's pump at code {loop.code}, pc is {pc}")
+    return sum(loop.pump()) / 2
 
 
 def band_error(harness, band, n0):
@@ -149,8 +167,8 @@ def spread_depth(harness, spread_start, window=64):
 
 # CASES
 
-async def case_cold(dut, harness, n0, spread):
-    _, release = await cold_start(dut, harness, n0, spread)
+async def case_cold(dut, harness, n0, spread, table=None):
+    _, release = await cold_start(dut, harness, n0, spread, table=table)
     lock_at, _ = harness.first("lock", 1)
     check(harness.last["cal_fail"] == 0, "cal_fail raised")
     check(lock_at is not None, "no lock within 60 us")
@@ -175,6 +193,12 @@ async def case_cold(dut, harness, n0, spread):
         check(harness.first("lol", 1)[0] is None, "lol in the 10 us after lock")
         mismatch = mash_mismatch(harness, n0)
         check(mismatch is None, f"divider word {mismatch} differs from the MASH model")
+
+    if table is not None:
+        code = pump_code(band, table)
+        pc = harness.last["pc"]
+        check(pc == code, f"pc {pc} in band {band}, the table gives {code}")
+        figures.update(pc=pc, pump_ua=1e6 * model_pump(harness, pc))
     return figures
 
 
@@ -383,7 +407,8 @@ async def case_alias(dut, harness):
 
 
 RESET_VALUES = {CONTROL: 0, N_INT: 9, FRACTION_LOW: 0xB852, FRACTION_HIGH: 0x5E,
-                BAND_OVERRIDE: 32, MISS_LIMIT: 61, BAND: 32, STATUS: 0, 15: 0}
+                BAND_OVERRIDE: 32, MISS_LIMIT: 61, BAND: 32, STATUS: 0,
+                PUMP_TABLE: table_word(RESET_TABLE), 15: 0}
 
 
 async def case_registers(dut, harness):
@@ -394,7 +419,8 @@ async def case_registers(dut, harness):
         check(data == expected, f"register {address} reads {data:#x} after reset, not {expected:#x}")
 
     writes = [(N_INT, 13), (N_INT, 10), (FRACTION_LOW, 0x1234), (FRACTION_HIGH, 0xAB),
-              (MISS_LIMIT, 100), (BAND_OVERRIDE, 17), (CONTROL, ENABLE | OVERRIDE)]
+              (MISS_LIMIT, 100), (PUMP_TABLE, 0xE4), (BAND_OVERRIDE, 17),
+              (CONTROL, ENABLE | OVERRIDE)]
     for address, data in writes:
         await apb.write(address, data)
     for address, data in writes[1:]:
@@ -404,8 +430,10 @@ async def case_registers(dut, harness):
     await harness.run(20e-6, until=lambda h: h.last.get("state") == ACQUIRE)
     await harness.run(0.5e-6)
     check(harness.last["band"] == 17, f"band {harness.last['band']} with override 17")
-    check(value(dut.regs.fraction) == 0xAB1234 and value(dut.regs.n_int) == 10,
-          "REF domain copy differs from the registers")
+    check(value(dut.regs.fraction) == 0xAB1234 and value(dut.regs.n_int) == 10
+          and value(dut.regs.pump_table) == 0xE4, "REF domain copy differs from the registers")
+    # band 17 is quarter 1, code 1 in 0xE4
+    check(value(dut.pc) == 1, f"pc {value(dut.pc)} in band 17 with table 0xE4")
     band = await read_while_running(harness, apb, BAND)
     status = await read_while_running(harness, apb, STATUS)
     check(band == 17, f"BAND reads {band}")
@@ -417,7 +445,8 @@ async def case_out_of_range(dut, harness):
     apb = await reset(dut, harness)
     await harness.run(1e-6)
     refused = [(N_INT, 8), (N_INT, 14), (N_INT, 0xFFFF), (BAND_OVERRIDE, 64),
-               (BAND_OVERRIDE, 200), (MISS_LIMIT, 1024), (FRACTION_HIGH, 0x100), (CONTROL, 8)]
+               (BAND_OVERRIDE, 200), (MISS_LIMIT, 1024), (FRACTION_HIGH, 0x100), (CONTROL, 8),
+               (PUMP_TABLE, 0x100), (PUMP_TABLE, 0xFF00)]
     request = value(dut.regs.config_request)
     for address, data in refused:
         await apb.write(address, data)
@@ -429,9 +458,108 @@ async def case_out_of_range(dut, harness):
           "REF domain copy changed")
     await apb.write(N_INT, 13)
     await apb.write(BAND_OVERRIDE, 63)
-    check(await apb.read(N_INT) == 13 and await apb.read(BAND_OVERRIDE) == 63,
-          "a write at the edge of the range was refused")
+    await apb.write(PUMP_TABLE, 0xFF)
+    check(await apb.read(N_INT) == 13 and await apb.read(BAND_OVERRIDE) == 63
+          and await apb.read(PUMP_TABLE) == 0xFF, "a write at the edge of the range was refused")
     return {"refused": len(refused)}
+
+
+# PUMP CODE
+
+# Reading the quarters reversed changes every code of this table, and exchanging
+# a code's two bits changes those of quarters 0 and 3.
+QUARTER_TABLE = (2, 0, 3, 1)
+# Synthetic Blocks whose bands 13, 24, 40 and 56 sit at N0 = 9.37, one in each quarter
+QUARTER_FASTEST = (1.18e9, 1.42e9, 1.86e9, 2.45e9)
+
+
+def pc_changes(harness, after=0.0):
+    return [(time, level) for time, name, level, _ in harness.events
+            if name == "pc" and time >= after]
+
+
+async def write_while_running(harness, apb, address, data, duration=0.2e-6):
+    task = cocotb.start_soon(harness.run(duration))
+    await apb.write(address, data)
+    await task
+
+
+def kept_code(harness, table, since):
+    """The code of the band that the search kept, and the time the loop closed
+    after since. pc must have changed at that edge and at no other."""
+    closed, _ = harness.first("state", ACQUIRE, after=since)
+    check(closed is not None, "the loop never closed")
+    band = harness.last["band"]
+    code = pump_code(band, table)
+    pc = harness.last["pc"]
+    check(pc == code, f"pc {pc} in band {band} (quarter {band >> 4}), the table gives {code}")
+    changes = pc_changes(harness, since)
+    check(all(time == closed for time, _ in changes),
+          f"pc changed at {[f'{1e6 * time:.3f} us' for time, _ in changes]}, "
+          f"the loop closed at {1e6 * closed:.3f} us")
+    model_pump(harness, pc)
+    return band, code, closed
+
+
+async def case_pump_by_quarter(dut, harness):
+    """A cold start at N0 = 9.37 on Blocks that put the kept band in each quarter."""
+    figures = {}
+    reset_code = pump_code(32, RESET_TABLE)
+    for quarter, fastest in enumerate(QUARTER_FASTEST):
+        trial = Harness(dut, synthetic_blocks.blocks(fastest), seed=quarter + 1)
+        _, release = await cold_start(dut, trial, 9.37, table=QUARTER_TABLE)
+        check(trial.last["lock"] == 1, f"no lock with the band in quarter {quarter}")
+        reset_pc = [level for time, name, level, _ in trial.events
+                    if name == "pc" and time <= release][-1]
+        check(reset_pc == reset_code, f"pc {reset_pc} after reset, not {reset_code}")
+        band, code, _ = kept_code(trial, QUARTER_TABLE, release)
+        check(band >> 4 == quarter, f"band {band} kept, not in quarter {quarter}")
+        await trial.run(2e-6, until=lambda h: h.last.get("lol") == 1)
+        check(trial.last["lol"] == 0 and trial.last["pc"] == code, "pc or lock moved after lock")
+        figures[f"band_q{quarter}"] = band
+        figures[f"pc_q{quarter}"] = code
+    return figures
+
+
+async def case_table_write(dut, harness):
+    """A table written over the bus reaches pc at the end of the next search and not
+    before, and a write that does not fit is refused."""
+    first, second = (3, 2, 1, 0), (1, 0, 3, 2)
+    apb = await reset(dut, harness)
+    await harness.run(1e-6)
+    await apb.write(PUMP_TABLE, table_word(first))
+    await harness.run(0.5e-6)
+    request = value(dut.regs.config_request)
+    for data in (0x100, 0x1FF, 0x8000, 0xFFFF):
+        await apb.write(PUMP_TABLE, data)
+    read = await apb.read(PUMP_TABLE)
+    check(read == table_word(first), f"PUMP_TABLE reads {read:#x} after refused writes")
+    await harness.run(0.5e-6)
+    check(value(dut.regs.config_request) == request, "a refused write reached the REF domain")
+    check(value(dut.regs.pump_table) == table_word(first), "REF domain copy of the table differs")
+
+    release = harness.time
+    cocotb.start_soon(apb.channel(9.37))
+    await harness.run(60e-6, until=lambda h: h.last.get("lock") == 1)
+    check(harness.last["lock"] == 1, "no lock with the first table")
+    band, code, _ = kept_code(harness, first, release)
+
+    # a write while the loop runs waits for the next search
+    written = harness.time
+    await write_while_running(harness, apb, PUMP_TABLE, table_word(second))
+    await harness.run(3e-6)
+    check(value(dut.regs.pump_table) == table_word(second), "the second table did not reach REF")
+    check(not pc_changes(harness, written), "pc moved while the loop ran")
+    check(harness.last["lol"] == 0, "lol after the table write")
+
+    await write_while_running(harness, apb, CONTROL, 0, duration=1e-6)
+    restart = harness.time
+    await write_while_running(harness, apb, CONTROL, ENABLE)
+    await harness.run(60e-6, until=lambda h: h.last.get("lock") == 1)
+    check(harness.last["lock"] == 1, "no lock after the second search")
+    band_again, code_again, _ = kept_code(harness, second, restart)
+    check(code_again != code, f"the second table gives the same code {code} in band {band_again}")
+    return {"band": band, "pc_first": code, "pc_second": code_again}
 
 
 async def case_lock_time(dut, harness, n0, spread):
@@ -462,6 +590,10 @@ CASES = {
     "trial_through_750mhz": (case_alias, {}),
     "registers": (case_registers, {}),
     "out_of_range_writes": (case_out_of_range, {}),
+    "pump_code_by_quarter": (case_pump_by_quarter, {}),
+    "pump_table_write": (case_table_write, {}),
+    "cold_9.37_pump_0": (case_cold, {"n0": 9.37, "spread": False, "table": (0, 0, 0, 0)}),
+    "cold_9.37_pump_3": (case_cold, {"n0": 9.37, "spread": False, "table": (3, 3, 3, 3)}),
 }
 
 

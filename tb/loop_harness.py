@@ -12,6 +12,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "model"))
 
 from loop import Blocks, SampledLoop  # noqa: E402
+from pump_code import RESET_TABLE, pump_code  # noqa: E402
 
 PS = 1e-12
 REF_HIGH = 5000                      # ps
@@ -36,14 +37,17 @@ class Harness:
     model's frequency, held over each reference cycle, and an FB edge comes
     8 + p oscillator cycles after the one before, p being the value the RTL
     loaded on that earlier edge. The pump sees a tri-state detector: its net
-    on-time in each reference cycle goes to the model's cycle()."""
+    on-time in each reference cycle goes to the model's cycle(), whose pump
+    current is the one at the code that the logic drives on pc."""
 
-    def __init__(self, dut, blocks_path, seed=1, start_delay=None):
+    def __init__(self, dut, blocks, seed=1, start_delay=None):
         self.dut = dut
-        self.blocks = Blocks.load(blocks_path)
+        self.blocks = blocks if isinstance(blocks, Blocks) else Blocks.load(blocks)
         self.period = round(self.blocks.ref_period / PS)
         self.random = random.Random(seed)
-        self.loop = SampledLoop(self.blocks, 32, self.blocks.vmid, hold=True, pfd_en=False)
+        # the pump runs at the code on pc, not at the Blocks' own table
+        self.loop = SampledLoop(self.blocks, 32, self.blocks.vmid, hold=True, pfd_en=False,
+                                code=pump_code(32, RESET_TABLE))
 
         self.now = 0                                         # ps
         if start_delay is None:
@@ -86,7 +90,7 @@ class Harness:
     # OUTPUT WATCH
 
     def watch(self):
-        names = ("band", "hold", "pfd_en", "en_vco", "en_ldo", "lock", "lol", "cal_fail")
+        names = ("band", "pc", "hold", "pfd_en", "en_vco", "en_ldo", "lock", "lol", "cal_fail")
         current = {name: value(getattr(self.dut, name)) for name in names}
         current["state"] = value(self.dut.seq.state)
         for name, level in current.items():
@@ -157,6 +161,7 @@ class Harness:
         if not self.frozen:
             loop.cycle(error)
         loop.band = outputs["band"]
+        loop.code = outputs["pc"]
         loop.hold = bool(outputs["hold"])
         loop.pfd_en = bool(outputs["pfd_en"])
         if not loop.pfd_en:

@@ -29,7 +29,7 @@ VCD = "window.vcd"
 UNIT_DELAY = "#0.1"
 PORTS = {"clk_ref": 1, "clk_fb": 1, "rst_n": 1, "pclk": 1, "psel": 1, "penable": 1,
          "pwrite": 1, "paddr": 4, "pwdata": 16}
-OUTPUTS = {"prdata": 16, "pready": 1, "p": 3, "band": 6, "en_bias": 1, "en_ldo": 1,
+OUTPUTS = {"prdata": 16, "pready": 1, "p": 3, "band": 6, "pc": 2, "en_bias": 1, "en_ldo": 1,
            "en_vco": 1, "pfd_en": 1, "hold": 1, "qdiv_rstb": 1, "lock": 1, "lol": 1,
            "cal_fail": 1}
 
@@ -53,7 +53,7 @@ def cell_models():
 # runs beside the netlist on the same inputs and gives the state, and every output of
 # the two is compared on its own domain's clock edge, before either has moved, once
 # reset is released (before it the netlist's unknowns reach further than the RTL's).
-REF_OUTPUTS = ("band", "en_bias", "en_ldo", "en_vco", "pfd_en", "hold", "qdiv_rstb", "lock",
+REF_OUTPUTS = ("band", "pc", "en_bias", "en_ldo", "en_vco", "pfd_en", "hold", "qdiv_rstb", "lock",
                "lol", "cal_fail")
 FB_OUTPUTS = ("p",)
 PCLK_OUTPUTS = ("pready", "prdata")

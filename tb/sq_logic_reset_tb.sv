@@ -17,6 +17,7 @@ module sq_logic_reset_tb;
     logic        pready;
     logic [2:0]  p;
     logic [5:0]  band;
+    logic [1:0]  pc;
     logic        en_bias, en_ldo, en_vco, pfd_en, hold, qdiv_rstb, lock, lol, cal_fail;
 
     sq_logic dut (.*);
@@ -26,16 +27,16 @@ module sq_logic_reset_tb;
     always #5.35 clk_fb  = ~clk_fb;
     always #12.5 pclk    = ~pclk;
 
-    logic [37:0] outputs;
-    assign outputs = {prdata, pready, p, band, en_bias, en_ldo, en_vco, pfd_en, hold, qdiv_rstb,
+    logic [39:0] outputs;
+    assign outputs = {prdata, pready, p, band, pc, en_bias, en_ldo, en_vco, pfd_en, hold, qdiv_rstb,
                       lock, lol, cal_fail};
 
     integer checks = 0;
 
     task automatic check_outputs(input string when);
         if ($isunknown(outputs)) begin
-            $display("FAIL: unknown output %s at %0t ps: prdata %b pready %b p %b band %b",
-                     when, $time, prdata, pready, p, band);
+            $display("FAIL: unknown output %s at %0t ps: prdata %b pready %b p %b band %b pc %b",
+                     when, $time, prdata, pready, p, band, pc);
             $display("  en_bias %b en_ldo %b en_vco %b pfd_en %b hold %b qdiv_rstb %b lock %b lol %b cal_fail %b",
                      en_bias, en_ldo, en_vco, pfd_en, hold, qdiv_rstb, lock, lol, cal_fail);
             $fatal(1);

@@ -14,19 +14,21 @@ sys.path.insert(0, str(TB))
 sys.path.insert(0, str(TB.parent / "sw"))
 
 import sinquad  # noqa: E402
-from logic_cases import (BLOCKS, Apb, CaseFailure, check, frequency_step, reset,  # noqa: E402
-                         spread_depth)
+from logic_cases import (BLOCKS, Apb, CaseFailure, check, frequency_step,  # noqa: E402
+                         model_pump, reset, spread_depth)
 from logic_run import recorded  # noqa: E402
 from loop_harness import FAIL, LOCK, RESET, SPREAD, Harness, value  # noqa: E402
-from sinquad import (CONTROL, FRACTION_HIGH, FRACTION_LOW, N_INT, STATUS,  # noqa: E402
-                     BandError, CalibrationFailed, ChannelError, LockTimeout, LoopDisabled,
-                     LoopEnabled, NullPointer, PollCountError, SpreadError)
+from pump_code import RESET_TABLE, pump_code  # noqa: E402
+from sinquad import (CONTROL, FRACTION_HIGH, FRACTION_LOW, N_INT, PUMP_TABLE,  # noqa: E402
+                     STATUS, BandError, CalibrationFailed, ChannelError, LockTimeout,
+                     LoopDisabled, LoopEnabled, NullPointer, PollCountError, PumpCodeError,
+                     SpreadError)
 
 POLL_PAUSE_NS = 1000
 POLLS = 100                        # 100 us, past the 40 us lock time
 SETTLED_WINDOW = 1500              # REF cycles averaged for the settled frequency
 MASH_CYCLES = 3                    # oscillator cycles a window gains from the MASH and phase error
-REGISTERS = range(8)
+REGISTERS = range(9)
 
 
 # LIBRARY ON THE BUS
@@ -274,6 +276,8 @@ BAD_ARGUMENTS = [
     (SpreadError, "set_spread", 10000),
     (PollCountError, "wait_lock", 0),
     (LoopDisabled, "wait_lock", 10),
+    (PumpCodeError, "set_pump_table", (0, 0, 4, 0)),
+    (PumpCodeError, "set_pump_table", (0xFFFFFFFF, 1, 1, 1)),
 ]
 
 
@@ -282,9 +286,11 @@ async def case_bad_arguments(dut, harness):
     await chip.call("set_channel", 10, 2063597)
     await chip.call("set_band", 17)
     await chip.call("set_spread", sinquad.SPREAD_PPM)
+    await chip.call("set_pump_table", (0, 1, 2, 3))
     before = await chip.registers()
     check(before[:6] == [sinquad.SPREAD | sinquad.OVERRIDE, 10, 2063597 & 0xFFFF, 2063597 >> 16,
-                         17, 61], f"registers read {before} after the library's writes")
+                         17, 61] and before[PUMP_TABLE] == 0xE4,
+          f"registers read {before} after the library's writes")
     await chip.run(0.5e-6)
     request = value(dut.regs.config_request)
 
@@ -308,10 +314,12 @@ async def case_bad_arguments(dut, harness):
     await chip.call("enable")
     before = await chip.registers()
     for name, *arguments in [("set_channel", 9, 6207570), ("set_frequency", 937_000_000),
-                             ("set_band", 5), ("set_band", None)]:
+                             ("set_band", 5), ("set_band", None),
+                             ("set_pump_table", (3, 3, 3, 3))]:
         await refused(chip, LoopEnabled, name, *arguments)
     after = await chip.registers()
-    check(after[:6] == before[:6], f"registers {before[:6]} became {after[:6]} with the loop on")
+    check(after[:6] == before[:6] and after[PUMP_TABLE] == before[PUMP_TABLE],
+          f"registers {before} became {after} with the loop on")
     check(await chip.call("channel") == (10, 2063597), "channel changed with the loop on")
     await chip.call("disable")
     control = await chip.read(CONTROL)
@@ -319,7 +327,27 @@ async def case_bad_arguments(dut, harness):
     await chip.run(1e-6)
     status = await chip.read(STATUS)
     check(status >> 4 == RESET, f"state {status >> 4} after disable")
-    return {"refused": len(BAD_ARGUMENTS) + 4, "null_calls": 4 + len(codes)}
+    return {"refused": len(BAD_ARGUMENTS) + 5, "null_calls": 4 + len(codes)}
+
+
+async def case_pump_table(dut, harness):
+    """The library's table reaches the pump code of the band that the search keeps."""
+    chip = await started(dut, harness)
+    table = (3, 2, 1, 0)
+    check(await chip.call("pump_table") == RESET_TABLE, "PUMP_TABLE not at reset")
+    await chip.call("set_pump_table", table)
+    check(await chip.call("pump_table") == table, "PUMP_TABLE reads back differently")
+    await chip.call("set_frequency", 937_000_000)
+    await chip.call("enable")
+    await chip.call("wait_lock", POLLS)
+    status = await chip.call("status")
+    code = pump_code(status.band, table)
+    pc = value(dut.pc)
+    check(pc == code, f"pc {pc} in band {status.band}, the table gives {code}")
+    model_pump(harness, pc)
+    await refused(chip, LoopEnabled, "set_pump_table", RESET_TABLE)
+    check(await chip.call("pump_table") == table, "PUMP_TABLE changed by a refused call")
+    return {"band": status.band, "pc": pc}
 
 
 CASES = {
@@ -328,6 +356,7 @@ CASES = {
     "loss_of_lock": case_loss_of_lock,
     "cal_fail": case_cal_fail,
     "bad_arguments": case_bad_arguments,
+    "pump_table": case_pump_table,
 }
 
 

@@ -105,11 +105,36 @@ def test_relative_difference_of_a_zero_transistor_figure_fails():
 def test_deck_starts_the_regulator_at_its_running_load():
     env = {"SIGNOFF_CORNER": "tt_27C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice",
            "SIGNOFF_NETLIST": "n.spice"}
-    text = loop.deck(env, {"band": 12, "vctrl": 0.859, "zero": 0.859, "vreg": 1.275,
+    text = loop.deck(env, {"band": 12, "code": 1, "vctrl": 0.859, "zero": 0.859, "vreg": 1.275,
                            "preset_current": -5.48e-4}, 100e-9, 2e-9, 10e-9)
     assert "Bpreset VREG 0 i=-0.000548*max(0, 1 - time/20p)" in text
     assert "v(VREG)=" not in text
     assert "v(xcore.xvco.na)=0 v(xcore.xvco.nb)=1.0" in text
+
+
+@pytest.mark.parametrize("code, pins", [(0, (0, 0)), (1, (0, 1)), (2, (1, 0)), (3, (1, 1))])
+def test_deck_drives_the_pump_code_through_kit_buffers(code, pins):
+    env = {"SIGNOFF_CORNER": "tt_27C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice",
+           "SIGNOFF_NETLIST": "n.spice"}
+    text = loop.deck(env, {"band": 12, "code": code, "vctrl": 0.859, "zero": 0.859, "vreg": 1.275,
+                           "preset_current": -5.48e-4}, 100e-9, 2e-9, 10e-9)
+    assert f"Vpc1 pc1_src 0 {1.8 * pins[0]:g}\n" in text and f"Vpc0 pc0_src 0 {1.8 * pins[1]:g}\n" in text
+    assert "Xpc1 pc1_src 0 0 vdd vdd pc1 sky130_fd_sc_hd__buf_1" in text
+    assert "Xpc0 pc0_src 0 0 vdd vdd pc0 sky130_fd_sc_hd__buf_1" in text
+    core = [line for line in text.splitlines() if line.startswith("+ FB I Q IB QB")]
+    assert core == ["+ FB I Q IB QB VCTRL VREG pc1 pc0 sq_core"]
+
+
+def test_deck_without_a_code_takes_the_table_code_of_its_band(monkeypatch):
+    env = {"SIGNOFF_CORNER": "tt_27C_1v80", "SIGNOFF_VDD": "1.8", "SIGNOFF_HEADER": "h.spice",
+           "SIGNOFF_NETLIST": "n.spice"}
+    preset = {"band": 40, "vctrl": 0.859, "zero": 0.859, "vreg": 1.275, "preset_current": -5.48e-4}
+    monkeypatch.setattr(loop, "PUMP_TABLE", (0, 1, 3, 2))
+    text = loop.deck(env, preset, 100e-9, 2e-9, 10e-9)
+    assert "Vpc1 pc1_src 0 1.8\n" in text and "Vpc0 pc0_src 0 1.8\n" in text
+    monkeypatch.setattr(loop, "PUMP_TABLE", (3, 2, 0, 1))
+    text = loop.deck(env, preset, 100e-9, 2e-9, 10e-9)
+    assert "Vpc1 pc1_src 0 0\n" in text and "Vpc0 pc0_src 0 0\n" in text
 
 
 # COMPARISON FROM A FINISHED RUN

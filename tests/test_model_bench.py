@@ -116,13 +116,61 @@ def test_search_targets_span_a_band_step_at_both_ends():
 def test_loop_figures_name_every_band_in_use():
     blocks = scratch_blocks()
     figures, notes = bench.loop_figures(blocks)
-    assert not notes
+    assert len(notes) == 1 and "least phase margin on band" in notes[0]
     for band in loop.bands_in_use(blocks):
         for point in ("vmid", "low", "high"):
             assert f"crossover_mhz_b{band}_{point}" in figures
             assert f"phase_margin_deg_b{band}_{point}" in figures
     assert figures["phase_margin_deg_min"] == min(
         value for name, value in figures.items() if name.startswith("phase_margin_deg_b"))
+
+
+def straddling_bank():
+    """Bands 14 to 19 in use, across the step from band[5:4] = 0 to 1."""
+    vctrl = [0.45, 0.65, 0.85, 1.05, 1.25]
+    return {band: (vctrl, [1.04e9 * 0.975 ** (band - 14) * (1 + 0.2 * (v - 0.85)) for v in vctrl])
+            for band in range(12, 22)}
+
+
+def test_loop_figures_say_where_the_worst_lies():
+    # the quarter at code 3 has half as much pump again as the one at code 0, so it holds
+    # the greatest crossover, whichever quarter it is
+    pump = {code: [(6 + code) * 15e-6] * 2 for code in range(4)}
+    for table, strong in (((3, 0, 0, 0), {14, 15}), ((0, 3, 0, 0), {16, 17, 18, 19})):
+        blocks = scratch_blocks(i_up=None, i_dn=None, pump_currents=pump, pump_table=list(table),
+                                curves=straddling_bank())
+        assert loop.bands_in_use(blocks) == [14, 15, 16, 17, 18, 19]
+        figures, notes = bench.loop_figures(blocks)
+        assert figures["crossover_max_code"] == 3 and figures["crossover_max_band"] in strong
+        assert figures["crossover_min_code"] == 0 and figures["crossover_min_band"] not in strong
+        rows, _ = loop.band_margins(blocks, bench.LOW_TARGET, bench.HIGH_TARGET)
+        extremes = loop.worst_margins(rows)
+        assert figures["crossover_min_point_pct"] == pytest.approx(
+            loop.point_pct(extremes["crossover_min"]))
+        assert figures["phase_margin_deg_min"] == pytest.approx(extremes["phase_margin_min"]["margin"])
+        assert loop.where(extremes["crossover_max"]) in notes[-1]
+        assert loop.where(extremes["phase_margin_min"]) in notes[-1]
+
+
+def test_loop_figures_follow_the_code_of_the_band():
+    pump = {code: [(6 + code) * 15e-6] * 2 for code in range(4)}
+    low = scratch_blocks(i_up=None, i_dn=None, pump_currents=pump, pump_table=[0, 0, 0, 0])
+    high = scratch_blocks(i_up=None, i_dn=None, pump_currents=pump, pump_table=[3, 3, 3, 3])
+    slow, fast = bench.loop_figures(low)[0], bench.loop_figures(high)[0]
+    # about sqrt(9/6) above the zero, less the sample-and-hold
+    ratio = fast["crossover_mhz_min"] / slow["crossover_mhz_min"]
+    assert 1.15 < ratio < 1.5
+    assert fast["crossover_min_code"] == 3 and slow["crossover_min_code"] == 0
+    assert fast["phase_margin_deg_min"] != slow["phase_margin_deg_min"]
+
+
+def test_block_figures_give_each_measured_code():
+    pump = {0: [90e-6, 89e-6], 3: [135e-6, 134e-6]}
+    figures = bench.block_figures(scratch_blocks(i_up=None, i_dn=None, pump_currents=pump))
+    assert figures["i_up_ua_code0"] == pytest.approx(90) and figures["i_dn_ua_code3"] == pytest.approx(134)
+    assert "i_up_ua_code1" not in figures
+    figures = bench.block_figures(scratch_blocks(i_up=101e-6, i_dn=99e-6))
+    assert figures["i_up_ua_code1"] == pytest.approx(101) and figures["i_dn_ua_code1"] == pytest.approx(99)
 
 
 def test_loop_figures_note_a_point_out_of_reach():

@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -113,9 +114,120 @@ def test_fb_late_pushes_the_frequency_up_and_early_pulls_it_down():
 
 def test_mismatch_leaves_charge_at_zero_error_for_the_reset_delay():
     blocks = scratch_blocks(i_up=101e-6, i_dn=99e-6, reset_delay=500e-12)
-    assert loop.pump_charge(blocks, 0.0) == pytest.approx(2e-6 * 500e-12)
-    assert loop.pump_charge(blocks, 1e-9) == pytest.approx(101e-6 * 1e-9 + 2e-6 * 500e-12)
-    assert loop.pump_charge(blocks, -1e-9) == pytest.approx(-99e-6 * 1e-9 + 2e-6 * 500e-12)
+    pump = blocks.pump(10)
+    assert loop.pump_charge(blocks, 0.0, pump) == pytest.approx(2e-6 * 500e-12)
+    assert loop.pump_charge(blocks, 1e-9, pump) == pytest.approx(101e-6 * 1e-9 + 2e-6 * 500e-12)
+    assert loop.pump_charge(blocks, -1e-9, pump) == pytest.approx(-99e-6 * 1e-9 + 2e-6 * 500e-12)
+
+
+# PUMP CODE
+
+# sq_cp at (6 + code) units of 15 uA, up 1% strong
+UNIT = 15e-6
+BY_CODE = {code: [1.01 * (6 + code) * UNIT, (6 + code) * UNIT] for code in range(4)}
+
+
+def coded_blocks(measured=(0, 1, 2, 3), table=(0, 1, 2, 3), **changes):
+    return scratch_blocks(i_up=None, i_dn=None, pump_table=list(table),
+                          pump_currents={code: BY_CODE[code] for code in measured}, **changes)
+
+
+def test_each_quarter_of_the_bank_takes_its_own_code():
+    blocks = coded_blocks()
+    for band, code in ((0, 0), (15, 0), (16, 1), (31, 1), (32, 2), (47, 2), (48, 3), (63, 3)):
+        assert blocks.code(band) == code
+        assert blocks.pump(band) == pytest.approx(BY_CODE[code], rel=1e-12)
+    reversed_table = coded_blocks(table=(3, 2, 1, 0))
+    assert reversed_table.pump(5) == pytest.approx(BY_CODE[3], rel=1e-12)
+    assert reversed_table.pump(60) == pytest.approx(BY_CODE[0], rel=1e-12)
+
+
+def test_unmeasured_codes_follow_the_units():
+    # two codes measured: a straight line in units between and beyond them
+    blocks = coded_blocks(measured=(0, 3))
+    for code in range(4):
+        assert blocks.pump_at(code) == pytest.approx(BY_CODE[code], rel=1e-12)
+    blocks = coded_blocks(measured=(1, 2))
+    assert blocks.pump_at(0) == pytest.approx(BY_CODE[0], rel=1e-12)
+    assert blocks.pump_at(3) == pytest.approx(BY_CODE[3], rel=1e-12)
+    # one code measured: in proportion to its units
+    blocks = coded_blocks(measured=(2,))
+    assert blocks.pump_at(0)[1] == pytest.approx(6 * UNIT, rel=1e-12)
+    assert blocks.pump_at(3)[1] == pytest.approx(9 * UNIT, rel=1e-12)
+
+
+def test_a_record_of_one_current_reads_as_the_reset_code(tmp_path):
+    blocks = scratch_blocks(i_up=110e-6, i_dn=108e-6)
+    assert blocks.pump_table is None and blocks.table == (1, 1, 1, 1)
+    for band in (0, 20, 40, 63):
+        assert blocks.pump(band) == (110e-6, 108e-6)
+    assert blocks.pump_at(3)[0] == pytest.approx(110e-6 * 9 / 7, rel=1e-12)
+    blocks.save(tmp_path / "blocks.json")
+    record = json.loads((tmp_path / "blocks.json").read_text())
+    assert "pump_currents" not in record and "pump_table" not in record
+    assert record["i_up"] == 110e-6
+    assert Blocks.load(tmp_path / "blocks.json") == blocks
+
+
+def test_the_logic_bench_record_loads_as_one_code():
+    blocks = Blocks.load(Path(__file__).parent / "cases" / "logic_blocks_tt.json")
+    assert blocks.pump_currents is None
+    assert {blocks.pump(band) for band in range(64)} == {(100e-6, 100e-6)}
+
+
+def test_currents_by_code_survive_save_and_load(tmp_path):
+    blocks = coded_blocks(measured=(0, 2), table=(2, 2, 0, 0))
+    blocks.save(tmp_path / "blocks.json")
+    record = json.loads((tmp_path / "blocks.json").read_text())
+    assert "i_up" not in record and sorted(record["pump_currents"]) == ["0", "2"]
+    again = Blocks.load(tmp_path / "blocks.json")
+    assert again == blocks
+    assert again.pump(40) == pytest.approx(BY_CODE[0], rel=1e-12)
+
+
+def test_the_band_in_use_sets_the_charge():
+    blocks = coded_blocks()
+    for band, code in ((5, 0), (50, 3)):
+        model = SampledLoop(blocks, band, 0.8)
+        model.cycle(1e-9)
+        model.pfd_en = False
+        for _ in range(500):
+            model.cycle(0.0)
+        charge = BY_CODE[code][0] * 1e-9 + (BY_CODE[code][0] - BY_CODE[code][1]) * 400e-12
+        assert model.vctrl - 0.8 == pytest.approx(charge / (86.8e-12 + 6.5e-12), rel=1e-3)
+    # the code set by hand wins over the table, and the band changes the code as it moves
+    model = SampledLoop(blocks, 5, 0.8, code=2)
+    assert model.pump() == pytest.approx(BY_CODE[2], rel=1e-12)
+    model.code = None
+    model.band = 40
+    assert model.pump() == pytest.approx(BY_CODE[2], rel=1e-12)
+    model.band = 16
+    assert model.pump() == pytest.approx(BY_CODE[1], rel=1e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {"pump_currents": {}}, {"pump_currents": {4: [100e-6, 100e-6]}},
+    {"pump_currents": {1: [100e-6]}}, {"pump_currents": {1: [100e-6, -1e-6]}},
+    {"pump_currents": {1: [100e-6, float("nan")]}}, {"pump_currents": {"one": [1e-4, 1e-4]}},
+    {"pump_currents": [[1e-4, 1e-4]]},
+    {"pump_currents": {1: [1e-4, 1e-4]}, "i_up": 1e-4, "i_dn": 1e-4},
+    {"pump_table": [1, 1, 1]}, {"pump_table": [1, 1, 1, 4]}, {"pump_table": [1, 1, "2", 1]},
+    {"i_up": None, "i_dn": None}, {"i_dn": None}])
+def test_a_garbled_pump_fails(change):
+    fields = {"i_up": 100e-6, "i_dn": 100e-6, **change}
+    if "pump_currents" in change and "i_up" not in change:
+        fields.update(i_up=None, i_dn=None)
+    with pytest.raises(BlocksError):
+        scratch_blocks(**fields)
+
+
+def test_a_code_outside_the_pump_fails():
+    blocks = coded_blocks()
+    for code in (-1, 4, 1.0, None):
+        with pytest.raises(BlocksError):
+            blocks.pump_at(code)
+    with pytest.raises(BlocksError):
+        blocks.pump(64)
 
 
 def test_filter_step_follows_the_charge_and_the_r1_time_constant():

@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import math
 from pathlib import Path
@@ -188,6 +189,22 @@ def test_reference_share_matches_its_floor():
     assert 0.05 < result["reference_ps_rms"] < 0.2
 
 
+def test_pump_share_follows_the_code_of_the_band():
+    # white pump noise enters as (T / Icp)^2 inside the loop's band, so the share falls
+    # as the code's current rises: code 0 against code 3 is 9 to 6
+    sources = quiet_sources()
+    sources["pump_current"] = [1e-46] * len(sources["offset"])
+    pump = {code: [(6 + code) * 15e-6] * 2 for code in range(4)}
+    shares = {}
+    for table in ((0, 3, 3, 3), (3, 0, 0, 0)):
+        coded = dataclasses.replace(blocks(), i_up=None, i_dn=None, pump_currents=pump,
+                                    pump_table=list(table))
+        shares[table[1]] = model.jitter(coded, 16, 9.37, sources)
+    assert shares[0]["pump_ps_rms"] > shares[3]["pump_ps_rms"]
+    assert shares[0]["crossover_hz"] < shares[3]["crossover_hz"]
+    assert 1.2 < shares[0]["pump_ps_rms"] / shares[3]["pump_ps_rms"] < 1.6
+
+
 def test_sources_without_a_spectrum_fail():
     sources = quiet_sources()
     del sources["pump_current"]
@@ -361,3 +378,15 @@ def test_complex_noise_file_fails(tmp_path):
     raw_file(tmp_path / "a.raw", NAMES, good_data(), flags="complex")
     with pytest.raises(bench.NoiseError):
         bench.noise_spectrum(tmp_path / "a.raw")
+
+
+# PUMP NOISE DECK
+
+@pytest.mark.parametrize("code, pins", [(0, ("0", "0")), (2, ("1.8", "0")), (1, ("0", "1.8"))])
+def test_pump_noise_deck_drives_the_code(monkeypatch, code, pins):
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    points = [{"na": 0.2, "nb": 1.0, "osc": 0.6}]
+    text = bench.supply_deck("h.spice", "n.spice", 1.8, 17, 0.85, points, code)
+    assert f"Vpc1 pc1_src 0 {pins[0]}\nXpc1 pc1_src 0 0 vdd vdd pc1 sky130_fd_sc_hd__buf_1" in text
+    assert f"Vpc0 pc0_src 0 {pins[1]}\nXpc0 pc0_src 0 0 vdd vdd pc0 sky130_fd_sc_hd__buf_1" in text
+    assert "vmid_cp vctrl_cp pc1 pc0 sq_cp" in text

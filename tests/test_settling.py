@@ -92,3 +92,17 @@ def test_deck_names_its_divider_apart_from_the_modulator():
     assert {"d_fb", "d_p2", "d_fbdiv", "d_pr2", "d_osc"} <= set(outputs)
     assert ".ic v(VCTRL)=" in text and "v(vctrl_lag)=" in text
     assert "tran 5p 3.0000e-06 0 1e-10" in text
+
+
+@pytest.mark.parametrize("table, band, pins", [((1, 1, 1, 1), 20, ("0", "1.8")),
+                                               ((0, 3, 2, 2), 20, ("1.8", "1.8")),
+                                               ((0, 3, 2, 2), 40, ("1.8", "0")),
+                                               ((2, 0, 3, 3), 10, ("1.8", "0")),
+                                               ((2, 0, 3, 3), 30, ("0", "0"))])
+def test_deck_drives_the_code_that_the_table_sets_for_the_band(table, band, pins):
+    record = blocks(pump_table=list(table))
+    text = settling.deck(ENV, record, band, 0.85, 3e-6, 12e-9, 9e-9)
+    assert re.search(rf"^Vpc1 pc1_src 0 {pins[0]}$", text, re.M)
+    assert re.search(rf"^Vpc0 pc0_src 0 {pins[1]}$", text, re.M)
+    assert re.search(r"^Xpc1 pc1_src 0 0 vdd vdd pc1 sky130_fd_sc_hd__buf_1$", text, re.M)
+    assert re.search(r"^xcp vdd 0 up upb dn dnb ib_cp 0 vmid VCTRL pc1 pc0 sq_cp$", text, re.M)

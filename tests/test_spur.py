@@ -228,7 +228,7 @@ def line(frequency, relative=RELATIVE_GAIN):
 
 
 def known_blocks(curves=None, lag=None, **currents):
-    pump_figures = {"i_up_vmid": ICP, "i_dn_vmid": ICP, "reset_delay": 0.5e-9, **currents}
+    pump_figures = {"pump_currents": {1: [ICP, ICP]}, "reset_delay": 0.5e-9, **currents}
     table = {band: 1e9 * 0.98 ** band for band in (0, 2, 4, 6)}
     curves = curves or {0: line(1e9)}
     return spur.loop_blocks(pump_figures, (R1, C1, C2), VMID, table, curves, lag, 1.8, "known")
@@ -293,17 +293,67 @@ def test_control_lag_takes_phase():
     assert plain["margin"] - lagged["margin"] == pytest.approx(expected, rel=0.05)
 
 
-@pytest.mark.parametrize("currents", [{"i_dn_vmid": 0.0}, {"i_up_vmid": -100e-6},
-                                      {"i_dn_vmid": float("nan")}, {"i_up_vmid": None}])
+@pytest.mark.parametrize("currents", [{1: [ICP, 0.0]}, {1: [-100e-6, ICP]},
+                                      {1: [ICP, float("nan")]}, {1: [None, ICP]}, {1: [ICP]},
+                                      {5: [ICP, ICP]}, {}])
 def test_non_positive_or_missing_current_fails(currents):
     with pytest.raises(spur.SpurError):
-        known_blocks(**currents)
+        known_blocks(pump_currents=currents)
 
 
 def test_missing_pump_figure_fails():
     with pytest.raises(spur.SpurError):
-        spur.loop_blocks({"i_up_vmid": ICP, "reset_delay": 0.5e-9}, (R1, C1, C2), VMID,
-                         {0: 1e9, 2: 0.96e9}, {0: line(1e9)}, None, 1.8, "known")
+        spur.loop_blocks({"i_up_vmid": ICP, "i_dn_vmid": ICP, "reset_delay": 0.5e-9}, (R1, C1, C2),
+                         VMID, {0: 1e9, 2: 0.96e9}, {0: line(1e9)}, None, 1.8, "known")
+
+
+def test_each_band_takes_its_own_pump_code(monkeypatch):
+    # bands 0 to 15 at code 0 and 16 to 31 at code 3: a ninth more current in the second
+    monkeypatch.setattr(spur, "PUMP_TABLE", (0, 3, 1, 1))
+    flat = {band: 1e9 * 0.995 ** band for band in range(0, 32, 2)}
+    blocks = spur.loop_blocks({"pump_currents": {0: [6 * ICP / 7, 6 * ICP / 7], 3: [9 * ICP / 7, 9 * ICP / 7]},
+                               "reset_delay": 0.5e-9}, (R1, C1, C2), VMID, flat,
+                              {0: line(1e9)}, None, 1.8, "known")
+    rows, _ = spur.band_margins(blocks, 0.995 ** 31 * 1e9, 1e9)
+    quarters = {}
+    for entry in rows:
+        if entry["point"] == "vmid":
+            quarters.setdefault(entry["band"] >> 4, []).append(entry)
+    assert {entry["code"] for entry in quarters[0]} == {0}
+    assert {entry["code"] for entry in quarters[1]} == {3}
+    low = min(entry["crossover"] for entry in quarters[0])
+    high = max(entry["crossover"] for entry in quarters[1])
+    import openloop
+    kvco, n = RELATIVE_GAIN * 1e9, 10.0
+    assert max(entry["crossover"] for entry in quarters[0]) < min(entry["crossover"] for entry in quarters[1])
+    assert high / low == pytest.approx(
+        openloop.crossover(9 * ICP / 7, R1, C1, C2, kvco, n)[0]
+        / openloop.crossover(6 * ICP / 7, R1, C1, C2, kvco, n)[0], rel=0.02)
+    extremes = spur.worst(rows)
+    assert extremes["crossover_max"]["code"] == 3 and extremes["crossover_min"]["code"] == 0
+
+
+@pytest.mark.parametrize("table, band, pins", [((1, 1, 1, 1), 40, (0, 1)), ((0, 3, 2, 1), 20, (1, 1)),
+                                               ((0, 3, 2, 1), 40, (1, 0)), ((3, 2, 1, 0), 5, (1, 1)),
+                                               ((3, 2, 1, 0), 60, (0, 0))])
+def test_locked_run_drives_the_band_code(monkeypatch, tmp_path, table, band, pins):
+    written = []
+
+    def failed(*args, **kwargs):
+        class Result:
+            returncode = 1
+        return Result()
+
+    monkeypatch.setattr(spur, "PUMP_TABLE", table)
+    monkeypatch.setattr(spur.subprocess, "run", failed)
+    real = spur.deck
+    monkeypatch.setattr(spur, "deck", lambda *args: written.append(real(*args)) or written[-1])
+    with pytest.raises(spur.SpurError):
+        spur.locked_run(tmp_path, "header", "netlist", 1.8, None, 0.85, band)
+    text = written[0]
+    assert f"Vpc1 pc1_src 0 {1.8 * pins[0]:g}\n" in text
+    assert f"Vpc0 pc0_src 0 {1.8 * pins[1]:g}\n" in text
+    assert "vmid vctrl pc1 pc0 sq_cp" in text
 
 
 def test_falling_or_flat_gain_fails():
@@ -379,8 +429,13 @@ def test_loop_margins_on_a_known_ring(monkeypatch, tmp_path):
         return [{"band": b, "vctrl": v, "frequency": bank(b, v), "vreg": 1.3} for b, v in points]
 
     monkeypatch.setattr(spur.oscillator, "measure", measure)
-    monkeypatch.setattr(spur.pump, "measure", lambda *args, **kwargs: {
-        "i_up_vmid": ICP, "i_dn_vmid": ICP, "reset_delay": 0.5e-9})
+    pump_calls = []
+
+    def pump_measure(*args, **kwargs):
+        pump_calls.append(kwargs)
+        return {"pump_currents": {1: [ICP, ICP]}, "reset_delay": 0.5e-9}
+
+    monkeypatch.setattr(spur.pump, "measure", pump_measure)
     monkeypatch.setattr(spur.model, "measure_filter", lambda env, folder, vmid: (R1, C1, C2))
     monkeypatch.setattr(spur.regulator_step, "ring", lambda *args: {"control_lag": 1e-15})
     monkeypatch.setattr(spur, "ran_at", lambda log, temp: logs.append((Path(log).name, temp)))
@@ -392,6 +447,7 @@ def test_loop_margins_on_a_known_ring(monkeypatch, tmp_path):
     assert len(rows) == 15 and notes == []
     assert {temp for _, temp in calls} == {-40.0}
     assert sorted(logs) == [("filter.log", -40.0), ("pump.log", -40.0), ("ring.log", -40.0)]
+    assert [call["codes"] for call in pump_calls] == [[1]]
     assert sorted(blocks.curves) == [6, 8, 10]
     assert (tmp_path / "blocks.json").exists()
     # K_vco over N is the same in every band, so every VMID point crosses over alike

@@ -103,7 +103,10 @@ def test_deck_holds_the_sine_the_filter_and_no_source_on_an_ip_node(monkeypatch)
     assert "Vsupply supply 0 sin(1.71 0.01 1e+07 0 0 0)" in text
     assert re.search(r"^Rsupply supply vdd 2$", text, re.MULTILINE)
     assert re.search(r"^Xvco vreg_ring 0 vctrl ib_vco lo lo lo lo hi hi osc sq_vco$", text, re.MULTILINE)
-    assert re.search(r"^Xcp vdd 0 lo hi lo hi ib_cp lo vmid vctrl sq_cp$", text, re.MULTILINE)
+    assert re.search(r"^Xcp vdd 0 lo hi lo hi ib_cp lo vmid vctrl pc1 pc0 sq_cp$", text, re.MULTILINE)
+    # band 3 takes the reset table's code 1, through kit buffers on the logic's supply
+    assert "Vpc1 pc1_src 0 0\nXpc1 pc1_src 0 0 vddl vddl pc1 sky130_fd_sc_hd__buf_1" in text
+    assert "Vpc0 pc0_src 0 1.71\nXpc0 pc0_src 0 0 vddl vddl pc0 sky130_fd_sc_hd__buf_1" in text
     assert re.search(r"^Xlf vctrl 0 sq_lf$", text, re.MULTILINE)
     assert ".ic v(vctrl)=0.79620 v(xlf.zero)=0.79620" in text
     assert "Vpreset preset 0 0.00025" in text
@@ -113,7 +116,8 @@ def test_deck_holds_the_sine_the_filter_and_no_source_on_an_ip_node(monkeypatch)
     assert "meas tran running avg i(Vring) from=5e-08 to=1.5e-07" in text
     # the ammeters are the only sources inside the IP, and they are 0 V
     sources = [line.split() for line in text.splitlines() if re.match(r"^V", line)]
-    inside = [source for source in sources if source[1] not in ("supply", "vddl", "rst_src", "preset")]
+    inside = [source for source in sources
+              if source[1] not in ("supply", "vddl", "rst_src", "preset", "pc1_src", "pc0_src")]
     assert inside == [["Vib", "ib_vco_bias", "ib_vco", "0"], ["Vring", "vreg", "vreg_ring", "0"]]
     assert re.search(r"^tran 5\.336e-12 2\.101e-06 0 5\.336e-12$", text, re.MULTILINE)
     assert not re.search(r"\sm=", text)

@@ -9,6 +9,7 @@ from types import SimpleNamespace
 import pytest
 
 from conftest import ROOT
+from pump_code import RESET_TABLE
 
 sys.path.insert(0, str(ROOT / "sw"))
 sys.path.insert(0, str(ROOT / "tb"))
@@ -16,7 +17,7 @@ import sinquad  # noqa: E402
 import sw_cases  # noqa: E402
 import sw_run  # noqa: E402
 from sinquad import (BAND, BAND_OVERRIDE, CONTROL, ENABLE, FRACTION_HIGH,  # noqa: E402
-                     FRACTION_LOW, MISS_LIMIT, N_INT, OVERRIDE, SPREAD, STATUS)
+                     FRACTION_LOW, MISS_LIMIT, N_INT, OVERRIDE, PUMP_TABLE, SPREAD, STATUS)
 
 HEADER = ROOT / "sw" / "sinquad.h"
 MODULUS = 1 << 24
@@ -32,10 +33,12 @@ def library():
 # REGISTER-FILE DOUBLE
 
 RESET = {CONTROL: 0, N_INT: 9, FRACTION_LOW: 0xB852, FRACTION_HIGH: 0x5E, BAND_OVERRIDE: 32,
-         MISS_LIMIT: 61, BAND: 32, STATUS: 0}
+         MISS_LIMIT: 61, BAND: 32, STATUS: 0,
+         PUMP_TABLE: sum(code << 2 * quarter for quarter, code in enumerate(RESET_TABLE))}
 FITS = {CONTROL: lambda data: data < 8, N_INT: lambda data: 9 <= data <= 13,
         FRACTION_LOW: lambda data: True, FRACTION_HIGH: lambda data: data < 0x100,
-        BAND_OVERRIDE: lambda data: data < 64, MISS_LIMIT: lambda data: data < 1024}
+        BAND_OVERRIDE: lambda data: data < 64, MISS_LIMIT: lambda data: data < 1024,
+        PUMP_TABLE: lambda data: data < 0x100}
 
 
 class Registers:
@@ -83,7 +86,8 @@ def device(registers, library):
 def test_double_refuses_as_sq_regs():
     registers = Registers()
     for address, data in [(N_INT, 8), (N_INT, 14), (FRACTION_HIGH, 0x100), (BAND_OVERRIDE, 64),
-                          (MISS_LIMIT, 1024), (CONTROL, 8), (BAND, 5), (STATUS, 1)]:
+                          (MISS_LIMIT, 1024), (CONTROL, 8), (BAND, 5), (STATUS, 1),
+                          (PUMP_TABLE, 0x100)]:
         registers.write(address, data)
     assert registers.values == RESET
     registers.write(N_INT, 13)
@@ -107,6 +111,7 @@ def test_word_limits_are_the_nearest_words():
     assert values["SQ_WORD_MIN"] == round(Fraction("9.2") * MODULUS) == 154350387
     assert values["SQ_WORD_MAX"] == round(Fraction("10.4") * MODULUS) == 174483046
     assert values["SQ_SPREAD_PPM"] == 5000 and values["SQ_BAND_MAX"] == 63
+    assert values["SQ_PUMP_QUARTERS"] == 4 and values["SQ_PUMP_CODE_MAX"] == 3
 
 
 def test_error_codes_match_the_header(library):
@@ -116,7 +121,7 @@ def test_error_codes_match_the_header(library):
     names = {"NULL": "NullPointer", "CHANNEL": "ChannelError", "BAND": "BandError",
              "SPREAD": "SpreadError", "POLLS": "PollCountError", "ENABLED": "LoopEnabled",
              "DISABLED": "LoopDisabled", "BUS": "BusError", "CAL_FAIL": "CalibrationFailed",
-             "LOCK_TIMEOUT": "LockTimeout"}
+             "LOCK_TIMEOUT": "LockTimeout", "PUMP_CODE": "PumpCodeError"}
     for name, code in codes.items():
         assert sinquad.ERRORS[code].__name__ == names[name[len("SQ_ERROR_"):]]
     strings = [sinquad.error_string(code) for code in range(len(codes) + 1)]
@@ -243,6 +248,34 @@ def test_spread_before_lock_is_held_in_control(library):
     assert registers.count("read", STATUS) == 0
 
 
+# PUMP TABLE
+
+def test_pump_table_word(library):
+    registers = Registers()
+    chip = device(registers, library)
+    assert chip.pump_table() == RESET_TABLE
+    # quarter 0 in the low bits, so a reversed or shifted table shows
+    chip.set_pump_table((2, 0, 3, 1))
+    assert registers.writes == [(PUMP_TABLE, 0b01_11_00_10)]
+    assert chip.pump_table() == (2, 0, 3, 1)
+    chip.set_pump_table([3, 3, 3, 3])
+    assert registers.values[PUMP_TABLE] == 0xFF and chip.pump_table() == (3, 3, 3, 3)
+
+
+def test_pump_table_read_ignores_the_upper_byte(library):
+    registers = Registers()
+    registers.values[PUMP_TABLE] = 0xAB1B
+    assert device(registers, library).pump_table() == (3, 2, 1, 0)
+
+
+@pytest.mark.parametrize("codes", [(0, 0, 0), (0, 0, 0, 0, 0), ()])
+def test_pump_table_of_the_wrong_length_fails(library, codes):
+    registers = Registers()
+    with pytest.raises(ValueError, match="pump codes"):
+        device(registers, library).set_pump_table(codes)
+    assert registers.count("write") == 0 and registers.count("read") == 0
+
+
 # BAD ARGUMENTS
 
 BAD = [
@@ -263,6 +296,9 @@ BAD = [
     (sinquad.SpreadError, "set_spread", 5001),
     (sinquad.SpreadError, "set_spread", 2 ** 32 + 5000),
     (sinquad.PollCountError, "wait_lock", 0),
+    (sinquad.PumpCodeError, "set_pump_table", (0, 0, 0, 4)),
+    (sinquad.PumpCodeError, "set_pump_table", (4, 0, 0, 0)),
+    (sinquad.PumpCodeError, "set_pump_table", (1, 1, 2 ** 32 + 1, 1)),
 ]
 
 
@@ -280,7 +316,8 @@ def test_bad_argument_writes_nothing(library, error, name, arguments):
 
 @pytest.mark.parametrize("name, arguments", [("set_channel", (9, 6207570)),
                                              ("set_frequency", (937_000_000,)),
-                                             ("set_band", (5,)), ("set_band", (None,))])
+                                             ("set_band", (5,)), ("set_band", (None,)),
+                                             ("set_pump_table", ((1, 1, 1, 1),))])
 def test_channel_and_band_refused_while_enabled(library, name, arguments):
     registers = Registers()
     registers.values[CONTROL] = ENABLE
@@ -300,11 +337,15 @@ def test_null_pointers(library):
     assert library.sq_read_status(None, None) == null
     assert library.sq_get_channel(None, None, None) == null
     assert library.sq_encode_hz(1_000_000_000, None, None) == null
+    assert library.sq_set_pump_table(None, None) == null
+    assert library.sq_get_pump_table(None, None) == null
 
     registers = Registers()
     chip = device(registers, library)
     assert library.sq_read_status(byref(chip.bus), None) == null
     assert library.sq_get_channel(byref(chip.bus), None, None) == null
+    assert library.sq_set_pump_table(byref(chip.bus), None) == null
+    assert library.sq_get_pump_table(byref(chip.bus), None) == null
     for read, write in [(None, registers.write), (registers.read, None)]:
         with pytest.raises(sinquad.NullPointer, match="null pointer"):
             sinquad.Sinquad(read, write, None, library).set_channel(10, 0)
@@ -428,7 +469,12 @@ def test_cal_fail_read_by_the_library(simulation):
 
 def test_bad_arguments_leave_the_registers(simulation):
     figures = case("bad_arguments", simulation)
-    assert figures["refused"] == len(sw_cases.BAD_ARGUMENTS) + 4
+    assert figures["refused"] == len(sw_cases.BAD_ARGUMENTS) + 5
+
+
+def test_pump_table_set_by_the_library(simulation):
+    figures = case("pump_table", simulation)
+    assert figures["pc"] == (3, 2, 1, 0)[figures["band"] >> 4]
 
 
 def test_unknown_case_fails(simulation):

@@ -2,7 +2,7 @@
 .include ../../build/corner/tt_27C_1v80.spice
 .include ../../build/sc_hd.spice
 .include ../../build/sq_cp.spice
-.param vc=0.85 vm=0.85 up=0 dn=0 hold=0
+.param vc=0.85 vm=0.85 up=0 dn=0 hold=0 code1=1 code0=1
 
 * SUPPLIES AND BIAS SINK
 vdd vdd 0 {vdd}
@@ -21,8 +21,14 @@ xd1 ds 0 0 vdd vdd dn sky130_fd_sc_hd__inv_2
 xd2 dn 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 xh1 hs 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
 
+
+* PUMP CODE 3, THROUGH KIT INVERTERS
+vc1 c1s 0 {(1-code1)*vdd}
+vc0 c0s 0 {(1-code0)*vdd}
+xc1 c1s 0 0 vdd vdd pc1 sky130_fd_sc_hd__inv_2
+xc0 c0s 0 0 vdd vdd pc0 sky130_fd_sc_hd__inv_2
 * DEVICE UNDER TEST
-xcp vddc 0 up upb dn dnb ibn hold vmid vctrl sq_cp
+xcp vddc 0 up upb dn dnb ibn hold vmid vctrl pc1 pc0 sq_cp
 
 .control
 set num_threads=1

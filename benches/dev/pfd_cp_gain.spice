@@ -3,7 +3,7 @@
 .include ../../build/sc_hd.spice
 .include ../../build/sq_pfd.spice
 .include ../../build/sq_cp.spice
-.param lag=0 vc=0.85 en=1
+.param lag=0 vc=0.85 en=1 code1=1 code0=1
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -23,9 +23,15 @@ xr2 refm 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
 xf1 fbs 0 0 vdd vdd fbm sky130_fd_sc_hd__inv_2
 xf2 fbm 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
 
+
+* PUMP CODE 3, THROUGH KIT INVERTERS
+vc1 c1s 0 {(1-code1)*vdd}
+vc0 c0s 0 {(1-code0)*vdd}
+xc1 c1s 0 0 vdd vdd pc1 sky130_fd_sc_hd__inv_2
+xc0 c0s 0 0 vdd vdd pc0 sky130_fd_sc_hd__inv_2
 * DEVICES UNDER TEST
 xpfd vddp 0 ref fb en up upb dn dnb sq_pfd
-xcp vddc 0 up upb dn dnb ibn hold vmid vctrl sq_cp
+xcp vddc 0 up upb dn dnb ibn hold vmid vctrl pc1 pc0 sq_cp
 
 .control
 set num_threads=1

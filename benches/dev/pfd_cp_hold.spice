@@ -2,7 +2,7 @@
 .include ../../build/corner/tt_27C_1v80.spice
 .include ../../build/sc_hd.spice
 .include ../../build/sq_cp.spice
-.param v0=0.45
+.param v0=0.45 code1=1 code0=1
 
 * SUPPLIES AND BIAS
 vdd vdd 0 {vdd}
@@ -22,8 +22,14 @@ xd2 dn 0 0 vdd vdd dnb sky130_fd_sc_hd__inv_2
 vh hs 0 pulse({vdd} 0 100n 100p 100p 1 2)
 xh1 hs 0 0 vdd vdd hold sky130_fd_sc_hd__inv_2
 
+
+* PUMP CODE 3, THROUGH KIT INVERTERS
+vc1 c1s 0 {(1-code1)*vdd}
+vc0 c0s 0 {(1-code0)*vdd}
+xc1 c1s 0 0 vdd vdd pc1 sky130_fd_sc_hd__inv_2
+xc0 c0s 0 0 vdd vdd pc0 sky130_fd_sc_hd__inv_2
 * C1 PLUS C2 OF THE FILTER
-xcp vddc 0 up upb dn dnb ibn hold vmid vctrl sq_cp
+xcp vddc 0 up upb dn dnb ibn hold vmid vctrl pc1 pc0 sq_cp
 cload vctrl 0 61p
 .ic v(vctrl)={v0}
 
@@ -37,8 +43,8 @@ xa1 as 0 0 vdd vdd hi sky130_fd_sc_hd__inv_2
 xa2 hi 0 0 vdd vdd lo sky130_fd_sc_hd__inv_2
 vcu vcu 0 0.85
 vcd vcd 0 0.85
-xcpu vddc 0 hi lo lo hi ibr holdr vcu vcu sq_cp
-xcpd vddc 0 lo hi hi lo ibd holdr vcd vcd sq_cp
+xcpu vddc 0 hi lo lo hi ibr holdr vcu vcu pc1 pc0 sq_cp
+xcpd vddc 0 lo hi hi lo ibd holdr vcd vcd pc1 pc0 sq_cp
 
 .control
 set num_threads=1
