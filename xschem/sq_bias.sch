@@ -746,7 +746,7 @@ mult=1}
 C {lab_pin.sym} 3900 610 0 0 {name=l169 lab=ra}
 C {lab_pin.sym} 3900 670 0 0 {name=l170 lab=qb}
 C {lab_pin.sym} 3880 640 0 0 {name=l171 lab=VSS}
-T {same part as R1 of sq_lf, so Icp x R1 holds over the resistor corner} 3945 620 0 0 0.2 0.2 {}
+T {same type and width as R1 of sq_lf, so Icp x R1 holds over the resistor corner} 3945 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 4200 480 0 0 {name=Q41
 model=pnp_05v5_W3p40L3p40
 m=1

@@ -8,14 +8,14 @@ C {iopin.sym} -200 -200 0 1 {name=p1 lab=VCTRL}
 C {iopin.sym} -200 -160 0 1 {name=p2 lab=VSS}
 T {ZERO RESISTOR} -20 -300 0 0 0.35 0.35 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 0 -170 0 0 {name=R1
-L=22.7
+L=21.2
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -200 0 0 {name=l1 lab=VCTRL}
 C {lab_pin.sym} 0 -140 0 0 {name=l2 lab=zero}
 C {lab_pin.sym} -20 -170 0 0 {name=l3 lab=VSS}
-T {5.5 kOhm, 230 Ohm/um plus 280 Ohm of ends} 30 -190 0 0 0.2 0.2 {}
+T {5.16 kOhm, 230 Ohm/um plus 280 Ohm of ends} 30 -190 0 0 0.2 0.2 {}
 T {INTEGRATING CAPACITOR C1} 200 -300 0 0 0.35 0.35 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 220 -170 0 0 {name=C1a model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 220 -200 0 0 {name=l10 lab=zero}
@@ -53,12 +53,12 @@ C {lab_pin.sym} 1020 -140 0 0 {name=l31 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1100 -170 0 0 {name=C1l model=cap_mim_m3_1 W=60 L=60 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -200 0 0 {name=l32 lab=zero}
 C {lab_pin.sym} 1100 -140 0 0 {name=l33 lab=VSS}
-T {12 x 7.24 pF = 86.9 pF of 60 um units, zero at 330 kHz} 220 -110 0 0 0.2 0.2 {}
+T {12 x 7.24 pF = 86.9 pF of 60 um units, zero at 355 kHz} 220 -110 0 0 0.2 0.2 {}
 T {RIPPLE CAPACITOR C2} 1260 -300 0 0 0.35 0.35 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -170 0 0 {name=C2 model=cap_mim_m3_1 W=57 L=57 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -170 0 0 {name=C2 model=cap_mim_m3_1 W=43 L=43 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1280 -200 0 0 {name=l50 lab=VCTRL}
 C {lab_pin.sym} 1280 -140 0 0 {name=l51 lab=VSS}
-T {6.5 pF, pole near 4.7 MHz} 1310 -190 0 0 0.2 0.2 {}
+T {3.7 pF, pole near 8.6 MHz for the margin over temperature} 1310 -190 0 0 0.2 0.2 {}
 T {WIRES} 1460 -300 0 0 0.35 0.35 {}
 C {capa.sym} 1480 -170 0 0 {name=cw_vctrl_60um value=6f}
 C {lab_pin.sym} 1480 -200 0 0 {name=l52 lab=VCTRL}

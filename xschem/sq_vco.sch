@@ -35,9 +35,9 @@ C {lab_pin.sym} 20 -570 0 1 {name=l14 lab=IB}
 C {lab_pin.sym} 20 -600 0 1 {name=l15 lab=VREG}
 T {10 uA diode, long L} 45 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -600 0 0 {name=MPF
-W=24
+W=12
 L=1
-nf=6
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,7 +51,7 @@ C {lab_pin.sym} 270 -630 0 1 {name=l16 lab=VREG}
 C {lab_pin.sym} 230 -600 0 0 {name=l17 lab=IBF}
 C {lab_pin.sym} 270 -570 0 1 {name=l18 lab=VBN}
 C {lab_pin.sym} 270 -600 0 1 {name=l19 lab=VREG}
-T {fixed part, 12x IB} 295 -620 0 0 0.2 0.2 {}
+T {fixed part, 6x IB} 295 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MNC
 W=32
 L=1
@@ -116,7 +116,7 @@ C {lab_pin.sym} 520 -370 0 1 {name=l33 lab=VBN}
 C {lab_pin.sym} 520 -400 0 1 {name=l34 lab=VREG}
 T {1:12, near the fixed share at 1.25 V; L 0.5, a quarter of the gate area of L 1} 545 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MND
-W=8
+W=7
 L=0.3
 nf=1
 mult=1
@@ -132,7 +132,7 @@ C {lab_pin.sym} 520 -630 0 1 {name=l35 lab=VBN}
 C {lab_pin.sym} 480 -600 0 0 {name=l36 lab=VBN}
 C {lab_pin.sym} 520 -570 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 520 -600 0 1 {name=l38 lab=VSS}
-T {1:5.4 to the starvers} 545 -620 0 0 0.2 0.2 {}
+T {1:6.2 to the starvers} 545 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -400 0 0 {name=MNM
 W=8
 L=0.3
@@ -150,7 +150,7 @@ C {lab_pin.sym} 1020 -430 0 1 {name=l47 lab=VBP}
 C {lab_pin.sym} 980 -400 0 0 {name=l48 lab=VBN}
 C {lab_pin.sym} 1020 -370 0 1 {name=l49 lab=VSS}
 C {lab_pin.sym} 1020 -400 0 1 {name=l50 lab=VSS}
-T {same current into the PMOS diode} 1045 -420 0 0 0.2 0.2 {}
+T {8:7 to MND, so the PMOS side carries the same} 1045 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -600 0 0 {name=MPD
 W=16
 L=0.35
@@ -197,6 +197,69 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 1550 -630 0 1 {name=l65 lab=IB}
 C {lab_pin.sym} 1550 -570 0 1 {name=l66 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 150 0 0 {name=MQ1
+W=12
+L=0.15
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 220 120 0 1 {name=l430 lab=PS1}
+C {lab_pin.sym} 180 150 0 0 {name=l431 lab=OSC}
+C {lab_pin.sym} 220 180 0 1 {name=l432 lab=NA}
+C {lab_pin.sym} 220 150 0 1 {name=l433 lab=VREG}
+T {standard Vt in parallel, its drive rises with temperature} 245 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=MQ2
+W=12
+L=0.15
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 620 120 0 1 {name=l434 lab=PS2}
+C {lab_pin.sym} 580 150 0 0 {name=l435 lab=NA}
+C {lab_pin.sym} 620 180 0 1 {name=l436 lab=NB}
+C {lab_pin.sym} 620 150 0 1 {name=l437 lab=VREG}
+T {standard Vt in parallel, its drive rises with temperature} 645 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 150 0 0 {name=MQ3
+W=12
+L=0.15
+nf=6
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X}
+C {lab_pin.sym} 1020 120 0 1 {name=l438 lab=PS3}
+C {lab_pin.sym} 980 150 0 0 {name=l439 lab=NB}
+C {lab_pin.sym} 1020 180 0 1 {name=l440 lab=OSC}
+C {lab_pin.sym} 1020 150 0 1 {name=l441 lab=VREG}
+T {standard Vt in parallel, its drive rises with temperature} 1045 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po_0p35.sym} 250 -250 0 0 {name=RF
+L=7
+model=res_high_po_0p35
+spiceprefix=X
+mult=1}
+C {lab_pin.sym} 250 -280 0 1 {name=l442 lab=VREG}
+C {lab_pin.sym} 250 -220 0 1 {name=l443 lab=VBN}
+C {lab_pin.sym} 230 -250 0 0 {name=l444 lab=VSS}
+T {8.4k from VREG, nearly flat over temperature against the PTAT share of IB} 275 -270 0 0 0.2 0.2 {}
 T {RING} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS1
 W=86.4
@@ -217,9 +280,9 @@ C {lab_pin.sym} 20 30 0 1 {name=l69 lab=PS1}
 C {lab_pin.sym} 20 0 0 1 {name=l70 lab=VREG}
 T {starver, wide for headroom} 45 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 150 0 0 {name=MP1
-W=24
+W=40
 L=0.35
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -233,10 +296,10 @@ C {lab_pin.sym} 20 120 0 1 {name=l71 lab=PS1}
 C {lab_pin.sym} -20 150 0 0 {name=l72 lab=OSC}
 C {lab_pin.sym} 20 180 0 1 {name=l73 lab=NA}
 C {lab_pin.sym} 20 150 0 1 {name=l74 lab=VREG}
-T {lvt, 1.3 V supply} 45 130 0 0 0.2 0.2 {}
+T {lvt, wide, so the starver sets the delay} 45 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN1
 W=12
-L=0.3
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -251,7 +314,7 @@ C {lab_pin.sym} 20 270 0 1 {name=l75 lab=NA}
 C {lab_pin.sym} -20 300 0 0 {name=l76 lab=OSC}
 C {lab_pin.sym} 20 330 0 1 {name=l77 lab=NS1}
 C {lab_pin.sym} 20 300 0 1 {name=l78 lab=VSS}
-T {2x min L for flicker} 45 280 0 0 0.2 0.2 {}
+T {min L, so the switch outruns the starver hot} 45 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MNS1
 W=43.2
 L=0.3
@@ -289,9 +352,9 @@ C {lab_pin.sym} 420 30 0 1 {name=l85 lab=PS2}
 C {lab_pin.sym} 420 0 0 1 {name=l86 lab=VREG}
 T {starver, wide for headroom} 445 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 150 0 0 {name=MP2
-W=24
+W=40
 L=0.35
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -305,10 +368,10 @@ C {lab_pin.sym} 420 120 0 1 {name=l87 lab=PS2}
 C {lab_pin.sym} 380 150 0 0 {name=l88 lab=NA}
 C {lab_pin.sym} 420 180 0 1 {name=l89 lab=NB}
 C {lab_pin.sym} 420 150 0 1 {name=l90 lab=VREG}
-T {lvt, 1.3 V supply} 445 130 0 0 0.2 0.2 {}
+T {lvt, wide, so the starver sets the delay} 445 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MN2
 W=12
-L=0.3
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -323,7 +386,7 @@ C {lab_pin.sym} 420 270 0 1 {name=l91 lab=NB}
 C {lab_pin.sym} 380 300 0 0 {name=l92 lab=NA}
 C {lab_pin.sym} 420 330 0 1 {name=l93 lab=NS2}
 C {lab_pin.sym} 420 300 0 1 {name=l94 lab=VSS}
-T {2x min L for flicker} 445 280 0 0 0.2 0.2 {}
+T {min L, so the switch outruns the starver hot} 445 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 450 0 0 {name=MNS2
 W=43.2
 L=0.3
@@ -361,9 +424,9 @@ C {lab_pin.sym} 820 30 0 1 {name=l101 lab=PS3}
 C {lab_pin.sym} 820 0 0 1 {name=l102 lab=VREG}
 T {starver, wide for headroom} 845 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 150 0 0 {name=MP3
-W=24
+W=40
 L=0.35
-nf=8
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -377,10 +440,10 @@ C {lab_pin.sym} 820 120 0 1 {name=l103 lab=PS3}
 C {lab_pin.sym} 780 150 0 0 {name=l104 lab=NB}
 C {lab_pin.sym} 820 180 0 1 {name=l105 lab=OSC}
 C {lab_pin.sym} 820 150 0 1 {name=l106 lab=VREG}
-T {lvt, 1.3 V supply} 845 130 0 0 0.2 0.2 {}
+T {lvt, wide, so the starver sets the delay} 845 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MN3
 W=12
-L=0.3
+L=0.15
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -395,7 +458,7 @@ C {lab_pin.sym} 820 270 0 1 {name=l107 lab=OSC}
 C {lab_pin.sym} 780 300 0 0 {name=l108 lab=NB}
 C {lab_pin.sym} 820 330 0 1 {name=l109 lab=NS3}
 C {lab_pin.sym} 820 300 0 1 {name=l110 lab=VSS}
-T {2x min L for flicker} 845 280 0 0 0.2 0.2 {}
+T {min L, so the switch outruns the starver hot} 845 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 450 0 0 {name=MNS3
 W=43.2
 L=0.3

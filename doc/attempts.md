@@ -122,3 +122,72 @@ holds 0.4% at the slow corner, and lifting it breaks temperature_hold".
 
 The top margin figures of the single-point rows take the bench's figure as 1% below the
 single-point figure, as it was for the ring as built. The next step is the ring of R3-2.
+
+## gain_temperature
+
+The ring as built gave gain_ratio_max 2.71 and 2.79 at tt_27C_1v80, 2.61 and 2.63 at
+ss_125C_1v71 and 2.87 and 2.98 at ff_n40C_1v89 (runs at -40 and 125 C, CI of 2aa0304). The
+cause and the chosen ring are in the note "sq_vco lost two thirds of its gain from -40 to
+125 C".
+
+### Single-point comparisons
+
+Each row is one run of `benches/dev/vco_temperature.py --bands
+"ff_n40C_1v89=30;tt_27C_1v80=18;ss_125C_1v71=2" --vco NETLIST`, the osc bench's deck with
+sq_bias, sq_ldo, sq_ckbuf and the extracted sq_qdiv, a changed sq_vco netlist, and the gain
+at VMID from the osc bench's three gain levels at each end. The ratio is the VMID gain at
+-40 C over that at 125 C, the drift is the VMID frequency at 125 C over that at -40 C, and the
+top is band 0 at VCTRL 1.25 V at ss_125C_1v71. The ring as built reads the same as the osc
+bench there (1.1282 and 1.0459 GHz against 1.128 and 1.046 GHz in CI).
+
+| ring | ratio tt / ss / ff | drift tt / ss / ff | top at -40 / 125 C |
+|---|---|---|---|
+| as built | 2.68 / 2.58 / 2.85 | -0.9 / -0.2 / -3.9% | 1.128 / 1.046 GHz |
+| RC as res_xhigh_po_0p35, 10.7 um (bands 20, failed at ss) | 2.41 / - / 2.65 | +2.7 / - / -2.4% | - |
+| MN at L 0.15 um | 2.29 / 2.27 / 2.42 | +6.3 / +4.7 / +4.6% | 1.371 / 1.329 GHz |
+| MN 24/0.3, MP 48/0.35 | 1.89 / 1.83 / 2.06 | +8.2 / +10.6 / +4.7% | 0.788 / 0.808 GHz |
+| the same, MND 5.9 um | 2.27 / 2.19 / 2.46 | +0.4 / +2.6 / -2.9% | 0.926 / 0.884 GHz |
+| fixed share 6 times IB_VCO, converter 1:24 | 2.73 / 2.60 / 2.90 | 0.0 / +2.8 / -4.8% | 1.200 / 1.083 GHz |
+| starvers and their diodes at half width | 2.58 / 2.54 / 2.68 | -4.1 / -3.3 / -6.8% | 1.008 / 0.911 GHz |
+| MN at L 0.15 um, MP 48/0.35 | 1.93 / 1.91 / 2.09 | +4.0 / +3.5 / +2.3% | 1.055 / 1.015 GHz |
+| the same, MND 7.2 um | 2.05 / 2.02 / 2.21 | +1.8 / +1.3 / +0.1% | 1.109 / 1.046 GHz |
+| MN at L 0.15 um, MP 64/0.35 | 1.83 / 1.81 / 1.98 | +2.3 / +3.4 / -0.2% | 0.931 / 0.899 GHz |
+| MN at L 0.15 um, MP standard Vt 48/0.15 | 1.33 / 1.21 / 1.54 | +55.6 / +60.6 / +48.7% | 0.947 / 1.424 GHz |
+| MN at L 0.15 um, MP standard Vt 64/0.15 | 1.31 / 1.22 / 1.49 | +54.9 / +59.8 / +48.7% | 0.824 / 1.230 GHz |
+| MN at L 0.15 um, MP lvt 36/0.35 with standard Vt 16/0.15 | 1.74 / 1.71 / 1.87 | +11.9 / +11.4 / +10.3% | 1.013 / 1.056 GHz |
+| MN at L 0.15 um, MP lvt 24/0.35 with standard Vt 24/0.15 | 1.64 / 1.59 / 1.78 | +20.3 / +19.7 / +18.6% | 1.039 / 1.165 GHz |
+| MN at L 0.15 um, MP lvt 36/0.35 with standard Vt 16/0.15, the whole fixed share from 4.2 kOhm on VREG (MPF 0.42 um) | 1.34 / 1.30 / 1.40 | +0.2 / -0.5 / -0.5% | 1.037 / 1.008 GHz |
+| the same, MND 7 um | 1.38 / 1.33 / 1.47 | -1.3 / -2.0 / -1.9% | 1.095 / 1.049 GHz |
+| the same, MND 6.4 um | 1.42 / 1.36 / 1.51 | -2.3 / -3.0 / -3.0% | 1.136 / 1.077 GHz |
+| MN at L 0.15 um, MP 48/0.35, MPF 6 times IB_VCO with 8.4 kOhm on VREG, MND 7.2 um | 1.74 / 1.69 / 1.87 | -3.8 / -4.5 / -5.1% | 1.123 / 1.025 GHz |
+| MN at L 0.15 um, MP lvt 40/0.35 with standard Vt 12/0.15, MPF 6 times IB_VCO with 8.4 kOhm on VREG, MND 7 um | 1.61 / 1.56 / 1.73 | +1.1 / +1.0 / -0.6% | 1.117 / 1.081 GHz |
+
+The ring's relative sensitivity to VREG at tt_27C_1v80 and 27 C (band 18, VCTRL 0.86 V, VREG
+from a source at 1.27 and 1.29 V, the deck of benches/dev/vco_tune.py with signoff's start-up
+lines) was 0.94 per volt as built, 1.39 with the whole fixed share from VREG (MND 7 um), 1.42
+with MND 6.4 um, 1.10 with the 8.4 kOhm share and lvt PMOS only, and 1.17 for the last row,
+which was taken.
+
+### Attempt 1: the last row of the table
+
+`benches/dev/vco_temperature.py --full` with the schematic's netlist, at both ends of each
+corner: the osc bench's search, curves, other end and gain ratios, without the chain-speed
+search.
+
+| run | bands in use | gain_ratio_max | temperature_hold | range top / bottom | f_low / f_high | overlap, step_max |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80, -40 C | 14 to 27 | 1.60 | 8.21% | 14.5 / 16.9% | 0.764 / 1.191 GHz | 32.3%, 1.43% |
+| tt_27C_1v80, 125 C | 14 to 30 | 1.68 | 9.84% | 9.2 / 11.9% | 0.811 / 1.136 GHz | 20.0%, 1.26% |
+| ss_125C_1v71, -40 C | 0 to 5 | 1.59 | 4.15% | 7.4 / 13.3% | 0.797 / 1.117 GHz | 26.3%, 2.16% |
+| ss_125C_1v71, 125 C | 0 to 7 | 1.62 | 7.63% | 3.9 / 10.5% | 0.823 / 1.081 GHz | 18.6%, 1.62% |
+| ff_n40C_1v89, -40 C | 46 to 63 | 1.69 | 6.50% | 13.2 / 17.6% | 0.759 / 1.177 GHz | 35.9%, 0.99% |
+| ff_n40C_1v89, 125 C | 50 to 63 | 1.81 | 8.07% | 7.3 / 7.5% | 0.851 / 1.116 GHz | 20.5%, 0.83% |
+
+Every osc row that these figures judge is met, with gain_temperature, temperature_hold and
+range_margin_top among them. Band 0 at VCTRL 1.25 V is 1.117 GHz at ss_125C_1v71 and -40 C, under
+the 1.27 GHz that the chain's 1.648 GHz allows. At ff_n40C_1v89 the bands in use reach the
+slow end of the bank (band 63). At 5.3% either side of the VMID frequency the gain is 0.92 to 0.96
+of the VMID gain at -40 C and 0.79 to 0.86 of it at 125 C (least at ff_n40C_1v89), against
+0.85 (vco_gain_window). A band's VMID frequency rises by 0 to 4.1% from -40 to 125 C
+(bands 14, 22 and 30 at tt_27C_1v80, 0, 4 and 7 at ss_125C_1v71, 46, 55 and 63 at
+ff_n40C_1v89, single-point runs as above).
