@@ -25,7 +25,7 @@ from pump_code import RESET_TABLE, pump_code  # noqa: E402
 N0 = 9.37
 REF_PERIOD = 10e-9
 TARGET = N0 / REF_PERIOD
-COARSE_BANDS = (0, 16, 32, 48)       # brackets the target in either B5 half
+COARSE_BANDS = (0, 16, 32, 48, 63)   # brackets the target anywhere in the bank
 COARSE_SLOWEST = 0.45e9          # Hz, sets the coarse runs' stop time
 KVCO_STEP = 0.05                 # V either side of the lock point
 REF_START = 5e-9
