@@ -739,14 +739,14 @@ C {lab_pin.sym} 3920 510 0 1 {name=l168 lab=VSS}
 T {one emitter} 3945 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_1p41.sym} 3900 640 0 0 {name=R40
 W=1.41
-L=22.7
+L=26.7
 model=res_high_po_1p41
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 3900 610 0 0 {name=l169 lab=ra}
 C {lab_pin.sym} 3900 670 0 0 {name=l170 lab=qb}
 C {lab_pin.sym} 3880 640 0 0 {name=l171 lab=VSS}
-T {same type and width as R1 of sq_lf, so Icp x R1 holds over the resistor corner} 3945 620 0 0 0.2 0.2 {}
+T {same type and width as R1 of sq_lf, so Icp x R1 holds over the resistor corner; 6.4 kOhm for 8.4 uA at tt} 3945 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 4200 480 0 0 {name=Q41
 model=pnp_05v5_W3p40L3p40
 m=1

@@ -4,10 +4,10 @@
 
 The pump's reference is now a voltage over res_high_po. In sq_bias, two substrate PNPs of one
 and eight emitters (Q40, Q41 to Q48) carry equal currents from MP40 and MP41, and an OTA holds
-the single emitter (qa) at the top of R40 (ra), so R40 carries VT ln 8. R40 is the same part as
-R1 in sq_lf (res_high_po_1p41, 22.7 um), so Icp x R1 depends only on temperature and on mirror
-ratios, and it rises in proportion to absolute temperature. MP42 copies the current into MN46,
-and MN47 sinks it from IB_CP, 9.87 uA at tt and 27 C.
+the single emitter (qa) at the top of R40 (ra), so R40 carries VT ln 8. R40 is the same type and
+width as R1 in sq_lf (res_high_po_1p41, 26.7 um against R1's 21.2 um), so Icp x R1 depends only
+on temperature and on ratios, and it rises in proportion to absolute temperature. MP42 copies
+the current into MN46, and MN47 sinks it from IB_CP, 8.4 uA at tt and 27 C.
 
 The OTA has an lvt NMOS pair (MN44, MN45) with PMOS lvt loads, and its output drives the
 sources' gate pg. Its tail (MN43) copies the beta multiplier's nb, so the OTA needs no start-up
@@ -35,6 +35,12 @@ sq_cp's ports are now VDD VSS UP UPB DN DNB IB HOLD VMID VCTRL PC1 PC0, and sq_c
 VCTRL VREG PC1 PC0. sq_bias keeps its ports.
 
 ## Results
+
+The first sizing had R40 at 22.7 um, equal to R1 as it was then. Once the spur bench showed
+the loop's crossover about 15% high with the new ring at ff_n40C_1v89 (note "Loop filter and
+pump for the ring whose hot gain holds"), R40 was lengthened to 26.7 um, which scales every
+code by 6/7 and keeps code 1 in the middle of the table. The tables below are the first sizing,
+and the last table is the same deck on the final sizes, with R1 at 21.2 um.
 
 These come from benches/dev/pump_currents.py at each corner and both temperature ends
 (schematic with wire-load estimates, sq_bias and sq_cp on transistors, VCTRL held through
@@ -86,6 +92,22 @@ IB_CP by up to 5% for a few nanoseconds with no undershoot, and it settles 0.1% 
 
 The old dev decks (pfd_cp_dc, pfd_cp_gain, pfd_cp_hold and pfd_cp_pfd) drive PC1 and PC0
 through kit inverters and run at code 3.
+
+The final sizes (R40 26.7 um, R1 21.2 um), from the same deck at each corner and end:
+
+| corner | end | IB_CP | R1 | Icp x R1, code 0 | Icp, 125 C over -40 C | Icp x R1, 125 C over -40 C |
+|---|---|---|---|---|---|---|
+| tt_27C_1v80 | -40 C | 6.73 uA | 5.020 kOhm | 203.0 mV | 1.589 | 1.730 |
+| tt_27C_1v80 | 125 C | 10.69 uA | 5.464 kOhm | 351.1 mV | | |
+| ss_125C_1v71 | -40 C | 5.92 uA | 5.668 kOhm | 202.6 mV | 1.592 | 1.733 |
+| ss_125C_1v71 | 125 C | 9.44 uA | 6.170 kOhm | 351.1 mV | | |
+| ff_n40C_1v89 | -40 C | 7.89 uA | 4.317 kOhm | 203.5 mV | 1.581 | 1.721 |
+| ff_n40C_1v89 | 125 C | 12.44 uA | 4.699 kOhm | 350.2 mV | | |
+
+Icp x R1 spreads 0.45% over the corners at -40 C and 0.26% at 125 C, up-down mismatch stays
+within -0.62% and +0.46% over every corner, end, code and VCTRL point (worst at ss_125C_1v71 and
+125 C, code 3), and pump_start.py passes at every corner and end with both ramps (start-up node
+at most 12.8 mV).
 
 ## Noise
 
