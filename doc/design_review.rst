@@ -300,10 +300,11 @@ Review of the calibrated loop
 -----------------------------
 
 The loop that first calibrated itself and held every corner was reviewed from the netlists of
-sq_vco, sq_ldo and sq_bias, the three loop records and the model bench's figures. The rows
-below are the findings taken so far. R3-1 and R3-2 are measured at both temperature ends and
-stand in ``signoff/pending`` as the rows gain_temperature, loop_crossover_low,
-loop_crossover_high and loop_phase_margin, with the plan's vco_gain_window.
+sq_vco, sq_ldo and sq_bias, the three loop records and the model bench's figures, and the
+change that followed was reviewed again by arithmetic (RC3-1 to RC3-3). Every row below is now
+judged in CI at both temperature ends of every corner, and in CI of fe5736a each is met. The
+plan's pump codes from N0 and from a measured gain were not built, for the reasons given, and
+stand in ``signoff/pending`` with the plan's vco_gain_window and vco_temp_drift.
 
 .. list-table::
    :header-rows: 1
@@ -316,29 +317,68 @@ loop_crossover_high and loop_phase_margin, with the plan's vco_gain_window.
    * - R3-1
      - Crossover about 2.1 MHz at tt instead of 1.5 MHz, so the MASH term
        sets the jitter.
-     - Not taken yet.
-     - The model bench's crossover, phase margin and jitter by source; the
-       stretch row.
-   * - R3-2, RC3-1, RC3-3
-     - The loop gain follows temperature by 2.7 to 1, and the model bench
-       sees only its corner's own temperature.
-     - Measured so far, not mended: the osc bench prints each gain band's
-       VMID gain at -40 C over its gain at 125 C, and the spur bench measures
-       the pump, filter, ring lag and the curves of the bands in use at its
-       own temperature end and forms their crossover and phase margin.
-     - gain_temperature (osc bench, at most 1.9); loop_crossover_low,
-       loop_crossover_high and loop_phase_margin (spur bench, 1.125 to
-       1.875 MHz and 50 deg at both ends); ``tests/test_oscillator.py``,
-       ``tests/test_spur.py``.
+     - The filter re-derived with ``model/filter_design.py`` for the new
+       ring and pump (R1 5.16 kOhm, C1 86.9 pF, C2 3.7 pF), and the pump
+       scaled so that the crossovers of every corner, band and temperature
+       end sit around the window's geometric centre (note "Loop filter and
+       pump for the ring whose hot gain holds"). The MASH term fell from
+       17.9 to 14.6 ps, but the regulator's (13.5 ps) and the ring bias's
+       (11.0 ps) rose with the new ring's supply sensitivity, so the jitter
+       estimate at tt is 22.8 ps against the 20 ps stretch.
+     - The model bench's crossover, phase margin and jitter by source at its
+       corner; the jitter row (met) and its stretch row (missed);
+       ``tests/test_model_filter.py``.
+   * - R3-2, RC3-1
+     - The ring's gain falls 2.7 to 1 from -40 to 125 C, because hot the
+       switching devices rather than the starving current set its delay,
+       more than a PTAT pump can follow.
+     - sq_vco's switches kept strong when hot (NMOS at 0.15 um, wider lvt
+       PMOS with a standard-threshold PMOS beside it), its fixed share
+       halved and a resistor share added (note "sq_vco lost two thirds of
+       its gain from -40 to 125 C"): each gain band falls 1.59 to 1.81
+       times. The pump is VT ln 8 over a res_high_po of R1's type and width
+       in sq_bias, so Icp x R1 rises 1.72 to 1.73 times and moves under 0.5%
+       over the corners (note "Pump current from VT ln 8 over R1's
+       resistor, with a 2-bit code").
+     - gain_temperature (osc bench, 1.81 at worst); loop_crossover_low and
+       loop_crossover_high (spur bench, 1.21 to 1.84 MHz against 1.125 to
+       1.875) and loop_phase_margin (58.9 deg at least);
+       ``benches/dev/pump_currents.py`` and ``benches/dev/pump_start.py``
+       at every corner and end.
+   * - RC3-2
+     - The +-25% window was narrower than the plan's own tolerances.
+     - Icp is a voltage over res_high_po, so R1's corner cancels (above).
+       sq_cp carries a 2-bit code, (6 + code) units, which sq_logic takes
+       from a pump table of one code a quarter of the bank (PUMP_TABLE,
+       code 1 from reset), set from the measured gains. No code from N0,
+       because a band's VMID gain follows its frequency (403 and 363 MHz/V
+       for bands 14 and 27 at tt and -40 C, 1.04 and 0.93 GHz), so
+       Icp x K_vco / N already holds over N0. No code written from a gain
+       measured by the search, because one FB count of a trial is 1.2% of
+       frequency while 0.3 V of VCTRL moves the hot ring by about 7%, so a
+       trial reads the gain to about 17%.
+     - The loop rows above, with the table's codes in every transistor run
+       and in the model; the logic's cases pump_code_by_quarter,
+       pump_table_write, cold_9.37_pump_0 and cold_9.37_pump_3;
+       ``tests/test_logic_reset.py`` holds the RTL's reset table to the
+       model's.
+   * - RC3-3
+     - The margins cannot be judged from one temperature per corner.
+     - The spur bench measures the pump, the filter, the ring's lag and the
+       curves of the bands in use at each temperature end, and prints the
+       least and greatest crossover and the least phase margin with band,
+       point and pump code. The model bench prints its own at its corner.
+     - The spur bench at six corner and temperature ends in CI;
+       ``tests/test_spur.py``, ``tests/test_model_bench.py``.
    * - R3-3
      - The range's top held by 0.4% at ss_125C_1v71 and 125 C, and sq_ckbuf
        dropped edges above about 1.16 GHz at ss and -40 C.
      - sq_ckbuf's crossing latch removed and its inverter resized (note
        "sq_ckbuf's crossing latch drops clock edges at the slow corner").
-       The top's 2% is not reached yet: every ring change that lifted the
-       slow hot top cut temperature_hold at the cold ends (note "The range's
-       top held by 0.4% at the slow corner"), so range_margin_top stands in
-       ``signoff/pending`` with R3-2.
+       The ring whose hot gain holds (R3-2) lifted the slow hot top to
+       3.9% without cutting temperature_hold, which every earlier ring
+       change did (note "The range's top holds 0.4% at the slow corner, and
+       lifting it breaks temperature_hold").
      - range_margin_top and range_margin_bottom (osc bench, both temperature
        ends, at least 2%); chain_speed, the osc bench's chain-speed run of
        sq_ckbuf, the extracted sq_qdiv and sq_fbdiv with a moving ratio, from
@@ -350,4 +390,5 @@ loop_crossover_high and loop_phase_margin, with the plan's vco_gain_window.
        the benches still share no results.
      - The printed minutes added up with each CI run, and CI of 81d098c on
        two cores with taskset: 64.7 minutes, 125.5 printed minutes; CI of
-       aaed893 on eight cores: 26.8 minutes (``doc/loop_timing.md``).
+       aaed893 on eight cores: 26.8 minutes; CI of fe5736a on eight cores:
+       37.2 minutes, 170.7 printed minutes (``doc/loop_timing.md``).

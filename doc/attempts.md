@@ -1,11 +1,12 @@
 # Attempts at the rows still missed
 
-Each row below is in signoff/pending, except osc_high and temperature_hold, met once sq_vco's
-converter mirror was shortened, and agree_overshoot and agree_settling, which left it once the model carried the
-ring's control lag and its curve was mended (their sections keep the record). The attempts are listed in the order they were made,
-each with the note that records it and the figure it gave. Every figure is from the schematic
-with wire-load estimates. None of these rows is shown out of reach yet, because each has a
-known next step, so none is named in an out_of_reach list.
+Every row below is met in CI of fe5736a. osc_high and temperature_hold were met once sq_vco's
+converter mirror was shortened, agree_overshoot and agree_settling once the model carried the
+ring's control lag and its curve was mended, and gain_temperature, range_margin_top and
+temperature_hold (again) with the ring whose hot gain holds; their sections keep the record. The
+attempts are listed in the order they were made, each with the note that records it and the
+figure it gave. Every figure is from the schematic with wire-load estimates. No row is named in
+an out_of_reach list.
 
 ## osc_high at ss_125C_1v71
 
@@ -110,8 +111,9 @@ up most of the 10 ps between the figure and its 10 MHz part.
 
 ## range_margin_top at ss_125C_1v71 and 125 C
 
-The plan asks for 2% above 1.04 GHz at every corner and temperature end; the present ring gives
-0.42% at ss_125C_1v71 and 125 C (CI of 26282d8). Each attempt is in the note "The range's top
+The plan asks for 2% above 1.04 GHz at every corner and temperature end; the ring of these
+attempts gave 0.42% at ss_125C_1v71 and 125 C (CI of 26282d8), and the ring whose hot gain holds
+gives 3.92% (CI of fe5736a, section gain_temperature). Each attempt is in the note "The range's top
 holds 0.4% at the slow corner, and lifting it breaks temperature_hold".
 
 | attempt | run | top margin | temperature_hold at the cold ends |
@@ -191,3 +193,8 @@ of the VMID gain at -40 C and 0.79 to 0.86 of it at 125 C (least at ff_n40C_1v89
 0.85 (vco_gain_window). A band's VMID frequency rises by 0 to 4.1% from -40 to 125 C
 (bands 14, 22 and 30 at tt_27C_1v80, 0, 4 and 7 at ss_125C_1v71, 46, 55 and 63 at
 ff_n40C_1v89, single-point runs as above).
+
+In CI of fe5736a the osc bench gave the same figures to the digits shown: gain_ratio_max 1.60
+and 1.68 at tt_27C_1v80, 1.59 and 1.62 at ss_125C_1v71, 1.69 and 1.81 at ff_n40C_1v89 (runs at
+-40 and 125 C), temperature_hold 4.15% at least and range_margin_top 3.92% at least, and the
+chain counted right up to 1.46 times band 0's top at ss_125C_1v71 and -40 C.
