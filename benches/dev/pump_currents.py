@@ -1,7 +1,6 @@
 """sq_bias and sq_cp on transistors: up and down currents by code, VCTRL and temperature end, and Icp x R1."""
 
 import argparse
-import math
 import subprocess
 import sys
 import time
@@ -9,8 +8,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import pump_code  # noqa: E402
+from pump import PumpError, parse_results  # noqa: E402
 
 CORNERS = {"tt_27C_1v80": 1.80, "ss_125C_1v71": 1.71, "ff_n40C_1v89": 1.89}
 ENDS = (-40, 125)
@@ -28,10 +29,6 @@ set norefvalue
 set numdgt=10
 set ngbehavior=hsa
 """
-
-
-class PumpError(RuntimeError):
-    pass
 
 
 # DECK
@@ -139,29 +136,6 @@ quit
 
 
 # RESULTS
-
-def parse_results(text, names):
-    """Values of the RESULT lines named; every one must be present, single and finite."""
-    values = {}
-    for line in text.splitlines():
-        fields = line.split()
-        if fields[:1] != ["RESULT"]:
-            continue
-        if len(fields) != 3:
-            raise PumpError(f"garbled result line: {line!r}")
-        try:
-            value = float(fields[2])
-        except ValueError as error:
-            raise PumpError(f"garbled result line: {line!r}") from error
-        values.setdefault(fields[1], value)
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise PumpError(f"no result for {', '.join(missing)}")
-    for name in names:
-        if not math.isfinite(values[name]):
-            raise PumpError(f"{name} is not finite")
-    return {name: values[name] for name in names}
-
 
 def held_currents(values, codes=CODES, count=len(VCTRL_POINTS)):
     """Up and down currents by (code, point), both positive, from the held source's current.
