@@ -201,24 +201,12 @@ def test_nearest_band_found_beyond_a_poor_guess(monkeypatch, tmp_path):
     assert len(calls) > 3
 
 
-def test_target_past_band_48(monkeypatch, tmp_path):
-    # the target sits at band 56, as at ff_n40C_1v89 with the ring whose hot gain holds
-    def end_bank(band, vctrl):
-        return spur.TARGET / 0.99 ** 56 * 0.99 ** band * (1 + 0.18 * (vctrl - 0.85))
-
-    def measure(points, folder, header, netlist, vdd, temp=None, **options):
-        return [{"band": b, "vctrl": v, "frequency": end_bank(b, v), "vreg": 1.3} for b, v in points]
-
-    monkeypatch.setattr(spur.oscillator, "measure", measure)
-    monkeypatch.setattr(spur.oscillator, "vmid", lambda *args, **kwargs: 0.85)
-    gain = spur.oscillator_gain(tmp_path, "header", "netlist", 1.8, None)
-    assert gain["band"] == 56
-
-
-def test_target_in_the_slow_half(monkeypatch, tmp_path):
-    # the target sits at band 40, below band 32, as at ff_n40C_1v89 and -40 C
+# band 40 lies below band 32, as at ff_n40C_1v89 and -40 C with the first ring; band 56 past
+# the last coarse band but one, as at ff_n40C_1v89 with the ring whose hot gain holds
+@pytest.mark.parametrize("target_band", [40, 56])
+def test_target_in_the_slow_half(monkeypatch, tmp_path, target_band):
     def slow_bank(band, vctrl):
-        return spur.TARGET / 0.99 ** 40 * 0.99 ** band * (1 + 0.18 * (vctrl - 0.85))
+        return spur.TARGET / 0.99 ** target_band * 0.99 ** band * (1 + 0.18 * (vctrl - 0.85))
 
     def measure(points, folder, header, netlist, vdd, temp=None, **options):
         return [{"band": b, "vctrl": v, "frequency": slow_bank(b, v), "vreg": 1.3} for b, v in points]
@@ -226,8 +214,8 @@ def test_target_in_the_slow_half(monkeypatch, tmp_path):
     monkeypatch.setattr(spur.oscillator, "measure", measure)
     monkeypatch.setattr(spur.oscillator, "vmid", lambda *args, **kwargs: 0.85)
     gain = spur.oscillator_gain(tmp_path, "header", "netlist", 1.8, None)
-    assert gain["band"] == 40
-    assert slow_bank(40, gain["vctrl_lock"]) == pytest.approx(spur.TARGET, rel=1e-9)
+    assert gain["band"] == target_band
+    assert slow_bank(target_band, gain["vctrl_lock"]) == pytest.approx(spur.TARGET, rel=1e-9)
 
 
 # LOOP MARGINS

@@ -8,4 +8,4 @@ band stopped at band 48 and every attempt asked for the same neighbours. The ben
 signoff/sinquad.toml spur --corner ff_n40C_1v89`, schematic).
 
 The coarse runs now include band 63, so the target is bracketed anywhere in the bank, at the
-cost of one oscillator point a run. tests/test_spur.py holds a bank whose target lies at band 56.
+cost of one oscillator point a run. tests/test_spur.py holds a bank whose target lies at band 56 beside one at band 40.
