@@ -6,15 +6,14 @@ reference, and a Johnson divide-by-4 of two dynamic transmission-gate flip-flops
 phases I, Q, IB and QB at 230 to 260 MHz with 50% duty cycle, one oscillator period apart. A
 MASH 1-1 modulator sets the fractional ratio and spreads the clock down by 0.5% with a 32 kHz
 triangle. The control logic starts the bias, regulator and oscillator, calibrates the band,
-detects lock and loss of lock, and is set through an APB register block.
+sets the pump code of the band it keeps, detects lock and loss of lock, and is set through an
+APB register block.
 
-Figures in this document come from CI of 2aa0304 (a fresh clone, empty HOME, `bash .ci/run`
-on eight cores) unless a row names another run. Its figures equal those of CI of 2cc5c6d,
-from which the plots come, except temperature_hold, whose bench was mended between them, the
-rows added since, and the loop's agreement rows, which moved in their fifth digit. Each says whether it comes from the
-schematic with estimated wire loads, from the extracted layout (sq_qdiv only) or from the loop
-model fitted to blocks measured at the same corner. Random jitter is an estimate from .noise
-and the model.
+Figures in this document come from CI of fe5736a (a fresh clone, empty HOME, `bash .ci/run`
+on eight cores) unless a row names another run. Each says whether it comes from the schematic
+with estimated wire loads, from the extracted layout (sq_qdiv only), from the routed logic or
+from the loop model fitted to blocks measured at the same corner. Random jitter is an estimate
+from .noise and the model.
 
 ## Features
 
@@ -22,6 +21,8 @@ and the model.
 - four phases at a quarter of the oscillator, spacing set by the oscillator period, untrimmed
 - 0.5% down-spread, 32 kHz triangle, started only once the loop is locked
 - 64 switched-capacitor bands, chosen by a band search at start-up (7 trials)
+- pump current from a PTAT reference over R1's own resistor type, in four codes set by quarter
+  of the bank from a register table
 - lock from reset in 22.5 to 22.6 us, band search included (model)
 - loss-of-lock detection with a return to the search, and a restart after a lost reference
 - regulated ring supply (PMOS-pass regulator) for supply rejection
@@ -31,8 +32,8 @@ and the model.
 
 ```
  REF 100 MHz --> sq_pfd --UP/DN--> sq_cp ---VCTRL---+--- sq_lf (R1 + C1 in parallel with C2)
-                   ^                 ^ HOLD, VMID    |
-                   | FB              |               v
+                   ^                 ^ HOLD, VMID,   |
+                   | FB              | PC1, PC0      v
                    |             sq_bias --VREF--> sq_ldo --VREG--> sq_vco (3-stage starved
                    |             (all currents)                      ring, 6-bit bands)
                    |                                                    | OSC (VREG swing)
@@ -41,7 +42,7 @@ and the model.
  sq_fbdiv (3 x sq_div23, /8 to /15) <---------------------------+     +--> sq_qdiv (Johnson /4)
                    ^ P2..P0, retimed inside sq_fbdiv                        I Q IB QB to the
  sq_logic (sky130_fd_sc_hd; REF, FB and PCLK domains)                       serializer load
-   sequencer, band search, lock detector, MASH 1-1, triangle, APB registers
+   sequencer, band search, pump table, lock detector, MASH 1-1, triangle, APB registers
 ```
 
 ## Ports
@@ -57,6 +58,7 @@ The analog top is sq_core (spice/sq_core.spice). The logic's outputs drive its c
 | QDIV_RSTB | in | resets the quadrature divider, active low |
 | B5..B0 | in | band code, the frequency falls as the code rises |
 | P2..P0 | in | divider word from the modulator, N = 8 + 4 P2 + 2 P1 + P0 |
+| PC1, PC0 | in | pump code, the pump carries 6 + 2 PC1 + PC0 units of its reference |
 | FB | out | divided clock, to the detector and the logic's clk_fb |
 | I, Q, IB, QB | out | the four phases, each for 60 fF of gate and 30 fF of wire |
 | VCTRL, VREG | analog | control voltage and regulated ring supply, for test only |
@@ -69,6 +71,7 @@ sq_logic (rtl/sq_logic.sv):
 | pclk, psel, penable, pwrite, paddr[3:0], pwdata[15:0] | in | APB register access on the SoC's clock |
 | prdata[15:0], pready | out | APB read data |
 | p[2:0], band[5:0] | out | divider word (retimed by clk_fb), band code |
+| pc[1:0] | out | pump code, to PC1 and PC0 |
 | en_bias, en_ldo, en_vco, pfd_en, hold, qdiv_rstb | out | start-up and search controls |
 | lock, lol, cal_fail | out | status |
 
@@ -98,6 +101,9 @@ Clearing CONTROL[0] returns every state to RESET.
   trial. Six trials make a binary search over the 64 bands, and a seventh measures the
   neighbouring band and keeps the nearer one. If the band kept misses the target by more
   than MISS_LIMIT, cal_fail is asserted and the sequencer goes to FAIL.
+- When the search keeps its band, pc takes that band's code from PUMP_TABLE. The pump is off
+  through the trials, so pc does not follow them, and it stays still while the loop runs
+  whatever is written to the table meanwhile.
 - Lock is asserted when the running difference of FB and REF counts stays within 1 for 512
   reference cycles, and loss of lock when it reaches 2. Loss of lock returns the sequencer to
   the search.
@@ -106,13 +112,15 @@ Clearing CONTROL[0] returns every state to RESET.
 - A watchdog on FB sees REF divided by 16. If REF stops for 32 FB cycles, lol and REF lost
   are asserted, the detector is turned off and the sequencer returns to RESET. It starts
   again once REF returns. The register block runs on PCLK, so it stays readable without REF.
-- With CONTROL[2] set, the search is skipped and BAND_OVERRIDE is used.
+- With CONTROL[2] set, the search is skipped and BAND_OVERRIDE is used, with its pump code
+  from the table.
 
 ## Registers
 
 APB on PCLK, 16-bit data, 4-bit word address. A write whose value does not fit its field is
 refused and the register keeps its value. Writes reach the REF domain through a shadow copy and
-a handshake. The channel and the band override are taken when the sequencer enters its search.
+a handshake. The channel and the band override are taken when the sequencer enters its search,
+and the pump table when the search keeps its band.
 
 | address | name | bits | reset | use |
 |---|---|---|---|---|
@@ -124,6 +132,7 @@ a handshake. The channel and the band override are taken when the sequencer ente
 | 0x5 | MISS_LIMIT | [9:0] | 61 | miss of the kept band allowed by the search, in 1/1024 |
 | 0x6 | BAND | [5:0], read only | 32 | band in use |
 | 0x7 | STATUS | [0] lock, [1] lol, [2] cal_fail, [3] REF lost, [7:4] state, read only | 0 | |
+| 0x8 | PUMP_TABLE | [1:0] bands 0 to 15, [3:2] 16 to 31, [5:4] 32 to 47, [7:6] 48 to 63 | 0x55 | pump code of each quarter of the bank, code 1 everywhere at reset |
 
 The oscillator runs at N0 x 100 MHz, and the phases at a quarter of that. The specified range
 is N0 = 9.2 to 10.4.
@@ -133,8 +142,9 @@ is N0 = 9.2 to 10.4.
 sw/sinquad.c is a C99 library built by `make sw` into build/sw/libsinquad.so and
 libsinquad.a. The caller supplies the bus as read and write callbacks, and an optional pause
 between polls. Every argument is checked before the first write, so a refused call changes no
-register. sw/sinquad.py is a ctypes bridge for Python. sw/README.md lists the calls and the
-values each accepts.
+register. sw/sinquad.py is a ctypes bridge for Python, with set_pump_table() and pump_table()
+for the table and a PumpCodeError for a bad code. sw/README.md lists the calls and the values
+each accepts.
 
 A typical start:
 
@@ -146,146 +156,242 @@ if (sq_wait_lock(&bus, 1000) != SQ_OK)
     /* SQ_ERROR_CAL_FAIL or SQ_ERROR_LOCK_TIMEOUT */;
 ```
 
+sq_set_pump_table() writes the four codes of PUMP_TABLE (codes[0] for bands 0 to 15 up to
+codes[3] for bands 48 to 63), and sq_get_pump_table() reads them back. Like the channel and the
+band, the table is refused while CONTROL[0] is set.
+
 | error | when |
 |---|---|
 | SQ_ERROR_CHANNEL | N0 outside 9.2 to 10.4, or a frequency outside 0.92 to 1.04 GHz |
 | SQ_ERROR_BAND | a band above 63 |
 | SQ_ERROR_SPREAD | a depth other than 0 or 5000 ppm, the triangle's own |
-| SQ_ERROR_ENABLED | a channel or band change while CONTROL[0] is set |
+| SQ_ERROR_PUMP_CODE (11) | a pump code above 3 |
+| SQ_ERROR_ENABLED | a channel, band or pump table change while CONTROL[0] is set |
 | SQ_ERROR_NULL, SQ_ERROR_BUS, SQ_ERROR_POLLS | a null pointer, a failed access, a poll count of 0 |
 | SQ_ERROR_DISABLED, SQ_ERROR_CAL_FAIL, SQ_ERROR_LOCK_TIMEOUT | from sq_wait_lock |
-
 
 ## Characteristics
 
 The limits are the specification's, and own rows added by the design are marked. Temperature
 rows give -40 / 125 C at each process corner. Every corner has its own supply
-(tt_27C_1v80 at 1.80 V, ss_125C_1v71 at 1.71 V, ff_n40C_1v89 at 1.89 V).
+(tt_27C_1v80 at 1.80 V, ss_125C_1v71 at 1.71 V, ff_n40C_1v89 at 1.89 V). Every row is met in
+this run except the jitter's stretch goal.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | view, run | status |
 |---|---|---|---|---|---|---|
-| osc_low, -40 / 125 C | at most 0.91 GHz | 0.753 / 0.839 | 0.779 / 0.842 | 0.741 / 0.843 | schematic, osc bench | met |
-| osc_high, -40 / 125 C | at least 1.04 GHz | 1.182 / 1.109 | 1.128 / 1.046 | 1.166 / 1.087 | schematic, osc bench | met |
-| osc_overlap, -40 / 125 C | at least 1% | 32.7 / 11.1 | 27.0 / 10.5 | 32.9 / 10.0 | schematic, osc bench | met |
-| temperature_hold (own row), -40 / 125 C | at least 0% | 1.64 / 12.7 | 0.65 / 8.59 | -0.31 / 13.4 | schematic, osc bench | missed at ff, -40 C |
-| gain_temperature (own row), runs at -40 / 125 C | at most 1.9 | 2.71 / 2.79 | 2.61 / 2.63 | 2.87 / 2.98 | schematic, osc bench | missed |
-| range_margin_top (own row), -40 / 125 C | at least 2% | 13.7 / 6.64 | 8.48 / 0.56 | 12.1 / 4.55 | schematic, osc bench | missed at ss, 125 C |
-| range_margin_bottom (own row), -40 / 125 C | at least 2% | 18.2 / 8.80 | 15.3 / 8.43 | 19.4 / 8.41 | schematic, osc bench | met |
+| osc_low, -40 / 125 C | at most 0.91 GHz | 0.764 / 0.811 | 0.797 / 0.823 | 0.759 / 0.851 | schematic, osc bench | met |
+| osc_high, -40 / 125 C | at least 1.04 GHz | 1.191 / 1.136 | 1.117 / 1.081 | 1.177 / 1.116 | schematic, osc bench | met |
+| osc_overlap, -40 / 125 C | at least 1% | 32.3 / 20.0 | 26.3 / 18.6 | 35.9 / 20.5 | schematic, osc bench | met |
+| temperature_hold (own row), -40 / 125 C | at least 0% | 8.21 / 9.84 | 4.15 / 7.63 | 6.50 / 8.07 | schematic, osc bench | met |
+| gain_temperature (own row), runs at -40 / 125 C | at most 1.9 | 1.60 / 1.67 | 1.59 / 1.62 | 1.69 / 1.81 | schematic, osc bench | met |
+| range_margin_top (own row), -40 / 125 C | at least 2% | 14.5 / 9.22 | 7.42 / 3.92 | 13.2 / 7.29 | schematic, osc bench | met |
+| range_margin_bottom (own row), -40 / 125 C | at least 2% | 16.9 / 11.9 | 13.3 / 10.5 | 17.6 / 7.51 | schematic, osc bench | met |
 | chain_speed (own row), -40 / 125 C | at least 1.3 | 1.55 / 1.55 | 1.46 / 1.55 | 1.55 / 1.55 | schematic with extracted sq_qdiv, osc bench | met |
-| ref_spur, -40 / 125 C | at most -32 dBc | -68.4 / -71.6 | -71.3 / -73.5 | -65.9 / -69.2 | schematic, spur bench | met |
-| loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | 2.36 / 0.71 | 2.22 / 0.97 | 2.46 / 1.90 | schematic, model of the loop, spur bench | missed |
-| loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | 2.61 / 2.31 | 2.42 / 2.08 | 2.73 / 2.46 | the same | missed |
-| loop_phase_margin (own row), -40 / 125 C | at least 50 deg | 45.6 / 45.8 | 44.7 / 43.9 | 48.6 / 48.6 | the same | missed |
-| quad_i_q, mean -3 sigma / +3 sigma | -10 to 10 ps | -3.25 / 3.31 | | | extracted sq_qdiv, quad bench, 50 samples | met |
-| quad_q_ib | -10 to 10 ps | -2.21 / 3.76 | | | the same | met |
-| quad_ib_qb | -10 to 10 ps | -3.42 / 2.54 | | | the same | met |
-| quad_qb_i | -10 to 10 ps | -3.50 / 2.77 | | | the same | met |
-| supply_jitter, 20 mV pp at 10 MHz | at most 25 ps pp | | 14.2 | | schematic with extracted sq_qdiv, supply bench | met |
-| jitter, 10 kHz to 50 MHz, spread off (estimate) | at most 25 ps rms | 21.9 | | | model with .noise of the blocks, model bench | met |
-| jitter, stretch | at most 20 ps rms | 21.9 | | | the same | missed (stretch) |
+| ref_spur, -40 / 125 C | at most -32 dBc | -69.0 / -68.0 | -72.5 / -70.9 | -66.0 / -65.8 | schematic, spur bench | met |
+| loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | 1.39 / 1.25 | 1.37 / 1.41 | 1.42 / 1.21 | schematic, model of the loop, spur bench | met |
+| loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | 1.84 / 1.77 | 1.71 / 1.72 | 1.83 / 1.67 | the same | met |
+| loop_phase_margin (own row), -40 / 125 C | at least 50 deg | 61.0 / 59.9 | 61.7 / 59.0 | 59.8 / 58.9 | the same | met |
+| quad_i_q, mean -3 sigma / +3 sigma | -10 to 10 ps | -3.11 / 3.16 | | | extracted sq_qdiv, quad bench, 50 samples | met |
+| quad_q_ib | -10 to 10 ps | -2.38 / 3.85 | | | the same | met |
+| quad_ib_qb | -10 to 10 ps | -2.97 / 2.77 | | | the same | met |
+| quad_qb_i | -10 to 10 ps | -3.49 / 2.17 | | | the same | met |
+| supply_jitter, 20 mV pp at 10 MHz | at most 25 ps pp | | 14.9 | | schematic with extracted sq_qdiv, supply bench | met |
+| jitter, 10 kHz to 50 MHz, spread off (estimate) | at most 25 ps rms | 22.8 | | | model with .noise of the blocks, model bench | met |
+| jitter, stretch | at most 20 ps rms | 22.8 | | | the same | missed (stretch) |
 | lock_time, band search included | at most 40 us | 22.6 | 22.5 | 22.6 | model, model bench | met |
-| spread | 0.45 to 0.55% | 0.494 | 0.492 | 0.497 | model with the RTL's profile, model bench | met |
-| spectral peak below the unspread peak, stretch | at least 12 dB | 14.3 | 14.3 | 14.4 | model, model bench | met |
-| power | at most 25 mW | 11.9 | | | schematic with extracted sq_qdiv, and the routed logic, power bench | met |
+| spread | 0.45 to 0.55% | 0.494 | 0.493 | 0.495 | model with the RTL's profile, model bench | met |
+| spectral peak below the unspread peak, stretch | at least 12 dB | 14.3 | 14.3 | 14.3 | model, model bench | met |
+| power | at most 25 mW | 12.4 | | | schematic with extracted sq_qdiv, and the routed logic, power bench | met |
 | lock_tt, lock_corners | locked | 1 | 1 | 1 | schematic, loop bench (both runs) | met |
-| agree_overshoot | at most 20% | 1.34 | 2.67 | 3.39 | settling run against the model, loop bench | met |
-| agree_settling | at most 20% | 0.39 | 0.20 | 5.79 | the same | met |
-| vctrl_agree (own row) | -30 to 30 mV | 11.4 | 14.8 | 8.0 | check run on transistors, loop bench | met |
-| logic_failures, logic_cases | 0 of at least 6 | 0 of 20 | | | RTL around the model, logic bench | met |
+| agree_overshoot | at most 20% | 0.04 | 0.80 | 0.73 | settling run against the model, loop bench | met |
+| agree_settling | at most 20% | 3.58 | 2.49 | 1.68 | the same | met |
+| vctrl_agree (own row) | -30 to 30 mV | 13.2 | 12.8 | 9.8 | check run on transistors, loop bench | met |
+| logic_failures, logic_cases | 0 of at least 6 | 0 of 24 | | | RTL around the model, logic bench | met |
 | route_violations, drv_violations | 0 | 0, 0 | | | routed logic, flow bench | met |
-| setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.174, 0.274 | | | routed logic, flow bench | met |
-| setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.981, 0.098 | | | routed logic, flow bench | met |
+| setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.223, 0.263 | | | routed logic, flow bench | met |
+| setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.975, 0.090 | | | routed logic, flow bench | met |
 | qdiv_spacing (signoff/sq_qdiv.toml), mean +-3 sigma | -10 to 10 ps | -5.48 / 5.18 | | | extracted sq_qdiv alone, qdiv bench, 50 samples | met |
 
-The slow Liberty of sky130_fd_sc_hd is at 1.60 V, below the specification's 1.71 V, so the slow
-slack is on the safe side. The logic's slack rows are printed at tt_27C_1v80 because the flow
-has its own corners. Lock time is the same at every corner within 0.1 us because the
-sequencer's fixed waits take most of it.
+The slow Liberty of sky130_fd_sc_hd is at 1.60 V and 100 C. The kit has no 125 C Liberty for
+it, and the supply is below the specification's 1.71 V, so the slow slack is on the safe side
+in supply. The logic's slack rows are printed at tt_27C_1v80 because the flow has its own
+corners. Lock time is the same at every corner within 0.1 us because the sequencer's fixed
+waits take most of it.
+
+## Oscillator
+
+Each osc run measures three gain bands in use (the fastest, the slowest and the one between)
+at its own temperature end, then the same bands at the other temperature end and its VMID. gain_temperature is
+each band's VMID gain at -40 C over its VMID gain at 125 C.
+
+| corner | run at | gain bands | VMID gain at -40 C, MHz/V | VMID gain at 125 C, MHz/V | ratio |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | -40 C | 14, 21, 27 | 403, 387, 363 | 253, 244, 238 | 1.60, 1.59, 1.53 |
+| tt_27C_1v80 | 125 C | 14, 22, 30 | 408, 380, 362 | 244, 229, 221 | 1.67, 1.66, 1.64 |
+| ss_125C_1v71 | -40 C | 0, 3, 5 | 381, 370, 366 | 240, 235, 233 | 1.59, 1.57, 1.57 |
+| ss_125C_1v71 | 125 C | 0, 4, 7 | 378, 365, 354 | 233, 226, 222 | 1.62, 1.62, 1.59 |
+| ff_n40C_1v89 | -40 C | 46, 55, 63 | 392, 365, 370 | 238, 231, 218 | 1.65, 1.58, 1.69 |
+| ff_n40C_1v89 | 125 C | 50, 57, 63 | 394, 376, 367 | 223, 208, 215 | 1.76, 1.81, 1.71 |
+
+The switching devices of sq_vco keep the hot ring starved, so its gain falls at most 1.81
+times from -40 to 125 C (note "sq_vco lost two thirds of its gain from -40 to 125 C"). A band's
+VMID frequency now rises with temperature, by up to 4.1% (benches/dev/vco_temperature.py,
+schematic). At ff_n40C_1v89 the bands in use run to band 63, the slow end of the bank, and
+still reach 7.5% below 0.92 GHz at 125 C.
+
+The clock chain (sq_ckbuf, the extracted sq_qdiv and sq_fbdiv) counted right at every
+frequency it ran, up to 1.55 times band 0's top at VCTRL 1.25 V, except at ss_125C_1v71 and
+-40 C. There it counted right up to 1.632 GHz, 1.46 times band 0's 1.117 GHz, and sq_qdiv
+missed every I period at 1.730 GHz.
 
 ## Loop
 
 The loop is type II and third order. The pump and the filter are measured on transistors at
-each corner, and the oscillator's gain comes from its tuning curves; the model bench fits the
-sampled loop model to them. Figures from the model bench in the same CI run (schematic
-blocks, model).
+each corner, and the oscillator's gain comes from its tuning curves. The model bench fits the
+sampled loop model to them at each corner's own temperature (schematic blocks, model).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| pump current up / down | 109.1 / 109.1 uA | 124.2 / 124.2 uA | 101.9 / 102.1 uA |
-| R1, C1, C2 (res_high_po, cap_mim_m3_1) | 5.51 kOhm, 86.8 pF, 6.54 pF | 6.58 kOhm, 97.1 pF, 7.32 pF | 4.61 kOhm, 77.1 pF, 5.80 pF |
+| pump current up / down, code 1 | 59.3 / 59.3 uA | 66.1 / 66.1 uA | 54.8 / 54.8 uA |
+| R1, C1, C2 (res_high_po, cap_mim_m3_1) | 5.16 kOhm, 86.8 pF, 3.73 pF | 6.17 kOhm, 97.1 pF, 4.18 pF | 4.32 kOhm, 77.1 pF, 3.31 pF |
 | VMID | 0.857 V | 0.815 V | 0.900 V |
-| crossover, bands in use | 1.68 to 2.42 MHz | 0.97 to 2.09 MHz | 2.18 to 2.76 MHz |
-| least phase margin | 46.3 deg | 43.6 deg | 48.4 deg |
-| bias and regulator start-up | 4.58 us | 5.32 us | 3.94 us |
-| ring's lag behind VCTRL | 5.3 ns | 7.1 ns | 4.1 ns |
+| bands in use | 16 to 28 | 0 to 6 | 46 to 63 |
+| bias and regulator start-up | 4.58 us | 5.33 us | 3.94 us |
+| ring's lag behind VCTRL | 5.1 ns | 6.8 ns | 4.0 ns |
 
-The loop bench settles the loop from its corner's own lock point with a 1 ns phase error
+### Charge pump and filter
+
+sq_cp's up and down currents are (6 + code) units of IB_CP, with code = 2 PC1 + PC0. IB_CP is
+VT ln 8 over R40 in sq_bias, a res_high_po_1p41 of the same type and width as R1 (26.7 um long
+against R1's 21.2 um), so Icp x R1 depends only on temperature and ratios. The reset table puts every band at code 1, which leaves
+software one step down and two up for a quarter of the bank.
+
+| code | 0 | 1 | 2 | 3 |
+|---|---|---|---|---|
+| units of IB_CP | 6 | 7 | 8 | 9 |
+| Icp at tt_27C_1v80 and 27 C | about 51 uA | 59.3 uA | about 67 uA | about 76 uA |
+
+Code 1 is the model bench's figure. The others are the development deck's four codes
+(benches/dev/pump_currents.py, schematic, before R40 was lengthened) scaled by 6/7 as R40 was
+(note "Pump current from VT ln 8 over R1's own resistor, with a 2-bit code").
+
+The spur bench measures the pump at code 1 and R1 at both temperature ends of every corner:
+
+| corner | Icp at -40 / 125 C | R1 at -40 / 125 C | Icp x R1 at -40 / 125 C | Icp, 125 C over -40 C | Icp x R1, 125 C over -40 C |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 47.0 / 74.7 uA | 5.02 / 5.46 kOhm | 235.8 / 408.1 mV | 1.59 | 1.73 |
+| ss_125C_1v71 | 41.5 / 66.1 uA | 5.67 / 6.17 kOhm | 235.1 / 407.8 mV | 1.59 | 1.73 |
+| ff_n40C_1v89 | 54.8 / 86.7 uA | 4.32 / 4.70 kOhm | 236.7 / 407.3 mV | 1.58 | 1.72 |
+
+Icp x R1 spreads 0.7% over the corners at -40 C and 0.2% at 125 C. It rises 1.72 to 1.73
+times from -40 to 125 C, close to the ring's fall in gain of 1.53 to 1.81 times, so the
+crossover holds over temperature.
+
+sq_lf is R1 = 5.16 kOhm (res_high_po_1p41, 21.2 um long), C1 = 86.9 pF (twelve 60 x 60 um
+cap_mim_m3_1) in series, and C2 = 3.7 pF (43 x 43 um) across them. R1 and C2 were re-derived
+with model/filter_design.py for the ring whose hot gain holds (note "Loop filter and pump for
+the ring whose hot gain holds").
+
+### Crossover and phase margin
+
+The spur bench forms the crossover and phase margin of every band in use at VMID and 5.3%
+either side of its VMID frequency, with the pump, the filter, the ring's lag and the bands'
+curves measured at the same corner and temperature end. Every point was in reach and every
+band used code 1.
+
+| corner, end | bands in use | least crossover | greatest crossover | least phase margin |
+|---|---|---|---|---|
+| tt_27C_1v80, -40 C | 15 to 25 | 1.39 MHz, band 25 at -5.3% | 1.84 MHz, band 25 at +5.3% | 61.0 deg, band 23 at +5.3% |
+| tt_27C_1v80, 125 C | 15 to 29 | 1.25 MHz, band 15 at +5.3% | 1.77 MHz, band 26 at -5.3% | 59.9 deg, band 26 at -5.3% |
+| ss_125C_1v71, -40 C | 0 to 5 | 1.37 MHz, band 1 at -5.3% | 1.71 MHz, band 5 at +5.3% | 61.7 deg, band 5 at +5.3% |
+| ss_125C_1v71, 125 C | 0 to 6 | 1.41 MHz, band 1 at +5.3% | 1.72 MHz, band 6 at -5.3% | 59.0 deg, band 6 at -5.3% |
+| ff_n40C_1v89, -40 C | 46 to 63 | 1.42 MHz, band 46 at -5.3% | 1.83 MHz, band 63 at +5.3% | 59.8 deg, band 46 at -5.3% |
+| ff_n40C_1v89, 125 C | 50 to 63 | 1.21 MHz, band 50 at +5.3% | 1.67 MHz, band 63 at -5.3% | 58.9 deg, band 50 at +5.3% |
+
+The model bench gives its own figures at each corner's temperature from its blocks:
+
+| corner | bands in use | least crossover | greatest crossover | phase margin, least and greatest |
+|---|---|---|---|---|
+| tt_27C_1v80 | 16 to 28 | 1.29 MHz, band 23 at +5.3% | 1.69 MHz, band 25 at -5.3% | 60.9 deg (band 20 at -5.3%), 61.4 deg |
+| ss_125C_1v71 | 0 to 6 | 1.41 MHz, band 1 at +5.3% | 1.72 MHz, band 5 at -5.3% | 58.9 deg (band 5 at -5.3%), 61.0 deg |
+| ff_n40C_1v89 | 46 to 63 | 1.24 MHz, band 54 at +5.3% | 1.75 MHz, band 52 at -5.3% | 58.8 deg (band 57 at +5.3%), 60.5 deg |
+
+The model bench's pump, filter and lag equal the spur bench's at the same temperature within
+0.5%, so where the two differ it is in the curves. The model bench measures three bands in use
+and gives the others the nearest one's shape (doc/model.md), where the spur bench measures
+every band in use. At ff_n40C_1v89, with 18 bands in use, its least crossover is 0.18 MHz below
+the spur bench's.
+
+### Phase step
+
+The loop bench settles the loop from its corner's own lock point with FB about 0.9 ns late
 (sq_pfd, sq_cp, sq_lf, sq_bias and sq_ldo on transistors, the oscillator and divider
 behavioural, fitted at the corner), and runs ten reference cycles of the whole loop on
 transistors with the modulator's RTL in ngspice.
 
 | loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band in use at N0 = 9.37 | 18 | 3 | 39 |
-| settled VCTRL, mean phase error | 0.813 V, -27.1 ps | 0.788 V, 8.5 ps | 0.879 V, -24.4 ps |
-| overshoot, settling run / model | 39.8 / 40.3% | 36.9 / 36.0% | 47.3 / 48.9% |
-| settling within 5%, settling run / model | 0.837 / 0.834 us | 0.912 / 0.914 us | 0.761 / 0.805 us |
+| band in use at N0 = 9.37, pump code | 26, 1 | 4, 1 | 60, 1 |
+| settled VCTRL, mean phase error | 0.841 V, -16.1 ps | 0.795 V, 9.2 ps | 0.887 V, -11.4 ps |
+| overshoot, settling run / model | 36.0 / 36.0% | 31.0 / 30.8% | 42.4 / 42.7% |
+| settling within 5%, settling run / model | 1.024 / 0.988 us | 1.135 / 1.106 us | 0.892 / 0.877 us |
 | check run: count difference, modulator errors | 0, 0 | 0, 0 | 0, 0 |
-| check run: phase gained over ten cycles, model fit | 804 ps, 1.6 ps rms | 534 ps, 3.4 ps rms | 1046 ps, 1.4 ps rms |
+| check run: phase gained over ten cycles, model fit | 544 ps, 1.4 ps rms | 464 ps, 4.0 ps rms | 568 ps, 4.7 ps rms |
 
-The spur bench measures the pump, the filter, the ring's lag and the curves of the bands in use
-again at both temperature ends of every corner, and forms the crossover and phase margin of
-each band in use at VMID and 5.3% either side (rows loop_crossover_low, loop_crossover_high and
-loop_phase_margin above). At 125 C the pump runs 1.7 times its current at -40 C, while the
-ring's gain at VMID falls 2.6 to 3.0 times (gain_temperature), so the crossover moves from 2.2
-to 2.7 MHz cold to 0.7 to 2.5 MHz hot. Several hot bands do not reach 5.3% above their VMID
-frequency inside 0.45 to 1.25 V, and those points are left out.
+The model bench's own 1 ns step at N0 = 9.37 overshoots 28.6, 24.3 and 34.9% and settles in
+1.11, 1.19 and 0.93 us (bands 27, 5 and 60, code 1, model without the regulator's sag). The
+whole loop on transistors at tt starts from its own settled VCTRL with a different frequency
+error, so its 12.9% overshoot and 0.89 us settling are compared only with the model from the
+same start, which gives 12.5% and 0.89 us (doc/loop_whole.md).
 
-The crossover runs past the specification's 1.5 MHz bandwidth, and the least phase margin is
-under 50 deg, because the ring's gain falls about 2.7 times from -40 to 125 C. The
-phase step overshoots 37 to 47% as a result. The pump code per band and the PTAT share of
-the pump current that would hold it are not built (see Not met).
+### Jitter
 
-The jitter estimate at tt_27C_1v80 and N0 = 9.21 (the model bench, schematic blocks, .noise of
-each source) splits as follows. At N0 = 10.0, where the modulator is off, it is 12.0 ps.
+The jitter estimate at tt_27C_1v80 (the model bench, schematic blocks, .noise of each source,
+the ring's noise from band 28) splits as follows. At N0 = 10.0 the modulator is off.
 
-| source | ps rms |
-|---|---|
-| MASH 1-1 quantisation | 17.9 |
-| regulator (VREG noise) | 10.1 |
-| ring's bias current | 7.2 |
-| ring | 1.7 |
-| pump | 0.7 |
-| filter R1 | 0.3 |
-| dividers (assumed) | 0.3 |
-| reference (a -150 dBc/Hz floor, assumed) | 0.2 |
-| total | 21.9 |
+| source | N0 = 9.21, ps rms | N0 = 10.0, ps rms |
+|---|---|---|
+| MASH 1-1 quantisation | 14.6 | 0 |
+| regulator (VREG noise) | 13.5 | 12.6 |
+| ring's bias current | 11.0 | 10.9 |
+| ring | 1.9 | 1.9 |
+| pump | 0.8 | 0.6 |
+| filter R1 | 0.5 | 0.5 |
+| dividers (assumed) | 0.3 | 0.2 |
+| reference (a -150 dBc/Hz floor, assumed) | 0.1 | 0.1 |
+| total | 22.8 | 16.9 |
+
+Against CI of 2aa0304 the MASH term fell from 17.9 ps with the lower crossover, and the
+regulator and bias terms rose from 10.1 and 7.2 ps. RF ties half of the new ring's fixed
+current to VREG, which raises its sensitivity to VREG (note "sq_vco lost two thirds of its gain
+from -40 to 125 C"). The rise of the bias term has not been traced.
 
 ## Power
 
 The power bench runs at tt_27C_1v80. sq_core is on transistors (sq_qdiv extracted), started at
-the loop bench's own lock point and averaged over 20 reference cycles, with a meter on each
-block's supply. The logic's figure is OpenSTA's report_power of the routed netlist and its
-parasitics at the typical Liberty, with the activity of a gate-level run of that netlist in
+the loop bench's own lock point in band 26 and averaged over 20 reference cycles, with a meter
+on each block's supply. The logic's figure is OpenSTA's report_power of the routed netlist and
+its parasitics at the typical Liberty, with the activity of a gate-level run of that netlist in
 Icarus around the loop model, locked and spreading (10.24 us in SPREAD). PCLK is taken at
-40 MHz with the bus idle. The REF receiver and the buffers that carry P are bench parts and
-take 0.014 mW, not counted.
+40 MHz with the bus idle. The REF receiver and the buffers that carry P and PC are bench parts
+and take 0.014 mW, not counted.
 
 | block | mW | share |
 |---|---|---|
-| sq_logic (REF, FB and PCLK domains) | 7.75 | 65.0% |
-| sq_vco, at VREG | 1.14 | 9.6% |
-| sq_ckbuf | 0.80 | 6.7% |
-| sq_qdiv with the serializer load | 0.74 | 6.2% |
-| sq_ldo, less what it delivers | 0.62 | 5.2% |
-| sq_cp | 0.49 | 4.1% |
+| sq_logic (REF, FB and PCLK domains) | 7.99 | 64.6% |
+| sq_vco, at VREG | 1.39 | 11.2% |
+| sq_ckbuf | 0.80 | 6.4% |
+| sq_qdiv with the serializer load | 0.74 | 6.0% |
+| sq_ldo, less what it delivers | 0.72 | 5.8% |
+| sq_cp, code 1 | 0.30 | 2.4% |
+| sq_bias | 0.22 | 1.8% |
 | sq_fbdiv | 0.18 | 1.5% |
-| sq_bias | 0.17 | 1.4% |
 | sq_pfd | 0.03 | 0.3% |
-| total | 11.93 | |
+| total | 12.37 | |
 
-The logic takes most of the power. Of its 7.75 mW, 3.36 mW is its clock trees, and most of the
-rest is its 912 flip-flops (the flow's synthesis), nearly all clocked at about 100 MHz. The plan had 2.5 mW for it.
+The logic takes most of the power. Of its 7.99 mW, 3.54 mW is its clock trees, and most of the
+rest is its 938 flip-flops (the flow's synthesis), nearly all clocked at about 100 MHz. The plan
+had 2.5 mW for it. The ring now draws more because of RF, and the pump less at code 1.
 
 ## Logic
 
@@ -295,46 +401,55 @@ derate, and each corner is timed again alone on the routed database with its par
 
 | figure | value |
 |---|---|
-| clocks | clk_ref 10 ns, clk_fb 4.8 ns (the ring's fastest, 1.644 GHz, over a divide of 8), pclk 10 ns, asynchronous to each other |
-| cells (taps included) | 5387 |
-| cell area, core area | 47723 um2, 116674 um2 (40.9%) |
+| clocks | clk_ref 10 ns, clk_fb 4.8 ns (1.644 GHz over a divide of 8), pclk 10 ns, asynchronous to each other |
+| flip-flops | 938 |
+| cells (taps included) | 5498 |
+| cell area, core area | 48582 um2, 118711 um2 (40.9%) |
 | routing and DRV violations | 0, 0 |
-| worst setup / hold slack, slow | 0.174 / 0.274 ns |
-| worst setup / hold slack, fast | 1.981 / 0.098 ns |
+| worst setup / hold slack, slow | 0.223 / 0.263 ns |
+| worst setup / hold slack, fast | 1.975 / 0.090 ns |
 
 The modulator, the triangle and the band search are pipelined in 4-bit carry segments to fit
 the FB period at the slow corner. The modulator's P sequence is the MASH 1-1 sequence seven FB
 edges late, and the divider sees seven divides of 8 as the pipeline fills when the loop closes.
 
+clk_fb's 4.8 ns was taken from band 0's top at ff_n40C_1v89 on the ring before its hot gain
+was mended. The present ring's band 0 reaches 1.790 GHz there at VCTRL 1.25 V and -40 C (osc
+bench), which over a divide of 8 is 4.47 ns, so the logic has not yet been timed at the
+fastest FB that the present ring can give.
+
 ## Area
 
 Only sq_qdiv and the logic are drawn. The other blocks are schematics, so their area is given
 as the summed area of their devices (`python3 benches/dev/device_area.py` on the netlists of
-2cc5c6d), which a layout will exceed.
+CI of fe5736a), which a layout will exceed.
 
 | block | area |
 |---|---|
 | sq_qdiv, drawn | 603 um2 (signoff/sq_qdiv.toml in the same CI run) |
-| sq_logic, routed | 116674 um2 core, 119630 um2 die (flow bench) |
-| sq_lf, MIM | 46449 um2 (C1 and C2) |
+| sq_logic, routed | 118711 um2 core, 121846 um2 die (flow bench) |
+| sq_lf, MIM | 45049 um2 (C1 and C2) |
 | sq_ldo, MOS capacitors and MIM | 54181 um2 of gate, 4748 um2 of MIM above it |
-| sq_cp, MIM | 3200 um2 |
-| sq_bias, sq_vco, sq_ckbuf, sq_fbdiv, sq_pfd, every device | 1181, 1706, 56, 19 and 12 um2 |
+| sq_cp | 3200 um2 of MIM, 254 um2 of gate |
+| sq_bias, every device | 1951 um2 (1440 of gate, 400 of MIM, 111 of resistor) |
+| sq_vco, sq_ckbuf, sq_fbdiv, sq_pfd, every device | 1714, 56, 19 and 12 um2 |
 
 ## Plots
 
 | plot | what | run, view |
 |---|---|---|
-| doc/tuning_tt.png, doc/tuning_ss.png, doc/tuning_ff.png | the bands in use at -40 and 125 C | osc bench in CI of 2cc5c6d, schematic (`benches/osc.py --replot`) |
-| doc/lock_tt.png | the settling run at tt_27C_1v80 | `make loop` on 2cc5c6d, behavioural oscillator and divider, other blocks schematic |
-| doc/step_tt.png | phase step, settling run against the model | loop bench in CI of 2cc5c6d |
-| doc/phase_noise_tt.png | phase noise at a phase by source, N0 = 9.21 (estimate) | model bench in CI of 2cc5c6d |
+| doc/tuning_tt.png, doc/tuning_ss.png, doc/tuning_ff.png | the bands in use at -40 and 125 C | osc bench in CI of fe5736a, schematic (`benches/osc.py --replot` on the runs' curves.json, reduced to 128 colours) |
+| doc/lock_tt.png | the settling run at tt_27C_1v80 | `make loop` on fe5736a, behavioural oscillator and divider, other blocks schematic |
+| doc/step_tt.png | phase step, settling run against the model | loop bench in CI of fe5736a |
+| doc/phase_noise_tt.png | phase noise at a phase by source, N0 = 9.21 (estimate) | model bench in CI of fe5736a |
 | doc/layout_qdiv.png | sq_qdiv | `make layout-png` |
-| doc/layout_logic.png | the routed logic | the flow's final image in CI of 2cc5c6d (`make flow-png`) |
+| doc/layout_logic.png | the routed logic | the flow's final image of the RTL of fe5736a, from `make flow` and `make flow-png` in the work tree (the same RTL and SDC as that CI) |
 
 ![tuning at tt](tuning_tt.png)
 
 ![lock at tt](lock_tt.png)
+
+![phase step at tt](step_tt.png)
 
 ![phase noise by source](phase_noise_tt.png)
 
@@ -344,36 +459,39 @@ as the summed area of their devices (`python3 benches/dev/device_area.py` on the
 
 ## Not met
 
-signoff/pending lists what is not met, with its reasons and best figures.
+Every row of the specification and every own row is met. signoff/pending lists the plan's
+budgets and parts that are not met or not built, with their reasons.
 
-| item | best figure | limit |
+| item | best figure | plan or limit |
 |---|---|---|
-| range_margin_top (own row) | 0.56% above 1.04 GHz at ss_125C_1v71, 125 C | 2% |
-| temperature_hold (own row) | -0.31% at ff_n40C_1v89, -40 C | 0% |
-| gain_temperature (own row) | 2.61 at best, 2.98 at worst (ff_n40C_1v89) | 1.9 |
-| loop_crossover_low, loop_crossover_high (own rows) | 0.71 to 2.73 MHz | 1.125 to 1.875 MHz |
-| loop_phase_margin (own row) | 43.9 deg at ss_125C_1v71, 125 C | 50 deg |
-| jitter, stretch | 21.9 ps rms (estimate) | 20 ps |
-| a band's VMID gain within the plan's window | 126 to 151 MHz/V hot, 353 to 405 MHz/V cold | +-8% |
-| a band's VMID frequency, -40 to 125 C | falls by up to 3.8% | 2% |
-| spacing mean with nominal devices | +1.38 / -1.44 ps at ss_125C_1v71 (supply bench) | 1 ps |
+| jitter, stretch | 22.8 ps rms (estimate) | 20 ps |
+| vco_gain_window, a band's gain 5.3% from its VMID frequency | 0.79 of its VMID gain (band 63, ff_n40C_1v89, 125 C, 5.3% above) | at least 0.85 |
+| vco_temp_drift, a band's VMID frequency from -40 to 125 C | rises by up to 4.1% | 2% |
+| quad_mean, spacing mean with nominal devices | +1.40 / -1.46 ps (Q to IB, QB to I) at ss_125C_1v71 (supply bench) | 1 ps |
+| pump_code_measured | one code a quarter of the bank from a table set at design | a code per band from the search's measured gain |
+| pump_code_n0 | not built | a pump code from N0 |
+| loop_whole_ci | CI runs the settling run and the check run | the whole loop on transistors at every corner |
 
-The last three are the plan's budgets rather than rows. temperature_hold was met in CI of
-2cc5c6d only because the osc bench read the top of the other temperature end 1.3 to 2.3% fast
-(note "Other temperature end read fast at the top of the control range"). The range's top,
-temperature_hold and the loop's gain over temperature share one cause, the ring's gain at
-125 C, where its switching devices rather than its bias current set its delay, and
-doc/attempts.md records what was tried.
+The loop rows, which judge every band in use with its pump, are met with the gain window
+missed. The whole loop on transistors now settles at tt_27C_1v80 in 18.4 minutes with its
+presets, inside the specification's 30 a corner, but at three corners it would take CI past the
+180 printed minutes that let it land on two cores (doc/loop_whole.md).
 
 ## Verification
 
-CI of 2aa0304 on eight cores took 39.0 minutes, and its benches and faults printed 170.0
-minutes of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (28 of 34 rows; range_margin_top,
-temperature_hold, gain_temperature and the three loop rows open and pending; faults 3 of 3
+CI of fe5736a on eight cores took 37.2 minutes, and its benches and faults printed 170.7
+minutes of simulation. signoff/sinquad.toml ended SIGNOFF PASS (34 of 34 rows, faults 3 of 3
 caught), and signoff/sq_qdiv.toml ended SIGNOFF PASS (DRC, LVS, extraction, qdiv_spacing and
-the layout fault). Only SIGNOFF PASS is a sign-off. pytest ran 665 tests, among them the
-bring-up library's unit tests and its five cocotb cases against the logic and the model.
+the layout fault). pytest ran 774 tests, among them the bring-up library's unit tests and its
+six cocotb cases against the logic and the model.
 
-Not run in CI: the whole loop on transistors until it settles (`make loop-whole`), the
-crossing corners (doc/crossing.md, made before sq_qdiv was drawn), and the quad and qdiv
-benches at ss and ff.
+| fault | what it plants | caught by |
+|---|---|---|
+| cp_reference_width | sq_cp's reference diode MP0 drawn ten times wide | jitter, 55.6 ps at tt_27C_1v80 |
+| lf_zero_resistor | sq_lf's R1 drawn at a tenth of its length | jitter, 47.2 ps at tt_27C_1v80 |
+| watchdog_ref2 | the REF watchdog toggling on every REF edge instead of every eighth | logic_failures, 1 |
+| qdiv_ck_strap_via (sq_qdiv) | the via of each CK strap left out | LVS |
+
+Not run in CI: the whole loop on transistors until it settles (`make loop-whole`, run at tt
+only), the crossing corners (doc/crossing.md, made on an earlier ring before sq_qdiv was
+drawn), and the quad and qdiv benches at ss and ff.

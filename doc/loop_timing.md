@@ -184,3 +184,37 @@ CI of 2aa0304, with the loop margins formed once for both benches and the pump d
 started idle, was green in 39.0 minutes on eight cores, `make loop` beside it on two cores for
 its first 6.4 minutes. Printed minutes 170.0: osc 56.1, spur 29.5, loop 17.8, model 17.7,
 supply 16.2, quad 7.8, power 4.8, qdiv 4.4, logic 0.8, faults 14.9.
+
+CI of fe5736a, with the ring whose hot gain holds, the PTAT pump with its code and the
+re-derived filter, was green in 37.2 minutes (2234 s) on eight cores in a fresh clone, with
+`make loop-whole` at tt running beside it on one core. The build with the flow took about 6.5
+minutes, pytest 1.0, the sinquad benches 22.0, its faults 7.0 and sq_qdiv under 1. Printed
+minutes 170.7:
+
+| bench or fault | runs | printed minutes |
+|---|---|---|
+| osc | 6 | 56.5 |
+| spur | 6 | 28.3 |
+| loop | 3 | 18.4 |
+| supply | 1 | 17.9 |
+| model | 3 | 16.8 |
+| quad | 50 | 7.8 |
+| power | 1 | 5.0 |
+| qdiv (sq_qdiv) | 50 | 4.3 |
+| logic | 1 | 0.9 |
+| flow | 1 | 0.0 |
+| faults lf_zero_resistor, cp_reference_width, watchdog_ref2 | 3 | 6.9, 6.9, 1.1 |
+
+That leaves 9.3 of the 180. It was not run on two cores, and scaled from 81d098c's two-core run
+by the printed minutes, with the flow's 6 minutes added, a two-core run should take about 94
+minutes.
+
+The loop bench took 6.2, 5.6 and 6.6 minutes at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89:
+presets 3.8, 3.3 and 3.7 minutes (the regulator's two runs 0.6, 0.5 and 0.6 of them), the check
+run 0.7, 0.6 and 0.9 minutes, and the settling run 25, 23 and 30 s a simulated microsecond.
+
+The whole loop on transistors at tt_27C_1v80 (`make loop-whole` on fe5736a, beside that CI)
+took 18.4 minutes, 3.6 of them presets and 0.6 the regulator's step, at 287.5 s of CPU a
+simulated microsecond over 2.98 us (doc/loop_whole.md). The ring before its hot gain was mended
+took 36 to 39 minutes a corner in CI. The whole loop at the three corners would add about 36
+printed minutes, past the 180 that lets CI land on two cores, so CI keeps the two runs.

@@ -10,7 +10,8 @@ record.
 
 | parameter | measured by | at |
 |---|---|---|
-| i_up, i_dn | benches/pump.py, one side held on | VCTRL at VMID |
+| pump_currents, i_up and i_dn by code | benches/pump.py, one side held on, at each code that the pump table uses | VCTRL at VMID |
+| pump_table | the logic's reset table (code 1 for every quarter of the bank), unless the record holds its own | |
 | reset_delay | benches/pump.py, overlap of UP and DN | VMID |
 | r1, c1, c2 | .ac of sq_lf through the corner's header, fitted | 1 kHz to 1 GHz |
 | vmid | operating point of sq_bias | |
@@ -19,6 +20,12 @@ record.
 | startup | sq_bias and sq_ldo from a discharged start, EN after a 1 us supply ramp | |
 | regulator | benches/regulator_step.py, in the loop bench only | the loop's band and lock point |
 | control_lag | the ring deck of benches/regulator_step.py, in the loop and model benches | the loop's band and lock point; in the model bench the band kept for N0 = 9.37 |
+
+sq_cp carries 6 + code units of IB_CP, so a code that was not measured is scaled from the
+measured ones (in proportion from one code, on a straight line through two or more). The band
+in use takes its code from the table by band[5:4], as sq_logic does when its search keeps the
+band. A record saved before the pump had codes carries one i_up and i_dn, read as code 1
+(note "Saved blocks records changed once the pump carried its code").
 
 The 64 VMID frequencies are straight in log frequency between the measured bands. A band with
 no curve of its own takes the shape of the nearest band that has one, scaled to its own VMID
@@ -122,12 +129,12 @@ The crossover and phase margin are those of
     L(s) = (Icp / 2 pi) Z(s) (2 pi K_vco / (s (1 + s tau_c))) (1 / N) (1 - exp(-sT)) / (sT)
     Z(s) = (1 + s R1 C1) / (s (C1 + C2) (1 + s tau))
 
-with Icp the mean of I_up and I_dn, K_vco the slope of the curve at the band and VCTRL, tau_c
-the control lag (none in a record without it), N the
-band's frequency there times the reference period T, and the sample-and-hold of one reference
-period. The hold costs 180 fc T degrees (about 3 deg at 1.5 MHz). The sampled loop itself
-delivers its charge in a pulse at the start of each cycle, so its own z-domain margin is about
-that much higher, and the figure printed is the conservative one.
+with Icp the mean of I_up and I_dn at the band's pump code, K_vco the slope of the curve at the
+band and VCTRL, tau_c the control lag (none in a record without it), N the band's frequency
+there times the reference period T, and the sample-and-hold of one reference period. The
+hold costs 180 fc T degrees (about 3 deg at 1.5 MHz). The sampled loop itself delivers its
+charge in a pulse at the start of each cycle, so its own z-domain margin is about that much
+higher, and the figure printed is the conservative one.
 
 A band is judged at VMID and where it runs 5.3% below and above its VMID frequency. A point
 outside VCTRL 0.45 to 1.25 V is reported as out of reach, with no figure.
@@ -220,10 +227,11 @@ recorded from that cycle on. The loop starts in lock at N0 and runs four triangl
 
 | name | meaning |
 |---|---|
-| vmid_v, i_up_ua, i_dn_ua, reset_delay_ps, r1_kohm, c1_pf, c2_pf, startup_us | measured blocks |
+| vmid_v, i_up_ua_codeC, i_dn_ua_codeC, reset_delay_ps, r1_kohm, c1_pf, c2_pf, startup_us, control_lag_ns, bands_measured_at_vmid | measured blocks, the pump at each code C measured |
 | crossover_mhz_bB_P, phase_margin_deg_bB_P | band B at P = vmid, low or high (5.3% below or above its VMID frequency) |
 | crossover_mhz_min, crossover_mhz_max, phase_margin_deg_min | over every band and point printed |
-| step_band, step_lock_vctrl_v, step_overshoot_pct, step_settle_us | phase step at N0 = 9.37 |
+| crossover_min_band, crossover_min_point_pct, crossover_min_code, and the same for crossover_max and phase_margin_min | where each of those occurs: the band, the point (-5.3, 0 or 5.3% from its VMID frequency) and the band's pump code |
+| step_band, step_code, step_lock_vctrl_v, step_overshoot_pct, step_settle_us | phase step at N0 = 9.37, in the band the search keeps with its pump code |
 | spread_pct_9v2, spread_pct_10v4, peak_drop_db_9v2, peak_drop_db_10v4 | spread at each channel |
 | spread_pct, peak_drop_db | the worst channel (spread nearest a limit, least drop), only when both ran |
 | spread_vctrl_min_v_*, spread_vctrl_max_v_*, spread_vctrl_inside | VCTRL during the spread |
@@ -238,45 +246,65 @@ non-zero.
 ## Results
 
 Every figure below is from the model with blocks measured on the schematic (with wire-load
-estimates), by the model bench in CI of cd103be (`signoff run`, a fresh clone, 8 cores).
+estimates), by the model bench in CI of fe5736a (`signoff run`, a fresh clone, 8 cores). Each
+corner runs at its own temperature (27, 125 and -40 C).
 
 Measured blocks:
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | VMID | 0.857 V | 0.815 V | 0.900 V |
-| I_up, I_dn at VMID | 109.1, 109.1 uA | 124.2, 124.2 uA | 101.9, 102.1 uA |
+| I_up, I_dn at VMID, code 1 | 59.30, 59.28 uA | 66.13, 66.05 uA | 54.80, 54.84 uA |
 | PFD reset delay | 411 ps | 554 ps | 306 ps |
-| R1, C1, C2 | 5.51 kOhm, 86.8 pF, 6.54 pF | 6.58 kOhm, 97.1 pF, 7.32 pF | 4.61 kOhm, 77.1 pF, 5.80 pF |
-| start-up of sq_bias and sq_ldo | 4.58 us | 5.32 us | 3.94 us |
-| control lag of the ring | 5.07 ns | 6.44 ns | 4.04 ns |
-| bands in use for 0.92 to 1.04 GHz | 11 to 21 | 0 to 5 | 30 to 42 |
-| bands measured at VMID | 16 | 10 | 18 |
+| R1, C1, C2 | 5.16 kOhm, 86.8 pF, 3.73 pF | 6.17 kOhm, 97.1 pF, 4.18 pF | 4.32 kOhm, 77.1 pF, 3.31 pF |
+| start-up of sq_bias and sq_ldo | 4.58 us | 5.33 us | 3.94 us |
+| control lag of the ring | 5.12 ns | 6.82 ns | 3.99 ns |
+| bands in use for 0.92 to 1.04 GHz | 16 to 28 | 0 to 6 | 46 to 63 |
+| bands measured at VMID | 16 | 10 | 22 |
+
+The reset table sets code 1 for every band, so only code 1 was measured. At 27 C the codes give
+about 51, 59, 67 and 76 uA at tt (note "Pump current from VT ln 8 over R1's own resistor, with a
+2-bit code", scaled to the final R40).
 
 Model figures:
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| crossover, bands in use at VMID and 5.3% either side | 1.67 to 2.41 MHz | 0.96 to 2.17 MHz | 2.17 to 2.75 MHz |
-| phase margin, least and greatest | 46.5, 53.3 deg | 43.1, 56.4 deg | 48.6, 52.6 deg |
-| phase step, N0 = 9.37, 1 ns: band, lock VCTRL | 19, 0.854 V | 3, 0.788 V | 40, 0.908 V |
-| overshoot, 5% settling | 39.0%, 0.92 us | 33.6%, 1.11 us | 46.7%, not settled in 400 cycles |
-| spread_pct at N0 = 9.2 and 10.4 | 0.499%, 0.494% | 0.496%, 0.493% | 0.502%, 0.497% |
+| crossover, bands in use at VMID and 5.3% either side | 1.29 to 1.69 MHz | 1.41 to 1.72 MHz | 1.24 to 1.75 MHz |
+| least crossover at | band 23, 5.3% above | band 1, 5.3% above | band 54, 5.3% above |
+| greatest crossover at | band 25, 5.3% below | band 5, 5.3% below | band 52, 5.3% below |
+| phase margin, least and greatest | 60.9, 61.4 deg | 58.9, 61.0 deg | 58.8, 60.5 deg |
+| least phase margin at | band 20, 5.3% below | band 5, 5.3% below | band 57, 5.3% above |
+| phase step, N0 = 9.37, 1 ns: band, code, lock VCTRL | 27, 1, 0.868 V | 5, 1, 0.831 V | 60, 1, 0.893 V |
+| overshoot, 5% settling | 28.6%, 1.11 us | 24.3%, 1.19 us | 34.9%, 0.93 us |
+| spread_pct at N0 = 9.2 and 10.4 | 0.495%, 0.494% | 0.495%, 0.493% | 0.497%, 0.495% |
 | peak_drop_db at N0 = 9.2 and 10.4 | 14.3 dB, 14.7 dB | 14.3 dB, 14.7 dB | 14.3 dB, 14.7 dB |
-| lock_us, worst of the targets | 22.5 us (N0 = 9.41, band 19) | 22.5 us (N0 = 9.2, band 4) | 22.5 us (N0 = 9.48, band 39) |
-| jitter_ps_rms, N0 = 9.21 and 10.0 | 21.8 ps, 12.0 ps | tt only | tt only |
+| lock_us, worst of the targets | 22.6 us (N0 = 9.48, band 25) | 22.5 us (N0 = 9.41, band 5) | 22.6 us (N0 = 10.4, band 47) |
+| jitter_ps_rms, N0 = 9.21 and 10.0 | 22.8 ps, 16.9 ps | tt only | tt only |
 
-At tt the jitter at N0 = 9.21 splits into 17.8 ps from the MASH, 10.2 ps from the regulator,
-7.2 ps from the ring's bias and 1.7 ps from the ring itself (model/noise.py, an estimate from
-.noise and the ring's impulse sensitivity). The jitter at N0 = 10 uses the ring's noise
-measured in band 21, the band of N0 = 9.21, to keep the bench inside its time.
+Every band in use was judged at its three points, with none out of reach, and every one used
+code 1. The spur bench, which measures the pump and the curve of every band in use at both
+temperature ends, gives 1.21 to 1.84 MHz and at least 58.9 deg over the corners in the same run
+(doc/datasheet.md). With the same pump, filter and lag within 0.5%, the two differ in the
+curves only: the model bench measures three bands in use and scales the rest. At ff_n40C_1v89,
+where 18 bands are in use, its least crossover is 0.18 MHz below the spur bench's at the same
+temperature.
 
-The tt run took 23.4 minutes beside the other benches: 1.1 for the pump, 8.7 for the search,
-4.5 for the curves, 1.8 for the ring's control lag and 7.2 for the model, of which the noise
+At tt the jitter at N0 = 9.21 splits into 14.6 ps from the MASH, 13.5 ps from the regulator,
+11.0 ps from the ring's bias, 1.9 ps from the ring itself, 0.8 ps from the pump and 0.5 ps from
+R1 (model/noise.py, an estimate from .noise and the ring's impulse sensitivity). At N0 = 10.0
+the MASH term is 0 and the total 16.9 ps. The jitter at N0 = 10 uses the ring's noise measured
+in band 28, the band of N0 = 9.21, to keep the bench inside its time.
+
+The tt run took 7.2 minutes beside the other benches: 0.4 for the pump, 1.9 for the search,
+1.4 for the curves, 0.5 for the ring's control lag and 2.9 for the model, of which the noise
 sources take most.
 
-The phase margin is under the plan's 50 deg wherever the crossover is high, and the phase
-step overshoots by 34 to 47%: the gain spread that vco_gain_window in signoff/pending lists.
+The loop bench's settling run against the model's step from the same start, with the
+regulator's entry, differs by 0.04, 0.80 and 0.73% in overshoot and 3.58, 2.49 and 1.68% in
+settling at tt, ss and ff (36.0, 31.0 and 42.4% overshoot on transistors). The whole loop on
+transistors at tt, run outside CI on fe5736a, gives 12.93% against the model's 12.52% and
+0.890 us against 0.889 us (doc/loop_whole.md).
 
 ## Running it
 
