@@ -471,6 +471,10 @@ budgets and parts that are not met or not built, with their reasons.
 | pump_code_measured | one code a quarter of the bank from a table set at design | a code per band from the search's measured gain |
 | pump_code_n0 | not built | a pump code from N0 |
 | loop_whole_ci | CI runs the settling run and the check run | the whole loop on transistors at every corner |
+| clk_fb_period | the flow times clk_fb at 4.8 ns, from the earlier ring | the new ring's band 0 top, 4.47 ns over a divide of 8 |
+| startup_bench | not built | cold start of sq_ldo with the ring, no preset, every corner (design review R4-1) |
+| pump_pattern_bench | not built | the pump's charge under the MASH pattern, fractional spur at most -40 dBc (design review R4-2) |
+| sq_vco drawn (sq_vco:spec:vco_range) | not drawn, every bench holds the schematic with wire-load estimates | the locked range row on the extracted ring |
 
 The loop rows, which judge every band in use with its pump, are met with the gain window
 missed. The whole loop on transistors now settles at tt_27C_1v80 in 18.4 minutes with its
