@@ -38,6 +38,8 @@ STEP_ERROR = 1e-9
 STEP_CYCLES = 400
 SPREAD_CHANNELS = (9.2, 10.4)
 JITTER_CHANNELS = (9.21, 10.0)
+PATTERN_CHANNEL = 9.37                  # FB up to about 1 ns either side of REF
+PATTERN_CYCLES = 300
 STARTUP_STOP = 12e-6
 STARTUP_ENABLE = 1.5e-6
 STARTUP_BAND = 0.01
@@ -573,8 +575,58 @@ def jitter_figures(blocks, env, folder):
         for key, value in result.items():
             if key.endswith("_ps_rms"):
                 figures[f"jitter_{key.removesuffix('_ps_rms')}_ps_rms_{name}"] = value
+    values, remarks = channel_figures(blocks, env, folder, sources, noise_model)
+    figures.update(values)
+    notes += remarks
     figures["jitter_ps_rms"] = max(value for key, value in figures.items()
-                                   if key.startswith("jitter_total"))
+                                   if key.startswith("jitter_total") or key == "jitter_worst_ps_rms")
+    return figures, notes
+
+
+def channel_figures(blocks, env, folder, sources, noise_model):
+    """The pump's charge curve under the modulator's pattern on transistors, then the
+    time-domain loop with that curve at every channel: the worst channel's jitter, with
+    the other sources from the noise model at its band, and the largest fractional spur."""
+    import channels
+    import pump_pattern
+    band = loop.nearest_band(blocks, PATTERN_CHANNEL / REF_PERIOD)
+    code = blocks.code(band)
+    grid = channels.channel_grid()
+    codes = sorted({blocks.code(loop.nearest_band(blocks, n0 / REF_PERIOD)) for n0 in grid})
+    if codes != [code]:
+        raise BenchError(f"the channels use pump codes {codes}, the pattern measures code {code}")
+    pattern = pump_pattern.measure(Path(folder, "pattern"), env["SIGNOFF_HEADER"],
+                                   env["SIGNOFF_NETLIST"], env["vdd"], blocks, band,
+                                   PATTERN_CHANNEL, code, PATTERN_CYCLES)
+    rows = channels.figures(channels.run(blocks, grid, channels.ChargeCurve(*pattern["curve"])),
+                            REF_PERIOD)
+    # the same loop with the pump's straight line, to tell its curve from the modulator
+    straight = channels.figures(channels.run(blocks, grid, channels.ChargeCurve.line(
+        pattern["slope"], pattern["offset"])), REF_PERIOD)
+    for row in rows:
+        shares = noise_model.jitter(blocks, row["band"], row["n0"], sources)
+        other = sum(shares[f"{name}_ps_rms"] ** 2 for name in noise_model.SOURCES if name != "mash")
+        row["total_ps_rms"] = math.sqrt(other + row["mash_ps_rms"] ** 2)
+    worst = max(rows, key=lambda row: row["total_ps_rms"])
+    spur = max(rows, key=lambda row: row["spur_dbc"])
+    figures = {
+        "pattern_slope_ua": pattern["slope"] * 1e6,
+        "pattern_nonlinearity_pct": pattern["nonlinearity"] * 100,
+        "pattern_residual_in_band_fs_rms": pattern["residual_in_band"] * 1e15,
+        "pattern_minutes": pattern["seconds"] / 60,
+        "channels": len(rows),
+        "jitter_worst_ps_rms": worst["total_ps_rms"],
+        "jitter_worst_n0": worst["n0"],
+        "jitter_worst_mash_ps_rms": worst["mash_ps_rms"],
+        "frac_spur_dbc": spur["spur_dbc"],
+        "frac_spur_n0": spur["n0"],
+        "frac_spur_offset_khz": spur["spur_offset_hz"] / 1e3,
+        "frac_spur_straight_dbc": max(row["spur_dbc"] for row in straight),
+        "mash_worst_straight_ps_rms": max(row["mash_ps_rms"] for row in straight),
+        "mash_worst_ps_rms": max(row["mash_ps_rms"] for row in rows),
+    }
+    notes = [f"the channels' jitter and spurs take the pump's charge curve from {PATTERN_CYCLES} "
+             f"cycles of the MASH pattern at N0 = {PATTERN_CHANNEL} in band {band}"]
     return figures, notes
 
 

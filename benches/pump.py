@@ -120,11 +120,36 @@ wrdata gain_{index}.dat v(up) v(dn) i(vset)
 destroy all""")
 
     control = "\n\n".join(runs)
-    return f"""* sq_pfd and sq_cp, pump figures
+    pins = f"""Vpc1 pc1_src 0 {{{vdd}*pc1}}
+Xpc1 pc1_src 0 0 vdd vdd pc1 sky130_fd_sc_hd__buf_1
+Vpc0 pc0_src 0 {{{vdd}*pc0}}
+Xpc0 pc0_src 0 0 vdd vdd pc0 sky130_fd_sc_hd__buf_1"""
+    clocks = f"""Vref ref_src 0 PULSE(0 {{{vdd}*refon}} {REF_START:.4e} 100p 100p 4.9n 10n)
+Rref ref_src ref_pad 50
+Xref1 ref_pad 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
+Xref2 ref_n 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
+Vfb fb_src 0 PULSE(0 {{{vdd}*fbon}} {{{REF_START:.4e}+lag}} 100p 100p 4.9n 10n)
+Rfb fb_src fb_pad 50
+Xfb1 fb_pad 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_2
+Xfb2 fb_n 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4"""
+    params = f".param vc=0.85 lag=0 refon=1 fbon=1 pc1={bits(first)[0]} pc0={bits(first)[1]}"
+    return fixture("sq_pfd and sq_cp, pump figures", header, netlist, vdd, params, pins, clocks,
+                   "{vc}", f"""set numdgt=12
+option method=trap
+
+{control}
+
+echo RESULT done 1""")
+
+
+def fixture(title, header, netlist, vdd, params, pins, clocks, vctrl, control):
+    """sq_pfd and sq_cp with their bias, VCTRL held through SERIES_OHMS; pins sets PC1 and
+    PC0, clocks drives ref and fb, and control goes into the control block."""
+    return f"""* {title}
 .include {header}
 .include {netlist}
 .include {pdk_cells()}
-.param vc=0.85 lag=0 refon=1 fbon=1 pc1={bits(first)[0]} pc0={bits(first)[1]}
+{params}
 
 * SUPPLY AND ENABLES
 Vdd vdd 0 {vdd}
@@ -136,10 +161,7 @@ Vhold hold_src 0 0
 Xhold hold_src 0 0 vdd vdd hold sky130_fd_sc_hd__buf_2
 
 * PUMP CODE, as the band bits reach the ring
-Vpc1 pc1_src 0 {{{vdd}*pc1}}
-Xpc1 pc1_src 0 0 vdd vdd pc1 sky130_fd_sc_hd__buf_1
-Vpc0 pc0_src 0 {{{vdd}*pc0}}
-Xpc0 pc0_src 0 0 vdd vdd pc0 sky130_fd_sc_hd__buf_1
+{pins}
 
 * BIAS, WITH THE REGULATOR AND A RING STAND-IN ON ITS OTHER OUTPUTS
 Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
@@ -149,21 +171,14 @@ Cring vreg 0 200f
 Xpvco ib_vco ib_vco vreg vreg sky130_fd_pr__pfet_01v8_lvt L=1 W=4 nf=1
 
 * REFERENCE AND FEEDBACK, 100 ps edges through inverter pairs
-Vref ref_src 0 PULSE(0 {{{vdd}*refon}} {REF_START:.4e} 100p 100p 4.9n 10n)
-Rref ref_src ref_pad 50
-Xref1 ref_pad 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
-Xref2 ref_n 0 0 vdd vdd ref sky130_fd_sc_hd__inv_4
-Vfb fb_src 0 PULSE(0 {{{vdd}*fbon}} {{{REF_START:.4e}+lag}} 100p 100p 4.9n 10n)
-Rfb fb_src fb_pad 50
-Xfb1 fb_pad 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_2
-Xfb2 fb_n 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
+{clocks}
 
 * DEVICES UNDER TEST
 Xpd vdd 0 ref fb pfd_en up upb dn dnb sq_pfd
 Xcp vdd 0 up upb dn dnb ib_cp hold vmid vctrl pc1 pc0 sq_cp
 
 * VCTRL HELD THROUGH A SMALL RESISTOR
-Vset vset 0 {{vc}}
+Vset vset 0 {vctrl}
 Rset vctrl vset {SERIES_OHMS}
 
 * WIRES BETWEEN BLOCKS
@@ -183,12 +198,7 @@ cw_dnb_30um dnb 0 3f
 
 .control
 set num_threads=1
-set numdgt=12
-option method=trap
-
 {control}
-
-echo RESULT done 1
 quit
 .endc
 .end

@@ -386,7 +386,7 @@ stand in ``signoff/pending`` with the plan's vco_gain_window and vco_temp_drift.
        ``tests/test_chain_speed.py``).
    * - R3-4
      - CI would not land on two cores once every bench is built.
-     - The chain-speed run searches in at most four runs of about 30 s, and
+     - The chain-speed run searches in at most two runs of about 45 s, and
        the benches still share no results.
      - The printed minutes added up with each CI run, and CI of 81d098c on
        two cores with taskset: 64.7 minutes, 125.5 printed minutes; CI of

@@ -82,9 +82,10 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 
 Both configurations end SIGNOFF PASS: signoff/sinquad.toml with 34 of 34 rows and the three
 faults caught, and signoff/sq_qdiv.toml with DRC, LVS, extraction, qdiv_spacing and the layout
-fault. The slow Liberty of the logic is at 1.60 V and 100 C. The kit has no 125 C Liberty for
-these cells, and 1.60 V is below the specification's 1.71 V, so the slack is on the safe side
-in supply.
+fault. The kit has no 125 C Liberty of sky130_fd_sc_hd, so the flow's slow corner is
+ss_100C_1v60 and the logic is not timed between 100 and 125 C, where slow cells are slower
+still. The 1.60 V supply, below the specification's 1.71 V, covers part of that by an amount
+not measured.
 
 The loop's gain now holds over temperature. sq_vco's switching devices keep the hot ring
 starved, so a gain band's VMID gain falls at most 1.81 times from -40 to 125 C (note "sq_vco
@@ -247,7 +248,10 @@ doc/loop_whole.md), `make synth` maps the logic to the kit's cells, `make flow` 
 through the stock OpenROAD flow into build/flow, `make sw` builds the bring-up library, `make
 layout` draws sq_qdiv into build/layout (`make layout-png` also writes doc/layout_qdiv.png from
 it), `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make logic-bench`
-runs the logic's cases without signoff. A deck run by hand needs signoff's ngspice
+runs the logic's cases without signoff. `make -j6 startup` runs the cold start of sq_core at
+the three corners in bands 0 and 63 (doc/startup.md), and `make -j2 pattern` the pump under
+2000 cycles of the MASH pattern at N0 = 10.001 and 9.37 at tt_27C_1v80 (doc/pump_pattern.md).
+Each run takes 11 to 16 minutes, too long for CI. A deck run by hand needs signoff's ngspice
 start-up lines in a .spiceinit in its folder (doc/notes/ngspice_outside_signoff.md).
 
 The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice
@@ -286,7 +290,7 @@ source, power by block, area and what is not met.
 |---|---|---|
 | osc (benches/osc.py) | sq_bias, sq_ldo, sq_vco and sq_ckbuf with the dividers as load, the bands that cover 0.91 to 1.04 GHz found by a search, at both temperature ends, each gain band's VMID gain at the other end too, and the clock chain's speed | osc_low, osc_high, osc_overlap, temperature_hold, range_margin_top, range_margin_bottom, chain_speed, gain_temperature |
 | spur (benches/spur.py) | sq_pfd, sq_cp and sq_lf in lock with the MASH edge pattern at N0 = 9.37, and the oscillator's gain; then the pump, the filter, the ring's lag and the curves of the bands in use at its temperature end, and the crossover and phase margin of each band in use with the pump at its band's code | ref_spur, loop_crossover_low, loop_crossover_high, loop_phase_margin |
-| model (benches/model.py) | every block measured at its corner (the pump at each code that the pump table uses), then the loop model, the RTL's spread and the lock-time run | jitter, lock_time, spread |
+| model (benches/model.py) | every block measured at its corner (the pump at each code that the pump table uses), then the loop model, the RTL's spread and the lock-time run; at tt_27C_1v80 also the noise sources, 300 cycles of sq_pfd and sq_cp under the MASH pattern at N0 = 9.37 for the pump's charge curve (benches/pump_pattern.py), and the time-domain loop with that curve at 188 channels of 9.2 to 10.4 (model/channels.py) | jitter, lock_time, spread, frac_spur |
 | logic (benches/logic.py) | every cocotb case of sq_logic around the model, and the reset test | logic_failures, logic_cases |
 | loop (benches/transistor_loop.py) | presets measured at its corner, then two runs in place of the whole loop: the settling run (sq_pfd, sq_cp, sq_lf, sq_bias and sq_ldo on transistors, the oscillator and dividers behavioural, fitted at the corner, benches/settling.py) against the model, and ten reference cycles of the whole loop on transistors with sq_mash11 in d_cosim, which must count right and correct the right way | lock_tt, lock_corners, agree_overshoot, agree_settling, vctrl_agree |
 | quad (benches/quad.py) | sq_ckbuf driving the extracted sq_qdiv and the serializer load (an inverter of 29 sc_hd fingers, 58 fF of gate, and 30 fF of wire a phase), OSC from a kit inverter on VREG of sq_bias and sq_ldo, one mismatch sample a run | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i |

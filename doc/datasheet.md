@@ -212,9 +212,12 @@ this run except the jitter's stretch goal.
 | setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.975, 0.090 | | | routed logic, flow bench | met |
 | qdiv_spacing (signoff/sq_qdiv.toml), mean +-3 sigma | -10 to 10 ps | -5.48 / 5.18 | | | extracted sq_qdiv alone, qdiv bench, 50 samples | met |
 
-The slow Liberty of sky130_fd_sc_hd is at 1.60 V and 100 C. The kit has no 125 C Liberty for
-it, and the supply is below the specification's 1.71 V, so the slow slack is on the safe side
-in supply. The logic's slack rows are printed at tt_27C_1v80 because the flow has its own
+The kit has no 125 C Liberty of sky130_fd_sc_hd. Its slow files are at 100 C or -40 C, so the
+flow's slow corner is ss_100C_1v60, and the logic is never timed between 100 and 125 C. Slow
+devices are slower hot at 1.60 V, so the slack at 125 C is below the 0.223 ns printed, by an
+amount that no run here measures. The 1.60 V supply lies 110 mV below the specification's
+1.71 V and slows every cell, which covers part of that loss, but not a known part. Hold is
+taken at the fast corner and is not affected. The logic's slack rows are printed at tt_27C_1v80 because the flow has its own
 corners. Lock time is the same at every corner within 0.1 us because the sequencer's fixed
 waits take most of it.
 
