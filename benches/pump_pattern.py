@@ -95,7 +95,7 @@ Xfb2 fb_n 0 0 vdd vdd fb sky130_fd_sc_hd__inv_4
 Fcharge 0 charge Vset 1
 Ccharge charge 0 1p
 Rcharge charge 0 1e18"""
-    control = f"""set numdgt=10
+    control = f"""set numdgt=15
 option method=trap reltol={RELTOL:g}
 save v(ref) v(fb) v(charge)
 tran 10p {stop:.6e} 0 {MAX_STEP:.4g}

@@ -113,7 +113,7 @@ set num_threads=1
 option method=trap
 save v(en_ldo) v(VREG) v(xcore.vref) v(xcore.osc)
 tran {MAX_STEP:.4g} {stop:.4e} 0 {MAX_STEP:.4g}
-set numdgt=8
+set numdgt=15
 wrdata startup.dat v(en_ldo) v(VREG) v(xcore.vref) v(xcore.osc)
 quit
 .endc
