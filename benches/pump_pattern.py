@@ -1,7 +1,6 @@
 """Charge of sq_pfd and sq_cp against phase error under the MASH 1-1 pattern, on transistors."""
 
 import math
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -16,6 +15,7 @@ for _folder in ("benches", "model"):
 import loop  # noqa: E402
 import loop_measure  # noqa: E402
 import pump  # noqa: E402
+import quad  # noqa: E402
 from mash import LATENCY, mash11  # noqa: E402
 
 REF_PERIOD = 10e-9
@@ -197,20 +197,8 @@ def measure(folder, header, netlist, vdd, blocks, band, n0, code, cycles=CYCLES)
     if np.max(np.abs(applied)) >= -WINDOW[0]:
         raise PatternError(f"FB comes {np.max(np.abs(applied)) * 1e9:.3g} ns from REF, "
                            f"outside the charge window")
-    path = folder / "pattern.spice"
-    path.write_text(deck(header, netlist, vdd, blocks.vmid, code, applied))
-    Path(folder, "pattern.dat").unlink(missing_ok=True)
-    started = time.monotonic()
-    with open(folder / "pattern.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    text = (folder / "pattern.log").read_text(errors="replace")
-    if result.returncode != 0 or not Path(folder, "pattern.dat").exists():
-        raise PatternError(f"ngspice failed, see {folder}/pattern.log")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise PatternError(f"ngspice: {errors[0].strip()}, see {folder}/pattern.log")
+    text = deck(header, netlist, vdd, blocks.vmid, code, applied)
+    seconds = quad.ngspice(folder, "pattern", text, outputs=("pattern.dat",))
 
     time_axis, data = loop_measure.read_wrdata(folder / "pattern.dat", ["ref", "fb", "charge"])
     threshold = vdd / 2
@@ -275,7 +263,7 @@ def main(argv=None):
                        np.column_stack([result["errors"], result["charges"]]),
                        header="FB minus REF (s), charge into VCTRL (C)")
     except (PatternError, model.BenchError, loop.BlocksError, loop_measure.RecordError,
-            pump.PumpError, RuntimeError, ValueError, OSError) as error:
+            pump.PumpError, quad.BenchError, RuntimeError, ValueError, OSError) as error:
         print(f"pattern: {error}", file=sys.stderr)
         return 1
     print(f"bench_minutes = {(time.monotonic() - started) / 60:.2f}")

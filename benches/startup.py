@@ -1,7 +1,6 @@
 """Cold start of sq_core from a supply ramp, the enables in the sequencer's order, no preset."""
 
 import argparse
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -196,21 +195,8 @@ def worst(values):
 
 def run(folder, header, netlist, vdd, band):
     folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "startup.spice"
-    path.write_text(deck(header, netlist, vdd, band))
-    Path(folder, "startup.dat").unlink(missing_ok=True)
-    started = time.monotonic()
-    with open(folder / "startup.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT)
-    seconds = time.monotonic() - started
-    text = (folder / "startup.log").read_text(errors="replace")
-    if result.returncode != 0 or not Path(folder, "startup.dat").exists():
-        raise StartupError(f"ngspice failed, see {folder}/startup.log")
-    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if errors:
-        raise StartupError(f"ngspice: {errors[0].strip()}, see {folder}/startup.log")
+    seconds = quad.ngspice(folder, "startup", deck(header, netlist, vdd, band),
+                           outputs=("startup.dat",))
     time_axis, data = loop_measure.read_wrdata(folder / "startup.dat",
                                                ["en", "vreg", "vref", "osc"])
     result = figures(time_axis, data["en"], data["vreg"], data["vref"], data["osc"], vdd)
@@ -230,7 +216,7 @@ def main(argv=None):
         for band in args.bands:
             results[band] = run(Path(env["SIGNOFF_DIR"], f"band{band}"), env["SIGNOFF_HEADER"],
                                 env["SIGNOFF_NETLIST"], vdd, band)
-    except (StartupError, loop_measure.RecordError, pump.PumpError) as error:
+    except (StartupError, quad.BenchError, loop_measure.RecordError, pump.PumpError) as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
 
