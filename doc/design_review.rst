@@ -392,3 +392,55 @@ stand in ``signoff/pending`` with the plan's vco_gain_window and vco_temp_drift.
        two cores with taskset: 64.7 minutes, 125.5 printed minutes; CI of
        aaed893 on eight cores: 26.8 minutes; CI of fe5736a on eight cores:
        37.2 minutes, 170.7 printed minutes (``doc/loop_timing.md``).
+
+Review of the built specification
+---------------------------------
+
+With every binding row met, the leaf netlists of sq_bias, sq_ldo, sq_pfd and sq_cp, the
+model's start-up and pump decks and the supply bench were read again for faults between the
+blocks. Both cases below were run on transistors. Neither needed a change of circuit, and
+what CI cannot afford runs as a make target and stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Id
+     - Case seen
+     - Fix taken
+     - Test or run
+   * - R4-1
+     - Every bench that holds the ring presets VREG, and from its default
+       operating point the supply bench found sq_ldo at 0.95 V and falling,
+       so a second state of the regulator with the ring as its load would
+       not show.
+     - None needed. From a supply ramp with the enables in sq_seq's order,
+       no preset and one 20 fC kick, VREG ends within 2 mV of VREF and the
+       ring runs at every corner in bands 0 and 63, its first full swing
+       1.1 to 1.2 us after EN_LDO. The 0.95 V state came from the supply
+       bench's held ring nodes in the operating point, not from sq_ldo.
+       MN2's sink turns the pass device on whenever the error amplifier
+       lets go, which leaves one state.
+     - ``make startup`` (``benches/startup.py``, 12 us, extracted
+       sq_qdiv, ``doc/startup.md``). Its row startup_vreg stands pending,
+       because six runs of 11 to 16 minutes would take CI past its
+       printed minutes, and with it its fault and the start-up time in
+       the model's lock time, which still uses the stand-in's longer
+       3.9 to 5.3 us.
+   * - R4-2
+     - The pump's dump node might make each pulse's charge depend on the
+       pulses before it, folding MASH noise into the loop's band.
+     - None needed. Under 2000 cycles of the MASH pattern at tt the
+       charge departs from its straight line by 0.31 and 0.36% of full
+       charge at N0 = 9.37 and 10.001, and the time-domain loop gives the same fractional spur
+       with the measured curve as with its line. The worst channel's
+       jitter is 24.3 ps (N0 = 9.3333). The fractional spur misses its
+       own row at -25.3 dBc (N0 = 9.25), from MASH 1-1's short pattern at
+       simple fractions and not from the pump (note "MASH 1-1 lines at
+       simple fractions").
+     - ``make pattern`` (``benches/pump_pattern.py``,
+       ``doc/pump_pattern.md``); in CI the model bench at tt takes 300
+       cycles at N0 = 9.37 for the curve and runs ``model/channels.py``
+       at 188 channels, and the jitter row is the worst channel's;
+       frac_spur pending; ``tests/test_pump_pattern.py``,
+       ``tests/test_channels.py``.

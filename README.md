@@ -60,13 +60,14 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 | gain_temperature (own row) | at most 1.9 | 1.81 (band 57) | ff_n40C_1v89, run at 125 C | schematic | met |
 | range_margin_top (own row) | at least 2% | 3.92% | ss_125C_1v71, 125 C | schematic | met |
 | range_margin_bottom (own row) | at least 2% | 7.51% | ff_n40C_1v89, 125 C | schematic | met |
-| chain_speed (own row) | at least 1.3 | 1.46 | ss_125C_1v71, -40 C | schematic, extracted sq_qdiv | met |
+| chain_speed (own row) | at least 1.3 | 1.38 (a lower bound at every end) | every corner and end | schematic, extracted sq_qdiv | met |
 | ref_spur | at most -32 dBc | -65.8 dBc | ff_n40C_1v89, 125 C | schematic | met |
 | loop_crossover_low, loop_crossover_high (own rows) | 1.125 to 1.875 MHz | 1.21, 1.84 MHz | band 50 at ff_n40C_1v89, 125 C; band 25 at tt_27C_1v80, -40 C | schematic, loop model | met |
 | loop_phase_margin (own row) | at least 50 deg | 58.9 deg | band 50 at ff_n40C_1v89, 125 C | schematic, loop model | met |
 | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (mean +-3 sigma, 50 samples) | -10 to 10 ps | 3.85 ps (Q to IB) | tt_27C_1v80 | extracted sq_qdiv | met |
 | supply_jitter | at most 25 ps pp | 14.9 ps | ss_125C_1v71 | schematic, extracted sq_qdiv | met |
-| jitter (estimate) | at most 25 ps rms (stretch 20) | 22.8 ps | tt_27C_1v80 | model | met, stretch missed |
+| jitter (estimate) | at most 25 ps rms (stretch 20) | 24.3 ps at the worst channel, N0 = 9.3333 | tt_27C_1v80 | model, pump curve under the MASH pattern | met, stretch missed |
+| frac_spur (own row) | at most -40 dBc | -25.3 dBc, a line at 12.5 MHz at N0 = 9.25 | tt_27C_1v80 | model, pump curve under the MASH pattern | missed, pending |
 | lock_time | at most 40 us | 22.6 us | tt_27C_1v80 | model | met |
 | spread | 0.45 to 0.55% | 0.493% | ss_125C_1v71 | model | met |
 | spectral peak (stretch) | at least 12 dB | 14.3 dB | ff_n40C_1v89 | model | met |
@@ -74,6 +75,7 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 | lock_tt, lock_corners | locked | 1 | every corner | schematic, both loop runs | met |
 | agree_overshoot, agree_settling | at most 20% | 0.80%, 3.58% | ss_125C_1v71, tt_27C_1v80 | settling run against the model | met |
 | vctrl_agree (own row) | -30 to 30 mV | 13.2 mV | tt_27C_1v80 | check run on transistors | met |
+| startup_vreg (own row) | -20 to 20 mV | -1.30 mV (make startup, bands 0 and 63) | tt_27C_1v80, band 63 | schematic, extracted sq_qdiv | not run in CI, pending |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 24 | | RTL around the model | met |
 | route_violations, drv_violations | 0 | 0, 0 | | routed logic | met |
 | setup_slow, hold_slow (ss_100C_1v60, 5% derate) | at least 0 ns | 0.223, 0.263 ns | | routed logic | met |
@@ -101,7 +103,13 @@ and the ring at both temperature ends, gives crossovers of 1.21 to 1.84 MHz and 
 The phase step from about 0.9 ns overshoots 31 to 42% in the settling run and settles in 0.89
 to 1.14 us, within 0.8% and 3.6% of the model. The jitter estimate at tt splits into 14.6 ps
 from the MASH, 13.5 ps from the regulator, 11.0 ps from the ring's bias and 1.9 ps from the
-ring itself (N0 = 9.21), and is 16.9 ps at N0 = 10.0, where the modulator is off. Against CI
+ring itself (N0 = 9.21), and is 16.9 ps at N0 = 10.0, where the modulator is off. The jitter
+row takes the worst of 188 channels of a time-domain loop with the pump's charge curve measured
+under the MASH pattern: 24.3 ps at N0 = 9.3333, 16.9 ps of it from the MASH. The pump is linear
+within 0.36% under the pattern (doc/pump_pattern.md). The same loop shows MASH 1-1's own lines
+at simple fractions, -25.3 dBc at 12.5 MHz for N0 = 9.25, which miss the own row frac_spur
+(note "MASH 1-1 lines at simple fractions"). From a supply ramp with no preset, sq_ldo reaches
+its regulating state with the ring running at every corner in bands 0 and 63 (doc/startup.md). Against CI
 of 2aa0304 the MASH term fell from 17.9 ps and the regulator and bias terms rose from 10.1 and
 7.2 ps.
 

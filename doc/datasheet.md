@@ -175,7 +175,8 @@ band, the table is refused while CONTROL[0] is set.
 The limits are the specification's, and own rows added by the design are marked. Temperature
 rows give -40 / 125 C at each process corner. Every corner has its own supply
 (tt_27C_1v80 at 1.80 V, ss_125C_1v71 at 1.71 V, ff_n40C_1v89 at 1.89 V). Every row is met in
-this run except the jitter's stretch goal.
+this run except the jitter's stretch goal and the own row frac_spur. The own row startup_vreg
+is run outside CI by `make startup`.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | view, run | status |
 |---|---|---|---|---|---|---|
@@ -186,7 +187,7 @@ this run except the jitter's stretch goal.
 | gain_temperature (own row), runs at -40 / 125 C | at most 1.9 | 1.60 / 1.67 | 1.59 / 1.62 | 1.69 / 1.81 | schematic, osc bench | met |
 | range_margin_top (own row), -40 / 125 C | at least 2% | 14.5 / 9.22 | 7.42 / 3.92 | 13.2 / 7.29 | schematic, osc bench | met |
 | range_margin_bottom (own row), -40 / 125 C | at least 2% | 16.9 / 11.9 | 13.3 / 10.5 | 17.6 / 7.51 | schematic, osc bench | met |
-| chain_speed (own row), -40 / 125 C | at least 1.3 | 1.55 / 1.55 | 1.46 / 1.55 | 1.55 / 1.55 | schematic with extracted sq_qdiv, osc bench | met |
+| chain_speed (own row), -40 / 125 C | at least 1.3 | 1.38 / 1.38 | 1.38 / 1.38 | 1.38 / 1.38 | schematic with extracted sq_qdiv, osc bench, a lower bound from two runs | met |
 | ref_spur, -40 / 125 C | at most -32 dBc | -69.0 / -68.0 | -72.5 / -70.9 | -66.0 / -65.8 | schematic, spur bench | met |
 | loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | 1.39 / 1.25 | 1.37 / 1.41 | 1.42 / 1.21 | schematic, model of the loop, spur bench | met |
 | loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | 1.84 / 1.77 | 1.71 / 1.72 | 1.83 / 1.67 | the same | met |
@@ -196,8 +197,9 @@ this run except the jitter's stretch goal.
 | quad_ib_qb | -10 to 10 ps | -2.97 / 2.77 | | | the same | met |
 | quad_qb_i | -10 to 10 ps | -3.49 / 2.17 | | | the same | met |
 | supply_jitter, 20 mV pp at 10 MHz | at most 25 ps pp | | 14.9 | | schematic with extracted sq_qdiv, supply bench | met |
-| jitter, 10 kHz to 50 MHz, spread off (estimate) | at most 25 ps rms | 22.8 | | | model with .noise of the blocks, model bench | met |
-| jitter, stretch | at most 20 ps rms | 22.8 | | | the same | missed (stretch) |
+| jitter, 10 kHz to 50 MHz, spread off (estimate), worst channel | at most 25 ps rms | 24.3 | | | model with .noise of the blocks and the pump's curve under the MASH pattern, model bench | met |
+| jitter, stretch | at most 20 ps rms | 24.3 | | | the same | missed (stretch) |
+| frac_spur (own row), worst channel | at most -40 dBc | -25.3 | | | the same | missed |
 | lock_time, band search included | at most 40 us | 22.6 | 22.5 | 22.6 | model, model bench | met |
 | spread | 0.45 to 0.55% | 0.494 | 0.493 | 0.495 | model with the RTL's profile, model bench | met |
 | spectral peak below the unspread peak, stretch | at least 12 dB | 14.3 | 14.3 | 14.3 | model, model bench | met |
@@ -369,6 +371,18 @@ regulator and bias terms rose from 10.1 and 7.2 ps. RF ties half of the new ring
 current to VREG, which raises its sensitivity to VREG (note "sq_vco lost two thirds of its gain
 from -40 to 125 C"). The rise of the bias term has not been traced.
 
+The jitter row is taken at the worst channel of a time-domain loop over 188 channels of 9.2 to
+10.4, with the pump's charge curve measured under the MASH pattern (doc/pump_pattern.md). Its
+MASH share comes from that loop and the other sources from the table's noise model in the
+channel's own band. The worst channel is N0 = 9.3333, with 24.3 ps, of which 16.9 ps is the
+MASH, against 14.6 ps at N0 = 9.21.
+
+The same loop gives the fractional spurs. The largest is -25.3 dBc, a line at 12.5 MHz at
+N0 = 9.25, and 9.75 and 10.25 are alike. MASH 1-1 without dither repeats every 8 cycles at a
+fraction of 1/4, and the filter's third pole at 8.6 MHz passes the line to the oscillator only
+22.6 dB down. The pump's straight line gives the same figure, so the pump is not the cause
+(note "MASH 1-1 lines at simple fractions"). The own row of -40 dBc is missed.
+
 ## Power
 
 The power bench runs at tt_27C_1v80. sq_core is on transistors (sq_qdiv extracted), started at
@@ -462,12 +476,15 @@ CI of fe5736a), which a layout will exceed.
 
 ## Not met
 
-Every row of the specification and every own row is met. signoff/pending lists the plan's
-budgets and parts that are not met or not built, with their reasons.
+Every row of the specification is met. Of the own rows, frac_spur is missed and startup_vreg
+is not run in CI. signoff/pending lists them with the plan's budgets and parts that are not met
+or not built, with their reasons.
 
 | item | best figure | plan or limit |
 |---|---|---|
-| jitter, stretch | 22.8 ps rms (estimate) | 20 ps |
+| frac_spur (own row) | -25.3 dBc at N0 = 9.25, a line at 12.5 MHz (model) | at most -40 dBc |
+| startup_vreg (own row) | not run in CI; within 2 mV at every corner in bands 0 and 63 by `make startup` (doc/startup.md) | -20 to 20 mV |
+| jitter, stretch | 24.3 ps rms at the worst channel (estimate) | 20 ps |
 | vco_gain_window, a band's gain 5.3% from its VMID frequency | 0.79 of its VMID gain (band 63, ff_n40C_1v89, 125 C, 5.3% above) | at least 0.85 |
 | vco_temp_drift, a band's VMID frequency from -40 to 125 C | rises by up to 4.1% | 2% |
 | quad_mean, spacing mean with nominal devices | +1.40 / -1.46 ps (Q to IB, QB to I) at ss_125C_1v71 (supply bench) | 1 ps |
@@ -475,8 +492,8 @@ budgets and parts that are not met or not built, with their reasons.
 | pump_code_n0 | not built | a pump code from N0 |
 | loop_whole_ci | CI runs the settling run and the check run | the whole loop on transistors at every corner |
 | clk_fb_period | the flow times clk_fb at 4.8 ns, from the earlier ring | the new ring's band 0 top, 4.47 ns over a divide of 8 |
-| startup_bench | not built | cold start of sq_ldo with the ring, no preset, every corner (design review R4-1) |
-| pump_pattern_bench | not built | the pump's charge under the MASH pattern, fractional spur at most -40 dBc (design review R4-2) |
+| startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time, 1.1 to 1.2 us to the ring's first swing |
+| startup_fault | no fault guards the cold start, since its row does not run in CI | a fault that removes what holds sq_ldo's one state |
 | sq_vco drawn (sq_vco:spec:vco_range) | not drawn, every bench holds the schematic with wire-load estimates | the locked range row on the extracted ring |
 
 The loop rows, which judge every band in use with its pump, are met with the gain window

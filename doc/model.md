@@ -223,6 +223,32 @@ recorded from that cycle on. The loop starts in lock at N0 and runs four triangl
   centre moves over two whole triangles. The unspread run has the same MASH at N0.
 - VCTRL must stay inside 0.45 to 1.25 V, judged on its 100-cycle mean.
 
+## Channels under the modulator's pattern
+
+The noise model treats the MASH error as a spectrum through a linear pump. At tt_27C_1v80 the
+model bench also checks that with a time-domain loop over every channel (model/channels.py),
+one sample a reference cycle, all channels side by side:
+
+- Each comparison's charge is taken from the pump's charge curve at the FB edge's error and
+  steps VCTRL by Q/C2 at the REF edge. sq_lf and sq_vco's control lag then advance exactly over
+  the rest of the period, as in the sampled loop.
+- The ring runs at its tangent K_vco about the channel's lock point in the band the search
+  keeps, and the divider follows the bit-exact MASH 1-1 of model/mash.py.
+- Channels are 9.2 to 10.4 in steps of 0.01, with 0.0005, 0.001, 0.002 and 0.005 either side
+  of every integer and of the fractions 1/4, 1/3, 1/2, 2/3 and 3/4, 188 in all. Each runs
+  65536 cycles and drops its first 4000.
+- The charge curve is measured under the pattern itself: sq_pfd and sq_cp on transistors, VCTRL
+  held through 10 Ohm, FB edges from the sampled loop at N0 = 9.37 with the MASH (300 cycles in
+  CI, 2000 by `make pattern`), each cycle's charge binned into 16 bins of equal count
+  (benches/pump_pattern.py).
+
+The oscillator's time error at each REF edge gives the MASH share of the jitter (Hann window,
+10 kHz to 50 MHz) and the largest spectral line (five-term flat-top window) as one sideband at
+the carrier. The model has no source but the modulator, so every line is a fractional spur.
+The jitter row takes the worst channel, its MASH share from this loop and the other sources
+from the noise model in that channel's band. The same loop with the curve's straight line tells
+the pump's part from the modulator's.
+
 ## Printed figures
 
 | name | meaning |
@@ -236,7 +262,12 @@ recorded from that cycle on. The loop starts in lock at N0 and runs four triangl
 | spread_pct, peak_drop_db | the worst channel (spread nearest a limit, least drop), only when both ran |
 | spread_vctrl_min_v_*, spread_vctrl_max_v_*, spread_vctrl_inside | VCTRL during the spread |
 | lock_us, lock_worst_n0, lock_worst_band | worst lock time of ten targets, five across a 3% step at each end |
-| jitter_ps_rms and jitter_SOURCE_ps_rms_9v21, _10 | tt only, the worst channel and each source |
+| jitter_SOURCE_ps_rms_9v21, _10 | tt only, the noise model at N0 = 9.21 and 10.0 by source |
+| pattern_slope_ua, pattern_nonlinearity_pct, pattern_residual_in_band_fs_rms | tt only, the pump's charge under the pattern: slope, largest departure from its line in percent of full charge, the departure's rms up to 1.5 MHz over the slope |
+| jitter_worst_ps_rms, jitter_worst_n0, jitter_worst_mash_ps_rms | tt only, the worst channel of the time-domain loop |
+| frac_spur_dbc, frac_spur_n0, frac_spur_offset_khz | tt only, the largest fractional spur over the channels |
+| frac_spur_straight_dbc, mash_worst_straight_ps_rms, mash_worst_ps_rms | tt only, the same loop with the curve's straight line, and the MASH shares |
+| jitter_ps_rms | tt only, the larger of the worst channel and the noise model at N0 = 9.21 and 10.0 |
 | minutes_STAGE, bench_minutes | wall-clock time |
 
 A figure that cannot be formed (a target out of reach, a target that never locks) is left out
