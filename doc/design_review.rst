@@ -391,7 +391,8 @@ stand in ``signoff/pending`` with the plan's vco_gain_window and vco_temp_drift.
      - The printed minutes added up with each CI run, and CI of 81d098c on
        two cores with taskset: 64.7 minutes, 125.5 printed minutes; CI of
        aaed893 on eight cores: 26.8 minutes; CI of fe5736a on eight cores:
-       37.2 minutes, 170.7 printed minutes (``doc/loop_timing.md``).
+       37.2 minutes, 170.7 printed minutes; CI of 4d47b51 on six cores:
+       43.3 minutes, 163.6 printed minutes (``doc/loop_timing.md``).
 
 Review of the built specification
 ---------------------------------
@@ -417,13 +418,13 @@ what CI cannot afford runs as a make target and stands in ``signoff/pending``.
      - None needed. From a supply ramp with the enables in sq_seq's order,
        no preset and one 20 fC kick, VREG ends within 2 mV of VREF and the
        ring runs at every corner in bands 0 and 63, its first full swing
-       1.1 to 1.2 us after EN_LDO. The 0.95 V state came from the supply
+       1.0 to 1.2 us after EN_LDO. The 0.95 V state came from the supply
        bench's held ring nodes in the operating point, not from sq_ldo.
        MN2's sink turns the pass device on whenever the error amplifier
        lets go, which leaves one state.
      - ``make startup`` (``benches/startup.py``, 12 us, extracted
        sq_qdiv, ``doc/startup.md``). Its row startup_vreg stands pending,
-       because six runs of 11 to 16 minutes would take CI past its
+       because six runs of 13 to 87 minutes would take CI past its
        printed minutes, and with it its fault and the start-up time in
        the model's lock time, which still uses the stand-in's longer
        3.9 to 5.3 us.

@@ -1,6 +1,6 @@
 # LONG RUNS OUTSIDE CI
 # The cold start of sq_core (both end bands) and the pump under the modulator's
-# pattern (2000 cycles a channel) take 13 to 16 minutes a run, too long for CI's
+# pattern (2000 cycles a channel) take 12 to 87 minutes a run, too long for CI's
 # time. They run at the locked corners with the extracted sq_qdiv, and every run
 # leaves its printed figures, failures too. make -j6 startup runs them side by side.
 

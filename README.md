@@ -44,8 +44,9 @@ that are not met or not built, each with its reason.
 
 ## Results
 
-Every figure below is from `signoff run` in CI of fe5736a (a fresh clone in a folder with
-capitals, an empty HOME, `bash .ci/run` on eight cores). Transistor figures come from the
+Every figure below is from `signoff run` in CI of 4d47b51 (a fresh clone in a folder with
+capitals, an empty HOME, `bash .ci/run` on six cores). Its circuits are those of fe5736a, whose
+CI gave every other row the same figure to the printed digit. Transistor figures come from the
 schematic with wire-load estimates, except sq_qdiv, which every bench simulates as extracted
 from its layout (capacitance only). Model figures come from the model fitted to blocks measured
 at each corner. doc/datasheet.md gives every row at every corner and temperature end with its
@@ -82,8 +83,9 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 | setup_fast, hold_fast (ff_n40C_1v95, 5% derate) | at least 0 ns | 1.975, 0.090 ns | | routed logic | met |
 | qdiv_spacing (signoff/sq_qdiv.toml) | -10 to 10 ps | -5.48 ps | tt_27C_1v80 | extracted sq_qdiv | met |
 
-Both configurations end SIGNOFF PASS: signoff/sinquad.toml with 34 of 34 rows and the three
-faults caught, and signoff/sq_qdiv.toml with DRC, LVS, extraction, qdiv_spacing and the layout
+signoff/sinquad.toml ends SIGNOFF OPEN: 34 of 36 rows are met, the three faults are caught,
+and the two open rows, startup_vreg and frac_spur, stand in signoff/pending. signoff/sq_qdiv.toml
+ends SIGNOFF PASS with DRC, LVS, extraction, qdiv_spacing and the layout
 fault. The kit has no 125 C Liberty of sky130_fd_sc_hd, so the flow's slow corner is
 ss_100C_1v60 and the logic is not timed between 100 and 125 C, where slow cells are slower
 still. The 1.60 V supply, below the specification's 1.71 V, covers part of that by an amount
@@ -188,52 +190,53 @@ as quad_mean.
 
 ## CI time
 
-| bench | minutes a run in CI of fe5736a, eight cores |
+| bench | minutes a run in CI of 4d47b51, six cores |
 |---|---|
-| osc | 7.6 to 11.3, with the chain-speed search and the other end's gain |
+| osc | 5.6 to 8.7, with two chain-speed runs and the other end's gain |
 | spur | 4.1 to 5.5, with the loop's margins |
-| model | 4.2 to 7.2 |
-| logic | 0.9 |
-| loop | 5.6 to 6.6 a corner |
-| quad | about 0.16 a sample, 50 samples at tt |
-| supply | 17.9 (ss_125C_1v71) |
+| model | 4.3 to 5.8, and 9.3 at tt with the noise sources, the pattern and the channels |
+| logic | 0.8 |
+| loop | 5.7 to 6.7 a corner |
+| quad | about 0.14 a sample, 50 samples at tt |
+| supply | 17.8 (ss_125C_1v71) |
 | power | 5.0 (tt), 3.5 of it the loop's presets |
 | flow | reads the reports only; `make flow` took 6 minutes on two threads before it |
-| qdiv (signoff/sq_qdiv.toml) | 4.3 for 50 samples at tt |
+| qdiv (signoff/sq_qdiv.toml) | 4.5 for 50 samples at tt |
 
-CI of fe5736a took 37.2 minutes (2234 s) on eight cores in a fresh clone, with `make
-loop-whole` at tt running beside it on one core. Of that, the build with the flow took about
-6.5 minutes, pytest 1.0, the sinquad benches 22.0, its faults 7.0 and signoff/sq_qdiv.toml
-under 1. It is over the 30 minutes that the specification aims at. The minutes that its
-benches and faults print add up to 170.7, under the 180 that lets CI land on two cores, with
-9.3 to spare:
+CI of 4d47b51 took 43.3 minutes on six cores (`taskset -c 2-7`) in a fresh clone, while the two
+ff_n40C_1v89 runs of `make startup` held the other two. pytest ran 834 tests. The minutes that
+its benches and faults print add up to 163.6, under the 180 that lets CI land on two cores:
 
 | bench or fault | printed minutes |
 |---|---|
-| osc | 56.5 |
-| spur | 28.3 |
-| loop | 18.4 |
-| supply | 17.9 |
-| model | 16.8 |
-| quad | 7.8 |
+| osc | 43.8 |
+| spur | 28.0 |
+| model | 19.3 |
+| loop | 18.7 |
+| supply | 17.8 |
+| quad | 6.9 |
 | power | 5.0 |
-| qdiv | 4.3 |
-| logic | 0.9 |
+| qdiv | 4.5 |
+| logic | 0.8 |
 | flow | 0.0 |
-| faults lf_zero_resistor, cp_reference_width, watchdog_ref2 | 6.9, 6.9, 1.1 |
-| total | 170.7 |
+| faults lf_zero_resistor, cp_reference_width, watchdog_ref2 | 8.9, 8.9, 0.8 |
+| total | 163.6 |
 
-CI was last run on two cores on 81d098c, before the flow, power, gain-ratio and loop-margin
-additions (64.7 minutes for 125.5 printed minutes, doc/loop_timing.md). Scaled by the printed
-minutes and with the flow's 6 minutes, a two-core run of fe5736a should take about 94 minutes,
-an estimate that was not run. The faults were caught: the pump's reference diode drawn ten
-times wide and the loop filter's R1 drawn at a tenth of its length (jitter 55.6 and 47.2 ps),
-the REF watchdog toggling on every REF edge instead of every eighth, and the missing CK strap
-vias in sq_qdiv (LVS).
+The osc bench printed 43.8 minutes against 56.5 in CI of fe5736a. About 9 of the difference is
+the chain-speed search, which now stops after two runs of about 45 s, and the rest came with six
+benches side by side instead of eight. The model bench at tt gained about 3 minutes for the
+pattern and the channels, in its own run and in each of the two faults that rerun it. CI was last run on two cores on
+81d098c (64.7 minutes for 125.5 printed minutes, doc/loop_timing.md), and not since. The
+faults were caught: the pump's reference diode drawn ten times wide and the loop filter's R1
+drawn at a tenth of its length (jitter 55.6 and 48.0 ps at the worst channel), the REF
+watchdog toggling on every REF edge instead of every eighth, and the missing CK strap vias in
+sq_qdiv (LVS). CI of 4d71b79, the same benches with the pattern's and cold start's records
+written at fewer digits, was green in 52.4 minutes on eight cores with the long runs of `make
+startup` and `make pattern` beside it.
 
-`make loop`, the main job, took 6.6 minutes in a new clone of fe5736a after that CI run. It
-printed the same figures as CI at tt_27C_1v80 and "Rows still open: none", exited 0 and wrote
-doc/lock_tt.png. `make loop-whole` at tt_27C_1v80 took 18.4 minutes beside CI
+`make loop`, the main job, took 6.0 minutes in a new clone of 4d47b51 (a path with capitals,
+an empty HOME, two cores beside CI). It printed the CI figures at tt_27C_1v80 and "Rows still
+open: none", and exited 0. `make loop-whole` at tt_27C_1v80 took 18.4 minutes on fe5736a
 (doc/loop_whole.md).
 
 Crossing runs outside CI (ss devices at -40 C, ff devices at 125 C, and the passives' corners
@@ -259,7 +262,7 @@ it), `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make 
 runs the logic's cases without signoff. `make -j6 startup` runs the cold start of sq_core at
 the three corners in bands 0 and 63 (doc/startup.md), and `make -j2 pattern` the pump under
 2000 cycles of the MASH pattern at N0 = 10.001 and 9.37 at tt_27C_1v80 (doc/pump_pattern.md).
-Each run takes 11 to 16 minutes, too long for CI. A deck run by hand needs signoff's ngspice
+Each run takes 12 to 87 minutes, too long for CI. A deck run by hand needs signoff's ngspice
 start-up lines in a .spiceinit in its folder (doc/notes/ngspice_outside_signoff.md).
 
 The project needs these tools on the path: `signoff` (the project's sign-off command), ngspice
@@ -268,7 +271,8 @@ OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow 
 (installed by .ci/run from Debian's packages where it is missing), and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-In CI of fe5736a both signoff/sinquad.toml and signoff/sq_qdiv.toml ended SIGNOFF PASS.
+In CI of 4d47b51 signoff/sinquad.toml ended SIGNOFF OPEN with its two open rows pending, and
+signoff/sq_qdiv.toml SIGNOFF PASS.
 
 ## Datasheet
 

@@ -9,8 +9,10 @@ triangle. The control logic starts the bias, regulator and oscillator, calibrate
 sets the pump code of the band it keeps, detects lock and loss of lock, and is set through an
 APB register block.
 
-Figures in this document come from CI of fe5736a (a fresh clone, empty HOME, `bash .ci/run`
-on eight cores) unless a row names another run. Each says whether it comes from the schematic
+Figures in this document come from CI of 4d47b51 (a fresh clone, empty HOME, `bash .ci/run`
+on six cores) unless a row names another run. Its circuits are those of fe5736a, whose CI gave
+every row but jitter, chain_speed and the new frac_spur the same figure to the printed digit, so
+a figure named from CI of fe5736a holds for 4d47b51 too. Each says whether it comes from the schematic
 with estimated wire loads, from the extracted layout (sq_qdiv only), from the routed logic or
 from the loop model fitted to blocks measured at the same corner. Random jitter is an estimate
 from .noise and the model.
@@ -208,6 +210,7 @@ is run outside CI by `make startup`.
 | agree_overshoot | at most 20% | 0.04 | 0.80 | 0.73 | settling run against the model, loop bench | met |
 | agree_settling | at most 20% | 3.58 | 2.49 | 1.68 | the same | met |
 | vctrl_agree (own row) | -30 to 30 mV | 13.2 | 12.8 | 9.8 | check run on transistors, loop bench | met |
+| startup_vreg (own row), VREG - VREF 12 us after a cold start, bands 0 / 63 | -20 to 20 mV | -1.24 / -1.30 | -0.47 / -0.61 | -1.81 / -1.83 | schematic with extracted sq_qdiv, `make startup` on e0285ee (doc/startup.md), not in CI | met outside CI, pending |
 | logic_failures, logic_cases | 0 of at least 6 | 0 of 24 | | | RTL around the model, logic bench | met |
 | route_violations, drv_violations | 0 | 0, 0 | | | routed logic, flow bench | met |
 | setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.223, 0.263 | | | routed logic, flow bench | met |
@@ -492,7 +495,7 @@ or not built, with their reasons.
 | pump_code_n0 | not built | a pump code from N0 |
 | loop_whole_ci | CI runs the settling run and the check run | the whole loop on transistors at every corner |
 | clk_fb_period | the flow times clk_fb at 4.8 ns, from the earlier ring | the new ring's band 0 top, 4.47 ns over a divide of 8 |
-| startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time, 1.1 to 1.2 us to the ring's first swing |
+| startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time, 1.0 to 1.2 us to the ring's first swing |
 | startup_fault | no fault guards the cold start, since its row does not run in CI | a fault that removes what holds sq_ldo's one state |
 | sq_vco drawn (sq_vco:spec:vco_range) | not drawn, every bench holds the schematic with wire-load estimates | the locked range row on the extracted ring |
 
@@ -503,19 +506,20 @@ presets, inside the specification's 30 a corner, but at three corners it would t
 
 ## Verification
 
-CI of fe5736a on eight cores took 37.2 minutes, and its benches and faults printed 170.7
-minutes of simulation. signoff/sinquad.toml ended SIGNOFF PASS (34 of 34 rows, faults 3 of 3
-caught), and signoff/sq_qdiv.toml ended SIGNOFF PASS (DRC, LVS, extraction, qdiv_spacing and
-the layout fault). pytest ran 774 tests, among them the bring-up library's unit tests and its
-six cocotb cases against the logic and the model.
+CI of 4d47b51 on six cores took 43.3 minutes, and its benches and faults printed 163.6 minutes
+of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (34 of 36 rows met, startup_vreg and
+frac_spur open and pending, faults 3 of 3 caught), and signoff/sq_qdiv.toml ended SIGNOFF PASS
+(DRC, LVS, extraction, qdiv_spacing and the layout fault). pytest ran 834 tests, among them the
+bring-up library's unit tests and its six cocotb cases against the logic and the model.
 
 | fault | what it plants | caught by |
 |---|---|---|
-| cp_reference_width | sq_cp's reference diode MP0 drawn ten times wide | jitter, 55.6 ps at tt_27C_1v80 |
-| lf_zero_resistor | sq_lf's R1 drawn at a tenth of its length | jitter, 47.2 ps at tt_27C_1v80 |
+| cp_reference_width | sq_cp's reference diode MP0 drawn ten times wide | jitter, 55.6 ps at tt_27C_1v80, worst channel |
+| lf_zero_resistor | sq_lf's R1 drawn at a tenth of its length | jitter, 48.0 ps at tt_27C_1v80, worst channel |
 | watchdog_ref2 | the REF watchdog toggling on every REF edge instead of every eighth | logic_failures, 1 |
 | qdiv_ck_strap_via (sq_qdiv) | the via of each CK strap left out | LVS |
 
-Not run in CI: the whole loop on transistors until it settles (`make loop-whole`, run at tt
-only), the crossing corners (doc/crossing.md, made on an earlier ring before sq_qdiv was
+Not run in CI: the cold start (`make startup`, doc/startup.md), the pump under 2000 cycles of
+the pattern (`make pattern`, doc/pump_pattern.md), the whole loop on transistors until it
+settles (`make loop-whole`, run at tt only), the crossing corners (doc/crossing.md, made on an earlier ring before sq_qdiv was
 drawn), and the quad and qdiv benches at ss and ff.

@@ -218,3 +218,16 @@ took 18.4 minutes, 3.6 of them presets and 0.6 the regulator's step, at 287.5 s 
 simulated microsecond over 2.98 us (doc/loop_whole.md). The ring before its hot gain was mended
 took 36 to 39 minutes a corner in CI. The whole loop at the three corners would add about 36
 printed minutes, past the 180 that lets CI land on two cores, so CI keeps the two runs.
+
+CI of 4d71b79 adds the pattern and the channels to the model bench at tt and stops the
+chain-speed search after two runs. On eight cores, with the long runs of `make startup` and
+`make pattern` on four more processes beside it, it was green in 52.4 minutes, and its benches
+printed minutes inflated by the load. CI of 4d47b51, with the same benches, ran on six cores
+(`taskset -c 2-7`) while two cold-start runs held the other two. It was green in 43.3 minutes:
+the build with the flow about 6, pytest 1.1, the sinquad benches 26.2, its faults 9.0 and
+sq_qdiv under 1. Its printed minutes add up to 163.6: osc 43.8, spur 28.0, model 19.3, loop
+18.7, supply 17.8, quad 6.9, power 5.0, qdiv 4.5, logic 0.8, flow 0.0 and the faults 18.6. It
+was not run on two cores.
+
+The cold start of `make startup` is not in CI. Its runs took 13 to 27 minutes at tt and ss and
+76 and 87 minutes at ff_n40C_1v89 (doc/startup.md), so its six runs alone would pass the 180.

@@ -26,7 +26,8 @@ slow, which this bench does not judge.
 
 ## Results
 
-Schematic with the extracted sq_qdiv, `make -j4 startup` on e0285ee beside CI of 4d71b79. The
+Schematic with the extracted sq_qdiv, `make -j4 startup` on e0285ee. The tt and ss runs ran
+beside CI of 4d71b79, and the two ff runs on two cores of their own beside CI of 4d47b51. The
 error is VREG less VREF, since sq_ldo's input pair takes VREG itself and regulates it to VREF.
 Start is the time from EN_LDO to the ring's first swing from below 20% to above 80% of VREG.
 
@@ -36,13 +37,14 @@ Start is the time from EN_LDO to the ring's first swing from below 20% to above 
 | tt_27C_1v80 | 63 | -1.30 mV | 1.2741 V | 0.07 mV/us | 1.430 V | 1.111 us | 0.666 GHz | 19.9 min |
 | ss_125C_1v71 | 0 | -0.47 mV | 1.2413 V | 0.17 mV/us | 1.364 V | 1.180 us | 0.958 GHz | 19.9 min |
 | ss_125C_1v71 | 63 | -0.61 mV | 1.2412 V | 0.13 mV/us | 1.363 V | 1.194 us | 0.516 GHz | 13.2 min |
-| ff_n40C_1v89 | 0 | FF0_ERR | FF0_VREG | FF0_DRIFT | FF0_PEAK | FF0_START | FF0_RING | FF0_RUN |
-| ff_n40C_1v89 | 63 | FF63_ERR | FF63_VREG | FF63_DRIFT | FF63_PEAK | FF63_START | FF63_RING | FF63_RUN |
+| ff_n40C_1v89 | 0 | -1.81 mV | 1.3015 V | 0.02 mV/us | 1.465 V | 0.961 us | 1.575 GHz | 87.0 min |
+| ff_n40C_1v89 | 63 | -1.83 mV | 1.3015 V | 0.03 mV/us | 1.465 V | 0.972 us | 0.908 GHz | 75.7 min |
 
 VREG reaches its regulating state at every corner in both bands, within 2 mV of VREF against
 the own row's 20 mV, and the ring runs. The drift that is left is under 0.2 mV/us. The
-regulator overshoots to about 1.43 V at tt on the way up, a transient of about 1 us that the
-sequencer's REGULATOR wait of 5.12 us covers.
+regulator overshoots on the way up, to 1.36 V at ss, 1.43 V at tt and 1.47 V at ff, in a
+transient of about 1 us that the sequencer's REGULATOR wait of 5.12 us covers. The runs at
+ff_n40C_1v89 took 76 and 87 minutes, five times those at ss, for reasons not looked into.
 
 The second state that the supply bench once showed (VREG at 0.95 V and falling from its default
 operating point) does not occur from a real ramp. It came from the operating point with two ring
@@ -53,10 +55,10 @@ pass device on.
 ## Not in CI
 
 The row startup_vreg is written in signoff/sinquad.toml, but its bench is not, because the six
-runs take 13 to 27 minutes each and would add about 80 printed minutes to CI. It stands in
+runs take 13 to 87 minutes each and would add well over 100 printed minutes to CI. It stands in
 signoff/pending with the start-up fault it would carry. The model's lock time still starts the
 ring at EN_LDO plus the start-up of sq_bias and sq_ldo into a 1.7 kOhm stand-in, 3.9 to 5.3 us,
-which is longer than the 1.1 to 1.2 us the ring takes here.
+which is longer than the 1.0 to 1.2 us the ring takes here.
 
 The enables of these runs are those of the committed bench, with EN_LDO 100 and QDIV_RSTB 612
 REF cycles after the previous enable. A first set of runs took each wait as one cycle shorter,
