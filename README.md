@@ -76,7 +76,7 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 | lock_tt, lock_corners | locked | 1 | every corner | schematic, both loop runs | met |
 | agree_overshoot, agree_settling | at most 20% | 0.80%, 3.58% | ss_125C_1v71, tt_27C_1v80 | settling run against the model | met |
 | vctrl_agree (own row) | -30 to 30 mV | 13.2 mV | tt_27C_1v80 | check run on transistors | met |
-| startup_vreg (own row) | -20 to 20 mV | -1.30 mV (make startup, bands 0 and 63) | tt_27C_1v80, band 63 | schematic, extracted sq_qdiv | not run in CI, pending |
+| startup_vreg (own row) | -20 to 20 mV | -1.83 mV (make startup, bands 0 and 63) | ff_n40C_1v89, band 63 | schematic, extracted sq_qdiv | not run in CI, pending |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 24 | | RTL around the model | met |
 | route_violations, drv_violations | 0 | 0, 0 | | routed logic | met |
 | setup_slow, hold_slow (ss_100C_1v60, 5% derate) | at least 0 ns | 0.223, 0.263 ns | | routed logic | met |
