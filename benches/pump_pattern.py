@@ -25,7 +25,7 @@ CHANNELS = (10.001, 9.37)
 SKIP = 20                     # compared edges before the detector's nodes have settled
 # Each cycle's charge differed by up to 2.5 fC between 100 ps and 10 ps steps, against
 # 0.03 fC between 10 ps and 5 ps. reltol 1e-4 with steps of up to 1 ns kept it within
-# 0.16 fC of the 5 ps run at a sixth of its time.
+# 0.16 fC of the 5 ps run at a ninth of its time.
 RELTOL = 1e-4
 MAX_STEP = 1e-9
 # Each cycle's charge is taken from 3 ns before its REF edge to 7 ns after it, which holds

@@ -37,7 +37,7 @@ DRIFT_SPAN = 2e-6
 SWING_LOW, SWING_HIGH = 0.2, 0.8   # of VREG, for a full-swing cycle of the ring
 # The run judges levels that settle over microseconds, not the ring's frequency, so its
 # tolerance is loose: VREG's last value at reltol 3e-3 was within 0.1 mV of the default's at
-# tt_27C_1v80 in bands 0 and 63, for a twelfth of the time points.
+# tt_27C_1v80 in bands 0 and 63, for a quarter of the time points.
 RELTOL = 3e-3
 MAX_STEP = 200e-12
 NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_CORNER")

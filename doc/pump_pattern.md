@@ -14,8 +14,9 @@ noise would fold into the loop's band. The pattern bench looks for this on trans
 - each cycle's charge integrated by the simulator itself (a current-controlled source into
   1 pF), from 3 ns before its REF edge to 7 ns after it, the first 20 cycles dropped.
 
-Each cycle's charge at reltol 1e-4 with steps of up to 1 ns was within 0.16 fC of a run at 5 ps
-steps, against 2.5 fC for 100 ps steps at the default tolerance.
+Over 40 cycles at N0 = 9.37 and tt, each cycle's charge at reltol 1e-4 with steps of up to 1 ns
+was within 0.16 fC of a run at 5 ps steps, where 100 ps steps at the default tolerance were up
+to 2.5 fC from 10 ps steps.
 
 ## Results
 

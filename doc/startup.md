@@ -22,7 +22,8 @@ HOLD stays high and PFD_EN low, as through the band search. en_vco drives no ana
 runs once VREG is up, so EN_LDO is the last enable that the analog blocks see. The run uses
 reltol 3e-3 and steps of at most 200 ps. At tt_27C_1v80 that moved VREG's final value by under
 0.1 mV against the default tolerance and 25 ps steps, in both bands, and ran the ring about 2%
-slow, which this bench does not judge.
+slow, which this bench does not judge. That comparison used a development deck of the same
+blocks with 90 fF loads on the phases, which was not kept.
 
 ## Results
 
