@@ -234,6 +234,12 @@ sq_qdiv (LVS). CI of 4d71b79, the same benches with the pattern's and cold start
 written at fewer digits, was green in 52.4 minutes on eight cores with the long runs of `make
 startup` and `make pattern` beside it.
 
+CI of d4ef8b0, whose benches and circuits are those of 4d47b51, ran on all eight cores with
+nothing beside it. It was green in 39.6 minutes with the same figures, pytest 834 passed,
+sinquad SIGNOFF OPEN with its two open rows pending and sq_qdiv SIGNOFF PASS, and its printed
+minutes added up to 170.8 (osc 45.7, spur 29.2, model 19.9, loop 19.8, supply 18.9, quad 7.2,
+power 5.6, qdiv 4.5, logic 1.0 and the faults 19.1).
+
 `make loop`, the main job, took 6.0 minutes in a new clone of 4d47b51 (a path with capitals,
 an empty HOME, two cores beside CI). It printed the CI figures at tt_27C_1v80 and "Rows still
 open: none", and exited 0. `make loop-whole` at tt_27C_1v80 took 18.4 minutes on fe5736a

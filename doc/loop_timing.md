@@ -229,5 +229,11 @@ sq_qdiv under 1. Its printed minutes add up to 163.6: osc 43.8, spur 28.0, model
 18.7, supply 17.8, quad 6.9, power 5.0, qdiv 4.5, logic 0.8, flow 0.0 and the faults 18.6. It
 was not run on two cores.
 
+CI of d4ef8b0, whose benches and circuits are those of 4d47b51, ran on all eight cores with
+nothing beside it. It was green in 39.6 minutes with the same figures, pytest 834 passed,
+sinquad SIGNOFF OPEN with its two open rows pending and sq_qdiv SIGNOFF PASS, and its printed
+minutes added up to 170.8 (osc 45.7, spur 29.2, model 19.9, loop 19.8, supply 18.9, quad 7.2,
+power 5.6, qdiv 4.5, logic 1.0 and the faults 19.1).
+
 The cold start of `make startup` is not in CI. Its runs took 13 to 27 minutes at tt and ss and
 76 and 87 minutes at ff_n40C_1v89 (doc/startup.md), so its six runs alone would pass the 180.
