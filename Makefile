@@ -63,7 +63,7 @@ loop-whole: setup all
 	  cat build/loop_whole_$(CORNER).txt
 
 # Every configuration runs whole, and the target fails if either one failed.
-CONFIGS := signoff/sinquad.toml signoff/sq_qdiv.toml
+CONFIGS := signoff/sinquad.toml signoff/sq_vco.toml signoff/sq_qdiv.toml
 test: setup all flow
 	$(PYTHON) -m pytest -q tests
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status

@@ -10,8 +10,8 @@ ROOT = Path(__file__).resolve().parents[1]
 
 SETTLE = 40e-9                # ring bias, VREG, level shifter and off band plates settle after the operating point
 STEP_SETTLE = 2e-9            # ring settles after a band step that turns plates on only
-PLATE_SETTLE = 0.25e-9        # added per fF of band plate that a step turns off
-PLATES = {5: 90.8, 4: 44.0, 3: 22.0, 2: 10.5, 1: 5.9, 0: 2.3}   # sq_vco's MIM per band bit, fF
+PLATE_SETTLE = 0.25e-9        # added per um2 of band plate that a step turns off
+PLATES = {5: 90.8, 4: 44.0, 3: 22.0, 2: 10.5, 1: 5.9, 0: 2.3}   # sq_vco's MIM area per band bit, um2
 PRE_RUN = 8e-9                # ring's mean current for the regulator preset
 CYCLES = 4                    # the quadrature divider repeats its load every 4 cycles
 MARGIN = 1.0                  # cycles of slack at the end of each band window
@@ -70,6 +70,30 @@ cw_vmid_150um vmid 0 15f
 cw_vref_100um vref 0 10f
 cw_ib_vco_100um ib_vco 0 10f
 {CLOCK_WIRES}"""
+
+# The ring alone for sq_vco's own row: bias, regulator and clock buffer, with the
+# clock buffer's outputs loaded by the gates that sq_qdiv and sq_fbdiv hang on them
+# (20 and 36 um of gate at 0.15 um on CK and CKB, 12 um on CKFB), wires included.
+RING_ALONE = f"""* BIAS AND REGULATOR
+Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
+Xldo vdd 0 en vref ib_ldo vreg sq_ldo
+Rcp vddl ib_cp 100k
+
+* OSCILLATOR AND CLOCK BUFFER
+Vring vreg vreg_ring 0
+Xvco vreg_ring 0 vctrl ib_vco b5 b4 b3 b2 b1 b0 osc sq_vco
+Xckbuf vddck vreg_ring 0 osc ck ckb ckfb sq_ckbuf
+
+* CLOCK BUFFER LOADS
+Cck ck 0 40f
+Cckb ckb 0 66f
+Cckfb ckfb 0 25f
+
+* WIRES BETWEEN BLOCKS
+cw_vreg_200um vreg 0 20f
+cw_vmid_150um vmid 0 15f
+cw_vref_100um vref 0 10f
+cw_ib_vco_100um ib_vco 0 10f"""
 
 
 class MeasureError(RuntimeError):
@@ -153,7 +177,8 @@ def band_sources(segments, vdd):
 
 
 def deck(points, header, netlist, vdd, temp=None, expected=None, settle=SETTLE,
-         step_settle=STEP_SETTLE, cycles=CYCLES, slowest=SLOWEST, fastest=FASTEST, preset=True):
+         step_settle=STEP_SETTLE, cycles=CYCLES, slowest=SLOWEST, fastest=FASTEST, preset=True,
+         surroundings=SURROUNDINGS):
     """The whole run: one circuit, one transient a VCTRL level, each written to level_<k>.txt."""
     levels = plan(points, expected, settle, step_settle, cycles, slowest)
     step = 1 / (STEPS_PER_CYCLE * fastest)
@@ -186,12 +211,13 @@ def deck(points, header, netlist, vdd, temp=None, expected=None, settle=SETTLE,
     runs = "\n\n".join(runs)
     sources = "\n".join(band_sources(levels[0][1], vdd))
 
+    divider = f".include {ROOT / 'spice' / 'sq_fbdiv.spice'}\n" if "sq_fbdiv" in surroundings else ""
+
     return f"""* sq_vco, sq_bias, sq_ldo and sq_ckbuf, {len(points)} operating points
 .include {header}
 {temperature}.include {netlist}
 .include {pdk_path('libs.ref', 'sky130_fd_sc_hd', 'spice', 'sky130_fd_sc_hd.spice')}
-.include {ROOT / 'spice' / 'sq_fbdiv.spice'}
-
+{divider}
 * SUPPLIES
 * Vdd feeds sq_bias and sq_ldo, and so the ring, Vddck the clock buffer.
 * Buffers and loads sit on vddl.
@@ -221,7 +247,7 @@ Vctrl vctrl_src 0 {levels[0][0]:.6g}
 Rctrl vctrl_src vctrl {VCTRL_RESISTANCE:g}
 Cctrl vctrl 0 {VCTRL_CAPACITANCE:g}
 
-{SURROUNDINGS}
+{surroundings}
 
 * REGULATOR AT THE RING'S MEAN CURRENT
 * The operating point has the ring stopped, so the regulator sees less than its
@@ -336,7 +362,8 @@ def check_log(text, temp=None):
 
 # RUN
 
-DECK_OPTIONS = ("expected", "settle", "step_settle", "cycles", "slowest", "fastest", "preset")
+DECK_OPTIONS = ("expected", "settle", "step_settle", "cycles", "slowest", "fastest", "preset",
+                "surroundings")
 
 
 def run(points, folder, header, netlist, vdd, temp=None, name="oscillator", **options):

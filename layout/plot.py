@@ -1,4 +1,4 @@
-# Writes doc/layout_qdiv.png from the GDS, through KLayout in batch:
+# Writes a layout plot from the GDS, through KLayout in batch:
 # klayout -zz -r layout/plot.py -rd gds=build/layout/sq_qdiv.gds -rd png=doc/layout_qdiv.png
 import pya
 
@@ -15,6 +15,11 @@ LAYERS = [
     ("met1", 68, 20, 0x3070f0, 9),
     ("via", 68, 44, 0x000000, 0),
     ("met2", 69, 20, 0xe08020, 5),
+    ("via2", 69, 44, 0x000000, 0),
+    ("met3", 70, 20, 0x20a0a0, 9),
+    ("via3", 70, 44, 0x000000, 0),
+    ("capm", 89, 44, 0xc02080, 2),
+    ("met4", 71, 20, 0x808000, 5),
 ]
 
 view = pya.LayoutView()

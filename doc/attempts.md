@@ -198,3 +198,25 @@ In CI of fe5736a the osc bench gave the same figures to the digits shown: gain_r
 and 1.68 at tt_27C_1v80, 1.59 and 1.62 at ss_125C_1v71, 1.69 and 1.81 at ff_n40C_1v89 (runs at
 -40 and 125 C), temperature_hold 4.15% at least and range_margin_top 3.92% at least, and the
 chain counted right up to 1.46 times band 0's top at ss_125C_1v71 and -40 C.
+
+## vco_range (signoff/sq_vco.toml) on the drawn ring
+
+The drawn sq_vco, at its schematic's sizes, misses vco_range by 22.6% at ss_125C_1v71 and
+-40 C (`signoff run signoff/sq_vco.toml` on the commit that drew it, extracted ring). The
+three attempts below were made on working copies and are not in the repository. Each resized
+the schematic and the table of layout/sq_vco.tcl, was drawn, DRC clean and matched in netgen,
+and was extracted. The osc and spur benches then ran through `signoff sim` on
+signoff/sinquad.toml with the extraction in place of the schematic (a [[cell]] sq_vco with
+layout and parasitics "c"). The figures are from those runs.
+
+| attempt | sizes against the schematic | what it gave |
+|---|---|---|
+| 1 | starvers 1.78 times as wide (MPS 153.6/0.35, MNS 76.8/0.3), bank MIMs and switches 1.7 times | tried on the extraction with its devices rescaled, not drawn; band 0 reached 1.08 GHz at ss_125C_1v71 and 125 C, but the hot ring ran out of switch drive and band 63's VMID gain at ff_n40C_1v89 fell 2.26 times from -40 to 125 C (gain_temperature 1.9) |
+| 2 | as 1, with MQ 24 um, MN 18 um, MP 28 um and the bank 1.98 times | drawn; 46 to 52 fF on each ring node; osc bench: temperature_hold -5.2% at ss_125C_1v71 at both ends, band 0 only 0.998 GHz at -40 C there, because the standard-Vt MQ ran every band 9 to 14% faster hot than cold |
+| 3 | starvers 2.0 times (MPS 172.8/0.35, MNS 86.4/0.3), MN 18 um, MP and MQ as in the schematic, MPF one finger (2 times IB), RF 4.8 kOhm, bank 1.98 times, and sq_ldo's sink MN2 at 24/2 um for a 3.4 mA current limit | drawn; 45 to 52 fF on each ring node; ring alone 6.8% above 1.04 GHz at ss_125C_1v71 and 5.8% below 0.92 GHz at ff_n40C_1v89; every osc row met (temperature_hold 2.64%, range margins at least 5.65%, gain_temperature 1.81, chain_speed 1.378); spur bench: loop_crossover_low missed at 125 C (0.835 MHz at ff_n40C_1v89, 0.863 at ss_125C_1v71, 0.896 at tt_27C_1v80) while the highest crossover was 1.62 MHz |
+
+In attempt 3 the hot tuning curves bend. At tt_27C_1v80 and 125 C band 18's gain is 240 MHz/V
+5.3% below its VMID frequency and 154 MHz/V 5.3% above it, against 340 and 263 MHz/V at -40 C.
+The crossover then spreads 1.8 to 1.9 times over the points of one corner at 125 C, which no
+pump code or filter fits into 1.125 to 1.875 MHz. The spur run at ss_125C_1v71 and -40 C
+stopped at its coarse search, whose window was sized for band 63 above 0.45 GHz.
