@@ -15,16 +15,21 @@ section II-A).
 
 Every analog block but sq_qdiv is a transistor schematic with wire-load estimates. sq_qdiv is
 drawn in Magic by one Tcl script (layout/sq_qdiv.tcl), matches its schematic in netgen, and
-every bench that holds it simulates its capacitance extraction. The control logic (sq_logic)
+every bench that holds it simulates its capacitance extraction. sq_vco is drawn too
+(layout/sq_vco.tcl) and matches its schematic, but its extraction is simulated only in its own
+configuration, signoff/sq_vco.toml. Drawn at its schematic's sizes the ring runs at 0.73 to 0.88
+of its schematic's frequency and misses the range there, so the other benches still simulate
+its schematic. The control logic (sq_logic)
 starts the bias, regulator and oscillator, searches for the band, sets the pump code of the
 band it keeps from a register table, detects lock and loss of lock, and runs the modulator and
 the spread. A sampled loop model is fitted to the blocks at each corner. At every corner the
 loop bench settles the loop in ngspice with the detector, pump, filter, bias and regulator on
 transistors and a behavioural oscillator and divider fitted at that corner, and runs ten
 reference cycles of the whole loop on transistors with the modulator's RTL inside ngspice. The
-whole loop on transistors until it settles is a make target outside CI. Every row of the
-specification and every own row is met. `signoff/pending` holds the plan's budgets and parts
-that are not met or not built, each with its reason.
+whole loop on transistors until it settles is a make target outside CI. In
+signoff/sinquad.toml every row but the own row frac_spur is met, and startup_vreg runs outside
+CI. vco_range, the row of signoff/sq_vco.toml, is missed. `signoff/pending` holds these and the
+plan's budgets and parts that are not met or not built, each with its reason.
 
 ## Block diagram
 
@@ -50,7 +55,8 @@ CI gave every other row the same figure to the printed digit. Transistor figures
 schematic with wire-load estimates, except sq_qdiv, which every bench simulates as extracted
 from its layout (capacitance only). Model figures come from the model fitted to blocks measured
 at each corner. doc/datasheet.md gives every row at every corner and temperature end with its
-run, the loop's figures, power by block, the logic's timing and the plots.
+run, the loop's figures, power by block, the logic's timing and the plots. vco_range comes from
+`signoff run signoff/sq_vco.toml` on 1a4ffe9, the commit that drew sq_vco.
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
@@ -82,11 +88,13 @@ run, the loop's figures, power by block, the logic's timing and the plots.
 | setup_slow, hold_slow (ss_100C_1v60, 5% derate) | at least 0 ns | 0.223, 0.263 ns | | routed logic | met |
 | setup_fast, hold_fast (ff_n40C_1v95, 5% derate) | at least 0 ns | 1.975, 0.090 ns | | routed logic | met |
 | qdiv_spacing (signoff/sq_qdiv.toml) | -10 to 10 ps | -5.48 ps | tt_27C_1v80 | extracted sq_qdiv | met |
+| vco_range (signoff/sq_vco.toml), at -40 and 125 C | at least 0% | -22.6% (band 0 reaches 0.805 GHz) | ss_125C_1v71, -40 C | extracted sq_vco alone | missed, pending |
 
 signoff/sinquad.toml ends SIGNOFF OPEN: 34 of 36 rows are met, the three faults are caught,
 and the two open rows, startup_vreg and frac_spur, stand in signoff/pending. signoff/sq_qdiv.toml
 ends SIGNOFF PASS with DRC, LVS, extraction, qdiv_spacing and the layout
-fault. The kit has no 125 C Liberty of sky130_fd_sc_hd, so the flow's slow corner is
+fault. signoff/sq_vco.toml passes DRC, LVS, extraction and its layout fault, and ends SIGNOFF
+OPEN with vco_range pending. The kit has no 125 C Liberty of sky130_fd_sc_hd, so the flow's slow corner is
 ss_100C_1v60 and the logic is not timed between 100 and 125 C, where slow cells are slower
 still. The 1.60 V supply, below the specification's 1.71 V, covers part of that by an amount
 not measured.
@@ -188,6 +196,43 @@ caught by LVS. With nominal devices IB and QB come about 1.4 ps late at ss_125C_
 the plan's 1 ps for a spacing's mean. The quad rows hold it, and it stands in `signoff/pending`
 as quad_mean.
 
+## Ring oscillator layout
+
+sq_vco is drawn by layout/sq_vco.tcl (doc/layout_vco.png) with Magic's own device generators,
+placed from one size table and wired by the script. The three stages stand side by side as
+columns, each with its PMOS starver, switches, NMOS switch and NMOS starver from the VREG rail
+down to the VSS rail, and each column's band bank hangs below it. Each ring node runs down a
+metal4 spine over the top plates of its MIMs, and OSC returns from the third column to the first
+on metal4 over the VBP band. The bias part, with CDN and CDP, the IB filter and the long
+resistors, stands to the right. VSS is the only net on the substrate.
+
+On 1a4ffe9 the block is DRC clean in Magic's full rules and the kit's KLayout deck and matches
+its schematic less the wire-load estimates in netgen (`signoff run signoff/sq_vco.toml`). The extraction carries these capacitances, summed from its netlist:
+
+| net | NA | NB | OSC | VBN | VBP | VCTRL | IB | all |
+|---|---|---|---|---|---|---|---|---|
+| fF | 38.13 | 37.04 | 42.22 | 132.25 | 115.11 | 10.92 | 12.16 | 852.5 |
+
+The ring alone, on sq_ldo's output with sq_bias and loaded by sq_ckbuf (benches/vco_range.py),
+gives these ends of the range on the same commit (`signoff run signoff/sq_vco.toml`, and
+`signoff sim signoff/sq_vco.toml vco --schematic` for the bare schematic):
+
+| corner | band 0 at VCTRL 1.25 V, extracted / schematic, -40 / 125 C | band 63 at VCTRL 0.45 V, extracted / schematic, -40 / 125 C | vco_range, -40 / 125 C |
+|---|---|---|---|
+| tt_27C_1v80 | 1.065 / 1.438, 1.034 / 1.314 GHz | 0.464 / 0.543, 0.552 / 0.633 GHz | 2.39 / -0.57% |
+| ss_125C_1v71 | 0.805 / 1.131, 0.836 / 1.092 GHz | 0.327 / 0.389, 0.412 / 0.478 GHz | -22.6 / -19.7% |
+| ff_n40C_1v89 | 1.388 / 1.812, 1.301 / 1.617 GHz | 0.659 / 0.762, 0.751 / 0.855 GHz | 28.4 / 18.4% |
+
+The drawn ring runs at 0.71 to 0.80 of the schematic in band 0 and 0.84 to 0.88 in band 63, so
+vco_range is missed at ss_125C_1v71 and, by 0.57%, at tt_27C_1v80 and 125 C. It stands in
+signoff/pending. Three resized rings were drawn or tried on the extraction (doc/attempts.md).
+The third meets every osc row on its extraction, but its hot tuning curves bend so far that
+the loop's crossover spreads 1.8 to 1.9 times over one corner's points at 125 C. Until a ring
+meets both, signoff/sinquad.toml simulates the schematic with its wire-load estimates (note
+"The drawn ring runs at 0.73 to 0.88 of its schematic"). The layout fault
+(tests/faults/vco_switch_bit_line.patch, two bank switches' gates landed on the neighbouring
+bit line) is caught by LVS.
+
 ## CI time
 
 | bench | minutes a run in CI of 4d47b51, six cores |
@@ -202,6 +247,7 @@ as quad_mean.
 | power | 5.0 (tt), 3.5 of it the loop's presets |
 | flow | reads the reports only; `make flow` took 6 minutes on two threads before it |
 | qdiv (signoff/sq_qdiv.toml) | 4.5 for 50 samples at tt |
+| vco (signoff/sq_vco.toml) | 0.45 to 0.52 a run, six runs (`signoff run` on 1a4ffe9, not yet a CI figure) |
 
 CI of 4d47b51 took 43.3 minutes on six cores (`taskset -c 2-7`) in a fresh clone, while the two
 ff_n40C_1v89 runs of `make startup` held the other two. pytest ran 834 tests. The minutes that
@@ -257,14 +303,14 @@ Two commands do everything on a fresh machine of this kind, including the Python
 | command | what it does |
 |---|---|
 | `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 6 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
-| `make test` | builds everything from source (the netlists, the co-simulation, sq_qdiv's layout, the bring-up library and sq_logic through the stock OpenROAD flow, about 6.5 minutes in CI, the flow on two threads), runs pytest, then `signoff run` on signoff/sinquad.toml and signoff/sq_qdiv.toml |
+| `make test` | builds everything from source (the netlists, the co-simulation, the layouts of sq_qdiv and sq_vco, the bring-up library and sq_logic through the stock OpenROAD flow, about 6.5 minutes in CI, the flow on two threads), runs pytest, then `signoff run` on signoff/sinquad.toml, signoff/sq_vco.toml and signoff/sq_qdiv.toml |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=tt_27C_1v80`
 runs the whole loop on transistors until it settles (18.4 minutes at tt on fe5736a,
 doc/loop_whole.md), `make synth` maps the logic to the kit's cells, `make flow` takes it
 through the stock OpenROAD flow into build/flow, `make sw` builds the bring-up library, `make
-layout` draws sq_qdiv into build/layout (`make layout-png` also writes doc/layout_qdiv.png from
-it), `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make logic-bench`
+layout` draws sq_qdiv and sq_vco into build/layout (`make layout-png` and `make layout-vco-png`
+also write doc/layout_qdiv.png and doc/layout_vco.png from them), `make -j2 crossing` runs the crossing corners (doc/crossing.md), and `make logic-bench`
 runs the logic's cases without signoff. `make -j6 startup` runs the cold start of sq_core at
 the three corners in bands 0 and 63 (doc/startup.md), and `make -j2 pattern` the pump under
 2000 cycles of the MASH pattern at N0 = 10.001 and 9.37 at tt_27C_1v80 (doc/pump_pattern.md).
@@ -293,15 +339,15 @@ source, power by block, area and what is not met.
 |---|---|
 | xschem/ | leaf schematics and symbols, netlisted by `make netlist` into build/ |
 | spice/ | hand-written parents, sq_fbdiv and sq_core |
-| layout/ | the drawing script of sq_qdiv and the script that plots its GDS |
+| layout/ | the drawing scripts of sq_qdiv and sq_vco and the script that plots a GDS |
 | rtl/ | sq_logic and its blocks, sq_mash11 and the co-simulation top |
 | flow/ | the stock OpenROAD flow's configuration, SDC and run script for sq_logic |
 | sw/ | the C bring-up library and its ctypes bridge (sw/README.md) |
 | tb/ | the logic's cocotb cases around the model, its Icarus reset test, synthesis, the lock-time run, the bring-up library's cases and the logic's activity run for power |
 | model/ | the sampled loop model, the MASH 1-1 reference, the spread and the noise sources |
-| benches/ | signoff's command benches (osc, spur, model, logic, loop, quad, supply, power, flow and qdiv) and their measurements; benches/dev/ holds development decks that nothing signs off |
+| benches/ | signoff's command benches (osc, spur, model, logic, loop, quad, supply, power, flow, qdiv and vco) and their measurements; benches/dev/ holds development decks that nothing signs off |
 | tests/ | pytest for every measurement, the model and the logic, and the planted faults under tests/faults/ |
-| signoff/ | the two configurations (sinquad.toml of kind models, sq_qdiv.toml of kind analog), the copied limits and the pending list |
+| signoff/ | the three configurations (sinquad.toml of kind models, sq_vco.toml and sq_qdiv.toml of kind analog), the copied limits and the pending list |
 | doc/ | datasheet, design review, loop model, loop timing, plots and the notes on design failures (doc/notes/) |
 
 | bench | what it runs | rows |
@@ -316,6 +362,7 @@ source, power by block, area and what is not met.
 | power (benches/power.py) | at tt_27C_1v80, the loop bench's presets, then sq_core on transistors started at its own lock point with a 0 V meter on each block's supply, 20 reference cycles averaged; the routed netlist of sq_logic in Icarus (the kit's functional cell models) around the loop model from a cold start into SPREAD, and OpenSTA's report_power on its VCD with the routed parasitics at the typical Liberty | power |
 | flow (benches/flow.py) | reads the stock flow's reports of the routed sq_logic (`make flow` writes them before sign-off) | route_violations, drv_violations, setup_slow, hold_slow, setup_fast, hold_fast |
 | qdiv (benches/qdiv.py, signoff/sq_qdiv.toml) | the extracted sq_qdiv alone, clocked by kit clock inverters (clkinv_4 then clkinv_8 on each side) from a differential source with 100 ps edges, with the serializer load | qdiv_spacing |
+| vco (benches/vco_range.py, signoff/sq_vco.toml) | the extracted sq_vco alone on sq_ldo's output with sq_bias, loaded by sq_ckbuf, whose outputs carry the gates of sq_qdiv's and sq_fbdiv's clock inputs as capacitors; band 63 at VCTRL 0.45 V, then band 0 at 1.05 and 1.25 V | vco_range |
 
 Every transistor deck drives PC1 and PC0 from the code of its band through kit buffers.
 
@@ -323,6 +370,6 @@ Every transistor deck drives PC1 and PC0 from the code of its band through kit b
 The schematics were first laid out from device lists by short drafting scripts, which were not
 kept. They are maintained as xschem sources, and no file in the repository is generated from
 another except what the Makefile writes into build/ and the plots in doc/: doc/layout_qdiv.png
-is written by `make layout-png` (layout/plot.py), doc/layout_logic.png by `make flow-png`
+and doc/layout_vco.png are written by `make layout-png` and `make layout-vco-png` (layout/plot.py), doc/layout_logic.png by `make flow-png`
 (flow/plot.py, from the flow's own final image), and the others name their runs in
 doc/datasheet.md.

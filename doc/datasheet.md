@@ -13,7 +13,7 @@ Figures in this document come from CI of 4d47b51 (a fresh clone, empty HOME, `ba
 on six cores) unless a row names another run. Its circuits are those of fe5736a, whose CI gave
 every row but jitter, chain_speed and the new frac_spur the same figure to the printed digit, so
 a figure named from CI of fe5736a holds for 4d47b51 too. Each says whether it comes from the schematic
-with estimated wire loads, from the extracted layout (sq_qdiv only), from the routed logic or
+with estimated wire loads, from the extracted layout (sq_qdiv, and sq_vco in its own row), from the routed logic or
 from the loop model fitted to blocks measured at the same corner. Random jitter is an estimate
 from .noise and the model.
 
@@ -216,6 +216,7 @@ is run outside CI by `make startup`.
 | setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.223, 0.263 | | | routed logic, flow bench | met |
 | setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.975, 0.090 | | | routed logic, flow bench | met |
 | qdiv_spacing (signoff/sq_qdiv.toml), mean +-3 sigma | -10 to 10 ps | -5.48 / 5.18 | | | extracted sq_qdiv alone, qdiv bench, 50 samples | met |
+| vco_range (signoff/sq_vco.toml), -40 / 125 C | at least 0% | 2.39 / -0.57 | -22.6 / -19.7 | 28.4 / 18.4 | extracted sq_vco alone, vco bench, `signoff run` on 1a4ffe9 | missed, pending |
 
 The kit has no 125 C Liberty of sky130_fd_sc_hd. Its slow files are at 100 C or -40 C, so the
 flow's slow corner is ss_100C_1v60, and the logic is never timed between 100 and 125 C. Slow
@@ -440,19 +441,20 @@ fastest FB that the present ring can give.
 
 ## Area
 
-Only sq_qdiv and the logic are drawn. The other blocks are schematics, so their area is given
+Only sq_qdiv, sq_vco and the logic are drawn. The other blocks are schematics, so their area is given
 as the summed area of their devices (`python3 benches/dev/device_area.py` on the netlists of
 CI of fe5736a), which a layout will exceed.
 
 | block | area |
 |---|---|
 | sq_qdiv, drawn | 603 um2 (signoff/sq_qdiv.toml in the same CI run) |
+| sq_vco, drawn | 5627.5 um2, 82.91 x 67.88 um (signoff/sq_vco.toml on 1a4ffe9) |
 | sq_logic, routed | 118711 um2 core, 121846 um2 die (flow bench) |
 | sq_lf, MIM | 45049 um2 (C1 and C2) |
 | sq_ldo, MOS capacitors and MIM | 54181 um2 of gate, 4748 um2 of MIM above it |
 | sq_cp | 3200 um2 of MIM, 254 um2 of gate |
 | sq_bias, every device | 1951 um2 (1440 of gate, 400 of MIM, 111 of resistor) |
-| sq_vco, sq_ckbuf, sq_fbdiv, sq_pfd, every device | 1714, 56, 19 and 12 um2 |
+| sq_ckbuf, sq_fbdiv, sq_pfd, every device | 56, 19 and 12 um2 |
 
 ## Plots
 
@@ -463,6 +465,7 @@ CI of fe5736a), which a layout will exceed.
 | doc/step_tt.png | phase step, settling run against the model | loop bench in CI of fe5736a |
 | doc/phase_noise_tt.png | phase noise at a phase by source, N0 = 9.21 (estimate) | model bench in CI of fe5736a |
 | doc/layout_qdiv.png | sq_qdiv | `make layout-png` |
+| doc/layout_vco.png | sq_vco | `make layout-vco-png` on 1a4ffe9 |
 | doc/layout_logic.png | the routed logic | the flow's final image of the RTL of fe5736a, from `make flow` and `make flow-png` in the work tree (the same RTL and SDC as that CI) |
 
 ![tuning at tt](tuning_tt.png)
@@ -475,12 +478,15 @@ CI of fe5736a), which a layout will exceed.
 
 ![sq_qdiv](layout_qdiv.png)
 
+![sq_vco](layout_vco.png)
+
 ![routed logic](layout_logic.png)
 
 ## Not met
 
-Every row of the specification is met. Of the own rows, frac_spur is missed and startup_vreg
-is not run in CI. signoff/pending lists them with the plan's budgets and parts that are not met
+Every row of signoff/sinquad.toml from the specification is met. vco_range, the
+specification's range on the drawn ring alone in signoff/sq_vco.toml, is missed. Of the own
+rows, frac_spur is missed and startup_vreg is not run in CI. signoff/pending lists them with the plan's budgets and parts that are not met
 or not built, with their reasons.
 
 | item | best figure | plan or limit |
@@ -497,7 +503,7 @@ or not built, with their reasons.
 | clk_fb_period | the flow times clk_fb at 4.8 ns, from the earlier ring | the new ring's band 0 top, 4.47 ns over a divide of 8 |
 | startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time, 1.0 to 1.2 us to the ring's first swing |
 | startup_fault | no fault guards the cold start, since its row does not run in CI | a fault that removes what holds sq_ldo's one state |
-| sq_vco drawn (sq_vco:spec:vco_range) | not drawn, every bench holds the schematic with wire-load estimates | the locked range row on the extracted ring |
+| vco_range (sq_vco:spec:vco_range) | -22.6% at ss_125C_1v71 and -40 C, the ring drawn at its schematic's sizes (0.71 to 0.88 of the schematic's frequency); the benches of signoff/sinquad.toml still hold the schematic with wire-load estimates | at least 0% on the extracted ring alone |
 
 The loop rows, which judge every band in use with its pump, are met with the gain window
 missed. The whole loop on transistors now settles at tt_27C_1v80 in 18.4 minutes with its
