@@ -17,7 +17,7 @@ Every analog block but sq_qdiv is a transistor schematic with wire-load estimate
 drawn in Magic by one Tcl script (layout/sq_qdiv.tcl), matches its schematic in netgen, and
 every bench that holds it simulates its capacitance extraction. sq_vco is drawn too
 (layout/sq_vco.tcl) and matches its schematic, but its extraction is simulated only in its own
-configuration, signoff/sq_vco.toml. Drawn at its schematic's sizes the ring runs at 0.73 to 0.88
+configuration, signoff/sq_vco.toml. Drawn at its schematic's sizes the ring runs at 0.70 to 0.88
 of its schematic's frequency and misses the range there, so the other benches still simulate
 its schematic. The control logic (sq_logic)
 starts the bias, regulator and oscillator, searches for the band, sets the pump code of the
@@ -229,7 +229,7 @@ signoff/pending. Three resized rings were drawn or tried on the extraction (doc/
 The third meets every osc row on its extraction, but its hot tuning curves bend so far that
 the loop's crossover spreads 1.8 to 1.9 times over one corner's points at 125 C. Until a ring
 meets both, signoff/sinquad.toml simulates the schematic with its wire-load estimates (note
-"The drawn ring runs at 0.73 to 0.88 of its schematic"). The layout fault
+"The drawn ring runs at 0.70 to 0.88 of its schematic"). The layout fault
 (tests/faults/vco_switch_bit_line.patch, two bank switches' gates landed on the neighbouring
 bit line) is caught by LVS.
 
@@ -247,7 +247,7 @@ bit line) is caught by LVS.
 | power | 5.0 (tt), 3.5 of it the loop's presets |
 | flow | reads the reports only; `make flow` took 6 minutes on two threads before it |
 | qdiv (signoff/sq_qdiv.toml) | 4.5 for 50 samples at tt |
-| vco (signoff/sq_vco.toml) | 0.45 to 0.52 a run, six runs (`signoff run` on 1a4ffe9, not yet a CI figure) |
+| vco (signoff/sq_vco.toml) | 0.46 to 0.54 a run, six runs (CI of be2cb92) |
 
 CI of 4d47b51 took 43.3 minutes on six cores (`taskset -c 2-7`) in a fresh clone, while the two
 ff_n40C_1v89 runs of `make startup` held the other two. pytest ran 834 tests. The minutes that
@@ -280,13 +280,26 @@ sq_qdiv (LVS). CI of 4d71b79, the same benches with the pattern's and cold start
 written at fewer digits, was green in 52.4 minutes on eight cores with the long runs of `make
 startup` and `make pattern` beside it.
 
+CI of be2cb92, the commit that added sq_vco's layout and configuration, ran in a fresh clone
+(a path with capitals, a read-only copy of shared/ beside it, HOME unset) on all eight cores
+with nothing beside it. It was green in 38.0 minutes. pytest ran 846 tests, every row of
+signoff/sinquad.toml gave the same figure as in CI of 4d47b51, signoff/sinquad.toml and
+signoff/sq_vco.toml ended SIGNOFF OPEN with their open rows pending, and signoff/sq_qdiv.toml
+SIGNOFF PASS. Its benches and faults printed 163.1 minutes: osc 42.8, spur 27.3, model 18.9,
+loop 18.8, supply 16.9, quad 7.2, power 5.2, qdiv 3.9, vco 3.0, logic 0.8, flow 0.0 and the
+faults 8.7, 8.7, 0.8 and 0.0 for each of the two layout faults.
+
 CI of d4ef8b0, whose benches and circuits are those of 4d47b51, ran on all eight cores with
 nothing beside it. It was green in 39.6 minutes with the same figures, pytest 834 passed,
 sinquad SIGNOFF OPEN with its two open rows pending and sq_qdiv SIGNOFF PASS, and its printed
 minutes added up to 170.8 (osc 45.7, spur 29.2, model 19.9, loop 19.8, supply 18.9, quad 7.2,
 power 5.6, qdiv 4.5, logic 1.0 and the faults 19.1).
 
-`make loop`, the main job, took 6.0 minutes in a new clone of 4d47b51 (a path with capitals,
+`make loop`, the main job, took 6.2 minutes in a new clone of be2cb92 (a path with capitals, an
+empty HOME, two cores), printed "Rows still open: none" and exited 0. With HOME unset instead of
+empty, signoff's own Magic run on sq_qdiv crashed (exit -11) and the job failed, so the job
+wants a HOME, empty or set; .ci/run makes one where it is missing. `make loop` took 6.0 minutes
+in a new clone of 4d47b51 (a path with capitals,
 an empty HOME, two cores beside CI). It printed the CI figures at tt_27C_1v80 and "Rows still
 open: none", and exited 0. `make loop-whole` at tt_27C_1v80 took 18.4 minutes on fe5736a
 (doc/loop_whole.md).
@@ -323,8 +336,8 @@ OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow 
 (installed by .ci/run from Debian's packages where it is missing), and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-In CI of 4d47b51 signoff/sinquad.toml ended SIGNOFF OPEN with its two open rows pending, and
-signoff/sq_qdiv.toml SIGNOFF PASS.
+In CI of be2cb92 signoff/sinquad.toml and signoff/sq_vco.toml ended SIGNOFF OPEN with their
+open rows pending, and signoff/sq_qdiv.toml SIGNOFF PASS.
 
 ## Datasheet
 

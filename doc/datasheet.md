@@ -503,7 +503,7 @@ or not built, with their reasons.
 | clk_fb_period | the flow times clk_fb at 4.8 ns, from the earlier ring | the new ring's band 0 top, 4.47 ns over a divide of 8 |
 | startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time, 1.0 to 1.2 us to the ring's first swing |
 | startup_fault | no fault guards the cold start, since its row does not run in CI | a fault that removes what holds sq_ldo's one state |
-| vco_range (sq_vco:spec:vco_range) | -22.6% at ss_125C_1v71 and -40 C, the ring drawn at its schematic's sizes (0.71 to 0.88 of the schematic's frequency); the benches of signoff/sinquad.toml still hold the schematic with wire-load estimates | at least 0% on the extracted ring alone |
+| vco_range (sq_vco:spec:vco_range) | -22.6% at ss_125C_1v71 and -40 C, the ring drawn at its schematic's sizes (0.70 to 0.88 of the schematic's frequency); the benches of signoff/sinquad.toml still hold the schematic with wire-load estimates | at least 0% on the extracted ring alone |
 
 The loop rows, which judge every band in use with its pump, are met with the gain window
 missed. The whole loop on transistors now settles at tt_27C_1v80 in 18.4 minutes with its
@@ -511,6 +511,12 @@ presets, inside the specification's 30 a corner, but at three corners it would t
 180 printed minutes that let it land on two cores (doc/loop_whole.md).
 
 ## Verification
+
+CI of be2cb92 on eight cores took 38.0 minutes, and its benches and faults printed 163.1
+minutes. Every row of signoff/sinquad.toml gave the same figure as in CI of 4d47b51, and the
+same three faults were caught with the same figures. signoff/sq_vco.toml ended SIGNOFF OPEN,
+with DRC, LVS, extraction and its layout fault passing and vco_range open and pending. pytest
+ran 846 tests.
 
 CI of 4d47b51 on six cores took 43.3 minutes, and its benches and faults printed 163.6 minutes
 of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (34 of 36 rows met, startup_vreg and
@@ -524,6 +530,7 @@ bring-up library's unit tests and its six cocotb cases against the logic and the
 | lf_zero_resistor | sq_lf's R1 drawn at a tenth of its length | jitter, 48.0 ps at tt_27C_1v80, worst channel |
 | watchdog_ref2 | the REF watchdog toggling on every REF edge instead of every eighth | logic_failures, 1 |
 | qdiv_ck_strap_via (sq_qdiv) | the via of each CK strap left out | LVS |
+| vco_switch_bit_line (sq_vco) | the gates of bank switches XMB2 and XMB0 landed on bit lines B3 and B1 | LVS |
 
 Not run in CI: the cold start (`make startup`, doc/startup.md), the pump under 2000 cycles of
 the pattern (`make pattern`, doc/pump_pattern.md), the whole loop on transistors until it

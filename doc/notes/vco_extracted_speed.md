@@ -1,4 +1,4 @@
-# The drawn ring runs at 0.73 to 0.88 of its schematic
+# The drawn ring runs at 0.70 to 0.88 of its schematic
 
 ## Symptom
 
@@ -11,6 +11,12 @@ shares of its schematic frequency (benches/dev/vco_temperature.py on both netlis
 |---|---|---|---|---|---|
 | tt_27C_1v80 | 0.733 / 0.784 | 0.775 / 0.813 | 0.808 / 0.837 | 0.835 / 0.857 | 0.857 / 0.876 |
 | ff_n40C_1v89 | 0.760 / 0.802 | 0.795 / 0.826 | 0.824 / 0.845 | 0.846 / 0.863 | 0.867 / 0.880 |
+
+At ss_125C_1v71 the same runs were made for bands 0, 8, 16 and 24, since the tool's window
+is too short for the slower bands there. They gave 0.703 / 0.760, 0.731 / 0.780, 0.755 / 0.796
+and 0.775 / 0.812. The wire does not change with temperature, so the extracted ring also drifts
+faster hot than its schematic. Band 0 at ss_125C_1v71 rises 7.7% from -40 to 125 C at VMID,
+where the schematic falls 0.4%.
 
 At ss_125C_1v71 the ring alone reaches 0.805 and 0.836 GHz in band 0 at VCTRL 1.25 V (-40 /
 125 C, benches/vco_range.py), against 1.131 and 1.092 GHz on the schematic, so vco_range is
