@@ -40,9 +40,9 @@ CLOCK_WIRES = """cw_ck_60um ck 0 6f
 cw_ckb_60um ckb 0 6f
 cw_ckfb_80um ckfb 0 8f"""
 
-# Blocks around the ring in every deck that runs it: bias, regulator, clock buffer,
-# quadrature divider with the serializer load, feedback divider at /8 and wires.
-SURROUNDINGS = f"""* BIAS AND REGULATOR
+# Bias, regulator, ring and clock buffer, and the wires between them, in every deck
+# that runs the ring.
+RING = """* BIAS AND REGULATOR
 Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
 Xldo vdd 0 en vref ib_ldo vreg sq_ldo
 * The pump's bias sink is loaded by a resistor from vddl.
@@ -52,7 +52,14 @@ Rcp vddl ib_cp 100k
 * Vring measures the current that the ring and the clock buffer draw from VREG.
 Vring vreg vreg_ring 0
 Xvco vreg_ring 0 vctrl ib_vco b5 b4 b3 b2 b1 b0 osc sq_vco
-Xckbuf vddck vreg_ring 0 osc ck ckb ckfb sq_ckbuf
+Xckbuf vddck vreg_ring 0 osc ck ckb ckfb sq_ckbuf"""
+BLOCK_WIRES = """cw_vreg_200um vreg 0 20f
+cw_vmid_150um vmid 0 15f
+cw_vref_100um vref 0 10f
+cw_ib_vco_100um ib_vco 0 10f"""
+
+# The ring with the quadrature divider and its serializer load and the feedback divider at /8
+SURROUNDINGS = f"""{RING}
 
 {QUADRATURE_LOAD}
 
@@ -65,24 +72,13 @@ Xfbdiv vddl 0 ckfb p2 p1 p0 fb sq_fbdiv
 Cfb fb 0 20f
 
 * WIRES BETWEEN BLOCKS
-cw_vreg_200um vreg 0 20f
-cw_vmid_150um vmid 0 15f
-cw_vref_100um vref 0 10f
-cw_ib_vco_100um ib_vco 0 10f
+{BLOCK_WIRES}
 {CLOCK_WIRES}"""
 
-# The ring alone for sq_vco's own row: bias, regulator and clock buffer, with the
-# clock buffer's outputs loaded by the gates that sq_qdiv and sq_fbdiv hang on them
-# (20 and 36 um of gate at 0.15 um on CK and CKB, 12 um on CKFB), wires included.
-RING_ALONE = f"""* BIAS AND REGULATOR
-Xbias vdd 0 en ib_cp ib_ldo ib_vco vref vmid sq_bias
-Xldo vdd 0 en vref ib_ldo vreg sq_ldo
-Rcp vddl ib_cp 100k
-
-* OSCILLATOR AND CLOCK BUFFER
-Vring vreg vreg_ring 0
-Xvco vreg_ring 0 vctrl ib_vco b5 b4 b3 b2 b1 b0 osc sq_vco
-Xckbuf vddck vreg_ring 0 osc ck ckb ckfb sq_ckbuf
+# The ring alone for sq_vco's own row, with the clock buffer's outputs loaded by the
+# gates that sq_qdiv and sq_fbdiv hang on them (20 and 36 um of gate at 0.15 um on CK
+# and CKB, 12 um on CKFB), wires included.
+RING_ALONE = f"""{RING}
 
 * CLOCK BUFFER LOADS
 Cck ck 0 40f
@@ -90,10 +86,7 @@ Cckb ckb 0 66f
 Cckfb ckfb 0 25f
 
 * WIRES BETWEEN BLOCKS
-cw_vreg_200um vreg 0 20f
-cw_vmid_150um vmid 0 15f
-cw_vref_100um vref 0 10f
-cw_ib_vco_100um ib_vco 0 10f"""
+{BLOCK_WIRES}"""
 
 
 class MeasureError(RuntimeError):

@@ -5,16 +5,18 @@
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 .PHONY: layout layout-png layout-vco-png
+DRAWN := sq_qdiv sq_vco
 layout:
 	@mkdir -p build/layout
-	rm -f build/layout/sq_qdiv.mag build/layout/sq_qdiv.gds
-	HOME=$(abspath build/layout) magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_qdiv.tcl < /dev/null > build/layout/magic.log 2>&1
-	@if grep -q '^Error\|invalid command\|can.t read' build/layout/magic.log || ! test -s build/layout/sq_qdiv.gds \
-	  || ! test -s build/layout/sq_qdiv.mag; then cat build/layout/magic.log; echo "layout: Magic failed"; exit 1; fi
-	rm -f build/layout/sq_vco.mag build/layout/sq_vco.gds
-	HOME=$(abspath build/layout) magic -dnull -noconsole -rcfile $(MAGICRC) layout/sq_vco.tcl < /dev/null > build/layout/magic_vco.log 2>&1
-	@if grep -q '^Error\|invalid command\|can.t read' build/layout/magic_vco.log || ! test -s build/layout/sq_vco.gds \
-	  || ! test -s build/layout/sq_vco.mag; then cat build/layout/magic_vco.log; echo "layout: Magic failed on sq_vco"; exit 1; fi
+	@for cell in $(DRAWN); do \
+	  rm -f build/layout/$$cell.mag build/layout/$$cell.gds; \
+	  echo "magic layout/$$cell.tcl"; \
+	  HOME=$(abspath build/layout) magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$cell.tcl \
+	    < /dev/null > build/layout/magic_$$cell.log 2>&1; \
+	  if grep -q '^Error\|invalid command\|can.t read' build/layout/magic_$$cell.log \
+	    || ! test -s build/layout/$$cell.gds || ! test -s build/layout/$$cell.mag; then \
+	    cat build/layout/magic_$$cell.log; echo "layout: Magic failed on $$cell"; exit 1; fi; \
+	done
 
 layout-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/sq_qdiv.gds -rd png=doc/layout_qdiv.png
