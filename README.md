@@ -280,6 +280,13 @@ sq_qdiv (LVS). CI of 4d71b79, the same benches with the pattern's and cold start
 written at fewer digits, was green in 52.4 minutes on eight cores with the long runs of `make
 startup` and `make pattern` beside it.
 
+CI of d3cb533, the final code, ran in a fresh clone (a path with capitals, a read-only copy of
+shared/ beside it, an empty HOME) on eight cores, with `make loop` on one of them. It was green
+in 38.8 minutes with the same verdicts as CI of be2cb92 below. Its benches and faults printed
+164.4 minutes: osc 43.6, spur 26.6, model 18.5, loop 18.7, supply 17.3, quad 7.0, power 5.1,
+qdiv 4.0, vco 2.9, logic 0.9, flow 0.0 and the faults 9.1, 9.3, 1.2, 0.0 and 0.0. `make loop`
+took 6.3 minutes on one core in a new clone of d3cb533 and exited 0.
+
 CI of be2cb92, the commit that added sq_vco's layout and configuration, ran in a fresh clone
 (a path with capitals, a read-only copy of shared/ beside it, HOME unset) on all eight cores
 with nothing beside it. It was green in 38.0 minutes. pytest ran 846 tests, every row of

@@ -503,6 +503,7 @@ or not built, with their reasons.
 | clk_fb_period | the flow times clk_fb at 4.8 ns, from the earlier ring | the new ring's band 0 top, 4.47 ns over a divide of 8 |
 | startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time, 1.0 to 1.2 us to the ring's first swing |
 | startup_fault | no fault guards the cold start, since its row does not run in CI | a fault that removes what holds sq_ldo's one state |
+| vco_extracted_loop | the benches of signoff/sinquad.toml and `make startup` simulate sq_vco's schematic with wire-load estimates; bands, pump codes and filter are set from the schematic's gain | every bench that holds the ring on its extraction, bands re-centred and the loop set from the extracted gain |
 | vco_range (sq_vco:spec:vco_range) | -22.6% at ss_125C_1v71 and -40 C, the ring drawn at its schematic's sizes (0.70 to 0.88 of the schematic's frequency); the benches of signoff/sinquad.toml still hold the schematic with wire-load estimates | at least 0% on the extracted ring alone |
 
 The loop rows, which judge every band in use with its pump, are met with the gain window
