@@ -1,6 +1,7 @@
 """Tuning range of sq_vco alone: the fastest band at the top of the control range and the slowest at its foot."""
 
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -17,6 +18,9 @@ FASTEST, SLOWEST = 0, 63
 FIXTURES = ("sq_bias", "sq_ldo", "sq_ckbuf")
 # Windows sized below any corner's frequency at these points, so no run needs a retry.
 FLOOR = {SLOWEST: 0.25e9, FASTEST: 0.6e9}
+RING = ("NA", "NB", "OSC")
+SCALE = {"": 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15}
 
 
 def environment():
@@ -71,12 +75,71 @@ def figures(low, high):
             "range_bottom_pct": bottom, "range_margin_pct": min(top, bottom)}
 
 
+# RING WIRING
+
+def farads(text):
+    """A SPICE number with an optional scale suffix (1e-15, 2.5f, 0.001p)."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpf])?", text.lower())
+    if not match:
+        raise oscillator.MeasureError(f"capacitor value {text!r} is not a number")
+    return float(match[1]) * SCALE[match[2] or ""]
+
+
+def wiring(netlist):
+    """Capacitance (fF) of each ring node in the extracted sq_vco, by the net at the other end."""
+    try:
+        lines = Path(netlist).read_text().splitlines()
+    except OSError as error:
+        raise oscillator.MeasureError(f"{netlist}: {error}") from error
+    split = {node: {} for node in RING}
+    inside = seen = False
+    for line in lines:
+        fields = line.split()
+        card = fields[0].lower() if fields else ""
+        if card == ".subckt":
+            inside = len(fields) > 1 and fields[1].lower() == "sq_vco"
+            seen = seen or inside
+        elif card == ".ends":
+            inside = False
+        elif inside and card.startswith("c"):
+            if len(fields) < 4:
+                raise oscillator.MeasureError(f"capacitor card {line.strip()!r} has no value")
+            first, second = fields[1].upper(), fields[2].upper()
+            femtofarads = farads(fields[3]) * 1e15
+            for near, far in ((first, second), (second, first)):
+                if near in split and near != far:
+                    split[near][far] = split[near].get(far, 0.0) + femtofarads
+    if not seen:
+        raise oscillator.MeasureError(f"{netlist} holds no subcircuit sq_vco")
+    bare = [node for node in RING if not split[node]]
+    if bare:
+        raise oscillator.MeasureError(f"no capacitor on ring node {', '.join(bare)} in {netlist}")
+    return split
+
+
+def wire_figures(split):
+    found = {f"wire_{node.lower()}_ff": sum(split[node].values()) for node in RING}
+    found["wire_ring_max_ff"] = max(found.values())
+    return found
+
+
+def wire_lines(split):
+    """One line a ring node, its nets largest first."""
+    lines = []
+    for node in RING:
+        nets = sorted(split[node].items(), key=lambda item: (-item[1], item[0]))
+        parts = ", ".join(f"{net} {value:.2f}" for net, value in nets)
+        lines.append(f"vco_range: {node} {sum(split[node].values()):.2f} fF: {parts}")
+    return lines
+
+
 def main():
     env = environment()
     started = time.monotonic()
     wanted = points()
     folder = Path(env["SIGNOFF_DIR"])
     try:
+        wires = wiring(env["SIGNOFF_NETLIST"])
         netlist = cells(folder / "ring", env["SIGNOFF_NETLIST"])
         results = oscillator.measure(
             wanted, folder / "ring", env["SIGNOFF_HEADER"], netlist,
@@ -87,8 +150,11 @@ def main():
         print(f"vco_range: {error}", file=sys.stderr)
         return 1
     found["bench_minutes"] = (time.monotonic() - started) / 60
+    found.update(wire_figures(wires))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
+    for line in wire_lines(wires):
+        print(line, file=sys.stderr)
     return 0
 
 

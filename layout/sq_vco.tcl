@@ -29,10 +29,6 @@ array set fet {
 # MIM sides and resistor lengths (um)
 array set mim {CB5 5.5 CB4 3.83 CB3 3.31 CB2 3.24 CB1 2.42 CB0 1.51 CD 20}
 array set res {RC 55 RIB 48 RF 7}
-# Room is kept for the starvers to take this many times their fingers, and for the
-# bank's MIMs and switches to take this many times their area and width.
-set room_starver 1.7
-set room_bank 1.5
 
 set model(MPS) pfet_01v8_lvt
 set model(MP)  pfet_01v8_lvt
@@ -124,10 +120,10 @@ proc place {name x y} {
     move to [expr {$x - $sx / 2.0}]um [expr {$y - $sy / 2.0}]um
 }
 
-proc mos {name type w l nf x y} {
+proc mos {name type w l nf x y {options {}}} {
     global dev
     box values 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0
+    magic::gencell sky130::sky130_fd_pr__$type $name w $w l $l nf $nf guard 0 {*}$options
     place $name [expr {$x + [extent $l $nf] / 2.0}] $y
     set pad [expr {[string index $type 0] eq "p" ? 0.32 : 0.275}]
     set dev($name) [dict create x $x y $y w $w l $l nf $nf pitch [pitch $l $nf] \
@@ -256,11 +252,9 @@ set y_vss [expr {$y_s - $wns / 2.0 - $N - 0.75}]
 set y_well [expr {$y_pq - $P - 0.45}]
 
 set x_mq [expr {$xdev + [extent $lp $np] + 0.6}]
-set nps_room [expr {int(ceil($nps * $room_starver / 2.0))}]
-set nns_room [expr {int(ceil($nns * $room_starver))}]
-set stage_right [expr {max($xdev + [extent $lps $nps_room], \
+set stage_right [expr {max($xdev + [extent $lps [expr {$nps - $half}]], \
     $x_mq + [extent $lq $nq] + 0.55, $xdev + [extent $ln $nn] + 0.55, \
-    $xdev + [extent $lns $nns_room])}]
+    $xdev + [extent $lns $nns])}]
 set x_ps [expr {$stage_right + 0.45}]
 set x_spine [expr {$xdev + 0.145 + $nn * [pitch $ln $nn]}]
 
@@ -272,11 +266,10 @@ set bank {
     {{0 2 CB2 MB2} {1 3 CB3 MB3} {2 3 CB3 MB3}}
     {{0 0 CB0 MB0} {2 1 CB1 MB1}}
 }
-set grow [expr {sqrt($room_bank)}]
 set side_max 0
 foreach row $bank {
     foreach cell $row {
-        set side_max [expr {max($side_max, $mim([lindex $cell 2]) * $grow)}]
+        set side_max [expr {max($side_max, $mim([lindex $cell 2]))}]
     }
 }
 set cap_left [expr {$x_spine - 0.6}]                  ;# MIMs left-aligned on the spine
@@ -285,8 +278,7 @@ set bank_right 0
 foreach row $bank {
     foreach cell $row {
         lassign $fet([lindex $cell 3]) w l nf
-        set nf_room [expr {int(ceil($nf * $room_bank))}]
-        set r [expr {$x_tab + 0.4 + max([extent $l $nf_room] + 0.55, [extent [lindex $fet(MH) 1] 1])}]
+        set r [expr {$x_tab + 0.4 + max([extent $l $nf] + 0.55, [extent [lindex $fet(MH) 1] 1])}]
         set bank_right [expr {max($bank_right, $r)}]
     }
 }
@@ -303,9 +295,11 @@ for {set k 0} {$k < 3} {incr k} {
 
     mos MPS${s}a $model(MPS) $wps $lps $half $xd $y_a
     mos MPS${s}b $model(MPS) $wps $lps [expr {$nps - $half}] $xd $y_b
-    mos MP$s $model(MP) $wp $lp $np $xd [expr {$y_pq + $wp / 2.0}]
-    mos MQ$s $model(MQ) $wq $lq $nq [expr {$x0 + $x_mq}] [expr {$y_pq + $wq / 2.0}]
-    mos MN$s $model(MN) $wn $ln $nn $xd $y_n
+    # The switching devices' metal1 covers only the end of each column that its strap
+    # reaches, so drain and source columns face each other on local interconnect alone.
+    mos MP$s $model(MP) $wp $lp $np $xd [expr {$y_pq + $wp / 2.0}] {viasrc +60 viadrn +60}
+    mos MQ$s $model(MQ) $wq $lq $nq [expr {$x0 + $x_mq}] [expr {$y_pq + $wq / 2.0}] {viasrc -40 viadrn +40}
+    mos MN$s $model(MN) $wn $ln $nn $xd $y_n {viasrc +40 viadrn -40}
     mos MNS$s $model(MNS) $wns $lns $nns $xd $y_s
 
     set xv [expr {$x0 + 0.2}]
@@ -395,8 +389,8 @@ foreach row $bank {
     set bits {}
     foreach cell $row {
         lassign $cell column bit cap switch
-        set wb [expr {max($wb, [lindex $fet($switch) 0] * $room_bank)}]
-        set cmax [expr {max($cmax, $mim($cap) * $grow)}]
+        set wb [expr {max($wb, [lindex $fet($switch) 0])}]
+        set cmax [expr {max($cmax, $mim($cap))}]
         if {[lsearch $bits $bit] < 0} { lappend bits $bit }
     }
     set bits [lsort -integer -decreasing $bits]
@@ -429,6 +423,7 @@ foreach row $bank geometry $rows {
         set id [incr index]
         set left_edge [expr {$x0 + $cap_left - 0.2}]
         mim C$id $mim($cap) [expr {$left_edge + [mim_width $mim($cap)] / 2.0}] $y_cap
+        set spine_end($column) $y_cap
         set x_t [expr {$x0 + $x_tab}]
         set plate_right [expr {$left_edge + [mim_width $mim($cap)]}]
         rect metal3 [expr {$plate_right - 0.3}] [expr {$y_cap - 0.25}] [expr {$x_t + 0.2}] [expr {$y_cap + 0.25}]
@@ -470,11 +465,10 @@ foreach row $bank geometry $rows {
 }
 
 # spines through the top plates
-# All three run to the last row, whether or not their node has a MIM there, so that
-# the ring nodes carry the same wire.
-set y_end [expr {([lindex $rows end 0] + [lindex $rows end 6]) / 2.0}]
+# Each ends on its own node's last MIM. A ring's period is the sum of its stage delays,
+# so wire added to match the nodes would only cost range.
 for {set k 0} {$k < 3} {incr k} {
-    vwire metal4 [expr {[column_x $k] + $x_spine}] $y_in $y_end 0.8
+    vwire metal4 [expr {[column_x $k] + $x_spine}] $y_in $spine_end($k) 0.4
 }
 
 # TRUNKS

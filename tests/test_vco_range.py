@@ -108,3 +108,85 @@ def test_a_missing_fixture_or_ring_fails(tmp_path):
     (build / "sq_ldo.spice").write_text("")
     with pytest.raises(oscillator.MeasureError, match="missing"):
         vco_range.cells(tmp_path / "run", tmp_path / "nothing.spice", build)
+
+
+# RING WIRING
+
+HEAD = ".subckt sq_vco VREG VSS VCTRL IB B5 B4 B3 B2 B1 B0 OSC\n"
+
+
+def extracted(tmp_path, body, head=HEAD):
+    path = tmp_path / "sq_vco.spice"
+    path.write_text(f"* sq_vco, extracted\n{head}{body}.ends sq_vco\n")
+    return path
+
+
+def to_ground(na, nb, osc):
+    return f"C0 NA VSS {na}f\nC1 NB VSS {nb}f\nC2 OSC VSS {osc}f\n"
+
+
+def test_wiring_splits_each_node_by_its_far_net(tmp_path):
+    other = ".subckt sq_bias NA X\nC9 NA X 100f\n.ends\n"
+    body = ("X1 na nb sky130_fd_pr__cap_mim_m3_1 l=3 w=3\n"
+            "R1 na VSS 1k\n"
+            "Cw0 na PS1 7.6e-15\n"
+            "Cw1 NA vss 2f\n"
+            "Cw2 VSS na 3e-15\n"
+            "Cw3 na NB 1f\n"
+            "Cw4 nb Osc 4f\n"
+            "cw5 osc VREG 0.5f\n"
+            "Cw6 Na na 9f\n")
+    split = vco_range.wiring(extracted(tmp_path, body, other + HEAD))
+    assert split["NA"] == pytest.approx({"PS1": 7.6, "VSS": 5.0, "NB": 1.0})
+    assert split["NB"] == pytest.approx({"NA": 1.0, "OSC": 4.0})
+    assert split["OSC"] == pytest.approx({"NB": 4.0, "VREG": 0.5})
+    found = vco_range.wire_figures(split)
+    assert found == pytest.approx({"wire_na_ff": 13.6, "wire_nb_ff": 5.0, "wire_osc_ff": 4.5,
+                                   "wire_ring_max_ff": 13.6})
+    assert vco_range.wire_lines(split)[0] == "vco_range: NA 13.60 fF: PS1 7.60, VSS 5.00, NB 1.00"
+
+
+def test_wiring_reads_suffixes_and_any_case(tmp_path):
+    body = "Ca Na vss 2.5f\nCB nB VSS 1e-15\ncc OSC Vss 0.001p\nCd osc VSS 2E-3P\n"
+    split = vco_range.wiring(extracted(tmp_path, body, HEAD.upper()))
+    assert {node: split[node]["VSS"] for node in vco_range.RING} == pytest.approx(
+        {"NA": 2.5, "NB": 1.0, "OSC": 3.0})
+
+
+def test_ring_max_takes_the_largest_node(tmp_path):
+    for values, largest in (((9.0, 2.0, 1.0), 9.0), ((1.0, 2.0, 9.0), 9.0), ((2.0, 7.0, 1.0), 7.0)):
+        found = vco_range.wire_figures(vco_range.wiring(extracted(tmp_path, to_ground(*values))))
+        assert found["wire_ring_max_ff"] == pytest.approx(largest)
+        assert [found[f"wire_{node}_ff"] for node in ("na", "nb", "osc")] == pytest.approx(values)
+
+
+def test_a_node_without_a_capacitor_fails(tmp_path):
+    with pytest.raises(oscillator.MeasureError, match="OSC"):
+        vco_range.wiring(extracted(tmp_path, "C0 NA VSS 1f\nC1 NB VSS 1f\nC2 OSC osc 1f\n"))
+
+
+def test_a_missing_subcircuit_or_file_fails(tmp_path):
+    path = tmp_path / "other.spice"
+    path.write_text(".subckt sq_vco_old OSC\n" + to_ground(1, 1, 1) + ".ends\n")
+    with pytest.raises(oscillator.MeasureError, match="no subcircuit"):
+        vco_range.wiring(path)
+    with pytest.raises(oscillator.MeasureError):
+        vco_range.wiring(tmp_path / "nothing.spice")
+
+
+def test_a_garbled_value_fails(tmp_path):
+    for value in ("7.6e-1x5", "1.2.3f", "fF", "C=1f"):
+        with pytest.raises(oscillator.MeasureError, match="not a number"):
+            vco_range.wiring(extracted(tmp_path, to_ground(1, 1, 1) + f"C3 NA VSS {value}\n"))
+    with pytest.raises(oscillator.MeasureError, match="no value"):
+        vco_range.wiring(extracted(tmp_path, to_ground(1, 1, 1) + "C3 NA VSS\n"))
+
+
+def test_a_wiring_failure_stops_the_bench_before_simulation(tmp_path, monkeypatch, capsys):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_VDD", "SIGNOFF_TEMP"):
+        monkeypatch.setenv(name, "1")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted(tmp_path, to_ground(1, 1, "x"))))
+    assert vco_range.main() == 1
+    out, err = capsys.readouterr()
+    assert "=" not in out and "not a number" in err
