@@ -86,13 +86,15 @@ def farads(text):
 
 
 def wiring(netlist):
-    """Capacitance (fF) of each ring node in the extracted sq_vco, by the net at the other end."""
+    """Capacitance (fF) of each ring node in the extracted sq_vco, by the net at the other end.
+
+    A schematic holds no capacitor card inside sq_vco and gives an empty split."""
     try:
         lines = Path(netlist).read_text().splitlines()
     except OSError as error:
         raise oscillator.MeasureError(f"{netlist}: {error}") from error
     split = {node: {} for node in RING}
-    inside = seen = False
+    inside = seen = carded = False
     for line in lines:
         fields = line.split()
         card = fields[0].lower() if fields else ""
@@ -104,6 +106,7 @@ def wiring(netlist):
         elif inside and card.startswith("c"):
             if len(fields) < 4:
                 raise oscillator.MeasureError(f"capacitor card {line.strip()!r} has no value")
+            carded = True
             first, second = fields[1].upper(), fields[2].upper()
             femtofarads = farads(fields[3]) * 1e15
             for near, far in ((first, second), (second, first)):
@@ -111,6 +114,8 @@ def wiring(netlist):
                     split[near][far] = split[near].get(far, 0.0) + femtofarads
     if not seen:
         raise oscillator.MeasureError(f"{netlist} holds no subcircuit sq_vco")
+    if not carded:
+        return {}
     bare = [node for node in RING if not split[node]]
     if bare:
         raise oscillator.MeasureError(f"no capacitor on ring node {', '.join(bare)} in {netlist}")
@@ -150,10 +155,11 @@ def main():
         print(f"vco_range: {error}", file=sys.stderr)
         return 1
     found["bench_minutes"] = (time.monotonic() - started) / 60
-    found.update(wire_figures(wires))
+    if wires:
+        found.update(wire_figures(wires))
     for name, value in found.items():
         print(f"{name} = {value:.6g}")
-    for line in wire_lines(wires):
+    for line in wire_lines(wires) if wires else ["vco_range: no wire in a schematic netlist"]:
         print(line, file=sys.stderr)
     return 0
 

@@ -445,3 +445,35 @@ what CI cannot afford runs as a make target and stands in ``signoff/pending``.
        at 188 channels, and the jitter row is the worst channel's;
        frac_spur pending; ``tests/test_pump_pattern.py``,
        ``tests/test_channels.py``.
+
+Review of the fractional channels and the drawn ring
+----------------------------------------------------
+
+The drawn ring's extraction was read net by net before any device was resized again. Only the
+floor-plan finding is taken up here. The other findings of the same review wait for the ring to
+be back in the loop.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 32 32
+
+   * - Id
+     - Case seen
+     - Fix taken
+     - Test or run
+   * - R5-4
+     - The drawn ring's nodes carry 37 to 42 fF of wire, split over the
+       starvers' source nodes, the rails, the other ring nodes and the
+       bank's plates, with spines run to the last bank row so that the
+       nodes match, and room left inside the ring for larger devices.
+     - The spare room went, each spine ends on its own node's last MIM,
+       and the switching devices keep their contacts' metal1 only where
+       their straps land. The nodes carry 31 to 37 fF, not the third
+       aimed at. Most of what remains lies in the devices' own columns,
+       and at the schematic's sizes the ring would reach the range at
+       ss_125C_1v71 only below 6.6 fF, so the ring must still be
+       resized. vco_range stays pending at -19.9%.
+     - ``benches/vco_range.py`` prints each ring node's wire by the net
+       at the other end (``tests/test_vco_range.py``); ``signoff sim
+       signoff/sq_vco.toml vco`` on the packed drawing; the resized rings
+       in ``doc/attempts.md``, attempts 4 and 5.

@@ -165,6 +165,11 @@ def test_a_node_without_a_capacitor_fails(tmp_path):
         vco_range.wiring(extracted(tmp_path, "C0 NA VSS 1f\nC1 NB VSS 1f\nC2 OSC osc 1f\n"))
 
 
+def test_a_schematic_gives_no_wire(tmp_path):
+    body = "XMP1 NA OSC PS1 VREG sky130_fd_pr__pfet_01v8_lvt L=0.35 W=40 nf=10\n"
+    assert vco_range.wiring(extracted(tmp_path, body)) == {}
+
+
 def test_a_missing_subcircuit_or_file_fails(tmp_path):
     path = tmp_path / "other.spice"
     path.write_text(".subckt sq_vco_old OSC\n" + to_ground(1, 1, 1) + ".ends\n")

@@ -17,9 +17,10 @@ Every analog block but sq_qdiv is a transistor schematic with wire-load estimate
 drawn in Magic by one Tcl script (layout/sq_qdiv.tcl), matches its schematic in netgen, and
 every bench that holds it simulates its capacitance extraction. sq_vco is drawn too
 (layout/sq_vco.tcl) and matches its schematic, but its extraction is simulated only in its own
-configuration, signoff/sq_vco.toml. Drawn at its schematic's sizes the ring runs at 0.70 to 0.88
-of its schematic's frequency and misses the range there, so the other benches still simulate
-its schematic. The control logic (sq_logic)
+configuration, signoff/sq_vco.toml. Drawn at its schematic's sizes and packed, the ring still
+runs at 0.74 to 0.89 of its schematic's frequency and misses the range at the slow corner, and
+the resized rings that reach it bend hot past the loop's crossover window, so the other benches
+still simulate its schematic. The control logic (sq_logic)
 starts the bias, regulator and oscillator, searches for the band, sets the pump code of the
 band it keeps from a register table, detects lock and loss of lock, and runs the modulator and
 the spread. A sampled loop model is fitted to the blocks at each corner. At every corner the
@@ -56,7 +57,7 @@ schematic with wire-load estimates, except sq_qdiv, which every bench simulates 
 from its layout (capacitance only). Model figures come from the model fitted to blocks measured
 at each corner. doc/datasheet.md gives every row at every corner and temperature end with its
 run, the loop's figures, power by block, the logic's timing and the plots. vco_range comes from
-`signoff run signoff/sq_vco.toml` on 1a4ffe9, the commit that drew sq_vco.
+`signoff run signoff/sq_vco.toml` in CI of 3597241, the commit that packed the drawing.
 
 | row | limit | worst figure | where | view | status |
 |---|---|---|---|---|---|
@@ -88,7 +89,7 @@ run, the loop's figures, power by block, the logic's timing and the plots. vco_r
 | setup_slow, hold_slow (ss_100C_1v60, 5% derate) | at least 0 ns | 0.223, 0.263 ns | | routed logic | met |
 | setup_fast, hold_fast (ff_n40C_1v95, 5% derate) | at least 0 ns | 1.975, 0.090 ns | | routed logic | met |
 | qdiv_spacing (signoff/sq_qdiv.toml) | -10 to 10 ps | -5.48 ps | tt_27C_1v80 | extracted sq_qdiv | met |
-| vco_range (signoff/sq_vco.toml), at -40 and 125 C | at least 0% | -22.6% (band 0 reaches 0.805 GHz) | ss_125C_1v71, -40 C | extracted sq_vco alone | missed, pending |
+| vco_range (signoff/sq_vco.toml), at -40 and 125 C | at least 0% | -19.9% (band 0 reaches 0.833 GHz) | ss_125C_1v71, -40 C | extracted sq_vco alone | missed, pending |
 
 signoff/sinquad.toml ends SIGNOFF OPEN: 34 of 36 rows are met, the three faults are caught,
 and the two open rows, startup_vreg and frac_spur, stand in signoff/pending. signoff/sq_qdiv.toml
@@ -202,36 +203,43 @@ sq_vco is drawn by layout/sq_vco.tcl (doc/layout_vco.png) with Magic's own devic
 placed from one size table and wired by the script. The three stages stand side by side as
 columns, each with its PMOS starver, switches, NMOS switch and NMOS starver from the VREG rail
 down to the VSS rail, and each column's band bank hangs below it. Each ring node runs down a
-metal4 spine over the top plates of its MIMs, and OSC returns from the third column to the first
-on metal4 over the VBP band. The bias part, with CDN and CDP, the IB filter and the long
-resistors, stands to the right. VSS is the only net on the substrate.
+metal4 spine that ends on its own last MIM, and OSC returns from the third column to the first
+on metal4 over the VBP band. The switching devices keep their contacts' metal1 only at the end
+of each column that its strap reaches. The bias part, with CDN and CDP, the IB filter and the
+long resistors, stands to the right. VSS is the only net on the substrate.
 
-On 1a4ffe9 the block is DRC clean in Magic's full rules and the kit's KLayout deck and matches
-its schematic less the wire-load estimates in netgen (`signoff run signoff/sq_vco.toml`). The extraction carries these capacitances, summed from its netlist:
+On 3597241 the block is DRC clean in Magic's full rules and the kit's KLayout deck and matches
+its schematic less the wire-load estimates in netgen (`signoff run signoff/sq_vco.toml --only
+drc,lvs,pex`, 5146 um2). The extraction carries these capacitances, summed from its netlist
+(the ring-alone bench prints the ring nodes' figures and their split by the net at the other
+end):
 
 | net | NA | NB | OSC | VBN | VBP | VCTRL | IB | all |
 |---|---|---|---|---|---|---|---|---|
-| fF | 38.13 | 37.04 | 42.22 | 132.25 | 115.11 | 10.92 | 12.16 | 852.5 |
+| fF | 32.82 | 31.09 | 36.85 | 130.70 | 114.92 | 10.92 | 12.16 | 819.5 |
 
-The ring alone, on sq_ldo's output with sq_bias and loaded by sq_ckbuf (benches/vco_range.py),
-gives these ends of the range on the same commit (`signoff run signoff/sq_vco.toml`, and
-`signoff sim signoff/sq_vco.toml vco --schematic` for the bare schematic):
+The first drawing (1a4ffe9) carried 38.13, 37.04 and 42.22 fF on the ring nodes. The ring
+alone, on sq_ldo's output with sq_bias and loaded by sq_ckbuf (benches/vco_range.py), gives
+these ends of the range (`signoff sim signoff/sq_vco.toml vco` on 3597241, and `signoff sim
+signoff/sq_vco.toml vco --schematic` on 1a4ffe9 for the bare schematic, whose sizes are the
+same):
 
 | corner | band 0 at VCTRL 1.25 V, extracted / schematic, -40 / 125 C | band 63 at VCTRL 0.45 V, extracted / schematic, -40 / 125 C | vco_range, -40 / 125 C |
 |---|---|---|---|
-| tt_27C_1v80 | 1.065 / 1.438, 1.034 / 1.314 GHz | 0.464 / 0.543, 0.552 / 0.633 GHz | 2.39 / -0.57% |
-| ss_125C_1v71 | 0.805 / 1.131, 0.836 / 1.092 GHz | 0.327 / 0.389, 0.412 / 0.478 GHz | -22.6 / -19.7% |
-| ff_n40C_1v89 | 1.388 / 1.812, 1.301 / 1.617 GHz | 0.659 / 0.762, 0.751 / 0.855 GHz | 28.4 / 18.4% |
+| tt_27C_1v80 | 1.100 / 1.438, 1.063 / 1.314 GHz | 0.473 / 0.543, 0.561 / 0.633 GHz | 5.76 / 2.19% |
+| ss_125C_1v71 | 0.833 / 1.131, 0.859 / 1.092 GHz | 0.333 / 0.389, 0.419 / 0.478 GHz | -19.9 / -17.4% |
+| ff_n40C_1v89 | 1.433 / 1.812, 1.336 / 1.617 GHz | 0.672 / 0.762, 0.764 / 0.855 GHz | 27.0 / 17.0% |
 
-The drawn ring runs at 0.71 to 0.80 of the schematic in band 0 and 0.84 to 0.88 in band 63, so
-vco_range is missed at ss_125C_1v71 and, by 0.57%, at tt_27C_1v80 and 125 C. It stands in
-signoff/pending. Three resized rings were drawn or tried on the extraction (doc/attempts.md).
-The third meets every osc row on its extraction, but its hot tuning curves bend so far that
-the loop's crossover spreads 1.8 to 1.9 times over one corner's points at 125 C. Until a ring
-meets both, signoff/sinquad.toml simulates the schematic with its wire-load estimates (note
-"The drawn ring runs at 0.70 to 0.88 of its schematic"). The layout fault
-(tests/faults/vco_switch_bit_line.patch, two bank switches' gates landed on the neighbouring
-bit line) is caught by LVS.
+The drawn ring runs at 0.74 to 0.81 of the schematic in band 0 and 0.86 to 0.89 in band 63, so
+vco_range is missed at ss_125C_1v71. It stands in signoff/pending. At the schematic's sizes the
+ring would reach 1.06 GHz there only with 6.6 fF of wire a node or less, so the ring must be
+resized. The resized rings tried on the packed drawing are in doc/attempts.md (attempt 5).
+Those that reach the range either drift 5 to 8% faster hot, which misses temperature_hold, or
+bend hot, with a band's gain 5.3% above its VMID frequency at 0.68 to 0.78 of its VMID gain,
+which spreads the loop's crossover past its window at 125 C (note "The resized ring bends hot").
+Until a ring meets both, signoff/sinquad.toml simulates the schematic with its wire-load
+estimates. The layout fault (tests/faults/vco_switch_bit_line.patch, two bank switches' gates
+landed on the neighbouring bit line) is caught by LVS.
 
 ## CI time
 
@@ -248,6 +256,17 @@ bit line) is caught by LVS.
 | flow | reads the reports only; `make flow` took 6 minutes on two threads before it |
 | qdiv (signoff/sq_qdiv.toml) | 4.5 for 50 samples at tt |
 | vco (signoff/sq_vco.toml) | 0.46 to 0.54 a run, six runs (CI of be2cb92) |
+
+CI of 3597241, the commit that packed sq_vco's drawing, ran in a fresh clone (a path with
+capitals, a read-only copy of shared/ beside it, an empty HOME) on all eight cores with nothing
+beside it. It exited 0 in 38.9 minutes. pytest ran 853 tests, every row of
+signoff/sinquad.toml gave the same figure as in CI of 4d47b51, signoff/sinquad.toml and
+signoff/sq_vco.toml ended SIGNOFF OPEN with their open rows pending, and signoff/sq_qdiv.toml
+SIGNOFF PASS. vco_range moved from -22.6 to -19.9%. The benches and faults printed 165.7
+minutes: osc 43.4, spur 27.6, model 19.1, loop 19.2, supply 17.6, quad 6.9, power 5.3, qdiv 4.0,
+vco 3.0 (0.53 to 0.62 a run), logic 0.9, flow 0.0 and the faults 8.8, 9.0, 0.8, and 0.0 for each
+of the two layout faults. The commit after it lets the ring-alone bench run on a schematic,
+which holds no wire, and changes documents only.
 
 CI of 4d47b51 took 43.3 minutes on six cores (`taskset -c 2-7`) in a fresh clone, while the two
 ff_n40C_1v89 runs of `make startup` held the other two. pytest ran 834 tests. The minutes that

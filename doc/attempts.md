@@ -220,3 +220,77 @@ In attempt 3 the hot tuning curves bend. At tt_27C_1v80 and 125 C band 18's gain
 The crossover then spreads 1.8 to 1.9 times over the points of one corner at 125 C, which no
 pump code or filter fits into 1.125 to 1.875 MHz. The spur run at ss_125C_1v71 and -40 C
 stopped at its coarse search, whose window was sized for band 63 above 0.45 GHz.
+
+### Attempt 4: the ring packed as its floor plan needs
+
+Before the devices were resized again, the drawing was packed. The spare room for larger
+starvers and bank cells went, each spine ends on its own node's last MIM at 0.4 um instead of
+running 0.8 um wide to the last bank row, and the switching devices (MP, MQ, MN) keep their
+contacts' metal1 only at the end of each column that its strap reaches, so that drain and source
+columns face each other on local interconnect alone. The sizes are the schematic's. The
+ring-alone bench now prints each ring node's wire (benches/vco_range.py).
+
+| step | NA | NB | OSC |
+|---|---|---|---|
+| as first drawn | 38.13 fF | 37.04 fF | 42.22 fF |
+| no spare room | 37.69 | 36.60 | 41.71 |
+| spines to their own last MIM, 0.4 um | 37.35 | 35.62 | 41.38 |
+| metal1 of MP at its straps' end | 35.57 | 33.85 | 39.61 |
+| the same for MQ and MN (the drawing as committed) | 32.82 | 31.09 | 36.85 |
+
+NA's wire now goes to PS1 (5.41 fF), VSS (4.53), OSC (3.93), VREG (3.74), NB (3.70) and its
+largest MIM's bottom plate T5A (3.25). Most of what is left lies in the devices' own columns and
+gate bars and in the MIMs' fringe, and no single route dominates. `signoff sim
+signoff/sq_vco.toml vco` on the committed drawing gives vco_range of 5.76 / 2.19% at
+tt_27C_1v80, -19.9 / -17.4% at ss_125C_1v71 (band 0 at 0.833 / 0.859 GHz) and 27.0 / 17.0% at
+ff_n40C_1v89 (-40 / 125 C). At ss_125C_1v71 and -40 C the bare schematic reaches 1.131 GHz, and
+the two figures put about 98 fF of device load on a node in band 0. To reach 1.06 GHz the wire
+would have to fall to 6.6 fF a node, so the ring must be resized whatever the floor plan.
+
+### Attempt 5: resized rings on the packed drawing
+
+Each ring below was sized in working copies of the schematic and the size table, drawn, matched
+in netgen and extracted. The ends of the range come from the ring-alone bench or from the working
+form of benches/dev/vco_bend.py, which also gives each band's VMID frequency at both temperature
+ends of tt_27C_1v80 and its gain 5.3% below and above its VMID frequency as shares of its VMID
+gain. Where the osc and spur benches ran, they ran through `signoff sim` on signoff/sinquad.toml
+with the extraction in place of the schematic. None of these rings is in the repository.
+
+| ring, against the schematic | band 0 at 1.25 V, ss, -40 / 125 C | band 63 at 0.45 V, ff, -40 / 125 C | tt, 125 C: gain below / above, share of VMID | tt, VMID drift -40 to 125 C |
+|---|---|---|---|---|
+| the drawing as committed (attempt 4) | 0.831 / 0.857 GHz | 0.672 / 0.764 GHz | 1.14 / 0.85 | +3.3 to +10.7% |
+| converter mirror 1.25 times (MND 5.6 um) | 0.922 / 0.917 | | | |
+| starvers 1.33 times | 0.988 / 0.992 | 0.833 / 0.923 | | |
+| MP 24 um, mirror 1.25 times | 1.022 / 1.063 | 0.829 / 0.947 | 1.23 / 0.78 | +4.4 to +10.4% |
+| starvers 2.0 times, MN 18 um, bank 2.2 times | 1.125 / 1.141 | 0.752 / 0.863 | 1.25 / 0.70 | +2.4 to +8.9% |
+| the same, MPF one finger and RF 4 um | 1.127 / 1.121 | 0.765 / 0.844 | 1.23 / 0.74 | +0.3 to +6.4% |
+| the same, and sq_ldo's MN2 at 24/2 um | 1.125 / 1.127 | 0.765 / 0.848 | 1.24 / 0.77 | +0.6 to +7.6% |
+| the same, RC 40 um | 1.173 / 1.164 | 0.768 / 0.858 | 1.30 / 0.73 | -0.4 to +6.5% |
+| the same, RC 30 um | 1.220 / 1.198 | 0.771 / 0.868 | 1.35 / 0.68 | -1.5 to +5.1% |
+| MP standard Vt, 24/0.15 um | 0.767 / 1.150 | 0.675 / 1.025 | 1.18 / 0.83 | +45 to +50% |
+
+Two of them ran the sign-off benches:
+
+- Starvers 2.0 times, MN 18 um and the bank 2.2 times met vco_range by 6.2%.
+  Its osc bench finished at five of the six temperature ends and missed temperature_hold at
+  -3.16% (ff_n40C_1v89, 125 C) and -0.28% (ss_125C_1v71, -40 C), where the bands ran 4.9 to
+  7.9% faster hot than cold. The other osc rows held (range margins at least 3.58%, overlap at
+  least 11.95%, gain_temperature at most 1.83, chain_speed 1.378).
+- Starvers 1.78 times, MN 18 um and the bank 2.0 times (band 0 at 1.073 GHz, ss_125C_1v71,
+  -40 C) missed loop_crossover_low at tt_27C_1v80 and 125 C, with 0.840 to 1.576 MHz over the
+  bands in use, least on band 23 5.3% above its VMID frequency. At -40 C it gave 1.150 to
+  1.765 MHz. At ss_125C_1v71 and -40 C the spur bench found no loop margins, because the ring's
+  response to a VCTRL step did not fit a lag (0.0112 cycles rms misfit).
+
+Every ring that reaches 1.06 GHz at ss_125C_1v71 bends hot. Its gain 5.3% above a band's VMID
+frequency falls to 0.68 to 0.78 of the VMID gain, against 0.85 for the drawing at the
+schematic's sizes, and with the band's own spread the crossover leaves the 1.67 times that the
+window allows. The bend follows the ring's current, not VREG or the wire. A higher VREF (R2 at
+60 um in sq_bias) left it at 1.25 / 0.72, a lighter converter degeneration made it worse, and
+the lift of sq_ldo's current limit only cured the cold end's bend (1.09 / 0.62 to 1.07 / 0.85).
+The lvt PMOS switch at its least length of 0.35 um is the slow device. A standard-Vt MP at
+0.15 um keeps the hot curve straighter (1.18 / 0.83 at 1.09 GHz) and the gain nearly flat over
+temperature, but its drive is so weak cold that the bands run 45 to 50% faster hot. The next
+ring wants short standard-Vt switches with a bias share that falls with temperature, sized on
+this drawing. The drift of the drawing at its schematic's sizes, +3.3 to +10.7% at VMID, is
+also above what the schematic gives (0 to 4.1%, vco_temp_drift).

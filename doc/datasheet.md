@@ -216,7 +216,7 @@ is run outside CI by `make startup`.
 | setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.223, 0.263 | | | routed logic, flow bench | met |
 | setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.975, 0.090 | | | routed logic, flow bench | met |
 | qdiv_spacing (signoff/sq_qdiv.toml), mean +-3 sigma | -10 to 10 ps | -5.48 / 5.18 | | | extracted sq_qdiv alone, qdiv bench, 50 samples | met |
-| vco_range (signoff/sq_vco.toml), -40 / 125 C | at least 0% | 2.39 / -0.57 | -22.6 / -19.7 | 28.4 / 18.4 | extracted sq_vco alone, vco bench, `signoff run` on 1a4ffe9 | missed, pending |
+| vco_range (signoff/sq_vco.toml), -40 / 125 C | at least 0% | 5.76 / 2.19 | -19.9 / -17.4 | 27.0 / 17.0 | extracted sq_vco alone, vco bench, `signoff run` in CI of 3597241 | missed, pending |
 
 The kit has no 125 C Liberty of sky130_fd_sc_hd. Its slow files are at 100 C or -40 C, so the
 flow's slow corner is ss_100C_1v60, and the logic is never timed between 100 and 125 C. Slow
@@ -448,7 +448,7 @@ CI of fe5736a), which a layout will exceed.
 | block | area |
 |---|---|
 | sq_qdiv, drawn | 603 um2 (signoff/sq_qdiv.toml in the same CI run) |
-| sq_vco, drawn | 5627.5 um2, 82.91 x 67.88 um (signoff/sq_vco.toml on 1a4ffe9) |
+| sq_vco, drawn | 5146 um2 (signoff/sq_vco.toml on 3597241; 5627.5 um2 as first drawn) |
 | sq_logic, routed | 118711 um2 core, 121846 um2 die (flow bench) |
 | sq_lf, MIM | 45049 um2 (C1 and C2) |
 | sq_ldo, MOS capacitors and MIM | 54181 um2 of gate, 4748 um2 of MIM above it |
@@ -465,7 +465,7 @@ CI of fe5736a), which a layout will exceed.
 | doc/step_tt.png | phase step, settling run against the model | loop bench in CI of fe5736a |
 | doc/phase_noise_tt.png | phase noise at a phase by source, N0 = 9.21 (estimate) | model bench in CI of fe5736a |
 | doc/layout_qdiv.png | sq_qdiv | `make layout-png` |
-| doc/layout_vco.png | sq_vco | `make layout-vco-png` on 1a4ffe9 |
+| doc/layout_vco.png | sq_vco | `make layout-vco-png` on 3597241 |
 | doc/layout_logic.png | the routed logic | the flow's final image of the RTL of fe5736a, from `make flow` and `make flow-png` in the work tree (the same RTL and SDC as that CI) |
 
 ![tuning at tt](tuning_tt.png)
@@ -504,7 +504,7 @@ or not built, with their reasons.
 | startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time, 1.0 to 1.2 us to the ring's first swing |
 | startup_fault | no fault guards the cold start, since its row does not run in CI | a fault that removes what holds sq_ldo's one state |
 | vco_extracted_loop | the benches of signoff/sinquad.toml and `make startup` simulate sq_vco's schematic with wire-load estimates; bands, pump codes and filter are set from the schematic's gain | every bench that holds the ring on its extraction, bands re-centred and the loop set from the extracted gain |
-| vco_range (sq_vco:spec:vco_range) | -22.6% at ss_125C_1v71 and -40 C, the ring drawn at its schematic's sizes (0.70 to 0.88 of the schematic's frequency); the benches of signoff/sinquad.toml still hold the schematic with wire-load estimates | at least 0% on the extracted ring alone |
+| vco_range (sq_vco:spec:vco_range) | -19.9% at ss_125C_1v71 and -40 C, the ring drawn at its schematic's sizes and packed (0.74 to 0.89 of the schematic's frequency); the resized rings that reach the range miss temperature_hold or bend hot past the loop's crossover window (doc/attempts.md), so the benches of signoff/sinquad.toml still hold the schematic with wire-load estimates | at least 0% on the extracted ring alone |
 
 The loop rows, which judge every band in use with its pump, are met with the gain window
 missed. The whole loop on transistors now settles at tt_27C_1v80 in 18.4 minutes with its

@@ -30,9 +30,10 @@ to them.
 
 ## Fix
 
-Not in yet. The three resized rings tried so far are recorded in doc/attempts.md. The third
-meets every osc row on its extraction, but its hot tuning curves bend too far for the loop's
-crossover window. The ring stays at its schematic's sizes meanwhile, and the benches of
+Not in yet. The drawing was packed first (37 to 42 fF down to 31 to 37 fF a node, attempt 4
+in doc/attempts.md), which leaves vco_range at -19.9%. The resized rings tried so far are
+recorded there too. Those that reach the range bend too far hot for the loop's crossover
+window (note "The resized ring bends hot"). The ring stays at its schematic's sizes meanwhile, and the benches of
 signoff/sinquad.toml keep simulating its schematic with the wire-load estimates.
 
 Two facts from those attempts bound the next one.
