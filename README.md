@@ -266,7 +266,13 @@ SIGNOFF PASS. vco_range moved from -22.6 to -19.9%. The benches and faults print
 minutes: osc 43.4, spur 27.6, model 19.1, loop 19.2, supply 17.6, quad 6.9, power 5.3, qdiv 4.0,
 vco 3.0 (0.53 to 0.62 a run), logic 0.9, flow 0.0 and the faults 8.8, 9.0, 0.8, and 0.0 for each
 of the two layout faults. The commit after it lets the ring-alone bench run on a schematic,
-which holds no wire, and changes documents only.
+which holds no wire, and changes documents only. CI of that commit, dfd2311, ran the same way
+with nothing else on the machine and was green in 44.1 minutes, with 854 tests and the same
+verdicts and figures (vco_range -19.9%). Its benches and faults printed 203.3 minutes (osc 57.9,
+spur 39.0, model 22.5, loop 21.0, supply 21.0, quad 7.5, power 5.7, qdiv 4.6, vco 3.2, logic 1.0
+and the faults 9.5, 9.4 and 1.0), over the 180 that lets CI land on two cores. The benches of
+signoff/sinquad.toml are the same in both commits and CI took 214.7 CPU minutes against 175.8,
+so the machine ran slower in that run. The 180 holds only with the margin of the faster run.
 
 CI of 4d47b51 took 43.3 minutes on six cores (`taskset -c 2-7`) in a fresh clone, while the two
 ff_n40C_1v89 runs of `make startup` held the other two. pytest ran 834 tests. The minutes that
