@@ -18,9 +18,11 @@ drawn in Magic by one Tcl script (layout/sq_qdiv.tcl), matches its schematic in 
 every bench that holds it simulates its capacitance extraction. sq_vco is drawn too
 (layout/sq_vco.tcl) and matches its schematic, but its extraction is simulated only in its own
 configuration, signoff/sq_vco.toml. Drawn at its schematic's sizes and packed, the ring still
-runs at 0.74 to 0.89 of its schematic's frequency and misses the range at the slow corner, and
-the resized rings that reach it bend hot past the loop's crossover window, so the other benches
-still simulate its schematic. The control logic (sq_logic)
+runs at 0.74 to 0.89 of its schematic's frequency and misses the range at the slow corner. The
+resized rings drawn so far that reach it bend hot past the loop's crossover window. A ring
+screened on the extraction reaches it with the bend held (NMOS switches 2.5 times as wide, a
+larger controlled share and an n+ diffusion resistor in the converter, doc/attempts.md), but it
+is not drawn yet, so the other benches still simulate the schematic. The control logic (sq_logic)
 starts the bias, regulator and oscillator, searches for the band, sets the pump code of the
 band it keeps from a register table, detects lock and loss of lock, and runs the modulator and
 the spread. A sampled loop model is fitted to the blocks at each corner. At every corner the

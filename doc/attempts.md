@@ -294,3 +294,73 @@ temperature, but its drive is so weak cold that the bands run 45 to 50% faster h
 ring wants short standard-Vt switches with a bias share that falls with temperature, sized on
 this drawing. The drift of the drawing at its schematic's sizes, +3.3 to +10.7% at VMID, is
 also above what the schematic gives (0 to 4.1%, vco_temp_drift).
+
+### Attempt 6: rings screened on the extraction
+
+Drawing each trial costs most of an hour, so the trials below were screened first.
+benches/dev/vco_screen.py scales every finger of one class of device in the extraction of the
+committed drawing (MN is the three NMOS switches, MPS the PMOS starvers, MIM the bank's
+capacitors, and so on), keeps the drawn wire, and runs the jobs of benches/dev/vco_bend.py. A
+ring drawn at the new sizes will carry somewhat more wire, so the screen's speeds are upper
+bounds. Each line names the changes against the drawing, with sq_bias from its schematic or with
+R2 at 60 um (VREF, and so VREG, about 50 mV higher). The columns are as in attempt 5, with the
+gain shares of band 24 (band 32 for A4) and the drift over bands 8, 24, 40 and 56 at
+tt_27C_1v80.
+
+| trial | band 0 at 1.25 V, ss, -40 / 125 C | band 63 at 0.45 V, ff, -40 / 125 C | tt, 125 C: gain below / above | tt, VMID drift -40 to 125 C |
+|---|---|---|---|---|
+| the drawing as committed | 0.831 / 0.857 GHz | 0.672 / 0.764 GHz | 1.14 / 0.85 | +3.3 to +10.7% |
+| no wire on NA, NB and OSC | 1.018 / 1.009 | 0.779 / 0.869 | 1.15 / 0.85 | -0.5 to +8.7% |
+| MP half as wide | 0.897 / 0.989 | 0.714 / 0.869 | 1.18 / 0.82 | +11.1 to +17.0% |
+| MP and MQ wells on their own sources | 0.764 / 0.894 | 0.659 / 0.833 | 1.14 / 0.84 | +18.0 to +22.7% |
+| R2 60 um | 0.903 / 0.932 | 0.708 / 0.813 | 1.14 / 0.86 | +4.5 to +12.1% |
+| starvers 1.5 times | 1.053 / 1.047 | 0.906 / 0.992 | 1.31 / 0.76 | -0.5 to +5.7% |
+| the same and MQ twice as wide | 0.972 / 0.999 | 0.860 / 0.968 | 1.27 / 0.77 | +2.7 to +8.7% |
+| starvers 1.5 times, R2 60 um, MN 2.5 times, MQ half | 1.149 / 1.193 | 0.976 / 1.115 | 1.16 / 0.82 | +4.9 to +10.0% |
+| starvers 1.4 times, R2 60 um, MN 2.5 times, MQ half, MPCC 1.5 times, MPF half, RF 1.25 times as long | 1.116 / 1.167 | 0.752 / 0.931 | 1.17 / 0.84 | +8.0 to +13.7% |
+| the same with RC an n+ diffusion resistor (res_generic_nd, 0.42 x 195 um) | 1.135 / 1.182 | 0.752 / 0.916 | 1.16 / 0.85 | +4.3 to +9.0% |
+| the same without MPF, RF 0.74 times as long, the bank 1.1 times (A2) | 1.133 / 1.169 | 0.756 / 0.870 | 1.15 / 0.86 | +1.5 to +6.2% |
+| A2 with the bank 1.6 times and its switches 1.45 times (A4) | 1.107 / 1.149 | 0.641 / 0.751 | 1.14 / 0.87 | +0.4 (band 0) to +8.4% (band 63) |
+
+Four things came out of the screen.
+
+- The wire on the ring nodes costs 18% at ss_125C_1v71 and -40 C. The drawing's other
+  parasitics, on the starvers' source nodes and the bank's bottom plates, cost another 10%
+  against the schematic's 1.131 GHz, because the ring without its nodes' wire still reaches only
+  1.018 GHz.
+- The hot bend follows the ring's current against its switches' drive, not the split of that
+  current between the fixed and the controlled share, which was tried both ways with starvers
+  1.25 and 1.5 times as wide.
+  NMOS switches 2.5 times as wide (lvt at 0.15 um, small gates) took the gain 5.3% above a
+  band's VMID frequency at 125 C from 0.77 to 0.82 of its VMID gain with starvers 1.5 times as
+  wide, and to 0.84 to 0.87 with starvers 1.25 to 1.4 times, while they also lifted the cold top.
+  MQ costs more as load than it gives as drive.
+- The controlled share sets how far a band tunes. With the converter's mirror 1.5 times as wide
+  and the fixed share cut, a band tunes about 30% below and 20% above VMID, so the bank can be
+  coarser against corners and temperature.
+- With the controlled share dominant, the converter's own rise with temperature sets the
+  drift. As MNC's threshold falls, the starvers' current at VMID rises 26% from -40 to 125 C with MPCC
+  1.5 times as wide (a DC sweep of the ring's bias and sq_bias at tt_27C_1v80 with VREG held at
+  1.30 V). A degeneration resistor
+  that rises with temperature takes part of it out. res_high_po rises 9% over the range and the
+  kit's n+ diffusion resistor (tc1 of 1.42e-3/K) about 24%, which took 4% off the drift.
+  Removing MPF's PTAT share, with the bank 1.1 times, took about 3% more.
+
+The osc bench (benches/osc.py run by hand with signoff's variables, the dev headers of
+benches/corner.py, and sq_ldo's MN2 at 24/2 um for the ring's 2.0 to 2.4 mA) on trial A2 gave:
+
+| corner | range top / bottom margin | temperature_hold | gain_temperature | step_max | bands in use |
+|---|---|---|---|---|---|
+| tt_27C_1v80 | 20.7 / 27.6% | 14.8% | 1.28 | 1.78% | 24 to 44 (gain bands) |
+| ss_125C_1v71 | 13.1 / 21.0% | 13.6% (at -40 C), 16.4% (at 125 C) | 1.62 | 1.49% | 0 to 12 |
+| ff_n40C_1v89 | 25.6 / 17.6% | 3.9% | 1.50 | none | band 63 alone |
+
+The tuning now spans 30% below and 20% above VMID, so a band chosen at one temperature end
+holds its target at the other with margin to spare. At ff_n40C_1v89, though, band 63 runs at
+1.089 GHz at VMID, so no two adjacent bands lie inside the range there, and the bank must grow
+by about 1.5 times, which trial A4 does. The VMID gain is 450 to 740 MHz/V, 1.5 to 2 times that
+of the schematic the loop was fitted to, so the pump codes, the filter and the presets must be
+set again from the drawn ring's measured gain. A2 and A4 are not drawn yet. Drawing them needs
+RC as an n+ diffusion resistor in layout/sq_vco.tcl, MN at 30 um in ten fingers, MQ at 6 um,
+starvers 1.4 times, MPCC 1.5 times, no MPF, the bank 1.6 times, R2 of sq_bias at 60 um and
+sq_ldo's MN2 at 24/2 um.

@@ -25,7 +25,12 @@ took about 2.3% of that drift out.
 ## Fix
 
 Not in yet. A standard-Vt MP at 24/0.15 um keeps the hot curve straighter (1.18 and 0.83 of
-the VMID gain at 1.09 GHz) and its gain nearly flat over temperature, but it is so weak cold
-that the bands run 45 to 50% faster hot. The next ring wants short standard-Vt switches with a
-bias share that falls with temperature. Until it is drawn, signoff/sinquad.toml simulates the
+the VMID gain at 1.09 GHz), but it is so weak cold that the bands run 45 to 50% faster hot.
+Rings screened on the extraction (doc/attempts.md, attempt 6) show that the NMOS switches,
+which are lvt at 0.15 um with small gates, cure the bend at less cost than the PMOS. With them
+2.5 times as wide, MQ at half its width, starvers 1.4 times and VREF 50 mV higher, the gain
+5.3% above a band's VMID frequency at 125 C is 0.86 to 0.87 of its VMID gain and band 0
+reaches 1.107 GHz at ss_125C_1v71 and -40 C. With the converter's mirror 1.5 times as wide and
+MPF removed, the converter's rise with temperature then sets the drift, which an n+ diffusion
+resistor for RC (res_generic_nd) holds to +0.4 to +8.4% over the bank. That ring is not drawn yet, so signoff/sinquad.toml still simulates the
 schematic with its wire-load estimates.
