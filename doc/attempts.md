@@ -346,21 +346,46 @@ Four things came out of the screen.
   kit's n+ diffusion resistor (tc1 of 1.42e-3/K) about 24%, which took 4% off the drift.
   Removing MPF's PTAT share, with the bank 1.1 times, took about 3% more.
 
-The osc bench (benches/osc.py run by hand with signoff's variables, the dev headers of
-benches/corner.py, and sq_ldo's MN2 at 24/2 um for the ring's 2.0 to 2.4 mA) on trial A2 gave:
+A4's ring stages and bank were then drawn in working copies of layout/sq_vco.tcl and the
+schematic (starvers in 26 and 13 fingers, 1.44 times as wide; MN 30 um in ten fingers; MQ 6 um;
+MPCC 1.5 times; the bank's MIMs 1.6 times in area and their switches 1.45 times; MPF and RC as
+drawn). The drawing matches its schematic in netgen and has three metal2 spacing errors, one in
+each stage. Its ring nodes carry 39.6, 37.9 and 44.8 fF of wire (NA, NB, OSC), 7 to 8 fF more
+than the committed drawing, mostly to the larger bottom plates and the wider stages. The same
+screen on this extraction, with MPF cut, RF 0.74 times as long, RC as the diffusion resistor and
+R2 at 60 um, gives band 0 at 1.072 / 1.138 GHz (ss_125C_1v71, -40 / 125 C), band 63 at 0.634 /
+0.764 GHz (ff_n40C_1v89), the gain 5.3% above VMID at 125 C at 0.84 to 0.86 of its VMID gain
+and a drift of +2.9% (band 0) to +10.4% (band 63). At -40 C VREG sags to 1.274 V at
+ss_125C_1v71 under the ring's 2.0 mA, and band 0's gain above VMID falls to 0.83 at tt_27C_1v80
+and -40 C. The screen runs sq_ldo as committed, and the osc bench runs below run it with MN2 at
+24/2 um.
 
-| corner | range top / bottom margin | temperature_hold | gain_temperature | step_max | bands in use |
+The osc bench (benches/osc.py run by hand with signoff's variables, the dev headers of
+benches/corner.py, and sq_ldo's MN2 at 24/2 um for the ring's 2.0 to 2.4 mA) ran on the
+screened netlists of A2 and A4. Each line is one run at the temperature end named, which also
+measures the other end:
+
+| trial, corner, end | range top / bottom margin | temperature_hold | gain_temperature | step_max | gain bands |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 20.7 / 27.6% | 14.8% | 1.28 | 1.78% | 24 to 44 (gain bands) |
-| ss_125C_1v71 | 13.1 / 21.0% | 13.6% (at -40 C), 16.4% (at 125 C) | 1.62 | 1.49% | 0 to 12 |
-| ff_n40C_1v89 | 25.6 / 17.6% | 3.9% | 1.50 | none | band 63 alone |
+| A2, tt_27C_1v80, -40 C | 20.7 / 27.6% | 14.8% | 1.28 | 1.78% | 24, 34, 44 |
+| A2, tt_27C_1v80, 125 C | 20.7 / 27.6% | 19.6% | 1.22 | 1.78% | 24, 34, 44 |
+| A2, ss_125C_1v71, -40 C | 13.1 / 21.0% | 13.6% | 0.97 | 1.49% | 0, 6, 12 |
+| A2, ss_125C_1v71, 125 C | 13.1 / 21.0% | 16.4% | 1.62 | 1.49% | 0, 6, 12 |
+| A2, ff_n40C_1v89, -40 C | 25.6 / 17.6% | 3.9% | 1.50 | none | 63 alone |
+| A4, tt_27C_1v80, -40 C | 21.3 / 27.7% | 15.1% | 1.29 | 2.21% | 15, 23, 30 |
+| A4, ss_125C_1v71, -40 C | 11.2 / 20.2% | 11.7% | 0.97 | 1.88% | 0, 4, 7 |
+| A4, ss_125C_1v71, 125 C | 11.2 / 20.2% | 13.8% | 1.61 | 1.88% | 0, 4, 7 |
+| A4, ff_n40C_1v89, -40 C | 22.4 / 30.1% | 16.5% | 1.55 | 2.03% | 45, 54, 63 |
+
+The runs of A4 at tt_27C_1v80 and ff_n40C_1v89 at 125 C did not finish before this record.
+A run took 12 to 36 minutes on a loaded machine, against 6 to 10 for the committed ring,
+because more bands lie in the range and more of them were measured again with longer windows.
 
 The tuning now spans 30% below and 20% above VMID, so a band chosen at one temperature end
-holds its target at the other with margin to spare. At ff_n40C_1v89, though, band 63 runs at
-1.089 GHz at VMID, so no two adjacent bands lie inside the range there, and the bank must grow
-by about 1.5 times, which trial A4 does. The VMID gain is 450 to 740 MHz/V, 1.5 to 2 times that
+holds its target at the other with margin to spare. In A2 at ff_n40C_1v89 band 63 runs at
+1.089 GHz at VMID, so no two adjacent bands lie inside the range there. A4's bank, 1.6 times
+as large, puts bands 45 to 63 in use there. The VMID gain is 450 to 740 MHz/V, 1.5 to 2 times that
 of the schematic the loop was fitted to, so the pump codes, the filter and the presets must be
-set again from the drawn ring's measured gain. A2 and A4 are not drawn yet. Drawing them needs
-RC as an n+ diffusion resistor in layout/sq_vco.tcl, MN at 30 um in ten fingers, MQ at 6 um,
-starvers 1.4 times, MPCC 1.5 times, no MPF, the bank 1.6 times, R2 of sq_bias at 60 um and
-sq_ldo's MN2 at 24/2 um.
+set again from the drawn ring's measured gain. A4 is not drawn whole yet. What is left to draw is RC as an n+
+diffusion resistor and the bias part without MPF, with R2 of sq_bias at 60 um and sq_ldo's MN2
+at 24/2 um in their schematics.
