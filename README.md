@@ -276,6 +276,15 @@ and the faults 9.5, 9.4 and 1.0), over the 180 that lets CI land on two cores. T
 signoff/sinquad.toml are the same in both commits and CI took 214.7 CPU minutes against 175.8,
 so the machine ran slower in that run. The 180 holds only with the margin of the faster run.
 
+CI of a37deb6, which adds the development screen of resized rings and its record and leaves
+every circuit and bench of signoff as it was, ran in a fresh clone in a path with capitals with
+an empty HOME on all eight cores with nothing beside it, and without shared/ beside it, so
+signoff's lock check had nothing to compare. It exited 0 in 44.7 minutes. pytest ran 859 tests,
+the three configurations ended as in CI of 3597241, and the open rows gave the same figures
+(frac_spur -25.3 dBc, vco_range -19.9%). Its benches and faults printed 186.7 minutes (osc 50.5,
+spur 30.5, loop 20.9, model 20.5, supply 19.4, quad 8.2, power 6.0, qdiv 4.6, vco 3.7, logic 0.9,
+flow 0.0 and the faults 10.3, 10.4 and 0.9), again over 180.
+
 CI of 4d47b51 took 43.3 minutes on six cores (`taskset -c 2-7`) in a fresh clone, while the two
 ff_n40C_1v89 runs of `make startup` held the other two. pytest ran 834 tests. The minutes that
 its benches and faults print add up to 163.6, under the 180 that lets CI land on two cores:
