@@ -37,11 +37,12 @@ def curves_at(folder, netlist, temp, bands):
 
 
 def top(folder, netlist, temp):
-    """Band 0 at VCTRL 1.25 V, ss_125C_1v71, approached from 1.05 V as the ring-alone bench does."""
+    """Band 0 at VCTRL 1.25 V, ss_125C_1v71, approached from 1.05 V as the ring-alone bench does;
+    the whole point, with its VREG and supply current."""
     points = [(0, osc.TOP_APPROACH), (0, osc.VCTRL_MAX)]
     results = oscillator.measure(points, folder, vco_temperature.header("ss_125C_1v71"), netlist,
                                  1.71, temp=temp, expected=[0.6e9] * 2)
-    return results[-1]["frequency"]
+    return results[-1]
 
 
 def bottom(folder, netlist, temp):
@@ -51,11 +52,23 @@ def bottom(folder, netlist, temp):
     return results[0]["frequency"]
 
 
+def measure_all(folder, netlist, bands):
+    """The curves at tt_27C_1v80, the top at ss_125C_1v71 and the bottom at ff_n40C_1v89, both
+    temperature ends, six runs at once."""
+    jobs = {}
+    with concurrent.futures.ThreadPoolExecutor(6) as pool:
+        for temp in (-40, 125):
+            jobs["curves", temp] = pool.submit(curves_at, folder / f"tt{temp}", netlist, temp, bands)
+            jobs["top", temp] = pool.submit(top, folder / f"ss{temp}", netlist, temp)
+            jobs["bottom", temp] = pool.submit(bottom, folder / f"ff{temp}", netlist, temp)
+        return {key: job.result() for key, job in jobs.items()}
+
+
 # REPORT
 
 def report(found, bands):
-    lines = [f"band 0 at 1.25 V, ss_125C_1v71: {found['top', -40] / 1e9:.4f} / "
-             f"{found['top', 125] / 1e9:.4f} GHz; band 63 at 0.45 V, ff_n40C_1v89: "
+    lines = [f"band 0 at 1.25 V, ss_125C_1v71: {found['top', -40]['frequency'] / 1e9:.4f} / "
+             f"{found['top', 125]['frequency'] / 1e9:.4f} GHz; band 63 at 0.45 V, ff_n40C_1v89: "
              f"{found['bottom', -40] / 1e9:.4f} / {found['bottom', 125] / 1e9:.4f} GHz"]
     for temp in (-40, 125):
         parts = [f"b{band} {value['f'] / 1e9:.3f} GHz, {value['vmid']:.0f} MHz/V, "
@@ -80,17 +93,11 @@ def main(argv=None):
     vco_temperature.start_lines(folder)
     netlist = vco_temperature.cell_netlist(folder, args.vco)
 
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(6) as pool:
-        for temp in (-40, 125):
-            jobs["curves", temp] = pool.submit(curves_at, folder / f"tt{temp}", netlist, temp, bands)
-            jobs["top", temp] = pool.submit(top, folder / f"ss{temp}", netlist, temp)
-            jobs["bottom", temp] = pool.submit(bottom, folder / f"ff{temp}", netlist, temp)
-        try:
-            found = {key: job.result() for key, job in jobs.items()}
-        except (oscillator.MeasureError, osc.BenchError) as error:
-            print(f"vco_bend: {error}", file=sys.stderr)
-            return 1
+    try:
+        found = measure_all(folder, netlist, bands)
+    except (oscillator.MeasureError, osc.BenchError) as error:
+        print(f"vco_bend: {error}", file=sys.stderr)
+        return 1
     print(report(found, bands))
     return 0
 

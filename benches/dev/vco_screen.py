@@ -8,7 +8,6 @@ an upper bound on its speed.
 """
 
 import argparse
-import concurrent.futures
 import json
 import math
 import re
@@ -27,6 +26,8 @@ import vco_temperature  # noqa: E402
 RING = {"na", "nb", "OSC"}
 KIT = "sky130_fd_pr__"
 SCALED = ("w", "ad", "as", "pd", "ps")
+CLASSES = ("MIM", "CD", "RC", "RF", "RIB", "MPS", "MP", "MQ", "MN", "MNS", "MB", "MH", "MPF",
+           "CIB", "MPC", "MPCC", "MND", "MNM", "MPD", "MNC", "MPB")
 
 
 class ScreenError(Exception):
@@ -90,8 +91,7 @@ def edit(text, scale=None, cut=(), wire=1.0, diffusion_rc=None):
     nodes' wire times wire, and RC as an n+ diffusion resistor 0.42 um wide and
     diffusion_rc um long when given."""
     scale = scale or {}
-    unknown = set(scale) - {"MIM", "RC", "RF", "MPS", "MP", "MQ", "MN", "MNS", "MB", "MH", "MPF",
-                            "MPC", "MPCC", "MND", "MNM", "MPD", "MNC", "MPB"}
+    unknown = set(scale) - set(CLASSES)
     if unknown:
         raise ScreenError(f"no such class: {', '.join(sorted(unknown))}")
     lines = []
@@ -100,9 +100,9 @@ def edit(text, scale=None, cut=(), wire=1.0, diffusion_rc=None):
         if tokens and tokens[0][0] in "Xx":
             kind = device_class(tokens)
             factor = scale.get(kind, 1.0)
-            if kind == "MIM":
+            if kind in ("MIM", "CD"):
                 line = scaled(line, ("w", "l"), math.sqrt(factor))
-            elif kind in ("RC", "RF"):
+            elif kind in ("RC", "RF", "RIB"):
                 line = scaled(line, ("l",), factor)
             else:
                 line = scaled(line, SCALED, factor)
@@ -120,43 +120,14 @@ def edit(text, scale=None, cut=(), wire=1.0, diffusion_rc=None):
 # RUNS
 
 def run(folder, vco, bias=None, bands=vco_bend.BANDS):
-    """vco_bend's six jobs on the edited ring, with sq_bias from bias when given."""
+    """vco_bend's six runs on the edited ring, with sq_bias from bias when given."""
     folder.mkdir(parents=True, exist_ok=True)
     vco_temperature.start_lines(folder)
-    lines = ["* cells of the screen"]
-    for cell in vco_temperature.CELLS:
-        path = ROOT / "build" / f"{cell}.spice"
-        if cell == "sq_qdiv":
-            path = ROOT / "build" / "extracted" / "sq_qdiv.spice"
-        if cell == "sq_vco":
-            path = vco
-        if cell == "sq_bias" and bias:
-            path = Path(bias).resolve()
-        lines.append(f'.include "{path}"')
-    netlist = folder / "cells.spice"
-    netlist.write_text("\n".join(lines) + "\n")
-
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(6) as pool:
-        for temp in (-40, 125):
-            jobs["curves", temp] = pool.submit(vco_bend.curves_at, folder / f"tt{temp}", netlist,
-                                               temp, bands)
-            jobs["top", temp] = pool.submit(top, folder / f"ss{temp}", netlist, temp)
-            jobs["bottom", temp] = pool.submit(vco_bend.bottom, folder / f"ff{temp}", netlist, temp)
-        found = {key: job.result() for key, job in jobs.items()}
-    text = vco_bend.report({key: value if key[0] != "top" else value["frequency"]
-                            for key, value in found.items()}, bands)
+    netlist = vco_temperature.cell_netlist(folder, vco, bias)
+    found = vco_bend.measure_all(folder, netlist, bands)
     supply = "; ".join(f"ss_125C_1v71 top at {temp} C: VREG {found['top', temp]['vreg']:.4f} V, "
                        f"{found['top', temp]['supply_current'] * 1e3:.3f} mA" for temp in (-40, 125))
-    return text + "\n" + supply
-
-
-def top(folder, netlist, temp):
-    """Band 0 at VCTRL 1.25 V, ss_125C_1v71, with its VREG and supply current."""
-    points = [(0, osc.TOP_APPROACH), (0, osc.VCTRL_MAX)]
-    results = oscillator.measure(points, folder, vco_temperature.header("ss_125C_1v71"), netlist,
-                                 1.71, temp=temp, expected=[0.6e9] * 2)
-    return results[-1]
+    return vco_bend.report(found, bands) + "\n" + supply
 
 
 def main(argv=None):

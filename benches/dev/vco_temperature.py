@@ -26,8 +26,8 @@ START_LINES = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set 
 
 # NETLIST AND START-UP FILE
 
-def cell_netlist(folder, vco=None):
-    """The osc bench's cells, sq_qdiv extracted, sq_vco from vco when given."""
+def cell_netlist(folder, vco=None, bias=None):
+    """The osc bench's cells, sq_qdiv extracted, sq_vco from vco and sq_bias from bias when given."""
     lines = ["* cells of the osc bench"]
     for cell in CELLS:
         path = ROOT / "build" / f"{cell}.spice"
@@ -35,6 +35,8 @@ def cell_netlist(folder, vco=None):
             path = ROOT / "build" / "extracted" / "sq_qdiv.spice"
         if cell == "sq_vco" and vco:
             path = Path(vco).resolve()
+        if cell == "sq_bias" and bias:
+            path = Path(bias).resolve()
         if not path.exists():
             raise SystemExit(f"vco_temperature: {path} is missing (make netlist, signoff extract)")
         lines.append(f'.include "{path}"')
