@@ -64,3 +64,5 @@ def test_garbled_or_unknown_fails():
         vco_screen.device_class("X1 q1 qq q2 VSS sky130_fd_pr__nfet_01v8 w=1 l=1".split())
     with pytest.raises(vco_screen.ScreenError):
         vco_screen.edit(LINES["MN"], scale={"MX": 2})
+    with pytest.raises(vco_screen.ScreenError):
+        vco_screen.edit(LINES["MPF"], cut=["MPX"])

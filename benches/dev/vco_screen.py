@@ -91,7 +91,7 @@ def edit(text, scale=None, cut=(), wire=1.0, diffusion_rc=None):
     nodes' wire times wire, and RC as an n+ diffusion resistor 0.42 um wide and
     diffusion_rc um long when given."""
     scale = scale or {}
-    unknown = set(scale) - set(CLASSES)
+    unknown = (set(scale) | set(cut)) - set(CLASSES)
     if unknown:
         raise ScreenError(f"no such class: {', '.join(sorted(unknown))}")
     lines = []
