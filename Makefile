@@ -45,9 +45,11 @@ build/sc_hd.spice:
 # own run instead: the bench must print its figures, and every row that is not
 # met must stand in signoff/pending.
 LOOP_RUN := build/signoff/sinquad.sim.loop/spec
+# signoff extracts sq_qdiv with Magic, which crashes when HOME is unset.
+SIM_HOME = HOME="$${HOME:-$(abspath build/home)}"
 loop: setup all
-	@mkdir -p build
-	signoff sim signoff/sinquad.toml loop --corner tt_27C_1v80 > build/loop.txt 2>&1; cat build/loop.txt
+	@mkdir -p build/home
+	$(SIM_HOME) signoff sim signoff/sinquad.toml loop --corner tt_27C_1v80 > build/loop.txt 2>&1; cat build/loop.txt
 	@grep -q '^loop tt_27C_1v80: .*locked=' build/loop.txt || { echo "loop: the bench printed no figures"; exit 1; }
 	cp $(LOOP_RUN)/loop/tt_27C_1v80/lock.png doc/lock_tt.png
 	@open=$$(sed -n 's/^row \([a-z_0-9]*\), \(missed\|not measured\).*/\1/p' build/loop.txt); \
@@ -58,8 +60,8 @@ loop: setup all
 # (36 to 39 minutes a corner in CI); CORNER is one of the configuration's corners.
 CORNER ?= tt_27C_1v80
 loop-whole: setup all
-	@mkdir -p build
-	SINQUAD_LOOP_WHOLE=1 signoff sim signoff/sinquad.toml loop --corner $(CORNER) > build/loop_whole_$(CORNER).txt 2>&1; \
+	@mkdir -p build/home
+	$(SIM_HOME) SINQUAD_LOOP_WHOLE=1 signoff sim signoff/sinquad.toml loop --corner $(CORNER) > build/loop_whole_$(CORNER).txt 2>&1; \
 	  cat build/loop_whole_$(CORNER).txt
 
 # Every configuration runs whole, and the target fails if either one failed.
