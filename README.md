@@ -284,6 +284,12 @@ the three configurations ended as in CI of 3597241, and the open rows gave the s
 (frac_spur -25.3 dBc, vco_range -19.9%). Its benches and faults printed 186.7 minutes (osc 50.5,
 spur 30.5, loop 20.9, model 20.5, supply 19.4, quad 8.2, power 6.0, qdiv 4.6, vco 3.7, logic 0.9,
 flow 0.0 and the faults 10.3, 10.4 and 0.9), again over 180.
+CI of dd29791, which changes only development scripts and documents after it, ran the same way
+with a read-only copy of shared/ beside it, so the lock check passed. It exited 0 in 39.3
+minutes with 859 tests and the same verdicts and open figures, and its benches and faults
+printed 169.0 minutes (osc 43.7, spur 29.1, model 20.2, loop 19.7, supply 18.2, quad 7.0, power
+5.4, qdiv 3.9, vco 3.0, logic 0.8, flow 0.0 and the faults 8.6, 8.6 and 0.8). The same benches
+printed 165.7 to 203.3 minutes over four runs, so the 180 holds on a quiet machine only.
 
 CI of 4d47b51 took 43.3 minutes on six cores (`taskset -c 2-7`) in a fresh clone, while the two
 ff_n40C_1v89 runs of `make startup` held the other two. pytest ran 834 tests. The minutes that
