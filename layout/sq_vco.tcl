@@ -4,20 +4,20 @@ load sq_vco
 # SIZES
 # finger width, length and finger count of each transistor (um)
 array set fet {
-    MPS  {4.8 0.35 18}
+    MPS  {4.8 0.35 26}
     MP   {4 0.35 10}
-    MQ   {2 0.15 6}
-    MN   {3 0.15 4}
-    MNS  {4.8 0.3 9}
-    MB5  {2 0.15 2}
-    MB4  {3.32 0.15 1}
-    MB3  {2.52 0.15 1}
-    MB2  {2.41 0.15 1}
-    MB1  {1.39 0.15 1}
-    MB0  {0.58 0.15 1}
+    MQ   {1 0.15 6}
+    MN   {3 0.15 10}
+    MNS  {4.8 0.3 13}
+    MB5  {2.9 0.15 2}
+    MB4  {4.81 0.15 1}
+    MB3  {3.65 0.15 1}
+    MB2  {3.49 0.15 1}
+    MB1  {2.02 0.15 1}
+    MB0  {0.84 0.15 1}
     MH   {0.42 1 1}
     MPD  {16 0.35 1}
-    MPCC {6 0.5 16}
+    MPCC {6 0.5 24}
     MPC  {4 0.5 2}
     MPF  {4 1 3}
     MPB  {2 1 1}
@@ -27,7 +27,7 @@ array set fet {
     CIB  {20 20 1}
 }
 # MIM sides and resistor lengths (um)
-array set mim {CB5 5.5 CB4 3.83 CB3 3.31 CB2 3.24 CB1 2.42 CB0 1.51 CD 20}
+array set mim {CB5 6.96 CB4 4.84 CB3 4.19 CB2 4.1 CB1 3.06 CB0 1.91 CD 20}
 array set res {RC 55 RIB 48 RF 7}
 
 set model(MPS) pfet_01v8_lvt

@@ -98,9 +98,9 @@ C {lab_pin.sym} 270 -370 0 1 {name=l29 lab=VBPC}
 C {lab_pin.sym} 270 -400 0 1 {name=l30 lab=VREG}
 T {wide control diode, low Vsg leaves MNC headroom; half length, so its pole with MPCC near 25 MHz} 295 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 500 -400 0 0 {name=MPCC
-W=96
+W=144
 L=0.5
-nf=16
+nf=24
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -198,7 +198,7 @@ device="ceramic capacitor"}
 C {lab_pin.sym} 1550 -630 0 1 {name=l65 lab=IB}
 C {lab_pin.sym} 1550 -570 0 1 {name=l66 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 200 150 0 0 {name=MQ1
-W=12
+W=6
 L=0.15
 nf=6
 mult=1
@@ -216,7 +216,7 @@ C {lab_pin.sym} 220 180 0 1 {name=l432 lab=NA}
 C {lab_pin.sym} 220 150 0 1 {name=l433 lab=VREG}
 T {standard Vt in parallel, its drive rises with temperature} 245 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 150 0 0 {name=MQ2
-W=12
+W=6
 L=0.15
 nf=6
 mult=1
@@ -234,7 +234,7 @@ C {lab_pin.sym} 620 180 0 1 {name=l436 lab=NB}
 C {lab_pin.sym} 620 150 0 1 {name=l437 lab=VREG}
 T {standard Vt in parallel, its drive rises with temperature} 645 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 150 0 0 {name=MQ3
-W=12
+W=6
 L=0.15
 nf=6
 mult=1
@@ -262,9 +262,9 @@ C {lab_pin.sym} 230 -250 0 0 {name=l444 lab=VSS}
 T {8.4k from VREG, nearly flat over temperature against the PTAT share of IB} 275 -270 0 0 0.2 0.2 {}
 T {RING} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS1
-W=86.4
+W=124.8
 L=0.35
-nf=18
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -298,9 +298,9 @@ C {lab_pin.sym} 20 180 0 1 {name=l73 lab=NA}
 C {lab_pin.sym} 20 150 0 1 {name=l74 lab=VREG}
 T {lvt, wide, so the starver sets the delay} 45 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=MN1
-W=12
+W=30
 L=0.15
-nf=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -316,9 +316,9 @@ C {lab_pin.sym} 20 330 0 1 {name=l77 lab=NS1}
 C {lab_pin.sym} 20 300 0 1 {name=l78 lab=VSS}
 T {min L, so the switch outruns the starver hot} 45 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 450 0 0 {name=MNS1
-W=43.2
+W=62.4
 L=0.3
-nf=9
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -334,9 +334,9 @@ C {lab_pin.sym} 20 480 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 20 450 0 1 {name=l82 lab=VSS}
 T {starver} 45 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 400 0 0 0 {name=MPS2
-W=86.4
+W=124.8
 L=0.35
-nf=18
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -370,9 +370,9 @@ C {lab_pin.sym} 420 180 0 1 {name=l89 lab=NB}
 C {lab_pin.sym} 420 150 0 1 {name=l90 lab=VREG}
 T {lvt, wide, so the starver sets the delay} 445 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MN2
-W=12
+W=30
 L=0.15
-nf=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -388,9 +388,9 @@ C {lab_pin.sym} 420 330 0 1 {name=l93 lab=NS2}
 C {lab_pin.sym} 420 300 0 1 {name=l94 lab=VSS}
 T {min L, so the switch outruns the starver hot} 445 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 450 0 0 {name=MNS2
-W=43.2
+W=62.4
 L=0.3
-nf=9
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -406,9 +406,9 @@ C {lab_pin.sym} 420 480 0 1 {name=l97 lab=VSS}
 C {lab_pin.sym} 420 450 0 1 {name=l98 lab=VSS}
 T {starver} 445 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 0 0 0 {name=MPS3
-W=86.4
+W=124.8
 L=0.35
-nf=18
+nf=26
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -442,9 +442,9 @@ C {lab_pin.sym} 820 180 0 1 {name=l105 lab=OSC}
 C {lab_pin.sym} 820 150 0 1 {name=l106 lab=VREG}
 T {lvt, wide, so the starver sets the delay} 845 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MN3
-W=12
+W=30
 L=0.15
-nf=4
+nf=10
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -460,9 +460,9 @@ C {lab_pin.sym} 820 330 0 1 {name=l109 lab=NS3}
 C {lab_pin.sym} 820 300 0 1 {name=l110 lab=VSS}
 T {min L, so the switch outruns the starver hot} 845 280 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 450 0 0 {name=MNS3
-W=43.2
+W=62.4
 L=0.3
-nf=9
+nf=13
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -478,12 +478,12 @@ C {lab_pin.sym} 820 480 0 1 {name=l113 lab=VSS}
 C {lab_pin.sym} 820 450 0 1 {name=l114 lab=VSS}
 T {starver} 845 430 0 0 0.2 0.2 {}
 T {BAND CAPACITORS} 0 600 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CB4A model=cap_mim_m3_1 W=3.83 L=3.83 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CB4A model=cap_mim_m3_1 W=4.84 L=4.84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 1 {name=l115 lab=NA}
 C {lab_pin.sym} 0 730 0 1 {name=l116 lab=T4A}
 T {31.6 fF, split over the ring} 25 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MB4A
-W=3.32
+W=4.81
 L=0.15
 nf=1
 mult=1
@@ -500,12 +500,12 @@ C {lab_pin.sym} -20 850 0 0 {name=l118 lab=B4}
 C {lab_pin.sym} 20 880 0 1 {name=l119 lab=VSS}
 C {lab_pin.sym} 20 850 0 1 {name=l120 lab=VSS}
 T {switch scales with weight} 45 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 250 700 0 0 {name=CB4B model=cap_mim_m3_1 W=3.83 L=3.83 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 700 0 0 {name=CB4B model=cap_mim_m3_1 W=4.84 L=4.84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 670 0 1 {name=l121 lab=NB}
 C {lab_pin.sym} 250 730 0 1 {name=l122 lab=T4B}
 T {31.6 fF, split over the ring} 275 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 850 0 0 {name=MB4B
-W=3.32
+W=4.81
 L=0.15
 nf=1
 mult=1
@@ -522,12 +522,12 @@ C {lab_pin.sym} 230 850 0 0 {name=l124 lab=B4}
 C {lab_pin.sym} 270 880 0 1 {name=l125 lab=VSS}
 C {lab_pin.sym} 270 850 0 1 {name=l126 lab=VSS}
 T {switch scales with weight} 295 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 500 700 0 0 {name=CB4C model=cap_mim_m3_1 W=3.83 L=3.83 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 700 0 0 {name=CB4C model=cap_mim_m3_1 W=4.84 L=4.84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 670 0 1 {name=l127 lab=OSC}
 C {lab_pin.sym} 500 730 0 1 {name=l128 lab=T4C}
 T {31.6 fF, split over the ring} 525 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=MB4C
-W=3.32
+W=4.81
 L=0.15
 nf=1
 mult=1
@@ -544,12 +544,12 @@ C {lab_pin.sym} 480 850 0 0 {name=l130 lab=B4}
 C {lab_pin.sym} 520 880 0 1 {name=l131 lab=VSS}
 C {lab_pin.sym} 520 850 0 1 {name=l132 lab=VSS}
 T {switch scales with weight} 545 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 750 700 0 0 {name=CB3B model=cap_mim_m3_1 W=3.31 L=3.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 750 700 0 0 {name=CB3B model=cap_mim_m3_1 W=4.19 L=4.19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 670 0 1 {name=l133 lab=NB}
 C {lab_pin.sym} 750 730 0 1 {name=l134 lab=T3B}
 T {24.0 fF, split over the ring} 775 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 850 0 0 {name=MB3B
-W=2.52
+W=3.65
 L=0.15
 nf=1
 mult=1
@@ -566,12 +566,12 @@ C {lab_pin.sym} 730 850 0 0 {name=l136 lab=B3}
 C {lab_pin.sym} 770 880 0 1 {name=l137 lab=VSS}
 C {lab_pin.sym} 770 850 0 1 {name=l138 lab=VSS}
 T {switch scales with weight} 795 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CB3C model=cap_mim_m3_1 W=3.31 L=3.31 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CB3C model=cap_mim_m3_1 W=4.19 L=4.19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 1 {name=l139 lab=OSC}
 C {lab_pin.sym} 1000 730 0 1 {name=l140 lab=T3C}
 T {24.0 fF, split over the ring} 1025 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 850 0 0 {name=MB3C
-W=2.52
+W=3.65
 L=0.15
 nf=1
 mult=1
@@ -588,12 +588,12 @@ C {lab_pin.sym} 980 850 0 0 {name=l142 lab=B3}
 C {lab_pin.sym} 1020 880 0 1 {name=l143 lab=VSS}
 C {lab_pin.sym} 1020 850 0 1 {name=l144 lab=VSS}
 T {switch scales with weight} 1045 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB2 model=cap_mim_m3_1 W=3.24 L=3.24 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB2 model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 670 0 1 {name=l145 lab=NA}
 C {lab_pin.sym} 1250 730 0 1 {name=l146 lab=T2}
 T {23.0 fF, trimmed for its node} 1275 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 850 0 0 {name=MB2
-W=2.41
+W=3.49
 L=0.15
 nf=1
 mult=1
@@ -610,12 +610,12 @@ C {lab_pin.sym} 1230 850 0 0 {name=l148 lab=B2}
 C {lab_pin.sym} 1270 880 0 1 {name=l149 lab=VSS}
 C {lab_pin.sym} 1270 850 0 1 {name=l150 lab=VSS}
 T {switch scales with weight} 1295 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 700 0 0 {name=CB1 model=cap_mim_m3_1 W=2.42 L=2.42 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 700 0 0 {name=CB1 model=cap_mim_m3_1 W=3.06 L=3.06 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 670 0 1 {name=l151 lab=OSC}
 C {lab_pin.sym} 1500 730 0 1 {name=l152 lab=T1}
 T {13.2 fF, trimmed for its node} 1525 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 850 0 0 {name=MB1
-W=1.39
+W=2.02
 L=0.15
 nf=1
 mult=1
@@ -632,12 +632,12 @@ C {lab_pin.sym} 1480 850 0 0 {name=l154 lab=B1}
 C {lab_pin.sym} 1520 880 0 1 {name=l155 lab=VSS}
 C {lab_pin.sym} 1520 850 0 1 {name=l156 lab=VSS}
 T {switch scales with weight} 1545 830 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 700 0 0 {name=CB0 model=cap_mim_m3_1 W=1.51 L=1.51 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 700 0 0 {name=CB0 model=cap_mim_m3_1 W=1.91 L=1.91 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1750 670 0 1 {name=l157 lab=NA}
 C {lab_pin.sym} 1750 730 0 1 {name=l158 lab=T0}
 T {5.5 fF, trimmed for its node} 1775 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 850 0 0 {name=MB0
-W=0.58
+W=0.84
 L=0.15
 nf=1
 mult=1
@@ -862,12 +862,12 @@ C {lab_pin.sym} 1730 1200 0 0 {name=l349 lab=B0}
 C {lab_pin.sym} 1770 1230 0 1 {name=l350 lab=T0}
 C {lab_pin.sym} 1770 1200 0 1 {name=l351 lab=VREG}
 T {holds the off plate near VBN} 1795 1180 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=CB5A model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=CB5A model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 670 0 1 {name=l400 lab=NA}
 C {lab_pin.sym} 2000 730 0 1 {name=l401 lab=T5A}
 T {63 fF, 32 units, split over the ring} 2025 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=MB5A
-W=4
+W=5.8
 L=0.15
 nf=2
 mult=1
@@ -900,12 +900,12 @@ C {lab_pin.sym} 2020 1170 0 1 {name=l406 lab=VBN}
 C {lab_pin.sym} 1980 1200 0 0 {name=l407 lab=B5}
 C {lab_pin.sym} 2020 1230 0 1 {name=l408 lab=T5A}
 C {lab_pin.sym} 2020 1200 0 1 {name=l409 lab=VREG}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 700 0 0 {name=CB5B model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 700 0 0 {name=CB5B model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2250 670 0 1 {name=l410 lab=NB}
 C {lab_pin.sym} 2250 730 0 1 {name=l411 lab=T5B}
 T {63 fF} 2275 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 850 0 0 {name=MB5B
-W=4
+W=5.8
 L=0.15
 nf=2
 mult=1
@@ -938,12 +938,12 @@ C {lab_pin.sym} 2270 1170 0 1 {name=l416 lab=VBN}
 C {lab_pin.sym} 2230 1200 0 0 {name=l417 lab=B5}
 C {lab_pin.sym} 2270 1230 0 1 {name=l418 lab=T5B}
 C {lab_pin.sym} 2270 1200 0 1 {name=l419 lab=VREG}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 700 0 0 {name=CB5C model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 700 0 0 {name=CB5C model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 670 0 1 {name=l420 lab=OSC}
 C {lab_pin.sym} 2500 730 0 1 {name=l421 lab=T5C}
 T {63 fF} 2525 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 850 0 0 {name=MB5C
-W=4
+W=5.8
 L=0.15
 nf=2
 mult=1
