@@ -351,14 +351,14 @@ C {lab_pin.sym} 2000 0 0 1 {name=l75 lab=VDD}
 T {10 uA into the VREF stack} 2040 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 1980 160 0 0 {name=R2
 W=0.35
-L=53.5
+L=60
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 1980 130 0 0 {name=l76 lab=vr0}
 C {lab_pin.sym} 1980 190 0 0 {name=l77 lab=vr1}
 C {lab_pin.sym} 1960 160 0 0 {name=l78 lab=VSS}
-T {I R against VBE, VREF flat within 1.2% at every corner} 2020 150 0 0 0.2 0.2 {}
+T {I R against VBE, 50 mV above the first cut for the ring's speed} 2020 150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pnp_05v5.sym} 1980 320 0 0 {name=Q6
 model=pnp_05v5_W3p40L3p40
 m=1

@@ -207,9 +207,9 @@ C {lab_pin.sym} 720 770 0 1 {name=l42 lab=nbf}
 C {lab_pin.sym} 720 830 0 1 {name=l43 lab=VSS}
 T {1.9 pF, with RF keeps VDD ripple out of the sink} 745 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 720 960 0 0 {name=MN2
-W=16
+W=24
 L=2
-nf=4
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -224,7 +224,7 @@ C {lab_pin.sym} 740 930 0 1 {name=l44 lab=gp}
 C {lab_pin.sym} 700 960 0 0 {name=l45 lab=nbf}
 C {lab_pin.sym} 740 990 0 1 {name=l46 lab=VSS}
 C {lab_pin.sym} 740 960 0 1 {name=l47 lab=VSS}
-T {45 uA sink, 2.2 mA current limit} 780 950 0 0 0.2 0.2 {}
+T {68 uA sink, 3.3 mA current limit for the ring's 2.4 mA} 780 950 0 0 0.2 0.2 {}
 C {capa.sym} 720 1120 0 0 {name=cw_ib_200um
 value=20f
 footprint=1206

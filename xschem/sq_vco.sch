@@ -34,24 +34,6 @@ C {lab_pin.sym} -20 -600 0 0 {name=l13 lab=IB}
 C {lab_pin.sym} 20 -570 0 1 {name=l14 lab=IB}
 C {lab_pin.sym} 20 -600 0 1 {name=l15 lab=VREG}
 T {10 uA diode, long L} 45 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -600 0 0 {name=MPF
-W=12
-L=1
-nf=3
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 270 -630 0 1 {name=l16 lab=VREG}
-C {lab_pin.sym} 230 -600 0 0 {name=l17 lab=IBF}
-C {lab_pin.sym} 270 -570 0 1 {name=l18 lab=VBN}
-C {lab_pin.sym} 270 -600 0 1 {name=l19 lab=VREG}
-T {fixed part, 6x IB} 295 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MNC
 W=32
 L=1
@@ -70,15 +52,16 @@ C {lab_pin.sym} -20 -400 0 0 {name=l21 lab=VCTRL}
 C {lab_pin.sym} 20 -370 0 1 {name=l22 lab=DEG}
 C {lab_pin.sym} 20 -400 0 1 {name=l23 lab=VSS}
 T {weak inversion, so its source stays low at 1.25 V} 45 -420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po_0p35.sym} 0 -250 0 0 {name=RC
-L=55
-model=res_high_po_0p35
+C {sky130_fd_pr/res_generic_nd.sym} 0 -250 0 0 {name=RC
+W=0.42
+L=195
+model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -280 0 1 {name=l24 lab=DEG}
 C {lab_pin.sym} 0 -220 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 -250 0 0 {name=l26 lab=VSS}
-T {60k degeneration, linear K_vco} 25 -270 0 0 0.2 0.2 {}
+T {n+ diffusion, 56k, rises 24% over temperature against MNC's falling threshold} 25 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -400 0 0 {name=MPC
 W=8
 L=0.5
@@ -114,7 +97,7 @@ C {lab_pin.sym} 520 -430 0 1 {name=l31 lab=VREG}
 C {lab_pin.sym} 480 -400 0 0 {name=l32 lab=VBPC}
 C {lab_pin.sym} 520 -370 0 1 {name=l33 lab=VBN}
 C {lab_pin.sym} 520 -400 0 1 {name=l34 lab=VREG}
-T {1:12, near the fixed share at 1.25 V; L 0.5, a quarter of the gate area of L 1} 545 -420 0 0 0.2 0.2 {}
+T {1:18, the controlled share sets most of the current; L 0.5 for a small gate} 545 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MND
 W=7
 L=0.3
@@ -252,14 +235,14 @@ C {lab_pin.sym} 1020 180 0 1 {name=l440 lab=OSC}
 C {lab_pin.sym} 1020 150 0 1 {name=l441 lab=VREG}
 T {standard Vt in parallel, its drive rises with temperature} 1045 130 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 250 -250 0 0 {name=RF
-L=7
+L=5.18
 model=res_high_po_0p35
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 250 -280 0 1 {name=l442 lab=VREG}
 C {lab_pin.sym} 250 -220 0 1 {name=l443 lab=VBN}
 C {lab_pin.sym} 230 -250 0 0 {name=l444 lab=VSS}
-T {8.4k from VREG, nearly flat over temperature against the PTAT share of IB} 275 -270 0 0 0.2 0.2 {}
+T {6.2k from VREG, the fixed share, nearly flat over temperature} 275 -270 0 0 0.2 0.2 {}
 T {RING} 0 -100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 0 0 0 {name=MPS1
 W=124.8
@@ -689,34 +672,6 @@ footprint=1206
 device="ceramic capacitor"}
 C {lab_pin.sym} 600 970 0 1 {name=l175 lab=B0}
 C {lab_pin.sym} 600 1030 0 1 {name=l176 lab=VSS}
-T {IB FILTER} 1700 -700 0 0 0.3 0.3 {}
-C {sky130_fd_pr/res_xhigh_po_0p35.sym} 1700 -600 0 0 {name=RIB
-L=48
-model=res_xhigh_po_0p35
-spiceprefix=X
-mult=1}
-C {lab_pin.sym} 1700 -630 0 1 {name=l300 lab=IB}
-C {lab_pin.sym} 1700 -570 0 1 {name=l301 lab=IBF}
-C {lab_pin.sym} 1680 -600 0 0 {name=l302 lab=VSS}
-T {350k with CIB, 150 kHz, 36 dB down at 10 MHz} 1725 -620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1950 -600 0 0 {name=CIB
-W=20
-L=20
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X}
-C {lab_pin.sym} 1970 -630 0 1 {name=l304 lab=VREG}
-C {lab_pin.sym} 1930 -600 0 0 {name=l305 lab=IBF}
-C {lab_pin.sym} 1970 -570 0 1 {name=l306 lab=VREG}
-C {lab_pin.sym} 1970 -600 0 1 {name=l307 lab=VREG}
-T {3 pF MOS cap to VREG, so VREG ripple stays common} 1995 -620 0 0 0.2 0.2 {}
 T {OFF PLATE HOLD} 0 1100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1200 0 0 {name=MH4A
 W=0.42
