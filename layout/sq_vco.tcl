@@ -19,16 +19,16 @@ array set fet {
     MPD  {16 0.35 1}
     MPCC {6 0.5 24}
     MPC  {4 0.5 2}
-    MPF  {4 1 3}
     MPB  {2 1 1}
     MNC  {4 1 8}
     MND  {7 0.3 1}
     MNM  {8 0.3 1}
-    CIB  {20 20 1}
 }
 # MIM sides and resistor lengths (um)
 array set mim {CB5 6.96 CB4 4.84 CB3 4.19 CB2 4.1 CB1 3.06 CB0 1.91 CD 20}
-array set res {RC 55 RIB 48 RF 7}
+array set res {RF 5.18}
+set rc_legs 7                 ;# RC's 195 um of n+ diffusion in seven legs
+set rc_leg 27.86
 
 set model(MPS) pfet_01v8_lvt
 set model(MP)  pfet_01v8_lvt
@@ -324,7 +324,7 @@ for {set k 0} {$k < 3} {incr k} {
     set y_psq [strapy MQ$s top]
     set y_oq [strapy MQ$s bottom]
     hwire metal2 $y_psq [col MP$s 1] [col MQ$s [expr {$nq - 1}]]
-    hwire metal2 $y_oq [col MP$s 0] [col MQ$s $nq]
+    hwire metal2 $y_oq [col MP$s 0] [col MQ$s $nq] 0.32   ;# covers the vias, which the spine passes close by
     for {set c 0} {$c <= $np} {incr c} {
         via1 [col MP$s $c] [expr {$c % 2 ? $y_psq : $y_oq}]
     }
@@ -482,9 +482,9 @@ set xb [expr {$x_tr + 3.2}]                            ;# bias part
 
 # BIAS
 # PMOS hang from the VREG rail and NMOS stand on their own VSS rail, both facing a
-# channel of metal1 tracks. CIB sits below in a well of its own, the resistors stand at
-# the right and the two 20 um MIMs cover the rest.
-set bias_p {MPD MPCC MPC MPF MPB}
+# channel of metal1 tracks. The resistors stand at the right and the two 20 um MIMs
+# cover the rest.
+set bias_p {MPD MPCC MPC MPB}
 set bias_n {MND MNM MNC}
 set y_ptop [expr {$y_rail - 0.75 - $P}]
 set x [expr {$xb + 0.9}]
@@ -508,7 +508,7 @@ proc clear_of {xs taken} {
     }
     return 1
 }
-set tracks {VBP VBN VBPC IBF IB DEG}
+set tracks {VBP VBN VBPC IB DEG}
 set i 0
 foreach net $tracks {
     set track($net) [expr {$y_low - 0.6 - 0.5 * $i}]
@@ -530,28 +530,43 @@ foreach name $bias_n {
 }
 set y_bvss [expr {$y_nlow - 0.75}]
 
-# resistors and the IBF line at the right
+# resistors at the right
+# RF hangs from the top rail. RC's serpentine hangs beside it, with its first leg's end
+# at the top right and its last leg's at the bottom left. Their guard rings need no
+# metal, because the substrate is VSS.
 set x_rf [expr {$p_right + 2.0}]
-set x_ibf [expr {$x_rf + 1.6}]
-set x_rib [expr {$x_ibf + 1.4}]
-set x_rc [expr {$x_rib + 2.4}]
-set right_edge [expr {$x_rc + 1.6}]
-# The resistors hang from the top rail, and the bottom rail drops below the longest.
-# Their guard rings need no metal, because the substrate is VSS.
-foreach {name type x} [list RIB res_xhigh_po_0p35 $x_rib RC res_high_po_0p35 $x_rc \
-        RF res_high_po_0p35 $x_rf] {
-    set y [expr {$y_rail - 1.5 - $res($name) / 2.0 - 2.86}]
-    resistor $name $type $res($name) $x $y
-    set terminals($name) [ends $res($name) $y]
-    set y_bottom [expr {min($y_bottom, $y - $res($name) / 2.0 - 3.5)}]
+set x_rc [expr {$x_rf + 4.6}]
+set y [expr {$y_rail - 1.5 - $res(RF) / 2.0 - 2.86}]
+resistor RF res_high_po_0p35 $res(RF) $x_rf $y
+lassign [ends $res(RF) $y] rf_top rf_bottom
+set y_bottom [expr {min($y_bottom, $y - $res(RF) / 2.0 - 3.5)}]
+
+box values 0 0 0 0
+magic::gencell sky130::sky130_fd_pr__res_generic_nd RC w 0.42 l $rc_leg nx $rc_legs snake 1 guard 1
+select cell RC
+lassign [box values] x1 y1 x2 y2
+set rc_half [expr {[magic::i2u [expr {$y2 - $y1}]] / 2.0}]
+set rc_side [expr {[magic::i2u [expr {$x2 - $x1}]] / 2.0}]
+set rc_y [expr {$y_rail - 1.5 - $rc_half}]
+place RC $x_rc $rc_y
+set rc_dx [expr {($rc_legs - 1) / 2 * 0.72}]
+set rc_dy [expr {$rc_half - 0.88}]
+set x_deg [expr {$x_rc + $rc_dx}]
+set rc_top [expr {$rc_y + $rc_dy}]
+set x_rcs [expr {$x_rc - $rc_dx}]
+set rc_bottom [expr {$rc_y - $rc_dy}]
+set right_edge [expr {$x_rc + $rc_side + 0.6}]
+set y_bottom [expr {min($y_bottom, $rc_y - $rc_half - 2.0)}]
+# the generator leaves the diffusion's ends on local interconnect alone
+foreach {x y} [list $x_deg $rc_top $x_rcs $rc_bottom] {
+    square li $x $y 0.23
+    square mcon $x $y 0.085
+    square metal1 $x $y 0.17
 }
-lassign $terminals(RIB) rib_top rib_bottom
-lassign $terminals(RC) rc_top rc_bottom
-lassign $terminals(RF) rf_top rf_bottom
-vwire metal1 $x_rc $rc_bottom $y_bottom
+vwire metal1 $x_rcs $rc_bottom $y_bottom
 
 # PMOS: sources up to the rail, drains and gates down to the channel
-foreach {name drain gate} {MPD VBP VBP MPCC VBN VBPC MPC VBPC VBPC MPF VBN IBF MPB IB IB} {
+foreach {name drain gate} {MPD VBP VBP MPCC VBN VBPC MPC VBPC VBPC MPB IB IB} {
     set nf [get $name nf]
     strap $name 1 top
     set last_odd [expr {$nf % 2 ? $nf : $nf - 1}]
@@ -603,39 +618,17 @@ foreach net $tracks {
     set x1 [expr {$xb + 0.3}]
     if {$net eq "VBP"} { set x1 $x_vbp }
     if {$net eq "VBN"} { set x1 $x_vbn }
-    set x2 $x_ibf
-    if {$net eq "IB"} { set x2 $x_rib }
-    if {$net eq "DEG"} { set x2 $x_rc }
+    set x2 [expr {$x_rf - 0.8}]
+    if {$net eq "DEG"} { set x2 $x_deg }
     if {$net eq "VBN"} { set x2 $x_rf }
     hwire metal1 $track($net) $x1 $x2
 }
-foreach {x ytop net} [list $x_rib $rib_top IB $x_rc $rc_top DEG $x_rf $rf_bottom VBN] {
+foreach {x ytop net} [list $x_deg $rc_top DEG $x_rf $rf_bottom VBN] {
     via1 $x $ytop
     vwire metal2 $x $ytop $track($net)
     via1 $x $track($net)
 }
-via1 $x_ibf $track(IBF)
 vwire metal1 $x_rf $rf_top $y_rail
-
-# CIB in its own well, below the NMOS rail
-lassign $fet(CIB) wc lc
-set y_cib [expr {$y_bvss - 1.3 - $P - $wc / 2.0}]
-mos CIB pfet_01v8_lvt $wc $lc 1 [expr {$xb + 1.2}] $y_cib
-set y_cs [strap CIB 0 top $x_vreg]
-strap CIB 1 top
-hwire metal2 $y_cs [col CIB 0] [col CIB 1]
-gate CIB bottom
-set y_cg [gate CIB top $x_ibf]
-via1 $x_ibf $y_cg h
-via1 $x_ibf $rib_bottom
-vwire metal2 $x_ibf $track(IBF) $rib_bottom
-hwire metal1 $rib_bottom $x_ibf $x_rib
-tap_side n [expr {$xb + 0.5}] [expr {$y_cib + $wc / 2.0}] [expr {$y_cib - $wc / 2.0}]
-via1 [expr {$xb + 0.5}] $y_cs
-vwire metal1 [expr {$xb + 0.5}] [expr {$y_cs - 0.3}] [expr {$y_cs + 0.3}]
-square mcon [expr {$xb + 0.5}] $y_cs 0.085
-tap_side n [expr {[right CIB] + 0.5}] [expr {$y_cib + $wc / 2.0}] [expr {$y_cib - $wc / 2.0}]
-rect nwell [expr {$xb + 0.1}] [expr {$y_cib - $wc / 2.0 - 0.4}] [expr {[right CIB] + 0.9}] [expr {$y_cib + $wc / 2.0 + 0.4}]
 
 # 20 um MIMs: CDP (VREG over VBP) above CDN (VBN over VSS)
 set side $mim(CD)
@@ -692,7 +685,7 @@ foreach {name layer x y} [list \
         VREG metal1 [expr {$right_edge - 0.3}] [expr {$y_rail + 0.2}] \
         VSS metal1 [expr {$right_edge - 0.3}] [expr {$y_bottom - 0.2}] \
         VCTRL metal1 $vctrl_x $vctrl_y \
-        IB metal1 [expr {$x_rib - 0.5}] $track(IB) \
+        IB metal1 [expr {$x_rf - 1.0}] $track(IB) \
         B5 metal1 0.3 $bit_y(5) \
         B4 metal1 0.3 $bit_y(4) \
         B3 metal1 0.3 $bit_y(3) \
@@ -703,6 +696,11 @@ foreach {name layer x y} [list \
     box values ${x}um ${y}um ${x}um ${y}um
     label $name c $layer
     port make [incr index]
+}
+# bias lines named in the extraction, for the benches' probes
+foreach net {VBN VBP} {
+    box values [expr {$xb + 0.3}]um $track($net)um [expr {$xb + 0.3}]um $track($net)um
+    label $net c metal1
 }
 foreach name {VREG VSS} {
     port $name class inout
