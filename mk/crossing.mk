@@ -36,14 +36,29 @@ $(CROSSING_DIR)/%/header.spice: benches/corner.py
 	$(PYTHON) benches/corner.py $* $(word 3,$(CROSSING_$*)) --process $(word 1,$(CROSSING_$*)) \
 	  --vdd $(word 2,$(CROSSING_$*)) --res $(word 4,$(CROSSING_$*)) --cap $(word 5,$(CROSSING_$*)) > $@
 
-# The bench's own cell list, read from the sign-off configuration.
-$(CROSSING_DIR)/cells_%.spice: signoff/sinquad.toml $(foreach cell,$(CELLS),$(if $(wildcard xschem/$(cell).sch),build/$(cell).spice))
+# The cells that the sign-off configuration draws, extracted as signoff extracts
+# them for its own runs. One extraction serves every bench, so that parallel
+# runs never write the same netlist.
+$(CROSSING_DIR)/extract.log: signoff/sinquad.toml netlist layout build/drawn/sq_vco.spice
+	@mkdir -p $(@D) build/home
+	$(SIM_HOME) signoff extract signoff/sinquad.toml $$($(PYTHON) -c 'import tomllib; \
+	    cells = tomllib.load(open("signoff/sinquad.toml", "rb")).get("cell", []); \
+	    print(*[cell["name"] for cell in cells if cell.get("layout")])') > $@.part 2>&1 \
+	  || { cat $@.part; rm -f $@.part; exit 1; }
+	mv $@.part $@
+
+# The bench's own cell list, read from the sign-off configuration, with the
+# drawn cells' extractions in place of their schematics.
+$(CROSSING_DIR)/cells_%.spice: signoff/sinquad.toml $(CROSSING_DIR)/extract.log \
+                               $(foreach cell,$(CELLS),$(if $(wildcard xschem/$(cell).sch),build/$(cell).spice))
 	@mkdir -p $(@D)
 	@echo "* The cells of bench $*" > $@.part
-	@for cell in $$($(PYTHON) -c 'import sys, tomllib; \
-	    benches = tomllib.load(open("signoff/sinquad.toml", "rb"))["bench"]; \
-	    print(*[cell for bench in benches if bench["name"] == sys.argv[1] for cell in bench["cell"]])' $*); do \
-	  echo ".include \"$(CURDIR)/build/$$cell.spice\"" >> $@.part; done
+	@for path in $$($(PYTHON) -c 'import sys, tomllib; \
+	    config = tomllib.load(open("signoff/sinquad.toml", "rb")); \
+	    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}; \
+	    print(*[f"build/extracted/{cell}.spice" if cell in drawn else f"build/{cell}.spice" \
+	            for bench in config["bench"] if bench["name"] == sys.argv[1] for cell in bench["cell"]])' $*); do \
+	  echo ".include \"$(CURDIR)/$$path\"" >> $@.part; done
 	@grep -q '^\.include' $@.part || { echo "$@: bench $* lists no cells"; rm -f $@.part; exit 1; }
 	mv $@.part $@
 

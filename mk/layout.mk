@@ -25,7 +25,7 @@ layout-vco-png: layout
 	klayout -zz -r layout/plot.py -rd gds=build/layout/sq_vco.gds -rd png=doc/layout_vco.png
 
 # sq_vco's layout is compared with its schematic less the estimated wire loads (cw_*),
-# which the benches of signoff/sinquad.toml keep until they simulate the extraction.
+# whose place the extraction takes in every bench.
 build/drawn/sq_vco.spice: build/sq_vco.spice
 	@mkdir -p $(@D)
 	grep -v '^cw_' $< > $@

@@ -1,13 +1,15 @@
 # LONG RUNS OUTSIDE CI
 # The cold start of sq_core (both end bands) and the pump under the modulator's
 # pattern (2000 cycles a channel) take 12 to 87 minutes a run, too long for CI's
-# time. They run at the locked corners with the extracted sq_qdiv, and every run
-# leaves its printed figures, failures too. make -j6 startup runs them side by side.
+# time. They run at the locked corners with the extracted sq_qdiv and sq_vco, and
+# every run leaves its printed figures, failures too. make -j6 startup runs them
+# side by side.
 
 SWEEP_DIR := build/sweeps
 STARTUP_RUNS := $(foreach corner,$(CORNERS),$(foreach band,0 63,$(SWEEP_DIR)/startup/$(corner)/b$(band)/result))
 PATTERN_RUNS := $(foreach n0,10.001 9.37,$(SWEEP_DIR)/pattern/tt_27C_1v80/n$(n0)/result)
-SWEEP_CELLS := $(filter-out sq_qdiv,$(CELLS))
+SWEEP_DRAWN := sq_qdiv sq_vco
+SWEEP_CELLS := $(filter-out $(SWEEP_DRAWN),$(CELLS))
 
 .PHONY: startup pattern sweeps-always
 
@@ -19,12 +21,14 @@ pattern: $(PATTERN_RUNS)
 	@cat $^
 	@! grep -q ' failed' $^
 
-$(SWEEP_DIR)/cells.spice: netlist
-	@mkdir -p $(@D)
-	signoff extract signoff/sq_qdiv.toml sq_qdiv > $(SWEEP_DIR)/extract.log 2>&1 || { cat $(SWEEP_DIR)/extract.log; exit 1; }
-	@{ echo "* leaf cells, sq_qdiv extracted"; \
+# The drawn cells are extracted as signoff extracts them for its own benches.
+$(SWEEP_DIR)/cells.spice: netlist layout build/drawn/sq_vco.spice
+	@mkdir -p $(@D) build/home
+	$(SIM_HOME) signoff extract signoff/sinquad.toml $(SWEEP_DRAWN) > $(SWEEP_DIR)/extract.log 2>&1 \
+	  || { cat $(SWEEP_DIR)/extract.log; exit 1; }
+	@{ echo "* leaf cells, $(SWEEP_DRAWN) extracted"; \
 	  for cell in $(SWEEP_CELLS); do echo ".include \"$(CURDIR)/build/$$cell.spice\""; done; \
-	  echo ".include \"$(CURDIR)/build/extracted/sq_qdiv.spice\""; } > $@
+	  for cell in $(SWEEP_DRAWN); do echo ".include \"$(CURDIR)/build/extracted/$$cell.spice\""; done; } > $@
 
 $(SWEEP_DIR)/spice/.spiceinit:
 	@mkdir -p $(@D)

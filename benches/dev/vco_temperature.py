@@ -27,12 +27,13 @@ START_LINES = ("set num_threads=1", "set ng_nomodcheck", "set norefvalue", "set 
 # NETLIST AND START-UP FILE
 
 def cell_netlist(folder, vco=None, bias=None):
-    """The osc bench's cells, sq_qdiv extracted, sq_vco from vco and sq_bias from bias when given."""
+    """The osc bench's cells, sq_qdiv and sq_vco extracted, sq_vco from vco and sq_bias from bias
+    when given."""
     lines = ["* cells of the osc bench"]
     for cell in CELLS:
         path = ROOT / "build" / f"{cell}.spice"
-        if cell == "sq_qdiv":
-            path = ROOT / "build" / "extracted" / "sq_qdiv.spice"
+        if cell in ("sq_qdiv", "sq_vco"):
+            path = ROOT / "build" / "extracted" / f"{cell}.spice"
         if cell == "sq_vco" and vco:
             path = Path(vco).resolve()
         if cell == "sq_bias" and bias:
@@ -209,7 +210,7 @@ def full_end(corner, temp, folder, netlist):
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--corner", nargs="+", default=list(CORNERS), choices=list(CORNERS))
-    parser.add_argument("--vco", help="sq_vco netlist in place of build/sq_vco.spice")
+    parser.add_argument("--vco", help="sq_vco netlist in place of build/extracted/sq_vco.spice")
     parser.add_argument("--run", default=str(ROOT / "build" / "run" / "vco_temperature"))
     parser.add_argument("--full", action="store_true", help="the osc bench's figures at both ends")
     parser.add_argument("--bands", default=",".join(map(str, QUICK_BANDS)),

@@ -13,16 +13,16 @@ DLLs for Flexible Low Jitter Multiphase Clock Generation", sections III and IV; 
 "Flip-Flops for Accurate Multiphase Clocking: Transmission Gate Versus Current Mode Logic",
 section II-A).
 
-Every analog block but sq_qdiv is a transistor schematic with wire-load estimates. sq_qdiv is
-drawn in Magic by one Tcl script (layout/sq_qdiv.tcl), matches its schematic in netgen, and
-every bench that holds it simulates its capacitance extraction. sq_vco is drawn too
-(layout/sq_vco.tcl) and matches its schematic, but its extraction is simulated only in its own
-configuration, signoff/sq_vco.toml. Drawn at its schematic's sizes and packed, the ring still
-runs at 0.74 to 0.89 of its schematic's frequency and misses the range at the slow corner. The
-resized rings drawn so far that reach it bend hot past the loop's crossover window. A ring
-screened on the extraction reaches it with the bend held (NMOS switches 2.5 times as wide, a
-larger controlled share and an n+ diffusion resistor in the converter, doc/attempts.md), but it
-is not drawn yet, so the other benches still simulate the schematic. The control logic (sq_logic)
+Every analog block but sq_qdiv and sq_vco is a transistor schematic with wire-load estimates.
+sq_qdiv is drawn in Magic by one Tcl script (layout/sq_qdiv.tcl), matches its schematic in
+netgen, and every bench that holds it simulates its capacitance extraction. sq_vco is drawn
+too (layout/sq_vco.tcl), and every bench that holds it simulates its extraction in the same
+way. Drawn at its schematic's sizes and packed, the ring still ran at 0.74 to 0.89 of its
+schematic's frequency and missed the range at the slow corner. The resized rings drawn so far
+that reach it bend hot past the loop's crossover window. A ring screened on the extraction
+reaches it with the bend held (NMOS switches 2.5 times as wide, a larger controlled share and
+an n+ diffusion resistor in the converter, doc/attempts.md). Its schematic is in place, but the
+drawing still has the earlier bias part and does not match it yet. The control logic (sq_logic)
 starts the bias, regulator and oscillator, searches for the band, sets the pump code of the
 band it keeps from a register table, detects lock and loss of lock, and runs the modulator and
 the spread. A sampled loop model is fitted to the blocks at each corner. At every corner the
@@ -364,7 +364,7 @@ Two commands do everything on a fresh machine of this kind, including the Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 6 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
+| `make loop` | the main job: builds the netlists, the layouts of sq_qdiv and sq_vco and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 6 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
 | `make test` | builds everything from source (the netlists, the co-simulation, the layouts of sq_qdiv and sq_vco, the bring-up library and sq_logic through the stock OpenROAD flow, about 6.5 minutes in CI, the flow on two threads), runs pytest, then `signoff run` on signoff/sinquad.toml, signoff/sq_vco.toml and signoff/sq_qdiv.toml |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=tt_27C_1v80`
@@ -420,7 +420,7 @@ source, power by block, area and what is not met.
 | logic (benches/logic.py) | every cocotb case of sq_logic around the model, and the reset test | logic_failures, logic_cases |
 | loop (benches/transistor_loop.py) | presets measured at its corner, then two runs in place of the whole loop: the settling run (sq_pfd, sq_cp, sq_lf, sq_bias and sq_ldo on transistors, the oscillator and dividers behavioural, fitted at the corner, benches/settling.py) against the model, and ten reference cycles of the whole loop on transistors with sq_mash11 in d_cosim, which must count right and correct the right way | lock_tt, lock_corners, agree_overshoot, agree_settling, vctrl_agree |
 | quad (benches/quad.py) | sq_ckbuf driving the extracted sq_qdiv and the serializer load (an inverter of 29 sc_hd fingers, 58 fF of gate, and 30 fF of wire a phase), OSC from a kit inverter on VREG of sq_bias and sq_ldo, one mismatch sample a run | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i |
-| supply (benches/supply.py) | sq_bias, sq_ldo, sq_vco and sq_ckbuf on transistors with the extracted sq_qdiv, the band the search keeps near N0 = 9.37 at its lock point, VCTRL held by the precharged filter with the pump off, a 20 mV pp 10 MHz sine on VDD through 2 Ohm, 1.1 us to settle and ten sine periods judged | supply_jitter |
+| supply (benches/supply.py) | sq_bias, sq_ldo, sq_vco and sq_ckbuf on transistors with the extracted sq_vco and sq_qdiv, the band the search keeps near N0 = 9.37 at its lock point, VCTRL held by the precharged filter with the pump off, a 20 mV pp 10 MHz sine on VDD through 2 Ohm, 1.1 us to settle and ten sine periods judged | supply_jitter |
 | power (benches/power.py) | at tt_27C_1v80, the loop bench's presets, then sq_core on transistors started at its own lock point with a 0 V meter on each block's supply, 20 reference cycles averaged; the routed netlist of sq_logic in Icarus (the kit's functional cell models) around the loop model from a cold start into SPREAD, and OpenSTA's report_power on its VCD with the routed parasitics at the typical Liberty | power |
 | flow (benches/flow.py) | reads the stock flow's reports of the routed sq_logic (`make flow` writes them before sign-off) | route_violations, drv_violations, setup_slow, hold_slow, setup_fast, hold_fast |
 | qdiv (benches/qdiv.py, signoff/sq_qdiv.toml) | the extracted sq_qdiv alone, clocked by kit clock inverters (clkinv_4 then clkinv_8 on each side) from a differential source with 100 ps edges, with the serializer load | qdiv_spacing |
