@@ -38,8 +38,7 @@ LOCK_SPAN = 0.08              # VCTRL either side of the first guess of the lock
 SHARE_PER_VOLT = 0.15         # a band's nominal tuning, for that guess only
 RELEASE = 5.3e-9
 RUN_PAST = 1e-9              # the record ends past the window, never at its rounded end
-# The PTAT share of the ring's current, past the RC on its mirror gate
-RING_BIAS = "@m.xvco.xmpf.msky130_fd_pr__pfet_01v8_lvt[id]"
+RING_BIAS = "v(xvco.vbn)"     # the ring's NMOS bias line
 NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_TEMP",
          "SIGNOFF_CORNER")
 
@@ -110,8 +109,8 @@ def deck(header, netlist, vdd, band, vctrl, preset_current, vreg, frequency=TARG
 * The IP's VDD comes through the supply's series resistance from a source
 * carrying the sine. The logic's ties, the reset buffer and the loads sit on Vddl.
 * The sine starts at zero phase, so the operating point sits at the mean supply.
-* Started at its peak, the bias filters of sq_ldo and sq_vco (1 to 2 us) took the
-* operating point 10 mV high and drifted back through the whole window.
+* Started at its peak, the slow bias filters (1 to 2 us) took the operating point
+* 10 mV high and drifted back through the whole window.
 Vsupply supply 0 sin({vdd} {amplitude:.6g} {sine_frequency:.6g} 0 0 0)
 Rsupply supply vdd {resistance:g}
 Vddl vddl 0 {vdd}
@@ -246,22 +245,21 @@ def headroom(vdd_tone, vreg_tone, frequency=SINE_FREQUENCY, points=720):
 
 
 def supply_figures(time_axis, columns, start, periods=SINE_PERIODS, frequency=SINE_FREQUENCY):
-    """VREG, headroom and the rejections to VREG and to the ring's bias current."""
+    """VREG, headroom and the rejections to VREG and to the ring's bias line VBN."""
     vdd_tone = tone(time_axis, columns["vdd"], frequency, start, periods)
     vreg_tone = tone(time_axis, columns["vreg"], frequency, start, periods)
     ib_tone = tone(time_axis, columns["ib"], frequency, start, periods)
-    ring_bias_tone = tone(time_axis, columns["ring_bias"], frequency, start, periods)
+    vbn_tone = tone(time_axis, columns["vbn"], frequency, start, periods)
     vctrl_tone = tone(time_axis, columns["vctrl"], frequency, start, periods)
     return {
         "vdd_ripple_mv_pp": 2e3 * vdd_tone[0],
         "vreg_v": vreg_tone[2],
         "headroom_v": headroom(vdd_tone, vreg_tone, frequency),
         "vreg_rejection_db": rejection_db(vdd_tone[0], vdd_tone[2], vreg_tone[0]),
-        "bias_rejection_db": rejection_db(vdd_tone[0], vdd_tone[2], ring_bias_tone[0],
-                                          ring_bias_tone[2]),
+        "vbn_rejection_db": rejection_db(vdd_tone[0], vdd_tone[2], vbn_tone[0]),
         "ib_pin_rejection_db": rejection_db(vdd_tone[0], vdd_tone[2], ib_tone[0], ib_tone[2]),
         "ib_vco_ua": abs(ib_tone[2]) * 1e6,
-        "ring_bias_ua": abs(ring_bias_tone[2]) * 1e6,
+        "vbn_v": vbn_tone[2],
         "vctrl_v": vctrl_tone[2],
         "vctrl_ripple_uv_pp": 2e6 * vctrl_tone[0],
         "vreg_drift_mv_per_us": vreg_tone[3] * 1e3 / 1e6,
@@ -281,7 +279,7 @@ def phase_tone_pp(edges, frequency=SINE_FREQUENCY):
 
 def read_supply(path):
     try:
-        time_axis, columns = loop_measure.read_wrdata(path, ["vdd", "vreg", "ib", "vctrl", "ring_bias"])
+        time_axis, columns = loop_measure.read_wrdata(path, ["vdd", "vreg", "ib", "vctrl", "vbn"])
     except loop_measure.RecordError as error:
         raise SupplyError(str(error)) from error
     return time_axis, columns
@@ -360,8 +358,8 @@ def main(argv=None):
           f"{SERIES_RESISTANCE:g} Ohm, worst phase {figures['jitter_worst_phase']}")
     names = (["jitter_pp_ps"] + [f"jitter_{phase.lower()}_pp_ps" for phase in phase_measure.PHASES]
              + [f"jitter_{phase.lower()}_tone_pp_ps" for phase in phase_measure.PHASES]
-             + ["vreg_v", "headroom_v", "vreg_rejection_db", "bias_rejection_db",
-                "ib_pin_rejection_db", "ib_vco_ua", "ring_bias_ua",
+             + ["vreg_v", "headroom_v", "vreg_rejection_db", "vbn_rejection_db",
+                "ib_pin_rejection_db", "ib_vco_ua", "vbn_v",
                 "vreg_drift_mv_per_us", "vdd_ripple_mv_pp", "vctrl_v", "vctrl_ripple_uv_pp",
                 "frequency_ghz"]
              + quad.SPACING_FIGURES + quad.DUTY_FIGURES

@@ -123,6 +123,16 @@ def test_deck_holds_the_sine_the_filter_and_no_source_on_an_ip_node(monkeypatch)
     assert not re.search(r"\sm=", text)
 
 
+def test_deck_records_the_bias_line_by_its_net(monkeypatch):
+    # an extraction renumbers sq_vco's devices, so the record names the ring's nets only
+    monkeypatch.setenv("PDK_ROOT", "/pdk")
+    text = supply.deck("/run/header.spice", "/run/cells.spice", VDD, 3, 0.7962, 2.5e-4, 1.2431)
+    assert "save all v(xvco.vbn)" in text
+    assert re.search(r"^wrdata supply\.txt v\(vdd\) v\(vreg\) i\(Vib\) v\(vctrl\) v\(xvco\.vbn\)$",
+                     text, re.MULTILINE)
+    assert not re.search(r"@m\.xvco|xvco\.x", text, re.IGNORECASE)
+
+
 # FIGURES
 
 def sine_record(amplitude=10e-3, mean=VDD, phase=0.4, ramp=0.0, ripple=0.0, stop=1.2e-6, step=5e-12):
@@ -173,18 +183,18 @@ def test_supply_figures_of_a_synthetic_record():
     _, vreg = sine_record(amplitude=0.316e-3, mean=1.30)
     # the bias current's share moves a quarter as much as VDD's, against it
     _, ib = sine_record(amplitude=12e-6 * 0.25 * 10e-3 / VDD, mean=-12e-6, phase=0.4 + math.pi)
-    # past the mirror gate's RC the ring's share moves 1/60 as much as VDD's
-    _, ring_bias = sine_record(amplitude=106e-6 * 10e-3 / VDD / 60, mean=106e-6, phase=1.1)
+    # VBN moves by 0.2 mV, 34 dB under VDD's 10 mV
+    _, vbn = sine_record(amplitude=0.2e-3, mean=0.52, phase=1.1)
     vctrl = np.full(grid.size, 0.796)
     figures = supply.supply_figures(grid, {"vdd": vdd, "vreg": vreg, "ib": ib, "vctrl": vctrl,
-                                           "ring_bias": ring_bias}, 100e-9)
+                                           "vbn": vbn}, 100e-9)
     assert figures["vdd_ripple_mv_pp"] == pytest.approx(20.0, rel=1e-3)
     assert figures["vreg_v"] == pytest.approx(1.30, abs=1e-6)
     assert figures["vreg_rejection_db"] == pytest.approx(20 * math.log10(10 / 0.316), abs=0.01)
-    assert figures["bias_rejection_db"] == pytest.approx(20 * math.log10(60), abs=0.01)
+    assert figures["vbn_rejection_db"] == pytest.approx(20 * math.log10(10 / 0.2), abs=0.01)
     assert figures["ib_pin_rejection_db"] == pytest.approx(12.04, abs=0.01)
     assert figures["ib_vco_ua"] == pytest.approx(12.0, rel=1e-6)
-    assert figures["ring_bias_ua"] == pytest.approx(106.0, rel=1e-6)
+    assert figures["vbn_v"] == pytest.approx(0.52, abs=1e-6)
     assert figures["headroom_v"] == pytest.approx(1.70 - (1.30 - 0.316e-3), abs=1e-5)
     assert figures["vctrl_ripple_uv_pp"] == pytest.approx(0.0, abs=1e-3)
     assert figures["vreg_drift_mv_per_us"] == pytest.approx(0.0, abs=1e-6)
