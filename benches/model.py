@@ -31,7 +31,9 @@ HIGH_TARGET = 1.04e9
 BAND_STEP = 0.03                        # the plan's largest band step
 SEARCH_TARGETS = 4                      # parts of a band step at each end
 CURVE_POINTS = (0.45, 0.65, 1.05, 1.25)  # with VMID
-CURVE_SLOWEST = 0.75e9                  # stop time of the curve runs, bands in use only
+# The windows of the curve runs, bands in use only. The slowest band in use runs 30%
+# below its VMID frequency at VCTRL 0.45 V, 0.63 GHz at ff_n40C_1v89 and -40 C.
+CURVE_SLOWEST = 0.6e9
 SEARCH_SLOWEST = 0.4e9                  # a retried search round, below band 32 cold
 STEP_CHANNEL = 9.37                     # the transistor loop's channel
 STEP_ERROR = 1e-9

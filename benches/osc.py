@@ -24,7 +24,8 @@ TOP_APPROACH = 1.05                 # level run before VCTRL_MAX at the other te
 OFFSET = 0.053                      # gain checked this far from a band's VMID frequency
 SEED_BANDS = (0, 31, 32, 63)        # ends of both B5 halves
 SEED_FLOOR = {0: 0.6e9, 31: 0.4e9, 32: 0.4e9, 63: 0.25e9}   # below any corner's seed frequency
-FLOOR = 0.8                         # a band's window is sized for this share of its VMID frequency
+FLOOR = 0.8                         # a band's window at VMID and above, as a share of its VMID frequency
+FLOOR_BELOW = 0.6                   # the same below VMID, where a band runs up to 30% slower
 SLOW_RETRY = 0.5                    # window of a second try at a ring below its window
 TARGETS = 27                        # targets across the range for temperature_hold
 
@@ -55,6 +56,11 @@ def gain_vctrl(vmid):
 def slope_vctrl(vmid):
     """VMID and the gain levels either side, which alone set the spline's slope at VMID."""
     return sorted({round(vmid, 4), *gain_vctrl(vmid)})
+
+
+def floor_share(vctrl, vmid):
+    """Share of a band's VMID frequency that its window at vctrl is sized for."""
+    return FLOOR if vctrl >= round(vmid, 4) else FLOOR_BELOW
 
 
 def gain_bands(bands):
@@ -278,7 +284,7 @@ def main(argv=None):
     def run(name, wanted, floor, **options):
         nonlocal points
         points += len(wanted)
-        expected = [floor(band) for band, _ in wanted]
+        expected = [floor(band, vctrl) for band, vctrl in wanted]
         try:
             return oscillator.measure(wanted, folder / name, header, netlist, vdd,
                                       expected=expected, **options)
@@ -299,14 +305,14 @@ def main(argv=None):
         vmid = oscillator.vmid(folder / "vmid", header, netlist, vdd)
 
         # SEARCH AT VMID
-        seeds = run("seed", [(band, vmid) for band in SEED_BANDS], SEED_FLOOR.get)
+        seeds = run("seed", [(band, vmid) for band in SEED_BANDS], lambda band, _: SEED_FLOOR[band])
         at_mid = {result["band"]: result["frequency"] for result in seeds}
         span = at_mid[SEED_BANDS[0]] / at_mid[SEED_BANDS[-1]]
         bands = bands_for_range(predict(at_mid))
 
         # CURVES OF THE BANDS IN USE
-        def floor(band):
-            return FLOOR * predict(at_mid)[band]
+        def floor(band, vctrl):
+            return floor_share(vctrl, vmid) * predict(at_mid)[band]
 
         vctrl_levels = curve_vctrl(vmid)
         gained = gain_bands(bands)
@@ -348,7 +354,8 @@ def main(argv=None):
         # of its load and the top reads 1.3 to 2.3% fast.
         ends = run("other_temperature",
                    [(band, v) for band in kept for v in (VCTRL_MIN, TOP_APPROACH, VCTRL_MAX)],
-                   lambda band: 0.9 * FLOOR * at_mid[band], temp=other_temp)
+                   lambda band, vctrl: 0.9 * floor_share(vctrl, vmid) * at_mid[band],
+                   temp=other_temp)
         other = {band: end_frequencies(ends, band) for band in kept}
 
         # GAIN AT THE OTHER END
@@ -360,7 +367,8 @@ def main(argv=None):
         try:
             other_vmid = oscillator.vmid(folder / "other_vmid", header, netlist, vdd, temp=other_temp)
             measured = run("other_gain", [(band, v) for band in gained for v in slope_vctrl(other_vmid)],
-                           lambda band: 0.9 * FLOOR * at_mid[band], temp=other_temp)
+                           lambda band, vctrl: 0.9 * floor_share(vctrl, other_vmid) * at_mid[band],
+                           temp=other_temp)
             for band in gained:
                 other_curves[band] = Curve(band, *zip(*[(r["vctrl"], r["frequency"])
                                                         for r in measured if r["band"] == band]))
@@ -484,7 +492,7 @@ def plot(runs, corner, path):
         axis.set_title(f"{temp:g} C", fontsize=9)
         axis.legend(title="band", fontsize=6, title_fontsize=6, ncol=2)
         axis.grid(alpha=0.3)
-    figure.suptitle(f"sq_vco bands in use, schematic, {corner}", fontsize=9)
+    figure.suptitle(f"sq_vco bands in use, extracted, {corner}", fontsize=9)
     figure.tight_layout()
     figure.savefig(path)
 

@@ -7,18 +7,21 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+VCO_SCHEMATIC = ROOT / "xschem" / "sq_vco.sch"     # the band plates are read from it
 
 SETTLE = 40e-9                # ring bias, VREG, level shifter and off band plates settle after the operating point
 STEP_SETTLE = 2e-9            # ring settles after a band step that turns plates on only
 PLATE_SETTLE = 0.25e-9        # added per um2 of band plate that a step turns off
-PLATES = {5: 90.8, 4: 44.0, 3: 22.0, 2: 10.5, 1: 5.9, 0: 2.3}   # sq_vco's MIM area per band bit, um2
 PRE_RUN = 8e-9                # ring's mean current for the regulator preset
 CYCLES = 4                    # the quadrature divider repeats its load every 4 cycles
 MARGIN = 1.0                  # cycles of slack at the end of each band window
 UNSTEADY = 0.1                # largest spread of the counted periods
 STEPS_PER_CYCLE = 50
+# At 50 steps a cycle the trapezoidal rule runs the ring about 0.11% slow, and the error
+# grows with the square of the frequency. The bands in use stay below 1.3 GHz, and band 0
+# at ff_n40C_1v89 reads about 0.3% slow. A shorter step would lengthen every run.
 FASTEST = 1.2e9               # sets the time step
-SLOWEST = 0.7e9               # sets each band's window
+SLOWEST = 0.7e9               # each band's window when none is expected: bands near the range at VMID
 EDGE = 20e-12                 # band code source edge, ahead of the kit buffers
 VCTRL_RESISTANCE = 5.5e3      # sq_lf's R1
 VCTRL_CAPACITANCE = 6.5e-12   # sq_lf's C2
@@ -103,6 +106,28 @@ def band_bits(band):
     if not 0 <= int(band) <= 63:
         raise MeasureError(f"band {band} is outside 0 to 63")
     return [(int(band) >> bit) & 1 for bit in range(5, -1, -1)]
+
+
+def plate_areas(path=VCO_SCHEMATIC):
+    """MIM area of each band bit of sq_vco (um2), summed over its band capacitors CB<bit>."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"no band plates: {error}") from error
+    areas = {}
+    for attributes in re.findall(r"^C \{sky130_fd_pr/cap_mim_m3_1\.sym\}[^{]*\{([^}]*)\}", text,
+                                 re.MULTILINE):
+        values = dict(re.findall(r"(\w+)=(\S+)", attributes))
+        bit = re.fullmatch(r"CB(\d)[A-Z]?", values.get("name", ""))
+        if bit:
+            area = float(values["W"]) * float(values["L"]) * int(values.get("MF", 1))
+            areas[int(bit.group(1))] = areas.get(int(bit.group(1)), 0.0) + area
+    if sorted(areas) != list(range(6)):
+        raise MeasureError(f"{path}: band plates for bits {sorted(areas)}, expected 0 to 5")
+    return areas
+
+
+PLATES = plate_areas()
 
 
 def step_settle_time(before, after, step_settle=STEP_SETTLE):
@@ -264,8 +289,8 @@ Bpreset vreg 0 i=v(preset)*max(0, 1 - time/20p)
 * settles in a few ns.
 .ic v(xckbuf.a)=0
 
-* A gate node behind a resistor (IB's filter in sq_vco) goes singular in source
-* stepping while its diode is off, so every node gets 1 TOhm to ground.
+* A gate node behind a resistor goes singular in source stepping while its diode
+* is off, so every node gets 1 TOhm to ground.
 .option rshunt=1e12
 
 .control

@@ -161,8 +161,45 @@ def test_step_that_turns_plates_off_waits_longer():
     assert oscillator.step_settle_time(17, 16) == pytest.approx(
         oscillator.STEP_SETTLE + oscillator.PLATE_SETTLE * oscillator.PLATES[0])
     # 32 to 31 turns B5's plates off, and 31 to 32 every other plate
-    assert oscillator.step_settle_time(32, 31) == pytest.approx(oscillator.STEP_SETTLE + 0.25e-9 * 90.8)
-    assert oscillator.step_settle_time(31, 32) == pytest.approx(oscillator.STEP_SETTLE + 0.25e-9 * 84.7)
+    others = sum(oscillator.PLATES[bit] for bit in range(5))
+    assert oscillator.step_settle_time(32, 31) == pytest.approx(
+        oscillator.STEP_SETTLE + 0.25e-9 * oscillator.PLATES[5])
+    assert oscillator.step_settle_time(31, 32) == pytest.approx(oscillator.STEP_SETTLE + 0.25e-9 * others)
+
+
+BANK = """C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CB4A model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 250 700 0 0 {name=CB4B model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 -250 0 0 {name=CDN model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB3
+model=cap_mim_m3_1
+L=3 W=2 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB2 model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB1 model=cap_mim_m3_1 W=1.5 L=1.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB0 model=cap_mim_m3_1 W=1 L=1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=CB5A model=cap_mim_m3_1 W=6 L=6 MF=1 spiceprefix=X}
+C {lab_pin.sym} 0 670 0 1 {name=l1 lab=NA}
+"""
+
+
+def test_plates_are_summed_by_bit_from_the_schematic(tmp_path):
+    path = tmp_path / "sq_vco.sch"
+    path.write_text(BANK)
+    # VBN's capacitor CDN is no band plate, and MF multiplies
+    assert oscillator.plate_areas(path) == pytest.approx({5: 36.0, 4: 32.0, 3: 12.0, 2: 4.0, 1: 2.25, 0: 1.0})
+
+
+def test_plates_refuse_a_bank_without_every_bit(tmp_path):
+    path = tmp_path / "sq_vco.sch"
+    path.write_text(BANK.replace("name=CB0", "name=CX0"))
+    with pytest.raises(oscillator.MeasureError, match="bits"):
+        oscillator.plate_areas(path)
+    with pytest.raises(oscillator.MeasureError, match="no band plates"):
+        oscillator.plate_areas(tmp_path / "missing.sch")
+
+
+def test_plates_of_sq_vco_rise_with_the_bit():
+    areas = [oscillator.PLATES[bit] for bit in range(6)]
+    assert areas == sorted(areas)
 
 
 def test_plan_refuses_bad_expectations():
@@ -343,6 +380,15 @@ def test_every_band_gets_the_ends_and_vmid():
     assert osc.slope_vctrl(0.85737) == [0.65, 0.8574, 1.05]
     assert osc.gain_bands([5, 6, 7, 8, 9]) == [5, 7, 9]
     assert osc.gain_bands([9]) == [9]
+
+
+def test_windows_below_vmid_hold_a_band_tuned_30_percent_down():
+    vmid = 0.85737
+    assert osc.floor_share(osc.VCTRL_MIN, vmid) < 0.7
+    assert osc.floor_share(0.65, vmid) == osc.floor_share(osc.VCTRL_MIN, vmid)
+    # a band never runs below its VMID frequency at VMID and above
+    for vctrl in osc.curve_vctrl(vmid)[1:] + [1.05]:
+        assert osc.floor_share(vctrl, vmid) == osc.FLOOR
 
 
 def test_each_level_carries_its_own_running_load_preset(tmp_path, monkeypatch):
