@@ -23,8 +23,8 @@ STEPS_PER_CYCLE = 50
 FASTEST = 1.2e9               # sets the time step
 SLOWEST = 0.7e9               # each band's window when none is expected: bands near the range at VMID
 EDGE = 20e-12                 # band code source edge, ahead of the kit buffers
-VCTRL_RESISTANCE = 5.5e3      # sq_lf's R1
-VCTRL_CAPACITANCE = 6.5e-12   # sq_lf's C2
+VCTRL_RESISTANCE = 5.16e3     # sq_lf's R1
+VCTRL_CAPACITANCE = 3.73e-12  # sq_lf's C2
 
 # ngspice keeps going after these, so the log is read for them.
 LOG_FAILURES = re.compile(
