@@ -281,10 +281,11 @@ its run; a finding whose test still misses stands in ``signoff/pending``.
    * - RC-4
      - The PTAT share brings VDD ripple and bias noise into the ring.
      - RC of the kit's parts on IB's mirror gate in sq_vco, pole near
-       149 kHz.
+       149 kHz. The drawn ring at its resized sizes has no PTAT share: its
+       fixed share comes from RF on VREG, so MPF and the RC went.
      - The model bench's jitter with the bias as its own source, and the
-       supply bench's bias_rejection_db: VDD's share over the share of the
-       ring's bias current past the RC (the mirror's drain current) at 10 MHz.
+       supply bench's vbn_rejection_db: VDD's tone over the tone on the
+       ring's NMOS bias line VBN at 10 MHz.
    * - RC-5
      - Block measurements repeated in three benches would take hours.
      - The osc bench searches for the bands that cover the range and steps

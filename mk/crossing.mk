@@ -39,7 +39,7 @@ $(CROSSING_DIR)/%/header.spice: benches/corner.py
 # The cells that the sign-off configuration draws, extracted as signoff extracts
 # them for its own runs. One extraction serves every bench, so that parallel
 # runs never write the same netlist.
-$(CROSSING_DIR)/extract.log: signoff/sinquad.toml netlist layout build/drawn/sq_vco.spice
+$(CROSSING_DIR)/extract.log: signoff/sinquad.toml netlist layout build/drawn/sq_vco.spice build/merged/sq_vco.spice
 	@mkdir -p $(@D) build/home
 	$(SIM_HOME) signoff extract signoff/sinquad.toml $$($(PYTHON) -c 'import tomllib; \
 	    cells = tomllib.load(open("signoff/sinquad.toml", "rb")).get("cell", []); \

@@ -22,7 +22,7 @@ pattern: $(PATTERN_RUNS)
 	@! grep -q ' failed' $^
 
 # The drawn cells are extracted as signoff extracts them for its own benches.
-$(SWEEP_DIR)/cells.spice: netlist layout build/drawn/sq_vco.spice
+$(SWEEP_DIR)/cells.spice: netlist layout build/drawn/sq_vco.spice build/merged/sq_vco.spice
 	@mkdir -p $(@D) build/home
 	$(SIM_HOME) signoff extract signoff/sinquad.toml $(SWEEP_DRAWN) > $(SWEEP_DIR)/extract.log 2>&1 \
 	  || { cat $(SWEEP_DIR)/extract.log; exit 1; }

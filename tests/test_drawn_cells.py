@@ -63,3 +63,12 @@ def test_crossings_take_the_drawn_cells_from_the_configuration():
     recipe = dry_run("build/crossing/cells_osc.spice")
     assert "signoff extract signoff/sinquad.toml $(python3 -c" in recipe
     assert 'f"build/extracted/{cell}.spice" if cell in drawn' in recipe
+
+
+def test_benches_simulate_the_ring_with_its_fingers_merged():
+    own = configuration("sq_vco")
+    assert own["library"]["extracted"] == "$extracted"
+    assert drawn_cells()["sq_vco"]["extracted"] == own["vars"]["extracted"] == "build/merged/sq_vco.spice"
+    recipe = dry_run("build/merged/sq_vco.spice")
+    assert "signoff extract signoff/sq_vco.toml sq_vco -D extracted=" in recipe
+    assert "merge_fingers.py build/extracted/sq_vco.spice build/merged/sq_vco.spice" in recipe

@@ -464,7 +464,7 @@ T {BAND CAPACITORS} 0 600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 700 0 0 {name=CB4A model=cap_mim_m3_1 W=4.84 L=4.84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 670 0 1 {name=l115 lab=NA}
 C {lab_pin.sym} 0 730 0 1 {name=l116 lab=T4A}
-T {31.6 fF, split over the ring} 25 680 0 0 0.2 0.2 {}
+T {50 fF, split over the ring} 25 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 850 0 0 {name=MB4A
 W=4.81
 L=0.15
@@ -486,7 +486,7 @@ T {switch scales with weight} 45 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 250 700 0 0 {name=CB4B model=cap_mim_m3_1 W=4.84 L=4.84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 250 670 0 1 {name=l121 lab=NB}
 C {lab_pin.sym} 250 730 0 1 {name=l122 lab=T4B}
-T {31.6 fF, split over the ring} 275 680 0 0 0.2 0.2 {}
+T {50 fF, split over the ring} 275 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 250 850 0 0 {name=MB4B
 W=4.81
 L=0.15
@@ -508,7 +508,7 @@ T {switch scales with weight} 295 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 500 700 0 0 {name=CB4C model=cap_mim_m3_1 W=4.84 L=4.84 MF=1 spiceprefix=X}
 C {lab_pin.sym} 500 670 0 1 {name=l127 lab=OSC}
 C {lab_pin.sym} 500 730 0 1 {name=l128 lab=T4C}
-T {31.6 fF, split over the ring} 525 680 0 0 0.2 0.2 {}
+T {50 fF, split over the ring} 525 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 500 850 0 0 {name=MB4C
 W=4.81
 L=0.15
@@ -530,7 +530,7 @@ T {switch scales with weight} 545 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 750 700 0 0 {name=CB3B model=cap_mim_m3_1 W=4.19 L=4.19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 750 670 0 1 {name=l133 lab=NB}
 C {lab_pin.sym} 750 730 0 1 {name=l134 lab=T3B}
-T {24.0 fF, split over the ring} 775 680 0 0 0.2 0.2 {}
+T {38 fF, split over the ring} 775 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 750 850 0 0 {name=MB3B
 W=3.65
 L=0.15
@@ -552,7 +552,7 @@ T {switch scales with weight} 795 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1000 700 0 0 {name=CB3C model=cap_mim_m3_1 W=4.19 L=4.19 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1000 670 0 1 {name=l139 lab=OSC}
 C {lab_pin.sym} 1000 730 0 1 {name=l140 lab=T3C}
-T {24.0 fF, split over the ring} 1025 680 0 0 0.2 0.2 {}
+T {38 fF, split over the ring} 1025 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 850 0 0 {name=MB3C
 W=3.65
 L=0.15
@@ -574,7 +574,7 @@ T {switch scales with weight} 1045 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 700 0 0 {name=CB2 model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1250 670 0 1 {name=l145 lab=NA}
 C {lab_pin.sym} 1250 730 0 1 {name=l146 lab=T2}
-T {23.0 fF, trimmed for its node} 1275 680 0 0 0.2 0.2 {}
+T {36 fF, trimmed for its node} 1275 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1250 850 0 0 {name=MB2
 W=3.49
 L=0.15
@@ -596,7 +596,7 @@ T {switch scales with weight} 1295 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 700 0 0 {name=CB1 model=cap_mim_m3_1 W=3.06 L=3.06 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 670 0 1 {name=l151 lab=OSC}
 C {lab_pin.sym} 1500 730 0 1 {name=l152 lab=T1}
-T {13.2 fF, trimmed for its node} 1525 680 0 0 0.2 0.2 {}
+T {21 fF, trimmed for its node} 1525 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1500 850 0 0 {name=MB1
 W=2.02
 L=0.15
@@ -618,7 +618,7 @@ T {switch scales with weight} 1545 830 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1750 700 0 0 {name=CB0 model=cap_mim_m3_1 W=1.91 L=1.91 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1750 670 0 1 {name=l157 lab=NA}
 C {lab_pin.sym} 1750 730 0 1 {name=l158 lab=T0}
-T {5.5 fF, trimmed for its node} 1775 680 0 0 0.2 0.2 {}
+T {8.4 fF, trimmed for its node} 1775 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1750 850 0 0 {name=MB0
 W=0.84
 L=0.15
@@ -820,7 +820,7 @@ T {holds the off plate near VBN} 1795 1180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2000 700 0 0 {name=CB5A model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2000 670 0 1 {name=l400 lab=NA}
 C {lab_pin.sym} 2000 730 0 1 {name=l401 lab=T5A}
-T {63 fF, 32 units, split over the ring} 2025 680 0 0 0.2 0.2 {}
+T {101 fF, 32 units, split over the ring} 2025 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 850 0 0 {name=MB5A
 W=5.8
 L=0.15
@@ -858,7 +858,7 @@ C {lab_pin.sym} 2020 1200 0 1 {name=l409 lab=VREG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2250 700 0 0 {name=CB5B model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2250 670 0 1 {name=l410 lab=NB}
 C {lab_pin.sym} 2250 730 0 1 {name=l411 lab=T5B}
-T {63 fF} 2275 680 0 0 0.2 0.2 {}
+T {101 fF} 2275 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2250 850 0 0 {name=MB5B
 W=5.8
 L=0.15
@@ -896,7 +896,7 @@ C {lab_pin.sym} 2270 1200 0 1 {name=l419 lab=VREG}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2500 700 0 0 {name=CB5C model=cap_mim_m3_1 W=6.96 L=6.96 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2500 670 0 1 {name=l420 lab=OSC}
 C {lab_pin.sym} 2500 730 0 1 {name=l421 lab=T5C}
-T {63 fF} 2525 680 0 0 0.2 0.2 {}
+T {101 fF} 2525 680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2500 850 0 0 {name=MB5C
 W=5.8
 L=0.15

@@ -207,40 +207,40 @@ columns, each with its PMOS starver, switches, NMOS switch and NMOS starver from
 down to the VSS rail, and each column's band bank hangs below it. Each ring node runs down a
 metal4 spine that ends on its own last MIM, and OSC returns from the third column to the first
 on metal4 over the VBP band. The switching devices keep their contacts' metal1 only at the end
-of each column that its strap reaches. The bias part, with CDN and CDP, the IB filter and the
-long resistors, stands to the right. VSS is the only net on the substrate.
+of each column that its strap reaches. The bias part, with CDN and CDP, stands to the right,
+with RF and RC's seven-leg n+ diffusion serpentine beyond it. VSS is the only net on the
+substrate.
 
-On 3597241 the block is DRC clean in Magic's full rules and the kit's KLayout deck and matches
-its schematic less the wire-load estimates in netgen (`signoff run signoff/sq_vco.toml --only
-drc,lvs,pex`, 5146 um2). The extraction carries these capacitances, summed from its netlist
-(the ring-alone bench prints the ring nodes' figures and their split by the net at the other
-end):
+The ring is sized for its drawn wire. Against the first cut the starvers are 1.4 times as wide,
+the NMOS switches 2.5 times, MQ half, the converter's mirror MPCC 1.5 times, and the bank's MIMs
+1.6 times in area with switches 1.45 times as wide. The fixed share comes from RF on VREG alone,
+because MPF's PTAT share (and the IB filter on its gate) made the bands run faster hot. RC is
+an n+ diffusion resistor, whose rise with temperature takes out part of the converter's. The
+steps that led here are in doc/attempts.md (attempt 6).
+
+On 15bf29e the block is DRC clean in Magic's full rules and the kit's KLayout deck and matches
+its schematic less the wire-load estimates in netgen (`signoff run signoff/sq_vco.toml`,
+6320 um2). The extraction carries these capacitances, summed from its netlist (the ring-alone
+bench prints the ring nodes' figures and their split by the net at the other end):
 
 | net | NA | NB | OSC | VBN | VBP | VCTRL | IB | all |
 |---|---|---|---|---|---|---|---|---|
-| fF | 32.82 | 31.09 | 36.85 | 130.70 | 114.92 | 10.92 | 12.16 | 819.5 |
+| fF | 39.70 | 38.06 | 44.90 | 147.18 | 126.67 | 10.97 | 9.30 | 863.7 |
 
-The first drawing (1a4ffe9) carried 38.13, 37.04 and 42.22 fF on the ring nodes. The ring
-alone, on sq_ldo's output with sq_bias and loaded by sq_ckbuf (benches/vco_range.py), gives
-these ends of the range (`signoff sim signoff/sq_vco.toml vco` on 3597241, and `signoff sim
-signoff/sq_vco.toml vco --schematic` on 1a4ffe9 for the bare schematic, whose sizes are the
+The ring alone, on sq_ldo's output with sq_bias and loaded by sq_ckbuf (benches/vco_range.py),
+gives these ends of the range (`signoff run signoff/sq_vco.toml` on 5bd8277, and `signoff sim
+signoff/sq_vco.toml vco --schematic` on 8e9efc0 for the bare schematic, whose sizes are the
 same):
 
 | corner | band 0 at VCTRL 1.25 V, extracted / schematic, -40 / 125 C | band 63 at VCTRL 0.45 V, extracted / schematic, -40 / 125 C | vco_range, -40 / 125 C |
 |---|---|---|---|
-| tt_27C_1v80 | 1.100 / 1.438, 1.063 / 1.314 GHz | 0.473 / 0.543, 0.561 / 0.633 GHz | 5.76 / 2.19% |
-| ss_125C_1v71 | 0.833 / 1.131, 0.859 / 1.092 GHz | 0.333 / 0.389, 0.419 / 0.478 GHz | -19.9 / -17.4% |
-| ff_n40C_1v89 | 1.433 / 1.812, 1.336 / 1.617 GHz | 0.672 / 0.762, 0.764 / 0.855 GHz | 27.0 / 17.0% |
+| tt_27C_1v80 | 1.479 / 1.871, 1.411 / 1.727 GHz | 0.440 / 0.493, 0.556 / 0.618 GHz | 42.3 / 35.7% |
+| ss_125C_1v71 | 1.147 / 1.499, 1.150 / 1.438 GHz | 0.305 / 0.348, 0.410 / 0.461 GHz | 10.3 / 10.6% |
+| ff_n40C_1v89 | 1.865 / 2.301, 1.758 / 2.123 GHz | 0.635 / 0.703, 0.768 / 0.849 GHz | 30.9 / 16.5% |
 
-The drawn ring runs at 0.74 to 0.81 of the schematic in band 0 and 0.86 to 0.89 in band 63, so
-vco_range is missed at ss_125C_1v71. It stands in signoff/pending. At the schematic's sizes the
-ring would reach 1.06 GHz there only with 6.6 fF of wire a node or less, so the ring must be
-resized. The resized rings tried on the packed drawing are in doc/attempts.md (attempt 5).
-Those that reach the range either drift 5 to 8% faster hot, which misses temperature_hold, or
-bend hot, with a band's gain 5.3% above its VMID frequency at 0.68 to 0.78 of its VMID gain,
-which spreads the loop's crossover past its window at 125 C (note "The resized ring bends hot").
-Until a ring meets both, signoff/sinquad.toml simulates the schematic with its wire-load
-estimates. The layout fault (tests/faults/vco_switch_bit_line.patch, two bank switches' gates
+The drawn ring runs at 0.77 to 0.83 of the bare schematic in band 0 and 0.88 to 0.90 in band 63.
+Every bench of signoff/sinquad.toml that holds the ring simulates this extraction, as it does
+sq_qdiv's. The layout fault (tests/faults/vco_switch_bit_line.patch, two bank switches' gates
 landed on the neighbouring bit line) is caught by LVS.
 
 ## CI time
