@@ -17,4 +17,7 @@ taps. Which shape met which was not looked for.
 
 The starvers kept their 4.8 um fingers and took more of them (26 for MPS, 13 for MNS, 1.44
 times as wide). That drawing matched its schematic in netgen, with three metal2 spacing errors
-left, one a stage. It is a working copy and not the committed drawing.
+left, one a stage. The committed drawing (15bf29e) keeps those fingers, and the errors went when
+the output strap over MP and MQ was drawn 0.32 um wide. At 0.26 um the vias' metal2 stood
+0.03 um proud of it and left a 0.06 um notch against the spine, which now passes close by
+because MN's ten fingers put the spine over MQ's columns.
