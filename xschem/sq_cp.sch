@@ -16,9 +16,9 @@ C {iopin.sym} -400 -280 0 0 {name=p_VMID lab=VMID}
 C {iopin.sym} -400 -240 0 0 {name=p_VCTRL lab=VCTRL}
 T {PMOS REFERENCE AND UP SOURCE} 0 -680 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -560 0 0 {name=MP0
-W=6.2
+W=12.4
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -33,11 +33,11 @@ C {lab_pin.sym} 20 -530 0 1 {name=l1 lab=SP0}
 C {lab_pin.sym} -20 -560 0 0 {name=l2 lab=IB}
 C {lab_pin.sym} 20 -590 0 1 {name=l3 lab=QP0}
 C {lab_pin.sym} 20 -560 0 1 {name=l4 lab=VDD}
-T {unit, takes the 10 uA sink on IB} -20 -510 0 0 0.2 0.2 {}
+T {2 units on the 8.4 uA sink, which halves the pump for the drawn ring's gain} -20 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=MP0S
-W=4
+W=8
 L=0.15
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -52,11 +52,11 @@ C {lab_pin.sym} 320 -530 0 1 {name=l5 lab=QP0}
 C {lab_pin.sym} 280 -560 0 0 {name=l6 lab=VSS}
 C {lab_pin.sym} 320 -590 0 1 {name=l7 lab=VDD}
 C {lab_pin.sym} 320 -560 0 1 {name=l8 lab=VDD}
-T {always on, gives MP0 the legs' source drop} 280 -510 0 0 0.2 0.2 {}
+T {always on, copy of MPU1S, gives MP0 the legs' source drop} 280 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 -560 0 0 {name=MP0C
-W=12
+W=24
 L=0.5
-nf=3
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -71,7 +71,7 @@ C {lab_pin.sym} 620 -530 0 1 {name=l9 lab=IB}
 C {lab_pin.sym} 580 -560 0 0 {name=l10 lab=VBPC}
 C {lab_pin.sym} 620 -590 0 1 {name=l11 lab=SP0}
 C {lab_pin.sym} 620 -560 0 1 {name=l12 lab=VDD}
-T {cascode, MP0 sits at the legs' drain voltage} 580 -510 0 0 0.2 0.2 {}
+T {cascode at the legs' density, MP0 sits at their drain voltage} 580 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 900 -560 0 0 {name=MPR
 W=37.2
 L=0.5
@@ -90,7 +90,7 @@ C {lab_pin.sym} 920 -530 0 1 {name=l13 lab=SPR}
 C {lab_pin.sym} 880 -560 0 0 {name=l14 lab=IB}
 C {lab_pin.sym} 920 -590 0 1 {name=l15 lab=QPR}
 C {lab_pin.sym} 920 -560 0 1 {name=l16 lab=VDD}
-T {6 units, the 60 uA reference branch} 880 -510 0 0 0.2 0.2 {}
+T {6 units, the 25 uA reference branch} 880 -510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -560 0 0 {name=MPRS
 W=24
 L=0.15
@@ -298,7 +298,7 @@ C {lab_pin.sym} 320 -230 0 1 {name=l57 lab=QN0}
 C {lab_pin.sym} 280 -260 0 0 {name=l58 lab=BN}
 C {lab_pin.sym} 320 -290 0 1 {name=l59 lab=SN0}
 C {lab_pin.sym} 320 -260 0 1 {name=l60 lab=VSS}
-T {takes the 60 uA of MPR} 280 -210 0 0 0.2 0.2 {}
+T {takes the 25 uA of MPR} 280 -210 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -260 0 0 {name=MN0S
 W=12
 L=0.15
@@ -449,9 +449,9 @@ C {lab_pin.sym} 2720 -290 0 1 {name=l91 lab=QND1}
 C {lab_pin.sym} 2720 -260 0 1 {name=l92 lab=VSS}
 T {CASCODE BIAS} 0 -180 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -60 0 0 {name=MP4
-W=4
+W=8
 L=0.5
-nf=1
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -466,7 +466,7 @@ C {lab_pin.sym} 20 -30 0 1 {name=l93 lab=VBNC}
 C {lab_pin.sym} -20 -60 0 0 {name=l94 lab=IB}
 C {lab_pin.sym} 20 -90 0 1 {name=l95 lab=VDD}
 C {lab_pin.sym} 20 -60 0 1 {name=l96 lab=VDD}
-T {about 7 uA} -20 -10 0 0 0.2 0.2 {}
+T {about 6 uA, widened with MP0 so the cascode bias keeps its current} -20 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -60 0 0 {name=MN4
 W=0.5
 L=1
@@ -761,9 +761,9 @@ C {lab_pin.sym} 2120 410 0 1 {name=l163 lab=VSS}
 C {lab_pin.sym} 2120 380 0 1 {name=l164 lab=VSS}
 T {VX FOLLOWER} 0 480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 600 0 0 {name=MP5
-W=20
+W=40
 L=0.5
-nf=6
+nf=12
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -778,7 +778,7 @@ C {lab_pin.sym} 20 630 0 1 {name=l165 lab=TAIL}
 C {lab_pin.sym} -20 600 0 0 {name=l166 lab=IB}
 C {lab_pin.sym} 20 570 0 1 {name=l167 lab=VDD}
 C {lab_pin.sym} 20 600 0 1 {name=l168 lab=VDD}
-T {35 uA tail at tt and 27 C covers a 2 ns one-sided error} -20 650 0 0 0.2 0.2 {}
+T {30 uA tail at tt and 27 C covers a 2 ns one-sided error; widened with MP0} -20 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 600 0 0 {name=MP6
 W=4
 L=0.5
