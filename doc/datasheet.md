@@ -270,19 +270,21 @@ sampled loop model to them at each corner's own temperature (schematic blocks, m
 
 ### Charge pump and filter
 
-sq_cp's up and down currents are (6 + code) units of IB_CP, with code = 2 PC1 + PC0. IB_CP is
-VT ln 8 over R40 in sq_bias, a res_high_po_1p41 of the same type and width as R1 (26.7 um long
+sq_cp's up and down currents are (6 + code) units, with code = 2 PC1 + PC0. A unit is half of
+IB_CP, because sq_cp's reference diode MP0 is two units wide for the drawn ring's gain (note
+"Pump halved for the drawn ring's gain"). IB_CP is VT ln 8 over R40 in sq_bias, a res_high_po_1p41 of the same type and width as R1 (26.7 um long
 against R1's 21.2 um), so Icp x R1 depends only on temperature and ratios. The reset table puts every band at code 1, which leaves
 software one step down and two up for a quarter of the bank.
 
 | code | 0 | 1 | 2 | 3 |
 |---|---|---|---|---|
-| units of IB_CP | 6 | 7 | 8 | 9 |
-| Icp at tt_27C_1v80 and 27 C | about 51 uA | 59.3 uA | about 67 uA | about 76 uA |
+| units, half of IB_CP each | 6 | 7 | 8 | 9 |
+| Icp at tt_27C_1v80 and 27 C | about 25.5 uA | 29.7 uA | about 34.0 uA | about 38.2 uA |
 
-Code 1 is the model bench's figure. The others are the development deck's four codes
-(benches/dev/pump_currents.py, schematic, before R40 was lengthened) scaled by 6/7 as R40 was
-(note "Pump current from VT ln 8 over R1's own resistor, with a 2-bit code").
+Code 1 is the model bench's figure on decf9f4 (`signoff sim` at tt_27C_1v80 with a screened
+extraction of the drawn ring for sq_vco), and the others are scaled from it by their units.
+The figures of the pump below, and of the loop above and below, are from CI of the pump before
+it was halved.
 
 The spur bench measures the pump at code 1 and R1 at both temperature ends of every corner:
 

@@ -21,7 +21,7 @@ record.
 | regulator | benches/regulator_step.py, in the loop bench only | the loop's band and lock point |
 | control_lag | the ring deck of benches/regulator_step.py, in the loop and model benches | the loop's band and lock point; in the model bench the band kept for N0 = 9.37 |
 
-sq_cp carries 6 + code units of IB_CP, so a code that was not measured is scaled from the
+sq_cp carries 6 + code units, each half of IB_CP, so a code that was not measured is scaled from the
 measured ones (in proportion from one code, on a straight line through two or more). The band
 in use takes its code from the table by band[5:4], as sq_logic does when its search keeps the
 band. A record saved before the pump had codes carries one i_up and i_dn, read as code 1
