@@ -98,6 +98,19 @@ def bands_for_range(at_mid, low=LOW, high=HIGH):
     return chosen
 
 
+def bands_to_add(curves, bands, low=LOW, high=HIGH):
+    """Neighbours to measure next: one beyond each end of the range that the bands in use do
+    not reach, and a lone band's slower neighbour, so that the overlap has a pair to judge."""
+    wanted = []
+    if max(curves[band].high for band in bands) < high and bands[0] > 0:
+        wanted.append(bands[0] - 1)
+    if min(curves[band].low for band in bands) > low and bands[-1] < 63:
+        wanted.append(bands[-1] + 1)
+    if len(bands) == 1 and not wanted:
+        wanted.append(bands[0] + 1 if bands[0] < 63 else bands[0] - 1)
+    return wanted
+
+
 # CURVE FIGURES
 
 class Curve:
@@ -331,12 +344,7 @@ def main(argv=None):
                 at_mid[band] = curves[band].at(vmid)
             if extra == 2:
                 break
-            wanted = []
-            if max(curves[b].high for b in bands) < HIGH and bands[0] > 0:
-                wanted.append(bands[0] - 1)
-            if min(curves[b].low for b in bands) > LOW and bands[-1] < 63:
-                wanted.append(bands[-1] + 1)
-            wanted = [band for band in wanted if band not in bands]
+            wanted = [band for band in bands_to_add(curves, bands) if band not in bands]
             if not wanted:
                 break
             results += run(f"curves_{extra + 1}", [(band, v) for band in wanted for v in vctrl_levels],

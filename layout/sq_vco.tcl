@@ -18,17 +18,17 @@ array set fet {
     MH   {0.42 1 1}
     MPD  {16 0.35 1}
     MPCC {6 0.5 24}
-    MPC  {4 0.5 2}
+    MPC  {4 0.5 4}
     MPB  {2 1 1}
-    MNC  {4 1 8}
+    MNC  {4 1 16}
     MND  {7 0.3 1}
     MNM  {8 0.3 1}
 }
 # MIM sides and resistor lengths (um)
 array set mim {CB5 6.96 CB4 4.84 CB3 4.19 CB2 4.1 CB1 3.06 CB0 1.91 CD 20}
 array set res {RF 5.18}
-set rc_legs 7                 ;# RC's 195 um of n+ diffusion in seven legs
-set rc_leg 27.86
+set rc_legs 7                 ;# RC's 97.5 um of n+ diffusion in seven legs
+set rc_leg 13.93
 
 set model(MPS) pfet_01v8_lvt
 set model(MP)  pfet_01v8_lvt
@@ -563,7 +563,10 @@ foreach {x y} [list $x_deg $rc_top $x_rcs $rc_bottom] {
     square mcon $x $y 0.085
     square metal1 $x $y 0.17
 }
-vwire metal1 $x_rcs $rc_bottom $y_bottom
+# RC's VSS end drops on metal2, across the channel's DEG track
+via1 $x_rcs $rc_bottom
+vwire metal2 $x_rcs $rc_bottom $y_bottom
+via1 $x_rcs $y_bottom
 
 # PMOS: sources up to the rail, drains and gates down to the channel
 foreach {name drain gate} {MPD VBP VBP MPCC VBN VBPC MPC VBPC VBPC MPB IB IB} {

@@ -312,6 +312,24 @@ def test_least_overlap_in_both_orders():
     assert overlap == pytest.approx(0.5)
 
 
+def test_bands_to_add_reach_past_both_ends():
+    # 0.95 to 1.02 GHz reaches neither end of 0.91 to 1.04 GHz
+    curves = {10: straight(10, 0.98e9, 1.02e9), 11: straight(11, 0.95e9, 1.00e9)}
+    assert osc.bands_to_add(curves, [10, 11]) == [9, 12]
+    curves = {10: straight(10, 0.90e9, 1.06e9), 11: straight(11, 0.95e9, 1.00e9)}
+    assert osc.bands_to_add(curves, [10, 11]) == []
+
+
+def test_a_lone_band_takes_its_slower_neighbour():
+    # band 0 covers the whole range, as at ss_125C_1v71 and -40 C
+    curves = {0: straight(0, 0.67e9, 1.14e9)}
+    assert osc.bands_to_add(curves, [0]) == [1]
+    curves = {63: straight(63, 0.67e9, 1.14e9)}
+    assert osc.bands_to_add(curves, [63]) == [62]
+    curves = {0: straight(0, 0.95e9, 1.14e9)}
+    assert osc.bands_to_add(curves, [0]) == [1]
+
+
 def test_gap_between_bands_is_negative():
     curves = {3: straight(3, 1.00e9, 1.10e9), 5: straight(5, 0.90e9, 0.98e9)}
     overlap, _, _ = osc.least_overlap(curves, [3, 5])

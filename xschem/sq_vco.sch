@@ -35,9 +35,9 @@ C {lab_pin.sym} 20 -570 0 1 {name=l14 lab=IB}
 C {lab_pin.sym} 20 -600 0 1 {name=l15 lab=VREG}
 T {10 uA diode, long L} 45 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -400 0 0 {name=MNC
-W=32
+W=64
 L=1
-nf=8
+nf=16
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,21 +51,21 @@ C {lab_pin.sym} 20 -430 0 1 {name=l20 lab=VBPC}
 C {lab_pin.sym} -20 -400 0 0 {name=l21 lab=VCTRL}
 C {lab_pin.sym} 20 -370 0 1 {name=l22 lab=DEG}
 C {lab_pin.sym} 20 -400 0 1 {name=l23 lab=VSS}
-T {weak inversion, so its source stays low at 1.25 V} 45 -420 0 0 0.2 0.2 {}
+T {weak inversion, so its source stays low at 1.25 V; twice the current at the same density halves the converter's input noise} 45 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_nd.sym} 0 -250 0 0 {name=RC
 W=0.42
-L=195
+L=97.5
 model=res_generic_nd
 spiceprefix=X
 mult=1}
 C {lab_pin.sym} 0 -280 0 1 {name=l24 lab=DEG}
 C {lab_pin.sym} 0 -220 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} -20 -250 0 0 {name=l26 lab=VSS}
-T {n+ diffusion, 56k, rises 24% over temperature against MNC's falling threshold} 25 -270 0 0 0.2 0.2 {}
+T {n+ diffusion, 28k, rises 24% over temperature against MNC's falling threshold} 25 -270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 250 -400 0 0 {name=MPC
-W=8
+W=16
 L=0.5
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -97,7 +97,7 @@ C {lab_pin.sym} 520 -430 0 1 {name=l31 lab=VREG}
 C {lab_pin.sym} 480 -400 0 0 {name=l32 lab=VBPC}
 C {lab_pin.sym} 520 -370 0 1 {name=l33 lab=VBN}
 C {lab_pin.sym} 520 -400 0 1 {name=l34 lab=VREG}
-T {1:18, the controlled share sets most of the current; L 0.5 for a small gate} 545 -420 0 0 0.2 0.2 {}
+T {1:9, the controlled share sets most of the current; L 0.5 for a small gate} 545 -420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 500 -600 0 0 {name=MND
 W=7
 L=0.3
