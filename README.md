@@ -213,30 +213,32 @@ substrate.
 
 The ring is sized for its drawn wire. Against the first cut the starvers are 1.4 times as wide,
 the NMOS switches 2.5 times, MQ half, the converter's mirror MPCC 1.5 times, and the bank's MIMs
-1.6 times in area with switches 1.45 times as wide. The fixed share comes from RF on VREG alone,
+1.6 times in area with switches 1.45 times as wide. The converter (MNC and MPC) runs at twice its
+first current into an RC of half the length, so MPCC mirrors it 1:9 and the converter's noise
+referred to VCTRL is about 1.4 times lower at the same gain. The fixed share comes from RF on VREG alone,
 because MPF's PTAT share (and the IB filter on its gate) made the bands run faster hot. RC is
 an n+ diffusion resistor, whose rise with temperature takes out part of the converter's. The
 steps that led here are in doc/attempts.md (attempt 6).
 
-On 15bf29e the block is DRC clean in Magic's full rules and the kit's KLayout deck and matches
+On e5107ce the block is DRC clean in Magic's full rules and the kit's KLayout deck and matches
 its schematic less the wire-load estimates in netgen (`signoff run signoff/sq_vco.toml`,
-6320 um2). The extraction carries these capacitances, summed from its netlist (the ring-alone
+6427 um2). The extraction carries these capacitances, summed from its netlist (the ring-alone
 bench prints the ring nodes' figures and their split by the net at the other end):
 
 | net | NA | NB | OSC | VBN | VBP | VCTRL | IB | all |
 |---|---|---|---|---|---|---|---|---|
-| fF | 39.70 | 38.06 | 44.90 | 147.18 | 126.67 | 10.97 | 9.30 | 863.7 |
+| fF | 39.70 | 38.06 | 44.90 | 147.53 | 127.15 | 20.97 | 9.54 | 883.2 |
 
 The ring alone, on sq_ldo's output with sq_bias and loaded by sq_ckbuf (benches/vco_range.py),
-gives these ends of the range (`signoff run signoff/sq_vco.toml` on 5bd8277, and `signoff sim
-signoff/sq_vco.toml vco --schematic` on 8e9efc0 for the bare schematic, whose sizes are the
+gives these ends of the range (`signoff run signoff/sq_vco.toml` and `signoff sim signoff/sq_vco.toml vco --schematic`
+on e5107ce, the second for the bare schematic, whose sizes are the
 same):
 
 | corner | band 0 at VCTRL 1.25 V, extracted / schematic, -40 / 125 C | band 63 at VCTRL 0.45 V, extracted / schematic, -40 / 125 C | vco_range, -40 / 125 C |
 |---|---|---|---|
-| tt_27C_1v80 | 1.479 / 1.871, 1.411 / 1.727 GHz | 0.440 / 0.493, 0.556 / 0.618 GHz | 42.3 / 35.7% |
-| ss_125C_1v71 | 1.147 / 1.499, 1.150 / 1.438 GHz | 0.305 / 0.348, 0.410 / 0.461 GHz | 10.3 / 10.6% |
-| ff_n40C_1v89 | 1.865 / 2.301, 1.758 / 2.123 GHz | 0.635 / 0.703, 0.768 / 0.849 GHz | 30.9 / 16.5% |
+| tt_27C_1v80 | 1.480 / 1.871, 1.411 / 1.727 GHz | 0.440 / 0.493, 0.556 / 0.618 GHz | 42.3 / 35.7% |
+| ss_125C_1v71 | 1.148 / 1.495, 1.151 / 1.436 GHz | 0.305 / 0.347, 0.410 / 0.460 GHz | 10.4 / 10.6% |
+| ff_n40C_1v89 | 1.866 / 2.305, 1.759 / 2.124 GHz | 0.635 / 0.704, 0.768 / 0.850 GHz | 30.9 / 16.5% |
 
 The drawn ring runs at 0.77 to 0.83 of the bare schematic in band 0 and 0.88 to 0.90 in band 63.
 Every bench of signoff/sinquad.toml that holds the ring simulates this extraction, as it does

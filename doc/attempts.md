@@ -386,6 +386,26 @@ holds its target at the other with margin to spare. In A2 at ff_n40C_1v89 band 6
 1.089 GHz at VMID, so no two adjacent bands lie inside the range there. A4's bank, 1.6 times
 as large, puts bands 45 to 63 in use there. The VMID gain is 450 to 740 MHz/V, 1.5 to 2 times that
 of the schematic the loop was fitted to, so the pump codes, the filter and the presets must be
-set again from the drawn ring's measured gain. A4 is not drawn whole yet. What is left to draw is RC as an n+
-diffusion resistor and the bias part without MPF, with R2 of sq_bias at 60 um and sq_ldo's MN2
-at 24/2 um in their schematics.
+set again from the drawn ring's measured gain.
+
+A4 was then drawn whole (15bf29e). The bias part lost MPF and the IB filter (RIB and CIB) that
+fed its gate, RF became 5.18 um long, and RC became a seven-leg serpentine of n+ diffusion,
+0.42 by 195 um in all. sq_bias's R2 went to 60 um and sq_ldo's sink MN2 to 24/2 um. The
+drawing is DRC clean, matches its schematic, and its ring nodes carry 39.7, 38.1 and 44.9 fF
+(NA, NB, OSC). `signoff run signoff/sq_vco.toml` meets vco_range at every corner, by 10.3 / 10.6%
+at ss_125C_1v71 (band 0 at 1.147 / 1.150 GHz, -40 / 125 C), 42.3 / 35.7% at tt_27C_1v80 and
+30.9 / 16.5% at ff_n40C_1v89. benches/dev/vco_bend.py on the extraction gives, at tt_27C_1v80,
+the gain 5.3% below and above a band's VMID frequency at 1.08 to 1.09 and 0.95 to 0.96 of its
+VMID gain at -40 C and 1.14 to 1.16 and 0.85 to 0.87 at 125 C, and a VMID drift of +3.2% (band
+0), +9.6% (band 32) and +11.9% (band 63). The osc bench through `signoff sim` on the extraction
+met every osc row at ff_n40C_1v89 (temperature_hold 11.2 / 15.4%, range margins 12.8 / 21.2%
+top and 16.4 / 30.8% bottom, gain_temperature 1.53, chain_speed 1.378).
+
+On this ring the loop crossed over at 2.3 to 3.2 MHz, so sq_cp's current was halved (note "Pump
+halved for the drawn ring's gain"), and the model bench at tt_27C_1v80 then gave 25.4 ps
+at the worst channel against the specification's 25, with the ring's bias share at 14.5 ps
+(11.0 on the schematic ring). MPCC, 1.5 times as wide, mirrored the converter's noise 1:18. The
+converter was then drawn at twice its current at the same density (MNC 16 fingers, MPC 4
+fingers, RC 97.5 um), so MPCC mirrors it 1:9 at the same gain (e5107ce). The ring alone gives
+the same range to 0.1%, and the model bench gives 24.6 ps, of which the bias share is 13.0 ps
+and the regulator's 14.0 ps.
