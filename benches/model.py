@@ -34,7 +34,7 @@ CURVE_POINTS = (0.45, 0.65, 1.05, 1.25)  # with VMID
 # The windows of the curve runs, bands in use only. The slowest band in use runs 30%
 # below its VMID frequency at VCTRL 0.45 V, 0.63 GHz at ff_n40C_1v89 and -40 C.
 CURVE_SLOWEST = 0.6e9
-SEARCH_SLOWEST = 0.4e9                  # a retried search round, below band 32 cold
+SEARCH_SLOWEST = 0.3e9                  # a retried search round; band 63 runs near 0.4 GHz at VMID at ss_125C_1v71, -40 C
 STEP_CHANNEL = 9.37                     # the transistor loop's channel
 STEP_ERROR = 1e-9
 STEP_CYCLES = 400
@@ -309,6 +309,17 @@ def oscillator_runner(env, folder):
     return measure
 
 
+def search_round(measure, points):
+    """Search trials at VMID. The default window is sized for 0.7 GHz, which band 32
+    misses with slow transistors or high capacitors, so a failed round is measured once
+    more with windows for SEARCH_SLOWEST."""
+    import oscillator
+    try:
+        return measure(points)
+    except oscillator.MeasureError:
+        return measure(points, slowest=SEARCH_SLOWEST)
+
+
 def measure_blocks(env, folder=None, seconds=None):
     """Every block at the corner, as a Blocks record saved to blocks.json. The time of
     each stage goes into seconds when a dict is given."""
@@ -332,14 +343,7 @@ def measure_blocks(env, folder=None, seconds=None):
     measure = oscillator_runner(env, folder)
 
     def measure_vmid(bands):
-        points = [(band, vmid) for band in bands]
-        # The default window is sized for 0.7 GHz, which band 32 misses when cold
-        # with slow transistors or high capacitors, so a failed round is measured
-        # once more with windows for SEARCH_SLOWEST.
-        try:
-            results = measure(points)
-        except oscillator.MeasureError:
-            results = measure(points, slowest=SEARCH_SLOWEST)
+        results = search_round(measure, [(band, vmid) for band in bands])
         return {result["band"]: result["frequency"] for result in results}
 
     started = time.monotonic()

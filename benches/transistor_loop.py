@@ -186,7 +186,7 @@ def measure_presets(env, folder, log=print):
     def trial(code):
         # the seventh trial may revisit a band, which needs no second run
         if code not in measured:
-            measured[code] = measure([(code, vmid)])[0]["frequency"]
+            measured[code] = bench.search_round(measure, [(code, vmid)])[0]["frequency"]
         return measured[code]
 
     band, trials = presets.search(trial, N0)

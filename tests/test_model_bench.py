@@ -263,3 +263,42 @@ def test_control_lag_is_measured_at_the_step_channel_lock_point(monkeypatch, tmp
     env = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "vdd": 1.8}
     assert bench.control_lag(env, tmp_path, blocks, results) == lag
     assert asked == {"band": band, "vctrl": pytest.approx(lock), "vreg": 1.28}
+
+
+# SEARCH ROUNDS
+
+def test_search_round_retries_a_slow_band_with_longer_windows():
+    import oscillator
+    calls = []
+
+    def measure(points, **options):
+        calls.append(options.get("slowest"))
+        if "slowest" not in options:
+            raise oscillator.MeasureError("band 32: 4 rising CK edges, 5 needed")
+        return [{"band": band, "vctrl": vctrl, "frequency": 0.41e9} for band, vctrl in points]
+
+    results = bench.search_round(measure, [(63, 0.81)])
+    assert calls == [None, bench.SEARCH_SLOWEST]
+    assert results[0]["frequency"] == 0.41e9
+    assert bench.SEARCH_SLOWEST < 0.41e9
+
+
+def test_search_round_measures_once_when_the_window_holds():
+    calls = []
+
+    def measure(points, **options):
+        calls.append(options)
+        return [{"band": 0, "vctrl": 0.81, "frequency": 0.91e9}]
+
+    assert bench.search_round(measure, [(0, 0.81)])[0]["frequency"] == 0.91e9
+    assert calls == [{}]
+
+
+def test_search_round_fails_when_the_retry_fails():
+    import oscillator
+
+    def measure(points, **options):
+        raise oscillator.MeasureError("no edges")
+
+    with pytest.raises(oscillator.MeasureError):
+        bench.search_round(measure, [(63, 0.81)])

@@ -17,12 +17,10 @@ Every analog block but sq_qdiv and sq_vco is a transistor schematic with wire-lo
 sq_qdiv is drawn in Magic by one Tcl script (layout/sq_qdiv.tcl), matches its schematic in
 netgen, and every bench that holds it simulates its capacitance extraction. sq_vco is drawn
 too (layout/sq_vco.tcl), and every bench that holds it simulates its extraction in the same
-way. Drawn at its schematic's sizes and packed, the ring still ran at 0.74 to 0.89 of its
-schematic's frequency and missed the range at the slow corner. The resized rings drawn so far
-that reach it bend hot past the loop's crossover window. A ring screened on the extraction
-reaches it with the bend held (NMOS switches 2.5 times as wide, a larger controlled share and
-an n+ diffusion resistor in the converter, doc/attempts.md). Its schematic is in place, but the
-drawing still has the earlier bias part and does not match it yet. The control logic (sq_logic)
+way, with each group of parallel fingers merged into one device. The ring runs at 0.77 to 0.90
+of its bare schematic's frequency, so it was sized for its drawn wire: wider starvers, NMOS
+switches 2.5 times as wide, a larger bank, a converter whose controlled share sets most of the
+current, an n+ diffusion resistor in it, and VREF 50 mV higher (doc/attempts.md). The control logic (sq_logic)
 starts the bias, regulator and oscillator, searches for the band, sets the pump code of the
 band it keeps from a register table, detects lock and loss of lock, and runs the modulator and
 the spread. A sampled loop model is fitted to the blocks at each corner. At every corner the
@@ -31,8 +29,8 @@ transistors and a behavioural oscillator and divider fitted at that corner, and 
 reference cycles of the whole loop on transistors with the modulator's RTL inside ngspice. The
 whole loop on transistors until it settles is a make target outside CI. In
 signoff/sinquad.toml every row but the own row frac_spur is met, and startup_vreg runs outside
-CI. vco_range, the row of signoff/sq_vco.toml, is missed. `signoff/pending` holds these and the
-plan's budgets and parts that are not met or not built, each with its reason.
+CI. signoff/sq_vco.toml and signoff/sq_qdiv.toml are signed off. `signoff/pending` holds the open
+rows and the plan's budgets and parts that are not met or not built, each with its reason.
 
 ## Block diagram
 
