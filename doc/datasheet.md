@@ -9,13 +9,11 @@ triangle. The control logic starts the bias, regulator and oscillator, calibrate
 sets the pump code of the band it keeps, detects lock and loss of lock, and is set through an
 APB register block.
 
-Figures in this document come from CI of 4d47b51 (a fresh clone, empty HOME, `bash .ci/run`
-on six cores) unless a row names another run. Its circuits are those of fe5736a, whose CI gave
-every row but jitter, chain_speed and the new frac_spur the same figure to the printed digit, so
-a figure named from CI of fe5736a holds for 4d47b51 too. Each says whether it comes from the schematic
-with estimated wire loads, from the extracted layout (sq_qdiv, and sq_vco in its own row), from the routed logic or
-from the loop model fitted to blocks measured at the same corner. Random jitter is an estimate
-from .noise and the model.
+Figures in this document come from CI of b5df667 (a fresh clone, HOME unset, `bash .ci/run` on
+eight cores) unless a row names another run. Each says whether it comes from the extracted
+layout (sq_vco and sq_qdiv, capacitance only), from the schematic with estimated wire loads (the
+other analog blocks), from the routed logic or from the loop model fitted to blocks measured at
+the same corner. Random jitter is an estimate from .noise and the model.
 
 ## Features
 
@@ -182,41 +180,41 @@ is run outside CI by `make startup`.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | view, run | status |
 |---|---|---|---|---|---|---|
-| osc_low, -40 / 125 C | at most 0.91 GHz | 0.764 / 0.811 | 0.797 / 0.823 | 0.759 / 0.851 | schematic, osc bench | met |
-| osc_high, -40 / 125 C | at least 1.04 GHz | 1.191 / 1.136 | 1.117 / 1.081 | 1.177 / 1.116 | schematic, osc bench | met |
-| osc_overlap, -40 / 125 C | at least 1% | 32.3 / 20.0 | 26.3 / 18.6 | 35.9 / 20.5 | schematic, osc bench | met |
-| temperature_hold (own row), -40 / 125 C | at least 0% | 8.21 / 9.84 | 4.15 / 7.63 | 6.50 / 8.07 | schematic, osc bench | met |
-| gain_temperature (own row), runs at -40 / 125 C | at most 1.9 | 1.60 / 1.67 | 1.59 / 1.62 | 1.69 / 1.81 | schematic, osc bench | met |
-| range_margin_top (own row), -40 / 125 C | at least 2% | 14.5 / 9.22 | 7.42 / 3.92 | 13.2 / 7.29 | schematic, osc bench | met |
-| range_margin_bottom (own row), -40 / 125 C | at least 2% | 16.9 / 11.9 | 13.3 / 10.5 | 17.6 / 7.51 | schematic, osc bench | met |
-| chain_speed (own row), -40 / 125 C | at least 1.3 | 1.38 / 1.38 | 1.38 / 1.38 | 1.38 / 1.38 | schematic with extracted sq_qdiv, osc bench, a lower bound from two runs | met |
-| ref_spur, -40 / 125 C | at most -32 dBc | -69.0 / -68.0 | -72.5 / -70.9 | -66.0 / -65.8 | schematic, spur bench | met |
-| loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | 1.39 / 1.25 | 1.37 / 1.41 | 1.42 / 1.21 | schematic, model of the loop, spur bench | met |
-| loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | 1.84 / 1.77 | 1.71 / 1.72 | 1.83 / 1.67 | the same | met |
-| loop_phase_margin (own row), -40 / 125 C | at least 50 deg | 61.0 / 59.9 | 61.7 / 59.0 | 59.8 / 58.9 | the same | met |
-| quad_i_q, mean -3 sigma / +3 sigma | -10 to 10 ps | -3.11 / 3.16 | | | extracted sq_qdiv, quad bench, 50 samples | met |
-| quad_q_ib | -10 to 10 ps | -2.38 / 3.85 | | | the same | met |
-| quad_ib_qb | -10 to 10 ps | -2.97 / 2.77 | | | the same | met |
-| quad_qb_i | -10 to 10 ps | -3.49 / 2.17 | | | the same | met |
-| supply_jitter, 20 mV pp at 10 MHz | at most 25 ps pp | | 14.9 | | schematic with extracted sq_qdiv, supply bench | met |
-| jitter, 10 kHz to 50 MHz, spread off (estimate), worst channel | at most 25 ps rms | 24.3 | | | model with .noise of the blocks and the pump's curve under the MASH pattern, model bench | met |
-| jitter, stretch | at most 20 ps rms | 24.3 | | | the same | missed (stretch) |
-| frac_spur (own row), worst channel | at most -40 dBc | -25.3 | | | the same | missed |
-| lock_time, band search included | at most 40 us | 22.6 | 22.5 | 22.6 | model, model bench | met |
-| spread | 0.45 to 0.55% | 0.494 | 0.493 | 0.495 | model with the RTL's profile, model bench | met |
+| osc_low, -40 / 125 C | at most 0.91 GHz | 0.641 / 0.710 | 0.662 / 0.731 | 0.636 / 0.769 | extracted sq_vco, osc bench | met |
+| osc_high, -40 / 125 C | at least 1.04 GHz | 1.296 / 1.189 | 1.153 / 1.146 | 1.261 / 1.174 | extracted sq_vco, osc bench | met |
+| osc_overlap, -40 / 125 C | at least 1% | 68.2 / 41.7 | 71.6 / 41.0 | 68.3 / 41.6 | extracted sq_vco, osc bench | met |
+| temperature_hold (own row), -40 / 125 C | at least 0% | 14.7 / 12.9 | 9.73 / 10.5 | 15.4 / 11.3 | extracted sq_vco, osc bench | met |
+| gain_temperature (own row), runs at -40 / 125 C | at most 1.9 | 1.51 / 1.57 | 1.54 / 1.59 | 1.53 / 1.53 | extracted sq_vco, osc bench | met |
+| range_margin_top (own row), -40 / 125 C | at least 2% | 24.6 / 14.3 | 10.9 / 10.1 | 21.2 / 12.9 | extracted sq_vco, osc bench | met |
+| range_margin_bottom (own row), -40 / 125 C | at least 2% | 30.3 / 22.8 | 28.0 / 20.5 | 30.8 / 16.4 | extracted sq_vco, osc bench | met |
+| chain_speed (own row), -40 / 125 C | at least 1.3 | 1.38 / 1.38 | 1.38 / 1.38 | 1.38 / 1.38 | extracted sq_vco and sq_qdiv, osc bench, a lower bound from two runs | met |
+| ref_spur, -40 / 125 C | at most -32 dBc | -70.5 / -69.3 | -74.4 / -71.6 | -68.1 / -67.0 | extracted sq_vco, spur bench | met |
+| loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | 1.30 / 1.40 | 1.40 / 1.41 | 1.22 / 1.35 | extracted sq_vco, model of the loop, spur bench | met |
+| loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | 1.59 / 1.62 | 1.54 / 1.58 | 1.69 / 1.48 | the same | met |
+| loop_phase_margin (own row), -40 / 125 C | at least 50 deg | 62.1 / 61.0 | 63.2 / 60.7 | 58.8 / 59.8 | the same | met |
+| quad_i_q, mean -3 sigma / +3 sigma | -10 to 10 ps | -3.13 / 3.13 | | | extracted sq_qdiv, quad bench, 50 samples | met |
+| quad_q_ib | -10 to 10 ps | -2.39 / 3.86 | | | the same | met |
+| quad_ib_qb | -10 to 10 ps | -2.97 / 2.78 | | | the same | met |
+| quad_qb_i | -10 to 10 ps | -3.47 / 2.18 | | | the same | met |
+| supply_jitter, 20 mV pp at 10 MHz | at most 25 ps pp | | 18.5 | | extracted sq_vco and sq_qdiv, supply bench | met |
+| jitter, 10 kHz to 50 MHz, spread off (estimate), worst channel | at most 25 ps rms | 24.6 | | | model with .noise of the blocks and the pump's curve under the MASH pattern, model bench | met |
+| jitter, stretch | at most 20 ps rms | 24.6 | | | the same | missed (stretch) |
+| frac_spur (own row), worst channel | at most -40 dBc | -26.3 | | | the same | missed |
+| lock_time, band search included | at most 40 us | 22.5 | 22.6 | 22.5 | model, model bench | met |
+| spread | 0.45 to 0.55% | 0.494 | 0.494 | 0.494 | model with the RTL's profile, model bench | met |
 | spectral peak below the unspread peak, stretch | at least 12 dB | 14.3 | 14.3 | 14.3 | model, model bench | met |
-| power | at most 25 mW | 12.4 | | | schematic with extracted sq_qdiv, and the routed logic, power bench | met |
-| lock_tt, lock_corners | locked | 1 | 1 | 1 | schematic, loop bench (both runs) | met |
-| agree_overshoot | at most 20% | 0.04 | 0.80 | 0.73 | settling run against the model, loop bench | met |
-| agree_settling | at most 20% | 3.58 | 2.49 | 1.68 | the same | met |
-| vctrl_agree (own row) | -30 to 30 mV | 13.2 | 12.8 | 9.8 | check run on transistors, loop bench | met |
-| startup_vreg (own row), VREG - VREF 12 us after a cold start, bands 0 / 63 | -20 to 20 mV | -1.24 / -1.30 | -0.47 / -0.61 | -1.81 / -1.83 | schematic with extracted sq_qdiv, `make startup` on e0285ee (doc/startup.md), not in CI | met outside CI, pending |
+| power | at most 25 mW | 13.1 | | | extracted sq_vco and sq_qdiv, and the routed logic, power bench | met |
+| lock_tt, lock_corners | locked | 1 | 1 | 1 | extracted sq_vco, loop bench (both runs) | met |
+| agree_overshoot | at most 20% | 0.50 | 3.73 | 0.50 | settling run against the model, loop bench | met |
+| agree_settling | at most 20% | 1.13 | 1.41 | 2.34 | the same | met |
+| vctrl_agree (own row) | -30 to 30 mV | 12.5 | 16.6 | 8.7 | check run on transistors, loop bench | met |
+| startup_vreg (own row), VREG - VREF 12 us after a cold start, bands 0 / 63 | -20 to 20 mV | -1.24 / -1.30 | -0.47 / -0.61 | -1.81 / -1.83 | schematic ring with extracted sq_qdiv, `make startup` on e0285ee (doc/startup.md), not in CI and not run on the drawn ring | met outside CI on the schematic ring, pending |
 | logic_failures, logic_cases | 0 of at least 6 | 0 of 24 | | | RTL around the model, logic bench | met |
 | route_violations, drv_violations | 0 | 0, 0 | | | routed logic, flow bench | met |
 | setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.223, 0.263 | | | routed logic, flow bench | met |
 | setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.975, 0.090 | | | routed logic, flow bench | met |
 | qdiv_spacing (signoff/sq_qdiv.toml), mean +-3 sigma | -10 to 10 ps | -5.48 / 5.18 | | | extracted sq_qdiv alone, qdiv bench, 50 samples | met |
-| vco_range (signoff/sq_vco.toml), -40 / 125 C | at least 0% | 5.76 / 2.19 | -19.9 / -17.4 | 27.0 / 17.0 | extracted sq_vco alone, vco bench, `signoff run` in CI of 3597241 | missed, pending |
+| vco_range (signoff/sq_vco.toml), -40 / 125 C | at least 0% | 42.3 / 35.7 | 10.4 / 10.6 | 30.9 / 16.5 | extracted sq_vco alone, vco bench | met |
 
 The kit has no 125 C Liberty of sky130_fd_sc_hd. Its slow files are at 100 C or -40 C, so the
 flow's slow corner is ss_100C_1v60, and the logic is never timed between 100 and 125 C. Slow
@@ -235,38 +233,39 @@ each band's VMID gain at -40 C over its VMID gain at 125 C.
 
 | corner | run at | gain bands | VMID gain at -40 C, MHz/V | VMID gain at 125 C, MHz/V | ratio |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | -40 C | 14, 21, 27 | 403, 387, 363 | 253, 244, 238 | 1.60, 1.59, 1.53 |
-| tt_27C_1v80 | 125 C | 14, 22, 30 | 408, 380, 362 | 244, 229, 221 | 1.67, 1.66, 1.64 |
-| ss_125C_1v71 | -40 C | 0, 3, 5 | 381, 370, 366 | 240, 235, 233 | 1.59, 1.57, 1.57 |
-| ss_125C_1v71 | 125 C | 0, 4, 7 | 378, 365, 354 | 233, 226, 222 | 1.62, 1.62, 1.59 |
-| ff_n40C_1v89 | -40 C | 46, 55, 63 | 392, 365, 370 | 238, 231, 218 | 1.65, 1.58, 1.69 |
-| ff_n40C_1v89 | 125 C | 50, 57, 63 | 394, 376, 367 | 223, 208, 215 | 1.76, 1.81, 1.71 |
+| tt_27C_1v80 | -40 C | 11, 18, 24 | 702, 663, 638 | 465, 442, 424 | 1.51, 1.50, 1.51 |
+| tt_27C_1v80 | 125 C | 17, 25, 32 | 681, 640, 607 | 435, 413, 403 | 1.57, 1.55, 1.51 |
+| ss_125C_1v71 | -40 C | 0 | 684 | 445 | 1.54 |
+| ss_125C_1v71 | 125 C | 0, 4, 7 | 690, 666, 645 | 433, 421, 412 | 1.59, 1.58, 1.57 |
+| ff_n40C_1v89 | -40 C | 43, 53, 63 | 638, 611, 594 | 436, 416, 389 | 1.46, 1.47, 1.53 |
+| ff_n40C_1v89 | 125 C | 53, 58, 63 | 617, 597, 584 | 403, 396, 391 | 1.53, 1.51, 1.49 |
 
-The switching devices of sq_vco keep the hot ring starved, so its gain falls at most 1.81
-times from -40 to 125 C (note "sq_vco lost two thirds of its gain from -40 to 125 C"). A band's
-VMID frequency now rises with temperature, by up to 4.1% (benches/dev/vco_temperature.py,
-schematic). At ff_n40C_1v89 the bands in use run to band 63, the slow end of the bank, and
-still reach 7.5% below 0.92 GHz at 125 C.
+The drawn ring tunes about 30% below and 20% above a band's VMID frequency at -40 C and 20% and
+12 to 15% at 125 C, so one band covers most of the range and the bank is coarse against corners
+and temperature. At ss_125C_1v71 and -40 C band 0 alone covers 0.92 to 1.04 GHz, and the osc
+bench pairs it with band 1 for the overlap. A band's VMID frequency rises with temperature by
++3.2% (band 0) to +12.1% (band 63) at tt_27C_1v80 (benches/dev/vco_bend.py on the extraction of
+e5107ce). Its VMID gain falls 1.46 to 1.59 times from -40 to 125 C.
 
 The clock chain (sq_ckbuf, the extracted sq_qdiv and sq_fbdiv) counted right at every
-frequency it ran, up to 1.55 times band 0's top at VCTRL 1.25 V, except at ss_125C_1v71 and
--40 C. There it counted right up to 1.632 GHz, 1.46 times band 0's 1.117 GHz, and sq_qdiv
-missed every I period at 1.730 GHz.
+frequency it ran, up to 1.378 times the fastest band's top at VCTRL 1.25 V at every corner and
+end (2.55 GHz at ff_n40C_1v89 and -40 C, where band 0 reaches 1.854 GHz).
 
 ## Loop
 
 The loop is type II and third order. The pump and the filter are measured on transistors at
 each corner, and the oscillator's gain comes from its tuning curves. The model bench fits the
-sampled loop model to them at each corner's own temperature (schematic blocks, model).
+sampled loop model to them at each corner's own temperature (extracted sq_vco and sq_qdiv,
+schematic blocks, model).
 
 | figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| pump current up / down, code 1 | 59.3 / 59.3 uA | 66.1 / 66.1 uA | 54.8 / 54.8 uA |
+| pump current up / down, code 1 | 29.7 / 29.7 uA | 33.1 / 33.1 uA | 27.6 / 27.6 uA |
 | R1, C1, C2 (res_high_po, cap_mim_m3_1) | 5.16 kOhm, 86.8 pF, 3.73 pF | 6.17 kOhm, 97.1 pF, 4.18 pF | 4.32 kOhm, 77.1 pF, 3.31 pF |
 | VMID | 0.857 V | 0.815 V | 0.900 V |
-| bands in use | 16 to 28 | 0 to 6 | 46 to 63 |
+| bands in use | 15 to 27 | 0 to 6 | 43 to 60 |
 | bias and regulator start-up | 4.58 us | 5.33 us | 3.94 us |
-| ring's lag behind VCTRL | 5.1 ns | 6.8 ns | 4.0 ns |
+| ring's lag behind VCTRL | 4.2 ns | 5.5 ns | 3.6 ns |
 
 ### Charge pump and filter
 
@@ -281,27 +280,25 @@ software one step down and two up for a quarter of the bank.
 | units, half of IB_CP each | 6 | 7 | 8 | 9 |
 | Icp at tt_27C_1v80 and 27 C | about 25.5 uA | 29.7 uA | about 34.0 uA | about 38.2 uA |
 
-Code 1 is the model bench's figure on decf9f4 (`signoff sim` at tt_27C_1v80 with a screened
-extraction of the drawn ring for sq_vco), and the others are scaled from it by their units.
-The figures of the pump below, and of the loop above and below, are from CI of the pump before
-it was halved.
+Code 1 is the model bench's figure, and the others are scaled from it by their units.
 
 The spur bench measures the pump at code 1 and R1 at both temperature ends of every corner:
 
 | corner | Icp at -40 / 125 C | R1 at -40 / 125 C | Icp x R1 at -40 / 125 C | Icp, 125 C over -40 C | Icp x R1, 125 C over -40 C |
 |---|---|---|---|---|---|
-| tt_27C_1v80 | 47.0 / 74.7 uA | 5.02 / 5.46 kOhm | 235.8 / 408.1 mV | 1.59 | 1.73 |
-| ss_125C_1v71 | 41.5 / 66.1 uA | 5.67 / 6.17 kOhm | 235.1 / 407.8 mV | 1.59 | 1.73 |
-| ff_n40C_1v89 | 54.8 / 86.7 uA | 4.32 / 4.70 kOhm | 236.7 / 407.3 mV | 1.58 | 1.72 |
+| tt_27C_1v80 | 23.6 / 37.5 uA | 5.02 / 5.46 kOhm | 118.3 / 204.7 mV | 1.59 | 1.73 |
+| ss_125C_1v71 | 20.8 / 33.1 uA | 5.67 / 6.17 kOhm | 117.7 / 204.2 mV | 1.59 | 1.73 |
+| ff_n40C_1v89 | 27.6 / 43.6 uA | 4.32 / 4.70 kOhm | 119.0 / 204.7 mV | 1.58 | 1.72 |
 
-Icp x R1 spreads 0.7% over the corners at -40 C and 0.2% at 125 C. It rises 1.72 to 1.73
-times from -40 to 125 C, close to the ring's fall in gain of 1.53 to 1.81 times, so the
+Icp x R1 spreads 1.1% over the corners at -40 C and 0.2% at 125 C. It rises 1.72 to 1.73
+times from -40 to 125 C, close to the ring's fall in gain of 1.46 to 1.59 times, so the
 crossover holds over temperature.
 
 sq_lf is R1 = 5.16 kOhm (res_high_po_1p41, 21.2 um long), C1 = 86.9 pF (twelve 60 x 60 um
 cap_mim_m3_1) in series, and C2 = 3.7 pF (43 x 43 um) across them. R1 and C2 were re-derived
 with model/filter_design.py for the ring whose hot gain holds (note "Loop filter and pump for
-the ring whose hot gain holds").
+the ring whose hot gain holds"), and kept for the drawn ring, whose higher gain the halved pump
+takes out.
 
 ### Crossover and phase margin
 
@@ -312,26 +309,27 @@ band used code 1.
 
 | corner, end | bands in use | least crossover | greatest crossover | least phase margin |
 |---|---|---|---|---|
-| tt_27C_1v80, -40 C | 15 to 25 | 1.39 MHz, band 25 at -5.3% | 1.84 MHz, band 25 at +5.3% | 61.0 deg, band 23 at +5.3% |
-| tt_27C_1v80, 125 C | 15 to 29 | 1.25 MHz, band 15 at +5.3% | 1.77 MHz, band 26 at -5.3% | 59.9 deg, band 26 at -5.3% |
-| ss_125C_1v71, -40 C | 0 to 5 | 1.37 MHz, band 1 at -5.3% | 1.71 MHz, band 5 at +5.3% | 61.7 deg, band 5 at +5.3% |
-| ss_125C_1v71, 125 C | 0 to 6 | 1.41 MHz, band 1 at +5.3% | 1.72 MHz, band 6 at -5.3% | 59.0 deg, band 6 at -5.3% |
-| ff_n40C_1v89, -40 C | 46 to 63 | 1.42 MHz, band 46 at -5.3% | 1.83 MHz, band 63 at +5.3% | 59.8 deg, band 46 at -5.3% |
-| ff_n40C_1v89, 125 C | 50 to 63 | 1.21 MHz, band 50 at +5.3% | 1.67 MHz, band 63 at -5.3% | 58.9 deg, band 50 at +5.3% |
+| tt_27C_1v80, -40 C | 11 to 22 | 1.30 MHz, band 17 at -5.3% | 1.59 MHz, band 21 at +5.3% | 62.1 deg |
+| tt_27C_1v80, 125 C | 17 to 31 | 1.40 MHz, band 28 at -5.3% | 1.62 MHz, band 31 at +5.3% | 61.0 deg |
+| ss_125C_1v71, -40 C | 0 | 1.40 MHz, band 0 at VMID | 1.54 MHz, band 0 at +5.3% | 63.2 deg |
+| ss_125C_1v71, 125 C | 0 to 6 | 1.41 MHz, band 1 at VMID | 1.58 MHz, band 5 at +5.3% | 60.7 deg |
+| ff_n40C_1v89, -40 C | 43 to 60 | 1.22 MHz, band 59 at -5.3% | 1.69 MHz, band 58 at +5.3% | 58.8 deg |
+| ff_n40C_1v89, 125 C | 53 to 63 | 1.35 MHz, band 55 at -5.3% | 1.48 MHz, band 56 at +5.3% | 59.8 deg |
 
 The model bench gives its own figures at each corner's temperature from its blocks:
 
-| corner | bands in use | least crossover | greatest crossover | phase margin, least and greatest |
+| corner | bands in use | least crossover | greatest crossover | least phase margin |
 |---|---|---|---|---|
-| tt_27C_1v80 | 16 to 28 | 1.29 MHz, band 23 at +5.3% | 1.69 MHz, band 25 at -5.3% | 60.9 deg (band 20 at -5.3%), 61.4 deg |
-| ss_125C_1v71 | 0 to 6 | 1.41 MHz, band 1 at +5.3% | 1.72 MHz, band 5 at -5.3% | 58.9 deg (band 5 at -5.3%), 61.0 deg |
-| ff_n40C_1v89 | 46 to 63 | 1.24 MHz, band 54 at +5.3% | 1.75 MHz, band 52 at -5.3% | 58.8 deg (band 57 at +5.3%), 60.5 deg |
+| tt_27C_1v80 | 15 to 27 | 1.15 MHz, band 21 at +5.3% | 1.52 MHz, band 20 at -5.3% | 61.4 deg |
+| ss_125C_1v71 | 0 to 6 | 1.41 MHz, band 0 at VMID | 1.57 MHz, band 5 at +5.3% | 60.8 deg |
+| ff_n40C_1v89 | 43 to 60 | 1.03 MHz, band 55 at +5.3% | 1.39 MHz, band 49 at -5.3% | 56.9 deg |
 
 The model bench's pump, filter and lag equal the spur bench's at the same temperature within
 0.5%, so where the two differ it is in the curves. The model bench measures three bands in use
 and gives the others the nearest one's shape (doc/model.md), where the spur bench measures
-every band in use. At ff_n40C_1v89, with 18 bands in use, its least crossover is 0.18 MHz below
-the spur bench's.
+every band in use. At ff_n40C_1v89 and -40 C, with 18 bands in use, its least crossover,
+1.03 MHz, is 0.19 MHz below the spur bench's, which measures every band. The rows are the spur
+bench's.
 
 ### Phase step
 
@@ -342,57 +340,57 @@ transistors with the modulator's RTL in ngspice.
 
 | loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
-| band in use at N0 = 9.37, pump code | 26, 1 | 4, 1 | 60, 1 |
-| settled VCTRL, mean phase error | 0.841 V, -16.1 ps | 0.795 V, 9.2 ps | 0.887 V, -11.4 ps |
-| overshoot, settling run / model | 36.0 / 36.0% | 31.0 / 30.8% | 42.4 / 42.7% |
-| settling within 5%, settling run / model | 1.024 / 0.988 us | 1.135 / 1.106 us | 0.892 / 0.877 us |
+| band in use at N0 = 9.37, pump code | 25, 1 | 4, 1 | 57, 1 |
+| settled VCTRL, mean phase error | 0.855 V, -13.0 ps | 0.810 V, -10.3 ps | 0.887 V, 12.3 ps |
+| overshoot, settling run / model | 33.1 / 33.2% | 25.9 / 26.9% | 40.9 / 41.1% |
+| settling within 5%, settling run / model | 1.097 / 1.084 us | 1.195 / 1.212 us | 0.996 / 0.973 us |
 | check run: count difference, modulator errors | 0, 0 | 0, 0 | 0, 0 |
-| check run: phase gained over ten cycles, model fit | 544 ps, 1.4 ps rms | 464 ps, 4.0 ps rms | 568 ps, 4.7 ps rms |
+| check run: phase gained over ten cycles, model fit | 215 ps, 7.8 ps rms | 125 ps, 8.8 ps rms | 298 ps, 8.5 ps rms |
 
-The model bench's own 1 ns step at N0 = 9.37 overshoots 28.6, 24.3 and 34.9% and settles in
-1.11, 1.19 and 0.93 us (bands 27, 5 and 60, code 1, model without the regulator's sag). The
-whole loop on transistors at tt starts from its own settled VCTRL with a different frequency
-error, so its 12.9% overshoot and 0.89 us settling are compared only with the model from the
-same start, which gives 12.5% and 0.89 us (doc/loop_whole.md).
+The model bench's own 1 ns step at N0 = 9.37 overshoots 28.0, 23.4 and 34.3% and settles in
+1.13, 1.23 and 1.02 us (tt, ss and ff, code 1, model without the regulator's sag). The whole
+loop on transistors until it settles (doc/loop_whole.md) was run on the schematic ring and not
+on the drawn one.
 
 ### Jitter
 
-The jitter estimate at tt_27C_1v80 (the model bench, schematic blocks, .noise of each source,
-the ring's noise from band 28) splits as follows. At N0 = 10.0 the modulator is off.
+The jitter estimate at tt_27C_1v80 (the model bench, .noise of each source on the extracted ring
+and the schematic blocks, the ring's noise from band 27) splits as follows. At N0 = 10.0 the
+modulator is off.
 
 | source | N0 = 9.21, ps rms | N0 = 10.0, ps rms |
 |---|---|---|
-| MASH 1-1 quantisation | 14.6 | 0 |
-| regulator (VREG noise) | 13.5 | 12.6 |
-| ring's bias current | 11.0 | 10.9 |
-| ring | 1.9 | 1.9 |
-| pump | 0.8 | 0.6 |
-| filter R1 | 0.5 | 0.5 |
-| dividers (assumed) | 0.3 | 0.2 |
+| MASH 1-1 quantisation | 12.9 | 0 |
+| regulator (VREG noise) | 14.0 | 13.2 |
+| ring's bias | 13.0 | 12.8 |
+| ring | 1.7 | 1.7 |
+| pump | 1.1 | 0.8 |
+| filter R1 | 0.9 | 0.9 |
+| dividers (assumed) | 0.2 | 0.2 |
 | reference (a -150 dBc/Hz floor, assumed) | 0.1 | 0.1 |
-| total | 22.8 | 16.9 |
+| total | 23.2 | 18.5 |
 
-Against CI of 2aa0304 the MASH term fell from 17.9 ps with the lower crossover, and the
-regulator and bias terms rose from 10.1 and 7.2 ps. RF ties half of the new ring's fixed
-current to VREG, which raises its sensitivity to VREG (note "sq_vco lost two thirds of its gain
-from -40 to 125 C"). The rise of the bias term has not been traced.
+Against the schematic ring the bias term rose from 11.0 ps and the regulator's from 13.5 ps,
+because the drawn ring's gain is 1.5 to 2 times higher. With the converter at its first current
+the bias term was 14.5 ps (attempt 6 in doc/attempts.md). The MASH term fell from 14.6 ps with
+the halved pump's crossover.
 
 The jitter row is taken at the worst channel of a time-domain loop over 188 channels of 9.2 to
 10.4, with the pump's charge curve measured under the MASH pattern (doc/pump_pattern.md). Its
 MASH share comes from that loop and the other sources from the table's noise model in the
-channel's own band. The worst channel is N0 = 9.3333, with 24.3 ps, of which 16.9 ps is the
-MASH, against 14.6 ps at N0 = 9.21.
+channel's own band. The worst channel is N0 = 9.3333, with 24.6 ps, of which 15.5 ps is the
+MASH. The margin to the specification's 25 ps is 0.4 ps.
 
-The same loop gives the fractional spurs. The largest is -25.3 dBc, a line at 12.5 MHz at
-N0 = 9.25, and 9.75 and 10.25 are alike. MASH 1-1 without dither repeats every 8 cycles at a
-fraction of 1/4, and the filter's third pole at 8.6 MHz passes the line to the oscillator only
-22.6 dB down. The pump's straight line gives the same figure, so the pump is not the cause
-(note "MASH 1-1 lines at simple fractions"). The own row of -40 dBc is missed.
+The same loop gives the fractional spurs. The largest is -26.3 dBc, a line at 12.5 MHz at
+N0 = 9.25. MASH 1-1 without dither repeats every 8 cycles at a fraction of 1/4, and the filter's
+third pole passes the line to the oscillator only about 22 dB down. The pump's straight line
+gives the same figure, so the pump is not the cause (note "MASH 1-1 lines at simple
+fractions"). The own row of -40 dBc is missed.
 
 ## Power
 
-The power bench runs at tt_27C_1v80. sq_core is on transistors (sq_qdiv extracted), started at
-the loop bench's own lock point in band 26 and averaged over 20 reference cycles, with a meter
+The power bench runs at tt_27C_1v80. sq_core is on transistors (sq_qdiv and sq_vco extracted), started at
+the loop bench's own lock point in band 25 and averaged over 20 reference cycles, with a meter
 on each block's supply. The logic's figure is OpenSTA's report_power of the routed netlist and
 its parasitics at the typical Liberty, with the activity of a gate-level run of that netlist in
 Icarus around the loop model, locked and spreading (10.24 us in SPREAD). PCLK is taken at
@@ -401,20 +399,21 @@ and take 0.014 mW, not counted.
 
 | block | mW | share |
 |---|---|---|
-| sq_logic (REF, FB and PCLK domains) | 7.99 | 64.6% |
-| sq_vco, at VREG | 1.39 | 11.2% |
-| sq_ckbuf | 0.80 | 6.4% |
-| sq_qdiv with the serializer load | 0.74 | 6.0% |
-| sq_ldo, less what it delivers | 0.72 | 5.8% |
-| sq_cp, code 1 | 0.30 | 2.4% |
-| sq_bias | 0.22 | 1.8% |
-| sq_fbdiv | 0.18 | 1.5% |
+| sq_logic (REF, FB and PCLK domains) | 7.99 | 60.9% |
+| sq_vco, at VREG | 2.07 | 15.8% |
+| sq_ldo, less what it delivers | 0.90 | 6.9% |
+| sq_ckbuf | 0.80 | 6.1% |
+| sq_qdiv with the serializer load | 0.74 | 5.6% |
+| sq_bias | 0.22 | 1.7% |
+| sq_cp, code 1 | 0.19 | 1.5% |
+| sq_fbdiv | 0.18 | 1.4% |
 | sq_pfd | 0.03 | 0.3% |
-| total | 12.37 | |
+| total | 13.12 | |
 
 The logic takes most of the power. Of its 7.99 mW, 3.54 mW is its clock trees, and most of the
 rest is its 938 flip-flops (the flow's synthesis), nearly all clocked at about 100 MHz. The plan
-had 2.5 mW for it. The ring now draws more because of RF, and the pump less at code 1.
+had 2.5 mW for it. The drawn ring draws 2.07 mW against 1.39 mW for the schematic ring, because
+it was sized for its wire, and the halved pump takes 0.19 mW at code 1.
 
 ## Logic
 
@@ -445,29 +444,29 @@ fastest FB that the present ring can give.
 
 Only sq_qdiv, sq_vco and the logic are drawn. The other blocks are schematics, so their area is given
 as the summed area of their devices (`python3 benches/dev/device_area.py` on the netlists of
-CI of fe5736a), which a layout will exceed.
+b5df667), which a layout will exceed.
 
 | block | area |
 |---|---|
 | sq_qdiv, drawn | 603 um2 (signoff/sq_qdiv.toml in the same CI run) |
-| sq_vco, drawn | 5146 um2 (signoff/sq_vco.toml on 3597241; 5627.5 um2 as first drawn) |
+| sq_vco, drawn | 6427 um2 (signoff/sq_vco.toml on e5107ce; 5146 um2 at the first cut's sizes) |
 | sq_logic, routed | 118711 um2 core, 121846 um2 die (flow bench) |
 | sq_lf, MIM | 45049 um2 (C1 and C2) |
-| sq_ldo, MOS capacitors and MIM | 54181 um2 of gate, 4748 um2 of MIM above it |
-| sq_cp | 3200 um2 of MIM, 254 um2 of gate |
-| sq_bias, every device | 1951 um2 (1440 of gate, 400 of MIM, 111 of resistor) |
+| sq_ldo, MOS capacitors and MIM | 54197 um2 of gate, 4748 um2 of MIM above it |
+| sq_cp | 3200 um2 of MIM, 275 um2 of gate |
+| sq_bias, every device | 1953 um2 (1440 of gate, 400 of MIM, 114 of resistor) |
 | sq_ckbuf, sq_fbdiv, sq_pfd, every device | 56, 19 and 12 um2 |
 
 ## Plots
 
 | plot | what | run, view |
 |---|---|---|
-| doc/tuning_tt.png, doc/tuning_ss.png, doc/tuning_ff.png | the bands in use at -40 and 125 C | osc bench in CI of fe5736a, schematic (`benches/osc.py --replot` on the runs' curves.json, reduced to 128 colours) |
-| doc/lock_tt.png | the settling run at tt_27C_1v80 | `make loop` on fe5736a, behavioural oscillator and divider, other blocks schematic |
-| doc/step_tt.png | phase step, settling run against the model | loop bench in CI of fe5736a |
-| doc/phase_noise_tt.png | phase noise at a phase by source, N0 = 9.21 (estimate) | model bench in CI of fe5736a |
+| doc/tuning_tt.png, doc/tuning_ss.png, doc/tuning_ff.png | the bands in use at -40 and 125 C | osc bench in CI of b5df667, extracted sq_vco (`benches/osc.py --replot` on the runs' curves.json, reduced to 128 colours) |
+| doc/lock_tt.png | the settling run at tt_27C_1v80 | `make loop` on b5df667, behavioural oscillator and divider fitted to the extracted ring, other blocks schematic |
+| doc/step_tt.png | phase step, settling run against the model | loop bench in CI of b5df667 |
+| doc/phase_noise_tt.png | phase noise at a phase by source, N0 = 9.21 (estimate) | model bench in CI of b5df667 |
 | doc/layout_qdiv.png | sq_qdiv | `make layout-png` |
-| doc/layout_vco.png | sq_vco | `make layout-vco-png` on 3597241 |
+| doc/layout_vco.png | sq_vco | `make layout-vco-png` on e5107ce |
 | doc/layout_logic.png | the routed logic | the flow's final image of the RTL of fe5736a, from `make flow` and `make flow-png` in the work tree (the same RTL and SDC as that CI) |
 
 ![tuning at tt](tuning_tt.png)
@@ -486,51 +485,43 @@ CI of fe5736a), which a layout will exceed.
 
 ## Not met
 
-Every row of signoff/sinquad.toml from the specification is met. vco_range, the
-specification's range on the drawn ring alone in signoff/sq_vco.toml, is missed. Of the own
-rows, frac_spur is missed and startup_vreg is not run in CI. signoff/pending lists them with the plan's budgets and parts that are not met
-or not built, with their reasons.
+Every row of signoff/sinquad.toml from the specification is met, and vco_range, the
+specification's range on the drawn ring alone in signoff/sq_vco.toml, is met at every corner.
+Of the own rows, frac_spur is missed and startup_vreg is not run in CI. signoff/pending lists
+them with the plan's budgets and parts that are not met or not built, with their reasons.
 
 | item | best figure | plan or limit |
 |---|---|---|
-| frac_spur (own row) | -25.3 dBc at N0 = 9.25, a line at 12.5 MHz (model) | at most -40 dBc |
-| startup_vreg (own row) | not run in CI; within 2 mV at every corner in bands 0 and 63 by `make startup` (doc/startup.md) | -20 to 20 mV |
-| jitter, stretch | 24.3 ps rms at the worst channel (estimate) | 20 ps |
-| vco_gain_window, a band's gain 5.3% from its VMID frequency | 0.79 of its VMID gain (band 63, ff_n40C_1v89, 125 C, 5.3% above) | at least 0.85 |
-| vco_temp_drift, a band's VMID frequency from -40 to 125 C | rises by up to 4.1% | 2% |
-| quad_mean, spacing mean with nominal devices | +1.40 / -1.46 ps (Q to IB, QB to I) at ss_125C_1v71 (supply bench) | 1 ps |
+| frac_spur (own row) | -26.3 dBc at N0 = 9.25, a line at 12.5 MHz (model) | at most -40 dBc |
+| startup_vreg (own row) | not run in CI; within 2 mV at every corner in bands 0 and 63 by `make startup` on the schematic ring (doc/startup.md), not run on the drawn ring | -20 to 20 mV |
+| jitter, stretch | 24.6 ps rms at the worst channel (estimate) | 20 ps |
+| vco_gain_window, a band's gain 5.3% from its VMID frequency | 0.85 of its VMID gain at 125 C, 5.3% above | at least 0.85 |
+| vco_temp_drift, a band's VMID frequency from -40 to 125 C | rises by up to 12.1% (band 63, tt_27C_1v80) | 2% |
+| quad_mean, spacing mean with nominal devices | about +1.4 / -1.5 ps (Q to IB, QB to I) at ss_125C_1v71 (supply bench) | 1 ps |
 | pump_code_measured | one code a quarter of the bank from a table set at design | a code per band from the search's measured gain |
 | pump_code_n0 | not built | a pump code from N0 |
 | loop_whole_ci | CI runs the settling run and the check run | the whole loop on transistors at every corner |
-| clk_fb_period | the flow times clk_fb at 4.8 ns, from the earlier ring | the new ring's band 0 top, 4.47 ns over a divide of 8 |
-| startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time, 1.0 to 1.2 us to the ring's first swing |
+| clk_fb_period | the flow times clk_fb at 4.8 ns, from an earlier ring | the drawn ring's band 0 top, 4.31 ns over a divide of 8 |
+| startup_lock_time | the model's lock time counts sq_ldo's start-up into a resistor stand-in, 3.9 to 5.3 us | the cold start's own time |
 | startup_fault | no fault guards the cold start, since its row does not run in CI | a fault that removes what holds sq_ldo's one state |
-| vco_extracted_loop | the benches of signoff/sinquad.toml and `make startup` simulate sq_vco's schematic with wire-load estimates; bands, pump codes and filter are set from the schematic's gain | every bench that holds the ring on its extraction, bands re-centred and the loop set from the extracted gain |
-| vco_range (sq_vco:spec:vco_range) | -19.9% at ss_125C_1v71 and -40 C, the ring drawn at its schematic's sizes and packed (0.74 to 0.89 of the schematic's frequency); the resized rings that reach the range miss temperature_hold or bend hot past the loop's crossover window (doc/attempts.md), so the benches of signoff/sinquad.toml still hold the schematic with wire-load estimates | at least 0% on the extracted ring alone |
 
-The loop rows, which judge every band in use with its pump, are met with the gain window
-missed. The whole loop on transistors now settles at tt_27C_1v80 in 18.4 minutes with its
-presets, inside the specification's 30 a corner, but at three corners it would take CI past the
-180 printed minutes that let it land on two cores (doc/loop_whole.md).
+The loop rows, which judge every band in use with its pump, are met with the gain window at its
+bound. The whole loop on transistors settled at tt_27C_1v80 in 18.4 minutes on the schematic
+ring (doc/loop_whole.md), and has not been run on the drawn ring.
 
 ## Verification
 
-CI of be2cb92 on eight cores took 38.0 minutes, and its benches and faults printed 163.1
-minutes. Every row of signoff/sinquad.toml gave the same figure as in CI of 4d47b51, and the
-same three faults were caught with the same figures. signoff/sq_vco.toml ended SIGNOFF OPEN,
-with DRC, LVS, extraction and its layout fault passing and vco_range open and pending. pytest
-ran 846 tests.
-
-CI of 4d47b51 on six cores took 43.3 minutes, and its benches and faults printed 163.6 minutes
-of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (34 of 36 rows met, startup_vreg and
-frac_spur open and pending, faults 3 of 3 caught), and signoff/sq_qdiv.toml ended SIGNOFF PASS
-(DRC, LVS, extraction, qdiv_spacing and the layout fault). pytest ran 834 tests, among them the
-bring-up library's unit tests and its six cocotb cases against the logic and the model.
+CI of b5df667 on eight cores took 41.3 minutes, and its benches and faults printed 169.7
+minutes of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (34 of 36 rows met, startup_vreg
+and frac_spur open and pending, faults 3 of 3 caught), and signoff/sq_vco.toml and
+signoff/sq_qdiv.toml ended SIGNOFF PASS (DRC, LVS, extraction, their rows and their layout
+faults). pytest ran 886 tests, among them the bring-up library's unit tests and its six cocotb
+cases against the logic and the model.
 
 | fault | what it plants | caught by |
 |---|---|---|
-| cp_reference_width | sq_cp's reference diode MP0 drawn ten times wide | jitter, 55.6 ps at tt_27C_1v80, worst channel |
-| lf_zero_resistor | sq_lf's R1 drawn at a tenth of its length | jitter, 48.0 ps at tt_27C_1v80, worst channel |
+| cp_reference_width | sq_cp's reference diode MP0 drawn ten times wide | jitter, 66.9 ps at tt_27C_1v80, worst channel |
+| lf_zero_resistor | sq_lf's R1 drawn at a tenth of its length | jitter, 52.1 ps at tt_27C_1v80, worst channel |
 | watchdog_ref2 | the REF watchdog toggling on every REF edge instead of every eighth | logic_failures, 1 |
 | qdiv_ck_strap_via (sq_qdiv) | the via of each CK strap left out | LVS |
 | vco_switch_bit_line (sq_vco) | the gates of bank switches XMB2 and XMB0 landed on bit lines B3 and B1 | LVS |
@@ -538,4 +529,5 @@ bring-up library's unit tests and its six cocotb cases against the logic and the
 Not run in CI: the cold start (`make startup`, doc/startup.md), the pump under 2000 cycles of
 the pattern (`make pattern`, doc/pump_pattern.md), the whole loop on transistors until it
 settles (`make loop-whole`, run at tt only), the crossing corners (doc/crossing.md, made on an earlier ring before sq_qdiv was
-drawn), and the quad and qdiv benches at ss and ff.
+drawn), and the quad and qdiv benches at ss and ff. The cold start, the pattern runs and the
+whole loop were run on the schematic ring and have not been run on the drawn one.
