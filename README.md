@@ -260,8 +260,10 @@ faults print add up to 169.7, under the 180 that lets CI land on two cores:
 
 The benches simulate sq_vco's extraction with its parallel fingers merged (note "The extracted
 ring doubled the benches' time"); without that, the ring's benches ran about twice as long.
-The same benches have printed 164 to 203 minutes over earlier runs on a loaded or quiet
-machine, so the margin to 180 is thin. The faults were caught: the pump's reference diode drawn
+CI of 68c8c4d, which changes only documents after it, ran the same way, exited 0 in 49.9
+minutes with every row's figure the same, and printed 222.0 minutes (osc 58.7, spur 36.3, model
+26.5, loop 25.7, supply 22.5), with nothing else on the machine. The same benches have printed
+164 to 222 minutes over runs on this machine, so 180 is not held. That is still to mend. The faults were caught: the pump's reference diode drawn
 ten times wide and the loop filter's R1 drawn at a tenth of its length (jitter 66.9 and 52.1 ps
 at the worst channel), the REF watchdog toggling on every REF edge instead of every eighth, the
 missing CK strap vias in sq_qdiv and two bank switches' gates on the wrong bit lines in sq_vco
