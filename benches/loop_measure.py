@@ -114,11 +114,13 @@ def on_frequency_from(fb_edges, n0, ref_period):
     return start
 
 
-def sequence_match(ratios, expected, max_shift=8):
+def sequence_match(ratios, expected, max_shift=8, likely=0):
     """Start offset into the expected sequence with the fewest mismatches, and their count.
 
     The measured record starts some FB cycles after the modulator's reset, so the expected
-    sequence is tried from each of its first max_shift entries.
+    sequence is tried from each of its first max_shift entries. A short record can match a
+    pattern that recurs at two offsets; of those the one nearest likely, the count of FB
+    cycles before the record, is kept.
     """
     ratios = np.asarray(ratios)
     expected = np.asarray(expected)
@@ -126,7 +128,7 @@ def sequence_match(ratios, expected, max_shift=8):
         raise RecordError("the expected sequence is shorter than the record")
     misses = [int(np.count_nonzero(ratios != expected[shift:shift + ratios.size]))
               for shift in range(max_shift + 1)]
-    shift = int(np.argmin(misses))
+    shift = min(range(max_shift + 1), key=lambda offset: (misses[offset], abs(offset - likely)))
     return shift, misses[shift]
 
 
@@ -253,7 +255,8 @@ def check_figures(time, ref, fb, vctrl, vdd, n0, ref_period, first, cycles, expe
         figures["note"] = "an FB interval of the check run is not a whole number of periods"
         return figures
     earlier = int(np.count_nonzero(fb_edges < compared[0]))
-    shift, figures["mash_errors"] = sequence_match(ratios, expected, max_shift=earlier + 8)
+    shift, figures["mash_errors"] = sequence_match(ratios, expected, max_shift=earlier + 8,
+                                                    likely=earlier)
 
     # FB minus REF less the modulator's error accumulated since its reset, whose mean over
     # the expected sequence is kept, as phase_errors() keeps a whole record's

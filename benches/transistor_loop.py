@@ -267,7 +267,9 @@ def transistor_step(ref_edges, fb_edges):
 def agreement(blocks, band, transistor, phase_error, vctrl_offset, mash_start):
     """Overshoot and settling of the model's step against the transistor run's, in percent."""
     times, errors = transistor
-    cycles = int(round((times[-1] + REF_PERIOD) / REF_PERIOD)) + loop.MEAN_CYCLES
+    # the model's record ends where the transistors' does, so that both keep the mean of
+    # the modulator's error over the same cycles and judge the same tail
+    cycles = int(round(times[-1] / REF_PERIOD)) + 1
     model_times, model_errors, _ = loop.phase_step(blocks, band, N0, phase_error, vctrl_offset,
                                                    cycles, mash_start=mash_start)
     measured = {"overshoot": loop.overshoot(times, errors),
@@ -307,7 +309,8 @@ def comparison(time_axis, columns, vdd, stop, preset_vctrl, curve_vctrl, blocks,
         ratios = loop_measure.divider_ratios(judged, N0, REF_PERIOD)
         expected = mash11(N0, fb_edges.size + 8)
         shift, figures["mash_errors"] = loop_measure.sequence_match(
-            ratios, expected, max_shift=fb_edges.size - judged.size + 8)
+            ratios, expected, max_shift=fb_edges.size - judged.size + 8,
+            likely=fb_edges.size - judged.size)
         mash_start = shift - (fb_edges.size - judged.size) + first
     except loop_measure.OffFrequency as error:
         figures["note"] = f"{figures.get('note', '')} no modulator check: {error}".strip()

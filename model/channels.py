@@ -6,14 +6,16 @@ import math
 import numpy as np
 
 from loop import Filter, lock_vctrl, nearest_band
-from mash import MODULUS, split
+from mash import ACC1_START, ACC2_START, MODULUS, split
 
 CYCLES = 1 << 16
 SETTLE = 4000                 # cycles dropped while the loop takes its static phase offset
 GRID_STEP = 0.01
 # MASH 1-1 without dither is tonal near simple fractions, so each of them gets its
-# neighbours as well as the 0.01 grid.
-SIMPLE_FRACTIONS = (0.0, 0.25, 1 / 3, 0.5, 2 / 3, 0.75)
+# neighbours as well as the 0.01 grid: every sixteenth, whose pattern repeats
+# within 32 cycles and so puts lines from 3.125 MHz up where the loop passes
+# them, and the thirds.
+SIMPLE_FRACTIONS = (*(k / 16 for k in range(16)), 1 / 3, 2 / 3)
 NEIGHBOURS = (0.0005, 0.001, 0.002, 0.005)
 BAND = (10e3, 50e6)           # Hz, the jitter's integration band
 SPUR_FLOOR = 10e3             # lines below this offset are the record's own length
@@ -47,8 +49,8 @@ def mash_ratios(channels, count):
     words = [split(n0) for n0 in channels]
     n_int = np.array([word[0] for word in words], dtype=np.int64)
     fraction = np.array([word[1] for word in words], dtype=np.int64)
-    acc1 = np.zeros(len(channels), dtype=np.int64)
-    acc2 = np.zeros(len(channels), dtype=np.int64)
+    acc1 = np.where(fraction != 0, ACC1_START, 0).astype(np.int64)
+    acc2 = np.full(len(channels), ACC2_START, dtype=np.int64)
     carry2_last = np.zeros(len(channels), dtype=np.int64)
     ratios = np.empty((len(channels), count), dtype=np.int64)
     for k in range(count):

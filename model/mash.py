@@ -8,6 +8,12 @@ MODULUS = 1 << FRACTION_BITS
 # sq_mash11 is pipelined, so p shows its reset value 0 on the first seven
 # edges and then the MASH 1-1 sequence.
 LATENCY = 7
+# sq_mash11's start state: acc1 at 9/16 and acc2 at 1/4 of the modulus, acc1
+# left at 0 for an integer channel so that it stays idle. From a zero state the
+# pattern at 3/8 repeats in 16 cycles with a line at 6.25 MHz that the loop
+# passes; from this one it repeats in 8 (note "MASH 1-1 lines at the eighths").
+ACC1_START = 9 << 20
+ACC2_START = 1 << 22
 
 
 class SequenceError(ValueError):
@@ -35,9 +41,19 @@ def settled(n0, count, n_int=None, fraction=None):
     first LATENCY entries."""
     if n_int is None or fraction is None:
         n_int, fraction = split(n0)
-    acc1 = acc2 = carry2_last = 0
+    return settled_words([(n_int, fraction)] * count)
+
+
+def settled_words(words):
+    """The same with the words changing from cycle to cycle, ratio k from word k.
+    The start state follows the first word's fraction."""
+    if not words:
+        return []
+    acc1 = ACC1_START if words[0][1] else 0
+    acc2 = ACC2_START
+    carry2_last = 0
     ratios = []
-    for _ in range(count):
+    for n_int, fraction in words:
         acc1 += fraction
         carry1, acc1 = divmod(acc1, MODULUS)
         acc2 += acc1

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 import loop
-from mash import LATENCY, MODULUS, read_p
+from mash import LATENCY, MODULUS, read_p, settled_words
 
 SPREAD = 0.005
 TRIANGLE_CYCLES = 3125        # 32 kHz at 100 MHz
@@ -37,16 +37,7 @@ def mash_ratios(words):
 
 def settled_ratios(words):
     """The same once the pipeline has filled, ratio k from word k."""
-    acc1 = acc2 = carry2_last = 0
-    ratios = []
-    for n_int, fraction in words:
-        acc1 += fraction
-        carry1, acc1 = divmod(acc1, MODULUS)
-        acc2 += acc1
-        carry2, acc2 = divmod(acc2, MODULUS)
-        ratios.append(n_int + carry1 + carry2 - carry2_last)
-        carry2_last = carry2
-    return np.array(ratios, dtype=float)
+    return np.array(settled_words(list(words)), dtype=float)
 
 
 def python_ratios(n0, count, spread=SPREAD):

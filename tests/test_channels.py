@@ -24,8 +24,9 @@ def sine(amplitude, frequency, count=COUNT, phase=0.3):
 
 def test_grid_holds_its_ends_and_the_neighbours():
     grid = channels.channel_grid()
-    for n0 in (9.2, 10.4, 10.001, 9.999, 9.25, 9.37):
+    for n0 in (9.2, 10.4, 10.001, 9.999, 9.25, 9.37, 9.375, 9.3755, 10.3125, 10.1245):
         assert n0 in grid
+    assert 9.38 in grid and 9.3765 not in grid
     assert min(grid) == 9.2 and max(grid) == 10.4
     assert grid == sorted(set(grid))
 

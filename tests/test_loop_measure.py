@@ -156,6 +156,15 @@ def test_sequence_errors_find_the_offset_and_count_misses():
     assert lm.sequence_errors(np.array(settled(10.123, 300)), expected) > 100
 
 
+@pytest.mark.parametrize("likely, kept", [(2, 3), (9, 10), (0, 3)])
+def test_pattern_at_two_offsets_keeps_the_nearer(likely, kept):
+    # 9, 10, 11 recurs at entries 3 and 10 of a made-up sequence, 9, 9, 12 stands at 6 alone
+    expected = np.array([9, 9, 9, 9, 10, 11, 9, 9, 12, 9, 9, 10, 11, 9, 9, 9, 9, 9, 9, 9])
+    assert lm.sequence_match(np.array([9, 10, 11]), expected, max_shift=12, likely=likely) \
+        == (kept, 0)
+    assert lm.sequence_match(np.array([9, 9, 12]), expected, max_shift=12, likely=9) == (6, 0)
+
+
 def test_sequence_errors_need_a_long_enough_model():
     with pytest.raises(lm.RecordError):
         lm.sequence_errors(np.full(300, 9), np.full(305, 9))

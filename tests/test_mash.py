@@ -8,7 +8,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 import mash  # noqa: E402
 
 SOURCES = [os.path.join(ROOT, "tb", "sq_mash11_tb.sv"), os.path.join(ROOT, "rtl", "sq_mash11.sv")]
-CHANNELS = [9.2, 9.37, 10.0, 10.123, 10.4]
+CHANNELS = [9.2, 9.37, 9.375, 10.0, 10.0625, 10.123, 10.4]
 
 
 @pytest.fixture(scope="module")
@@ -71,6 +71,13 @@ def test_integer_channel_is_idle():
     ratios = mash.mash11(10.0, 1000)
     assert ratios[:mash.LATENCY] == [8] * mash.LATENCY
     assert set(ratios[mash.LATENCY:]) == {10}
+
+
+def test_start_state_by_hand():
+    # 3/8 from acc1 = 9/16 and acc2 = 1/4: acc1 15/16, 5/16 (carry), 11/16 and acc2
+    # 19/16 (carry), 8/16, 19/16 (carry), so N = 9 + 1, 9 + 1 - 1, 9 + 1
+    assert mash.settled(9.375, 3) == [10, 9, 10]
+    assert mash.settled(9.375, 3, n_int=9, fraction=0) == [9, 9, 9]
 
 
 def test_settled_sequence_follows_the_pipeline():

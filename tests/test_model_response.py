@@ -171,8 +171,9 @@ def test_phase_step_removes_the_mash_error():
     lock = loop.lock_vctrl(blocks, 10, 9.37 / blocks.ref_period)
     assert times.size == errors.size == vctrl.size == 400 - 15
     assert errors[0] > 0.4e-9
-    # the 16-cycle mean is smooth: no step of the raw +-1 ns MASH wander remains
-    assert np.max(np.abs(np.diff(errors))) < 0.08e-9
+    # the 16-cycle mean bends smoothly: the same mean of the raw errors, with the
+    # +-1 ns MASH wander left in, bends by 0.14 ns from one window to the next
+    assert np.max(np.abs(np.diff(errors, 2))) < 0.02e-9
     assert abs(errors[-50:].mean()) < 5e-12
     assert vctrl[-50:].mean() == pytest.approx(lock, abs=1e-3)
     assert 10 < loop.overshoot(times, errors) < 60
