@@ -369,8 +369,9 @@ def relative_difference(model, transistor):
 # at its lock point with FB late, which must count right and correct the right way.
 
 CHECK_CYCLES = 10
-# the ring's bias and VREG settle before the first compared edge
-CHECK_SETTLE = max(40e-9, MASH_FILL)
+# the ring's bias and VREG settle in 40 ns, before the first compared edge
+RING_SETTLE = 40e-9
+CHECK_SETTLE = max(RING_SETTLE, MASH_FILL)
 CHECK_PRERUN = 100e-9
 INVERTER_DELAY = 60e-12       # the REF receiver's two kit inverters
 
@@ -391,10 +392,39 @@ def reference_timing(folder, vdd, after=0.0):
     return edges[index] - PHASE_ERROR - INVERTER_DELAY, (edges[index - 1] + edges[index]) / 2
 
 
+def ring_trim(folder, vdd, blocks, band, vctrl, after=RING_SETTLE):
+    """VCTRL step that puts the ring of a pre-run on N0 x 100 MHz. The pre-run holds the
+    detector off, so its FB edges past after run at the ring's own frequency at vctrl,
+    and the band's measured curve turns the frequency error into VCTRL."""
+    time_axis, columns = read_record(folder, 2e-9)
+    edges = loop_measure.rising_edges(time_axis, columns["fb"], vdd / 2)
+    edges = edges[edges > after]
+    if edges.size < 4:
+        raise SystemExit(f"loop: {edges.size} FB edges after {after * 1e9:g} ns in the pre-run, "
+                         "the ring's frequency needs four")
+    try:
+        ratios = loop_measure.divider_ratios(edges, N0, REF_PERIOD)
+    except loop_measure.OffFrequency as error:
+        raise SystemExit(f"loop: pre-run: {error}") from error
+    frequency = ratios.sum() / (edges[-1] - edges[0])
+    gain = (blocks.frequency(band, vctrl + 5e-3) - blocks.frequency(band, vctrl - 5e-3)) / 10e-3
+    if not gain > 0:
+        raise SystemExit(f"loop: band {band} does not rise with VCTRL at {vctrl:.4f} V")
+    return (N0 / REF_PERIOD - frequency) / gain
+
+
 def check_run(env, folder, preset, blocks, band):
-    """Ten reference cycles of the whole loop on transistors from the loop's own lock point."""
+    """Ten reference cycles of the whole loop on transistors from the loop's own lock point.
+
+    The preset is the ring alone's lock point, and the whole loop's ring runs some mV
+    away from it (vctrl_agree). A first pre-run measures that and the second starts on
+    frequency, so that the check's phase gain comes from the pump's correction and not
+    from where the check falls in the modulator's pattern."""
     vdd = float(env["SIGNOFF_VDD"])
     target = N0 / REF_PERIOD
+    ngspice(folder, "check_trim", deck(env, preset, CHECK_PRERUN, 2e-9, CHECK_PRERUN))
+    trim = ring_trim(folder, vdd, blocks, band, preset["vctrl"])
+    preset = {**preset, "vctrl": preset["vctrl"] + trim, "zero": preset["zero"] + trim}
     ngspice(folder, "check_prerun", deck(env, preset, CHECK_PRERUN, 2e-9, CHECK_PRERUN))
     ref_delay, pfd_on = reference_timing(folder, vdd, CHECK_SETTLE)
     stop = float(f"{ref_delay + (CHECK_CYCLES + 0.5) * REF_PERIOD:.4e}")
@@ -408,6 +438,7 @@ def check_run(env, folder, preset, blocks, band):
         check_lock_point(figures, blocks, band, preset["vctrl"])
     except (loop_measure.RecordError, loop.CycleSlip) as error:
         raise SystemExit(f"loop: check run: {error}") from error
+    figures["trim_mv"] = trim * 1e3
     figures["seconds"] = seconds
     return figures
 

@@ -281,3 +281,35 @@ def test_no_lock_point_from_a_check_run_that_miscounts(change):
     loop.check_lock_point(figures, model.Blocks.load(BLOCKS), 12, 0.85)
     assert "lock_vctrl_v" not in figures and "raw_errors" not in figures
     assert "no lock point" in figures["note"]
+
+
+# PRE-RUN TRIM
+
+def free_record(folder, frequency, ratio=9, count=14, start=3e-9):
+    """A pre-run's FB edges at one ratio of a ring at frequency, on a 20 ps grid."""
+    edges = start + ratio / frequency * np.arange(count)
+    def fb(t):
+        return 1.8 if np.any((edges < t) & (t < edges + 2e-9)) else 0.0
+    grid = np.arange(0.0, edges[-1] + 5e-9, 20e-12)
+    rows = [f"{t:.6e} 0 {t:.6e} {fb(t)} {t:.6e} 0.8" for t in grid]
+    (folder / "loop.dat").write_text("\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("scale", [0.995, 1.004])
+def test_trim_of_a_slow_and_a_fast_ring(tmp_path, scale):
+    import loop as model
+    blocks = model.Blocks.load(BLOCKS)
+    target = loop.N0 / loop.REF_PERIOD
+    free_record(tmp_path, target * scale)
+    vctrl = model.lock_vctrl(blocks, 12, target)
+    gain = (blocks.frequency(12, vctrl + 5e-3) - blocks.frequency(12, vctrl - 5e-3)) / 10e-3
+    trim = loop.ring_trim(tmp_path, 1.8, blocks, 12, vctrl, after=40e-9)
+    assert trim == pytest.approx(target * (1 - scale) / gain, rel=0.02)
+    assert np.sign(trim) == (1 if scale < 1 else -1)
+
+
+def test_trim_needs_four_edges_past_the_settling(tmp_path):
+    import loop as model
+    free_record(tmp_path, loop.N0 / loop.REF_PERIOD, count=6)
+    with pytest.raises(SystemExit):
+        loop.ring_trim(tmp_path, 1.8, model.Blocks.load(BLOCKS), 12, 0.85, after=40e-9)
