@@ -443,16 +443,16 @@ what CI cannot afford runs as a make target and stands in ``signoff/pending``.
      - ``make pattern`` (``benches/pump_pattern.py``,
        ``doc/pump_pattern.md``); in CI the model bench at tt takes 300
        cycles at N0 = 9.37 for the curve and runs ``model/channels.py``
-       at 188 channels, and the jitter row is the worst channel's;
+       on its channel grid, and the jitter row is the worst channel's;
        frac_spur pending; ``tests/test_pump_pattern.py``,
        ``tests/test_channels.py``.
 
 Review of the fractional channels and the drawn ring
 ----------------------------------------------------
 
-The drawn ring's extraction was read net by net before any device was resized again. Only the
-floor-plan finding is taken up here. The other findings of the same review wait for the ring to
-be back in the loop.
+The drawn ring's extraction was read net by net before any device was resized again. The
+floor-plan finding and the jitter at the eighths are taken up here. The other findings of the
+same review are not taken up yet.
 
 .. list-table::
    :header-rows: 1
@@ -462,6 +462,10 @@ be back in the loop.
      - Case seen
      - Fix taken
      - Test or run
+   * - R5-1
+     - From a zero start, MASH 1-1 at N0 = 9.375 gives 19 ps.
+     - sq_mash11 starts acc1 at 9/16, acc2 at 1/4: worst 23.95 ps.
+     - Model bench, every k/16 (note "MASH 1-1 lines at the eighths").
    * - R5-4
      - The drawn ring's nodes carry 37 to 42 fF of wire, split over the
        starvers' source nodes, the rails, the other ring nodes and the

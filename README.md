@@ -51,7 +51,11 @@ rows and the plan's budgets and parts that are not met or not built, each with i
 ## Results
 
 Every figure below is from `signoff run` in CI of b5df667 (a fresh clone in a folder with
-capitals, HOME unset, `bash .ci/run` on eight cores). Transistor figures come from the
+capitals, HOME unset, `bash .ci/run` on eight cores), except the jitter, frac_spur and slack
+rows. Those come from runs on 7df7c03, where sq_mash11 took its start state and the model's
+channel grid its sixteenths: `signoff sim signoff/sinquad.toml model --corner tt_27C_1v80` and
+`make flow`. The loop bench at tt_27C_1v80 was run again by `make loop` on c2a906c, whose check
+run starts on frequency. Transistor figures come from the
 extracted sq_vco and sq_qdiv (capacitance only) and the other blocks' schematics with wire-load
 estimates. Model figures come from the model fitted to blocks measured at each corner.
 doc/datasheet.md gives every row at every corner and temperature end with its run, the loop's
@@ -72,20 +76,20 @@ figures, power by block, the logic's timing and the plots.
 | loop_phase_margin (own row) | at least 50 deg | 58.8 deg | ff_n40C_1v89, -40 C | extracted sq_vco, loop model | met |
 | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (mean +-3 sigma, 50 samples) | -10 to 10 ps | 3.86 ps (Q to IB) | tt_27C_1v80 | extracted sq_qdiv | met |
 | supply_jitter | at most 25 ps pp | 18.5 ps | ss_125C_1v71 | extracted sq_vco and sq_qdiv | met |
-| jitter (estimate) | at most 25 ps rms (stretch 20) | 24.6 ps at the worst channel, N0 = 9.3333 | tt_27C_1v80 | model, pump curve under the MASH pattern | met, stretch missed |
-| frac_spur (own row) | at most -40 dBc | -26.3 dBc, a line at 12.5 MHz at N0 = 9.25 | tt_27C_1v80 | model, pump curve under the MASH pattern | missed, pending |
+| jitter (estimate) | at most 25 ps rms (stretch 20) | 23.95 ps at the worst of 304 channels, N0 = 9.25 | tt_27C_1v80 | model, pump curve under the MASH pattern | met, stretch missed |
+| frac_spur (own row) | at most -40 dBc | -25.3 dBc, a line at 6.25 MHz at N0 = 9.25 | tt_27C_1v80 | model, pump curve under the MASH pattern | missed, pending |
 | lock_time | at most 40 us | 22.6 us | ss_125C_1v71 | model | met |
 | spread | 0.45 to 0.55% | 0.494% | ss_125C_1v71 | model | met |
 | spectral peak (stretch) | at least 12 dB | 14.3 dB | ff_n40C_1v89 | model | met |
 | power | at most 25 mW | 13.1 mW | tt_27C_1v80 | extracted sq_vco and sq_qdiv, routed logic | met |
 | lock_tt, lock_corners | locked | 1 | every corner | extracted sq_vco, both loop runs | met |
 | agree_overshoot, agree_settling | at most 20% | 3.73%, 2.34% | ss_125C_1v71, ff_n40C_1v89 | settling run against the model | met |
-| vctrl_agree (own row) | -30 to 30 mV | 16.6 mV | ss_125C_1v71 | check run on transistors | met |
+| vctrl_agree (own row) | -30 to 30 mV | 16.6 mV | ss_125C_1v71 | check run on transistors (11.1 mV at tt in `make loop` on c2a906c) | met |
 | startup_vreg (own row) | -20 to 20 mV | -1.83 mV (make startup on the schematic ring, bands 0 and 63) | ff_n40C_1v89, band 63 | schematic ring, extracted sq_qdiv | not run in CI, not run on the drawn ring, pending |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 24 | | RTL around the model | met |
 | route_violations, drv_violations | 0 | 0, 0 | | routed logic | met |
-| setup_slow, hold_slow (ss_100C_1v60, 5% derate) | at least 0 ns | 0.223, 0.263 ns | | routed logic | met |
-| setup_fast, hold_fast (ff_n40C_1v95, 5% derate) | at least 0 ns | 1.975, 0.090 ns | | routed logic | met |
+| setup_slow, hold_slow (ss_100C_1v60, 5% derate) | at least 0 ns | 0.181, 0.287 ns | | routed logic | met |
+| setup_fast, hold_fast (ff_n40C_1v95, 5% derate) | at least 0 ns | 1.989, 0.106 ns | | routed logic | met |
 | qdiv_spacing (signoff/sq_qdiv.toml) | -10 to 10 ps | -5.48 ps | tt_27C_1v80 | extracted sq_qdiv | met |
 | vco_range (signoff/sq_vco.toml), at -40 and 125 C | at least 0% | 10.4% (band 0 reaches 1.148 GHz) | ss_125C_1v71, -40 C | extracted sq_vco alone | met |
 
@@ -111,17 +115,21 @@ The phase step from about 0.9 ns overshoots 26 to 41% in the settling run and se
 to 1.20 us, within 3.7% and 2.3% of the model. The jitter estimate at tt splits into 12.9 ps
 from the MASH, 14.0 ps from the regulator, 13.0 ps from the ring's bias and 1.7 ps from the
 ring itself (N0 = 9.21), and is 18.5 ps at N0 = 10.0, where the modulator is off. The jitter
-row takes the worst of 188 channels of a time-domain loop with the pump's charge curve measured
-under the MASH pattern: 24.6 ps at N0 = 9.3333, 15.5 ps of it from the MASH, 0.4 ps inside the
-specification's 25. The same loop shows MASH 1-1's own lines at simple fractions, -26.3 dBc at
-12.5 MHz for N0 = 9.25, which miss the own row frac_spur (note "MASH 1-1 lines at simple
-fractions"). The cold start (doc/startup.md) and the whole loop until it settles
+row takes the worst of 304 channels of a time-domain loop with the pump's charge curve measured
+under the MASH pattern, every sixteenth and third with its neighbours among them: 23.95 ps at
+N0 = 9.25, 14.3 ps of it from the MASH, 1.05 ps inside the specification's 25 (model bench on
+7df7c03). sq_mash11 starts from acc1 = 9/16 and acc2 = 1/4, because from zero 3/8 runs a pattern
+with a line at 6.25 MHz, 19.0 ps of MASH at N0 = 9.375 with the pump's straight line (note "MASH 1-1 lines at the eighths").
+The same loop shows MASH 1-1's own lines at simple fractions, -25.3 dBc at 6.25 MHz for
+N0 = 9.25, which miss the own row frac_spur (note "MASH 1-1 lines at simple fractions"). The cold start (doc/startup.md) and the whole loop until it settles
 (doc/loop_whole.md) were run on the schematic ring and not on the drawn one.
 
 The settling run counts FB against REF over its last 2 us, and its divider's ratios equal the
-MASH 1-1 sequence of model/mash.py. The check run starts the whole loop on transistors at its
-own lock point with FB 1 ns late, and over ten reference cycles its FB edges follow the
-modulator's sequence and gain 125 to 298 ps of phase. The model, started where the check run
+MASH 1-1 sequence of model/mash.py. The check run starts the whole loop on transistors on
+frequency with FB 1 ns late: a pre-run with the detector off measures the ring's own frequency
+and trims the preset VCTRL, by 9.4 mV at tt. Over ten reference cycles its FB edges follow the
+modulator's sequence and gain 436 ps of phase at tt (`make loop` on c2a906c). CI of b5df667, before
+the trim and the modulator's start state, gave 125 to 298 ps at the three corners. The model, started where the check run
 started and fitted to its ten FB edges, gives the VCTRL at which the transistor ring reaches
 the target, which vctrl_agree compares with the osc bench's curve.
 

@@ -409,3 +409,21 @@ converter was then drawn at twice its current at the same density (MNC 16 finger
 fingers, RC 97.5 um), so MPCC mirrors it 1:9 at the same gain (e5107ce). The ring alone gives
 the same range to 0.1%, and the model bench gives 24.6 ps, of which the bias share is 13.0 ps
 and the regulator's 14.0 ps.
+
+## jitter at the eighths, and frac_spur
+
+The model bench's grid gained every k/16 with its neighbours (304 channels). From a zero start,
+MASH 1-1 at N0 = 9.375 then takes the jitter past 25 ps (note "MASH 1-1 lines at the eighths").
+The figures with the straight line come from model/channels.py with the blocks of a model bench
+run at tt_27C_1v80 on e9893a1, the pump as its straight line and the modulator's start swapped
+in by a scratch script outside the repository. Those with the pump's curve are from the model
+bench itself (`signoff sim` at tt_27C_1v80).
+
+| attempt | worst MASH share, 304 channels | worst channel's jitter, all sources | largest line, 304 channels | largest line, the 188 channels of the grid before |
+|---|---|---|---|---|
+| none (zero start, e9893a1) | 18.96 ps at N0 = 9.375, straight line | about 26.9 ps | -22.3 dBc at 9.375, 6.25 MHz, straight line | -26.3 dBc at 9.25, 12.5 MHz (model bench) |
+| 1: acc1 starts at 9/16 and acc2 at 1/4 (7df7c03) | 14.31 ps at N0 = 9.25, pump's curve (14.29 ps with the line) | 23.95 ps at 9.25 (model bench) | -25.3 dBc at 9.25, 6.25 MHz (model bench) | -25.3 dBc at 9.25, 6.25 MHz |
+
+Attempt 1 meets the jitter row at every channel of the grid, with 1.05 ps of margin. jitter's
+stretch goes from 24.6 to 23.95 ps. On the grid that the row now uses, frac_spur gains 3.0 dB.
+At 9.25, the old grid's worst channel, it loses 1.0 dB.

@@ -176,7 +176,9 @@ The limits are the specification's, and own rows added by the design are marked.
 rows give -40 / 125 C at each process corner. Every corner has its own supply
 (tt_27C_1v80 at 1.80 V, ss_125C_1v71 at 1.71 V, ff_n40C_1v89 at 1.89 V). Every row is met in
 this run except the jitter's stretch goal and the own row frac_spur. The own row startup_vreg
-is run outside CI by `make startup`.
+is run outside CI by `make startup`. The rows of the model bench at tt_27C_1v80 and of the flow
+bench come from runs on 7df7c03, where sq_mash11 took its start state and the channel grid its
+sixteenths: `signoff sim signoff/sinquad.toml model --corner tt_27C_1v80` and `make flow`.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | view, run | status |
 |---|---|---|---|---|---|---|
@@ -197,28 +199,28 @@ is run outside CI by `make startup`.
 | quad_ib_qb | -10 to 10 ps | -2.97 / 2.78 | | | the same | met |
 | quad_qb_i | -10 to 10 ps | -3.47 / 2.18 | | | the same | met |
 | supply_jitter, 20 mV pp at 10 MHz | at most 25 ps pp | | 18.5 | | extracted sq_vco and sq_qdiv, supply bench | met |
-| jitter, 10 kHz to 50 MHz, spread off (estimate), worst channel | at most 25 ps rms | 24.6 | | | model with .noise of the blocks and the pump's curve under the MASH pattern, model bench | met |
-| jitter, stretch | at most 20 ps rms | 24.6 | | | the same | missed (stretch) |
-| frac_spur (own row), worst channel | at most -40 dBc | -26.3 | | | the same | missed |
+| jitter, 10 kHz to 50 MHz, spread off (estimate), worst channel | at most 25 ps rms | 23.95 | | | model with .noise of the blocks and the pump's curve under the MASH pattern, model bench on 7df7c03 | met |
+| jitter, stretch | at most 20 ps rms | 23.95 | | | the same | missed (stretch) |
+| frac_spur (own row), worst channel | at most -40 dBc | -25.3 | | | the same | missed |
 | lock_time, band search included | at most 40 us | 22.5 | 22.6 | 22.5 | model, model bench | met |
-| spread | 0.45 to 0.55% | 0.494 | 0.494 | 0.494 | model with the RTL's profile, model bench | met |
+| spread | 0.45 to 0.55% | 0.495 (7df7c03) | 0.494 | 0.494 | model with the RTL's profile, model bench | met |
 | spectral peak below the unspread peak, stretch | at least 12 dB | 14.3 | 14.3 | 14.3 | model, model bench | met |
 | power | at most 25 mW | 13.1 | | | extracted sq_vco and sq_qdiv, and the routed logic, power bench | met |
 | lock_tt, lock_corners | locked | 1 | 1 | 1 | extracted sq_vco, loop bench (both runs) | met |
-| agree_overshoot | at most 20% | 0.50 | 3.73 | 0.50 | settling run against the model, loop bench | met |
-| agree_settling | at most 20% | 1.13 | 1.41 | 2.34 | the same | met |
-| vctrl_agree (own row) | -30 to 30 mV | 12.5 | 16.6 | 8.7 | check run on transistors, loop bench | met |
+| agree_overshoot | at most 20% | 3.52 | 3.73 | 0.50 | settling run against the model, loop bench (tt by `make loop` on c2a906c) | met |
+| agree_settling | at most 20% | 1.53 | 1.41 | 2.34 | the same | met |
+| vctrl_agree (own row) | -30 to 30 mV | 11.1 | 16.6 | 8.7 | check run on transistors, loop bench (tt by `make loop` on c2a906c) | met |
 | startup_vreg (own row), VREG - VREF 12 us after a cold start, bands 0 / 63 | -20 to 20 mV | -1.24 / -1.30 | -0.47 / -0.61 | -1.81 / -1.83 | schematic ring with extracted sq_qdiv, `make startup` on e0285ee (doc/startup.md), not in CI and not run on the drawn ring | met outside CI on the schematic ring, pending |
 | logic_failures, logic_cases | 0 of at least 6 | 0 of 24 | | | RTL around the model, logic bench | met |
 | route_violations, drv_violations | 0 | 0, 0 | | | routed logic, flow bench | met |
-| setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.223, 0.263 | | | routed logic, flow bench | met |
-| setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.975, 0.090 | | | routed logic, flow bench | met |
+| setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.181, 0.287 | | | routed logic, flow bench on 7df7c03 | met |
+| setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.989, 0.106 | | | the same | met |
 | qdiv_spacing (signoff/sq_qdiv.toml), mean +-3 sigma | -10 to 10 ps | -5.48 / 5.18 | | | extracted sq_qdiv alone, qdiv bench, 50 samples | met |
 | vco_range (signoff/sq_vco.toml), -40 / 125 C | at least 0% | 42.3 / 35.7 | 10.4 / 10.6 | 30.9 / 16.5 | extracted sq_vco alone, vco bench | met |
 
 The kit has no 125 C Liberty of sky130_fd_sc_hd. Its slow files are at 100 C or -40 C, so the
 flow's slow corner is ss_100C_1v60, and the logic is never timed between 100 and 125 C. Slow
-devices are slower hot at 1.60 V, so the slack at 125 C is below the 0.223 ns printed, by an
+devices are slower hot at 1.60 V, so the slack at 125 C is below the 0.181 ns printed, by an
 amount that no run here measures. The 1.60 V supply lies 110 mV below the specification's
 1.71 V and slows every cell, which covers part of that loss, but not a known part. Hold is
 taken at the fast corner and is not affected. The logic's slack rows are printed at tt_27C_1v80 because the flow has its own
@@ -338,14 +340,18 @@ The loop bench settles the loop from its corner's own lock point with FB about 0
 behavioural, fitted at the corner), and runs ten reference cycles of the whole loop on
 transistors with the modulator's RTL in ngspice.
 
+The tt_27C_1v80 column comes from `make loop` on c2a906c, where the modulator starts from its
+start state and the check run starts on frequency after a trim of 9.4 mV. The other two come
+from CI of b5df667, before either change.
+
 | loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | band in use at N0 = 9.37, pump code | 25, 1 | 4, 1 | 57, 1 |
-| settled VCTRL, mean phase error | 0.855 V, -13.0 ps | 0.810 V, -10.3 ps | 0.887 V, 12.3 ps |
-| overshoot, settling run / model | 33.1 / 33.2% | 25.9 / 26.9% | 40.9 / 41.1% |
-| settling within 5%, settling run / model | 1.097 / 1.084 us | 1.195 / 1.212 us | 0.996 / 0.973 us |
+| settled VCTRL, mean phase error | 0.855 V, -21.4 ps | 0.810 V, -10.3 ps | 0.887 V, 12.3 ps |
+| overshoot, settling run / model | 32.2 / 33.3% | 25.9 / 26.9% | 40.9 / 41.1% |
+| settling within 5%, settling run / model | 1.041 / 1.057 us | 1.195 / 1.212 us | 0.996 / 0.973 us |
 | check run: count difference, modulator errors | 0, 0 | 0, 0 | 0, 0 |
-| check run: phase gained over ten cycles, model fit | 215 ps, 7.8 ps rms | 125 ps, 8.8 ps rms | 298 ps, 8.5 ps rms |
+| check run: phase gained over ten cycles, model fit | 436 ps, 6.8 ps rms | 125 ps, 8.8 ps rms | 298 ps, 8.5 ps rms |
 
 The model bench's own 1 ns step at N0 = 9.37 overshoots 28.0, 23.4 and 34.3% and settles in
 1.13, 1.23 and 1.02 us (tt, ss and ff, code 1, model without the regulator's sag). The whole
@@ -375,17 +381,24 @@ because the drawn ring's gain is 1.5 to 2 times higher. With the converter at it
 the bias term was 14.5 ps (attempt 6 in doc/attempts.md). The MASH term fell from 14.6 ps with
 the halved pump's crossover.
 
-The jitter row is taken at the worst channel of a time-domain loop over 188 channels of 9.2 to
-10.4, with the pump's charge curve measured under the MASH pattern (doc/pump_pattern.md). Its
-MASH share comes from that loop and the other sources from the table's noise model in the
-channel's own band. The worst channel is N0 = 9.3333, with 24.6 ps, of which 15.5 ps is the
-MASH. The margin to the specification's 25 ps is 0.4 ps.
+The jitter row is taken at the worst channel of a time-domain loop over 304 channels of 9.2 to
+10.4: the 0.01 steps, and every sixteenth and third with its neighbours 0.0005 to 0.005 away.
+The loop uses the pump's charge curve measured under the MASH pattern (doc/pump_pattern.md).
+Its MASH share comes from that loop and the other sources from the table's noise model in the
+channel's own band. In the model bench on 7df7c03 the worst channel is N0 = 9.25, with
+23.95 ps, of which 14.3 ps is the MASH. The margin to the specification's 25 ps is 1.05 ps.
+With the pump's straight line and the blocks of the model bench run on e9893a1, the same loop
+gives N0 = 9.375 6.8 ps of MASH.
 
-The same loop gives the fractional spurs. The largest is -26.3 dBc, a line at 12.5 MHz at
-N0 = 9.25. MASH 1-1 without dither repeats every 8 cycles at a fraction of 1/4, and the filter's
-third pole passes the line to the oscillator only about 22 dB down. The pump's straight line
-gives the same figure, so the pump is not the cause (note "MASH 1-1 lines at simple
-fractions"). The own row of -40 dBc is missed.
+sq_mash11 starts each run with acc1 at 9/16 and acc2 at 1/4 of the modulus, acc1 at 0 for an
+integer channel. From a zero start, 3/8 repeats every 16 cycles with a line at 6.25 MHz. That
+start gave a MASH share of 19.0 ps at N0 = 9.375 and about 26.9 ps in all (note "MASH 1-1 lines
+at the eighths").
+
+The same loop gives the fractional spurs. The largest is -25.3 dBc, a line at 6.25 MHz at
+N0 = 9.25. MASH 1-1 without dither runs a short pattern at a fraction of 1/4, and the loop passes
+its lowest line. The pump's straight line gives the same figure, so the pump is not the cause
+(note "MASH 1-1 lines at simple fractions"). The own row of -40 dBc is missed.
 
 ## Power
 
@@ -411,7 +424,7 @@ and take 0.014 mW, not counted.
 | total | 13.12 | |
 
 The logic takes most of the power. Of its 7.99 mW, 3.54 mW is its clock trees, and most of the
-rest is its 938 flip-flops (the flow's synthesis), nearly all clocked at about 100 MHz. The plan
+rest is its flip-flops (984 in `make flow` on 7df7c03), nearly all clocked at about 100 MHz. The plan
 had 2.5 mW for it. The drawn ring draws 2.07 mW against 1.39 mW for the schematic ring, because
 it was sized for its wire, and the halved pump takes 0.19 mW at code 1.
 
@@ -424,16 +437,18 @@ derate, and each corner is timed again alone on the routed database with its par
 | figure | value |
 |---|---|
 | clocks | clk_ref 10 ns, clk_fb 4.8 ns (1.644 GHz over a divide of 8), pclk 10 ns, asynchronous to each other |
-| flip-flops | 938 |
-| cells (taps included) | 5498 |
-| cell area, core area | 48582 um2, 118711 um2 (40.9%) |
+| flip-flops | 984 |
+| cells (taps included) | 5532 |
+| cell area, core area | 49893 um2, 122197 um2 (40.8%) |
 | routing and DRV violations | 0, 0 |
-| worst setup / hold slack, slow | 0.223 / 0.263 ns |
-| worst setup / hold slack, fast | 1.975 / 0.090 ns |
+| worst setup / hold slack, slow | 0.181 / 0.287 ns |
+| worst setup / hold slack, fast | 1.989 / 0.106 ns |
 
 The modulator, the triangle and the band search are pipelined in 4-bit carry segments to fit
 the FB period at the slow corner. The modulator's P sequence is the MASH 1-1 sequence seven FB
 edges late, and the divider sees seven divides of 8 as the pipeline fills when the loop closes.
+The modulator starts from acc1 = 9/16 and acc2 = 1/4 of the modulus, acc1 = 0 when the fraction
+is 0, and model/mash.py gives the same sequence.
 
 clk_fb's 4.8 ns was taken from band 0's top at ff_n40C_1v89 on the ring before its hot gain
 was mended. The present ring's band 0 reaches 1.790 GHz there at VCTRL 1.25 V and -40 C (osc
@@ -462,12 +477,12 @@ b5df667), which a layout will exceed.
 | plot | what | run, view |
 |---|---|---|
 | doc/tuning_tt.png, doc/tuning_ss.png, doc/tuning_ff.png | the bands in use at -40 and 125 C | osc bench in CI of b5df667, extracted sq_vco (`benches/osc.py --replot` on the runs' curves.json, reduced to 128 colours) |
-| doc/lock_tt.png | the settling run at tt_27C_1v80 | `make loop` on b5df667, behavioural oscillator and divider fitted to the extracted ring, other blocks schematic |
+| doc/lock_tt.png | the settling run at tt_27C_1v80 | `make loop` on c2a906c, behavioural oscillator and divider fitted to the extracted ring, other blocks schematic |
 | doc/step_tt.png | phase step, settling run against the model | loop bench in CI of b5df667 |
 | doc/phase_noise_tt.png | phase noise at a phase by source, N0 = 9.21 (estimate) | model bench in CI of b5df667 |
 | doc/layout_qdiv.png | sq_qdiv | `make layout-png` |
 | doc/layout_vco.png | sq_vco | `make layout-vco-png` on e5107ce |
-| doc/layout_logic.png | the routed logic | the flow's final image of the RTL of fe5736a, from `make flow` and `make flow-png` in the work tree (the same RTL and SDC as that CI) |
+| doc/layout_logic.png | the routed logic | the flow's final image of the RTL of 7df7c03, from `make flow` and `make flow-png` in the work tree |
 
 ![tuning at tt](tuning_tt.png)
 
@@ -492,9 +507,9 @@ them with the plan's budgets and parts that are not met or not built, with their
 
 | item | best figure | plan or limit |
 |---|---|---|
-| frac_spur (own row) | -26.3 dBc at N0 = 9.25, a line at 12.5 MHz (model) | at most -40 dBc |
+| frac_spur (own row) | -25.3 dBc at N0 = 9.25, a line at 6.25 MHz (model bench on 7df7c03) | at most -40 dBc |
 | startup_vreg (own row) | not run in CI; within 2 mV at every corner in bands 0 and 63 by `make startup` on the schematic ring (doc/startup.md), not run on the drawn ring | -20 to 20 mV |
-| jitter, stretch | 24.6 ps rms at the worst channel (estimate) | 20 ps |
+| jitter, stretch | 23.95 ps rms at the worst channel, N0 = 9.25 (estimate, model bench on 7df7c03) | 20 ps |
 | vco_gain_window, a band's gain 5.3% from its VMID frequency | 0.85 of its VMID gain at 125 C, 5.3% above | at least 0.85 |
 | vco_temp_drift, a band's VMID frequency from -40 to 125 C | rises by up to 12.1% (band 63, tt_27C_1v80) | 2% |
 | quad_mean, spacing mean with nominal devices | about +1.4 / -1.5 ps (Q to IB, QB to I) at ss_125C_1v71 (supply bench) | 1 ps |

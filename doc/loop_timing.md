@@ -62,8 +62,11 @@ benches/transistor_loop.py):
   sensitivity and supply current, and the divider XSPICE gates that read P as sq_fbdiv does,
   from the model's lock point to the model's settling time plus 2 us, at a 100 ps step limit;
 - the check run: the whole loop deck on transistors, started at its own lock point, with REF
-  1 ns ahead of the first FB edge after 40 ns and ten reference cycles compared (a 60 ns
-  pre-run finds that edge).
+  1 ns ahead of the first FB edge past the modulator's fill and ten reference cycles compared.
+  A first 100 ns pre-run with the detector off measures the ring's own frequency and trims
+  the preset VCTRL to put it on N0 x 100 MHz (note "The check run's phase gain rested on where
+  it fell in the modulator's pattern"), and a second finds that edge. The table below was
+  measured before the trim and with a 60 ns pre-run.
 
 | run (schematic, ss_125C_1v71, `signoff sim`, nothing else running) | transient | wall time |
 |---|---|---|

@@ -235,8 +235,8 @@ one sample a reference cycle, all channels side by side:
 - The ring runs at its tangent K_vco about the channel's lock point in the band the search
   keeps, and the divider follows the bit-exact MASH 1-1 of model/mash.py.
 - Channels are 9.2 to 10.4 in steps of 0.01, with 0.0005, 0.001, 0.002 and 0.005 either side
-  of every integer and of the fractions 1/4, 1/3, 1/2, 2/3 and 3/4, 188 in all. Each runs
-  65536 cycles and drops its first 4000.
+  of every integer, every sixteenth and the thirds, 304 in all. Each runs 65536 cycles and
+  drops its first 4000. The modulator starts from sq_mash11's start state.
 - The charge curve is measured under the pattern itself: sq_pfd and sq_cp on transistors, VCTRL
   held through 10 Ohm, FB edges from the sampled loop at N0 = 9.37 with the MASH (300 cycles in
   CI, 2000 by `make pattern`), each cycle's charge binned into 16 bins of equal count

@@ -36,18 +36,18 @@ feared, and needs no change.
 
 ## In the loop
 
-The model bench in CI takes 300 cycles of the same run at N0 = 9.37 for the curve (0.30%
-nonlinearity in CI of 4d71b79) and runs the time-domain loop with it at 188 channels of 9.2 to
-10.4 (doc/model.md, "Channels under the modulator's pattern"). At tt_27C_1v80:
+The model bench in CI takes 300 cycles of the same run at N0 = 9.37 for the curve and runs the
+time-domain loop with it at the 304 channels of doc/model.md ("Channels under the modulator's
+pattern"). At tt_27C_1v80 the model bench on 7df7c03 (`signoff sim`, 0.33% nonlinearity) gives:
 
 | figure | pump's measured curve | its straight line |
 |---|---|---|
-| worst channel's jitter, all sources (estimate) | 24.3 ps at N0 = 9.3333 | |
-| its MASH share | 16.9 ps | 16.8 ps (worst channel of the line) |
-| largest fractional spur | -25.3 dBc at N0 = 9.25, 12.5 MHz | -25.3 dBc |
+| worst channel's jitter, all sources (estimate) | 23.95 ps at N0 = 9.25 | |
+| its MASH share | 14.31 ps | 14.29 ps (worst channel of the line) |
+| largest fractional spur | -25.28 dBc at N0 = 9.25, 6.25 MHz | -25.30 dBc |
 
-The curve moves neither figure, so the pump is not what sets them. The jitter row is now taken
-at the worst channel and is met with 0.7 ps to spare. The fractional spur misses its own row of
+The curve moves neither figure, so the pump is not what sets them. The jitter row is taken at
+the worst channel and is met with 1.05 ps to spare. The fractional spur misses its own row of
 -40 dBc because of MASH 1-1's own short patterns at simple fractions (note "MASH 1-1 lines at
 simple fractions"). The residual that the curve leaves out is largest at N0 = 10.001, 1.05 ps
 rms up to 1.5 MHz, and at the worst channel's neighbour 9.37 it is 0.19 ps.

@@ -2,7 +2,7 @@
 
 ## Failure
 
-The model bench now runs the time-domain loop at 188 channels of 9.2 to 10.4 with the pump's
+The model bench ran the time-domain loop at 188 channels of 9.2 to 10.4 with the pump's
 charge curve measured under the modulator's pattern (model/channels.py). At tt_27C_1v80 the
 largest fractional spur is -25.3 dBc at N0 = 9.25, a line at 12.5 MHz. The channels at 9.75 and
 10.25 show the same kind of line, and 9.5 one at 25 MHz. The own row frac_spur asks for -40 dBc.
@@ -26,11 +26,16 @@ N0 = 9.3333) is met.
 
 ## Fix
 
-Not made yet. The candidates are:
-- dither of the fraction's least significant bit in sq_mash11, which turns the lines into
-  noise of the same power;
-- a fourth-order filter, an R3 C3 section near 5 MHz, against the loop's phase margin of 58.9 deg;
-- a seed of 1 in the second accumulator, which breaks the pattern at exact simple fractions but
-  not near them.
+Not made. The candidates were:
+- dither of the fraction's least significant bit in sq_mash11. At 24 bits it moves the state so
+  slowly that over a record of 65536 cycles the pattern stays. A dither large enough to break
+  the pattern within its period either takes the ratios outside 8 to 12 (in the second
+  accumulator) or adds noise that the modulator does not shape (in the first);
+- a fourth-order filter, an R3 C3 section near 5 MHz, against the loop's phase margin and the
+  specification's second-order filter;
+- a start state of the accumulators, which changes which lines a simple fraction holds but does
+  not remove them.
 
-The row stays pending until one of them is tried.
+sq_mash11 now starts from acc1 = 9/16 and acc2 = 1/4 for the jitter at the eighths (note "MASH
+1-1 lines at the eighths"). At N0 = 9.25 the line is then at 6.25 MHz, -25.3 dBc (model bench
+on 7df7c03), and the row stays pending.
