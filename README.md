@@ -50,12 +50,8 @@ rows and the plan's budgets and parts that are not met or not built, each with i
 
 ## Results
 
-Every figure below is from `signoff run` in CI of b5df667 (a fresh clone in a folder with
-capitals, HOME unset, `bash .ci/run` on eight cores), except the jitter, frac_spur and slack
-rows. Those come from runs on 7df7c03, where sq_mash11 took its start state and the model's
-channel grid its sixteenths: `signoff sim signoff/sinquad.toml model --corner tt_27C_1v80` and
-`make flow`. The loop bench at tt_27C_1v80 was run again by `make loop` on c2a906c, whose check
-run starts on frequency. Transistor figures come from the
+Every figure below is from `signoff run` in CI of 9ba777e (a fresh clone in a folder with
+capitals, HOME unset, `bash .ci/run` on eight cores). Transistor figures come from the
 extracted sq_vco and sq_qdiv (capacitance only) and the other blocks' schematics with wire-load
 estimates. Model figures come from the model fitted to blocks measured at each corner.
 doc/datasheet.md gives every row at every corner and temperature end with its run, the loop's
@@ -71,7 +67,7 @@ figures, power by block, the logic's timing and the plots.
 | range_margin_top (own row) | at least 2% | 10.1% | ss_125C_1v71, 125 C | extracted sq_vco | met |
 | range_margin_bottom (own row) | at least 2% | 16.4% | ff_n40C_1v89, 125 C | extracted sq_vco | met |
 | chain_speed (own row) | at least 1.3 | 1.38 (a lower bound at every end) | every corner and end | extracted sq_vco and sq_qdiv | met |
-| ref_spur | at most -32 dBc | -67.0 dBc | ff_n40C_1v89, 125 C | extracted sq_vco | met |
+| ref_spur | at most -32 dBc | -61.7 dBc | ff_n40C_1v89, 125 C | extracted sq_vco | met |
 | loop_crossover_low, loop_crossover_high (own rows) | 1.125 to 1.875 MHz | 1.22, 1.69 MHz | bands 59 and 58 at ff_n40C_1v89, -40 C | extracted sq_vco, loop model | met |
 | loop_phase_margin (own row) | at least 50 deg | 58.8 deg | ff_n40C_1v89, -40 C | extracted sq_vco, loop model | met |
 | quad_i_q, quad_q_ib, quad_ib_qb, quad_qb_i (mean +-3 sigma, 50 samples) | -10 to 10 ps | 3.86 ps (Q to IB) | tt_27C_1v80 | extracted sq_qdiv | met |
@@ -79,12 +75,12 @@ figures, power by block, the logic's timing and the plots.
 | jitter (estimate) | at most 25 ps rms (stretch 20) | 23.95 ps at the worst of 304 channels, N0 = 9.25 | tt_27C_1v80 | model, pump curve under the MASH pattern | met, stretch missed |
 | frac_spur (own row) | at most -40 dBc | -25.3 dBc, a line at 6.25 MHz at N0 = 9.25 | tt_27C_1v80 | model, pump curve under the MASH pattern | missed, pending |
 | lock_time | at most 40 us | 22.6 us | ss_125C_1v71 | model | met |
-| spread | 0.45 to 0.55% | 0.494% | ss_125C_1v71 | model | met |
-| spectral peak (stretch) | at least 12 dB | 14.3 dB | ff_n40C_1v89 | model | met |
-| power | at most 25 mW | 13.1 mW | tt_27C_1v80 | extracted sq_vco and sq_qdiv, routed logic | met |
+| spread | 0.45 to 0.55% | 0.495% | ss_125C_1v71 | model | met |
+| spectral peak (stretch) | at least 12 dB | 14.2 dB | ff_n40C_1v89 | model | met |
+| power | at most 25 mW | 13.6 mW | tt_27C_1v80 | extracted sq_vco and sq_qdiv, routed logic | met |
 | lock_tt, lock_corners | locked | 1 | every corner | extracted sq_vco, both loop runs | met |
-| agree_overshoot, agree_settling | at most 20% | 3.73%, 2.34% | ss_125C_1v71, ff_n40C_1v89 | settling run against the model | met |
-| vctrl_agree (own row) | -30 to 30 mV | 16.6 mV | ss_125C_1v71 | check run on transistors (11.1 mV at tt in `make loop` on c2a906c) | met |
+| agree_overshoot, agree_settling | at most 20% | 3.12%, 2.00% | ss_125C_1v71 | settling run against the model | met |
+| vctrl_agree (own row) | -30 to 30 mV | 13.8 mV | ss_125C_1v71 | check run on transistors | met |
 | startup_vreg (own row) | -20 to 20 mV | -1.83 mV (make startup on the schematic ring, bands 0 and 63) | ff_n40C_1v89, band 63 | schematic ring, extracted sq_qdiv | not run in CI, not run on the drawn ring, pending |
 | logic_failures, logic_cases | 0 failures, at least 6 cases | 0 of 24 | | RTL around the model | met |
 | route_violations, drv_violations | 0 | 0, 0 | | routed logic | met |
@@ -111,14 +107,14 @@ ring's gain"). With the filter as before (R1 5.16 kOhm, C1 86.9 pF, C2 3.7 pF) t
 which measures the pump and the ring at both temperature ends, gives crossovers of 1.22 to
 1.69 MHz and at least 58.8 deg over every band in use.
 
-The phase step from about 0.9 ns overshoots 26 to 41% in the settling run and settles in 1.00
-to 1.20 us, within 3.7% and 2.3% of the model. The jitter estimate at tt splits into 12.9 ps
+The phase step from about 0.9 ns overshoots 26 to 40% in the settling run and settles in 0.97
+to 1.17 us, within 3.2% and 2.0% of the model. The jitter estimate at tt splits into 12.9 ps
 from the MASH, 14.0 ps from the regulator, 13.0 ps from the ring's bias and 1.7 ps from the
 ring itself (N0 = 9.21), and is 18.5 ps at N0 = 10.0, where the modulator is off. The jitter
 row takes the worst of 304 channels of a time-domain loop with the pump's charge curve measured
 under the MASH pattern, every sixteenth and third with its neighbours among them: 23.95 ps at
-N0 = 9.25, 14.3 ps of it from the MASH, 1.05 ps inside the specification's 25 (model bench on
-7df7c03). sq_mash11 starts from acc1 = 9/16 and acc2 = 1/4, because from zero 3/8 runs a pattern
+N0 = 9.25, 14.3 ps of it from the MASH, 1.05 ps inside the specification's 25. sq_mash11
+starts from acc1 = 9/16 and acc2 = 1/4, because from zero 3/8 runs a pattern
 with a line at 6.25 MHz, 19.0 ps of MASH at N0 = 9.375 with the pump's straight line (note "MASH 1-1 lines at the eighths").
 The same loop shows MASH 1-1's own lines at simple fractions, -25.3 dBc at 6.25 MHz for
 N0 = 9.25, which miss the own row frac_spur (note "MASH 1-1 lines at simple fractions"). The cold start (doc/startup.md) and the whole loop until it settles
@@ -127,9 +123,8 @@ N0 = 9.25, which miss the own row frac_spur (note "MASH 1-1 lines at simple frac
 The settling run counts FB against REF over its last 2 us, and its divider's ratios equal the
 MASH 1-1 sequence of model/mash.py. The check run starts the whole loop on transistors on
 frequency with FB 1 ns late: a pre-run with the detector off measures the ring's own frequency
-and trims the preset VCTRL, by 9.4 mV at tt. Over ten reference cycles its FB edges follow the
-modulator's sequence and gain 436 ps of phase at tt (`make loop` on c2a906c). CI of b5df667, before
-the trim and the modulator's start state, gave 125 to 298 ps at the three corners. The model, started where the check run
+and trims the preset VCTRL, by 6.0 to 13.3 mV. Over ten reference cycles its FB edges follow the
+modulator's sequence and gain 393 to 452 ps of phase at the three corners. The model, started where the check run
 started and fitted to its ten FB edges, gives the VCTRL at which the transistor ring reaches
 the target, which vctrl_agree compares with the osc bench's curve.
 
@@ -141,7 +136,7 @@ which the clock chain counts right: a sine of the ring's full VREG swing drives 
 clocks the extracted sq_qdiv with the serializer load and sq_fbdiv, whose ratio a stand-in for
 the logic moves through every value from 8 to 15 and two MASH 1-1 channels. The search starts
 at 1.3 times band 0's frequency at VCTRL 1.25 V and steps by 6%, at most three times
-(benches/chain_speed.py). The figures below are from the osc bench in CI of b5df667, on the
+(benches/chain_speed.py). The figures below are from the osc bench in CI of 9ba777e, on the
 extracted sq_vco and sq_qdiv. The search stops after two runs, so every figure is a lower bound.
 
 | corner, temperature | band 0 at 1.25 V | highest counted right | over band 0 |
@@ -244,41 +239,41 @@ landed on the neighbouring bit line) is caught by LVS.
 
 ## CI time
 
-CI of b5df667 ran in a fresh clone (a path with capitals, a read-only copy of shared/ beside it,
-HOME unset) on all eight cores with nothing beside it. It exited 0 in 41.3 minutes, pytest ran
-886 tests, signoff/sinquad.toml ended SIGNOFF OPEN with its two open rows pending, and
+CI of 9ba777e ran in a fresh clone (a path with capitals, a read-only copy of shared/ beside it,
+HOME unset) on all eight cores with nothing beside it. It exited 0 in 54.5 minutes, pytest ran
+897 tests, signoff/sinquad.toml ended SIGNOFF OPEN with its two open rows pending, and
 signoff/sq_vco.toml and signoff/sq_qdiv.toml SIGNOFF PASS. The minutes that its benches and
-faults print add up to 169.7, under the 180 that lets CI land on two cores:
+faults print add up to 217.3, past the 180 that lets CI land on two cores:
 
 | bench or fault | printed minutes | a run |
 |---|---|---|
-| osc | 42.9 | 4.7 to 9.5, with two chain-speed runs and the other end's gain |
-| spur | 28.7 | 3.8 to 6.2, with the loop's margins |
-| model | 19.7 | 4.9 to 10.1, the most at tt with the noise sources, the pattern and the channels |
-| loop | 18.4 | 5.6 to 6.8 a corner |
-| supply | 17.6 | ss_125C_1v71 |
-| quad | 6.5 | about 0.13 a sample, 50 samples at tt |
-| power | 5.0 | tt, most of it the loop's presets |
-| qdiv (signoff/sq_qdiv.toml) | 4.7 | 50 samples at tt |
-| vco (signoff/sq_vco.toml) | 1.5 | 0.25 to 0.32 a run, six runs |
-| logic | 0.8 | |
+| osc | 54.8 | 6.0 to 12.1, with two chain-speed runs and the other end's gain |
+| spur | 36.5 | 4.3 to 7.8, with the loop's margins |
+| loop | 26.6 | 7.9 to 9.3 a corner, with the check run's pre-run |
+| model | 26.5 | 6.1 to 13.1, the most at tt with the noise sources, the pattern and the channels |
+| supply | 22.8 | ss_125C_1v71 |
+| quad | 7.9 | 0.13 to 0.21 a sample, 50 samples at tt |
+| power | 7.2 | tt, most of it the loop's presets |
+| qdiv (signoff/sq_qdiv.toml) | 5.4 | 50 samples at tt |
+| vco (signoff/sq_vco.toml) | 1.9 | 0.29 to 0.36 a run, six runs |
+| logic | 1.0 | |
 | flow | 0.0 | reads the reports only |
-| faults cp_reference_width, lf_zero_resistor, watchdog_ref2 | 11.5, 11.5, 1.0 | |
-| total | 169.7 | |
+| faults cp_reference_width, lf_zero_resistor, watchdog_ref2 | 12.9, 12.7, 1.1 | |
+| total | 217.3 | |
 
 The benches simulate sq_vco's extraction with its parallel fingers merged (note "The extracted
 ring doubled the benches' time"); without that, the ring's benches ran about twice as long.
-CI of 68c8c4d, which changes only documents after it, ran the same way, exited 0 in 49.9
-minutes with every row's figure the same, and printed 222.0 minutes (osc 58.7, spur 36.3, model
-26.5, loop 25.7, supply 22.5), with nothing else on the machine. The same benches have printed
-164 to 222 minutes over runs on this machine, so 180 is not held. That is still to mend. The faults were caught: the pump's reference diode drawn
-ten times wide and the loop filter's R1 drawn at a tenth of its length (jitter 66.9 and 52.1 ps
+The minutes are each bench's wall time. CI of b5df667 printed 169.7 and CI of 68c8c4d, with
+documents alone changed after it, 222.0; over runs on this machine the benches have printed 164
+to 222 minutes, so 180 is not held. That is still to mend.
+The faults were caught: the pump's reference diode drawn
+ten times wide and the loop filter's R1 drawn at a tenth of its length (jitter 66.9 and 51.8 ps
 at the worst channel), the REF watchdog toggling on every REF edge instead of every eighth, the
 missing CK strap vias in sq_qdiv and two bank switches' gates on the wrong bit lines in sq_vco
 (LVS). CI of 383188e, the same circuits with shorter search windows, failed: the spur bench at
 ss_125C_1v71 and -40 C and the loop bench at ss_125C_1v71 measured band 63 and band 32 at VMID
-in windows sized for 0.45 and 0.7 GHz, where the drawn ring runs near 0.4 and 0.6 GHz. `make loop`, the main job, took 7.9 minutes in
-the same clone with HOME unset, printed "Rows still open: none" and exited 0. CI was
+in windows sized for 0.45 and 0.7 GHz, where the drawn ring runs near 0.4 and 0.6 GHz. `make loop`, the main job, took 8.8 minutes in
+the same clone of 9ba777e with HOME unset, printed "Rows still open: none" and exited 0. CI was
 last run on two cores on 81d098c (64.7 minutes for 125.5 printed minutes, doc/loop_timing.md),
 and not since.
 
@@ -292,7 +287,7 @@ Two commands do everything on a fresh machine of this kind, including the Python
 
 | command | what it does |
 |---|---|
-| `make loop` | the main job: builds the netlists, the layouts of sq_qdiv and sq_vco and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 8 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
+| `make loop` | the main job: builds the netlists, the layouts of sq_qdiv and sq_vco and the co-simulation, runs the loop bench at tt_27C_1v80 through `signoff sim` (its settling run and its ten cycles of the whole loop on transistors, about 9 minutes), prints its figures and the rows still open, and writes `doc/lock_tt.png` |
 | `make test` | builds everything from source (the netlists, the co-simulation, the layouts of sq_qdiv and sq_vco, the bring-up library and sq_logic through the stock OpenROAD flow, about 6.5 minutes in CI, the flow on two threads), runs pytest, then `signoff run` on signoff/sinquad.toml, signoff/sq_vco.toml and signoff/sq_qdiv.toml |
 
 CI runs `.ci/run`, which calls `make test`. Outside CI, `make loop-whole CORNER=tt_27C_1v80`
@@ -313,7 +308,7 @@ OpenROAD with OpenSTA, OpenROAD-flow-scripts under `$FLOW_HOME` (/opt/orfs/flow 
 (installed by .ci/run from Debian's packages where it is missing), and Python 3.11 with numpy, scipy, control,
 cocotb, pytest and matplotlib (installed by the make targets from PyPI). The SKY130 PDK is
 expected under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off.
-In CI of b5df667 signoff/sinquad.toml ended SIGNOFF OPEN with its open rows pending, and
+In CI of 9ba777e signoff/sinquad.toml ended SIGNOFF OPEN with its open rows pending, and
 signoff/sq_vco.toml and signoff/sq_qdiv.toml SIGNOFF PASS.
 
 ## Datasheet

@@ -427,3 +427,16 @@ bench itself (`signoff sim` at tt_27C_1v80).
 Attempt 1 meets the jitter row at every channel of the grid, with 1.05 ps of margin. jitter's
 stretch goes from 24.6 to 23.95 ps. On the grid that the row now uses, frac_spur gains 3.0 dB.
 At 9.25, the old grid's worst channel, it loses 1.0 dB.
+
+CI of 9ba777e, with attempt 1 and the check run's trim, met every row that CI of b5df667 met.
+Three met rows moved:
+
+- ref_spur rose by 4.3 to 5.3 dB at every corner and end, to -61.7 dBc at ff_n40C_1v89 and
+  125 C. The spur bench drives FB with the modulator's phase errors at N0 = 9.37, taken from
+  model/mash.py. In a scratch copy of 9ba777e with both accumulators started at zero, the spur
+  bench at ff_n40C_1v89 gave -68.06 and -66.99 dBc, the figures of b5df667 again. So the change
+  comes from the sequence in the bench's record, and the circuits are the same.
+- The logic has 984 flip-flops against 938, and its power rose from 7.99 to 8.48 mW, so the
+  total is 13.6 mW.
+- The check run gains 393 to 452 ps over its ten cycles at the three corners, where it gained
+  125 to 298 ps before the trim.

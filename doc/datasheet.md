@@ -9,7 +9,7 @@ triangle. The control logic starts the bias, regulator and oscillator, calibrate
 sets the pump code of the band it keeps, detects lock and loss of lock, and is set through an
 APB register block.
 
-Figures in this document come from CI of b5df667 (a fresh clone, HOME unset, `bash .ci/run` on
+Figures in this document come from CI of 9ba777e (a fresh clone, HOME unset, `bash .ci/run` on
 eight cores) unless a row names another run. Each says whether it comes from the extracted
 layout (sq_vco and sq_qdiv, capacitance only), from the schematic with estimated wire loads (the
 other analog blocks), from the routed logic or from the loop model fitted to blocks measured at
@@ -176,9 +176,7 @@ The limits are the specification's, and own rows added by the design are marked.
 rows give -40 / 125 C at each process corner. Every corner has its own supply
 (tt_27C_1v80 at 1.80 V, ss_125C_1v71 at 1.71 V, ff_n40C_1v89 at 1.89 V). Every row is met in
 this run except the jitter's stretch goal and the own row frac_spur. The own row startup_vreg
-is run outside CI by `make startup`. The rows of the model bench at tt_27C_1v80 and of the flow
-bench come from runs on 7df7c03, where sq_mash11 took its start state and the channel grid its
-sixteenths: `signoff sim signoff/sinquad.toml model --corner tt_27C_1v80` and `make flow`.
+is run outside CI by `make startup`.
 
 | row | limit | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | view, run | status |
 |---|---|---|---|---|---|---|
@@ -190,7 +188,7 @@ sixteenths: `signoff sim signoff/sinquad.toml model --corner tt_27C_1v80` and `m
 | range_margin_top (own row), -40 / 125 C | at least 2% | 24.6 / 14.3 | 10.9 / 10.1 | 21.2 / 12.9 | extracted sq_vco, osc bench | met |
 | range_margin_bottom (own row), -40 / 125 C | at least 2% | 30.3 / 22.8 | 28.0 / 20.5 | 30.8 / 16.4 | extracted sq_vco, osc bench | met |
 | chain_speed (own row), -40 / 125 C | at least 1.3 | 1.38 / 1.38 | 1.38 / 1.38 | 1.38 / 1.38 | extracted sq_vco and sq_qdiv, osc bench, a lower bound from two runs | met |
-| ref_spur, -40 / 125 C | at most -32 dBc | -70.5 / -69.3 | -74.4 / -71.6 | -68.1 / -67.0 | extracted sq_vco, spur bench | met |
+| ref_spur, -40 / 125 C | at most -32 dBc | -65.7 / -64.9 | -69.4 / -67.8 | -63.4 / -61.7 | extracted sq_vco, spur bench | met |
 | loop_crossover_low (own row), -40 / 125 C | at least 1.125 MHz | 1.30 / 1.40 | 1.40 / 1.41 | 1.22 / 1.35 | extracted sq_vco, model of the loop, spur bench | met |
 | loop_crossover_high (own row), -40 / 125 C | at most 1.875 MHz | 1.59 / 1.62 | 1.54 / 1.58 | 1.69 / 1.48 | the same | met |
 | loop_phase_margin (own row), -40 / 125 C | at least 50 deg | 62.1 / 61.0 | 63.2 / 60.7 | 58.8 / 59.8 | the same | met |
@@ -199,21 +197,21 @@ sixteenths: `signoff sim signoff/sinquad.toml model --corner tt_27C_1v80` and `m
 | quad_ib_qb | -10 to 10 ps | -2.97 / 2.78 | | | the same | met |
 | quad_qb_i | -10 to 10 ps | -3.47 / 2.18 | | | the same | met |
 | supply_jitter, 20 mV pp at 10 MHz | at most 25 ps pp | | 18.5 | | extracted sq_vco and sq_qdiv, supply bench | met |
-| jitter, 10 kHz to 50 MHz, spread off (estimate), worst channel | at most 25 ps rms | 23.95 | | | model with .noise of the blocks and the pump's curve under the MASH pattern, model bench on 7df7c03 | met |
+| jitter, 10 kHz to 50 MHz, spread off (estimate), worst channel | at most 25 ps rms | 23.95 | | | model with .noise of the blocks and the pump's curve under the MASH pattern, model bench | met |
 | jitter, stretch | at most 20 ps rms | 23.95 | | | the same | missed (stretch) |
 | frac_spur (own row), worst channel | at most -40 dBc | -25.3 | | | the same | missed |
 | lock_time, band search included | at most 40 us | 22.5 | 22.6 | 22.5 | model, model bench | met |
-| spread | 0.45 to 0.55% | 0.495 (7df7c03) | 0.494 | 0.494 | model with the RTL's profile, model bench | met |
-| spectral peak below the unspread peak, stretch | at least 12 dB | 14.3 | 14.3 | 14.3 | model, model bench | met |
-| power | at most 25 mW | 13.1 | | | extracted sq_vco and sq_qdiv, and the routed logic, power bench | met |
+| spread | 0.45 to 0.55% | 0.495 | 0.495 | 0.495 | model with the RTL's profile, model bench | met |
+| spectral peak below the unspread peak, stretch | at least 12 dB | 14.2 | 14.3 | 14.2 | model, model bench | met |
+| power | at most 25 mW | 13.6 | | | extracted sq_vco and sq_qdiv, and the routed logic, power bench | met |
 | lock_tt, lock_corners | locked | 1 | 1 | 1 | extracted sq_vco, loop bench (both runs) | met |
-| agree_overshoot | at most 20% | 3.52 | 3.73 | 0.50 | settling run against the model, loop bench (tt by `make loop` on c2a906c) | met |
-| agree_settling | at most 20% | 1.53 | 1.41 | 2.34 | the same | met |
-| vctrl_agree (own row) | -30 to 30 mV | 11.1 | 16.6 | 8.7 | check run on transistors, loop bench (tt by `make loop` on c2a906c) | met |
+| agree_overshoot | at most 20% | 2.69 | 3.12 | 2.49 | settling run against the model, loop bench | met |
+| agree_settling | at most 20% | 1.31 | 2.00 | 1.28 | the same | met |
+| vctrl_agree (own row) | -30 to 30 mV | 11.1 | 13.8 | 8.2 | check run on transistors, loop bench | met |
 | startup_vreg (own row), VREG - VREF 12 us after a cold start, bands 0 / 63 | -20 to 20 mV | -1.24 / -1.30 | -0.47 / -0.61 | -1.81 / -1.83 | schematic ring with extracted sq_qdiv, `make startup` on e0285ee (doc/startup.md), not in CI and not run on the drawn ring | met outside CI on the schematic ring, pending |
 | logic_failures, logic_cases | 0 of at least 6 | 0 of 24 | | | RTL around the model, logic bench | met |
 | route_violations, drv_violations | 0 | 0, 0 | | | routed logic, flow bench | met |
-| setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.181, 0.287 | | | routed logic, flow bench on 7df7c03 | met |
+| setup and hold slack, slow Liberty (ss_100C_1v60), 5% derate | at least 0 ns | 0.181, 0.287 | | | routed logic, flow bench | met |
 | setup and hold slack, fast Liberty (ff_n40C_1v95), 5% derate | at least 0 ns | 1.989, 0.106 | | | the same | met |
 | qdiv_spacing (signoff/sq_qdiv.toml), mean +-3 sigma | -10 to 10 ps | -5.48 / 5.18 | | | extracted sq_qdiv alone, qdiv bench, 50 samples | met |
 | vco_range (signoff/sq_vco.toml), -40 / 125 C | at least 0% | 42.3 / 35.7 | 10.4 / 10.6 | 30.9 / 16.5 | extracted sq_vco alone, vco bench | met |
@@ -340,21 +338,21 @@ The loop bench settles the loop from its corner's own lock point with FB about 0
 behavioural, fitted at the corner), and runs ten reference cycles of the whole loop on
 transistors with the modulator's RTL in ngspice.
 
-The tt_27C_1v80 column comes from `make loop` on c2a906c, where the modulator starts from its
-start state and the check run starts on frequency after a trim of 9.4 mV. The other two come
-from CI of b5df667, before either change.
+The check run starts on frequency: a pre-run with the detector off measures the ring's own
+frequency and trims the preset VCTRL along the band's curve, by 9.4, 13.3 and 6.0 mV (tt, ss
+and ff).
 
 | loop bench | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 |
 |---|---|---|---|
 | band in use at N0 = 9.37, pump code | 25, 1 | 4, 1 | 57, 1 |
-| settled VCTRL, mean phase error | 0.855 V, -21.4 ps | 0.810 V, -10.3 ps | 0.887 V, 12.3 ps |
-| overshoot, settling run / model | 32.2 / 33.3% | 25.9 / 26.9% | 40.9 / 41.1% |
-| settling within 5%, settling run / model | 1.041 / 1.057 us | 1.195 / 1.212 us | 0.996 / 0.973 us |
+| settled VCTRL, mean phase error | 0.855 V, -20.4 ps | 0.810 V, -11.3 ps | 0.887 V, 10.3 ps |
+| overshoot, settling run / model | 32.4 / 33.3% | 26.2 / 27.0% | 39.8 / 40.8% |
+| settling within 5%, settling run / model | 1.043 / 1.057 us | 1.169 / 1.145 us | 0.974 / 0.961 us |
 | check run: count difference, modulator errors | 0, 0 | 0, 0 | 0, 0 |
-| check run: phase gained over ten cycles, model fit | 436 ps, 6.8 ps rms | 125 ps, 8.8 ps rms | 298 ps, 8.5 ps rms |
+| check run: phase gained over ten cycles, model fit | 436 ps, 6.8 ps rms | 452 ps, 5.8 ps rms | 393 ps, 7.5 ps rms |
 
-The model bench's own 1 ns step at N0 = 9.37 overshoots 28.0, 23.4 and 34.3% and settles in
-1.13, 1.23 and 1.02 us (tt, ss and ff, code 1, model without the regulator's sag). The whole
+The model bench's own 1 ns step at N0 = 9.37 overshoots 27.3, 21.9 and 33.8% and settles in
+1.13, 1.20 and 1.04 us (tt, ss and ff, code 1, model without the regulator's sag). The whole
 loop on transistors until it settles (doc/loop_whole.md) was run on the schematic ring and not
 on the drawn one.
 
@@ -385,10 +383,9 @@ The jitter row is taken at the worst channel of a time-domain loop over 304 chan
 10.4: the 0.01 steps, and every sixteenth and third with its neighbours 0.0005 to 0.005 away.
 The loop uses the pump's charge curve measured under the MASH pattern (doc/pump_pattern.md).
 Its MASH share comes from that loop and the other sources from the table's noise model in the
-channel's own band. In the model bench on 7df7c03 the worst channel is N0 = 9.25, with
-23.95 ps, of which 14.3 ps is the MASH. The margin to the specification's 25 ps is 1.05 ps.
-With the pump's straight line and the blocks of the model bench run on e9893a1, the same loop
-gives N0 = 9.375 6.8 ps of MASH.
+channel's own band. The worst channel is N0 = 9.25, with 23.95 ps, of which 14.3 ps is the
+MASH. The margin to the specification's 25 ps is 1.05 ps. With the pump's straight line in
+place of its curve the same loop's worst MASH share is 14.29 ps, at the same channel.
 
 sq_mash11 starts each run with acc1 at 9/16 and acc2 at 1/4 of the modulus, acc1 at 0 for an
 integer channel. From a zero start, 3/8 repeats every 16 cycles with a line at 6.25 MHz. That
@@ -412,20 +409,20 @@ and take 0.014 mW, not counted.
 
 | block | mW | share |
 |---|---|---|
-| sq_logic (REF, FB and PCLK domains) | 7.99 | 60.9% |
-| sq_vco, at VREG | 2.07 | 15.8% |
-| sq_ldo, less what it delivers | 0.90 | 6.9% |
-| sq_ckbuf | 0.80 | 6.1% |
-| sq_qdiv with the serializer load | 0.74 | 5.6% |
-| sq_bias | 0.22 | 1.7% |
-| sq_cp, code 1 | 0.19 | 1.5% |
-| sq_fbdiv | 0.18 | 1.4% |
+| sq_logic (REF, FB and PCLK domains) | 8.48 | 62.3% |
+| sq_vco, at VREG | 2.06 | 15.2% |
+| sq_ldo, less what it delivers | 0.90 | 6.6% |
+| sq_ckbuf | 0.79 | 5.8% |
+| sq_qdiv with the serializer load | 0.73 | 5.4% |
+| sq_bias | 0.22 | 1.6% |
+| sq_cp, code 1 | 0.19 | 1.4% |
+| sq_fbdiv | 0.18 | 1.3% |
 | sq_pfd | 0.03 | 0.3% |
-| total | 13.12 | |
+| total | 13.60 | |
 
-The logic takes most of the power. Of its 7.99 mW, 3.54 mW is its clock trees, and most of the
-rest is its flip-flops (984 in `make flow` on 7df7c03), nearly all clocked at about 100 MHz. The plan
-had 2.5 mW for it. The drawn ring draws 2.07 mW against 1.39 mW for the schematic ring, because
+The logic takes most of the power. Of its 8.48 mW, 3.76 mW is its clock trees, and most of the
+rest is its flip-flops (984 in the flow), nearly all clocked at about 100 MHz. The plan
+had 2.5 mW for it. The drawn ring draws 2.06 mW against 1.39 mW for the schematic ring, because
 it was sized for its wire, and the halved pump takes 0.19 mW at code 1.
 
 ## Logic
@@ -526,18 +523,19 @@ ring (doc/loop_whole.md), and has not been run on the drawn ring.
 
 ## Verification
 
-CI of b5df667 on eight cores took 41.3 minutes, and its benches and faults printed 169.7
-minutes of simulation. signoff/sinquad.toml ended SIGNOFF OPEN (34 of 36 rows met, startup_vreg
+CI of 9ba777e on eight cores took 54.5 minutes, and its benches and faults printed 217.3
+minutes of simulation, past the 180 that lets CI land on two cores (README, CI time).
+signoff/sinquad.toml ended SIGNOFF OPEN (34 of 36 rows met, startup_vreg
 and frac_spur open and pending, faults 3 of 3 caught), and signoff/sq_vco.toml and
 signoff/sq_qdiv.toml ended SIGNOFF PASS (DRC, LVS, extraction, their rows and their layout
-faults). pytest ran 886 tests, among them the bring-up library's unit tests and its six cocotb
+faults). pytest ran 897 tests, among them the bring-up library's unit tests and its six cocotb
 cases against the logic and the model.
 
 | fault | what it plants | caught by |
 |---|---|---|
 | cp_reference_width | sq_cp's reference diode MP0 drawn ten times wide | jitter, 66.9 ps at tt_27C_1v80, worst channel |
-| lf_zero_resistor | sq_lf's R1 drawn at a tenth of its length | jitter, 52.1 ps at tt_27C_1v80, worst channel |
-| watchdog_ref2 | the REF watchdog toggling on every REF edge instead of every eighth | logic_failures, 1 |
+| lf_zero_resistor | sq_lf's R1 drawn at a tenth of its length | jitter, 51.8 ps at tt_27C_1v80, worst channel |
+| watchdog_ref2 | the REF watchdog toggling on every REF edge instead of every eighth | logic_failures, 2 |
 | qdiv_ck_strap_via (sq_qdiv) | the via of each CK strap left out | LVS |
 | vco_switch_bit_line (sq_vco) | the gates of bank switches XMB2 and XMB0 landed on bit lines B3 and B1 | LVS |
 
