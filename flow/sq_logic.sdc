@@ -2,7 +2,8 @@
 create_clock -name clk_ref -period 10.0 [get_ports clk_ref]
 
 # The fastest FB is the ring's 1.644 GHz (band 0, VCTRL 1.25 V, ff_n40C_1v89)
-# over the least ratio of 8, or 4.87 ns, rounded down for margin.
+# over the least ratio of 8, or 4.87 ns, rounded down for margin. The period
+# also holds p[2:0] early enough for sq_fbdiv (PORT BUDGETS below).
 create_clock -name clk_fb -period 4.8 [get_ports clk_fb]
 
 # A peripheral bus of 100 MHz, as is usual on an SoC of this node
@@ -39,8 +40,16 @@ set_input_delay {*}$at_pclk -min 0.0 $apb_inputs
 set_output_delay {*}$at_pclk -max 3.0 $apb_outputs
 set_output_delay {*}$at_pclk -min 0.0 $apb_outputs
 
-# The latches of sq_pret close 2.74 ns of a 1 GHz ring before the next FB
-# edge, 1.67 ns at 1.644 GHz, so P must settle 2 ns before it.
+# P is the divider word for sq_fbdiv. Its latches (sq_pret) close when ck3
+# falls, a fixed number of ring periods after the FB edge, and fewest in a
+# divide-by-8 cycle; they do not close a fixed time before the next FB edge.
+# So p must reach the P pins within that count of ring periods after FB, in
+# every cycle. clk_fb's 4.8 ns with 2.0 ns of output delay holds p at the
+# port to 2.6 ns (4.8 - 2.0 - 0.2 of uncertainty) after clk_fb reaches the
+# registers, which is the tree's latency after the FB edge, and the wire to
+# sq_fbdiv adds to it. So the 4.8 ns period also times p: clk_fb must not be
+# relaxed to FB's 10 ns period in lock, which with this output delay would
+# let p reach the port 7.8 ns after clk_fb reaches the registers.
 set at_fb [at_mean_arrival clk_fb]
 set_output_delay {*}$at_fb -max 2.0 [get_ports {p[*]}]
 set_output_delay {*}$at_fb -min 0.0 [get_ports {p[*]}]

@@ -2,8 +2,10 @@
 
 * The cells read P only around FB edges. The P latches are transparent while
 * ck3 is high, which starts after every cell has read P for the current cycle
-* and ends about three CK periods before the next FB edge. A word loaded after
-* FB edge j is therefore used by the cycle that starts at FB edge j+1.
+* and ends a fixed number of CK periods after the FB edge, fewest in a
+* divide-by-8 cycle, not a fixed time before the next one. A word that reaches
+* P after FB edge j and before that end is used by the cycle that starts at
+* FB edge j+1.
 .subckt sq_fbdiv VDD VSS CK P2 P1 P0 FB
 
 * 2/3 CHAIN, FASTEST CELL FIRST

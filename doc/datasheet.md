@@ -434,6 +434,7 @@ derate, and each corner is timed again alone on the routed database with its par
 | figure | value |
 |---|---|
 | clocks | clk_ref 10 ns, clk_fb 4.8 ns (1.644 GHz over a divide of 8), pclk 10 ns, asynchronous to each other |
+| p[2:0] to sq_fbdiv | 2.0 ns of output delay on clk_fb, so p is at the port 2.6 ns after clk_fb reaches the registers (4.8 - 2.0 - 0.2 ns of uncertainty) |
 | flip-flops | 984 |
 | cells (taps included) | 5532 |
 | cell area, core area | 49893 um2, 122197 um2 (40.8%) |
@@ -447,9 +448,19 @@ edges late, and the divider sees seven divides of 8 as the pipeline fills when t
 The modulator starts from acc1 = 9/16 and acc2 = 1/4 of the modulus, acc1 = 0 when the fraction
 is 0, and model/mash.py gives the same sequence.
 
+sq_fbdiv takes the word p through sq_pret's latches, which close when ck3 falls, a fixed
+number of ring periods after the FB edge, and fewest in a divide-by-8 cycle. They do not close
+a fixed time before the next FB edge. So p must reach sq_fbdiv's P pins within that count of
+ring periods after FB in every cycle, the divide-by-8 cycle included. clk_fb's 4.8 ns period with
+the 2.0 ns output delay is what keeps p early: it holds p at the port to 2.6 ns after clk_fb
+reaches the registers, and the clock tree's latency after the FB edge and the wire to sq_fbdiv
+add to that. An integrator must not relax clk_fb to FB's 10 ns period in lock and keep the
+output delay: p could then reach the port 7.8 ns after clk_fb reaches the registers, and
+nothing would keep it inside the divide-by-8 cycle's count.
+
 clk_fb's 4.8 ns was taken from band 0's top at ff_n40C_1v89 on the ring before its hot gain
-was mended. The present ring's band 0 reaches 1.790 GHz there at VCTRL 1.25 V and -40 C (osc
-bench), which over a divide of 8 is 4.47 ns, so the logic has not yet been timed at the
+was mended. The drawn ring's band 0 reaches 1.854 GHz there at VCTRL 1.25 V and -40 C (osc
+bench), which over a divide of 8 is 4.31 ns, so the logic has not yet been timed at the
 fastest FB that the present ring can give.
 
 ## Area

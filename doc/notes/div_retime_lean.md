@@ -11,7 +11,8 @@ Each 2/3 cell reads its P in the low phase of its input clock while its MODOUT i
 sq_fbdiv the three reads start about 1 ns before an FB edge at 1 GHz, and the last of them
 ends on the ck2 edge that ends mod2 (1.1 ns after FB with N = 8). ck3 rises on that edge, or
 one ck2 period later when P2 = 1, so never earlier than 1.24 ns after FB. It then stays high
-for one ck2 period and falls 2.74 ns before the next FB edge. A latch that is transparent
+for one ck2 period, so it falls a fixed number of CK periods after FB, which is 2.74 ns before
+the next FB edge with N = 8 at 1 GHz. A latch that is transparent
 while ck3 is high therefore opens after the cells have read the old word and closes about
 1.8 ns before they read the new one. The slave of a flip-flop would add nothing, so we left it out.
 
@@ -37,7 +38,9 @@ the word then sets the period from FB edge j+1 to j+2. The late end is the fall 
 the latch setup, and it was found by moving the logic's delay in div_random. The early end is the
 previous fall of ck3, which the benches cannot reach because the logic never moves P before
 the FB edge. The logic moves P 0.13 to 2 ns after the edge, which leaves 3.2 ns of margin at
-1 GHz with N = 8.
+1 GHz with N = 8 running. That window was found with the word held at N = 8, not with it
+changing at each FB edge. The latches close a fixed number of CK periods after FB, not a fixed
+time before the next FB edge, and the datasheet's Logic section gives the rule for the word.
 
 | figure | tt_27C_1v80 | ss_125C_1v71 |
 |---|---|---|
