@@ -407,7 +407,7 @@ def ring_trim(folder, vdd, blocks, band, vctrl, after=RING_SETTLE):
     except loop_measure.OffFrequency as error:
         raise SystemExit(f"loop: pre-run: {error}") from error
     frequency = ratios.sum() / (edges[-1] - edges[0])
-    gain = (blocks.frequency(band, vctrl + 5e-3) - blocks.frequency(band, vctrl - 5e-3)) / 10e-3
+    gain = blocks.gain(band, vctrl)
     if not gain > 0:
         raise SystemExit(f"loop: band {band} does not rise with VCTRL at {vctrl:.4f} V")
     return (N0 / REF_PERIOD - frequency) / gain

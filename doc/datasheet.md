@@ -385,7 +385,9 @@ The loop uses the pump's charge curve measured under the MASH pattern (doc/pump_
 Its MASH share comes from that loop and the other sources from the table's noise model in the
 channel's own band. The worst channel is N0 = 9.25, with 23.95 ps, of which 14.3 ps is the
 MASH. The margin to the specification's 25 ps is 1.05 ps. With the pump's straight line in
-place of its curve the same loop's worst MASH share is 14.29 ps, at the same channel.
+place of its curve the same loop's worst MASH share is 14.29 ps, at the same channel. N0 = 9.375
+takes 6.8 ps (model/channels.py run by hand on the blocks of the model bench in CI of 618b7b9,
+the pump's straight line).
 
 sq_mash11 starts each run with acc1 at 9/16 and acc2 at 1/4 of the modulus, acc1 at 0 for an
 integer channel. From a zero start, 3/8 repeats every 16 cycles with a line at 6.25 MHz. That
@@ -460,7 +462,7 @@ nothing would keep it inside the divide-by-8 cycle's count.
 
 clk_fb's 4.8 ns was taken from band 0's top at ff_n40C_1v89 on the ring before its hot gain
 was mended. The drawn ring's band 0 reaches 1.854 GHz there at VCTRL 1.25 V and -40 C (osc
-bench), which over a divide of 8 is 4.31 ns, so the logic has not yet been timed at the
+bench on the extracted sq_vco), which over a divide of 8 is 4.31 ns, so the logic has not yet been timed at the
 fastest FB that the present ring can give.
 
 ## Area

@@ -36,7 +36,7 @@ gave 14.7 ps there, and 14.7 ps again over 1875 channels down to k/128, k/96 and
 nearest others gave 15.2 ps. The model bench on 7df7c03 (`signoff sim`, tt_27C_1v80, the pump's
 measured curve, 304 channels) puts the worst channel at N0 = 9.25: 23.95 ps, of which 14.3 ps is
 the MASH. With the pump's straight line and the blocks of e9893a1's run, the same loop gives
-9.375 6.8 ps of MASH.
+6.8 ps of MASH at N0 = 9.375, where the zero start gave 19.0 ps.
 
 The start does not remove the lines. N0 = 9.25 now carries a line at 6.25 MHz of -25.3 dBc
 (-26.3 dBc at 12.5 MHz from zero). frac_spur stays pending (note "MASH 1-1 lines at simple
